@@ -1,0 +1,54 @@
+"""SKY130 facts that the generators and benches rely on."""
+
+import os
+from pathlib import Path
+
+KIT = "sky130A"
+
+# nm; every coordinate must land on the manufacturing grid
+GRID = 5
+
+# smallest drawn sizes of the 1.8 V devices (um)
+DEVICE_MINIMUM = {
+    "nfet_01v8": {"width": 0.42, "length": 0.15},
+    "pfet_01v8": {"width": 0.42, "length": 0.15},
+}
+
+
+class KitError(ValueError):
+    """A kit, device or size that the generators cannot draw."""
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise KitError(f"unknown kit {kit!r}: camref draws only for {KIT}")
+    return kit
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root)
+    if not (path / KIT).is_dir():
+        raise KitError(f"no {KIT} under PDK_ROOT ({path})")
+    return path
+
+
+def magicrc():
+    path = pdk_root() / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
+    if not path.is_file():
+        raise KitError(f"missing Magic start-up file {path}")
+    return path
+
+
+def to_nm(value_um, name):
+    """Microns to whole nanometres on the grid, refusing off-grid values."""
+    if value_um is None:
+        raise KitError(f"{name} is missing")
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise KitError(f"{name} must be a number, not {value_um!r}")
+    nm = round(value_um * 1000)
+    if abs(nm - value_um * 1000) > 1e-6 or nm % GRID:
+        raise KitError(f"{name} = {value_um} um is off the {GRID} nm grid")
+    return nm

@@ -1,0 +1,5 @@
+{%- from "devices.j2" import mos -%}
+* {{ name }}: {{ device }}, {{ fingers }} finger(s) of W/L = {{ width }}/{{ length }} um
+.subckt {{ name }} {{ ports | join(" ") }}
+{{- mos("M", device, "d", "g", "s", "b", width, length, fingers) }}
+.ends

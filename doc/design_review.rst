@@ -1,0 +1,232 @@
+Design review
+=============
+
+The camref architecture was examined once, before any design work started, against the statement of
+work. The work was reading and hand calculation, with a few small ngspice decks of stand-in circuits
+behind some of the cases. Each pass looked for one kind of failure across the whole design (ordinary
+operation, limits and mode changes, and budgets), and a finding counted only when it came with a
+failing case. The architecture was changed for every finding and no requirement was eased. R0 was
+found while the architecture was being drawn up, before the review itself. The findings and figures
+below come from the design review of the camref plan.
+
+A second review later read the architecture and the specification only and simulated nothing. Its
+case 1 is the last row. Nothing built so far covers any row of this table. The project has the unit
+transistor and guard ring generators with their pytest tests, and ``signoff run signoff/camref.toml``,
+whose drc, lvs and pex items pass for the twelve primitive cells. Every entry in the last column is
+therefore planned, and it names the issue that will bring it or says that it is not yet in an issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 28 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - R0
+     - A 3-bit fine string cannot meet the coverage row. One coarse level spans at most
+       5 * 14 mV + 7 * 2 mV = 84 mV, so the four coarse levels serve at most 40 of the 71 targets,
+       while a coarse step is at least 0.3 V.
+     - serious
+     - The fine LSB stays at 2 mV and the string grows to N_F bits (nine expected). N_F and the
+       coarse diode size are chosen together by the sizing code. The 3-bit configuration is kept
+       as a schematic study and is not signed off.
+     - * Planned: sizing test for N_F and the coarse diode size (issue 'Sizing code: weak-inversion
+         fit and the generator's sections').
+       * Planned: the 3-bit fine-width study (issue 'The generator, the block schematic and the code
+         search').
+   * - R1
+     - The highest codes ask for more than the supply gives. In the original order at tt 27 C,
+       three coarse diodes reach 2.6 V and the full fine string adds 1.02 V, so output A drops out
+       of saturation, vref sits at the rail and I_BIAS falls to 0.03 nA at fs -20 C. A bias row
+       measured at such a code fails.
+     - serious
+     - These codes lie above the programmable range and the search never picks them. The bias,
+       supply and step rows are judged at picked codes or within headroom, the startup bench uses
+       the codes picked for 0.5 V and 1.2 V, and the datasheet gives the highest servable code of
+       each coarse level. A decoder that blocks these codes was not adopted, because the
+       calibration loop never asks for them.
+     - * Planned: the calibration bench printing its figures at the picked codes at every corner
+         (issue 'The generator, the block schematic and the code search').
+       * Planned, not yet in an issue: the datasheet's highest code for each coarse level.
+   * - R2
+     - With the medium bank under the coarse stack, every inserted diode's source moves with V_M,
+       so body effect scales the medium step at vref by 1.20, 1.40 and 1.59 at coarse codes 1 to 3.
+       At tt 85 C and coarse code 1 the step is 14.3 mV, over the 14 mV limit.
+     - serious
+     - The medium bank is placed above the coarse stack with its drains at vref. The hand model
+       carries the (n - 1) * V_S body term of the coarse diodes.
+     - * Planned: the medium_step row at every coarse code within headroom, with the bank on top
+         (issue 'The generator, the block schematic and the code search').
+       * Planned, not yet in an issue: the hand recomputation in ``camref.hand``.
+   * - R3
+     - The paper's search picks the coarse level with the fine string at mid-scale. At tt 27 C and
+       a 0.98 V target, coarse 0 reaches only 0.962 V, the search moves to coarse 1 whose floor is
+       1.00 V, and the best code ends 18 mV off. At ss -20 C, 24 of the 71 targets end 20 to
+       240 mV off.
+     - serious
+     - The coarse level is chosen with the medium bank and the fine string at full scale. An
+       exhaustive coarse and medium sweep, with a fine search at each point, cross-checks the
+       search at tt 27 C and ss -20 C.
+     - * Planned: the search's exhaustive cross-check at tt 27 C and ss -20 C, and a search case
+         whose coarse step exceeds half the fine range (issue 'The generator, the block schematic
+         and the code search').
+   * - R4
+     - Switch resistance adds up at a fine carry. With 0.5 LSB of drop per switch, going from fine
+       code 255 to 256 closes seven more switches and gives a 4.5 LSB step (9 mV at 27 C), so a
+       target inside that step ends 4.5 mV off.
+     - serious
+     - The switches are sized for (N_F - 2) * R_on <= 0.5 * R_LSB, about 7 kOhm a switch at the
+       worst corner. The search also repeats its fine search one medium level lower to step round
+       a carry gap.
+     - * Planned: sizing test of the switch budget at ss -20 C (issue 'Sizing code: weak-inversion
+         fit and the generator's sections').
+       * Planned: the coverage row with the repeated fine search (issue 'The generator, the block
+         schematic and the code search').
+   * - R5
+     - The code sense contradicted itself. "A set bit bypasses" gives a lower output for a larger
+       code, against the sentence that followed it.
+     - minor
+     - A set bit opens its switch in every section, and the ports table states it pin by pin.
+     - * Planned: a one-bit test in each section (issue 'The generator, the block schematic and the
+         code search').
+   * - R6
+     - With the start-up branch opened, the dead core still leaves the zero state by leakage, in
+       about 5.6 ms at tt 27 C (1.7 ms at ff 85 C). A bench that takes its final value from the
+       last sample of a short run sees vref near 0 V throughout and reports settle_ms = 0, so the
+       fault passes the startup row.
+     - serious
+     - The final value comes from an operating point at the same code with the core in its on
+       state. The run lasts 10 ms after a 10 us supply ramp, and settle_ms is the last time vref
+       lies outside the 1% band. The architecture no longer calls the zero state stable.
+     - * Planned: the startup bench with these rules (issue 'The nanoamp current reference').
+       * Planned, not yet in an issue: the startup_open fault.
+   * - R7
+     - A fault that shorts the fine LSB escapes both checks. The steps become 4 mV and the worst
+       error 2.4 mV, inside the 3 mV limit, and LVS merges the series resistors.
+     - serious
+     - The fault shorts the fine MSB section between its two switch nodes instead. That merges two
+       nets, and because N_F is the smallest width that tiles at every corner, the string without
+       its MSB leaves a coverage gap.
+     - * Planned, not yet in an issue: the two fine-short faults, one against the coverage row and
+         one against lvs.
+   * - R8
+     - The linear-ratio fault written as W_P1/L_P1 = 1 changes nothing, because the largest
+       medium device already has the linear size. Applied to the next device, the step fails only
+       at 85 C.
+     - minor
+     - The fault sets the smallest medium device to the unit size, which gives a 25 mV step at
+       every corner.
+     - * Planned, not yet in an issue: the medium_linear fault.
+   * - R9
+     - LVS merges fingers, so widening one finger of a 4 * 2 um device by 1.25% moves the total by
+       only 0.31% and stays inside the tolerance.
+     - minor
+     - The fault widens every finger of one device, past 1% of the total width.
+     - * Planned, not yet in an issue: the mirror_width fault. Today lvs runs on the primitive cells
+         only.
+   * - R10
+     - At fs 85 C with every fine and coarse bit set, twelve complement inverters with minimum
+       pfets leak 5.2 nA each, and a 60-device stand-in of the block drew 155.7 nA against the
+       150 nA limit (93.2 nA with L = 0.5 um pfets). On silicon the resistor's tc1, which ngspice
+       drops, and the low resistor corner take I_REF to 32 nA at 85 C, so the four branches alone
+       need 128 nA.
+     - serious
+     - Every logic pfet has L of at least 0.5 um, and each branch is budgeted at ff and fs 85 C.
+       The crossing study runs the resistor at its low and high corners with tc1 applied by hand.
+     - * Planned: logic and start-up pfets with L >= 0.5 um (issue 'The nanoamp current
+         reference').
+       * Planned: the supply row at every corner from the calibration bench (issue 'The generator,
+         the block schematic and the code search').
+       * Planned, not yet in an issue: the crossing study.
+   * - R11
+     - In the paper's order the fine nodes sit between 1.0 and 1.2 V for targets in that range.
+       At ss -20 C a transmission gate of W/L = 1/0.5 shows 307 kOhm at a 1.0 V node and 512 kOhm
+       at 1.1 V, against about 7 kOhm allowed.
+     - serious
+     - The fine string is placed at the bottom of the matrix, where every fine switch is an nfet
+       with its source at or below 0.6 V.
+     - * Planned: sizing test of the switch budget (issue 'Sizing code: weak-inversion fit and the
+         generator's sections').
+       * Planned: the generator with the fine string at the bottom, and the coverage row at
+         ss -20 C (issue 'The generator, the block schematic and the code search').
+   * - R12
+     - A plain W/L = 7.5/8 output A has about 0.6 GOhm of output resistance. At ss -20 C, I_BIAS
+       falls 8% from the bottom to the top of the fine range and the fine full scale drops from
+       864 mV to 795 mV.
+     - minor
+     - Both mirror outputs are self-cascoded.
+     - * Planned: the self-cascoded outputs (issue 'The nanoamp current reference').
+       * Planned: the bias row at every picked code (issue 'The generator, the block schematic and
+         the code search').
+   * - R13
+     - A 7.5/8 pfet pair gave 2.2% in 48 tt_mm samples. With the core's share added, sigma over
+       mean of I_BIAS is about 2.5%, which a 40-sample estimate passes against the 3% limit only
+       narrowly.
+     - minor
+     - Mirror devices of about 120 um2 bring it to about 1.9%.
+     - * Planned: device areas for mismatch (issue 'Sizing code: weak-inversion fit and the
+         generator's sections').
+       * Planned: 120 um2 mirror devices and the 40-sample mismatch run for mismatch_bias and
+         mismatch_out (issue 'The nanoamp current reference').
+   * - R14
+     - Each ngspice process spends 4 to 5 s loading the kit and an operating point takes 17 to
+       40 ms. The search then costs 6 to 14 CPU minutes over the 15 corner points and the whole
+       sign-off 60 to 90, which is marginal for the 60-minute CI limit on two cores.
+     - minor
+     - The search stays in one ngspice process per corner point, and each issue's closing note
+       gives the CI time.
+     - * Planned: the pipe-mode session in ``camref/ngspice.py`` (issue 'Sizing code:
+         weak-inversion fit and the generator's sections'), with the CI run time judged against
+         its 60-minute limit.
+   * - R15
+     - The kit silently changes circuits. A K = 8 core pair written with ``mult=8`` simulated as
+       K = 1 and gave I_REF near 1 nA. ``m=`` multiplies but gives every copy the same mismatch
+       sample. The fs section gives the slowest nfet, against the library's own comment, so a
+       worst case argued at ss is not the worst.
+     - serious
+     - Matched devices are repeated instances, and every worst case is checked at all five
+       sections.
+     - * Planned: sizing tests that simulate every size at all five corners and take worst cases
+         over all five (issue 'Sizing code: weak-inversion fit and the generator's sections').
+       * Planned: the mismatch rows from the 40-sample run (issue 'The nanoamp current
+         reference').
+   * - R16
+     - The medium step was sized with n = 1.35, but n of nfet_01v8 fits 1.46 to 1.91 depending on
+       size. A stand-in bank sized for 10 mV gave 8.0 to 14.2 mV over the 15 points, over 14 mV at
+       ss and fs 85 C.
+     - minor
+     - Omega is taken from the fit, the nominal step is 9 mV at 27 C, and the bank stays in weak
+       inversion at every level.
+     - * Planned: the weak-inversion fit and the sizing of the medium bank (issue 'Sizing code:
+         weak-inversion fit and the generator's sections').
+       * Planned: the medium_step row (issue 'The generator, the block schematic and the code
+         search').
+   * - R17
+     - With iout left open the supply row misses one I_REF (about 20 nA), and iout itself moves
+       from 20.3 to 19.1 nA between 0 and 1.2 V. The mismatch bench had no defined code.
+     - minor
+     - Every bench holds iout at 0.6 V through a 0 V source, and the mc bench uses one fixed code.
+     - * Planned: iout held at 0.6 V in the reference benches (issue 'The nanoamp current
+         reference').
+       * Planned: iout held at 0.6 V in every generator bench (issue 'The generator, the block
+         schematic and the code search').
+   * - Second review, case 1
+     - The sizing rule accepts a fine width when each coarse window passes the next level's floor
+       by two LSBs (3.4 mV at -20 C). An eight-bit fine range (255 * 1.69 mV = 431 mV) scales
+       with I_BIAS, whose expected sigma is 1.9%. On a chip 2 sigma low the fine range shrinks by
+       431 mV * 2 * 1.9% = 16.4 mV, while one coarse V_GS falls only about 1.4 mV
+       (n * v_th * ln(1 / 0.962) with n near 1.7), so the 3.4 mV overlap becomes an 11.6 mV gap
+       and a target in its middle ends about 5.8 mV off against the 3 mV limit. Coarse diode
+       mismatch adds to this. Coverage is simulated without mismatch and the mc bench uses one
+       fixed code, so no row would catch it. These figures are by hand calculation, not
+       simulated.
+     - serious (our rating)
+     - Not built yet, because the sizing code does not exist. The sizing part carries the rule.
+       The overlap between coarse windows is sized for 3 sigma of I_BIAS, coarse V_GS and
+       resistor mismatch at every corner and temperature, and the code search is run on mismatch
+       samples for targets near each window boundary.
+     - * Planned: the overlap rule and the search on mismatch samples near each window boundary
+         (issue 'Sizing code: weak-inversion fit and the generator's sections').
+       * Until then the pending row ``tests:coverage_overlap_mismatch`` stands.

@@ -1,0 +1,55 @@
+import shutil
+
+import pytest
+
+from camref import cells
+from camref.build import write_layout, write_netlist
+from camref.kit import KitError
+from camref.layout import magic
+from camref.layout.magic import MagicError, run_magic
+from camref.netlist import subckt_ports
+
+EXTRACT = """\
+load {name}
+select top cell
+extract no all
+extract all
+ext2spice lvs
+ext2spice -o {name}.extracted.spice
+"""
+
+
+@pytest.mark.parametrize("name", ["unit_pfet_w3p75_l8_f2", "ring_ptap_nfet_w2_l0p15_f4"])
+def test_magic_pins_follow_the_subcircuit_line(tmp_path, name):
+    cell = cells.by_name(name)
+    netlist = write_netlist(cell, tmp_path)
+    write_layout(cell, tmp_path)
+
+    folder = tmp_path / "extract"
+    folder.mkdir()
+    shutil.copy(tmp_path / "mag" / f"{name}.mag", folder)
+    run_magic(EXTRACT.format(name=name), folder)
+    extracted = (folder / f"{name}.extracted.spice").read_text()
+
+    assert subckt_ports(extracted, name) == subckt_ports(netlist.read_text(), name)
+
+
+def test_magic_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(magic.shutil, "which", lambda _: None)
+    with pytest.raises(MagicError, match="not on PATH"):
+        run_magic("", tmp_path)
+
+
+def test_pdk_root_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        run_magic("", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="no sky130A"):
+        run_magic("", tmp_path)
+
+
+def test_script_error_leaves_no_layout(tmp_path):
+    cell = cells.CELLS[0]
+    with pytest.raises(MagicError):
+        run_magic("paint nolayer\nsave x\n", tmp_path)

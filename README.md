@@ -1,0 +1,37 @@
+# camref
+
+camref is a Python 3.11 library that draws SKY130 analog layout primitives and builds from them
+a nanoamp current reference and a programmable voltage generator, laid out together as the block
+`camref`. Netlists come from Jinja2 templates in `camref/templates/`, and layouts from Python that
+writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
+
+## Primitives
+
+| primitive | module | cells signed off |
+|---|---|---|
+| unit transistor (nfet_01v8, pfet_01v8) | `camref/cells/transistor.py` | W/L = 1/4 and 4/8 um, 4 fingers of 2/0.15 (nfet), 2 fingers of 3.75/8 (pfet) |
+| P+ and N+ guard ring | `camref/cells/guard_ring.py` | a ring round each of the six unit transistors |
+
+Each unit transistor has its own body tap, and a pfet cell also has a substrate tap, so that a
+lone cell is clean in Magic's full DRC.
+
+| port | unit transistor and ring cell |
+|---|---|
+| d, g, s | drain, gate and source, on metal1 |
+| b | body: the ptap row or ring of an nfet, the ntap row or ring in the nwell of a pfet |
+| vss | pfet cells only: the substrate tap |
+
+## Use
+
+On a fresh machine with the tools below, from the project's root:
+
+    make          # installs the package, builds every netlist and layout into build/, runs signoff
+    make test     # runs the tests
+
+The project needs Magic, Netgen, ngspice and KLayout on PATH, the SKY130 PDK in `$PDK_ROOT`, and
+the sign-off command `signoff`. `make` ends with `signoff run signoff/camref.toml`. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`, which holds what is not built or not met yet.
+
+The files under `signoff/` named in the lock (`camref.limits.toml`, the specification) are never
+edited here.
