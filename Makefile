@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build signoff test clean
+.PHONY: all install build signoff test sizing clean
 
 all: install build signoff
 
@@ -14,6 +14,9 @@ build:
 
 signoff:
 	signoff run signoff/camref.toml
+
+sizing:
+	$(PYTHON) -m camref.sizing --out build/sizing --write
 
 test:
 	$(PYTHON) -m pytest -q

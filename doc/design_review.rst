@@ -10,10 +10,12 @@ found while the architecture was being drawn up, before the review itself. The f
 below come from the design review of the camref plan.
 
 A second review later read the architecture and the specification only and simulated nothing. Its
-case 1 is the last row. Nothing built so far covers any row of this table. The project has the unit
-transistor and guard ring generators with their pytest tests, and ``signoff run signoff/camref.toml``,
-whose drc, lvs and pex items pass for the twelve primitive cells. Every entry in the last column is
-therefore planned, and it names the issue that will bring it or says that it is not yet in an issue.
+case 1 is the last row. The project now has the unit transistor and guard ring generators, the
+weak-inversion fit and the sizing code with their pytest tests, and ``signoff run
+signoff/camref.toml``, whose drc, lvs and pex items pass for the twelve primitive cells. Where the
+last column names ``make sizing``, the figure is from the run recorded in the document Sizing.
+Every other entry is planned, and it names the issue that will bring it or says that it is not
+yet in an issue.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +34,9 @@ therefore planned, and it names the issue that will bring it or says that it is 
      - The fine LSB stays at 2 mV and the string grows to N_F bits (nine expected). N_F and the
        coarse diode size are chosen together by the sizing code. The 3-bit configuration is kept
        as a schematic study and is not signed off.
-     - * Planned: sizing test for N_F and the coarse diode size (issue 'Sizing code: weak-inversion
-         fit and the generator's sections').
+     - * ``make sizing`` chooses N_F = 8 with a 4 x 4 / 1 coarse diode and simulates the windows
+         of the drawn sections at the 15 points (Sizing, Chosen sizes). The pytest test
+         ``test_sizing_run_reproduces_the_committed_files`` runs it again.
        * Planned: the 3-bit fine-width study (issue 'The generator, the block schematic and the code
          search').
    * - R1
@@ -80,8 +83,9 @@ therefore planned, and it names the issue that will bring it or says that it is 
      - The switches are sized for (N_F - 2) * R_on <= 0.5 * R_LSB, about 7 kOhm a switch at the
        worst corner. The search also repeats its fine search one medium level lower to step round
        a carry gap.
-     - * Planned: sizing test of the switch budget at ss -20 C (issue 'Sizing code: weak-inversion
-         fit and the generator's sections').
+     - * ``make sizing`` sizes the fine switch for the budget at all 15 points; the largest sum
+         is 0.329 LSB at ss 85 C (Sizing, Figures at the 15 corner points). The pytest test
+         ``test_switch_sum_just_past_half_an_lsb_is_refused`` refuses 0.501 LSB.
        * Planned: the coverage row with the repeated fine search (issue 'The generator, the block
          schematic and the code search').
    * - R5
@@ -147,8 +151,8 @@ therefore planned, and it names the issue that will bring it or says that it is 
      - serious
      - The fine string is placed at the bottom of the matrix, where every fine switch is an nfet
        with its source at or below 0.6 V.
-     - * Planned: sizing test of the switch budget (issue 'Sizing code: weak-inversion fit and the
-         generator's sections').
+     - * ``make sizing`` measures R_on of the nfet switches at all 15 points with the source at
+         the string's upper half (Sizing, Figures at the 15 corner points).
        * Planned: the generator with the fine string at the bottom, and the coverage row at
          ss -20 C (issue 'The generator, the block schematic and the code search').
    * - R12
@@ -166,8 +170,8 @@ therefore planned, and it names the issue that will bring it or says that it is 
        narrowly.
      - minor
      - Mirror devices of about 120 um2 bring it to about 1.9%.
-     - * Planned: device areas for mismatch (issue 'Sizing code: weak-inversion fit and the
-         generator's sections').
+     - * ``make sizing`` fits A_VT from a 40-pair tt_mm run and picks 4 x 3.75 / 8 mirror devices
+         (120 um2), with sigma over mean of I_BIAS at 1.60% by hand sum (Sizing, Mismatch).
        * Planned: 120 um2 mirror devices and the 40-sample mismatch run for mismatch_bias and
          mismatch_out (issue 'The nanoamp current reference').
    * - R14
@@ -177,9 +181,8 @@ therefore planned, and it names the issue that will bring it or says that it is 
      - minor
      - The search stays in one ngspice process per corner point, and each issue's closing note
        gives the CI time.
-     - * Planned: the pipe-mode session in ``camref/ngspice.py`` (issue 'Sizing code:
-         weak-inversion fit and the generator's sections'), with the CI run time judged against
-         its 60-minute limit.
+     - * ``camref.ngspice.Session`` keeps one process a corner for the fit and the sizing
+         checks. The CI run time is judged against its 60-minute limit in each closing note.
    * - R15
      - The kit silently changes circuits. A K = 8 core pair written with ``mult=8`` simulated as
        K = 1 and gave I_REF near 1 nA. ``m=`` multiplies but gives every copy the same mismatch
@@ -188,8 +191,9 @@ therefore planned, and it names the issue that will bring it or says that it is 
      - serious
      - Matched devices are repeated instances, and every worst case is checked at all five
        sections.
-     - * Planned: sizing tests that simulate every size at all five corners and take worst cases
-         over all five (issue 'Sizing code: weak-inversion fit and the generator's sections').
+     - * ``make sizing`` fits and simulates at all five sections and takes every worst case over
+         all five; a size that a section cannot simulate is refused. The test
+         ``test_model_error_fails`` runs the kit's model abort at ss.
        * Planned: the mismatch rows from the 40-sample run (issue 'The nanoamp current
          reference').
    * - R16
@@ -199,8 +203,9 @@ therefore planned, and it names the issue that will bring it or says that it is 
      - minor
      - Omega is taken from the fit, the nominal step is 9 mV at 27 C, and the bank stays in weak
        inversion at every level.
-     - * Planned: the weak-inversion fit and the sizing of the medium bank (issue 'Sizing code:
-         weak-inversion fit and the generator's sections').
+     - * ``make sizing`` fits n_n (1.449 for 4 / 1 and 1.568 for 4 / 8 at tt 27 C) and gives
+         simulated steps of 7.19 to 10.71 mV at every coarse level within headroom, with V_M(0)
+         at most 0.435 V (Sizing, Figures at the 15 corner points).
        * Planned: the medium_step row (issue 'The generator, the block schematic and the code
          search').
    * - R17
@@ -223,10 +228,11 @@ therefore planned, and it names the issue that will bring it or says that it is 
        fixed code, so no row would catch it. These figures are by hand calculation, not
        simulated.
      - serious (our rating)
-     - Not built yet, because the sizing code does not exist. The sizing part carries the rule.
-       The overlap between coarse windows is sized for 3 sigma of I_BIAS, coarse V_GS and
-       resistor mismatch at every corner and temperature, and the code search is run on mismatch
-       samples for targets near each window boundary.
-     - * Planned: the overlap rule and the search on mismatch samples near each window boundary
-         (issue 'Sizing code: weak-inversion fit and the generator's sections').
-       * Until then the pending row ``tests:coverage_overlap_mismatch`` stands.
+     - The overlap between coarse windows is sized for two LSBs plus 3 sigma of the fine range
+       (I_BIAS and string mismatch), the coarse diode's V_T and M_CS's V_T at every corner point.
+       The code search on mismatch samples near each window boundary is not built yet, because
+       the search does not exist.
+     - * ``make sizing`` applies the margin (25.5 to 34.5 mV) and leaves 7.1 mV of simulated
+         spare at fs -20 C (Sizing, Figures at the 15 corner points).
+       * Planned: the search on mismatch samples near each window boundary. Until then the
+         pending row ``tests:coverage_overlap_mismatch`` stands.

@@ -1,0 +1,206 @@
+import math
+
+import pytest
+
+from camref import ngspice, sizing
+from camref.kit import KitError
+from camref.weak_inversion import BOLTZMANN_OVER_CHARGE, KELVIN, Device, DiodeFit, fit_corner
+
+UNIT = Device(4.0, 1.0)
+
+
+@pytest.fixture(scope="module")
+def fitted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fit")
+    return {f.temperature: f for f in fit_corner([UNIT], "tt", folder)}
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    return sizing.size(tmp_path_factory.mktemp("sizing"), jobs=2)
+
+
+def synthetic_fit(v_tn=0.45, slope=0.038, rise=(0.0, 0.06, 0.12, 0.18, 0.24)):
+    return DiodeFit("tt", 27, UNIT, slope, slope / 0.02586, 0.02586, v_tn, 50e-9, rise)
+
+
+# Fig. 5 of the paper
+
+def test_exponential_steps_constant_and_linear_steps_grow(tmp_path):
+    exponential, linear = sizing.figure5(tmp_path)
+    mean = sum(exponential) / len(exponential)
+    assert 9e-3 < mean < 11e-3
+    assert (max(exponential) - min(exponential)) / mean <= 0.02
+    assert all(b > a for a, b in zip(linear, linear[1:]))
+    assert linear[-1] > 2 * linear[0]
+
+
+# the fit against hand figures and a second simulation
+
+def test_thermal_voltage_matches_kt_over_q(fitted):
+    hand = BOLTZMANN_OVER_CHARGE * (27 + KELVIN)
+    assert hand == pytest.approx(25.86e-3, abs=0.01e-3)
+    assert fitted[27].v_th == pytest.approx(hand, rel=0.01)
+
+
+def test_slope_body_and_threshold_against_a_second_simulation(tmp_path, fitted):
+    item = fitted[27]
+    deck = (ngspice.header("tt", 27)
+            + "I1 0 a 10n\nX1 a a 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n"
+            + "I2 0 b 20n\nX2 b b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n"
+            + "VS s 0 0.6\nI3 0 c 20n\nX3 c c s 0 sky130_fd_pr__nfet_01v8 w=4 l=1\n"
+            + ".control\nop\n" + ngspice.emit("a", "v(a)") + ngspice.emit("b", "v(b)")
+            + ngspice.emit("c", "v(c)-v(s)") + ".endc\n.end\n")
+    values = ngspice.run(deck, tmp_path)
+    a, b, c = values["a"][0], values["b"][0], values["c"][0]
+
+    n_two_currents = (b - a) / (item.v_th * math.log(2))
+    assert n_two_currents == pytest.approx(item.n, rel=0.03)
+    assert item.v_gs(20e-9) == pytest.approx(b, abs=1e-3)
+    assert item.v_gs(20e-9, source=0.6) == pytest.approx(c, abs=1e-3)
+    assert 0.1 < item.body < 0.35
+
+
+# bounds
+
+def test_worst_picks_the_same_key_in_either_order():
+    for figures in ({"ss": 1.0, "fs": 2.0}, {"fs": 2.0, "ss": 1.0}):
+        assert sizing.worst(figures) == "fs"
+        assert sizing.worst(figures, largest=False) == "ss"
+    assert sizing.worst({"tt": 1.0, "ff": 1.0}) == "ff"
+    with pytest.raises(sizing.SizingError):
+        sizing.worst({})
+
+
+def test_overlap_shortfall_takes_the_worst_window_in_either_order():
+    # level 0 misses by 5 mV, level 1 by 2 mV; the worst is the same however they lie
+    first = [(0.50, 0.795), (0.80, 1.098), (1.10, 1.30)]
+    second = [(0.50, 0.798), (0.80, 1.095), (1.10, 1.30)]
+    assert sizing.overlap_shortfall(first, 0) == pytest.approx(0.005)
+    assert sizing.overlap_shortfall(second, 0) == pytest.approx(0.005)
+
+
+def test_step_just_past_each_limit_is_refused():
+    sizing.check_steps({("tt", 27): [0.006, 0.014]})
+    with pytest.raises(sizing.SizingError, match="14.01 mV"):
+        sizing.check_steps({("tt", 27): [0.009, 0.01401]})
+    with pytest.raises(sizing.SizingError, match="5.99 mV"):
+        sizing.check_steps({("fs", -20): [0.00599, 0.009]})
+
+
+def test_switch_sum_just_past_half_an_lsb_is_refused():
+    assert sizing.check_switch_sum(8, 0.5 / 6 * 100e3, 100e3) == pytest.approx(0.5)
+    with pytest.raises(sizing.SizingError, match="0.501"):
+        sizing.check_switch_sum(8, 0.501 / 6 * 100e3, 100e3)
+
+
+def test_floor_just_past_its_limit_is_refused():
+    sizing.check_floor({("ss", -20): [0.49, 0.5]})
+    with pytest.raises(sizing.SizingError, match="0.4901"):
+        sizing.check_floor({("fs", -20): [0.4901, 0.5]})
+
+
+def test_medium_levels_rise_by_omega_steps_by_hand():
+    item = synthetic_fit()
+    ratio_step = sizing.omega(0.009, item.slope)
+    bank = [(item, r) for r in [2.0] + sizing.exponential_ratios(2.0, ratio_step)]
+    levels = sizing.medium_levels(bank[0], bank[1:], 20e-9)
+    assert sizing.steps(levels) == pytest.approx([0.009] * 5, abs=1e-6)
+
+
+def test_core_drop_is_slope_ln_k_less_body_rise():
+    item = synthetic_fit()
+    drop = sizing.core_drop(item)
+    assert drop + item.lift(drop) == pytest.approx(item.slope * math.log(sizing.K), abs=1e-9)
+    assert drop < item.slope * math.log(sizing.K)
+
+
+# failures that must be clear
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.NgspiceError, match="not on PATH"):
+        ngspice.run(ngspice.header("tt", 27) + ".end\n", tmp_path / "run")
+
+
+@pytest.mark.parametrize("line", ["camref_v = 1.2.3", "camref_v = nan", "camref_v 0.5",
+                                  "camref_v = "])
+def test_garbled_line_fails(line):
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.parse([line])
+
+
+def test_model_error_fails(tmp_path):
+    deck = (ngspice.header("ss", 27) + "I1 0 g 20n\nX1 g g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=20\n"
+            + ".control\nop\n" + ngspice.emit("v", "v(g)") + ".endc\n.end\n")
+    with pytest.raises(ngspice.NgspiceError, match="ngspice failed"):
+        ngspice.run(deck, tmp_path)
+
+
+def test_wrong_kit_fails(tmp_path):
+    with pytest.raises(KitError, match="nokit"):
+        ngspice.header("tt", 27, "nokit")
+    with pytest.raises(KitError, match="nokit"):
+        sizing.size(tmp_path, kit="nokit")
+    with pytest.raises(KitError, match="corner"):
+        ngspice.header("xx", 27)
+
+
+def test_sizes_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no sizes file"):
+        sizing.load(tmp_path / "sizes.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[fine\nbits = 8\n")
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.load(garbled)
+    short = tmp_path / "short.toml"
+    short.write_text(sizing.SIZES.read_text().replace("bits = 8", "bits = 0"))
+    with pytest.raises(sizing.SizingError, match="positive"):
+        sizing.load(short)
+
+
+def test_committed_sizes_load():
+    sizes = sizing.load()
+    assert sizes["fine"]["bits"] >= 3
+    assert len(sizes["medium"]["parallel"]) == 5
+
+
+# the committed sizes and document against a fresh run
+
+def test_sizing_run_reproduces_the_committed_files(sized):
+    assert sizing.sizes_toml(sized) == sizing.SIZES.read_text()
+    assert sizing.document(sized) == sizing.DOCUMENT.read_text()
+
+
+def test_hand_and_simulated_windows_agree(sized):
+    figures = sized.figures
+    hand = figures["hand_steps"][("tt", 27)]
+    simulated = figures["simulated_steps"][("tt", 27, 0)]
+    assert simulated == pytest.approx(hand, rel=0.05)
+    for point in sizing.POINTS:
+        assert figures["simulated_spare"][point] == pytest.approx(figures["spare"][point], abs=5e-3)
+
+
+def test_strip_resistance_against_the_kit_model_by_hand(sized):
+    # 2000 ohm/sq over the effective length and width of a 0.35 um strip, plus two heads
+    length = sized.strip_length
+    hand = 2000 * (length - 0.0592) / 0.2712 + 2 * 188.2 / (0.2712 + 1.41)
+    hand_27 = ((hand - 223.9) * (1 - 2.47e-3 * 2 + 2.7e-6 * 4)
+               + 223.9 * (1 - 4.3e-4 * 2 - 1.3e-5 * 4))
+    assert sized.figures["r_strip"][("tt", 27)] == pytest.approx(hand_27, rel=0.01)
+    assert sized.figures["r_lsb"] == pytest.approx(hand_27, rel=0.01)
+
+    # at 85 C the body loses 13.8 % by tc1 and tc2
+    body_85 = (hand - 223.9) * (1 - 2.47e-3 * 60 + 2.7e-6 * 3600)
+    assert sized.figures["r_strip"][("tt", 85)] == pytest.approx(body_85 + 223.9 * (
+        1 - 4.3e-4 * 60 - 1.3e-5 * 3600), rel=0.01)
+
+
+def test_mismatch_against_a_second_seed(tmp_path, sized):
+    from camref.weak_inversion import mismatch
+
+    core, _, _ = sized.figures["mismatch"]
+    (again,), strip = mismatch([core.device], sized.figures["strip_mismatch"].length, tmp_path,
+                               seed=23)
+    assert again.sigma_pair == pytest.approx(core.sigma_pair, rel=0.35)
+    assert strip.sigma_pair == pytest.approx(sized.figures["strip_mismatch"].sigma_pair, rel=0.35)
