@@ -1,6 +1,9 @@
 """The primitive cells that camref builds and signs off, in build order."""
 
+from .. import sizing
+from .centroid_pair import CentroidPair
 from .guard_ring import GuardedTransistor, GuardRing
+from .mirror import Mirror
 from .transistor import UnitTransistor
 
 # per-finger W and L in um: the long diode and mirror sizes, and a minimum-length switch
@@ -13,11 +16,33 @@ _TRANSISTORS = [
     UnitTransistor("pfet", 3.75, 8, 2),
 ]
 
-CELLS = _TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
+_SIZES = sizing.load()
+_CORE = _SIZES["reference"]["core"]
+_MIRROR = _SIZES["reference"]["mirror"]
+
+# the reference's pfet mirror at 4 fingers a device, once 1:1 and once with the core mirror
+# and both outputs on one gate; an nfet 1:2 at the core size covers the P+ ring and end outputs
+_MIRRORS = [
+    Mirror(_MIRROR.kind, _MIRROR.width, _MIRROR.length, "ABBA"),
+    Mirror(_MIRROR.kind, _MIRROR.width, _MIRROR.length, "ABCDDCBA"),
+    Mirror(_CORE.kind, _CORE.width, _CORE.length, "BABBAB"),
+]
+
+# the core pair at K = 8, a 1:1 pfet pair at the mirror size, and a 2 x 4 nfet pair
+_PAIRS = [
+    CentroidPair(_CORE.kind, _CORE.width, _CORE.length, ("BBB", "BAB", "BBB")),
+    CentroidPair(_MIRROR.kind, _MIRROR.width, _MIRROR.length, ("AB", "BA")),
+    CentroidPair("nfet", 1, 4, ("ABBA", "BAAB")),
+]
+
+CELLS = (_TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
+         + _MIRRORS + _PAIRS)
 
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
     GuardedTransistor: "guard_ring.spice.j2",
+    Mirror: "mirror.spice.j2",
+    CentroidPair: "centroid_pair.spice.j2",
 }
 
 
@@ -32,4 +57,5 @@ def by_name(name):
     raise KeyError(f"no primitive cell named {name!r}")
 
 
-__all__ = ["CELLS", "GuardRing", "GuardedTransistor", "UnitTransistor", "by_name", "template"]
+__all__ = ["CELLS", "CentroidPair", "GuardRing", "GuardedTransistor", "Mirror", "UnitTransistor",
+           "by_name", "template"]

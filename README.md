@@ -11,6 +11,8 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 |---|---|---|
 | unit transistor (nfet_01v8, pfet_01v8) | `camref/cells/transistor.py` | W/L = 1/4 and 4/8 um, 4 fingers of 2/0.15 (nfet), 2 fingers of 3.75/8 (pfet) |
 | P+ and N+ guard ring | `camref/cells/guard_ring.py` | a ring round each of the six unit transistors |
+| interdigitated mirror with end dummies | `camref/cells/mirror.py` | pfet 3.75/8 `ABBA` and `ABCDDCBA`, nfet 4/8 `BABBAB` |
+| common-centroid pair | `camref/cells/centroid_pair.py` | nfet 4/8 `BBB BAB BBB` (K = 8), pfet 3.75/8 `AB BA`, nfet 1/4 `ABBA BAAB` |
 
 Each unit transistor has its own body tap, and a pfet cell also has a substrate tap, so that a
 lone cell is clean in Magic's full DRC.
@@ -20,6 +22,24 @@ lone cell is clean in Magic's full DRC.
 | d, g, s | drain, gate and source, on metal1 |
 | b | body: the ptap row or ring of an nfet, the ntap row or ring in the nwell of a pfet |
 | vss | pfet cells only: the substrate tap |
+
+The mirror and the pair share the finger drawing and wiring of `camref/cells/finger_row.py`.
+In a mirror pattern, A is the diode-connected input and B, C, ... are outputs on the same gate
+and source. Each letter is a unit of two fingers round its own drain, so `ABBA` at 3.75/8 gives
+each device 4 fingers (120 um2), and `BABBAB` is a 1:2 mirror. A dummy finger at each end shares
+the diffusion and is tied to s. The pair is written as rows of A and B, top row first. Every
+finger there has its own diffusion, because A and B have separate sources, and the array gets a
+ring of dummies tied to the body, with a body tap under each row. Both generators refuse a
+pattern whose devices do not share one centroid (for example `AABB`).
+
+| port | mirror | pair |
+|---|---|---|
+| in | drain of A, which is also the common gate | |
+| out_b, out_c, ... | drains of B, C, ... | |
+| s | common source, and the dummies | |
+| da, ga, sa, db, gb, sb | | drain, gate and source of A and of B |
+| b | body ring (P+ for nfet, N+ in the nwell for pfet) | body ring, and the dummies |
+| vss | pfet cells only: the substrate tap | pfet cells only: the substrate tap |
 
 ## Use
 
