@@ -8,10 +8,13 @@ KIT = "sky130A"
 # nm; every coordinate must land on the manufacturing grid
 GRID = 5
 
-# smallest drawn sizes of the 1.8 V devices (um)
+# smallest drawn sizes of the devices we use (um)
+# The kit's xhigh_po PCell allows l = 0.5, but its body is then 0.34 um long and fails Magic's
+# P+ poly.1a width rule, so we start at 0.51.
 DEVICE_MINIMUM = {
     "nfet_01v8": {"width": 0.42, "length": 0.15},
     "pfet_01v8": {"width": 0.42, "length": 0.15},
+    "res_xhigh_po_0p35": {"width": 0.35, "length": 0.51},
 }
 
 

@@ -1,6 +1,8 @@
 """The primitive cells that camref builds and signs off, in build order."""
 
+from .. import sizing
 from .guard_ring import GuardedTransistor, GuardRing
+from .resistor_array import ResistorArray
 from .transistor import UnitTransistor
 
 # per-finger W and L in um: the long diode and mirror sizes, and a minimum-length switch
@@ -13,11 +15,24 @@ _TRANSISTORS = [
     UnitTransistor("pfet", 3.75, 8, 2),
 ]
 
-CELLS = _TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
+# the fine string, its 3-bit study configuration and the reference resistor
+_SIZES = sizing.load()
+_STRIP = _SIZES["reference"]["strip_length"]
+_FINE_SWITCH = _SIZES["fine"]["switch"]
+_SWITCH = UnitTransistor(_FINE_SWITCH.kind, _FINE_SWITCH.width, _FINE_SWITCH.length,
+                         _FINE_SWITCH.fingers)
+_RESISTORS = [
+    ResistorArray(_STRIP, _SIZES["fine"]["bits"], _SWITCH),
+    ResistorArray(_STRIP, 3, _SWITCH),
+    ResistorArray(_STRIP, 1, None, strips=_SIZES["reference"]["strips"]),
+]
+
+CELLS = _TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS] + _RESISTORS
 
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
     GuardedTransistor: "guard_ring.spice.j2",
+    ResistorArray: "resistor_array.spice.j2",
 }
 
 
@@ -32,4 +47,5 @@ def by_name(name):
     raise KeyError(f"no primitive cell named {name!r}")
 
 
-__all__ = ["CELLS", "GuardRing", "GuardedTransistor", "UnitTransistor", "by_name", "template"]
+__all__ = ["CELLS", "GuardRing", "GuardedTransistor", "ResistorArray", "UnitTransistor", "by_name",
+           "template"]

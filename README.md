@@ -11,6 +11,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 |---|---|---|
 | unit transistor (nfet_01v8, pfet_01v8) | `camref/cells/transistor.py` | W/L = 1/4 and 4/8 um, 4 fingers of 2/0.15 (nfet), 2 fingers of 3.75/8 (pfet) |
 | P+ and N+ guard ring | `camref/cells/guard_ring.py` | a ring round each of the six unit transistors |
+| binary-weighted res_xhigh_po array with end dummies | `camref/cells/resistor_array.py` | the 8-bit fine string, its 3-bit study configuration and the 34-strip reference resistor (doc/resistor_array.rst) |
 
 Each unit transistor has its own body tap, and a pfet cell also has a substrate tap, so that a
 lone cell is clean in Magic's full DRC.
