@@ -4,6 +4,7 @@ from .. import sizing
 from .centroid_pair import CentroidPair
 from .guard_ring import GuardedTransistor, GuardRing
 from .mirror import Mirror
+from .resistor_array import ResistorArray
 from .transistor import UnitTransistor
 
 # per-finger W and L in um: the long diode and mirror sizes, and a minimum-length switch
@@ -35,14 +36,26 @@ _PAIRS = [
     CentroidPair("nfet", 1, 4, ("ABBA", "BAAB")),
 ]
 
+# the fine string, its 3-bit study configuration and the reference resistor
+_STRIP = _SIZES["reference"]["strip_length"]
+_FINE_SWITCH = _SIZES["fine"]["switch"]
+_SWITCH = UnitTransistor(_FINE_SWITCH.kind, _FINE_SWITCH.width, _FINE_SWITCH.length,
+                         _FINE_SWITCH.fingers)
+_RESISTORS = [
+    ResistorArray(_STRIP, _SIZES["fine"]["bits"], _SWITCH),
+    ResistorArray(_STRIP, 3, _SWITCH),
+    ResistorArray(_STRIP, 1, None, strips=_SIZES["reference"]["strips"]),
+]
+
 CELLS = (_TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
-         + _MIRRORS + _PAIRS)
+         + _MIRRORS + _PAIRS + _RESISTORS)
 
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
     GuardedTransistor: "guard_ring.spice.j2",
     Mirror: "mirror.spice.j2",
     CentroidPair: "centroid_pair.spice.j2",
+    ResistorArray: "resistor_array.spice.j2",
 }
 
 
@@ -57,5 +70,5 @@ def by_name(name):
     raise KeyError(f"no primitive cell named {name!r}")
 
 
-__all__ = ["CELLS", "CentroidPair", "GuardRing", "GuardedTransistor", "Mirror", "UnitTransistor",
-           "by_name", "template"]
+__all__ = ["CELLS", "CentroidPair", "GuardRing", "GuardedTransistor", "Mirror", "ResistorArray",
+           "UnitTransistor", "by_name", "template"]

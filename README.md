@@ -13,6 +13,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | P+ and N+ guard ring | `camref/cells/guard_ring.py` | a ring round each of the six unit transistors |
 | interdigitated mirror with end dummies | `camref/cells/mirror.py` | pfet 3.75/8 `ABBA` and `ABCDDCBA`, nfet 4/8 `BABBAB` |
 | common-centroid pair | `camref/cells/centroid_pair.py` | nfet 4/8 `BBB BAB BBB` (K = 8), pfet 3.75/8 `AB BA`, nfet 1/4 `ABBA BAAB` |
+| binary-weighted res_xhigh_po array with end dummies | `camref/cells/resistor_array.py` | the 8-bit fine string, its 3-bit study configuration and the 34-strip reference resistor (doc/resistor_array.rst) |
 
 Each unit transistor has its own body tap, and a pfet cell also has a substrate tap, so that a
 lone cell is clean in Magic's full DRC.
