@@ -1,5 +1,7 @@
 """The primitive cells that camref builds and signs off, in build order."""
 
+from .. import sizing
+from .diode_stack import DiodeStack, TransmissionGate
 from .guard_ring import GuardedTransistor, GuardRing
 from .transistor import UnitTransistor
 
@@ -13,11 +15,21 @@ _TRANSISTORS = [
     UnitTransistor("pfet", 3.75, 8, 2),
 ]
 
-CELLS = _TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
+_SIZES = sizing.load()
+
+# the coarse stack, the medium bank, and one coarse diode with its gate on its own
+_STACKS = [
+    DiodeStack("series", [_SIZES["coarse"]["diode"]] * _SIZES["coarse"]["diodes"]),
+    DiodeStack("parallel", _SIZES["medium"]["parallel"], _SIZES["medium"]["cs"]),
+    DiodeStack("series", [_SIZES["coarse"]["diode"]]),
+]
+
+CELLS = _TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS] + _STACKS
 
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
     GuardedTransistor: "guard_ring.spice.j2",
+    DiodeStack: "diode_stack.spice.j2",
 }
 
 
@@ -32,4 +44,5 @@ def by_name(name):
     raise KeyError(f"no primitive cell named {name!r}")
 
 
-__all__ = ["CELLS", "GuardRing", "GuardedTransistor", "UnitTransistor", "by_name", "template"]
+__all__ = ["CELLS", "DiodeStack", "GuardRing", "GuardedTransistor", "TransmissionGate", "UnitTransistor",
+           "by_name", "template"]

@@ -11,6 +11,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 |---|---|---|
 | unit transistor (nfet_01v8, pfet_01v8) | `camref/cells/transistor.py` | W/L = 1/4 and 4/8 um, 4 fingers of 2/0.15 (nfet), 2 fingers of 3.75/8 (pfet) |
 | P+ and N+ guard ring | `camref/cells/guard_ring.py` | a ring round each of the six unit transistors |
+| weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (doc/diode_stack.rst) |
 
 Each unit transistor has its own body tap, and a pfet cell also has a substrate tap, so that a
 lone cell is clean in Magic's full DRC.
@@ -20,6 +21,9 @@ lone cell is clean in Magic's full DRC.
 | d, g, s | drain, gate and source, on metal1 |
 | b | body: the ptap row or ring of an nfet, the ntap row or ring in the nwell of a pfet |
 | vss | pfet cells only: the substrate tap |
+
+The diode stack has the ports `top`, `bottom`, `bit0` to `bitN-1`, their complements `bit0_n` to
+`bitN-1_n`, `vdd` (the N+ ring of its gates' pfets) and `vss` (its P+ ring and the substrate).
 
 ## Use
 
