@@ -2,6 +2,7 @@
 
 from .. import sizing
 from .centroid_pair import CentroidPair
+from .diode_stack import DiodeStack, TransmissionGate
 from .guard_ring import GuardedTransistor, GuardRing
 from .mirror import Mirror
 from .resistor_array import ResistorArray
@@ -47,8 +48,15 @@ _RESISTORS = [
     ResistorArray(_STRIP, 1, None, strips=_SIZES["reference"]["strips"]),
 ]
 
+# the coarse stack, the medium bank, and one coarse diode with its gate on its own
+_STACKS = [
+    DiodeStack("series", [_SIZES["coarse"]["diode"]] * _SIZES["coarse"]["diodes"]),
+    DiodeStack("parallel", _SIZES["medium"]["parallel"], _SIZES["medium"]["cs"]),
+    DiodeStack("series", [_SIZES["coarse"]["diode"]]),
+]
+
 CELLS = (_TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
-         + _MIRRORS + _PAIRS + _RESISTORS)
+         + _MIRRORS + _PAIRS + _RESISTORS + _STACKS)
 
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
@@ -56,6 +64,7 @@ TEMPLATES = {
     Mirror: "mirror.spice.j2",
     CentroidPair: "centroid_pair.spice.j2",
     ResistorArray: "resistor_array.spice.j2",
+    DiodeStack: "diode_stack.spice.j2",
 }
 
 
@@ -70,5 +79,5 @@ def by_name(name):
     raise KeyError(f"no primitive cell named {name!r}")
 
 
-__all__ = ["CELLS", "CentroidPair", "GuardRing", "GuardedTransistor", "Mirror", "ResistorArray",
-           "UnitTransistor", "by_name", "template"]
+__all__ = ["CELLS", "CentroidPair", "DiodeStack", "GuardRing", "GuardedTransistor", "Mirror",
+           "ResistorArray", "TransmissionGate", "UnitTransistor", "by_name", "template"]

@@ -14,6 +14,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | interdigitated mirror with end dummies | `camref/cells/mirror.py` | pfet 3.75/8 `ABBA` and `ABCDDCBA`, nfet 4/8 `BABBAB` |
 | common-centroid pair | `camref/cells/centroid_pair.py` | nfet 4/8 `BBB BAB BBB` (K = 8), pfet 3.75/8 `AB BA`, nfet 1/4 `ABBA BAAB` |
 | binary-weighted res_xhigh_po array with end dummies | `camref/cells/resistor_array.py` | the 8-bit fine string, its 3-bit study configuration and the 34-strip reference resistor (doc/resistor_array.rst) |
+| weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (doc/diode_stack.rst) |
 
 Each unit transistor has its own body tap, and a pfet cell also has a substrate tap, so that a
 lone cell is clean in Magic's full DRC.
@@ -41,6 +42,8 @@ pattern whose devices do not share one centroid (for example `AABB`).
 | da, ga, sa, db, gb, sb | | drain, gate and source of A and of B |
 | b | body ring (P+ for nfet, N+ in the nwell for pfet) | body ring, and the dummies |
 | vss | pfet cells only: the substrate tap | pfet cells only: the substrate tap |
+The diode stack has the ports `top`, `bottom`, `bit0` to `bitN-1`, their complements `bit0_n` to
+`bitN-1_n`, `vdd` (the N+ ring of its gates' pfets) and `vss` (its P+ ring and the substrate).
 
 ## Use
 
