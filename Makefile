@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build signoff test sizing clean
+.PHONY: all install build rules signoff test sizing clean
 
 all: install build signoff
 
@@ -11,6 +12,12 @@ install:
 build:
 	rm -rf build
 	$(PYTHON) -m camref.build --out build --jobs $(JOBS)
+
+# the guard-ring rule on every built layout; no layout at all is a failure
+rules:
+	@set -- build/gds/*.gds; \
+	if [ ! -f "$$1" ]; then echo "rules: no layout in build/gds" >&2; exit 1; fi; \
+	$(PYTHON_EXE) camref/rules.py "$$@"
 
 signoff:
 	signoff run signoff/camref.toml

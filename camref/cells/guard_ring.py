@@ -110,20 +110,29 @@ class GuardedTransistor:
         return {**self.transistor.netlist_context(), "name": self.name, "tap": self.tap}
 
     def layout(self):
-        layout = Layout(self.name)
-        device = draw_device(layout, self.transistor, 0, 0)
-        box = device["bbox"]
-        ring = GuardRing(self.tap, tuple(value / 1000 for value in
-                                         (box.x0, box.y0, box.x1, box.y1)), self.transistor.kit)
-        body = ring.draw(layout)
-        layout.label("d", "metal1", device["d"])
-        layout.label("g", "metal1", device["g"])
-        layout.label("s", "metal1", device["s"])
-        layout.label("b", "metal1", body)
-        if self.tap == "ntap":
-            well = ring.outer.grown(WELL_ENCLOSURE)
-            layout.shapes.insert(0, ("nwell", well))
-            substrate = draw_tap_row(layout, "nfet", well.y0 - WELL_TO_SUBSTRATE_TAP,
-                                     x0=well.x0, x1=well.x1)
-            layout.label("vss", "metal1", substrate)
-        return layout
+        return draw_ringed(Layout(self.name), self.transistor)
+
+
+def draw_ringed(layout, transistor):
+    """Paint `transistor` inside the ring of its body's tap type and label its ports.
+
+    A pfet's ring lies in an nwell drawn round it, and a substrate tap row under the well gives
+    the vss port.
+    """
+    tap = "ptap" if transistor.kind == "nfet" else "ntap"
+    device = draw_device(layout, transistor, 0, 0)
+    box = device["bbox"]
+    ring = GuardRing(tap, tuple(value / 1000 for value in (box.x0, box.y0, box.x1, box.y1)),
+                     transistor.kit)
+    body = ring.draw(layout)
+    layout.label("d", "metal1", device["d"])
+    layout.label("g", "metal1", device["g"])
+    layout.label("s", "metal1", device["s"])
+    layout.label("b", "metal1", body)
+    if tap == "ntap":
+        well = ring.outer.grown(WELL_ENCLOSURE)
+        layout.shapes.insert(0, ("nwell", well))
+        substrate = draw_tap_row(layout, "nfet", well.y0 - WELL_TO_SUBSTRATE_TAP,
+                                 x0=well.x0, x1=well.x1)
+        layout.label("vss", "metal1", substrate)
+    return layout

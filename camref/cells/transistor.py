@@ -71,21 +71,10 @@ class UnitTransistor:
                 "width": self.width, "length": self.length, "fingers": self.fingers}
 
     def layout(self):
-        layout = Layout(self.name)
-        device = draw_device(layout, self, 0, 0)
-        tap = draw_tap_row(layout, self.kind, device["body_row"])
-        layout.label("d", "metal1", device["d"])
-        layout.label("g", "metal1", device["g"])
-        layout.label("s", "metal1", device["s"])
-        layout.label("b", "metal1", tap)
-        if self.kind == "pfet":
-            well = Rect(device["diff"].x0, tap.y0, device["diff"].x1, device["diff"].y1)
-            well = well.union(layout.bbox(["nsd"])).grown(WELL_ENCLOSURE)
-            layout.shapes.insert(0, ("nwell", well))
-            substrate = draw_tap_row(layout, "nfet", well.y0 - WELL_TO_SUBSTRATE_TAP,
-                                     x0=well.x0, x1=well.x1)
-            layout.label("vss", "metal1", substrate)
-        return layout
+        # imported here because guard_ring.py builds on this module
+        from .guard_ring import draw_ringed
+
+        return draw_ringed(Layout(self.name), self)
 
 
 def _tag(value):

@@ -1,0 +1,412 @@
+import os
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from camref import cells
+from camref.build import main as build, write_layout
+from camref.cells import GuardedTransistor, UnitTransistor
+
+RULES = Path(__file__).resolve().parent.parent / "camref" / "rules.py"
+GRID = 5
+
+# sky130A GDS layers, written out here rather than taken from the script under test
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLY_RESISTOR = (66, 13)
+URPM = (79, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+METAL1 = (68, 20)
+
+
+def python_exe():
+    path = os.environ.get("PYTHON_EXE")
+    if not path or not shutil.which(path):
+        pytest.fail(f"PYTHON_EXE ({path!r}) is not set or not found, and the rule script runs under it")
+    return path
+
+
+def rules(*paths, python=None):
+    command = [*(python or [python_exe()]), str(RULES), *(str(path) for path in paths)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    return result.returncode, result.stdout + result.stderr
+
+
+def passes(*paths):
+    code, output = rules(*paths)
+    assert code == 0, output
+    assert output.count(": pass") == len(paths), output
+    return output
+
+
+def fails(*paths, says):
+    code, output = rules(*paths)
+    assert code != 0, output
+    for text in [says] if isinstance(says, str) else says:
+        assert text in output, output
+    return output
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("rules_build")
+    assert build(["--out", str(out), "--jobs", "2"]) == 0
+    return out / "gds"
+
+
+# editing a built GDS
+def edit(source, target, change=None):
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    if change:
+        change(layout, top)
+    layout.write(str(target))
+    return target
+
+
+def region(layout, top, layer):
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def put(layout, top, layer, shapes):
+    index = layout.layer(*layer)
+    top.shapes(index).clear()
+    top.shapes(index).insert(shapes)
+
+
+def ring_of(layout, top):
+    """The one closed tap ring: its outer box and its opening."""
+    rings = [polygon for polygon in region(layout, top, TAP).each() if polygon.holes()]
+    assert len(rings) == 1
+    opening = db.Polygon(list(rings[0].each_point_hole(0))).bbox()
+    return rings[0].bbox(), opening
+
+
+# hand-drawn cases, in nm
+class Case:
+    def __init__(self, cell="case"):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(cell)
+
+    def paint(self, layer, shapes):
+        self.top.shapes(self.layout.layer(*layer)).insert(shapes)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.paint(layer, db.Box(x0, y0, x1, y1))
+
+    def fet(self, kind, x, y):
+        """A 1 um square diffusion under one gate, with its implant."""
+        diff = db.Box(x, y, x + 1000, y + 1000)
+        self.paint(DIFF, diff)
+        self.box(POLY, x + 400, y - 150, x + 600, y + 1150)
+        self.paint(NSDM if kind == "nfet" else PSDM, diff.enlarged(125, 125))
+
+    def ring(self, kind, opening, width=410):
+        tap = db.Region(opening.enlarged(width, width)) - db.Region(opening)
+        implant = (db.Region(opening.enlarged(width + 125, width + 125))
+                   - db.Region(opening.enlarged(-125, -125)))
+        self.paint(TAP, tap)
+        self.paint(PSDM if kind == "ptap" else NSDM, implant)
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def guarded_pair(path, order):
+    """Two nfets 6 um apart, each in a P+ ring where `order` says True."""
+    case = Case()
+    for index, guarded in enumerate(order):
+        x = index * 6000
+        case.fet("nfet", x, 0)
+        if guarded:
+            case.ring("ptap", db.Box(x - 500, -500, x + 1500, 1500))
+    return case.write(path)
+
+
+# built primitives
+def test_every_built_primitive_passes(built):
+    layouts = sorted(built.glob("*.gds"))
+    assert len(layouts) == len(cells.CELLS)
+    output = passes(*layouts)
+    for cell in cells.CELLS:
+        assert f"{cell.name}: pass, 1 " in output
+
+
+def test_unit_transistor_carries_a_closed_ring():
+    for transistor in [cell for cell in cells.CELLS if isinstance(cell, UnitTransistor)]:
+        layout = transistor.layout()
+        tap = "psd" if transistor.kind == "nfet" else "nsd"
+        assert len(layout.on(tap)) == 4
+        assert layout.ports == transistor.ports
+        if transistor.kind == "pfet":
+            well = layout.on("nwell")[0]
+            ring = layout.bbox([tap])
+            assert well.x0 < ring.x0 and well.y0 < ring.y0 and well.x1 > ring.x1 and well.y1 > ring.y1
+            assert layout.on("psd")[0].y1 < well.y0
+
+
+# a ring with a gap
+@pytest.mark.parametrize("name", ["ring_ptap_nfet_w1_l4_f1", "unit_pfet_w1_l4_f1"])
+@pytest.mark.parametrize("side", ["bottom", "left"])
+def test_ring_with_one_grid_step_gap_fails(built, tmp_path, name, side):
+    def cut(width):
+        def change(layout, top):
+            outer, opening = ring_of(layout, top)
+            if side == "bottom":
+                slot = db.Box(opening.center().x, outer.bottom, opening.center().x + width, opening.bottom)
+            else:
+                slot = db.Box(outer.left, opening.center().y, opening.left, opening.center().y + width)
+            put(layout, top, TAP, region(layout, top, TAP) - db.Region(slot))
+        return change
+
+    passes(edit(built / f"{name}.gds", tmp_path / "whole.gds", cut(0)))
+    kind = "nfet" if "nfet" in name else "pfet"
+    ring = "P+" if kind == "nfet" else "N+"
+    fails(edit(built / f"{name}.gds", tmp_path / "gap.gds", cut(GRID)),
+          says=[f"{name}: {kind} at", f"is not inside a closed {ring} ring"])
+
+
+# a device just outside its opening
+@pytest.mark.parametrize("name, side", [("ring_ptap_nfet_w1_l4_f1", "left"),
+                                        ("ring_ptap_nfet_w2_l0p15_f4", "right"),
+                                        ("unit_pfet_w1_l4_f1", "right"),
+                                        ("ring_ntap_pfet_w3p75_l8_f2", "left")])
+def test_diffusion_one_grid_step_past_the_opening_fails(built, tmp_path, name, side):
+    def reach(past):
+        def change(layout, top):
+            _, opening = ring_of(layout, top)
+            diff = region(layout, top, DIFF).bbox()
+            grown = {
+                "left": db.Box(opening.left - past, diff.bottom, diff.right, diff.top),
+                "right": db.Box(diff.left, diff.bottom, opening.right + past, diff.top),
+            }[side]
+            put(layout, top, DIFF, db.Region(grown))
+        return change
+
+    passes(edit(built / f"{name}.gds", tmp_path / "edge.gds", reach(0)))
+    kind = "nfet" if "nfet" in name else "pfet"
+    ring = "P+" if kind == "nfet" else "N+"
+    fails(edit(built / f"{name}.gds", tmp_path / "past.gds", reach(GRID)),
+          says=[f"{name}: {kind} at", f"is not inside a closed {ring} ring"])
+
+
+# a pfet whose N+ ring leaves its nwell
+@pytest.mark.parametrize("name", ["ring_ntap_pfet_w1_l4_f1", "unit_pfet_w3p75_l8_f2"])
+def test_pfet_ring_outside_its_own_nwell_fails(built, tmp_path, name):
+    source = built / f"{name}.gds"
+
+    def well(shapes):
+        def change(layout, top):
+            outer, opening = ring_of(layout, top)
+            put(layout, top, NWELL, shapes(outer, opening))
+        return change
+
+    passes(edit(source, tmp_path / "exact.gds", well(lambda outer, opening: db.Region(outer))))
+
+    says = "has its closed N+ ring outside its own nwell"
+    fails(edit(source, tmp_path / "short.gds",
+               well(lambda outer, opening: db.Region(outer.enlarged(0, -GRID)))), says=says)
+    fails(edit(source, tmp_path / "opening.gds",
+               well(lambda outer, opening: db.Region(opening))), says=says)
+
+    # the ring in a well of its own, 100 nm from the device's well
+    def split(outer, opening):
+        device_well = db.Region(opening.enlarged(-200, -200))
+        ring_well = db.Region(outer.enlarged(250, 250)) - db.Region(opening.enlarged(-100, -100))
+        return device_well + ring_well
+
+    fails(edit(source, tmp_path / "split.gds", well(split)), says=says)
+
+
+# a ring of the other tap type
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_device_in_a_ring_of_the_other_tap_type_fails(tmp_path, kind):
+    cell = GuardedTransistor(UnitTransistor(kind, 1, 4))
+    ring = {"nfet": "P+", "pfet": "N+"}[kind]
+
+    # the ring holds the cell's only taps of its type, and a pfet's substrate row is already P+
+    swap = {"psd": "nsd", "psc": "nsc"} if kind == "nfet" else {"nsd": "psd", "nsc": "psc"}
+    layout = cell.layout()
+    swapped = replace(layout, shapes=[(swap.get(layer, layer), rect) for layer, rect in layout.shapes])
+    faulty = SimpleNamespace(name=cell.name, layout=lambda: swapped)
+
+    passes(write_layout(cell, tmp_path / "plain"))
+    fails(write_layout(faulty, tmp_path / "swapped"),
+          says=f"{kind} at (2.290, 0.500) um is not inside a closed {ring} ring")
+
+
+# drawn cases
+@pytest.mark.parametrize("order", [(True, False), (False, True)])
+def test_bare_nfet_is_found_in_either_order(tmp_path, order):
+    output = fails(guarded_pair(tmp_path / "pair.gds", order), says="is not inside a closed P+ ring")
+    bare = order.index(False)
+    assert output.count("is not inside") == 1
+    assert f"nfet at ({bare * 6 + 0.5:.3f}, 0.500) um" in output
+    passes(guarded_pair(tmp_path / "both.gds", (True, True)))
+
+
+@pytest.mark.parametrize("order", ["good first", "bad first"])
+def test_any_failing_layout_fails_the_run(built, tmp_path, order):
+    good = built / "unit_nfet_w1_l4_f1.gds"
+    bad = guarded_pair(tmp_path / "pair.gds", (True, False))
+    paths = [good, bad] if order == "good first" else [bad, good]
+    output = fails(*paths, says="case: nfet at (6.500, 0.500) um")
+    assert "unit_nfet_w1_l4_f1: pass" in output
+
+
+def test_devices_sharing_an_opening_are_one_group(tmp_path):
+    case = Case()
+    case.fet("nfet", 0, 0)
+    case.fet("nfet", 2000, 0)
+    case.ring("ptap", db.Box(-500, -500, 3500, 1500))
+    assert "2 nfet in 1 P+ ring" in passes(case.write(tmp_path / "shared.gds"))
+    passes(guarded_pair(tmp_path / "apart.gds", (True, True)))
+    assert "2 nfet in 2 P+ rings" in passes(tmp_path / "apart.gds")
+
+
+@pytest.mark.parametrize("inner, outer", [("ptap", "ntap"), ("ntap", "ptap"), ("ptap", "ptap")])
+def test_nested_rings_pass_in_either_order(tmp_path, inner, outer):
+    case = Case()
+    case.fet("nfet", 0, 0)
+    case.ring(inner, db.Box(-500, -500, 1500, 1500))
+    case.ring(outer, db.Box(-2000, -2000, 3000, 3000))
+    assert "1 nfet in 1 P+ ring" in passes(case.write(tmp_path / "nested.gds"))
+
+
+def test_xhigh_po_over_diffusion_is_not_a_device(tmp_path):
+    def draw(markers):
+        case = Case()
+        case.fet("nfet", 0, 0)
+        case.ring("ptap", db.Box(-500, -500, 1500, 1500))
+
+        # the layers Magic writes for an xhigh_po body with its contact heads
+        case.box(DIFF, 5000, 0, 6000, 3000)
+        case.box(NSDM, 4875, -125, 6125, 3125)
+        case.box(POLY, 5000, 500, 5350, 2500)
+        if markers:
+            case.box(POLY_RESISTOR, 5000, 920, 5350, 2080)
+            case.box(URPM, 4540, 300, 5810, 2700)
+            case.box(PSDM, 4890, 390, 5460, 2610)
+        return case.write(tmp_path / f"resistor_{markers}.gds")
+
+    passes(draw(markers=True))
+    fails(draw(markers=False), says="nfet at (5.500, 1.500) um is not inside a closed P+ ring")
+
+
+def test_resistor_only_cell_passes_and_empty_cell_fails(tmp_path):
+    case = Case()
+    case.box(POLY, 0, 0, 350, 2000)
+    case.box(POLY_RESISTOR, 0, 420, 350, 1580)
+    case.box(URPM, -460, -200, 810, 2200)
+    assert "no nfet or pfet" in passes(case.write(tmp_path / "resistor.gds"))
+
+    case = Case()
+    case.box(METAL1, 0, 0, 1000, 1000)
+    fails(case.write(tmp_path / "metal.gds"), says="no nfet, pfet or poly resistor found")
+
+    fails(Case().write(tmp_path / "blank.gds"), says="no nfet, pfet or poly resistor found")
+
+
+def test_gate_straddling_an_nwell_edge_fails(tmp_path):
+    case = Case()
+    case.fet("pfet", 0, 0)
+    case.ring("ntap", db.Box(-500, -500, 1500, 1500))
+    case.box(NWELL, -1200, -1200, 2200, 2200)
+    passes(case.write(tmp_path / "covered.gds"))
+
+    case.top.shapes(case.layout.layer(*NWELL)).clear()
+    case.box(NWELL, 495, -1200, 2200, 2200)
+    fails(case.write(tmp_path / "straddled.gds"), says="is neither an nfet")
+
+
+def test_nfet_ring_in_an_nwell_fails(tmp_path):
+    def draw(well_width):
+        case = Case()
+        case.fet("nfet", 0, 0)
+        case.ring("ptap", db.Box(-500, -500, 1500, 1500))
+        if well_width:
+            well = db.Region(db.Box(-500, -500, 1500, 1500).enlarged(well_width, well_width))
+            case.paint(NWELL, well - db.Region(db.Box(-500, -500, 1500, 1500)))
+        return case.write(tmp_path / f"well_{well_width}.gds")
+
+    passes(draw(0))
+    fails(draw(1000), says="nfet at (0.500, 0.500) um is not inside a closed P+ ring")
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+@pytest.mark.parametrize("implants", ["halves", "none"])
+def test_ring_without_its_implant_all_round_is_open(tmp_path, kind, implants):
+    case = Case()
+    case.fet(kind, 0, 0)
+    opening = db.Box(-500, -500, 1500, 1500)
+    case.paint(TAP, db.Region(opening.enlarged(410, 410)) - db.Region(opening))
+    if kind == "pfet":
+        case.paint(NWELL, opening.enlarged(1000, 1000))
+    if implants == "halves":
+        own, other = (PSDM, NSDM) if kind == "nfet" else (NSDM, PSDM)
+        case.box(own, -1035, -1035, 500, 2035)
+        case.box(other, 500, -1035, 2035, 2035)
+    ring = "P+" if kind == "nfet" else "N+"
+    fails(case.write(tmp_path / "ring.gds"),
+          says=f"{kind} at (0.500, 0.500) um is not inside a closed {ring} ring")
+
+
+# inputs it cannot read
+def test_missing_gds_fails(tmp_path):
+    fails(tmp_path / "absent.gds", says="no such file")
+
+
+def test_no_gds_argument_fails():
+    code, output = rules()
+    assert code != 0 and "usage" in output
+
+
+@pytest.mark.parametrize("content, says", [
+    (b"", "empty file"),
+    (bytes(range(256)) * 8, "not a GDS stream"),
+    (b"\x00\x06\x00\x02\x00\x03" + bytes(range(7, 256)) * 4, "unreadable GDS"),
+    (b"ring_ptap_nfet_w1_l4_f1\n", "not a GDS stream"),
+])
+def test_garbled_gds_fails(tmp_path, content, says):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(content)
+    fails(path, says=says)
+
+
+def test_truncated_gds_fails(built, tmp_path):
+    data = (built / "ring_ptap_nfet_w1_l4_f1.gds").read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(data[:len(data) // 2])
+    fails(path, says="unreadable GDS")
+    path.write_bytes(data)
+    passes(path)
+
+
+def test_gds_with_no_or_two_top_cells_fails(tmp_path):
+    layout = db.Layout()
+    layout.write(str(tmp_path / "none.gds"))
+    fails(tmp_path / "none.gds", says="no top cell")
+
+    case = Case("first")
+    case.fet("nfet", 0, 0)
+    case.ring("ptap", db.Box(-500, -500, 1500, 1500))
+    passes(case.write(tmp_path / "one.gds"))
+    case.layout.create_cell("second")
+    fails(case.write(tmp_path / "two.gds"), says="2 top cells")
+
+
+def test_missing_klayout_module_fails(built):
+    # -S drops site-packages, where the klayout module lives
+    code, output = rules(built / "unit_nfet_w1_l4_f1.gds", python=[python_exe(), "-S"])
+    assert code != 0 and "klayout Python module is missing" in output

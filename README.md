@@ -12,13 +12,15 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | unit transistor (nfet_01v8, pfet_01v8) | `camref/cells/transistor.py` | W/L = 1/4 and 4/8 um, 4 fingers of 2/0.15 (nfet), 2 fingers of 3.75/8 (pfet) |
 | P+ and N+ guard ring | `camref/cells/guard_ring.py` | a ring round each of the six unit transistors |
 
-Each unit transistor has its own body tap, and a pfet cell also has a substrate tap, so that a
-lone cell is clean in Magic's full DRC.
+Every transistor cell has its body tap drawn as a closed ring of its tap type round the device,
+and a pfet cell also has a substrate tap row outside its nwell, so that a lone cell is clean in
+Magic's full DRC. The unit transistor and its ring cell of the same size therefore have the same
+geometry and differ only in name.
 
 | port | unit transistor and ring cell |
 |---|---|
 | d, g, s | drain, gate and source, on metal1 |
-| b | body: the ptap row or ring of an nfet, the ntap row or ring in the nwell of a pfet |
+| b | body: the ptap ring of an nfet, or the ntap ring in the nwell of a pfet |
 | vss | pfet cells only: the substrate tap |
 
 ## Use
@@ -28,6 +30,9 @@ On a fresh machine with the tools below, from the project's root:
     make          # installs the package, builds every netlist and layout into build/, runs signoff
     make test     # runs the tests
 
+`make rules` runs the guard-ring rule script on every layout in `build/gds/` and fails when any
+layout fails or when there is none. CI runs it right after `make build`.
+
 The project needs Magic, Netgen, ngspice and KLayout on PATH, the SKY130 PDK in `$PDK_ROOT`, and
 the sign-off command `signoff`. `make` ends with `signoff run signoff/camref.toml`. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
@@ -35,3 +40,43 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item i
 
 The files under `signoff/` named in the lock (`camref.limits.toml`, the specification) are never
 edited here.
+
+## Guard-ring rule
+
+Extraction cannot see a missing guard ring, so `camref/rules.py` checks the rings on the GDS. It is
+a standalone KLayout Python script that needs only the `klayout` module:
+
+    $PYTHON_EXE camref/rules.py build/gds/*.gds
+
+It flattens the one top cell of each GDS and works on the layers that Magic writes for sky130A.
+
+| layer | GDS | used as |
+|---|---|---|
+| nwell | 64/20 | well |
+| diff | 65/20 | transistor diffusion |
+| tap | 65/44 | ring |
+| poly | 66/20 | gate where it crosses diff |
+| poly resistor | 66/13 | resistor body, never a gate |
+| rpm, urpm | 86/20, 79/20 | poly resistor implants |
+| nsdm, psdm | 93/44, 94/20 | N+ and P+ implants |
+
+An nfet is gate poly over diffusion with N+ implant outside every nwell, and a pfet is gate poly
+over diffusion with P+ implant inside an nwell. A ring is closed when its tap polygon has a hole,
+and a device is in the ring when its whole diffusion lies in that hole (touching the inner edge is
+allowed). Every nfet must lie in a closed P+ ring (tap under P+ implant, outside every nwell), and
+every pfet in a closed N+ ring (tap under N+ implant) that lies wholly in the nwell holding the
+pfet's gate. Devices in the same opening make one group. Poly that carries the 66/13 marker and lies
+wholly in rpm or urpm is a P+ poly resistor and is left out, as is any poly under 66/13. Magic
+writes a res_xhigh_po as poly with 66/13 over its body and with urpm and psdm round it.
+
+The script prints one line per violation, for example
+
+    unit_nfet_w1_l4_f1: nfet at (2.290, 0.500) um is not inside a closed P+ ring
+
+and otherwise a pass line such as `unit_nfet_w1_l4_f1: pass, 1 nfet in 1 P+ ring`. It exits 1 on
+any violation and on a file it cannot read (missing, empty, not GDS, truncated, no top cell or more
+than one top cell), and 2 when klayout cannot be imported. A gate that is neither an nfet nor a pfet
+(a gate across an nwell edge, say) is a violation, because its ring cannot be judged. A layout with
+no transistor fails unless it holds a poly resistor body, because a layout in which nothing at all
+is recognised most likely comes from the wrong layers or the wrong file, while a resistor array
+legitimately has no transistor and needs no ring.
