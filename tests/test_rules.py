@@ -10,7 +10,7 @@ import pytest
 
 from camref import cells
 from camref.build import main as build, write_layout
-from camref.cells import GuardedTransistor, UnitTransistor
+from camref.cells import GuardedTransistor, ResistorArray, UnitTransistor
 
 RULES = Path(__file__).resolve().parent.parent / "camref" / "rules.py"
 GRID = 5
@@ -140,7 +140,11 @@ def test_every_built_primitive_passes(built):
     assert len(layouts) == len(cells.CELLS)
     output = passes(*layouts)
     for cell in cells.CELLS:
-        assert f"{cell.name}: pass, 1 " in output
+        line = next(line for line in output.splitlines() if line.startswith(f"{cell.name}: "))
+        assert line.startswith(f"{cell.name}: pass, ")
+        # only an array of poly resistors may hold no transistor
+        assert (" in 1 " in line) != ("no nfet or pfet" in line)
+        assert ("no nfet or pfet" in line) == (isinstance(cell, ResistorArray) and cell.switch is None)
 
 
 def test_unit_transistor_carries_a_closed_ring():
