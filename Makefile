@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules signoff test sizing clean
+.PHONY: all install build rules signoff test sizing characterise clean
 
 all: install build signoff
 
@@ -24,6 +24,9 @@ signoff:
 
 sizing:
 	$(PYTHON) -m camref.sizing --out build/sizing --write
+
+characterise:
+	$(PYTHON) -m camref.characterise --out build/characterise --write
 
 test:
 	$(PYTHON) -m pytest -q

@@ -11,9 +11,10 @@ below come from the design review of the camref plan.
 
 A second review later read the architecture and the specification only and simulated nothing. Its
 case 1 is the last row. The project now has the unit transistor and guard ring generators, the
-weak-inversion fit and the sizing code with their pytest tests, and ``signoff run
-signoff/camref.toml``, whose drc, lvs and pex items pass for the twelve primitive cells. Where the
-last column names ``make sizing``, the figure is from the run recorded in the document Sizing.
+weak-inversion fit, the sizing code and the current reference with their pytest tests, and
+``signoff run signoff/camref.toml``, whose drc, lvs and pex items pass for the primitive cells.
+Where the last column names ``make sizing`` or ``make characterise``, the figure is from the run
+recorded in the document Sizing or Current reference.
 Every other entry is planned, and it names the issue that will bring it or says that it is not
 yet in an issue.
 
@@ -104,7 +105,10 @@ yet in an issue.
      - The final value comes from an operating point at the same code with the core in its on
        state. The run lasts 10 ms after a 10 us supply ramp, and settle_ms is the last time vref
        lies outside the 1% band. The architecture no longer calls the zero state stable.
-     - * Planned: the startup bench with these rules (issue 'The nanoamp current reference').
+     - * ``make characterise`` runs the reference's start-up bench by these rules at the 15
+         points; every output settles within 37 us (Current reference, Figures at the 15 corner
+         points). The block's startup bench at the picked codes is planned (issue 'The generator,
+         the block schematic and the code search').
        * Planned, not yet in an issue: the startup_open fault.
    * - R7
      - A fault that shorts the fine LSB escapes both checks. The steps become 4 mV and the worst
@@ -139,8 +143,10 @@ yet in an issue.
      - serious
      - Every logic pfet has L of at least 0.5 um, and each branch is budgeted at ff and fs 85 C.
        The crossing study runs the resistor at its low and high corners with tc1 applied by hand.
-     - * Planned: logic and start-up pfets with L >= 0.5 um (issue 'The nanoamp current
-         reference').
+     - * The reference's start-up branch has no pfet, and every pfet of the reference has L of
+         at least 0.5 um (pytest ``test_netlist_repeats_instances``). Its standing current is at most
+         5.9 pA (Current reference, Figures at the 15 corner points). The logic pfets are planned
+         with the generator (issue 'The generator, the block schematic and the code search').
        * Planned: the supply row at every corner from the calibration bench (issue 'The generator,
          the block schematic and the code search').
        * Planned, not yet in an issue: the crossing study.
@@ -161,7 +167,8 @@ yet in an issue.
        864 mV to 795 mV.
      - minor
      - Both mirror outputs are self-cascoded.
-     - * Planned: the self-cascoded outputs (issue 'The nanoamp current reference').
+     - * ``make characterise``: both self-cascoded outputs move by at most 0.045% from 0 to 1.2 V
+         at every point (Current reference, Figures at the 15 corner points).
        * Planned: the bias row at every picked code (issue 'The generator, the block schematic and
          the code search').
    * - R13
@@ -172,8 +179,9 @@ yet in an issue.
      - Mirror devices of about 120 um2 bring it to about 1.9%.
      - * ``make sizing`` fits A_VT from a 40-pair tt_mm run and picks 4 x 3.75 / 8 mirror devices
          (120 um2), with sigma over mean of I_BIAS at 1.60% by hand sum (Sizing, Mismatch).
-       * Planned: 120 um2 mirror devices and the 40-sample mismatch run for mismatch_bias and
-         mismatch_out (issue 'The nanoamp current reference').
+       * ``make characterise``: 120 um2 mirror devices and a 40-sample tt_mm run give sigma over
+         mean of 1.87% (output A) and 1.85% (output B) (Current reference, Mismatch). The block's
+         mc bench is planned (issue 'The generator, the block schematic and the code search').
    * - R14
      - Each ngspice process spends 4 to 5 s loading the kit and an operating point takes 17 to
        40 ms. The search then costs 6 to 14 CPU minutes over the 15 corner points and the whole
@@ -194,8 +202,9 @@ yet in an issue.
      - * ``make sizing`` fits and simulates at all five sections and takes every worst case over
          all five; a size that a section cannot simulate is refused. The test
          ``test_model_error_fails`` runs the kit's model abort at ss.
-       * Planned: the mismatch rows from the 40-sample run (issue 'The nanoamp current
-         reference').
+       * The reference repeats every matched device as its own instance, and its 40-sample run
+         draws each copy's own sample (Current reference, Mismatch). The mismatch rows are
+         planned with the block's mc bench.
    * - R16
      - The medium step was sized with n = 1.35, but n of nfet_01v8 fits 1.46 to 1.91 depending on
        size. A stand-in bank sized for 10 mV gave 8.0 to 14.2 mV over the 15 points, over 14 mV at
@@ -213,8 +222,8 @@ yet in an issue.
        from 20.3 to 19.1 nA between 0 and 1.2 V. The mismatch bench had no defined code.
      - minor
      - Every bench holds iout at 0.6 V through a 0 V source, and the mc bench uses one fixed code.
-     - * Planned: iout held at 0.6 V in the reference benches (issue 'The nanoamp current
-         reference').
+     - * The reference's bench holds both outputs at 0.6 V through 0 V sources
+         (benches/current_reference.spice.j2).
        * Planned: iout held at 0.6 V in every generator bench (issue 'The generator, the block
          schematic and the code search').
    * - Second review, case 1

@@ -1,0 +1,10 @@
+* current_reference characterisation at {{ corner }} and {{ temperature }} C
+{{ header }}
+{{ reference }}
+* supply ramps from 0 V in the transient and sits at 1.8 V for every operating point
+VDD vdd 0 dc 1.8 pwl(0 0 {{ ramp }} 1.8)
+VA ibias 0 {{ hold }}
+VB iout 0 {{ hold }}
+Xreference vdd 0 ibias iout current_reference
+.nodeset v(xreference.ng)={{ nodeset.ng }} v(xreference.pg)={{ nodeset.pg }}
+.end

@@ -1,0 +1,61 @@
+"""The nanoamp current reference, sized from camref/sizes.toml."""
+
+from dataclasses import dataclass, field
+
+from .. import sizing
+from ..kit import KitError, check_kit
+from ..netlist import render, subckt_ports
+from ..sizing import Group
+
+PORTS = ["vdd", "vss", "ibias", "iout"]
+
+# cascode of each self-cascoded mirror branch, and the start-up devices (um)
+CASCODE = Group(4.0, 0.5, 4, "pfet")
+CAPACITOR = Group(4.0, 4.0, 1, "nfet")
+KICK = Group(0.42, 1.0, 1, "nfet")
+SENSE = Group(1.0, 8.0, 1, "nfet")
+
+
+@dataclass(frozen=True)
+class CurrentReference:
+    ratio: int
+    strips: int
+    strip_length: float
+    core: Group
+    mirror: Group
+    cascode: Group = CASCODE
+    capacitor: Group = CAPACITOR
+    kick: Group = KICK
+    sense: Group = SENSE
+    kit: str = "sky130A"
+    name: str = field(default="current_reference", init=False)
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        for label, count in (("ratio", self.ratio), ("strips", self.strips)):
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise KitError(f"{label} must be a whole number of at least 1, not {count!r}")
+        if not isinstance(self.strip_length, (int, float)) or self.strip_length <= 0:
+            raise KitError(f"strip length must be positive, not {self.strip_length!r}")
+        for label, group, kind in (("core", self.core, "nfet"), ("mirror", self.mirror, "pfet"),
+                                   ("cascode", self.cascode, "pfet"),
+                                   ("capacitor", self.capacitor, "nfet"),
+                                   ("kick", self.kick, "nfet"), ("sense", self.sense, "nfet")):
+            if not isinstance(group, Group) or group.kind != kind:
+                raise KitError(f"{label} must be a {kind} group, not {group!r}")
+
+    @classmethod
+    def from_sizes(cls, sizes=None, kit="sky130A"):
+        sizes = sizing.load() if sizes is None else sizes
+        reference = sizes["reference"]
+        return cls(reference["ratio"], reference["strips"], reference["strip_length"],
+                   reference["core"], reference["mirror"], kit=kit)
+
+    def netlist(self):
+        text = render("current_reference.spice.j2", ratio=self.ratio, strips=self.strips,
+                      strip_length=f"{self.strip_length:g}", core=self.core, mirror=self.mirror,
+                      cascode=self.cascode, capacitor=self.capacitor, kick=self.kick,
+                      sense=self.sense)
+        if subckt_ports(text, self.name) != PORTS:
+            raise KitError(f"{self.name} template ports differ from {PORTS}")
+        return text

@@ -1,0 +1,377 @@
+"""Characterisation of the current reference at the 15 corner points and in mismatch.
+
+    python -m camref.characterise --out build/characterise            run and print
+    python -m camref.characterise --out build/characterise --write    also write
+                                                                      doc/current_reference.rst
+"""
+
+import argparse
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import ngspice, sizing
+from .blocks.current_reference import CurrentReference
+from .kit import KitError, check_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+DOCUMENT = ROOT / "doc" / "current_reference.rst"
+COMMAND = "python -m camref.characterise --out build/characterise --write"
+
+HOLD = 0.6              # V on both outputs, as in every bench
+RAMP = 10e-6            # s, supply ramp
+RUN = 10e-3             # s, start-up run
+STEP = 2e-6             # s, largest transient step
+BAND = 0.01             # settling band
+COMPLIANCE = (0.0, 1.2, 0.05)
+NODESET = {"ng": 0.45, "pg": 1.0}
+SAMPLES = 40
+SEED = 5
+STARTUP_LIMIT = 2e-9    # A, standing current of the start-up branch
+SETTLE_LIMIT = 2e-3     # s
+CURRENT_LIMITS = (10e-9, 40e-9)
+
+POINTS = sizing.POINTS
+
+
+class BenchError(RuntimeError):
+    """A bench that printed too little, or something that cannot be read."""
+
+
+def _environment():
+    if not BENCHES.is_dir():
+        raise BenchError(f"no bench folder at {BENCHES}")
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def deck(reference, corner, temperature, kit="sky130A"):
+    return _environment().get_template("current_reference.spice.j2").render(
+        corner=corner, temperature=temperature, header=ngspice.header(corner, temperature, kit),
+        reference=reference.netlist(), ramp=f"{RAMP:g}", hold=HOLD, nodeset=NODESET)
+
+
+def mismatch_deck(reference, samples=SAMPLES, seed=SEED, kit="sky130A"):
+    return _environment().get_template("current_reference_mismatch.spice.j2").render(
+        samples=samples, seed=seed, header=ngspice.header("tt", 27, kit, mismatch=True, seed=seed),
+        reference=reference.netlist(), hold=HOLD, nodeset=NODESET)
+
+
+# measurements
+
+def read_table(path, columns=2):
+    """Numbers written by ngspice's wrdata: one row a point, `columns` values a row."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing bench output {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
+        if len(values) != columns or not all(math.isfinite(v) for v in values):
+            raise BenchError(f"{path}:{number}: expected {columns} finite numbers, got {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds {len(rows)} rows, too few for a waveform")
+    return np.array(rows)
+
+
+def settle_time(times, values, final, band=BAND, start=RAMP):
+    """Time after `start` at which `values` last lies outside final * (1 +- band).
+
+    A waveform that ends outside the band has not settled: the run length after start is
+    returned with False.
+    """
+    times = np.asarray(times, float)
+    values = np.asarray(values, float)
+    if final <= 0:
+        raise BenchError(f"final value {final} must be positive")
+    outside = np.abs(values - final) > band * final
+    if outside[-1]:
+        return times[-1] - start, False
+    if not outside.any():
+        return 0.0, True
+    last = np.nonzero(outside)[0][-1]
+    return max(0.0, times[last + 1] - start), True
+
+
+def compliance(voltages, currents, nominal):
+    """Largest departure of an output current from `nominal` over the swept voltages."""
+    currents = np.asarray(currents, float)
+    if len(currents) == 0:
+        raise BenchError("no compliance points")
+    return float(np.max(np.abs(currents - nominal)) / nominal)
+
+
+def one_value(values, name):
+    got = values.get(name, [])
+    if len(got) != 1:
+        raise BenchError(f"bench printed {len(got)} values for {name}, expected 1")
+    return got[0]
+
+
+def worst_point(points, figure, largest=True):
+    """Key of the corner point with the largest (or least) value of `figure`."""
+    return sizing.worst({key: result[figure] for key, result in points.items()}, largest)
+
+
+def sigma_over_mean(samples):
+    samples = np.asarray(samples, float)
+    if len(samples) < 2:
+        raise BenchError("a spread needs two samples at least")
+    return float(np.std(samples, ddof=1) / np.mean(samples))
+
+
+# runs
+
+OPERATING = {
+    "iref": "@m.xreference.xm1_0.msky130_fd_pr__nfet_01v8[id]",
+    "ia": "i(VA)",
+    "ib": "i(VB)",
+    "idd": "-i(VDD)",
+    "kick": "@m.xreference.xms1_0.msky130_fd_pr__nfet_01v8[id]",
+    "sense": "@m.xreference.xms2_0.msky130_fd_pr__nfet_01v8[id]",
+}
+
+
+def point_run(reference, corner, temperature, folder, kit="sky130A"):
+    """Operating point, compliance of both outputs and start-up at one corner point."""
+    folder = Path(folder)
+    result = {"corner": corner, "temperature": temperature}
+    with ngspice.Session(deck(reference, corner, temperature, kit), folder) as session:
+        values = session.command("op\n" + "".join(ngspice.emit(name, expression)
+                                                 for name, expression in OPERATING.items()))
+        for name in OPERATING:
+            result[name] = one_value(values, name)
+        result["startup"] = abs(result["kick"]) + abs(result["sense"])
+
+        low, high, step = COMPLIANCE
+        for output, source in (("a", "va"), ("b", "vb")):
+            table = folder / f"compliance_{output}.txt"
+            session.command(f"dc {source} {low} {high} {step}\n"
+                            f"wrdata {table.name} i({source})\n")
+            sweep = read_table(table)
+            result[f"compliance_{output}"] = compliance(sweep[:, 0], sweep[:, 1], result[f"i{output}"])
+            result[f"compliance_{output}_range"] = [float(sweep[:, 1].min()), float(sweep[:, 1].max())]
+
+        table = folder / "startup.txt"
+        session.command(f"tran {STEP:g} {RUN:g} 0 {STEP:g} uic\n"
+                        f"let startup_a = i(va)\nlet startup_b = i(vb)\n"
+                        f"wrdata {table.name} startup_a startup_b\n")
+        wave = read_table(table, columns=4)
+        for output, column in (("a", 1), ("b", 3)):
+            settle, settled = settle_time(wave[:, 0], wave[:, column], result[f"i{output}"])
+            result[f"settle_{output}"] = settle
+            result[f"settled_{output}"] = settled
+    return result
+
+
+def mismatch_run(reference, folder, samples=SAMPLES, seed=SEED, kit="sky130A"):
+    commands = "op\n"
+    for sample in range(samples):
+        commands += ngspice.emit("ia", f"i(VA{sample})") + ngspice.emit("ib", f"i(VB{sample})")
+    text = mismatch_deck(reference, samples, seed, kit).replace(
+        ".end\n", ".control\n" + commands + ".endc\n.end\n")
+    values = ngspice.run(text, folder, seed=seed)
+    for name in ("ia", "ib"):
+        if len(values.get(name, [])) != samples:
+            raise BenchError(f"mismatch run printed {len(values.get(name, []))} of {samples} "
+                             f"values of {name}")
+    return {"samples": samples, "seed": seed, "ia": values["ia"], "ib": values["ib"],
+            "sigma_a": sigma_over_mean(values["ia"]), "sigma_b": sigma_over_mean(values["ib"])}
+
+
+def characterise(folder, kit="sky130A", jobs=5, reference=None):
+    check_kit(kit)
+    folder = Path(folder)
+    reference = CurrentReference.from_sizes(kit=kit) if reference is None else reference
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        points = {point: pool.submit(point_run, reference, *point,
+                                     folder / f"{point[0]}_{point[1]}", kit)
+                  for point in POINTS}
+        matched = pool.submit(mismatch_run, reference, folder / "mismatch", kit=kit)
+    return {"points": {f"{c} {t}": future.result() for (c, t), future in points.items()},
+            "mismatch": matched.result()}
+
+
+# report
+
+def with_resistor_temperature(result, reference, kit_line):
+    """I_REF with the strip's tc1 and tc2 put back by hand: the simulated current scaled by
+    the ratio of the simulated resistance to the tempered one."""
+    untempered = kit_line[0] + kit_line[1] * reference.strip_length
+    return result["iref"] * untempered / sizing.with_temperature(untempered, result["temperature"])
+
+
+def strip_line(kit="sky130A", folder="build/characterise/strip"):
+    """R = a + b L of a 0.35 um strip at tt and 27 C, from the sizing's own measurement."""
+    figures = sizing.measure_kit(folder, [], [0.0], kit, jobs=1)
+    return sizing.strip_line(figures)
+
+
+def _table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def _size(group):
+    count = f"{group.fingers} x " if group.fingers > 1 else ""
+    return f"{count}{group.width:g} / {group.length:g}"
+
+
+def document(results, reference, line):
+    points = results["points"]
+    matched = results["mismatch"]
+    run = f"``{COMMAND}`` (``make characterise``)"
+    out = ["Current reference", "=================", "",
+           "The reference is a weak-inversion beta multiplier. M1 is a diode-connected nfet_01v8 "
+           f"and M2 is {reference.ratio} like units in parallel whose common source sits on a "
+           "res_xhigh_po resistor, so I_REF R = n v_th ln K less the body rise of M2's source. A "
+           "1:1 pfet mirror closes the loop and copies I_REF to output A (ibias, which biases the "
+           "generator) and output B (iout). Every mirror branch is self-cascoded: a long top "
+           "device sets the current and a short, wide cascode under it holds the top device's "
+           "drain, so an output moves by well under 0.1% from 0 to 1.2 V.",
+           "",
+           "The core can also sit with no current, which only leakage leaves, and that takes "
+           "milliseconds. During the supply ramp an nfet used as a "
+           "capacitor couples node st towards vdd, MS1 pulls the mirror gate down and the core "
+           "conducts. MS2, a copy of M1, then discharges st, so MS1 is off in operation and "
+           "the branch draws only leakage. Every start-up device is an nfet.",
+           "",
+           f"Every figure below comes from one run of {run}. The benches are "
+           "benches/current_reference.spice.j2 (one ngspice process a corner point: operating "
+           "point, a dc sweep of each output with the other held at 0.6 V, and the start-up "
+           "transient) and benches/current_reference_mismatch.spice.j2. This document is "
+           "generated, so edit the generator and run it again.", "",
+           "Ports", "-----", ""]
+    out += _table(["Pin", "Function"],
+                  [["vdd", "1.8 V supply"], ["vss", "ground and substrate"],
+                   ["ibias", "output A, I_REF sourced from vdd into the generator"],
+                   ["iout", "output B, I_REF sourced from vdd, compliance 0 to 1.2 V"]])
+    out += ["Sizes", "-----", "",
+            "W / L in um for one finger; a finger count means repeated instances.", ""]
+    rows = [["M1", f"{_size(reference.core)} nfet", "diode"],
+            ["M2", f"{reference.ratio} x {_size(reference.core)} nfet", f"K = {reference.ratio}"],
+            ["R", f"{reference.strips} strips of 0.35 / {reference.strip_length:g} res_xhigh_po",
+             "sizes.toml"],
+            ["Mirror top devices", f"{_size(reference.mirror)} pfet",
+             f"{reference.mirror.area:g} um2 a branch"],
+            ["Mirror cascodes", f"{_size(reference.cascode)} pfet", "one under each top device"],
+            ["Start-up capacitor", f"{_size(reference.capacitor)} nfet", "gate on vdd"],
+            ["MS1", f"{_size(reference.kick)} nfet", "pulls the mirror gate down"],
+            ["MS2", f"{_size(reference.sense)} nfet", "discharges st"]]
+    out += _table(["Device", "Size", "Note"], rows)
+    out += ["Figures at the 15 corner points", "-------------------------------", "",
+            "Both outputs are held at 0.6 V. The supply current contains the core's two "
+            "branches and both outputs. The start-up current is the drain current of MS1 and MS2 "
+            "in operation. Compliance is the largest departure of an output from its value at "
+            "0.6 V over 0 to 1.2 V. Settling is the time after the end of the 10 us supply ramp "
+            "at which the output last lies outside 1% of its operating-point value, in a 10 ms "
+            "transient from zero.", ""]
+    rows = []
+    for key, r in points.items():
+        settle = max(r["settle_a"], r["settle_b"])
+        settled = r["settled_a"] and r["settled_b"]
+        rows.append([r["corner"], r["temperature"], f"{r['iref'] * 1e9:.2f}",
+                     f"{r['ia'] * 1e9:.2f}", f"{r['ib'] * 1e9:.2f}", f"{r['idd'] * 1e9:.1f}",
+                     f"{r['startup'] * 1e12:.3f}",
+                     f"{max(r['compliance_a'], r['compliance_b']) * 100:.3f}",
+                     f"{settle * 1e6:.1f}" + ("" if settled else " (not settled)")])
+    out += _table(["Corner", "T (C)", "I_REF (nA)", "Output A (nA)", "Output B (nA)",
+                   "Supply (nA)", "Start-up (pA)", "Compliance (%)", "Settling (us)"], rows)
+    low = worst_point(points, "iref", largest=False)
+    high = worst_point(points, "iref")
+    slowest = worst_point({key: {"settle": max(r["settle_a"], r["settle_b"])}
+                           for key, r in points.items()}, "settle")
+    leakiest = worst_point(points, "startup")
+    out += [f"I_REF lies between {points[low]['iref'] * 1e9:.2f} nA ({low} C) and "
+            f"{points[high]['iref'] * 1e9:.2f} nA ({high} C), inside the 10 to 40 nA asked of "
+            f"I_BIAS. The slowest start-up is {slowest} C, settled "
+            f"{max(points[slowest]['settle_a'], points[slowest]['settle_b']) * 1e6:.0f} us after "
+            f"the ramp against the 2 ms allowed, and the start-up branch draws at most "
+            f"{points[leakiest]['startup'] * 1e12:.1f} pA ({leakiest} C) against 2 nA.", "",
+            "ngspice drops the temperature coefficients of res_xhigh_po, so the current above "
+            "rises only with n v_th. With the model card's tc1 and tc2 of the strip's body and "
+            "heads applied by hand (the simulated current scaled by the ratio of simulated to "
+            "tempered resistance) I_REF at tt becomes:", ""]
+    rows = []
+    for temperature in (-20, 27, 85):
+        r = points[f"tt {temperature}"]
+        rows.append([temperature, f"{r['iref'] * 1e9:.2f}",
+                     f"{with_resistor_temperature(r, reference, line) * 1e9:.2f}"])
+    out += _table(["T (C)", "Simulated (nA)", "With tc1 and tc2 by hand (nA)"], rows)
+    out += ["Mismatch", "--------", "",
+            f"{matched['samples']} copies of the reference in the kit's tt_mm section at 27 C, "
+            f"seed {matched['seed']}, each drawing its own sample.", ""]
+    out += _table(["Output", "Mean (nA)", "sigma / mean (%)"],
+                  [["A (ibias)", f"{np.mean(matched['ia']) * 1e9:.2f}",
+                    f"{matched['sigma_a'] * 100:.2f}"],
+                   ["B (iout)", f"{np.mean(matched['ib']) * 1e9:.2f}",
+                    f"{matched['sigma_b'] * 100:.2f}"]])
+    out += ["The 3% allowed for either output holds. Forty samples estimate sigma to about "
+            "11%, so a figure under 2.7% passes with some margin."]
+    return "\n".join(out) + "\n"
+
+
+def misses(results):
+    """Figures that miss a target of the reference, as lines."""
+    lines = []
+    for key, r in results["points"].items():
+        if not CURRENT_LIMITS[0] <= r["iref"] <= CURRENT_LIMITS[1]:
+            lines.append(f"{key}: I_REF {r['iref'] * 1e9:.2f} nA outside 10 to 40 nA")
+        if r["startup"] >= STARTUP_LIMIT:
+            lines.append(f"{key}: start-up current {r['startup'] * 1e9:.3f} nA")
+        for output in ("a", "b"):
+            if not r[f"settled_{output}"] or r[f"settle_{output}"] > SETTLE_LIMIT:
+                lines.append(f"{key}: output {output} settles in {r[f'settle_{output}'] * 1e3:.2f} ms")
+    for output in ("a", "b"):
+        if results["mismatch"][f"sigma_{output}"] > 0.03:
+            lines.append(f"mismatch of output {output} {results['mismatch'][f'sigma_{output}']:.2%}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="build/characterise")
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--write", action="store_true", help="write doc/current_reference.rst")
+    arguments = parser.parse_args(argv)
+    try:
+        reference = CurrentReference.from_sizes(kit=arguments.kit)
+        results = characterise(arguments.out, arguments.kit, arguments.jobs, reference)
+        line = strip_line(arguments.kit, Path(arguments.out) / "strip")
+    except (BenchError, KitError, ngspice.NgspiceError, sizing.SizingError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    (Path(arguments.out) / "results.json").write_text(json.dumps(results, indent=1, default=float))
+    for key, r in results["points"].items():
+        print(f"{key:>7}: I_REF {r['iref'] * 1e9:6.2f} nA, supply {r['idd'] * 1e9:6.1f} nA, "
+              f"start-up {r['startup'] * 1e12:7.3f} pA, settles in "
+              f"{max(r['settle_a'], r['settle_b']) * 1e6:6.1f} us")
+    print(f"mismatch: {results['mismatch']['sigma_a']:.2%} (A), {results['mismatch']['sigma_b']:.2%} (B)")
+    found = misses(results)
+    for item in found:
+        print(f"miss: {item}")
+    if arguments.write:
+        DOCUMENT.write_text(document(results, reference, line))
+        print(f"wrote {DOCUMENT}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

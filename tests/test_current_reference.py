@@ -1,0 +1,169 @@
+import math
+
+import numpy as np
+import pytest
+
+from camref import characterise, ngspice, sizing
+from camref.blocks.current_reference import CurrentReference
+from camref.kit import KitError
+from camref.sizing import Group
+from camref.weak_inversion import fit_corner
+
+REFERENCE = CurrentReference.from_sizes()
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return characterise.point_run(REFERENCE, "tt", 27, tmp_path_factory.mktemp("tt_27"))
+
+
+@pytest.fixture(scope="module")
+def core_fit(tmp_path_factory):
+    fits = fit_corner([REFERENCE.core.device], "tt", tmp_path_factory.mktemp("fit"))
+    return {f.temperature: f for f in fits}[27]
+
+
+@pytest.fixture(scope="module")
+def resistance(tmp_path_factory):
+    line = characterise.strip_line(folder=tmp_path_factory.mktemp("strip"))
+    return REFERENCE.strips * (line[0] + line[1] * REFERENCE.strip_length), line
+
+
+# I_REF against the hand equation
+
+@pytest.mark.xfail(strict=True, reason="I R = n v_th ln K ignores the body rise of M2's source, "
+                   "which lowers I_REF by about a fifth; listed in signoff/pending")
+def test_current_matches_n_vth_ln_k_over_r(nominal, core_fit, resistance):
+    hand = core_fit.slope * math.log(REFERENCE.ratio) / resistance[0]
+    assert nominal["iref"] == pytest.approx(hand, rel=0.10)
+
+
+def test_current_matches_hand_equation_with_body_rise(nominal, core_fit, resistance):
+    hand = sizing.core_drop(core_fit, REFERENCE.ratio) / resistance[0]
+    assert nominal["iref"] == pytest.approx(hand, rel=0.05)
+
+
+def test_supply_current_is_four_branches(nominal):
+    assert nominal["idd"] == pytest.approx(4 * nominal["iref"] + nominal["startup"], rel=0.01)
+
+
+def test_tempered_current_by_hand(resistance):
+    # body tc1 -2.47e-3 and tc2 2.7e-6 from 25 C; heads -4.3e-4 and -1.3e-5
+    strip = resistance[0] / REFERENCE.strips
+    head = 223.9
+    tempered = ((strip - head) * (1 - 2.47e-3 * 60 + 2.7e-6 * 3600)
+                + head * (1 - 4.3e-4 * 60 - 1.3e-5 * 3600))
+    result = {"iref": 20e-9, "temperature": 85}
+    assert characterise.with_resistor_temperature(result, REFERENCE, resistance[1]) == \
+        pytest.approx(20e-9 * strip / tempered, rel=1e-3)
+
+
+# start-up
+
+@pytest.mark.parametrize("corner", ["ff", "fs"])
+def test_startup_standing_current_below_2_na_at_85_c(tmp_path, corner):
+    result = characterise.point_run(REFERENCE, corner, 85, tmp_path)
+    assert result["startup"] < 2e-9
+    assert result["settled_a"] and result["settle_a"] < 2e-3
+
+
+def test_settling_against_a_finer_transient(tmp_path, nominal, monkeypatch):
+    monkeypatch.setattr(characterise, "STEP", 0.5e-6)
+    finer = characterise.point_run(REFERENCE, "tt", 27, tmp_path)
+    assert finer["settle_a"] == pytest.approx(nominal["settle_a"], rel=0.2)
+
+
+def test_compliance_against_operating_points(tmp_path, nominal):
+    deck = characterise.deck(REFERENCE, "tt", 27)
+    with ngspice.Session(deck, tmp_path) as session:
+        values = [session.command(f"alter VB dc = {v}\nop\n" + ngspice.emit("ib", "i(VB)"))["ib"][0]
+                  for v in (0.0, 1.2)]
+    low, high = nominal["compliance_b_range"]
+    assert min(values) == pytest.approx(low, rel=1e-4)
+    assert max(values) == pytest.approx(high, rel=1e-4)
+
+
+def test_mismatch_against_a_second_seed(tmp_path):
+    first = characterise.mismatch_run(REFERENCE, tmp_path / "first", samples=40, seed=5)
+    second = characterise.mismatch_run(REFERENCE, tmp_path / "second", samples=40, seed=29)
+    assert second["sigma_a"] == pytest.approx(first["sigma_a"], rel=0.35)
+    assert first["sigma_a"] < 0.03
+
+
+# measurement code
+
+def test_settle_time_cases():
+    times = np.array([0.0, 10e-6, 20e-6, 30e-6, 40e-6])
+    # 10.05 lies inside the 1% band, 10.101 just past it
+    assert characterise.settle_time(times, [0, 5, 9.8, 10.05, 10.0], 10.0) == \
+        (pytest.approx(20e-6), True)
+    assert characterise.settle_time(times, [0, 5, 9.8, 10.0, 10.101], 10.0) == \
+        (pytest.approx(30e-6), False)
+    assert characterise.settle_time(times, [10, 10, 10, 10, 10], 10.0) == (0.0, True)
+    with pytest.raises(characterise.BenchError):
+        characterise.settle_time(times, [1, 1, 1, 1, 1], 0.0)
+
+
+def test_compliance_takes_the_largest_departure():
+    assert characterise.compliance([0, 1], [9.9, 10.2], 10.0) == pytest.approx(0.02)
+    assert characterise.compliance([0, 1], [10.2, 9.9], 10.0) == pytest.approx(0.02)
+
+
+def test_worst_point_in_either_order():
+    for points in ({"ss -20": {"iref": 1.0}, "ff 85": {"iref": 2.0}},
+                   {"ff 85": {"iref": 2.0}, "ss -20": {"iref": 1.0}}):
+        assert characterise.worst_point(points, "iref") == "ff 85"
+        assert characterise.worst_point(points, "iref", largest=False) == "ss -20"
+
+
+def test_missing_or_garbled_output_fails(tmp_path):
+    with pytest.raises(characterise.BenchError, match="missing"):
+        characterise.read_table(tmp_path / "none.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 0.0 1.0\n 1e-6 1.0x\n")
+    with pytest.raises(characterise.BenchError, match="cannot parse"):
+        characterise.read_table(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text(" 0.0 1.0\n 1e-6\n")
+    with pytest.raises(characterise.BenchError, match="expected 2"):
+        characterise.read_table(short)
+    with pytest.raises(characterise.BenchError, match="iref"):
+        characterise.one_value({"ia": [1.0]}, "iref")
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.parse(["camref_iref = 1.9e-08e"])
+
+
+# generator
+
+def test_reference_refuses_bad_sizes():
+    core, mirror = REFERENCE.core, REFERENCE.mirror
+    with pytest.raises(KitError, match="nokit"):
+        CurrentReference(8, 34, 13.81, core, mirror, kit="nokit")
+    with pytest.raises(KitError, match="strips"):
+        CurrentReference(8, 0, 13.81, core, mirror)
+    with pytest.raises(KitError, match="strip length"):
+        CurrentReference(8, 34, -1.0, core, mirror)
+    with pytest.raises(KitError, match="mirror"):
+        CurrentReference(8, 34, 13.81, core, core)
+    with pytest.raises(KitError, match="below the kit minimum"):
+        CurrentReference(8, 34, 13.81, Group(0.4, 8.0), mirror)
+
+
+def test_netlist_repeats_instances():
+    text = REFERENCE.netlist()
+    assert " m=" not in text and "mult=" not in text
+    core = [line for line in text.splitlines() if line.startswith("XM2_")]
+    assert len(core) == REFERENCE.ratio * REFERENCE.core.fingers
+    pfets = [line for line in text.splitlines() if "pfet_01v8" in line]
+    starts = [line for line in pfets if line.startswith("XMS")]
+    assert not starts
+    assert all(float(line.split("l=")[1]) >= 0.5 for line in pfets)
+
+
+# the committed document against a fresh run
+
+def test_characterisation_reproduces_the_committed_document(tmp_path, resistance):
+    results = characterise.characterise(tmp_path, jobs=5)
+    assert not characterise.misses(results)
+    assert characterise.document(results, REFERENCE, resistance[1]) == \
+        characterise.DOCUMENT.read_text()
