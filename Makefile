@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules signoff test sizing characterise clean
+.PHONY: all install build rules signoff test sizing characterise studies clean
 
 all: install build signoff
 
@@ -27,6 +27,9 @@ sizing:
 
 characterise:
 	$(PYTHON) -m camref.characterise --out build/characterise --write
+
+studies:
+	$(PYTHON) -m camref.studies --out build/studies --write
 
 test:
 	$(PYTHON) -m pytest -q

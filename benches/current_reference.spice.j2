@@ -6,5 +6,5 @@ VDD vdd 0 dc 1.8 pwl(0 0 {{ ramp }} 1.8)
 VA ibias 0 {{ hold }}
 VB iout 0 {{ hold }}
 Xreference vdd 0 ibias iout current_reference
-.nodeset v(xreference.ng)={{ nodeset.ng }} v(xreference.pg)={{ nodeset.pg }}
+{{ nodeset }}
 .end

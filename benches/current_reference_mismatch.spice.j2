@@ -6,6 +6,6 @@ VDD vdd 0 1.8
 VA{{ sample }} ibias{{ sample }} 0 {{ hold }}
 VB{{ sample }} iout{{ sample }} 0 {{ hold }}
 Xreference{{ sample }} vdd 0 ibias{{ sample }} iout{{ sample }} current_reference
-.nodeset v(xreference{{ sample }}.ng)={{ nodeset.ng }} v(xreference{{ sample }}.pg)={{ nodeset.pg }}
+{{ nodesets[sample] }}
 {%- endfor %}
 .end

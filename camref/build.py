@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells
+from .blocks.generator import Block
 from .layout.magic import MagicError, run_magic
 from .layout.tcl import cell_tcl, magic_box
 from .netlist import render
@@ -17,6 +18,14 @@ def write_netlist(cell, out):
     path = out / "netlist" / f"{cell.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(render(cells.template(cell), **cell.netlist_context()))
+    return path
+
+
+def write_block_netlist(out, bits=None, name="camref"):
+    """The block's schematic netlist, every subcircuit included."""
+    path = out / "netlist" / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(Block.from_sizes(bits=bits).netlist())
     return path
 
 
@@ -54,6 +63,8 @@ def main(argv=None):
     chosen = [cells.by_name(name) for name in args.names] if args.names else cells.CELLS
     for cell in chosen:
         write_netlist(cell, args.out)
+    if not args.names:
+        write_block_netlist(args.out)
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {cell.name: pool.submit(write_layout, cell, args.out) for cell in chosen}
     failed = 0

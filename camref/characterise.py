@@ -18,6 +18,7 @@ import numpy as np
 from . import ngspice, sizing
 from .blocks.current_reference import CurrentReference
 from .kit import KitError, check_kit
+from .report import size_text, table
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -30,7 +31,6 @@ RUN = 10e-3             # s, start-up run
 STEP = 2e-6             # s, largest transient step
 BAND = 0.01             # settling band
 COMPLIANCE = (0.0, 1.2, 0.05)
-NODESET = {"ng": 0.45, "pg": 1.0}
 SAMPLES = 40
 SEED = 5
 STARTUP_LIMIT = 2e-9    # A, standing current of the start-up branch
@@ -54,13 +54,15 @@ def _environment():
 def deck(reference, corner, temperature, kit="sky130A"):
     return _environment().get_template("current_reference.spice.j2").render(
         corner=corner, temperature=temperature, header=ngspice.header(corner, temperature, kit),
-        reference=reference.netlist(), ramp=f"{RAMP:g}", hold=HOLD, nodeset=NODESET)
+        reference=reference.netlist(), ramp=f"{RAMP:g}", hold=HOLD,
+        nodeset=reference.nodeset("xreference", temperature))
 
 
 def mismatch_deck(reference, samples=SAMPLES, seed=SEED, kit="sky130A"):
     return _environment().get_template("current_reference_mismatch.spice.j2").render(
         samples=samples, seed=seed, header=ngspice.header("tt", 27, kit, mismatch=True, seed=seed),
-        reference=reference.netlist(), hold=HOLD, nodeset=NODESET)
+        reference=reference.netlist(), hold=HOLD,
+        nodesets=[reference.nodeset(f"xreference{sample}", 27) for sample in range(samples)])
 
 
 # measurements
@@ -157,18 +159,18 @@ def point_run(reference, corner, temperature, folder, kit="sky130A"):
 
         low, high, step = COMPLIANCE
         for output, source in (("a", "va"), ("b", "vb")):
-            table = folder / f"compliance_{output}.txt"
+            written = folder / f"compliance_{output}.txt"
             session.command(f"dc {source} {low} {high} {step}\n"
-                            f"wrdata {table.name} i({source})\n")
-            sweep = read_table(table)
+                            f"wrdata {written.name} i({source})\n")
+            sweep = read_table(written)
             result[f"compliance_{output}"] = compliance(sweep[:, 0], sweep[:, 1], result[f"i{output}"])
             result[f"compliance_{output}_range"] = [float(sweep[:, 1].min()), float(sweep[:, 1].max())]
 
-        table = folder / "startup.txt"
+        written = folder / "startup.txt"
         session.command(f"tran {STEP:g} {RUN:g} 0 {STEP:g} uic\n"
                         f"let startup_a = i(va)\nlet startup_b = i(vb)\n"
-                        f"wrdata {table.name} startup_a startup_b\n")
-        wave = read_table(table, columns=4)
+                        f"wrdata {written.name} startup_a startup_b\n")
+        wave = read_table(written, columns=4)
         for output, column in (("a", 1), ("b", 3)):
             settle, settled = settle_time(wave[:, 0], wave[:, column], result[f"i{output}"])
             result[f"settle_{output}"] = settle
@@ -219,19 +221,6 @@ def strip_line(kit="sky130A", folder="build/characterise/strip"):
     return sizing.strip_line(figures)
 
 
-def _table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
-def _size(group):
-    count = f"{group.fingers} x " if group.fingers > 1 else ""
-    return f"{count}{group.width:g} / {group.length:g}"
-
-
 def document(results, reference, line):
     points = results["points"]
     matched = results["mismatch"]
@@ -257,23 +246,23 @@ def document(results, reference, line):
            "transient) and benches/current_reference_mismatch.spice.j2. This document is "
            "generated, so edit the generator and run it again.", "",
            "Ports", "-----", ""]
-    out += _table(["Pin", "Function"],
+    out += table(["Pin", "Function"],
                   [["vdd", "1.8 V supply"], ["vss", "ground and substrate"],
                    ["ibias", "output A, I_REF sourced from vdd into the generator"],
                    ["iout", "output B, I_REF sourced from vdd, compliance 0 to 1.2 V"]])
     out += ["Sizes", "-----", "",
             "W / L in um for one finger; a finger count means repeated instances.", ""]
-    rows = [["M1", f"{_size(reference.core)} nfet", "diode"],
-            ["M2", f"{reference.ratio} x {_size(reference.core)} nfet", f"K = {reference.ratio}"],
+    rows = [["M1", f"{size_text(reference.core)} nfet", "diode"],
+            ["M2", f"{reference.ratio} x {size_text(reference.core)} nfet", f"K = {reference.ratio}"],
             ["R", f"{reference.strips} strips of 0.35 / {reference.strip_length:g} res_xhigh_po",
              "sizes.toml"],
-            ["Mirror top devices", f"{_size(reference.mirror)} pfet",
+            ["Mirror top devices", f"{size_text(reference.mirror)} pfet",
              f"{reference.mirror.area:g} um2 a branch"],
-            ["Mirror cascodes", f"{_size(reference.cascode)} pfet", "one under each top device"],
-            ["Start-up capacitor", f"{_size(reference.capacitor)} nfet", "gate on vdd"],
-            ["MS1", f"{_size(reference.kick)} nfet", "pulls the mirror gate down"],
-            ["MS2", f"{_size(reference.sense)} nfet", "discharges st"]]
-    out += _table(["Device", "Size", "Note"], rows)
+            ["Mirror cascodes", f"{size_text(reference.cascode)} pfet", "one under each top device"],
+            ["Start-up capacitor", f"{size_text(reference.capacitor)} nfet", "gate on vdd"],
+            ["MS1", f"{size_text(reference.kick)} nfet", "pulls the mirror gate down"],
+            ["MS2", f"{size_text(reference.sense)} nfet", "discharges st"]]
+    out += table(["Device", "Size", "Note"], rows)
     out += ["Figures at the 15 corner points", "-------------------------------", "",
             "Both outputs are held at 0.6 V. The supply current contains the core's two "
             "branches and both outputs. The start-up current is the drain current of MS1 and MS2 "
@@ -290,7 +279,7 @@ def document(results, reference, line):
                      f"{r['startup'] * 1e12:.3f}",
                      f"{max(r['compliance_a'], r['compliance_b']) * 100:.3f}",
                      f"{settle * 1e6:.1f}" + ("" if settled else " (not settled)")])
-    out += _table(["Corner", "T (C)", "I_REF (nA)", "Output A (nA)", "Output B (nA)",
+    out += table(["Corner", "T (C)", "I_REF (nA)", "Output A (nA)", "Output B (nA)",
                    "Supply (nA)", "Start-up (pA)", "Compliance (%)", "Settling (us)"], rows)
     low = worst_point(points, "iref", largest=False)
     high = worst_point(points, "iref")
@@ -312,11 +301,11 @@ def document(results, reference, line):
         r = points[f"tt {temperature}"]
         rows.append([temperature, f"{r['iref'] * 1e9:.2f}",
                      f"{with_resistor_temperature(r, reference, line) * 1e9:.2f}"])
-    out += _table(["T (C)", "Simulated (nA)", "With tc1 and tc2 by hand (nA)"], rows)
+    out += table(["T (C)", "Simulated (nA)", "With tc1 and tc2 by hand (nA)"], rows)
     out += ["Mismatch", "--------", "",
             f"{matched['samples']} copies of the reference in the kit's tt_mm section at 27 C, "
             f"seed {matched['seed']}, each drawing its own sample.", ""]
-    out += _table(["Output", "Mean (nA)", "sigma / mean (%)"],
+    out += table(["Output", "Mean (nA)", "sigma / mean (%)"],
                   [["A (ibias)", f"{np.mean(matched['ia']) * 1e9:.2f}",
                     f"{matched['sigma_a'] * 100:.2f}"],
                    ["B (iout)", f"{np.mean(matched['ib']) * 1e9:.2f}",

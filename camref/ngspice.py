@@ -15,8 +15,11 @@ TEMPERATURES = (-20, 27, 85)
 
 PREFIX = "camref_"
 _VALUE = re.compile(rf"^{PREFIX}(\w+) = (\S+)$")
+# a singular matrix in the first Newton pass, or a failed gmin stepping, is only a warning:
+# ngspice steps on, and the analysis fails only when it gives up
 _FAILURE = re.compile(r"^(Error|Fatal|ERROR)|[Ee]rror:|simulation\(s\) aborted|"
-                      r"[Tt]imestep too small|singular matrix|could not find a valid modelname")
+                      r"[Tt]imestep too small|iteration limit reached|"
+                      r"could not find a valid modelname")
 _END = "camref-end"
 
 

@@ -21,7 +21,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import netlist, ngspice
-from .kit import DEVICE_MINIMUM, GRID, KitError, check_kit, to_nm
+from .kit import GRID, KitError, check_kit
+from .report import size_text, table
 from .weak_inversion import BODY_SOURCES, Device, fit, mismatch
 
 # specification and plan (architecture, The block and Budgets)
@@ -654,7 +655,7 @@ def summary(sizes):
                      f"switch {f['switch_sums'][point]:.3f} LSB")
     for attempt in f["attempts"]:
         simulated = "not simulated" if attempt[3] is None else f"{attempt[3] * 1e3:.1f} mV"
-        lines.append(f"tried N_F {attempt[0]} coarse {_size_text(attempt[1])}: least spare hand "
+        lines.append(f"tried N_F {attempt[0]} coarse {size_text(attempt[1])}: least spare hand "
                      f"{attempt[2] * 1e3:.1f} mV, simulated {simulated}")
     return lines
 
@@ -738,22 +739,6 @@ def load(path=SIZES):
     return data
 
 
-def _table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(w) for w in widths)}")
-    lines.append("")
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
-
-
-def _size_text(group):
-    count = f"{group.fingers} x " if group.fingers > 1 else ""
-    return f"{count}{group.width:g} / {group.length:g}"
-
-
 def document(sizes):
     """doc/sizing.rst from one sizing run."""
     f = sizes.figures
@@ -776,20 +761,20 @@ def document(sizes):
            "",
            "Chosen sizes", "------------", "",
            "Sizes are W / L in um for one finger; a finger count means repeated instances.", ""]
-    rows = [["Core pair, M1 and M2", f"1 and {K} x {_size_text(Group(CORE.width, CORE.length))}",
+    rows = [["Core pair, M1 and M2", f"1 and {K} x {size_text(Group(CORE.width, CORE.length))}",
              f"K = {K}"],
-            ["Core and output mirrors", f"{_size_text(sizes.mirror)} pfet",
+            ["Core and output mirrors", f"{size_text(sizes.mirror)} pfet",
              f"{sizes.mirror.area:g} um2 a device"],
             ["Reference resistor", f"{sizes.strips} strips of {STRIP_WIDTH:g} / "
              f"{sizes.strip_length:g}", f"R_LSB {f['r_lsb'] / 1e3:.2f} kOhm a strip"],
             ["Fine string", f"N_F = {sizes.bits} bits, segment i of 2^i strips",
              f"{2 ** sizes.bits - 1} strips at full scale"],
-            ["Fine switch", f"{_size_text(sizes.switch)}", "one a segment"],
-            ["Coarse diode", f"{_size_text(sizes.coarse)}", f"{COARSE_DIODES} in series"],
-            ["M_CS", f"{_size_text(sizes.cs)}", f"Omega = {sizes.ratio_step:.4f}"]]
-    rows += [[f"P{index + 1}", _size_text(group), f"W/L {group.ratio:.3f}"]
+            ["Fine switch", f"{size_text(sizes.switch)}", "one a segment"],
+            ["Coarse diode", f"{size_text(sizes.coarse)}", f"{COARSE_DIODES} in series"],
+            ["M_CS", f"{size_text(sizes.cs)}", f"Omega = {sizes.ratio_step:.4f}"]]
+    rows += [[f"P{index + 1}", size_text(group), f"W/L {group.ratio:.3f}"]
              for index, group in enumerate(sizes.parallel)]
-    out += _table(["Device", "Size", "Note"], rows, (25, 40, 35))
+    out += table(["Device", "Size", "Note"], rows, (25, 40, 35))
     out += ["Omega comes from equation (11) for a 9 mV step with the fitted slope of a 4 / 1 "
             "diode at tt and 27 C. The widths of P1 to P5 then follow from equations (9) and "
             "(10), scaled once more by their simulated current at a common V_GS, because narrow "
@@ -802,8 +787,8 @@ def document(sizes):
             f"M_CS V_T and the string's own mismatch, body effect included. The first pair "
             f"that tiles every point by hand is simulated as drawn and kept only if it tiles "
             f"there too. Pairs tried:", ""]
-    out += _table(["N_F", "Coarse diode", "Least spare, hand (mV)", "Least spare, simulated (mV)"],
-                  [[a[0], _size_text(a[1]), f"{a[2] * 1e3:.1f}",
+    out += table(["N_F", "Coarse diode", "Least spare, hand (mV)", "Least spare, simulated (mV)"],
+                  [[a[0], size_text(a[1]), f"{a[2] * 1e3:.1f}",
                     "not simulated" if a[3] is None else f"{a[3] * 1e3:.1f}"]
                    for a in f["attempts"]])
     out += ["A negative spare is a gap. A pair that fails by hand is not simulated.", "",
@@ -828,7 +813,7 @@ def document(sizes):
                      f"{f['margins'][point] * 1e3:.1f}", f"{f['spare'][point] * 1e3:.1f}",
                      f"{f['simulated_spare'][point] * 1e3:.1f}",
                      f"{f['switch_sums'][point]:.3f}"])
-    out += _table(["Corner", "T (C)", "I_BIAS (nA)", "LSB (mV)", "V_M(0) (V)", "Least step (mV)",
+    out += table(["Corner", "T (C)", "I_BIAS (nA)", "LSB (mV)", "V_M(0) (V)", "Least step (mV)",
                    "Largest step (mV)", "Margin (mV)", "Spare, hand (mV)",
                    "Spare, simulated (mV)", "Switch sum (LSB)"], rows)
     out += [f"The switch sum is taken with the switch's source at {f['switch_source']:.2f} V, "
@@ -847,7 +832,7 @@ def document(sizes):
             item = fits[(*point, device)]
             rows.append([point[0], point[1], f"{item.n:.3f}", f"{item.v_th * 1e3:.2f}",
                          f"{item.v_tn:.4f}", f"{item.i_ss * 1e9:.2f}", f"{item.body:.3f}"])
-        out += _table(["Corner", "T (C)", "n_n", "v_th (mV)", "V_TN (V)", "I_SS (nA)",
+        out += table(["Corner", "T (C)", "n_n", "v_th (mV)", "V_TN (V)", "I_SS (nA)",
                        "Body coefficient"], rows)
     out += ["Mismatch", "--------", "",
             f"Pairs of like devices in the kit's tt_mm section at 27 C, {core_mm.pairs} pairs "
@@ -857,7 +842,7 @@ def document(sizes):
             for m in (core_mm, mirror_mm, bank_mm)]
     rows.append([f"res_xhigh_po 0.35 / {strip_mm.length:g}", f"{strip_mm.sigma_pair * 100:.2f} % "
                  "of R", "-"])
-    out += _table(["Device", "Pair sigma (mV)", "A_VT (mV um)"], rows)
+    out += table(["Device", "Pair sigma (mV)", "A_VT (mV um)"], rows)
     out += [f"sigma over mean of I_BIAS comes to {f['sigma_bias'] * 100:.2f} % ({f['sigma_core'] * 100:.2f} % "
             f"from the core pair of {CORE.area:g} um2 and {K * CORE.area:g} um2, "
             f"{f['sigma_mirror'] * 100:.2f} % from each mirror of {sizes.mirror.area:g} um2, and the "

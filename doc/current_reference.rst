@@ -85,7 +85,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 67.3
      - 0.002
      - 0.036
-     - 36.6
+     - 37.1
    * - tt
      - 27
      - 19.75
@@ -94,7 +94,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 79.0
      - 0.082
      - 0.030
-     - 33.1
+     - 32.8
    * - tt
      - 85
      - 23.47
@@ -103,7 +103,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 93.9
      - 2.045
      - 0.027
-     - 31.6
+     - 29.6
    * - ss
      - -20
      - 16.81
@@ -112,7 +112,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 67.2
      - 0.001
      - 0.040
-     - 35.8
+     - 36.1
    * - ss
      - 27
      - 19.74
@@ -121,7 +121,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 78.9
      - 0.054
      - 0.034
-     - 33.6
+     - 33.9
    * - ss
      - 85
      - 23.45
@@ -130,7 +130,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 93.8
      - 1.453
      - 0.030
-     - 30.5
+     - 31.0
    * - ff
      - -20
      - 16.84
@@ -139,7 +139,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 67.4
      - 0.004
      - 0.032
-     - 36.9
+     - 36.1
    * - ff
      - 27
      - 19.77
@@ -148,7 +148,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 79.1
      - 0.141
      - 0.027
-     - 32.9
+     - 32.4
    * - ff
      - 85
      - 23.49
@@ -166,7 +166,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 67.3
      - 0.009
      - 0.044
-     - 36.5
+     - 35.6
    * - sf
      - 27
      - 19.75
@@ -184,7 +184,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 93.9
      - 5.856
      - 0.032
-     - 29.8
+     - 30.7
    * - fs
      - -20
      - 16.83
@@ -193,7 +193,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 67.3
      - 0.000
      - 0.030
-     - 36.3
+     - 36.6
    * - fs
      - 27
      - 19.76
@@ -202,7 +202,7 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 79.0
      - 0.024
      - 0.025
-     - 33.2
+     - 34.4
    * - fs
      - 85
      - 23.48
@@ -211,9 +211,9 @@ Both outputs are held at 0.6 V. The supply current contains the core's two branc
      - 93.9
      - 0.712
      - 0.023
-     - 32.1
+     - 30.1
 
-I_REF lies between 16.81 nA (ss -20 C) and 23.49 nA (ff 85 C), inside the 10 to 40 nA asked of I_BIAS. The slowest start-up is ff -20 C, settled 37 us after the ramp against the 2 ms allowed, and the start-up branch draws at most 5.9 pA (sf 85 C) against 2 nA.
+I_REF lies between 16.81 nA (ss -20 C) and 23.49 nA (ff 85 C), inside the 10 to 40 nA asked of I_BIAS. The slowest start-up is tt -20 C, settled 37 us after the ramp against the 2 ms allowed, and the start-up branch draws at most 5.9 pA (sf 85 C) against 2 nA.
 
 ngspice drops the temperature coefficients of res_xhigh_po, so the current above rises only with n v_th. With the model card's tc1 and tc2 of the strip's body and heads applied by hand (the simulated current scaled by the ratio of simulated to tempered resistance) I_REF at tt becomes:
 

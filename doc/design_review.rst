@@ -11,10 +11,13 @@ below come from the design review of the camref plan.
 
 A second review later read the architecture and the specification only and simulated nothing. Its
 case 1 is the last row. The project now has the unit transistor and guard ring generators, the
-weak-inversion fit, the sizing code and the current reference with their pytest tests, and
-``signoff run signoff/camref.toml``, whose drc, lvs and pex items pass for the primitive cells.
-Where the last column names ``make sizing`` or ``make characterise``, the figure is from the run
-recorded in the document Sizing or Current reference.
+weak-inversion fit, the sizing code, the current reference, the generator and the block's
+schematic with the code search, all with their pytest tests, and ``signoff run
+signoff/camref.toml``, whose drc, lvs and pex items pass for the primitive cells and whose
+calibration bench runs the search on the block's schematic at the 15 corner points. Where the last
+column names ``make sizing``, ``make characterise`` or ``make studies``, the figure is from the run
+recorded in the document Sizing, Current reference or Calibration. Figures from ``signoff run``
+are from its run on the commit that brought the generator.
 Every other entry is planned, and it names the issue that will bring it or says that it is not
 yet in an issue.
 
@@ -38,8 +41,8 @@ yet in an issue.
      - * ``make sizing`` chooses N_F = 8 with a 4 x 4 / 1 coarse diode and simulates the windows
          of the drawn sections at the 15 points (Sizing, Chosen sizes). The pytest test
          ``test_sizing_run_reproduces_the_committed_files`` runs it again.
-       * Planned: the 3-bit fine-width study (issue 'The generator, the block schematic and the code
-         search').
+       * ``make studies``: the 3-bit configuration, searched exhaustively at the 15 corner
+         points, reaches 6 to 18 of the 71 targets (Calibration, The 3-bit configuration).
    * - R1
      - The highest codes ask for more than the supply gives. In the original order at tt 27 C,
        three coarse diodes reach 2.6 V and the full fine string adds 1.02 V, so output A drops out
@@ -51,8 +54,8 @@ yet in an issue.
        the codes picked for 0.5 V and 1.2 V, and the datasheet gives the highest servable code of
        each coarse level. A decoder that blocks these codes was not adopted, because the
        calibration loop never asks for them.
-     - * Planned: the calibration bench printing its figures at the picked codes at every corner
-         (issue 'The generator, the block schematic and the code search').
+     - * ``signoff run signoff/camref.toml`` (calibration bench on the schematic) prints ibias_na and idd_na at every picked code at the 15 corner points: I_BIAS
+         16.8 to 23.5 nA and the supply current at most 94.0 nA.
        * Planned, not yet in an issue: the datasheet's highest code for each coarse level.
    * - R2
      - With the medium bank under the coarse stack, every inserted diode's source moves with V_M,
@@ -61,8 +64,8 @@ yet in an issue.
      - serious
      - The medium bank is placed above the coarse stack with its drains at vref. The hand model
        carries the (n - 1) * V_S body term of the coarse diodes.
-     - * Planned: the medium_step row at every coarse code within headroom, with the bank on top
-         (issue 'The generator, the block schematic and the code search').
+     - * ``signoff run signoff/camref.toml`` (calibration bench on the schematic) measures every step at vref with the fine string at zero for each coarse code
+         within headroom: 7.21 to 10.63 mV over the 15 corner points.
        * Planned, not yet in an issue: the hand recomputation in ``camref.hand``.
    * - R3
      - The paper's search picks the coarse level with the fine string at mid-scale. At tt 27 C and
@@ -73,9 +76,11 @@ yet in an issue.
      - The coarse level is chosen with the medium bank and the fine string at full scale. An
        exhaustive coarse and medium sweep, with a fine search at each point, cross-checks the
        search at tt 27 C and ss -20 C.
-     - * Planned: the search's exhaustive cross-check at tt 27 C and ss -20 C, and a search case
-         whose coarse step exceeds half the fine range (issue 'The generator, the block schematic
-         and the code search').
+     - * ``make studies``: against an exhaustive sweep at tt 27 C and ss -20 C the search ends
+         within 1.22 mV of every target, but up to 1.08 mV further off than the sweep, which
+         agrees on 22 and 24 of the 71 targets (Calibration). This stays listed as
+         ``tests:search_against_sweep``.
+       * pytest ``test_coarse_step_larger_than_half_the_fine_range`` on a synthetic generator.
    * - R4
      - Switch resistance adds up at a fine carry. With 0.5 LSB of drop per switch, going from fine
        code 255 to 256 closes seven more switches and gives a 4.5 LSB step (9 mV at 27 C), so a
@@ -87,15 +92,15 @@ yet in an issue.
      - * ``make sizing`` sizes the fine switch for the budget at all 15 points; the largest sum
          is 0.329 LSB at ss 85 C (Sizing, Figures at the 15 corner points). The pytest test
          ``test_switch_sum_just_past_half_an_lsb_is_refused`` refuses 0.501 LSB.
-       * Planned: the coverage row with the repeated fine search (issue 'The generator, the block
-         schematic and the code search').
+       * The search repeats its fine search one medium level lower, and the synthetic carry-gap
+         cases of ``tests/test_search.py`` give the best code; ``signoff run signoff/camref.toml`` (calibration bench on the schematic) meets the coverage row.
    * - R5
      - The code sense contradicted itself. "A set bit bypasses" gives a lower output for a larger
        code, against the sentence that followed it.
      - minor
      - A set bit opens its switch in every section, and the ports table states it pin by pin.
-     - * Planned: a one-bit test in each section (issue 'The generator, the block schematic and the
-         code search').
+     - * pytest ``tests/test_generator.py``: one bit in each section raises vref by the expected
+         amount at tt 27 C.
    * - R6
      - With the start-up branch opened, the dead core still leaves the zero state by leakage, in
        about 5.6 ms at tt 27 C (1.7 ms at ff 85 C). A bench that takes its final value from the
@@ -107,8 +112,7 @@ yet in an issue.
        lies outside the 1% band. The architecture no longer calls the zero state stable.
      - * ``make characterise`` runs the reference's start-up bench by these rules at the 15
          points; every output settles within 37 us (Current reference, Figures at the 15 corner
-         points). The block's startup bench at the picked codes is planned (issue 'The generator,
-         the block schematic and the code search').
+         points). The block's startup bench at the picked codes is planned, not yet in an issue.
        * Planned, not yet in an issue: the startup_open fault.
    * - R7
      - A fault that shorts the fine LSB escapes both checks. The steps become 4 mV and the worst
@@ -147,8 +151,8 @@ yet in an issue.
          at least 0.5 um (pytest ``test_netlist_repeats_instances``). Its standing current is at most
          5.9 pA (Current reference, Figures at the 15 corner points). The logic pfets are planned
          with the generator (issue 'The generator, the block schematic and the code search').
-       * Planned: the supply row at every corner from the calibration bench (issue 'The generator,
-         the block schematic and the code search').
+       * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): the supply current at every picked code is at most 94.0 nA (ff 85 C), with
+         logic pfets of L = 0.5 um (pytest ``test_no_multiplier_and_long_logic_pfets``).
        * Planned, not yet in an issue: the crossing study.
    * - R11
      - In the paper's order the fine nodes sit between 1.0 and 1.2 V for targets in that range.
@@ -159,8 +163,8 @@ yet in an issue.
        with its source at or below 0.6 V.
      - * ``make sizing`` measures R_on of the nfet switches at all 15 points with the source at
          the string's upper half (Sizing, Figures at the 15 corner points).
-       * Planned: the generator with the fine string at the bottom, and the coverage row at
-         ss -20 C (issue 'The generator, the block schematic and the code search').
+       * The generator has the fine string at the bottom, and ``signoff run signoff/camref.toml`` (calibration bench on the schematic) meets the coverage row at
+         every corner point, ss -20 C included (1.69 mV at most, at sf 85 C).
    * - R12
      - A plain W/L = 7.5/8 output A has about 0.6 GOhm of output resistance. At ss -20 C, I_BIAS
        falls 8% from the bottom to the top of the fine range and the fine full scale drops from
@@ -169,8 +173,7 @@ yet in an issue.
      - Both mirror outputs are self-cascoded.
      - * ``make characterise``: both self-cascoded outputs move by at most 0.045% from 0 to 1.2 V
          at every point (Current reference, Figures at the 15 corner points).
-       * Planned: the bias row at every picked code (issue 'The generator, the block schematic and
-         the code search').
+       * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): I_BIAS at every picked code lies between 16.8 and 23.5 nA.
    * - R13
      - A 7.5/8 pfet pair gave 2.2% in 48 tt_mm samples. With the core's share added, sigma over
        mean of I_BIAS is about 2.5%, which a 40-sample estimate passes against the 3% limit only
@@ -181,7 +184,7 @@ yet in an issue.
          (120 um2), with sigma over mean of I_BIAS at 1.60% by hand sum (Sizing, Mismatch).
        * ``make characterise``: 120 um2 mirror devices and a 40-sample tt_mm run give sigma over
          mean of 1.87% (output A) and 1.85% (output B) (Current reference, Mismatch). The block's
-         mc bench is planned (issue 'The generator, the block schematic and the code search').
+         mc bench is planned, not yet in an issue.
    * - R14
      - Each ngspice process spends 4 to 5 s loading the kit and an operating point takes 17 to
        40 ms. The search then costs 6 to 14 CPU minutes over the 15 corner points and the whole
@@ -215,8 +218,7 @@ yet in an issue.
      - * ``make sizing`` fits n_n (1.449 for 4 / 1 and 1.568 for 4 / 8 at tt 27 C) and gives
          simulated steps of 7.19 to 10.71 mV at every coarse level within headroom, with V_M(0)
          at most 0.435 V (Sizing, Figures at the 15 corner points).
-       * Planned: the medium_step row (issue 'The generator, the block schematic and the code
-         search').
+       * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): 7.21 to 10.63 mV.
    * - R17
      - With iout left open the supply row misses one I_REF (about 20 nA), and iout itself moves
        from 20.3 to 19.1 nA between 0 and 1.2 V. The mismatch bench had no defined code.
@@ -224,8 +226,7 @@ yet in an issue.
      - Every bench holds iout at 0.6 V through a 0 V source, and the mc bench uses one fixed code.
      - * The reference's bench holds both outputs at 0.6 V through 0 V sources
          (benches/current_reference.spice.j2).
-       * Planned: iout held at 0.6 V in every generator bench (issue 'The generator, the block
-         schematic and the code search').
+       * The calibration bench holds iout at 0.6 V (``camref/search.py``).
    * - Second review, case 1
      - The sizing rule accepts a fine width when each coarse window passes the next level's floor
        by two LSBs (3.4 mV at -20 C). An eight-bit fine range (255 * 1.69 mV = 431 mV) scales
@@ -238,10 +239,10 @@ yet in an issue.
        simulated.
      - serious (our rating)
      - The overlap between coarse windows is sized for two LSBs plus 3 sigma of the fine range
-       (I_BIAS and string mismatch), the coarse diode's V_T and M_CS's V_T at every corner point.
-       The code search on mismatch samples near each window boundary is not built yet, because
-       the search does not exist.
+       (I_BIAS and string mismatch), the coarse diode's V_T and M_CS's V_T at every corner point,
+       and the code search is run on mismatch samples for the targets near each coarse floor.
      - * ``make sizing`` applies the margin (25.5 to 34.5 mV) and leaves 7.1 mV of simulated
          spare at fs -20 C (Sizing, Figures at the 15 corner points).
-       * Planned: the search on mismatch samples near each window boundary. Until then the
-         pending row ``tests:coverage_overlap_mismatch`` stands.
+       * ``make studies``: 16 mismatch samples each at tt 27 C and fs -20 C, 128 searches near
+         the coarse floors, end at most 1.12 mV off (Calibration, Coverage at the coarse
+         boundaries in mismatch).

@@ -1,19 +1,15 @@
 import os
-import shutil
 import subprocess
 import sys
 
 import pytest
 
 from camref import cells
-from camref.build import write_layout, write_netlist
 from camref.cells import CentroidPair
 from camref.kit import KitError
-from camref.layout.magic import run_magic
-from camref.netlist import render, subckt_ports
+from camref.netlist import render
 
 from layout_nets import centroids, fingers
-from test_magic import EXTRACT
 
 PAIRS = [cell for cell in cells.CELLS if isinstance(cell, CentroidPair)]
 
@@ -158,16 +154,3 @@ def test_tcl_is_the_same_on_every_run():
     runs = [subprocess.run([sys.executable, "-c", _TCL], check=True, capture_output=True, text=True,
                            env={**os.environ, "PYTHONHASHSEED": seed}).stdout for seed in ("1", "7")]
     assert runs[0] == runs[1] and "save pair_nfet_w4_l8_bbb_bab_bbb" in runs[0]
-
-
-# Magic
-def test_magic_pins_follow_the_subcircuit_line(tmp_path):
-    cell = cells.by_name("pair_pfet_w3p75_l8_ab_ba")
-    netlist = write_netlist(cell, tmp_path)
-    write_layout(cell, tmp_path)
-    folder = tmp_path / "extract"
-    folder.mkdir()
-    shutil.copy(tmp_path / "mag" / f"{cell.name}.mag", folder)
-    run_magic(EXTRACT.format(name=cell.name), folder)
-    extracted = (folder / f"{cell.name}.extracted.spice").read_text()
-    assert subckt_ports(extracted, cell.name) == subckt_ports(netlist.read_text(), cell.name) == cell.ports

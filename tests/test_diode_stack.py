@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -9,12 +8,10 @@ from pathlib import Path
 import pytest
 
 from camref import cells, ngspice, sizing
-from camref.build import write_layout, write_netlist
 from camref.cells import DiodeStack, TransmissionGate
 from camref.cells.diode_stack import instances
 from camref.kit import KitError
-from camref.layout.magic import run_magic
-from camref.netlist import render, subckt_ports
+from camref.netlist import render
 
 SIZES = sizing.load()
 COARSE = SIZES["coarse"]["diode"]
@@ -229,31 +226,6 @@ def test_tcl_is_the_same_on_every_run():
                                    capture_output=True, text=True).stdout)
     assert runs[0] == runs[1]
     assert runs[0].count("save ") == len(STACKS) == 3
-
-
-EXTRACT = """\
-load {name}
-select top cell
-extract no all
-extract all
-ext2spice lvs
-ext2spice -o {name}.extracted.spice
-"""
-
-
-def test_magic_pins_follow_the_subcircuit_line(tmp_path):
-    cell = cells.by_name("diode_series_1_w4_l1_f4")
-    written = write_netlist(cell, tmp_path)
-    write_layout(cell, tmp_path)
-
-    folder = tmp_path / "extract"
-    folder.mkdir()
-    shutil.copy(tmp_path / "mag" / f"{cell.name}.mag", folder)
-    run_magic(EXTRACT.format(name=cell.name), folder)
-    extracted = (folder / f"{cell.name}.extracted.spice").read_text()
-
-    assert subckt_ports(extracted, cell.name) == subckt_ports(written.read_text(), cell.name)
-    assert subckt_ports(extracted, cell.name) == ["top", "bottom", "bit0", "bit0_n", "vdd", "vss"]
 
 
 # bit sense in simulation, tt and 27 C

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -9,13 +8,11 @@ from pathlib import Path
 import pytest
 
 from camref import cells, sizing
-from camref.build import write_layout, write_netlist
 from camref.cells import ResistorArray, UnitTransistor
 from camref.cells.resistor_array import PITCH, STRIP_WIDTH
 from camref.kit import KitError
-from camref.layout.magic import run_magic
 from camref.layout.tcl import cell_tcl
-from camref.netlist import render, subckt_ports
+from camref.netlist import render
 
 SWITCH = UnitTransistor("nfet", 0.42, 0.15)
 ARRAYS = [cell for cell in cells.CELLS if isinstance(cell, ResistorArray)]
@@ -209,33 +206,3 @@ def test_tcl_is_the_same_on_every_run():
     assert runs[0] == runs[1]
     assert runs[0].count("save ") == len(ARRAYS)
     assert cell_tcl(ARRAYS[1].layout()) in runs[0]
-
-
-# Magic
-EXTRACT = """\
-load {name}
-select top cell
-extract no all
-extract all
-ext2spice lvs
-ext2spice -o {name}.extracted.spice
-"""
-
-
-def test_magic_pins_follow_the_subcircuit_line_on_the_3_bit_array(tmp_path):
-    array = ARRAYS[1]
-    assert array.bits == 3
-    netlist = write_netlist(array, tmp_path)
-    write_layout(array, tmp_path)
-
-    folder = tmp_path / "extract"
-    folder.mkdir()
-    shutil.copy(tmp_path / "mag" / f"{array.name}.mag", folder)
-    run_magic(EXTRACT.format(name=array.name), folder)
-    extracted = (folder / f"{array.name}.extracted.spice").read_text()
-
-    assert subckt_ports(extracted, array.name) == subckt_ports(netlist.read_text(), array.name)
-    assert subckt_ports(extracted, array.name) == ["top", "bottom", "g0", "g1", "g2", "vss"]
-    strips = [line for line in extracted.splitlines() if "res_xhigh_po_0p35" in line]
-    assert len(strips) == 9 and all(line.endswith("l=13.81") for line in strips)
-    assert sum("nfet_01v8" in line for line in extracted.splitlines()) == 3

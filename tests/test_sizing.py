@@ -204,3 +204,14 @@ def test_mismatch_against_a_second_seed(tmp_path, sized):
                                seed=23)
     assert again.sigma_pair == pytest.approx(core.sigma_pair, rel=0.35)
     assert strip.sigma_pair == pytest.approx(sized.figures["strip_mismatch"].sigma_pair, rel=0.35)
+
+
+def test_recovered_singular_matrix_is_not_a_failure():
+    lines = ["Warning: singular matrix:  check node xdut.xfine.t1", "",
+             "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+             "camref_vref = 4.8650612579e-01"]
+    assert ngspice.parse(lines) == {"vref": [0.48650612579]}
+    assert ngspice.parse(["Warning: Dynamic gmin stepping failed", "Note: Starting source stepping",
+                          "Note: Source stepping completed", "camref_vref = 0.5"]) == {"vref": [0.5]}
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.parse(["doAnalyses: iteration limit reached", "run simulation(s) aborted"])

@@ -15,6 +15,12 @@ CAPACITOR = Group(4.0, 4.0, 1, "nfet")
 KICK = Group(0.42, 1.0, 1, "nfet")
 SENSE = Group(1.0, 8.0, 1, "nfet")
 
+# on-state node voltages at tt against temperature, for .nodeset: the core leaves its zero
+# state, and Newton needs no gmin stepping, once these nodes start within some 20 mV
+ON_STATE = {"ng": (0.4593, -0.00084), "pg": (0.9114, 0.00185), "m3_x": (1.630, -0.00025),
+            "m4_x": (1.630, -0.00025), "ma_x": (1.630, -0.00025), "mb_x": (1.630, -0.00025)}
+SOURCE_AT_27 = 0.06825      # V across R, proportional to absolute temperature
+
 
 @dataclass(frozen=True)
 class CurrentReference:
@@ -50,6 +56,14 @@ class CurrentReference:
         reference = sizes["reference"]
         return cls(reference["ratio"], reference["strips"], reference["strip_length"],
                    reference["core"], reference["mirror"], kit=kit)
+
+    @staticmethod
+    def nodeset(path, temperature=27):
+        """A .nodeset line for the on state of the reference instance at `path`."""
+        values = {node: base + slope * (temperature - 27) for node, (base, slope) in ON_STATE.items()}
+        values["rs"] = SOURCE_AT_27 * (temperature + 273.15) / 300.15
+        return ".nodeset " + " ".join(f"v({path}.{node})={value:.4f}"
+                                      for node, value in values.items())
 
     def netlist(self):
         text = render("current_reference.spice.j2", ratio=self.ratio, strips=self.strips,

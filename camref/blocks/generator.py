@@ -1,0 +1,124 @@
+"""The programmable voltage generator and the block camref built on the current reference."""
+
+from dataclasses import dataclass
+
+from .. import cells, sizing
+from ..cells import DiodeStack, ResistorArray, UnitTransistor
+from ..kit import KitError, check_kit
+from ..netlist import render, subckt_ports
+from ..sizing import Group
+from .current_reference import CurrentReference
+
+# complement inverters; every logic pfet has L of 0.5 um at least, and the nfet is as long to
+# keep its leakage down at ff and 85 C
+INVERTER_N = Group(0.42, 0.5, 1, "nfet")
+INVERTER_P = Group(0.42, 0.5, 1, "pfet")
+SHORTEST_LOGIC_PFET = 0.5
+
+
+def bus(name, width):
+    return [f"{name}[{bit}]" for bit in range(width - 1, -1, -1)]
+
+
+@dataclass(frozen=True)
+class Generator:
+    bits: int
+    strip_length: float
+    switch: Group
+    coarse: Group
+    cs: Group
+    parallel: tuple
+    diodes: int = 3
+    inverter_n: Group = INVERTER_N
+    inverter_p: Group = INVERTER_P
+    kit: str = "sky130A"
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        if isinstance(self.bits, bool) or not isinstance(self.bits, int) or self.bits < 1:
+            raise KitError(f"the fine string needs one bit at least, not {self.bits!r}")
+        if isinstance(self.diodes, bool) or not isinstance(self.diodes, int) or self.diodes < 0:
+            raise KitError(f"coarse diodes must be a whole number, not {self.diodes!r}")
+        if not isinstance(self.strip_length, (int, float)) or self.strip_length <= 0:
+            raise KitError(f"strip length must be positive, not {self.strip_length!r}")
+        if not self.parallel:
+            raise KitError("the medium bank needs one parallel device at least")
+        for label, group, kind in (("switch", self.switch, "nfet"), ("coarse", self.coarse, "nfet"),
+                                   ("cs", self.cs, "nfet"),
+                                   ("inverter_n", self.inverter_n, "nfet"),
+                                   ("inverter_p", self.inverter_p, "pfet"),
+                                   *((f"P{i + 1}", g, "nfet") for i, g in enumerate(self.parallel))):
+            if not isinstance(group, Group) or group.kind != kind:
+                raise KitError(f"{label} must be a {kind} group, not {group!r}")
+        if self.diodes < 1:
+            raise KitError("the coarse stack needs one diode at least")
+        if self.inverter_p.length < SHORTEST_LOGIC_PFET:
+            raise KitError(f"inverter pfet length {self.inverter_p.length} um is below "
+                           f"{SHORTEST_LOGIC_PFET} um")
+
+    @classmethod
+    def from_sizes(cls, sizes=None, bits=None, kit="sky130A"):
+        sizes = sizing.load() if sizes is None else sizes
+        return cls(sizes["fine"]["bits"] if bits is None else bits,
+                   sizes["reference"]["strip_length"], sizes["fine"]["switch"],
+                   sizes["coarse"]["diode"], sizes["medium"]["cs"],
+                   tuple(sizes["medium"]["parallel"]), sizes["coarse"]["diodes"], kit=kit)
+
+    @property
+    def medium_bits(self):
+        return len(self.parallel)
+
+    @property
+    def code_ports(self):
+        return bus("coarse", self.diodes) + bus("medium", self.medium_bits) + bus("fine", self.bits)
+
+    @property
+    def ports(self):
+        return ["vdd", "vss", "gen_vss", "vref"] + self.code_ports
+
+    @property
+    def sections(self):
+        """The primitive cells of the fine string, the coarse stack and the medium bank."""
+        switch = UnitTransistor(self.switch.kind, self.switch.width, self.switch.length,
+                                self.switch.fingers, self.kit)
+        return (ResistorArray(self.strip_length, self.bits, switch, kit=self.kit),
+                DiodeStack("series", [self.coarse] * self.diodes, kit=self.kit),
+                DiodeStack("parallel", list(self.parallel), self.cs, kit=self.kit))
+
+    def netlist(self):
+        fine, coarse, medium = (
+            {"name": cell.name, "text": render(cells.template(cell), **cell.netlist_context()).rstrip()}
+            for cell in self.sections)
+        text = render("generator.spice.j2", bits=self.bits, diodes=self.diodes,
+                      medium_bits=self.medium_bits, fine=fine, coarse=coarse, medium=medium,
+                      inverter_n=self.inverter_n, inverter_p=self.inverter_p)
+        if subckt_ports(text, "generator") != self.ports:
+            raise KitError("generator template ports differ from the generator's own list")
+        return text
+
+
+@dataclass(frozen=True)
+class Block:
+    """camref: output A of the reference biases the generator, output B leaves on iout."""
+
+    reference: CurrentReference
+    generator: Generator
+    name: str = "camref"
+
+    @classmethod
+    def from_sizes(cls, sizes=None, bits=None, kit="sky130A"):
+        sizes = sizing.load() if sizes is None else sizes
+        return cls(CurrentReference.from_sizes(sizes, kit), Generator.from_sizes(sizes, bits, kit))
+
+    @property
+    def ports(self):
+        return ["vdd", "vss", "gen_vss", "vref", "iout"] + self.generator.code_ports
+
+    def netlist(self):
+        generator = self.generator
+        text = render("camref.spice.j2", reference=self.reference.netlist().rstrip(),
+                      generator=generator.netlist().rstrip(), bits=generator.bits,
+                      diodes=generator.diodes, medium_bits=generator.medium_bits)
+        if subckt_ports(text, "camref") != self.ports:
+            raise KitError("camref template ports differ from the block's own list")
+        return text

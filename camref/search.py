@@ -1,0 +1,262 @@
+"""The calibration loop: a code search for every 10 mV target from 0.5 to 1.2 V.
+
+Run by signoff as the calibration bench's command, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
+$SIGNOFF_DIR set, or by hand:
+
+    python -m camref.search --corner tt --temperature 27 --netlist build/netlist/camref.spice
+"""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ngspice
+from .blocks.current_reference import CurrentReference
+from .kit import KitError
+
+TARGETS = tuple(round(0.5 + 0.01 * index, 2) for index in range(71))
+HEADROOM = 1.4          # V, highest vref at which output A still serves
+HOLD = 0.6              # V on iout, as in every bench
+SUPPLY = 1.8
+LOGIC_HIGH = 1.8
+
+# ngspice's default reltol of 1e-3 would leave vref about 1 mV loose, half an LSB
+OPTIONS = ".option reltol=1e-5 abstol=1e-15 gmin=1e-15"
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True, order=True)
+class Code:
+    """Coarse and medium as thermometer levels, fine as a binary number."""
+
+    coarse: int
+    medium: int
+    fine: int
+
+    def __str__(self):
+        return f"coarse {self.coarse} medium {self.medium} fine {self.fine}"
+
+
+@dataclass(frozen=True)
+class Reading:
+    vref: float
+    ibias: float
+    idd: float
+
+
+class Counted:
+    """A measure(code) -> Reading callable that counts the simulations it is asked for."""
+
+    def __init__(self, measure):
+        self.measure = measure
+        self.count = 0
+
+    def __call__(self, code):
+        self.count += 1
+        reading = self.measure(code)
+        if not isinstance(reading, Reading):
+            raise SearchError(f"the model gave {reading!r} for {code}")
+        return reading
+
+
+def search(measure, target, bits, diodes=3, levels=5, known=None):
+    """Best code for one target; returns (code, reading, error, codes read).
+
+    The coarse level is the lowest whose output with the medium and fine sections at full
+    scale reaches the target. The medium bank then steps down from the top until the output
+    with the fine string at zero falls below the target, a successive approximation sets
+    the fine bits, and the fine search is repeated one medium level lower, so that a carry
+    gap in the string can be stepped round. The best code seen is kept, the lower code on a
+    tie. `known` holds readings of codes already simulated at this corner point, and is
+    filled in.
+    """
+    full = 2 ** bits - 1
+    known = {} if known is None else known
+    seen = {}
+
+    def read(code):
+        if code not in known:
+            known[code] = measure(code)
+        seen[code] = known[code]
+        return seen[code]
+
+    # coarse
+    coarse = diodes
+    for level in range(diodes + 1):
+        if read(Code(level, levels, full)).vref >= target:
+            coarse = level
+            break
+
+    # medium
+    medium = 0
+    for level in range(levels, -1, -1):
+        if read(Code(coarse, level, 0)).vref < target:
+            medium = level
+            break
+
+    # fine, at this medium level and one below
+    for level in (medium, medium - 1):
+        if level < 0:
+            continue
+        fine = 0
+        for bit in range(bits - 1, -1, -1):
+            trial = fine | (1 << bit)
+            if read(Code(coarse, level, trial)).vref <= target:
+                fine = trial
+        if fine < full:
+            read(Code(coarse, level, fine + 1))
+        read(Code(coarse, level, fine))
+
+    best = min(seen, key=lambda code: (abs(seen[code].vref - target), code))
+    return best, seen[best], seen[best].vref - target, len(seen)
+
+
+def medium_steps(measure, diodes=3, levels=5):
+    """Medium steps at vref with the fine string at zero, for every coarse code within headroom."""
+    steps = {}
+    for coarse in range(diodes + 1):
+        values = [measure(Code(coarse, level, 0)).vref for level in range(levels + 1)]
+        if max(values) <= HEADROOM:
+            steps[coarse] = [b - a for a, b in zip(values, values[1:])]
+    return steps
+
+
+# ngspice
+
+def bits_of(code, bits, diodes=3, levels=5):
+    """Pin levels {pin: volts} of a code."""
+    if not 0 <= code.coarse <= diodes or not 0 <= code.medium <= levels \
+            or not 0 <= code.fine < 2 ** bits:
+        raise SearchError(f"{code} lies outside the block's code range")
+    pins = {}
+    for bit in range(diodes):
+        pins[f"coarse{bit}"] = LOGIC_HIGH if bit < code.coarse else 0.0
+    for bit in range(levels):
+        pins[f"medium{bit}"] = LOGIC_HIGH if bit < code.medium else 0.0
+    for bit in range(bits):
+        pins[f"fine{bit}"] = LOGIC_HIGH if code.fine >> bit & 1 else 0.0
+    return pins
+
+
+def deck(header, netlist, bits, diodes=3, levels=5, supply=SUPPLY, temperature=27):
+    """The bench: the block with its code pins on sources, gen_vss and iout on meters."""
+    pins = (" ".join(f"coarse[{bit}]" for bit in range(diodes - 1, -1, -1)) + " "
+            + " ".join(f"medium[{bit}]" for bit in range(levels - 1, -1, -1)) + " "
+            + " ".join(f"fine[{bit}]" for bit in range(bits - 1, -1, -1)))
+    lines = ["* camref calibration bench", header.rstrip(), OPTIONS, netlist.rstrip(),
+             f"VDD vdd 0 {supply}", "VGEN gen_vss 0 0", f"VOUT iout 0 {HOLD}"]
+    for name, count in (("coarse", diodes), ("medium", levels), ("fine", bits)):
+        lines += [f"V{name}{bit} {name}[{bit}] 0 0" for bit in range(count)]
+    lines += [f"Xdut vdd 0 gen_vss vref iout {pins} camref",
+              CurrentReference.nodeset("xdut.xreference", temperature), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Bench:
+    """One ngspice process in pipe mode for one corner point."""
+
+    def __init__(self, header, netlist, folder, bits, diodes=3, levels=5, supply=SUPPLY,
+                 temperature=27):
+        self.bits, self.diodes, self.levels = bits, diodes, levels
+        self.session = ngspice.Session(deck(header, netlist, bits, diodes, levels, supply,
+                                            temperature), folder)
+        self.pins = {}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.session.close()
+
+    def __call__(self, code):
+        pins = bits_of(code, self.bits, self.diodes, self.levels)
+        commands = "".join(f"alter V{pin} dc = {volts}\n" for pin, volts in pins.items()
+                           if self.pins.get(pin) != volts)
+        commands += ("op\n" + ngspice.emit("vref", "v(vref)") + ngspice.emit("ibias", "i(VGEN)")
+                     + ngspice.emit("idd", "-i(VDD)"))
+        values = self.session.command(commands)
+        self.pins = pins
+        try:
+            return Reading(*(values[name][0] for name in ("vref", "ibias", "idd")))
+        except (KeyError, IndexError):
+            raise SearchError(f"the bench printed no vref, ibias or idd for {code}") from None
+
+
+def netlist_bits(netlist):
+    """N_F, coarse diodes and medium bits from the camref subcircuit's ports."""
+    from .netlist import subckt_ports
+
+    ports = subckt_ports(netlist, "camref")
+    count = {name: sum(port.startswith(f"{name}[") for port in ports)
+             for name in ("coarse", "medium", "fine")}
+    if not all(count.values()):
+        raise SearchError(f"the camref subcircuit has no complete code ports: {count}")
+    return count["fine"], count["coarse"], count["medium"]
+
+
+def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout):
+    """Search every target and print the calibration bench's figures.
+
+    Readings are shared between the targets of one corner point, so a code is simulated
+    once; each target's line gives the codes its search read and how many were new.
+    """
+    counted = Counted(measure)
+    known = {}
+    results = []
+    for target in targets:
+        before = counted.count
+        code, reading, error, read = search(counted, target, bits, diodes, levels, known)
+        results.append((target, code, reading, error))
+        print(f"target {target:.2f} V: {code}, vref {reading.vref:.5f} V, {read} simulations "
+              f"({counted.count - before} new)", file=out)
+        print(f"target_error_mv = {abs(error) * 1e3:.4f}", file=out)
+        print(f"ibias_na = {reading.ibias * 1e9:.4f}", file=out)
+        print(f"idd_na = {reading.idd * 1e9:.4f}", file=out)
+    cached = lambda code: known[code] if code in known else known.setdefault(code, counted(code))
+    for coarse, steps in medium_steps(cached, diodes, levels).items():
+        for step in steps:
+            print(f"medium_step_mv = {step * 1e3:.4f}", file=out)
+    print(f"simulations in all: {counted.count}", file=out)
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="file with the model section and temperature")
+    parser.add_argument("--corner", help="kit section, when there is no header file")
+    parser.add_argument("--temperature", type=float,
+                        default=float(os.environ.get("SIGNOFF_TEMP", 27)))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/search"))
+    parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", SUPPLY)))
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.netlist or not Path(arguments.netlist).is_file():
+            raise SearchError(f"no netlist at {arguments.netlist!r}")
+        netlist = Path(arguments.netlist).read_text()
+        if arguments.header:
+            if not Path(arguments.header).is_file():
+                raise SearchError(f"no header at {arguments.header!r}")
+            header = f".include {Path(arguments.header).resolve()}"
+        elif arguments.corner:
+            header = ngspice.header(arguments.corner, arguments.temperature)
+        else:
+            raise SearchError("neither a header file nor a corner was given")
+        bits, diodes, levels = netlist_bits(netlist)
+        with Bench(header, netlist, Path(arguments.folder) / "calibration", bits, diodes, levels,
+                   arguments.supply, arguments.temperature) as bench:
+            calibrate(bench, bits, diodes, levels)
+    except (SearchError, KitError, ngspice.NgspiceError, ValueError) as error:
+        print(f"calibration failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,297 @@
+"""Calibration studies on the block's schematic.
+
+    python -m camref.studies --out build/studies --write    the three studies, and doc/calibration.rst
+
+The cross-check runs the code search and an exhaustive sweep of coarse and medium, with a
+fine search at each of the 24 points, at tt 27 C and ss -20 C. The fine-width study searches
+the 3-bit configuration exhaustively at the 15 corner points. The boundary study runs the
+search for the targets next to each coarse level's floor on mismatch samples.
+"""
+
+import argparse
+import itertools
+import json
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ngspice, sizing
+from .blocks.generator import Block
+from .kit import KitError
+from .report import table
+from .search import TARGETS, Bench, Code, SearchError, search
+
+ROOT = Path(__file__).resolve().parents[1]
+DOCUMENT = ROOT / "doc" / "calibration.rst"
+COMMAND = "python -m camref.studies --out build/studies --write"
+CROSS_CHECK_POINTS = (("tt", 27), ("ss", -20))
+BOUNDARY_POINTS = (("tt", 27), ("fs", -20))     # fs -20 C has the least spare by sizing
+BOUNDARY_SEEDS = tuple(range(1, 17))
+BOUNDARY_REACH = 0.02   # V either side of a coarse floor
+LIMIT = 3e-3            # V, the coverage row
+AGREEMENT = 1e-6        # V, search against sweep
+MARGIN_LSBS = 2         # a window is searched when the target lies this close to it
+
+
+def fine_search(measure, target, coarse, medium, bits):
+    """Successive approximation of the fine bits at one coarse and medium level."""
+    fine = 0
+    for bit in range(bits - 1, -1, -1):
+        trial = fine | (1 << bit)
+        if measure(Code(coarse, medium, trial)).vref <= target:
+            fine = trial
+    codes = [Code(coarse, medium, fine)]
+    if fine < 2 ** bits - 1:
+        codes.append(Code(coarse, medium, fine + 1))
+    return min(codes, key=lambda code: (abs(measure(code).vref - target), code))
+
+
+def sweep(measure, target, bits, diodes=3, levels=5):
+    """Best code over every coarse and medium level, with a fine search at each.
+
+    A level pair whose fine range lies more than two LSBs from the target is judged by its
+    two end codes alone, since a fine search there can only end on one of them.
+    """
+    full = 2 ** bits - 1
+    best = None
+    for coarse, medium in itertools.product(range(diodes + 1), range(levels + 1)):
+        low = measure(Code(coarse, medium, 0)).vref
+        high = measure(Code(coarse, medium, full)).vref
+        margin = MARGIN_LSBS * (high - low) / full
+        if low - margin <= target <= high + margin:
+            candidates = [fine_search(measure, target, coarse, medium, bits)]
+        else:
+            candidates = [Code(coarse, medium, 0), Code(coarse, medium, full)]
+        for code in candidates:
+            key = (abs(measure(code).vref - target), code)
+            if best is None or key < best[0]:
+                best = (key, code)
+    return best[1]
+
+
+class Memo:
+    def __init__(self, measure):
+        self.measure = measure
+        self.known = {}
+
+    def __call__(self, code):
+        if code not in self.known:
+            self.known[code] = self.measure(code)
+        return self.known[code]
+
+
+def cross_check(corner, temperature, folder, kit="sky130A"):
+    """Search against sweep for all 71 targets at one corner point."""
+    block = Block.from_sizes(kit=kit)
+    generator = block.generator
+    rows = []
+    with Bench(ngspice.header(corner, temperature, kit), block.netlist(),
+               Path(folder) / f"cross_{corner}_{temperature}", generator.bits,
+               generator.diodes, generator.medium_bits, temperature=temperature) as bench:
+        memo = Memo(bench)
+        for target in TARGETS:
+            code, reading, error, _ = search(memo, target, generator.bits, generator.diodes,
+                                             generator.medium_bits, memo.known)
+            best = sweep(memo, target, generator.bits, generator.diodes, generator.medium_bits)
+            rows.append({"target": target, "search": code, "search_error": error,
+                         "sweep": best, "sweep_error": memo(best).vref - target})
+        count = len(memo.known)
+    return {"corner": corner, "temperature": temperature, "rows": rows, "simulations": count}
+
+
+def three_bit(corner, temperature, folder, kit="sky130A"):
+    """Every code of the 3-bit configuration; the best error of each target."""
+    block = Block.from_sizes(bits=3, kit=kit)
+    generator = block.generator
+    readings = {}
+    with Bench(ngspice.header(corner, temperature, kit), block.netlist(),
+               Path(folder) / f"three_{corner}_{temperature}", 3, generator.diodes,
+               generator.medium_bits, temperature=temperature) as bench:
+        for code in itertools.product(range(generator.diodes + 1),
+                                      range(generator.medium_bits + 1), range(8)):
+            readings[Code(*code)] = bench(Code(*code)).vref
+    errors = [min(abs(value - target) for value in readings.values()) for target in TARGETS]
+    return {"corner": corner, "temperature": temperature, "errors": errors,
+            "reached": sum(error <= LIMIT for error in errors)}
+
+
+def boundary(corner, temperature, seed, folder, kit="sky130A"):
+    """One mismatch sample: the search for every target within reach of a coarse floor."""
+    block = Block.from_sizes(kit=kit)
+    generator = block.generator
+    with Bench(ngspice.header(corner, temperature, kit, mismatch=True, seed=seed),
+               block.netlist(), Path(folder) / f"boundary_{corner}_{temperature}_{seed}",
+               generator.bits, generator.diodes, generator.medium_bits,
+               temperature=temperature) as bench:
+        memo = Memo(bench)
+        floors = [memo(Code(level, 0, 0)).vref for level in range(1, generator.diodes + 1)]
+        targets = [t for t in TARGETS if any(abs(t - floor) <= BOUNDARY_REACH for floor in floors)]
+        errors = {}
+        for target in targets:
+            _, _, error, _ = search(memo, target, generator.bits, generator.diodes,
+                                    generator.medium_bits, memo.known)
+            errors[target] = error
+    return {"corner": corner, "temperature": temperature, "seed": seed, "floors": floors,
+            "errors": errors}
+
+
+def run(folder, kit="sky130A", jobs=8, chosen=("cross", "three", "boundary")):
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        checks = [pool.submit(cross_check, *point, folder, kit) for point in CROSS_CHECK_POINTS
+                  if "cross" in chosen]
+        studies = [pool.submit(three_bit, *point, folder, kit) for point in sizing.POINTS
+                   if "three" in chosen]
+        samples = [pool.submit(boundary, *point, seed, folder, kit)
+                   for point in BOUNDARY_POINTS for seed in BOUNDARY_SEEDS if "boundary" in chosen]
+        return ([future.result() for future in checks], [future.result() for future in studies],
+                [future.result() for future in samples])
+
+
+def disagreements(check):
+    """Targets where the search ends further from the target than the sweep."""
+    return [row for row in check["rows"]
+            if abs(row["search_error"]) > abs(row["sweep_error"]) + AGREEMENT]
+
+
+def boundary_misses(samples):
+    """(sample, target, error) of every boundary target that the search leaves over 3 mV."""
+    return [(sample, target, error) for sample in samples
+            for target, error in sorted(sample["errors"].items()) if abs(error) > LIMIT]
+
+
+def document(checks, studies, samples):
+    run_name = f"``{COMMAND}`` (``make studies``)"
+    out = ["Calibration", "===========", "",
+           "The calibration loop picks a code for every 10 mV target from 0.5 to 1.2 V. It takes "
+           "the lowest coarse level whose output with the medium and fine sections at full scale "
+           "reaches the target, steps the medium bank down until the output with the fine string "
+           "at zero falls below it, sets the fine bits by successive approximation, and repeats "
+           "the fine search one medium level lower. camref/search.py plays the loop in one "
+           "ngspice process for each corner point, and signoff runs it as the calibration bench.",
+           "",
+           f"The figures below come from one run of {run_name} on the block's schematic. This "
+           "document is generated, so edit the generator and run it again.", "",
+           "Search against an exhaustive sweep", "-----------------------------------", "",
+           "The sweep tries every coarse and medium level and runs a fine search at each. A level "
+           "pair whose fine range lies more than two LSBs from the target is judged by its two "
+           "end codes. The search agrees on a target when its error is no larger than the "
+           "sweep's. The search looks at two medium levels of six, while the sweep can combine "
+           "any medium level with the fine string, and 9 mV medium steps are not a whole number "
+           "of 2 mV LSBs, so the sweep often finds a code a fraction of an LSB closer.", ""]
+    rows = []
+    for check in checks:
+        worst_search = max(abs(row["search_error"]) for row in check["rows"])
+        worst_sweep = max(abs(row["sweep_error"]) for row in check["rows"])
+        excess = max(abs(row["search_error"]) - abs(row["sweep_error"]) for row in check["rows"])
+        rows.append([check["corner"], check["temperature"], len(check["rows"]),
+                     len(check["rows"]) - len(disagreements(check)), f"{excess * 1e3:.3f}",
+                     f"{worst_search * 1e3:.3f}", f"{worst_sweep * 1e3:.3f}",
+                     check["simulations"]])
+    out += table(["Corner", "T (C)", "Targets", "Agreeing", "Largest excess of the search (mV)",
+                  "Largest error, search (mV)", "Largest error, sweep (mV)", "Codes simulated"],
+                 rows)
+    worst = max(((check, row) for check in checks for row in disagreements(check)),
+                key=lambda pair: abs(pair[1]["search_error"]) - abs(pair[1]["sweep_error"]),
+                default=None)
+    if worst:
+        check, row = worst
+        out.append(f"The largest excess is at {check['corner']} {check['temperature']} C for "
+                   f"{row['target']:.2f} V, where the search ends "
+                   f"{abs(row['search_error']) * 1e3:.3f} mV off ({row['search']}) and the sweep "
+                   f"{abs(row['sweep_error']) * 1e3:.3f} mV ({row['sweep']}). Every target ends "
+                   "within the 3 mV of the coverage row either way, but by the measure above the "
+                   "search does not agree with the sweep on every target.")
+    out += ["", "The 3-bit configuration", "-----------------------", "",
+            "With a 3-bit fine string (the paper's width) and every other size unchanged, every "
+            "one of the 192 codes was simulated at each corner point, and a target counts as "
+            "reached when some code lies within 3 mV of it.", ""]
+    rows = [[s["corner"], s["temperature"], f"{s['reached']} of {len(TARGETS)}",
+             f"{max(s['errors']) * 1e3:.1f}"] for s in studies]
+    out += table(["Corner", "T (C)", "Targets reached", "Largest error (mV)"], rows)
+    least = min(studies, key=lambda s: (s["reached"], s["corner"], s["temperature"]))
+    out += [f"The 3-bit configuration reaches at most {max(s['reached'] for s in studies)} and "
+            f"at least {least['reached']} of the 71 targets ({least['corner']} "
+            f"{least['temperature']} C), so the block keeps the wider string.", "",
+            "Coverage at the coarse boundaries in mismatch", "---------------------------------"
+            "------------", "",
+            "The overlap between one coarse level's window and the next level's floor is sized "
+            "for 3 sigma of mismatch. Each sample below is one draw of the kit's mismatch models "
+            f"(section {BOUNDARY_POINTS[0][0]}_mm and so on, seeds {BOUNDARY_SEEDS[0]} to "
+            f"{BOUNDARY_SEEDS[-1]}), and the search runs for every target within "
+            f"{BOUNDARY_REACH * 1e3:g} mV of a coarse floor.", ""]
+    rows = []
+    for corner, temperature in BOUNDARY_POINTS:
+        group = [x for x in samples if (x["corner"], x["temperature"]) == (corner, temperature)]
+        if not group:
+            continue
+        errors = [abs(e) for x in group for e in x["errors"].values()]
+        rows.append([corner, temperature, len(group), len(errors),
+                     f"{max(errors) * 1e3:.3f}", len(boundary_misses(group))])
+    out += table(["Corner", "T (C)", "Samples", "Searches", "Largest error (mV)",
+                  "Over 3 mV"], rows)
+    for sample, target, error in boundary_misses(samples):
+        out.append(f"Seed {sample['seed']} at {sample['corner']} {sample['temperature']} C leaves "
+                   f"{target:.2f} V {abs(error) * 1e3:.3f} mV off.")
+    return "\n".join(out) + "\n"
+
+
+def _encode(value):
+    if isinstance(value, Code):
+        return {"coarse": value.coarse, "medium": value.medium, "fine": value.fine}
+    raise TypeError(f"cannot write {value!r}")
+
+
+def _decode(results):
+    for check in results.get("cross", []):
+        for row in check["rows"]:
+            row["search"], row["sweep"] = Code(**row["search"]), Code(**row["sweep"])
+    for sample in results.get("boundary", []):
+        sample["errors"] = {float(target): error for target, error in sample["errors"].items()}
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="build/studies")
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--only", nargs="*", default=["cross", "three", "boundary"],
+                        choices=["cross", "three", "boundary"])
+    parser.add_argument("--write", action="store_true",
+                        help="write doc/calibration.rst from the results of all three studies")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        checks, studies, samples = run(out, arguments.kit, arguments.jobs, arguments.only)
+    except (SearchError, KitError, ngspice.NgspiceError) as error:
+        print(f"study failed: {error}", file=sys.stderr)
+        return 1
+    for name, results in (("cross", checks), ("three", studies), ("boundary", samples)):
+        if name in arguments.only:
+            (out / f"{name}.json").write_text(json.dumps(results, indent=1, default=_encode))
+    for check in checks:
+        print(f"cross-check {check['corner']} {check['temperature']} C: "
+              f"{len(check['rows']) - len(disagreements(check))} of {len(check['rows'])} agree")
+    for study in studies:
+        print(f"3-bit {study['corner']} {study['temperature']} C: {study['reached']} of 71 reached")
+    for sample, target, error in boundary_misses(samples):
+        print(f"boundary seed {sample['seed']} {sample['corner']} {sample['temperature']} C: "
+              f"{target:.2f} V {error * 1e3:+.3f} mV")
+    if arguments.write:
+        results = {}
+        for name in ("cross", "three", "boundary"):
+            path = out / f"{name}.json"
+            if not path.is_file():
+                print(f"study failed: no {path}; run that study first", file=sys.stderr)
+                return 1
+            results[name] = json.loads(path.read_text())
+        results = _decode(results)
+        DOCUMENT.write_text(document(results["cross"], results["three"], results["boundary"]))
+        print(f"wrote {DOCUMENT}")
+    return 1 if any(disagreements(check) for check in checks) or boundary_misses(samples) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+import io
+import itertools
+
+import pytest
+
+from camref import ngspice, search
+from camref.search import Code, Reading
+
+
+class Model:
+    """A generator without ngspice: V = floor + coarse steps + medium levels + fine string.
+
+    The medium step is a whole number of LSBs, so every medium level offers the same grid and
+    a sweep of all codes finds the best that the search can reach.
+    """
+
+    def __init__(self, bits=8, lsb=2e-3, coarse_step=0.45, medium_step=10e-3, floor=0.35,
+                 gaps=None, medium_extra=None):
+        self.bits, self.lsb, self.coarse_step = bits, lsb, coarse_step
+        self.medium_step, self.floor = medium_step, floor
+        self.gaps = gaps or {}              # fine code -> extra volts from that code up
+        self.medium_extra = medium_extra or {}
+
+    def fine(self, code):
+        return code * self.lsb + sum(v for start, v in self.gaps.items() if code >= start)
+
+    def __call__(self, code):
+        vref = (self.floor + code.coarse * self.coarse_step + code.medium * self.medium_step
+                + self.medium_extra.get(code.medium, 0.0) + self.fine(code.fine))
+        return Reading(vref, 20e-9, 80e-9)
+
+
+def best_by_sweep(model, target, diodes=3, levels=5):
+    codes = (Code(c, m, f) for c, m, f in itertools.product(range(diodes + 1), range(levels + 1),
+                                                              range(2 ** model.bits)))
+    return min(abs(model(code).vref - target) for code in codes)
+
+
+TARGETS = [round(0.5 + 0.01 * i, 2) for i in range(71)]
+
+
+# the search on a synthetic generator
+
+def test_coarse_step_larger_than_half_the_fine_range():
+    # 255 * 2 mV = 510 mV of fine range against 450 mV coarse steps
+    model = Model()
+    for target in TARGETS:
+        _, _, error, _ = search.search(model, target, 8)
+        assert abs(error) == pytest.approx(best_by_sweep(model, target), abs=1e-9)
+
+
+def test_carry_gap_at_the_fine_msb():
+    # switch resistance leaves a 10 mV jump between fine codes 127 and 128
+    model = Model(gaps={128: 10e-3})
+    for target in TARGETS:
+        _, _, error, _ = search.search(model, target, 8)
+        assert abs(error) == pytest.approx(best_by_sweep(model, target), abs=1e-9)
+        assert abs(error) <= 1.01e-3
+
+
+def test_carry_gap_at_255_to_256_in_nine_bits():
+    model = Model(bits=9, lsb=1e-3, gaps={256: 5e-3})
+    for target in TARGETS:
+        _, _, error, _ = search.search(model, target, 9)
+        assert abs(error) <= 0.51e-3
+
+
+@pytest.mark.parametrize("below, above", [(0.6e-3, 0.4e-3), (0.4e-3, 0.6e-3)])
+def test_unequal_errors_in_either_order(below, above):
+    # the target lies `below` over fine code 55 and `above` under code 56
+    model = Model(lsb=below + above)
+    target = model(Code(0, 5, 55)).vref + below
+    _, reading, error, _ = search.search(model, target, 8)
+    assert abs(error) == pytest.approx(min(below, above), abs=1e-12)
+    assert (error > 0) == (above < below)
+
+
+def test_ties_go_to_the_lower_code():
+    # binary fractions, so that both neighbours lie exactly half an LSB away
+    lsb = 2 ** -9
+    model = Model(lsb=lsb, medium_step=4 * lsb, coarse_step=0.5, floor=0.25)
+    target = model(Code(0, 5, 50)).vref + lsb / 2
+    code, _, error, _ = search.search(model, target, 8)
+    assert error == -lsb / 2
+    assert code == Code(0, 4, 54)
+
+
+def test_medium_steps_within_headroom_only():
+    model = Model()
+    steps = search.medium_steps(model)
+    assert sorted(steps) == [0, 1, 2]
+    assert all(step == pytest.approx(10e-3) for values in steps.values() for step in values)
+
+
+def test_calibrate_prints_every_figure():
+    out = io.StringIO()
+    search.calibrate(Model(), 8, out=out)
+    lines = out.getvalue().splitlines()
+    assert sum(line.startswith("target_error_mv = ") for line in lines) == 71
+    assert sum(line.startswith("ibias_na = ") for line in lines) == 71
+    assert sum(line.startswith("idd_na = ") for line in lines) == 71
+    assert sum(line.startswith("medium_step_mv = ") for line in lines) == 15
+
+
+# failures
+
+class Silent:
+    """A session that answers without the figures."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def command(self, text):
+        return self.values
+
+    def close(self):
+        pass
+
+
+def test_missing_reading_fails():
+    bench = search.Bench.__new__(search.Bench)
+    bench.bits, bench.diodes, bench.levels, bench.pins = 8, 3, 5, {}
+    bench.session = Silent({"vref": [1.0], "ibias": [2e-8]})
+    with pytest.raises(search.SearchError, match="printed no"):
+        bench(Code(0, 0, 0))
+
+
+def test_garbled_line_fails():
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.parse(["camref_vref = 0.8x"])
+
+
+def test_model_answer_must_be_a_reading():
+    counted = search.Counted(lambda code: 0.8)
+    with pytest.raises(search.SearchError):
+        counted(Code(0, 0, 0))
+
+
+def test_code_outside_the_range_fails():
+    with pytest.raises(search.SearchError):
+        search.bits_of(Code(4, 0, 0), 8)
+    with pytest.raises(search.SearchError):
+        search.bits_of(Code(0, 0, 256), 8)
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path, capsys):
+    assert search.main(["--netlist", str(tmp_path / "none.spice"), "--corner", "tt"]) == 1
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt camref vdd vss\n.ends\n")
+    assert search.main(["--netlist", str(garbled), "--corner", "tt",
+                        "--folder", str(tmp_path)]) == 1
+    assert "calibration failed" in capsys.readouterr().err
+
+
+def test_unknown_kit_section_fails(tmp_path):
+    netlist = tmp_path / "camref.spice"
+    netlist.write_text(".subckt camref vdd vss gen_vss vref iout coarse[0] medium[0] fine[0]\n.ends\n")
+    assert search.main(["--netlist", str(netlist), "--corner", "nokit",
+                        "--folder", str(tmp_path)]) == 1
+
+
+def test_pin_levels_follow_the_ports_table():
+    pins = search.bits_of(Code(2, 3, 0b101), 8)
+    assert [pins[f"coarse{bit}"] for bit in range(3)] == [1.8, 1.8, 0.0]
+    assert [pins[f"medium{bit}"] for bit in range(5)] == [1.8, 1.8, 1.8, 0.0, 0.0]
+    assert [pins[f"fine{bit}"] for bit in range(3)] == [1.8, 0.0, 1.8]
+
+
+# the exhaustive sweep of the cross-check study
+
+def test_sweep_finds_the_best_code():
+    from camref import studies
+
+    model = Model(gaps={128: 10e-3})
+    for target in TARGETS[::5]:
+        code = studies.sweep(model, target, 8)
+        assert abs(model(code).vref - target) == pytest.approx(best_by_sweep(model, target),
+                                                               abs=1e-9)
+
+
+def test_disagreement_only_where_the_search_is_worse():
+    from camref import studies
+
+    rows = [{"target": 0.5, "search_error": 1.2e-3, "sweep_error": -0.4e-3},
+            {"target": 0.6, "search_error": -0.4e-3, "sweep_error": 1.2e-3}]
+    found = studies.disagreements({"rows": rows})
+    assert [row["target"] for row in found] == [0.5]
+    found = studies.disagreements({"rows": rows[::-1]})
+    assert [row["target"] for row in found] == [0.5]
+
+
+def test_boundary_misses_past_the_limit_only():
+    from camref import studies
+
+    samples = [{"seed": 1, "corner": "fs", "temperature": -20,
+                "errors": {0.8: 3.001e-3, 0.81: -2.999e-3}},
+               {"seed": 2, "corner": "fs", "temperature": -20,
+                "errors": {0.81: -3.01e-3, 0.8: 1e-3}}]
+    for order in (samples, samples[::-1]):
+        found = sorted((s["seed"], t) for s, t, _ in studies.boundary_misses(order))
+        assert found == [(1, 0.8), (2, 0.81)]
+
+
+def test_study_results_survive_their_file(tmp_path):
+    import json
+
+    from camref import studies
+
+    results = {"cross": [{"corner": "tt", "temperature": 27, "simulations": 3,
+                          "rows": [{"target": 0.5, "search": Code(0, 4, 45), "search_error": 1e-4,
+                                    "sweep": Code(0, 4, 45), "sweep_error": 1e-4}]}],
+               "boundary": [{"seed": 1, "corner": "tt", "temperature": 27, "floors": [0.8],
+                             "errors": {0.8: 1e-3}}]}
+    text = json.dumps(results, default=studies._encode)
+    again = studies._decode(json.loads(text))
+    assert again["cross"][0]["rows"][0]["search"] == Code(0, 4, 45)
+    assert again["boundary"][0]["errors"] == {0.8: 1e-3}
+    with pytest.raises(TypeError):
+        json.dumps({"x": object()}, default=studies._encode)

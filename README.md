@@ -13,8 +13,8 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | P+ and N+ guard ring | `camref/cells/guard_ring.py` | a ring round each of the six unit transistors |
 | interdigitated mirror with end dummies | `camref/cells/mirror.py` | pfet 3.75/8 `ABBA` and `ABCDDCBA`, nfet 4/8 `BABBAB` |
 | common-centroid pair | `camref/cells/centroid_pair.py` | nfet 4/8 `BBB BAB BBB` (K = 8), pfet 3.75/8 `AB BA`, nfet 1/4 `ABBA BAAB` |
-| binary-weighted res_xhigh_po array with end dummies | `camref/cells/resistor_array.py` | the 8-bit fine string, its 3-bit study configuration and the 34-strip reference resistor (doc/resistor_array.rst) |
-| weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (doc/diode_stack.rst) |
+| binary-weighted res_xhigh_po array with end dummies | `camref/cells/resistor_array.py` | the 8-bit fine string, its 3-bit study configuration and the 34-strip reference resistor (the document Resistor array) |
+| weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (the document Diode stack) |
 
 Every transistor cell has its body tap drawn as a closed ring of its tap type round the device,
 and a pfet cell also has a substrate tap row outside its nwell, so that a lone cell is clean in
@@ -44,8 +44,35 @@ pattern whose devices do not share one centroid (for example `AABB`).
 | da, ga, sa, db, gb, sb | | drain, gate and source of A and of B |
 | b | body ring (P+ for nfet, N+ in the nwell for pfet) | body ring, and the dummies |
 | vss | pfet cells only: the substrate tap | pfet cells only: the substrate tap |
+
 The diode stack has the ports `top`, `bottom`, `bit0` to `bitN-1`, their complements `bit0_n` to
 `bitN-1_n`, `vdd` (the N+ ring of its gates' pfets) and `vss` (its P+ ring and the substrate).
+
+## The block
+
+`camref` is the current reference (`camref/blocks/current_reference.py`) with its output A on the
+generator (`camref/blocks/generator.py`) and its output B on `iout`. The generator is built from
+the primitives' own subcircuits: the fine string on gen_vss, the coarse stack above it and the
+medium bank on top, with an inverter for the complement of every code bit. The block has a
+schematic only so far.
+
+| pin | function |
+|---|---|
+| vdd, vss | 1.8 V supply, ground and substrate |
+| gen_vss | generator return, tied to vss by the user |
+| vref | programmable output |
+| iout | copy of I_REF, compliance 0 to 1.2 V |
+| coarse[2:0] | thermometer code, a set bit inserts a coarse diode |
+| medium[4:0] | thermometer code, a set bit disconnects a parallel medium diode |
+| fine[N_F-1:0] | binary code, a set bit inserts its resistor |
+
+Sizes come from `make sizing` (the document Sizing), which writes `camref/sizes.toml`. The reference is
+characterised by `make characterise` (the document Current reference), and the code search that plays
+the calibration loop (`camref/search.py`) is the calibration bench of `signoff/camref.toml`.
+`make studies` cross-checks the search against an exhaustive sweep, simulates the 3-bit
+configuration and runs the search near the coarse floors on mismatch samples (the document
+Calibration). It exits non-zero while the search ends further off than the sweep on any target. Each of these targets writes its document, and a pytest test
+reruns the sizing and the characterisation and compares them with the committed files.
 
 ## Use
 
