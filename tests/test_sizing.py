@@ -215,3 +215,10 @@ def test_recovered_singular_matrix_is_not_a_failure():
                           "Note: Source stepping completed", "camref_vref = 0.5"]) == {"vref": [0.5]}
     with pytest.raises(ngspice.NgspiceError):
         ngspice.parse(["doAnalyses: iteration limit reached", "run simulation(s) aborted"])
+
+
+def test_a_size_that_cannot_be_simulated_is_refused(tmp_path):
+    deck = (ngspice.header("ss", 27) + "I1 0 g 20n\nX1 g g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=20\n"
+            + ".control\nop\n" + ngspice.emit("v", "v(g)") + ".endc\n.end\n")
+    with pytest.raises(sizing.SizingError, match="could not be simulated"):
+        sizing._run(ngspice.run, deck, tmp_path)
