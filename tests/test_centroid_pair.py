@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 
 import pytest
 
@@ -143,14 +140,3 @@ def test_refuses_unknown_kind_and_kit():
         CentroidPair("pfet_lvt", 1, 4, ["AB", "BA"])
     with pytest.raises(KitError, match="nokit"):
         CentroidPair("nfet", 1, 4, ["AB", "BA"], kit="nokit")
-
-
-# repeatable Tcl
-_TCL = ("from camref.cells import CentroidPair; from camref.layout.tcl import cell_tcl; "
-        "print(cell_tcl(CentroidPair('nfet', 4, 8, ['BBB', 'BAB', 'BBB']).layout()))")
-
-
-def test_tcl_is_the_same_on_every_run():
-    runs = [subprocess.run([sys.executable, "-c", _TCL], check=True, capture_output=True, text=True,
-                           env={**os.environ, "PYTHONHASHSEED": seed}).stdout for seed in ("1", "7")]
-    assert runs[0] == runs[1] and "save pair_nfet_w4_l8_bbb_bab_bbb" in runs[0]

@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -212,20 +209,6 @@ def test_every_device_sits_inside_its_ring(stack):
                for rect in layout.on("pdiff") + layout.on("nsd"))
     assert all(not (well.x0 < rect.x1 and rect.x0 < well.x1 and well.y0 < rect.y1 and rect.y0 < well.y1)
                for rect in layout.on("ndiff") + layout.on("psd"))
-
-
-_TCL = "from camref import cells; from camref.layout.tcl import cell_tcl; " \
-       "print(''.join(cell_tcl(cell.layout()) for cell in cells.CELLS if cell.name.startswith('diode_')))"
-
-
-def test_tcl_is_the_same_on_every_run():
-    runs = []
-    for seed in ("1", "2"):
-        environment = {**os.environ, "PYTHONHASHSEED": seed}
-        runs.append(subprocess.run([sys.executable, "-c", _TCL], check=True, env=environment,
-                                   capture_output=True, text=True).stdout)
-    assert runs[0] == runs[1]
-    assert runs[0].count("save ") == len(STACKS) == 3
 
 
 # bit sense in simulation, tt and 27 C

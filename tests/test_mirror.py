@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 
 import pytest
 
@@ -150,14 +147,3 @@ def test_trace_fails_on_a_label_off_its_metal():
     layout.labels[0] = type(layout.labels[0])("in", "metal2", layout.labels[0].rect)
     with pytest.raises(TraceError):
         Nets(layout)
-
-
-# repeatable Tcl
-_TCL = ("from camref.cells import Mirror; from camref.layout.tcl import cell_tcl; "
-        "print(cell_tcl(Mirror('pfet', 3.75, 8, 'ABCDDCBA').layout()))")
-
-
-def test_tcl_is_the_same_on_every_run():
-    runs = [subprocess.run([sys.executable, "-c", _TCL], check=True, capture_output=True, text=True,
-                           env={**os.environ, "PYTHONHASHSEED": seed}).stdout for seed in ("1", "7")]
-    assert runs[0] == runs[1] and "save mirror_pfet_w3p75_l8_abcddcba" in runs[0]

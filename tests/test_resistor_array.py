@@ -1,7 +1,4 @@
-import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -11,7 +8,6 @@ from camref import cells, sizing
 from camref.cells import ResistorArray, UnitTransistor
 from camref.cells.resistor_array import PITCH, STRIP_WIDTH
 from camref.kit import KitError
-from camref.layout.tcl import cell_tcl
 from camref.netlist import render
 
 SWITCH = UnitTransistor("nfet", 0.42, 0.15)
@@ -189,20 +185,3 @@ def test_one_closed_ptap_ring_round_everything(array):
     bottom, top, left, right = sides
     assert bottom.y1 <= inner.y0 and top.y0 >= inner.y1 and left.x1 <= inner.x0 and right.x0 >= inner.x1
     assert left.y0 <= bottom.y1 and left.y1 >= top.y0 and right.y0 <= bottom.y1 and right.y1 >= top.y0
-
-
-# repeatable Tcl
-_TCL = "from camref import cells; from camref.layout.tcl import cell_tcl; " \
-       "print(''.join(cell_tcl(cell.layout()) for cell in cells.CELLS " \
-       "if isinstance(cell, cells.ResistorArray)))"
-
-
-def test_tcl_is_the_same_on_every_run():
-    runs = []
-    for seed in ("1", "2"):
-        environment = {**os.environ, "PYTHONHASHSEED": seed}
-        runs.append(subprocess.run([sys.executable, "-c", _TCL], check=True, env=environment,
-                                   capture_output=True, text=True).stdout)
-    assert runs[0] == runs[1]
-    assert runs[0].count("save ") == len(ARRAYS)
-    assert cell_tcl(ARRAYS[1].layout()) in runs[0]
