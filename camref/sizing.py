@@ -25,7 +25,7 @@ from .kit import GRID, KitError, check_kit
 from .report import size_text, table
 from .weak_inversion import BODY_SOURCES, Device, fit, mismatch
 
-# specification and plan (architecture, The block and Budgets)
+# limits and design targets
 LSB = 2e-3                  # V, fine LSB at tt and 27 C
 STEP = 9e-3                 # V, nominal medium step at tt and 27 C
 STEP_LIMITS = (6e-3, 14e-3) # V, the specification's medium_step row
@@ -39,7 +39,7 @@ COARSE_DIODES = 3           # m
 OVERLAP_LSBS = 2            # design review R0
 OVERLAP_SIGMAS = 3          # second review, case 1
 SWITCH_BUDGET = 0.5         # LSB, (N_F - 2) * R_on at the worst point (R4)
-MISMATCH_TARGET = 0.02      # sigma over mean of I_BIAS planned (R13)
+MISMATCH_TARGET = 0.02      # sigma over mean of I_BIAS the mirror is sized for (R13)
 MIRROR_AREA = 120.0         # um2, smallest mirror device (R13)
 WEAK_INVERSION = 2.0        # slopes below V_TN that every bank device must stay
 
@@ -63,7 +63,7 @@ POINTS = tuple((corner, temperature) for corner in ngspice.CORNERS
 
 
 class SizingError(ValueError):
-    """A size or figure that breaks a bound of the plan."""
+    """A size or figure outside a bound that the sizing applies."""
 
 
 def snap(value):
@@ -527,7 +527,7 @@ def size(folder, kit="sky130A", jobs=5):
             break
         fingers += 1
         if fingers > 64:
-            raise SizingError("no mirror size reaches the planned mismatch")
+            raise SizingError("no mirror size reaches the mismatch target")
     figures.update(sigma_bias=sigma_bias, sigma_core=sigma_core, sigma_mirror=ratio_sigma)
 
     # 4. the medium bank: Omega from the fit, smallest M_CS that keeps V_M(0) low enough
@@ -846,7 +846,7 @@ def document(sizes):
     out += [f"sigma over mean of I_BIAS comes to {f['sigma_bias'] * 100:.2f} % ({f['sigma_core'] * 100:.2f} % "
             f"from the core pair of {CORE.area:g} um2 and {K * CORE.area:g} um2, "
             f"{f['sigma_mirror'] * 100:.2f} % from each mirror of {sizes.mirror.area:g} um2, and the "
-            f"resistor's share), against the 2 % planned. This is a hand sum of the fitted "
+            f"resistor's share), against the 2 % that the mirror is sized for. This is a hand sum of the fitted "
             f"coefficients, not a mismatch simulation of the reference."]
     return "\n".join(out) + "\n"
 

@@ -618,4 +618,4 @@ Pairs of like devices in the kit's tt_mm section at 27 C, 40 pairs with seed 11.
      - 3.63 % of R
      - -
 
-sigma over mean of I_BIAS comes to 1.60 % (0.87 % from the core pair of 32 um2 and 256 um2, 1.15 % from each mirror of 120 um2, and the resistor's share), against the 2 % planned. This is a hand sum of the fitted coefficients, not a mismatch simulation of the reference.
+sigma over mean of I_BIAS comes to 1.60 % (0.87 % from the core pair of 32 um2 and 256 um2, 1.15 % from each mirror of 120 um2, and the resistor's share), against the 2 % that the mirror is sized for. This is a hand sum of the fitted coefficients, not a mismatch simulation of the reference.
