@@ -21,11 +21,11 @@ def write_netlist(cell, out):
     return path
 
 
-def write_block_netlist(out, bits=None, name="camref"):
+def write_block_netlist(out):
     """The block's schematic netlist, every subcircuit included."""
-    path = out / "netlist" / f"{name}.spice"
+    path = out / "netlist" / "camref.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(Block.from_sizes(bits=bits).netlist())
+    path.write_text(Block.from_sizes().netlist())
     return path
 
 

@@ -15,6 +15,7 @@ from pathlib import Path
 from . import ngspice
 from .blocks.current_reference import CurrentReference
 from .kit import KitError
+from .netlist import subckt_ports
 
 TARGETS = tuple(round(0.5 + 0.01 * index, 2) for index in range(71))
 HEADROOM = 1.4          # V, highest vref at which output A still serves
@@ -49,22 +50,26 @@ class Reading:
     idd: float
 
 
-class Counted:
-    """A measure(code) -> Reading callable that counts the simulations it is asked for."""
+class Memo:
+    """A measure(code) -> Reading callable that simulates each code once at a corner point.
+
+    `known` holds every reading so far, so its length is the simulations spent.
+    """
 
     def __init__(self, measure):
         self.measure = measure
-        self.count = 0
+        self.known = {}
 
     def __call__(self, code):
-        self.count += 1
-        reading = self.measure(code)
-        if not isinstance(reading, Reading):
-            raise SearchError(f"the model gave {reading!r} for {code}")
-        return reading
+        if code not in self.known:
+            reading = self.measure(code)
+            if not isinstance(reading, Reading):
+                raise SearchError(f"the model gave {reading!r} for {code}")
+            self.known[code] = reading
+        return self.known[code]
 
 
-def search(measure, target, bits, diodes=3, levels=5, known=None):
+def search(measure, target, bits, diodes=3, levels=5):
     """Best code for one target; returns (code, reading, error, codes read).
 
     The coarse level is the lowest whose output with the medium and fine sections at full
@@ -72,17 +77,13 @@ def search(measure, target, bits, diodes=3, levels=5, known=None):
     with the fine string at zero falls below the target, a successive approximation sets
     the fine bits, and the fine search is repeated one medium level lower, so that a carry
     gap in the string can be stepped round. The best code seen is kept, the lower code on a
-    tie. `known` holds readings of codes already simulated at this corner point, and is
-    filled in.
+    tie.
     """
     full = 2 ** bits - 1
-    known = {} if known is None else known
     seen = {}
 
     def read(code):
-        if code not in known:
-            known[code] = measure(code)
-        seen[code] = known[code]
+        seen[code] = measure(code)
         return seen[code]
 
     # coarse
@@ -189,8 +190,6 @@ class Bench:
 
 def netlist_bits(netlist):
     """N_F, coarse diodes and medium bits from the camref subcircuit's ports."""
-    from .netlist import subckt_ports
-
     ports = subckt_ports(netlist, "camref")
     count = {name: sum(port.startswith(f"{name}[") for port in ports)
              for name in ("coarse", "medium", "fine")}
@@ -205,23 +204,21 @@ def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout
     Readings are shared between the targets of one corner point, so a code is simulated
     once; each target's line gives the codes its search read and how many were new.
     """
-    counted = Counted(measure)
-    known = {}
+    memo = Memo(measure)
     results = []
     for target in targets:
-        before = counted.count
-        code, reading, error, read = search(counted, target, bits, diodes, levels, known)
+        before = len(memo.known)
+        code, reading, error, read = search(memo, target, bits, diodes, levels)
         results.append((target, code, reading, error))
         print(f"target {target:.2f} V: {code}, vref {reading.vref:.5f} V, {read} simulations "
-              f"({counted.count - before} new)", file=out)
+              f"({len(memo.known) - before} new)", file=out)
         print(f"target_error_mv = {abs(error) * 1e3:.4f}", file=out)
         print(f"ibias_na = {reading.ibias * 1e9:.4f}", file=out)
         print(f"idd_na = {reading.idd * 1e9:.4f}", file=out)
-    cached = lambda code: known[code] if code in known else known.setdefault(code, counted(code))
-    for coarse, steps in medium_steps(cached, diodes, levels).items():
+    for coarse, steps in medium_steps(memo, diodes, levels).items():
         for step in steps:
             print(f"medium_step_mv = {step * 1e3:.4f}", file=out)
-    print(f"simulations in all: {counted.count}", file=out)
+    print(f"simulations in all: {len(memo.known)}", file=out)
     return results
 
 

@@ -19,7 +19,7 @@ from . import ngspice, sizing
 from .blocks.generator import Block
 from .kit import KitError
 from .report import table
-from .search import TARGETS, Bench, Code, SearchError, search
+from .search import TARGETS, Bench, Code, Memo, SearchError, search
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "calibration.rst"
@@ -69,17 +69,6 @@ def sweep(measure, target, bits, diodes=3, levels=5):
     return best[1]
 
 
-class Memo:
-    def __init__(self, measure):
-        self.measure = measure
-        self.known = {}
-
-    def __call__(self, code):
-        if code not in self.known:
-            self.known[code] = self.measure(code)
-        return self.known[code]
-
-
 def cross_check(corner, temperature, folder, kit="sky130A"):
     """Search against sweep for all 71 targets at one corner point."""
     block = Block.from_sizes(kit=kit)
@@ -91,7 +80,7 @@ def cross_check(corner, temperature, folder, kit="sky130A"):
         memo = Memo(bench)
         for target in TARGETS:
             code, reading, error, _ = search(memo, target, generator.bits, generator.diodes,
-                                             generator.medium_bits, memo.known)
+                                             generator.medium_bits)
             best = sweep(memo, target, generator.bits, generator.diodes, generator.medium_bits)
             rows.append({"target": target, "search": code, "search_error": error,
                          "sweep": best, "sweep_error": memo(best).vref - target})
@@ -129,7 +118,7 @@ def boundary(corner, temperature, seed, folder, kit="sky130A"):
         errors = {}
         for target in targets:
             _, _, error, _ = search(memo, target, generator.bits, generator.diodes,
-                                    generator.medium_bits, memo.known)
+                                    generator.medium_bits)
             errors[target] = error
     return {"corner": corner, "temperature": temperature, "seed": seed, "floors": floors,
             "errors": errors}

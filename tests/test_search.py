@@ -131,9 +131,9 @@ def test_garbled_line_fails():
 
 
 def test_model_answer_must_be_a_reading():
-    counted = search.Counted(lambda code: 0.8)
+    memo = search.Memo(lambda code: 0.8)
     with pytest.raises(search.SearchError):
-        counted(Code(0, 0, 0))
+        memo(Code(0, 0, 0))
 
 
 def test_code_outside_the_range_fails():
