@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules signoff test sizing characterise studies clean
+.PHONY: all install build rules signoff test sizing characterise studies codes block-report clean
 
 all: install build signoff
 
@@ -13,11 +13,14 @@ build:
 	rm -rf build
 	$(PYTHON) -m camref.build --out build --jobs $(JOBS)
 
-# the guard-ring rule on every built layout; no layout at all is a failure
+# the guard-ring rule and the finger sizes on every built layout; no layout at all is a failure
 rules:
 	@set -- build/gds/*.gds; \
 	if [ ! -f "$$1" ]; then echo "rules: no layout in build/gds" >&2; exit 1; fi; \
-	$(PYTHON_EXE) camref/rules.py "$$@"
+	status=0; \
+	$(PYTHON_EXE) camref/rules.py "$$@" || status=1; \
+	$(PYTHON_EXE) camref/fingers.py --netlists build/netlist "$$@" || status=1; \
+	exit $$status
 
 signoff:
 	signoff run signoff/camref.toml
@@ -30,6 +33,13 @@ characterise:
 
 studies:
 	$(PYTHON) -m camref.studies --out build/studies --write
+
+codes:
+	$(PYTHON) -m camref.codes --out build/codes --write
+
+# reads the figures of the last whole `make signoff`
+block-report:
+	$(PYTHON) -m camref.block_report --write
 
 test:
 	$(PYTHON) -m pytest -q

@@ -9,6 +9,8 @@ $SIGNOFF_DIR set, or by hand:
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import ExitStack
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,12 +18,17 @@ from . import ngspice
 from .blocks.current_reference import CurrentReference
 from .kit import KitError
 from .netlist import subckt_ports
+from .resistor_temperature import put_back
 
 TARGETS = tuple(round(0.5 + 0.01 * index, 2) for index in range(71))
 HEADROOM = 1.4          # V, highest vref at which output A still serves
 HOLD = 0.6              # V on iout, as in every bench
 SUPPLY = 1.8
 LOGIC_HIGH = 1.8
+
+# two ngspice processes a corner point: the strips' equations make an operating point cost
+# about 0.25 s, and signoff runs only four corner points at once while it checks a fault
+WORKERS = 2
 
 # ngspice's default reltol of 1e-3 would leave vref about 1 mV loose, half an LSB
 OPTIONS = ".option reltol=1e-5 abstol=1e-15 gmin=1e-15"
@@ -144,16 +151,29 @@ def bits_of(code, bits, diodes=3, levels=5):
     return pins
 
 
+def code_ports(bits, diodes=3, levels=5):
+    """The block's code ports in the order of its subcircuit line, MSB first in each bus."""
+    return ([f"coarse[{bit}]" for bit in range(diodes - 1, -1, -1)]
+            + [f"medium[{bit}]" for bit in range(levels - 1, -1, -1)]
+            + [f"fine[{bit}]" for bit in range(bits - 1, -1, -1)])
+
+
+def instance(bits, diodes=3, levels=5):
+    """The block's instance line: vss on ground, gen_vss and iout on their meters."""
+    return f"Xdut vdd 0 gen_vss vref iout {' '.join(code_ports(bits, diodes, levels))} camref"
+
+
 def deck(header, netlist, bits, diodes=3, levels=5, supply=SUPPLY, temperature=27):
-    """The bench: the block with its code pins on sources, gen_vss and iout on meters."""
-    pins = (" ".join(f"coarse[{bit}]" for bit in range(diodes - 1, -1, -1)) + " "
-            + " ".join(f"medium[{bit}]" for bit in range(levels - 1, -1, -1)) + " "
-            + " ".join(f"fine[{bit}]" for bit in range(bits - 1, -1, -1)))
-    lines = ["* camref calibration bench", header.rstrip(), OPTIONS, netlist.rstrip(),
+    """The bench: the block with its code pins on sources, gen_vss and iout on meters.
+
+    The strips' tc1 and tc2 are put back at `temperature`, which ngspice would drop.
+    """
+    lines = ["* camref calibration bench", header.rstrip(), OPTIONS,
+             put_back(netlist, temperature).rstrip(),
              f"VDD vdd 0 {supply}", "VGEN gen_vss 0 0", f"VOUT iout 0 {HOLD}"]
     for name, count in (("coarse", diodes), ("medium", levels), ("fine", bits)):
         lines += [f"V{name}{bit} {name}[{bit}] 0 0" for bit in range(count)]
-    lines += [f"Xdut vdd 0 gen_vss vref iout {pins} camref",
+    lines += [instance(bits, diodes, levels),
               CurrentReference.nodeset("xdut.xreference", temperature), ".end"]
     return "\n".join(lines) + "\n"
 
@@ -198,27 +218,55 @@ def netlist_bits(netlist):
     return count["fine"], count["coarse"], count["medium"]
 
 
-def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout):
+def shares(targets, workers):
+    """The targets in `workers` contiguous runs of nearly equal length."""
+    if workers < 1:
+        raise SearchError(f"the search needs one worker at least, not {workers}")
+    size, extra = divmod(len(targets), workers)
+    parts, start = [], 0
+    for worker in range(workers):
+        end = start + size + (worker < extra)
+        parts.append(tuple(targets[start:end]))
+        start = end
+    return parts
+
+
+def calibrate(measures, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout):
     """Search every target and print the calibration bench's figures.
 
-    Readings are shared between the targets of one corner point, so a code is simulated
-    once; each target's line gives the codes its search read and how many were new.
+    `measures` is one measure(code) for each worker, or a single one. Each worker takes a
+    contiguous share of the targets, and readings are shared between the targets of a share,
+    so a code is simulated once there; each target's line gives the codes its search read
+    and how many were new. The medium steps come from the first worker.
     """
-    memo = Memo(measure)
+    if callable(measures):
+        measures = [measures]
+    memos = [Memo(measure) for measure in measures]
+
+    def work(memo, share):
+        lines, results = [], []
+        for target in share:
+            before = len(memo.known)
+            code, reading, error, read = search(memo, target, bits, diodes, levels)
+            results.append((target, code, reading, error))
+            lines += [f"target {target:.2f} V: {code}, vref {reading.vref:.5f} V, {read} "
+                      f"simulations ({len(memo.known) - before} new)",
+                      f"target_error_mv = {abs(error) * 1e3:.4f}",
+                      f"ibias_na = {reading.ibias * 1e9:.4f}",
+                      f"idd_na = {reading.idd * 1e9:.4f}"]
+        return lines, results
+
+    parts = shares(targets, len(memos))
+    with ThreadPoolExecutor(max_workers=len(memos)) as pool:
+        done = list(pool.map(work, memos, parts))
     results = []
-    for target in targets:
-        before = len(memo.known)
-        code, reading, error, read = search(memo, target, bits, diodes, levels)
-        results.append((target, code, reading, error))
-        print(f"target {target:.2f} V: {code}, vref {reading.vref:.5f} V, {read} simulations "
-              f"({len(memo.known) - before} new)", file=out)
-        print(f"target_error_mv = {abs(error) * 1e3:.4f}", file=out)
-        print(f"ibias_na = {reading.ibias * 1e9:.4f}", file=out)
-        print(f"idd_na = {reading.idd * 1e9:.4f}", file=out)
-    for coarse, steps in medium_steps(memo, diodes, levels).items():
+    for lines, part in done:
+        print("\n".join(lines), file=out)
+        results += part
+    for coarse, steps in medium_steps(memos[0], diodes, levels).items():
         for step in steps:
             print(f"medium_step_mv = {step * 1e3:.4f}", file=out)
-    print(f"simulations in all: {len(memo.known)}", file=out)
+    print(f"simulations in all: {sum(len(memo.known) for memo in memos)}", file=out)
     return results
 
 
@@ -232,6 +280,8 @@ def main(argv=None):
                         default=float(os.environ.get("SIGNOFF_TEMP", 27)))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/search"))
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", SUPPLY)))
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help="ngspice processes, each searching a share of the targets")
     arguments = parser.parse_args(argv)
     try:
         if not arguments.netlist or not Path(arguments.netlist).is_file():
@@ -246,9 +296,13 @@ def main(argv=None):
         else:
             raise SearchError("neither a header file nor a corner was given")
         bits, diodes, levels = netlist_bits(netlist)
-        with Bench(header, netlist, Path(arguments.folder) / "calibration", bits, diodes, levels,
-                   arguments.supply, arguments.temperature) as bench:
-            calibrate(bench, bits, diodes, levels)
+        with ExitStack() as stack:
+            benches = [stack.enter_context(Bench(header, netlist,
+                                                 Path(arguments.folder) / f"calibration_{worker}",
+                                                 bits, diodes, levels, arguments.supply,
+                                                 arguments.temperature))
+                       for worker in range(arguments.workers)]
+            calibrate(benches, bits, diodes, levels)
     except (SearchError, KitError, ngspice.NgspiceError, ValueError) as error:
         print(f"calibration failed: {error}", file=sys.stderr)
         return 1

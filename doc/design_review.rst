@@ -14,10 +14,11 @@ case 1 is the last row. The project now has the unit transistor and guard ring g
 weak-inversion fit, the sizing code, the current reference, the generator and the block's
 schematic with the code search, all with their pytest tests, and ``signoff run
 signoff/camref.toml``, whose drc, lvs and pex items pass for the primitive cells and whose
-calibration bench runs the search on the block's schematic at the 15 corner points. Where the last
-column names ``make sizing``, ``make characterise`` or ``make studies``, the figure is from the run
-recorded in the document Sizing, Current reference or Calibration. Figures from ``signoff run``
-are from its run on the commit that brought the generator.
+calibration, startup, mc, line, noise and drift benches run on the block's schematic. Where the
+last column names ``make sizing``, ``make characterise`` or ``make studies``, the figure is from
+the run recorded in the document Sizing, Current reference or Calibration. Figures from ``signoff
+run`` are from its run on the commit that brought the block's benches (the document Block
+benches), in which every bench puts the strips' tc1 and tc2 back.
 Every other entry is planned, and it names the issue that will bring it or says that it is not
 yet in an issue.
 
@@ -55,7 +56,8 @@ yet in an issue.
        each coarse level. A decoder that blocks these codes was not adopted, because the
        calibration loop never asks for them.
      - * ``signoff run signoff/camref.toml`` (calibration bench on the schematic) prints ibias_na and idd_na at every picked code at the 15 corner points: I_BIAS
-         16.8 to 23.5 nA and the supply current at most 94.0 nA.
+         14.99 to 27.37 nA and the supply current at most 109.5 nA, with the strips' tc put
+         back by the bench.
        * Planned, not yet in an issue: the datasheet's highest code for each coarse level.
    * - R2
      - With the medium bank under the coarse stack, every inserted diode's source moves with V_M,
@@ -65,7 +67,7 @@ yet in an issue.
      - The medium bank is placed above the coarse stack with its drains at vref. The hand model
        carries the (n - 1) * V_S body term of the coarse diodes.
      - * ``signoff run signoff/camref.toml`` (calibration bench on the schematic) measures every step at vref with the fine string at zero for each coarse code
-         within headroom: 7.21 to 10.63 mV over the 15 corner points.
+         within headroom: 7.19 to 10.70 mV over the 15 corner points.
        * Planned, not yet in an issue: the hand recomputation in ``camref.hand``.
    * - R3
      - The paper's search picks the coarse level with the fine string at mid-scale. At tt 27 C and
@@ -112,8 +114,14 @@ yet in an issue.
        lies outside the 1% band. The architecture no longer calls the zero state stable.
      - * ``make characterise`` runs the reference's start-up bench by these rules at the 15
          points; every output settles within 37 us (Current reference, Figures at the 15 corner
-         points). The block's startup bench at the picked codes is planned, not yet in an issue.
-       * Planned, not yet in an issue: the startup_open fault.
+         points).
+       * ``signoff run signoff/camref.toml``: the block's startup bench (``camref/bench.py``)
+         ramps vdd from a circuit with no charge, takes the final value from an operating point
+         with the core on and runs 4 ms past the ramp, at the codes for 0.5 V and 1.2 V at the
+         15 points (Block benches, Start-up).
+       * The startup_open fault (``tests/faults/startup_open.patch``) opens MS1's drain in
+         ``STARTUP_NETS`` and is caught by spec:startup in the same run: the dead core does not
+         settle within the run.
    * - R7
      - A fault that shorts the fine LSB escapes both checks. The steps become 4 mV and the worst
        error 2.4 mV, inside the 3 mV limit, and LVS merges the series resistors.
@@ -130,7 +138,10 @@ yet in an issue.
      - minor
      - The fault sets the smallest medium device to the unit size, which gives a 25 mV step at
        every corner.
-     - * Planned, not yet in an issue: the medium_linear fault.
+     - * The medium_linear fault (``tests/faults/medium_linear.patch``) gives P5 the size of
+         M_CS in ``camref/sizes.toml``, from which both the netlist and the layout of the medium
+         bank are written, and is caught by spec:medium_step in ``signoff run
+         signoff/camref.toml``. A probe at tt 27 C gave a last step of 26.0 mV.
    * - R9
      - LVS merges fingers, so widening one finger of a 4 * 2 um device by 1.25% moves the total by
        only 0.31% and stays inside the tolerance.
@@ -151,7 +162,7 @@ yet in an issue.
          at least 0.5 um (pytest ``test_netlist_repeats_instances``). Its standing current is at most
          5.9 pA (Current reference, Figures at the 15 corner points). The logic pfets are planned
          with the generator (issue 'The generator, the block schematic and the code search').
-       * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): the supply current at every picked code is at most 94.0 nA (ff 85 C), with
+       * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): the supply current at every picked code is at most 109.5 nA (ff 85 C, strips' tc put back), with
          logic pfets of L = 0.5 um (pytest ``test_no_multiplier_and_long_logic_pfets``).
        * Planned, not yet in an issue: the crossing study.
    * - R11
@@ -164,7 +175,7 @@ yet in an issue.
      - * ``make sizing`` measures R_on of the nfet switches at all 15 points with the source at
          the string's upper half (Sizing, Figures at the 15 corner points).
        * The generator has the fine string at the bottom, and ``signoff run signoff/camref.toml`` (calibration bench on the schematic) meets the coverage row at
-         every corner point, ss -20 C included (1.69 mV at most, at sf 85 C).
+         every corner point, ss -20 C included (1.63 mV at most, at ff 85 C).
    * - R12
      - A plain W/L = 7.5/8 output A has about 0.6 GOhm of output resistance. At ss -20 C, I_BIAS
        falls 8% from the bottom to the top of the fine range and the fine full scale drops from
@@ -218,7 +229,7 @@ yet in an issue.
      - * ``make sizing`` fits n_n (1.449 for 4 / 1 and 1.568 for 4 / 8 at tt 27 C) and gives
          simulated steps of 7.19 to 10.71 mV at every coarse level within headroom, with V_M(0)
          at most 0.435 V (Sizing, Figures at the 15 corner points).
-       * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): 7.21 to 10.63 mV.
+       * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): 7.19 to 10.70 mV.
    * - R17
      - With iout left open the supply row misses one I_REF (about 20 nA), and iout itself moves
        from 20.3 to 19.1 nA between 0 and 1.2 V. The mismatch bench had no defined code.
@@ -227,6 +238,9 @@ yet in an issue.
      - * The reference's bench holds both outputs at 0.6 V through 0 V sources
          (benches/current_reference.spice.j2).
        * The calibration bench holds iout at 0.6 V (``camref/search.py``).
+       * The startup, mc, line, noise and drift benches (``camref/bench.py``) hold iout at 0.6 V,
+         and every one but startup holds the code for 1.2 V from ``camref/codes.toml``, which
+         ``make codes`` writes and ``tests/test_codes.py`` checks against a fresh search.
    * - Second review, case 1
      - The sizing rule accepts a fine width when each coarse window passes the next level's floor
        by two LSBs (3.4 mV at -20 C). An eight-bit fine range (255 * 1.69 mV = 431 mV) scales
@@ -246,3 +260,29 @@ yet in an issue.
        * ``make studies``: 16 mismatch samples each at tt 27 C and fs -20 C, 128 searches near
          the coarse floors, end at most 1.12 mV off (Calibration, Coverage at the coarse
          boundaries in mismatch).
+   * - Second review, S2
+     - A fault planted in a netlist template stops failing its row once the block is laid out,
+       because the extracted netlist comes from the layout. A template patch that opens the
+       start-up branch leaves the drawn devices working, the extracted block settles in about
+       0.04 ms and spec:startup passes, and only lvs fails. The same holds for a medium_linear
+       patch that moves only the netlist.
+     - serious
+     - Each fault is planted in the data from which both views are written, with ``build = "make
+       build"``, and no cell name changes under the patch. The start-up connection is the table
+       ``STARTUP_NETS`` in ``camref/blocks/current_reference.py`` and the medium sizes are
+       ``camref/sizes.toml``. The medium bank is named ``diode_parallel_5_medium`` for its role,
+       where its name used to end in a hash of its sizes.
+     - * ``signoff run signoff/camref.toml``: startup_open and medium_linear are caught on the
+         block's schematic. Their check on the extracted block comes with the block's layout.
+   * - Mutation draw, gate length
+     - A random layout-mutation draw of the primitives (12 mutations) left two survivors. One gate
+       finger of mirror_pfet_w3p75_l8_abba and one of pair_nfet_w4_l8_bbb_bab_bbb, each drawn
+       0.16 um short (7.84 um against 8 um), passed signoff's drc and lvs and the guard-ring rule.
+       LVS merges the fingers of a device and compares sizes within 1%, and one finger of four
+       drawn 2% short is 0.5% of the device.
+     - serious (our rating)
+     - ``camref/fingers.py`` compares every drawn gate finger's W and L with the per-finger sizes
+       of the cell's schematic, to the nanometre, and ``make rules`` runs it after the guard-ring
+       rule on every built layout.
+     - * pytest ``tests/test_fingers.py`` plants both mutations on copies of the built GDS and
+         checks that they fail, as do fingers 5 nm long or short. CI runs ``make rules``.

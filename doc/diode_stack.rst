@@ -66,7 +66,7 @@ The sizes are read from ``camref/sizes.toml`` when the package is imported.
    * - ``diode_series_3_w4_l1_f4``
      - three diodes of 4 x 4 / 1 ([coarse])
      - the coarse stack
-   * - ``diode_parallel_5_<digest>``
+   * - ``diode_parallel_5_medium``
      - M_CS of 2 x 3.75 / 1 and P1 to P5 of [medium]
      - the medium bank
    * - ``diode_series_1_w4_l1_f4``
@@ -79,11 +79,11 @@ two diodes in the way, and it is the cell that the Magic pin test extracts becau
 few seconds.
 
 A stack whose diodes are all alike and whose gates have the default size is named after its diode
-(``diode_series_3_w4_l1_f4``). Any other stack is named by its arrangement, its count of switched
-diodes and six hex digits of a SHA-256 of every size in order (``diode_parallel_5_29411d`` for the
-committed medium sizes), so a change of any size or of the order gives a new cell. A new sizing run
-can therefore rename the medium bank, and ``test_signoff_lists_every_stack`` fails until
-``signoff/camref.toml`` lists the new name.
+(``diode_series_3_w4_l1_f4``). The medium bank is named for its role (``diode_parallel_5_medium``),
+so a resizing in ``camref/sizes.toml`` keeps the name that ``signoff/camref.toml`` lists. This
+matters for the medium_linear fault, which patches the sizes and must build the same cell. Any
+other stack is named by its arrangement, its count of switched diodes and six hex digits of a
+SHA-256 of every size in order, so a change of any size or of the order gives a new cell.
 
 Transmission gates
 ------------------

@@ -121,8 +121,16 @@ def test_names_follow_the_sizes():
     assert longer.name != "diode_series_3_w4_l1_f4"
 
 
+def test_a_label_keeps_the_name_through_a_resizing():
+    medium = DiodeStack("parallel", PARALLEL, CS, label="medium")
+    wider = DiodeStack("parallel", PARALLEL, Size(CS.width + 0.005, CS.length, CS.fingers),
+                       label="medium")
+    assert medium.name == wider.name == "diode_parallel_5_medium"
+    with pytest.raises(KitError, match="label"):
+        DiodeStack("parallel", PARALLEL, CS, label="Medium bank")
+
+
 def test_signoff_lists_every_stack():
-    # the medium bank's name follows sizes.toml, so a new sizing run renames it
     config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "camref.toml").read_text())
     assert {stack.name for stack in STACKS} <= set(config["library"]["cells"])
 

@@ -4,6 +4,7 @@ from camref import characterise, ngspice
 from camref.blocks.generator import Block, Generator
 from camref.kit import KitError
 from camref.netlist import subckt_ports
+from camref.resistor_temperature import put_back
 from camref.search import Bench, Code
 from camref.sizing import Group
 
@@ -93,8 +94,10 @@ def test_generator_refuses_bad_sizes():
 # the calibration bench's figures against a second simulation and the hand equations
 
 def test_bias_current_against_the_reference_bench(tmp_path, readings):
+    # the calibration bench tempers the strips at 27 C, so the reference alone is tempered too
     reference = BLOCK.reference
-    with ngspice.Session(characterise.deck(reference, "tt", 27), tmp_path) as session:
+    deck = put_back(characterise.deck(reference, "tt", 27), 27)
+    with ngspice.Session(deck, tmp_path) as session:
         alone = session.command("op\n" + ngspice.emit("ia", "i(VA)"))["ia"][0]
     assert readings[Code(0, 0, 0)].ibias == pytest.approx(alone, rel=0.003)
 

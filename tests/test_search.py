@@ -102,6 +102,21 @@ def test_calibrate_prints_every_figure():
     assert sum(line.startswith("medium_step_mv = ") for line in lines) == 15
 
 
+def test_two_workers_print_what_one_prints():
+    one, two = io.StringIO(), io.StringIO()
+    search.calibrate(Model(), 8, out=one)
+    search.calibrate([Model(), Model()], 8, out=two)
+    figures = [[line for line in out.getvalue().splitlines() if " = " in line] for out in (one, two)]
+    assert figures[0] == figures[1]
+
+
+def test_shares_are_contiguous_and_whole():
+    assert search.shares(TARGETS, 2) == [tuple(TARGETS[:36]), tuple(TARGETS[36:])]
+    assert search.shares(TARGETS[:3], 3) == [(TARGETS[0],), (TARGETS[1],), (TARGETS[2],)]
+    with pytest.raises(search.SearchError):
+        search.shares(TARGETS, 0)
+
+
 # failures
 
 class Silent:

@@ -15,6 +15,10 @@ CAPACITOR = Group(4.0, 4.0, 1, "nfet")
 KICK = Group(0.42, 1.0, 1, "nfet")
 SENSE = Group(1.0, 8.0, 1, "nfet")
 
+# the start-up devices' ports and the reference nets that they join, from which the netlist
+# (and the layout's straps) are written: MS1's drain kicks pg, MS2's gate senses ng
+STARTUP_NETS = {"vdd": "vdd", "vss": "vss", "kick": "pg", "sense": "ng"}
+
 # on-state node voltages at tt against temperature, for .nodeset: the core leaves its zero
 # state, and Newton needs no gmin stepping, once these nodes start within some 20 mV
 ON_STATE = {"ng": (0.4593, -0.00084), "pg": (0.9114, 0.00185), "m3_x": (1.630, -0.00025),
@@ -69,7 +73,7 @@ class CurrentReference:
         text = render("current_reference.spice.j2", ratio=self.ratio, strips=self.strips,
                       strip_length=f"{self.strip_length:g}", core=self.core, mirror=self.mirror,
                       cascode=self.cascode, capacitor=self.capacitor, kick=self.kick,
-                      sense=self.sense)
+                      sense=self.sense, startup=STARTUP_NETS)
         if subckt_ports(text, self.name) != PORTS:
             raise KitError(f"{self.name} template ports differ from {PORTS}")
         return text

@@ -83,7 +83,8 @@ class Generator:
                                 self.switch.fingers, self.kit)
         return (ResistorArray(self.strip_length, self.bits, switch, kit=self.kit),
                 DiodeStack("series", [self.coarse] * self.diodes, kit=self.kit),
-                DiodeStack("parallel", list(self.parallel), self.cs, kit=self.kit))
+                DiodeStack("parallel", list(self.parallel), self.cs, kit=self.kit,
+                           label="medium"))
 
     def netlist(self):
         fine, coarse, medium = (

@@ -51,7 +51,7 @@ _RESISTORS = [
 # the coarse stack, the medium bank, and one coarse diode with its gate on its own
 _STACKS = [
     DiodeStack("series", [_SIZES["coarse"]["diode"]] * _SIZES["coarse"]["diodes"]),
-    DiodeStack("parallel", _SIZES["medium"]["parallel"], _SIZES["medium"]["cs"]),
+    DiodeStack("parallel", _SIZES["medium"]["parallel"], _SIZES["medium"]["cs"], label="medium"),
     DiodeStack("series", [_SIZES["coarse"]["diode"]]),
 ]
 

@@ -1,6 +1,7 @@
 """Weak-inversion diode stack: switched nfet_01v8 diodes in series (coarse) or in parallel (medium)."""
 
 import hashlib
+import re
 from dataclasses import dataclass, field
 
 from ..geometry import Layout, Rect
@@ -64,7 +65,8 @@ class TransmissionGate:
 class DiodeStack:
     """Switched diodes, bottom (series) or P1 (parallel) first; widths and lengths in um.
 
-    Each diode is anything with width, length and fingers, such as a sizing.Group.
+    Each diode is anything with width, length and fingers, such as a sizing.Group. A label
+    names the cell for its role (the medium bank), so that a resizing keeps its name.
     """
 
     arrangement: str
@@ -72,6 +74,7 @@ class DiodeStack:
     cornerstone: object = None
     switch: TransmissionGate = field(default_factory=TransmissionGate)
     kit: str = "sky130A"
+    label: str = None
 
     def __post_init__(self):
         check_kit(self.kit)
@@ -96,9 +99,13 @@ class DiodeStack:
             raise KitError(f"switch must be a TransmissionGate, not {self.switch!r}")
         if self.switch.kit != self.kit:
             raise KitError(f"switch drawn for {self.switch.kit}, stack for {self.kit}")
+        if self.label is not None and not re.fullmatch(r"[a-z][a-z0-9]*", str(self.label)):
+            raise KitError(f"a stack's label must be a lower-case word, not {self.label!r}")
 
     @property
     def name(self):
+        if self.label is not None:
+            return f"diode_{self.arrangement}_{len(self.diodes)}_{self.label}"
         sizes = {(diode.width, diode.length, diode.fingers) for diode in self.diodes}
         if len(sizes) == 1 and self.cornerstone is None and self.switch == TransmissionGate(kit=self.kit):
             width, length, fingers = sizes.pop()

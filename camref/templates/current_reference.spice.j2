@@ -24,7 +24,7 @@ XR{{ strip }} {{ top }} {{ bottom }} vss sky130_fd_pr__res_xhigh_po_0p35 l={{ st
 
 * start-up: the supply ramp couples st high through the capacitor, MS1 pulls pg down until
 * the core conducts and MS2 discharges st
-{{- mos("MSC_", "nfet_01v8", "st", "vdd", "st", "vss", capacitor.width, capacitor.length, capacitor.fingers) }}
-{{- mos("MS1_", "nfet_01v8", "pg", "st", "vss", "vss", kick.width, kick.length, kick.fingers) }}
-{{- mos("MS2_", "nfet_01v8", "st", "ng", "vss", "vss", sense.width, sense.length, sense.fingers) }}
+{{- mos("MSC_", "nfet_01v8", "st", startup.vdd, "st", startup.vss, capacitor.width, capacitor.length, capacitor.fingers) }}
+{{- mos("MS1_", "nfet_01v8", startup.kick, "st", startup.vss, startup.vss, kick.width, kick.length, kick.fingers) }}
+{{- mos("MS2_", "nfet_01v8", "st", startup.sense, startup.vss, startup.vss, sense.width, sense.length, sense.fingers) }}
 .ends

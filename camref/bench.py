@@ -1,0 +1,233 @@
+"""Benches of the block camref at a held code: startup, mc, line, noise and drift.
+
+Run by signoff as the benches' commands, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR
+and $SIGNOFF_TEMP set, or by hand:
+
+    python -m camref.bench startup --corner tt --temperature 27 --netlist build/netlist/camref.spice
+"""
+
+import argparse
+import io
+import os
+import sys
+from pathlib import Path
+
+from . import codes as picked_codes
+from . import ngspice
+from .blocks.current_reference import CurrentReference
+from .characterise import BenchError, read_table, settle_time
+from .kit import KitError
+from .resistor_temperature import put_back
+from .search import HOLD, OPTIONS, SUPPLY, SearchError, bits_of, instance, netlist_bits
+
+# start-up: 10 us ramp, and a run that ends 2 ms after the limit
+RAMP = 10e-6
+RUN = 4e-3
+STEP = 20e-6
+LARGEST_STEP = 20e-6
+BAND = 0.01
+
+# below this, output A is taken for the zero state of the core (leakage only)
+ZERO_STATE = 1e-9
+
+LINE_SUPPLIES = (1.6, 2.0)
+NOISE_BAND = (0.1, 10.0)
+NOISE_POINTS = 20                   # a decade
+DRIFT_TEMPERATURES = (-20, 27, 85)
+
+# the mc, line, noise and drift benches hold the code for 1.2 V
+HELD_TARGET = 1.2
+
+
+def read_netlist(path):
+    """The netlist's text and (N_F, coarse diodes, medium bits); refuses one without camref."""
+    if not path or not Path(path).is_file():
+        raise BenchError(f"no netlist at {path!r}")
+    text = Path(path).read_text()
+    if not text.strip():
+        raise BenchError(f"the netlist {path} is empty")
+    try:
+        return text, netlist_bits(text)
+    except ValueError as error:
+        raise BenchError(f"the netlist {path} has no usable camref subcircuit: {error}") from None
+
+
+def deck(header, netlist, code, sizes, supply=SUPPLY, temperature=27, ramp=None, title="block"):
+    """The block at one code, strips tempered at `temperature`.
+
+    With `ramp`, vdd and every set code bit rise from 0 V together in a transient, and sit at
+    `supply` for an operating point.
+    """
+    bits, diodes, levels = sizes
+    pins = bits_of(code, bits, diodes, levels)
+    lines = [f"* camref {title} bench", header.rstrip(), OPTIONS,
+             put_back(netlist, temperature).rstrip()]
+
+    def source(name, node, level):
+        if ramp and level:
+            return f"V{name} {node} 0 dc {supply} pwl(0 0 {ramp:g} {supply})"
+        return f"V{name} {node} 0 {supply if level else 0}"
+
+    # the supply is the noise analysis' input source, which needs an ac value
+    lines.append(source("DD", "vdd", 1) + " ac 1")
+    lines += ["VGEN gen_vss 0 0", f"VOUT iout 0 {HOLD}"]
+    for pin, level in pins.items():
+        name, bit = pin.rstrip("0123456789"), pin[len(pin.rstrip("0123456789")):]
+        lines.append(source(pin, f"{name}[{bit}]", level))
+    lines += [instance(bits, diodes, levels),
+              CurrentReference.nodeset("xdut.xreference", temperature), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(session):
+    """vref, I_BIAS and iout at the operating point; fails in the zero state."""
+    values = session.command("op\n" + ngspice.emit("vref", "v(vref)") + ngspice.emit("ibias", "i(VGEN)")
+                             + ngspice.emit("iout", "i(VOUT)") + ngspice.emit("idd", "-i(VDD)"))
+    try:
+        point = {name: values[name][0] for name in ("vref", "ibias", "iout", "idd")}
+    except (KeyError, IndexError):
+        raise BenchError("the operating point printed no vref, ibias, iout or idd") from None
+    if point["ibias"] < ZERO_STATE or point["iout"] < ZERO_STATE:
+        raise BenchError(f"the core sits in its zero state (I_BIAS {point['ibias'] * 1e9:.3g} nA, "
+                         f"iout {point['iout'] * 1e9:.3g} nA)")
+    return point
+
+
+# figures
+
+def slope(supplies, values):
+    """Change of vref over the supply range, in V/V, with its sign."""
+    (low, high), (at_low, at_high) = supplies, values
+    if high <= low:
+        raise BenchError(f"supplies {low} and {high} V give no range")
+    return (at_high - at_low) / (high - low)
+
+
+def box_coefficient(values):
+    """(largest - least vref) / (vref at 27 C * temperature span), in 1/C."""
+    if len(values) < 2 or 27 not in values:
+        raise BenchError(f"a drift needs 27 C and one more temperature, not {sorted(values)}")
+    span = max(values) - min(values)
+    return (max(values.values()) - min(values.values())) / (values[27] * span)
+
+
+# benches
+
+def startup(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
+    """settle_ms at each picked code: vdd ramps from zero, the final value is the on state."""
+    for target in sorted(codes):
+        code = codes[target]
+        text = deck(header, netlist, code, sizes, temperature=temperature, ramp=RAMP, title="startup")
+        run = Path(folder) / f"startup_{target:g}"
+        with ngspice.Session(text, run) as session:
+            final = operating_point(session)["vref"]
+            written = run / "startup.txt"
+            session.command(f"tran {STEP:g} {RAMP + RUN:g} 0 {LARGEST_STEP:g}\n"
+                            f"wrdata {written.name} v(vref)\n")
+        wave = read_table(written)
+        settle, settled = settle_time(wave[:, 0], wave[:, 1], final, BAND, RAMP)
+        print(f"target {target:g} V: {code}, final vref {final:.5f} V, "
+              + (f"settled {settle * 1e3:.4f} ms after the ramp" if settled
+                 else f"not settled by the end of the run ({settle * 1e3:.4f} ms)"), file=out)
+        print(f"settle_ms = {settle * 1e3:.5f}", file=out)
+
+
+def mc(header, netlist, sizes, codes, folder, temperature, out=sys.stdout, seed=1):
+    """I_BIAS and iout of one mismatch sample at the held code."""
+    text = deck(header, netlist, codes[HELD_TARGET], sizes, temperature=temperature, title="mc")
+    with ngspice.Session(text, Path(folder) / "mc", seed=seed) as session:
+        point = operating_point(session)
+    print(f"vref = {point['vref']:.6f}", file=out)
+    print(f"ibias_na = {point['ibias'] * 1e9:.5f}", file=out)
+    print(f"iout_na = {point['iout'] * 1e9:.5f}", file=out)
+
+
+def line(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
+    """vref at the held code from 1.6 to 2.0 V; set code bits follow the supply."""
+    code = codes[HELD_TARGET]
+    values = []
+    for supply in LINE_SUPPLIES:
+        text = deck(header, netlist, code, sizes, supply=supply, temperature=temperature,
+                    title="line")
+        with ngspice.Session(text, Path(folder) / f"line_{supply:g}") as session:
+            values.append(operating_point(session)["vref"])
+        print(f"vref at {supply:g} V: {values[-1]:.6f} V", file=out)
+    print(f"sensitivity_mv_per_v = {slope(LINE_SUPPLIES, values) * 1e3:.4f}", file=out)
+
+
+def noise(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
+    """Output noise of vref integrated over the band, at the held code."""
+    text = deck(header, netlist, codes[HELD_TARGET], sizes, temperature=temperature, title="noise")
+    low, high = NOISE_BAND
+    with ngspice.Session(text, Path(folder) / "noise") as session:
+        operating_point(session)
+        written = Path(folder) / "noise" / "spectrum.txt"
+        values = session.command(f"noise v(vref) vdd dec {NOISE_POINTS} {low:g} {high:g}\n"
+                                 f"setplot noise1\nwrdata {written.name} onoise_spectrum\n"
+                                 f"setplot noise2\n" + ngspice.emit("total", "onoise_total"))
+    try:
+        total = values["total"][0]
+    except (KeyError, IndexError):
+        raise BenchError("the noise analysis printed no total") from None
+    spectrum = read_table(written)
+    print(f"spectral density at {spectrum[0, 0]:g} Hz: {spectrum[0, 1] * 1e6:.4g} uV/sqrt(Hz)",
+          file=out)
+    print(f"vn_uvrms = {total * 1e6:.5f}", file=out)
+
+
+def drift(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
+    """vref at the held code from -20 to 85 C, by the box method over three temperatures."""
+    code = codes[HELD_TARGET]
+    values = {}
+    for point in DRIFT_TEMPERATURES:
+        text = deck(f"{header.rstrip()}\n.temp {point}", netlist, code, sizes, temperature=point,
+                    title="drift")
+        with ngspice.Session(text, Path(folder) / f"drift_{point}") as session:
+            values[point] = operating_point(session)["vref"]
+        print(f"vref at {point} C: {values[point]:.6f} V", file=out)
+    print(f"tc_ppm_per_c = {box_coefficient(values) * 1e6:.3f}", file=out)
+
+
+BENCHES = {"startup": startup, "mc": mc, "line": line, "noise": noise, "drift": drift}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="file with the model section and temperature")
+    parser.add_argument("--corner", help="kit section, when there is no header file")
+    parser.add_argument("--temperature", type=float,
+                        default=float(os.environ.get("SIGNOFF_TEMP", 27)))
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/bench"))
+    parser.add_argument("--codes", default=str(picked_codes.PATH))
+    arguments = parser.parse_args(argv)
+    try:
+        netlist, sizes = read_netlist(arguments.netlist)
+        codes = picked_codes.load(arguments.codes, *sizes)
+        if arguments.header:
+            if not Path(arguments.header).is_file():
+                raise BenchError(f"no header at {arguments.header!r}")
+            header = f".include {Path(arguments.header).resolve()}"
+        elif arguments.corner:
+            header = ngspice.header(arguments.corner, arguments.temperature, seed=arguments.seed)
+        else:
+            raise BenchError("neither a header file nor a corner was given")
+        bench = BENCHES[arguments.bench]
+        extra = {"seed": arguments.seed} if arguments.bench == "mc" else {}
+        # figures reach stdout only once the whole bench has run
+        out = io.StringIO()
+        bench(header, netlist, sizes, codes, arguments.folder, arguments.temperature, out=out,
+              **extra)
+    except (BenchError, SearchError, KitError, ngspice.NgspiceError,
+            picked_codes.CodesError) as error:
+        print(f"{arguments.bench} failed: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(out.getvalue())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,43 @@
+import pytest
+
+from camref import codes
+from camref.search import Code
+
+
+def test_committed_codes_match_a_fresh_search(tmp_path):
+    picked = codes.pick(tmp_path)
+    assert codes.text(picked) == codes.PATH.read_text()
+
+
+def test_committed_file_loads_within_the_block_range():
+    loaded = codes.load(codes.PATH, 8)
+    assert sorted(loaded) == [0.5, 1.2]
+    assert all(isinstance(code, Code) for code in loaded.values())
+
+
+def entry(target, coarse, medium, fine):
+    return f"[[code]]\ntarget = {target}\ncoarse = {coarse}\nmedium = {medium}\nfine = {fine}\n"
+
+
+@pytest.mark.parametrize("content, says", [
+    (None, "no codes file"),
+    ("", "no \\[\\[code\\]\\]"),
+    ("[[code]\ntarget = 0.5\n", "cannot read"),
+    (entry(0.5, 0, 4, 45) + "[[code]]\ntarget = 1.2\ncoarse = 1\n", "incomplete"),
+    (entry(0.5, 0, 4, 45) + entry(1.2, 1, 5, 256), "outside the block's code range"),
+    (entry(0.5, 0, 4, 45) + entry(1.2, 4, 5, 118), "outside the block's code range"),
+    (entry(0.5, 0, 4, 45) + entry(1.2, 1, 5.5, 118), "whole numbers"),
+    (entry(0.5, 0, 4, 45), "no code for 1.2 V"),
+])
+def test_bad_codes_file_fails(tmp_path, content, says):
+    path = tmp_path / "codes.toml"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(codes.CodesError, match=says):
+        codes.load(path, 8)
+
+
+def test_highest_code_of_the_range_loads(tmp_path):
+    path = tmp_path / "codes.toml"
+    path.write_text(entry(0.5, 0, 0, 0) + entry(1.2, 3, 5, 255))
+    assert codes.load(path, 8)[1.2] == Code(3, 5, 255)

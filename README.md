@@ -71,8 +71,25 @@ characterised by `make characterise` (the document Current reference), and the c
 the calibration loop (`camref/search.py`) is the calibration bench of `signoff/camref.toml`.
 `make studies` cross-checks the search against an exhaustive sweep, simulates the 3-bit
 configuration and runs the search near the coarse floors on mismatch samples (the document
-Calibration). It exits non-zero while the search ends further off than the sweep on any target. Each of these targets writes its document, and a pytest test
-reruns the sizing and the characterisation and compares them with the committed files.
+Calibration). It exits non-zero while the search ends further off than the sweep on any target.
+Each of these targets writes its document, and a pytest test reruns the sizing and the
+characterisation and compares them with the committed files.
+
+The other benches of `signoff/camref.toml` hold the block at a code (`camref/bench.py`). The
+codes come from `camref/codes.toml`, which `make codes` writes from the search for 0.5 V and
+1.2 V at tt and 27 C, and which a pytest test compares with a fresh search.
+
+| bench | what it prints |
+|---|---|
+| calibration | target_error_mv, ibias_na, idd_na at every picked code, medium_step_mv |
+| startup | settle_ms after a 10 us supply ramp from zero, at both codes |
+| mc | ibias_na and iout_na of one mismatch sample, at the 1.2 V code |
+| line, noise, drift | sensitivity_mv_per_v, vn_uvrms and tc_ppm_per_c at the 1.2 V code |
+
+ngspice leaves out tc1 and tc2 of res_xhigh_po, because the kit writes the strip's body as an
+equation, so every bench lengthens or shortens each strip's body by the model card's factor
+before it simulates (`camref/resistor_temperature.py`). `make block-report` reads the figures of
+the last whole `make signoff` and writes the document Block benches.
 
 ## Use
 
@@ -81,8 +98,9 @@ On a fresh machine with the tools below, from the project's root:
     make          # installs the package, builds every netlist and layout into build/, runs signoff
     make test     # runs the tests
 
-`make rules` runs the guard-ring rule script on every layout in `build/gds/` and fails when any
-layout fails or when there is none. CI runs it right after `make build`.
+`make rules` runs the guard-ring rule and then the finger-size check on every layout in
+`build/gds/`, and fails when either fails on any layout or when there is none. CI runs it right
+after `make build`.
 
 The project needs Magic, Netgen, ngspice and KLayout on PATH, the SKY130 PDK in `$PDK_ROOT`, and
 the sign-off command `signoff`. `make` ends with `signoff run signoff/camref.toml`. Only a last
@@ -131,3 +149,31 @@ than one top cell), and 2 when klayout cannot be imported. A gate that is neithe
 no transistor fails unless it holds a poly resistor body, because a layout in which nothing at all
 is recognised most likely comes from the wrong layers or the wrong file, while a resistor array
 legitimately has no transistor and needs no ring.
+
+## Finger sizes
+
+Sign-off LVS merges parallel fingers into one device and compares sizes within 1%, so a single
+finger drawn 2% short (L = 7.84 um in a row of 8 um fingers) passes it. `camref/fingers.py` looks
+at every finger on the GDS instead. Like the guard-ring script it needs only the `klayout` module:
+
+    $PYTHON_EXE camref/fingers.py --netlists build/netlist build/gds/*.gds
+
+In our schematics every finger is an instance of its own, dummies included, because
+`camref/templates/devices.j2` writes one `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8`
+line per finger. The script reads the subcircuit of the top cell from `<cell>.spice` in the
+netlist folder and finds the gates as the guard-ring rule does. A gate is a connected piece of
+poly over diffusion. Its L is the extent across the poly stripe and its W the extent along it,
+and the stripe's direction is taken from the sides on which the poly runs past the diffusion.
+Every gate must be a rectangle whose W and L, in whole nanometres, are those of a finger of the
+same type in the subcircuit, and each type must have as many gates as the subcircuit has fingers.
+
+The script prints one line per violation, for example
+
+    mirror_pfet_w3p75_l8_abba: pfet gate at (4.370, 1.875) um is W/L = 3.75/7.84 um, which no pfet finger of the schematic has (3.75/8)
+
+and otherwise a pass line such as `mirror_pfet_w3p75_l8_abba: pass, 10 pfet fingers of the
+schematic's sizes`. A resistor array with no gate passes when its subcircuit has no transistor
+either. The exit codes are those of the guard-ring rule, and the input errors are its own plus a
+netlist that is missing, empty or not text, that lacks the cell's subcircuit or its `.ends`, or
+that has a transistor line without a readable W and L. A layout with gates against a subcircuit
+with no transistor fails as well.
