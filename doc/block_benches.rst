@@ -1,0 +1,284 @@
+Block benches
+=============
+
+The block camref is simulated at a held code by the benches of ``camref/bench.py``, which signoff runs as commands on the block's netlist. Each bench holds gen_vss at 0 V and iout at 0.6 V through sources, so I_BIAS and iout are read as source currents, and a set code bit is driven from the supply. The strips of res_xhigh_po are lengthened or shortened by the tc1 and tc2 of the kit's model card before each run, because ngspice leaves them out of the strip's equation. Every operating point must find the core in its on state, so a run that lands in the zero state fails instead of printing a small current.
+
+The codes come from ``camref/codes.toml``, which ``make codes`` writes from the search at tt and 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target (V)
+     - Coarse
+     - Medium
+     - Fine
+   * - 0.5
+     - 0
+     - 4
+     - 45
+   * - 1.2
+     - 1
+     - 5
+     - 118
+
+Every figure below comes from one ``signoff run signoff/camref.toml`` on the block's schematic, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
+
+Calibration
+-----------
+
+The calibration bench runs the code search for all 71 targets at each corner point. Supply current and I_BIAS are taken at every picked code, the medium steps at every coarse code within headroom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Supply, most (nA)
+     - I_BIAS (nA)
+     - Coverage, worst (mV)
+     - Medium step (mV)
+   * - tt
+     - -20
+     - 60.0
+     - 15.00 to 15.01
+     - 0.893
+     - 7.23 to 8.01
+   * - tt
+     - 27
+     - 79.4
+     - 19.85 to 19.85
+     - 1.323
+     - 8.19 to 9.01
+   * - tt
+     - 85
+     - 109.4
+     - 27.34 to 27.35
+     - 1.524
+     - 9.58 to 10.40
+   * - ss
+     - -20
+     - 60.0
+     - 14.99 to 15.00
+     - 1.196
+     - 7.27 to 7.68
+   * - ss
+     - 27
+     - 79.4
+     - 19.83 to 19.84
+     - 1.402
+     - 8.39 to 8.84
+   * - ss
+     - 85
+     - 109.3
+     - 27.32 to 27.33
+     - 1.496
+     - 9.56 to 10.42
+   * - ff
+     - -20
+     - 60.1
+     - 15.02 to 15.03
+     - 0.945
+     - 7.19 to 8.34
+   * - ff
+     - 27
+     - 79.5
+     - 19.86 to 19.87
+     - 1.022
+     - 8.16 to 9.34
+   * - ff
+     - 85
+     - 109.5
+     - 27.36 to 27.37
+     - 1.632
+     - 9.61 to 10.57
+   * - sf
+     - -20
+     - 60.0
+     - 14.99 to 15.00
+     - 0.928
+     - 7.20 to 8.44
+   * - sf
+     - 27
+     - 79.4
+     - 19.84 to 19.85
+     - 1.148
+     - 8.17 to 9.45
+   * - sf
+     - 85
+     - 109.5
+     - 27.34 to 27.35
+     - 1.495
+     - 9.65 to 10.70
+   * - fs
+     - -20
+     - 60.1
+     - 15.01 to 15.02
+     - 1.164
+     - 7.20 to 7.59
+   * - fs
+     - 27
+     - 79.5
+     - 19.86 to 19.86
+     - 1.226
+     - 8.31 to 8.86
+   * - fs
+     - 85
+     - 109.4
+     - 27.35 to 27.36
+     - 1.320
+     - 9.52 to 10.45
+
+Over the 15 points the supply current reaches 109.5 nA against 150 nA, I_BIAS stays within 14.99 to 27.37 nA against 10 to 40 nA, the worst target ends 1.63 mV off against 3 mV, and the medium steps lie between 7.19 and 10.70 mV against 6 to 14 mV.
+
+Start-up
+--------
+
+vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with no charge anywhere. The final value is the operating point at the same code with the core on, and settle_ms is the last time after the ramp at which vref lies outside 1% of it. A run that never enters the band reports its length, 4 ms after the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Settling at 0.5 V (us)
+     - Settling at 1.2 V (us)
+   * - tt
+     - -20
+     - 28.2
+     - 36.1
+   * - tt
+     - 27
+     - 26.9
+     - 33.0
+   * - tt
+     - 85
+     - 22.9
+     - 29.2
+   * - ss
+     - -20
+     - 27.7
+     - 40.2
+   * - ss
+     - 27
+     - 27.2
+     - 31.0
+   * - ss
+     - 85
+     - 20.7
+     - 26.3
+   * - ff
+     - -20
+     - 31.6
+     - 35.6
+   * - ff
+     - 27
+     - 26.2
+     - 34.8
+   * - ff
+     - 85
+     - 23.7
+     - 28.6
+   * - sf
+     - -20
+     - 30.2
+     - 39.6
+   * - sf
+     - 27
+     - 29.3
+     - 35.9
+   * - sf
+     - 85
+     - 22.1
+     - 27.7
+   * - fs
+     - -20
+     - 27.6
+     - 36.9
+   * - fs
+     - 27
+     - 27.2
+     - 32.3
+   * - fs
+     - 85
+     - 20.7
+     - 30.3
+
+The slowest start-up settles 40.2 us after the ramp against the 2 ms allowed.
+
+Mismatch
+--------
+
+The mc bench runs one copy of the block a sample, 40 samples with seeds 1 to 40, at tt and 27 C and the code for 1.2 V. The reference's own characterisation draws its mismatch the other way, as 40 copies of the reference in one deck (seed 5), each copy with its own sample. Both are shown, the second run again by the generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Block mean (nA)
+     - Block sigma / mean (%)
+     - Copies mean (nA)
+     - Copies sigma / mean (%)
+     - Mean difference (standard errors)
+     - Ratio of sigma / mean
+   * - A (I_BIAS)
+     - 19.71
+     - 1.90
+     - 19.74
+     - 1.87
+     - -0.44
+     - 1.02
+   * - B (iout)
+     - 19.70
+     - 1.99
+     - 19.76
+     - 1.85
+     - -0.68
+     - 1.08
+
+The two ways of drawing mismatch agree: the means differ by at most 0.7 standard errors and the ratio of the spreads lies between 1.02 and 1.08, where 40 samples estimate a sigma to about 11%. The block's outputs carry the tc put back at 27 C, which shortens the strips by 0.5% and raises the current by about as much.
+
+Stretch rows
+------------
+
+Line sensitivity is the change of vref from 1.6 to 2.0 V, with the set code bits following the supply. Noise is the output noise of vref integrated from 0.1 to 10 Hz with no load. Drift is the box figure over -20, 27 and 85 C, with the strips' tc put back at each temperature. All three hold the code for 1.2 V and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line (mV/V)
+     - Noise (uVrms)
+     - Drift (ppm/C)
+   * - tt
+     - 21.4
+     - 68.6
+     - 810.2
+   * - ss
+     - 21.2
+     - 68.8
+     - 782.6
+   * - ff
+     - 21.5
+     - 68.3
+     - 839.0
+   * - sf
+     - 21.8
+     - 68.5
+     - 859.5
+   * - fs
+     - 20.8
+     - 68.6
+     - 765.2
+
+Second simulations
+------------------
+
+Each kind of figure is checked once against a deck written without the bench's own code, at tt and 27 C, by the pytest tests in ``tests/test_bench.py``:
+
+* settle_ms at the 1.2 V code against a plain transient with a 0.5 us step, read from its waveform (``test_settling_against_a_plain_transient``, within 20%);
+* the line figure against a dc sweep of the supply with the set bits tied to vdd (``test_line_sensitivity_against_a_supply_sweep``, within 2%);
+* the noise total against the integral of its own spectrum (``test_noise_total_against_its_own_spectrum``, within 3%);
+* the drift figure against a temperature sweep of one operating point, both with the strips' tc left out because the sweep cannot temper them (``test_drift_against_a_temperature_sweep``, within 5%);
+* the strip's tempered resistance at -20 and 85 C against 1 + tc1 (T - 25) + tc2 (T - 25)^2 (``tests/test_resistor_temperature.py``, within 1%).
+
+The mismatch figures are checked against the reference's own run in the table above.
