@@ -35,18 +35,41 @@ def library(kit="sky130A"):
     return path
 
 
-def header(corner, temperature, kit="sky130A", mismatch=False, seed=1):
+RESISTORS = ("nominal", "low", "high")
+
+
+def header(corner, temperature, kit="sky130A", mismatch=False, seed=1, resistor="nominal"):
     """Model section, temperature and options for one corner point.
 
     The seed goes into the deck as an option, because ngspice draws the kit's AGAUSS
-    parameters while it parses and ignores rndseed from .spiceinit there.
+    parameters while it parses and ignores rndseed from .spiceinit there. The kit pairs a
+    resistor corner only with tt transistors, so a low or high resistor is a section of our
+    own that includes the kit's files, with the capacitors at the same corner as the resistor.
     """
     if corner not in CORNERS:
         raise KitError(f"unknown corner {corner!r}; the kit's sections are {', '.join(CORNERS)}")
-    section = f"{corner}_mm" if mismatch else corner
-    return (f".lib {library(kit)} {section}\n"
-            f".temp {temperature}\n"
-            f".option seed={int(seed)} gmin=1e-15 reltol=1e-5 abstol=1e-16\n")
+    if resistor not in RESISTORS:
+        raise KitError(f"unknown resistor corner {resistor!r}; use {', '.join(RESISTORS)}")
+    options = (f".temp {temperature}\n"
+               f".option seed={int(seed)} gmin=1e-15 reltol=1e-5 abstol=1e-16\n")
+    if resistor == "nominal":
+        section = f"{corner}_mm" if mismatch else corner
+        return f".lib {library(kit)} {section}\n" + options
+    root = library(kit).parent
+    lines = [f".param MC_MM_SWITCH={int(bool(mismatch))}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = ([f"continuous/parameters_fet_{corner}.spice", f"continuous/parameters_res_{resistor}.spice",
+              f"continuous/parameters_cap_{resistor}.spice"]
+             + [f"continuous/models_{name}.spice"
+                for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+             + [f"corners/{corner}.spice", f"corners/{corner}/specialized_cells.spice",
+                f"rescap/res_{resistor}__cap_{resistor}.spice",
+                f"rescap/res_{resistor}__cap_{resistor}__lin.spice"])
+    for name in files:
+        if not (root / name).is_file():
+            raise KitError(f"missing kit file {root / name}")
+        lines.append(f".include {root / name}")
+    return "\n".join(lines) + "\n" + options
 
 
 def spiceinit(seed=1):

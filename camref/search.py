@@ -83,8 +83,10 @@ def search(measure, target, bits, diodes=3, levels=5):
     scale reaches the target. The medium bank then steps down from the top until the output
     with the fine string at zero falls below the target, a successive approximation sets
     the fine bits, and the fine search is repeated one medium level lower, so that a carry
-    gap in the string can be stepped round. The best code seen is kept, the lower code on a
-    tie.
+    gap in the string can be stepped round. When the best code so far has its fine string at
+    full scale, or its error exceeds half an LSB of that coarse level,
+    the same medium and fine search runs once more on the next coarse level, whose window
+    overlaps this one's top. The best code seen is kept, the lower code on a tie.
     """
     full = 2 ** bits - 1
     seen = {}
@@ -93,6 +95,31 @@ def search(measure, target, bits, diodes=3, levels=5):
         seen[code] = measure(code)
         return seen[code]
 
+    def best():
+        return min(seen, key=lambda code: (abs(seen[code].vref - target), code))
+
+    def window(coarse):
+        """Medium and fine search on one coarse level; none when every medium level's floor
+        lies above the target."""
+        medium = None
+        for level in range(levels, -1, -1):
+            if read(Code(coarse, level, 0)).vref < target:
+                medium = level
+                break
+        if medium is None:
+            return
+        for level in (medium, medium - 1):
+            if level < 0:
+                continue
+            fine = 0
+            for bit in range(bits - 1, -1, -1):
+                trial = fine | (1 << bit)
+                if read(Code(coarse, level, trial)).vref <= target:
+                    fine = trial
+            if fine < full:
+                read(Code(coarse, level, fine + 1))
+            read(Code(coarse, level, fine))
+
     # coarse
     coarse = diodes
     for level in range(diodes + 1):
@@ -100,28 +127,14 @@ def search(measure, target, bits, diodes=3, levels=5):
             coarse = level
             break
 
-    # medium
-    medium = 0
-    for level in range(levels, -1, -1):
-        if read(Code(coarse, level, 0)).vref < target:
-            medium = level
-            break
+    window(coarse)
+    if coarse < diodes:
+        lsb = (read(Code(coarse, levels, full)).vref - read(Code(coarse, levels, 0)).vref) / full
+        if best().fine == full or abs(seen[best()].vref - target) > lsb / 2:
+            window(coarse + 1)
 
-    # fine, at this medium level and one below
-    for level in (medium, medium - 1):
-        if level < 0:
-            continue
-        fine = 0
-        for bit in range(bits - 1, -1, -1):
-            trial = fine | (1 << bit)
-            if read(Code(coarse, level, trial)).vref <= target:
-                fine = trial
-        if fine < full:
-            read(Code(coarse, level, fine + 1))
-        read(Code(coarse, level, fine))
-
-    best = min(seen, key=lambda code: (abs(seen[code].vref - target), code))
-    return best, seen[best], seen[best].vref - target, len(seen)
+    code = best()
+    return code, seen[code], seen[code].vref - target, len(seen)
 
 
 def medium_steps(measure, diodes=3, levels=5):

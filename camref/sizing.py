@@ -42,13 +42,17 @@ SWITCH_BUDGET = 0.5         # LSB, (N_F - 2) * R_on at the worst point (R4)
 MISMATCH_TARGET = 0.02      # sigma over mean of I_BIAS the mirror is sized for (R13)
 MIRROR_AREA = 120.0         # um2, smallest mirror device (R13)
 WEAK_INVERSION = 2.0        # slopes below V_TN that every bank device must stay
+SHORT_GAP = 6e-3            # V, least gap that N_F - 1 bits must leave at one point (review S3)
+MISMATCH_SAMPLES = 100      # copies of the reference in its mismatch run, tt_mm at 27 C
+MISMATCH_SEED = 5
+HOLD = 0.6                  # V on both reference outputs, as in every bench
 
 # candidate sizes (um)
 WIDEST_FINGER = 4.0
 BANK_LENGTH = 1.0
 CS_WIDTHS = tuple(x / 2 for x in range(2, 33))          # 1.0 to 16 um
 NARROWEST_BANK = 2.0                                    # narrower devices shift V_T
-COARSE_WIDTHS = (2.0, 4.0, 8.0, 16.0)
+COARSE_WIDTHS = (2.0, 4.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0, 32.0)
 COARSE_LENGTH = 1.0
 FINE_BITS = range(3, 13)
 SWITCH_WIDTHS = (0.42, 0.84, 1.0, 2.0, 4.0)
@@ -397,52 +401,155 @@ def window_deck(corner, bits, strip_length, cs, parallel, coarse, kit="sky130A",
                           cs=cs, parallel=parallel, coarse=coarse)
 
 
-def simulate_windows(bits, strip_length, cs, parallel, coarse, current, r_strip, folder,
-                     kit="sky130A", jobs=5):
-    """The sections as drawn, carrying the hand model's I_BIAS, at every corner point.
+def drawn_reference(strips, strip_length, mirror, kit="sky130A"):
+    from .blocks.current_reference import CurrentReference
 
-    Returns {point: (levels, tops)}: levels[r] is V_M(0 .. g) at vref with the fine string
-    at zero on coarse level r, tops[r] the vref with every fine bit set and medium at g.
+    return CurrentReference(K, strips, strip_length, Group(CORE.width, CORE.length), mirror,
+                            kit=kit)
+
+
+def reference_mismatch(strips, strip_length, mirror, folder, kit="sky130A",
+                       samples=MISMATCH_SAMPLES, seed=MISMATCH_SEED):
+    """Output A of `samples` copies of the drawn reference in one tt_mm deck at 27 C, each
+    copy its own mismatch sample, strips' tc put back: a list of A."""
+    from .characterise import mismatch_deck
+    from .resistor_temperature import put_back
+
+    reference = drawn_reference(strips, strip_length, mirror, kit)
+    commands = "op\n" + "".join(ngspice.emit("ia", f"i(VA{sample})") for sample in range(samples))
+    deck = put_back(mismatch_deck(reference, samples, seed, kit), 27, kit)
+    deck = deck.replace(".end\n", ".control\n" + commands + ".endc\n.end\n")
+    values = _run(ngspice.run, deck, Path(folder), seed)
+    found = values.get("ia", [])
+    if len(found) != samples:
+        raise SizingError(f"the reference's mismatch run printed {len(found)} of {samples} currents")
+    if min(found) < 1e-9:
+        raise SizingError("a mismatch sample of the reference stays in its zero state")
+    return found
+
+
+def reference_currents(strips, strip_length, mirror, folder, kit="sky130A", jobs=5):
+    """Output A of the reference as drawn, and the drop across its resistor, at every corner
+    point and resistor corner.
+
+    The strips' tc1 and tc2 are put back, which ngspice would drop. Returns two maps
+    {(corner, temperature, resistor): A} and {(corner, temperature, resistor): V}.
     """
-    branches = window_branches()
+    from .resistor_temperature import put_back
 
-    def corner_run(corner):
+    reference = drawn_reference(strips, strip_length, mirror, kit)
+    text = reference.netlist()
+
+    def corner_run(corner, resistor):
         results = {}
-        deck = window_deck(corner, bits, strip_length, cs, parallel, coarse, kit)
-        with ngspice.Session(deck, Path(folder) / f"windows_{corner}") as session:
-            for temperature in ngspice.TEMPERATURES:
-                value = current[(corner, temperature)]
-                commands = f"option temp={temperature}\n"
-                commands += "".join(f"alter I{b['name']} dc = {value:.6e}\n" for b in branches)
-                fine = (2 ** bits - 1) * r_strip[(corner, temperature)]
-                commands += "".join(f"alter R{b['name']}f = {fine:.6e}\n" for b in branches
-                                    if b["fine"])
-                commands += "op\n" + "".join(ngspice.emit(b["name"], f"v(v{b['name']})")
-                                             for b in branches)
-                values = session.command(commands)
-                missing = [b["name"] for b in branches if len(values.get(b["name"], [])) != 1]
-                if missing:
-                    raise ngspice.NgspiceError(f"window check at {corner} {temperature} C printed "
-                                               f"no value for {', '.join(missing)}")
-                levels = [[values[f"b{r}m{j}"][0] for j in range(MEDIUM_BITS + 1)]
-                          for r in range(COARSE_DIODES + 1)]
-                tops = [values[f"t{r}"][0] for r in range(COARSE_DIODES + 1)]
-                results[(corner, temperature)] = (levels, tops)
+        for temperature in ngspice.TEMPERATURES:
+            deck = "\n".join([
+                f"* reference output A at {corner} {temperature} C, resistor {resistor}",
+                ngspice.header(corner, temperature, kit, resistor=resistor).rstrip(),
+                put_back(text, temperature, kit).rstrip(),
+                "VDD vdd 0 1.8", f"VA ibias 0 {HOLD}", f"VB iout 0 {HOLD}",
+                "Xreference vdd 0 ibias iout current_reference",
+                reference.nodeset("xreference", temperature),
+                ".control", "op", ngspice.emit("ia", "i(VA)").rstrip(),
+                ngspice.emit("drop", "v(xreference.rs)").rstrip(), ".endc", ".end"]) + "\n"
+            values = ngspice.run(deck, Path(folder) / f"reference_{corner}_{resistor}_{temperature}")
+            if len(values.get("ia", [])) != 1 or len(values.get("drop", [])) != 1:
+                raise SizingError(f"the reference at {corner} {temperature} C, resistor "
+                                  f"{resistor}, printed no output current or drop")
+            current = values["ia"][0]
+            if current < 1e-9:
+                raise SizingError(f"the reference at {corner} {temperature} C, resistor "
+                                  f"{resistor}, gives {current:.3e} A: it stays in its zero state")
+            results[(corner, temperature, resistor)] = (current, values["drop"][0])
         return results
 
+    cases = [(corner, resistor) for corner in ngspice.CORNERS for resistor in ngspice.RESISTORS]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        parts = list(pool.map(lambda corner: _run(corner_run, corner), ngspice.CORNERS))
-    return {point: value for part in parts for point, value in part.items()}
+        parts = list(pool.map(lambda case: _run(corner_run, *case), cases))
+    found = {key: value for part in parts for key, value in part.items()}
+    return ({key: value[0] for key, value in found.items()},
+            {key: value[1] for key, value in found.items()})
+
+
+def window_codes(bits, resistor="nominal"):
+    """Codes of the block check: every medium level at fine 0 (nominal resistor only, for the
+    steps), each coarse floor, each top at full scale and each top with the fine MSB clear."""
+    from .search import Code
+
+    medium = range(MEDIUM_BITS + 1) if resistor == "nominal" else (0,)
+    codes = [Code(r, j, 0) for r in range(COARSE_DIODES + 1) for j in medium]
+    codes += [Code(r, MEDIUM_BITS, 2 ** bits - 1) for r in range(COARSE_DIODES + 1)]
+    codes += [Code(r, MEDIUM_BITS, 2 ** (bits - 1) - 1) for r in range(COARSE_DIODES + 1)]
+    return codes
+
+
+def block_windows(sizes, folder, kit="sky130A", jobs=5):
+    """The block camref as drawn at the window codes, at every corner point and resistor corner.
+
+    The block is built from `sizes` (a Sizes), and the strips' tc1 and tc2 are put back.
+    Returns {(corner, temperature, resistor): {Code: vref}}.
+    """
+    from .blocks.generator import Block
+    from .search import Bench
+
+    table = parse(sizes_toml(sizes))
+    text = Block.from_sizes(table, kit=kit).netlist()
+
+    def corner_run(corner, resistor):
+        results = {}
+        for temperature in ngspice.TEMPERATURES:
+            header = ngspice.header(corner, temperature, kit, resistor=resistor)
+            where = Path(folder) / f"block_{corner}_{resistor}_{temperature}"
+            with Bench(header, text, where, sizes.bits, COARSE_DIODES, MEDIUM_BITS,
+                       temperature=temperature) as bench:
+                results[(corner, temperature, resistor)] = {
+                    code: bench(code).vref for code in window_codes(sizes.bits, resistor)}
+        return results
+
+    cases = [(corner, resistor) for corner in ngspice.CORNERS for resistor in ngspice.RESISTORS]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        parts = list(pool.map(lambda case: _run(corner_run, *case), cases))
+    return {key: value for part in parts for key, value in part.items()}
+
+
+def block_levels(readings):
+    """levels[r] = V_M(0 .. g) at vref on coarse level r with the fine string at 0."""
+    from .search import Code
+
+    return [[readings[Code(r, j, 0)] for j in range(MEDIUM_BITS + 1)]
+            for r in range(COARSE_DIODES + 1)]
+
+
+def block_window_list(readings, bits, short=False):
+    """[(floor, top)] of each coarse level, tops capped at HEADROOM; `short` takes the tops
+    with the fine MSB clear, as a string of N_F - 1 bits would give them."""
+    from .search import Code
+
+    fine = 2 ** (bits - 1) - 1 if short else 2 ** bits - 1
+    return [(readings[Code(r, 0, 0)], min(readings[Code(r, MEDIUM_BITS, fine)], HEADROOM))
+            for r in range(COARSE_DIODES + 1)]
+
+
+def short_gap(readings_by_case, bits):
+    """The widest gap that N_F - 1 bits leave, and where: (gap in V, case)."""
+    gaps = {case: overlap_shortfall(block_window_list(readings, bits, short=True), 0.0)
+            for case, readings in readings_by_case.items()}
+    case = worst(gaps)
+    return gaps[case], case
+
+
+def check_short_gap(readings_by_case, bits):
+    """Refuse sizes whose string without its MSB still tiles, within SHORT_GAP, everywhere."""
+    gap, case = short_gap(readings_by_case, bits)
+    if gap <= SHORT_GAP:
+        raise SizingError(f"N_F - 1 = {bits - 1} bits leave a gap of {gap * 1e3:.1f} mV at most "
+                          f"({' '.join(map(str, case))}), not over {SHORT_GAP * 1e3:g} mV")
+    return gap, case
 
 
 def simulated_steps(levels):
     """Medium steps of every coarse level whose output stays at or below HEADROOM."""
     return {r: steps(values) for r, values in enumerate(levels) if values[-1] <= HEADROOM}
-
-
-def simulated_windows(levels, tops, fine_floor=0.0):
-    """[(floor, top)] of each coarse level from a window check, tops capped at HEADROOM."""
-    return [(values[0] + fine_floor, min(top, HEADROOM)) for values, top in zip(levels, tops)]
 
 
 def figure5(folder, step=10e-3, unit=Device(4.0, 4.0), kit="sky130A"):
@@ -496,7 +603,7 @@ def size(folder, kit="sky130A", jobs=5):
     figures["mismatch"] = device_mismatch
     figures["strip_mismatch"] = strip_mismatch
 
-    # 2. the reference: K, strips of R_LSB, and I_BIAS at every point
+    # 2. the reference: K, strips of R_LSB, and I_BIAS at every point by hand
     core_tt = fits[("tt", 27, CORE)]
     strips = strip_count(core_tt)
     drop = core_drop(core_tt)
@@ -509,9 +616,9 @@ def size(folder, kit="sky130A", jobs=5):
     for point in POINTS:
         line = strip_line(kit_figures, *point)
         r_strip[point] = with_temperature(line[0] + line[1] * strip_length, point[1])
-    current = {point: core_drop(fits[(*point, CORE)]) / (strips * r_strip[point]) for point in POINTS}
-    lsb = {point: current[point] * r_strip[point] for point in POINTS}
-    figures.update(r_lsb=r_lsb, r_strip=r_strip, current=current, lsb=lsb, drop=drop)
+    hand_current = {point: core_drop(fits[(*point, CORE)]) / (strips * r_strip[point])
+                    for point in POINTS}
+    figures.update(r_lsb=r_lsb, r_strip=r_strip, hand_current=hand_current, drop=drop)
 
     # 3. mismatch of I_BIAS: core pair, core mirror, output mirror and resistor
     core_mm, mirror_mm, bank_mm = device_mismatch
@@ -529,6 +636,27 @@ def size(folder, kit="sky130A", jobs=5):
         if fingers > 64:
             raise SizingError("no mirror size reaches the mismatch target")
     figures.update(sigma_bias=sigma_bias, sigma_core=sigma_core, sigma_mirror=ratio_sigma)
+
+    # I_BIAS as the drawn reference gives it, at every point and resistor corner; the hand
+    # model above leaves out the mirror's and cascodes' own errors (Sizing, Overlap)
+    reference, drops = reference_currents(strips, strip_length, mirror, folder / "reference", kit,
+                                          jobs)
+    current = {point: reference[(*point, "nominal")] for point in POINTS}
+    lsb = {point: current[point] * r_strip[point] for point in POINTS}
+    # at a resistor corner the LSB, I_BIAS times one strip, scales as the drop across R
+    case_lsb = {key: lsb[key[:2]] * drop / drops[(*key[:2], "nominal")]
+                for key, drop in drops.items()}
+    figures.update(reference=reference, drops=drops, current=current, lsb=lsb, case_lsb=case_lsb)
+
+    # the spread of I_BIAS that the margin carries: the hand sum above or the drawn reference's
+    # own mismatch run, whichever is larger, and the fall of the samples' mean below nominal
+    samples = reference_mismatch(strips, strip_length, mirror, folder / "reference_mismatch", kit)
+    mean = float(np.mean(samples))
+    sigma_simulated = float(np.std(samples, ddof=1)) / mean
+    sigma_margin = max(sigma_bias, sigma_simulated)
+    mean_shift = max(0.0, 1.0 - mean / current[("tt", 27)])
+    figures.update(sigma_simulated=sigma_simulated, sigma_margin=sigma_margin,
+                   mean_shift=mean_shift, mismatch_mean=mean)
 
     # 4. the medium bank: Omega from the fit, smallest M_CS that keeps V_M(0) low enough
     bank_device = Device(4.0, BANK_LENGTH)
@@ -568,73 +696,112 @@ def size(folder, kit="sky130A", jobs=5):
                 raise SizingError(f"M_CS leaves weak inversion at {point}")
     figures.update(levels=levels, hand_steps=hand_steps)
 
-    # 5. N_F and the coarse diode together, mismatch margin included; the first pair that
-    # tiles every point by hand is simulated as drawn and kept only if it tiles there too
+    # 5. the fine switch for a given N_F: the smallest width whose sum stays within half an
+    # LSB at every point, with its source above the string's upper half
+    def pick_switch(bits):
+        highest = max(lsb.values()) * (2 ** (bits - 1) - 1)
+        if highest > sources[-1]:
+            return None, None, None
+        source = min(s for s in sources if s >= highest - 1e-9)
+        for group in switches:
+            sums = {point: switch_sum(bits, kit_figures[("ron", *point, source, group)],
+                                      r_strip[point]) for point in POINTS}
+            if max(sums.values()) <= SWITCH_BUDGET:
+                return group, source, sums
+        return None, source, None
+
+    # 6. N_F and the coarse diode together, mismatch margin included. A pair must tile by hand
+    # at every point and resistor corner, with the simulated I_BIAS and LSB there; the first
+    # pair that does is simulated as the block camref and kept only if the block tiles at all
+    # 45 cases too
     def margin(point, bits, group):
         full = (2 ** bits - 1) * lsb[point]
-        sigma = math.sqrt((sigma_bias * full) ** 2
+        sigma = math.sqrt((sigma_margin * full) ** 2
                           + bank_mm.sigma_vt(group.area) ** 2
                           + bank_mm.sigma_vt(cs.area) ** 2
                           + (strip_mismatch.sigma(2 ** bits - 1) * full) ** 2)
-        return OVERLAP_LSBS * lsb[point] + OVERLAP_SIGMAS * sigma
+        return OVERLAP_LSBS * lsb[point] + mean_shift * full + OVERLAP_SIGMAS * sigma
 
+    cases = [(*point, resistor) for point in POINTS for resistor in ngspice.RESISTORS]
     choice = None
     attempts = []
     for bits in FINE_BITS:
+        switch, source, sums = pick_switch(bits)
+        if switch is None:
+            attempts.append(dict(bits=bits, coarse=None, hand=None, block=None,
+                                 note="no fine switch meets the switch budget"))
+            continue
         for group in coarse_groups:
             spare = {}
-            for point in POINTS:
-                state = Point(current[point], lsb[point], bank_at(point),
-                              (fits[(*point, group.device)], group.ratio))
-                spare[point] = -overlap_shortfall(windows(state, bits), margin(point, bits, group))
-            if min(spare.values()) < 0:
-                attempts.append((bits, group, min(spare.values()), None))
+            for case in cases:
+                point = case[:2]
+                r_on = kit_figures[("ron", *point, 0.0, switch)]
+                state = Point(reference[case], case_lsb[case], bank_at(point),
+                              (fits[(*point, group.device)], group.ratio),
+                              floor_fine=bits * r_on * reference[case])
+                spare[case] = -overlap_shortfall(windows(state, bits), margin(point, bits, group))
+            hand_worst = worst(spare, largest=False)
+            attempt = dict(bits=bits, coarse=group, hand=(spare[hand_worst], hand_worst),
+                           block=None, note="")
+            attempts.append(attempt)
+            if spare[hand_worst] < 0:
                 continue
-            simulated = simulate_windows(bits, strip_length, cs, parallel, group, current,
-                                         r_strip, folder / f"windows_{bits}_{group.device.tag}", kit, jobs)
-            simulated_spare = {point: -overlap_shortfall(simulated_windows(*simulated[point]),
-                                                         margin(point, bits, group))
-                               for point in POINTS}
-            attempts.append((bits, group, min(spare.values()), min(simulated_spare.values())))
-            if min(simulated_spare.values()) >= 0:
-                choice = (bits, group, spare, simulated, simulated_spare)
+            trial = Sizes(bits, strips, strip_length, cs, parallel, group, switch, mirror,
+                          ratio_step, dict(r_lsb=r_lsb))
+            readings = block_windows(trial, folder / f"block_{bits}_{group.fingers}x"
+                                     f"{group.device.tag}", kit, jobs)
+            block_spare = {case: -overlap_shortfall(block_window_list(readings[case], bits),
+                                                    margin(case[:2], bits, group))
+                           for case in cases}
+            block_worst = worst(block_spare, largest=False)
+            attempt["block"] = (block_spare[block_worst], block_worst)
+            if block_spare[block_worst] >= 0:
+                choice = (bits, group, switch, source, sums, spare, readings, block_spare)
                 break
         if choice:
             break
     if choice is None:
         raise SizingError("no fine width and coarse size tile every corner point")
-    bits, coarse, spare, simulated, simulated_spare = choice
-    simulated_levels = {point: value[0] for point, value in simulated.items()}
+    bits, coarse, switch, source, sums, spare, readings, block_spare = choice
+
+    # the string without its MSB must leave a gap somewhere, or a shorted MSB goes unseen
+    gap, gap_case = check_short_gap(readings, bits)
+    simulated_levels = {point: block_levels(readings[(*point, "nominal")]) for point in POINTS}
     check_floor({point: value[0] for point, value in simulated_levels.items()})
     step_sim = {(*point, r): values for point, levels_ in simulated_levels.items()
                 for r, values in simulated_steps(levels_).items()}
     check_steps(step_sim)
-    figures.update(spare=spare, simulated=simulated, simulated_spare=simulated_spare,
-                   simulated_steps=step_sim, attempts=attempts,
-                   margins={point: margin(point, bits, coarse) for point in POINTS})
-
-    # 6. the fine switch: smallest width whose sum stays within half an LSB everywhere
-    highest = max(lsb.values()) * (2 ** (bits - 1) - 1)
-    source = min(s for s in sources if s >= highest - 1e-9) if highest <= sources[-1] else None
-    if source is None:
-        raise SizingError(f"fine switch sources reach {highest:.2f} V, above the measured range")
-    switch = None
-    for group in switches:
-        sums = {point: switch_sum(bits, kit_figures[("ron", *point, source, group)], r_strip[point])
-                for point in POINTS}
-        if max(sums.values()) <= SWITCH_BUDGET:
-            switch = group
-            figures["switch_sums"] = sums
-            figures["switch_source"] = source
-            break
-    if switch is None:
-        raise SizingError("no fine switch meets the switch budget")
+    figures.update(spare=spare, block=readings, block_spare=block_spare,
+                   simulated_levels=simulated_levels, simulated_steps=step_sim, attempts=attempts,
+                   margins={point: margin(point, bits, coarse) for point in POINTS},
+                   switch_sums=sums, switch_source=source, short_gap=(gap, gap_case))
 
     return Sizes(bits, strips, strip_length, cs, parallel, coarse, switch, mirror, ratio_step,
                  figures)
 
 
 # report
+
+def least_at(spares, point):
+    """Least spare at one corner point over its resistor corners."""
+    return min(value for case, value in spares.items() if case[:2] == point)
+
+
+def case_text(case):
+    corner, temperature, resistor = case
+    return f"{corner} {temperature} C, {resistor} resistor"
+
+
+def attempt_text(attempt):
+    """One pair tried, as the summary and the document give it."""
+    if attempt["coarse"] is None:
+        return f"N_F {attempt['bits']}: {attempt['note']}"
+    text = f"N_F {attempt['bits']} coarse {size_text(attempt['coarse'])}: least spare hand "
+    text += f"{attempt['hand'][0] * 1e3:.1f} mV ({case_text(attempt['hand'][1])})"
+    if attempt["block"] is None:
+        return text + ", block not simulated"
+    return text + f", block {attempt['block'][0] * 1e3:.1f} mV ({case_text(attempt['block'][1])})"
+
 
 def summary(sizes):
     """Lines of the chosen sizes and their worst figures, for the terminal."""
@@ -643,20 +810,23 @@ def summary(sizes):
              f"M_CS {sizes.cs}", *[f"P{i + 1} {g}" for i, g in enumerate(sizes.parallel)],
              f"Omega {sizes.ratio_step:.4f}, reference {sizes.strips} strips of "
              f"{sizes.strip_length} um, R_LSB {f['r_lsb'] / 1e3:.2f} kOhm",
-             f"mirror {sizes.mirror}, sigma I_BIAS {f['sigma_bias'] * 100:.2f} %"]
+             f"mirror {sizes.mirror}, sigma I_BIAS {f['sigma_bias'] * 100:.2f} % by hand, "
+             f"{f['sigma_simulated'] * 100:.2f} % simulated, mean {f['mean_shift'] * 100:.2f} % low"]
     for point in POINTS:
-        levels, tops = f["simulated"][point]
+        levels = f["simulated_levels"][point]
         sim = simulated_steps(levels)
-        lines.append(f"{point[0]:>2} {point[1]:>4}: I {f['current'][point] * 1e9:6.2f} nA, "
+        lines.append(f"{point[0]:>2} {point[1]:>4}: I {f['current'][point] * 1e9:6.2f} nA "
+                     f"(hand {f['hand_current'][point] * 1e9:6.2f}), "
                      f"LSB {f['lsb'][point] * 1e3:5.2f} mV, V_M(0) {levels[0][0]:.4f} V, "
                      f"steps {min(min(v) for v in sim.values()) * 1e3:5.2f} to "
                      f"{max(max(v) for v in sim.values()) * 1e3:5.2f} mV, spare hand "
-                     f"{f['spare'][point] * 1e3:5.1f} sim {f['simulated_spare'][point] * 1e3:5.1f} mV, "
+                     f"{least_at(f['spare'], point) * 1e3:5.1f} block "
+                     f"{least_at(f['block_spare'], point) * 1e3:5.1f} mV, "
                      f"switch {f['switch_sums'][point]:.3f} LSB")
     for attempt in f["attempts"]:
-        simulated = "not simulated" if attempt[3] is None else f"{attempt[3] * 1e3:.1f} mV"
-        lines.append(f"tried N_F {attempt[0]} coarse {size_text(attempt[1])}: least spare hand "
-                     f"{attempt[2] * 1e3:.1f} mV, simulated {simulated}")
+        lines.append("tried " + attempt_text(attempt))
+    gap, case = f["short_gap"]
+    lines.append(f"N_F - 1 bits leave a gap of {gap * 1e3:.1f} mV at {' '.join(map(str, case))}")
     return lines
 
 
@@ -716,8 +886,13 @@ def load(path=SIZES):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"no sizes file at {path}; run `{COMMAND}`")
+    return parse(path.read_text(), path)
+
+
+def parse(text, path="the sizes text"):
+    """Sizes in the form of camref/sizes.toml, as load() gives them."""
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"cannot read {path}: {error}") from error
     groups = {("reference", "core"), ("reference", "mirror"), ("fine", "switch"),
@@ -781,41 +956,87 @@ def document(sizes):
             "devices carry less current per square than the fit of a wide one predicts. M_CS is "
             "the narrowest that keeps V_M(0) at or below 0.49 V at every point with 5 mV to spare.",
             "",
-            f"N_F and the coarse diode are chosen together. At every corner point the window of "
-            f"each coarse level (fine and medium at full scale) must reach the next level's floor "
-            f"by {OVERLAP_LSBS} LSBs plus {OVERLAP_SIGMAS} sigma of the fine range, the coarse and "
-            f"M_CS V_T and the string's own mismatch, body effect included. The first pair "
-            f"that tiles every point by hand is simulated as drawn and kept only if it tiles "
-            f"there too. Pairs tried:", ""]
-    out += table(["N_F", "Coarse diode", "Least spare, hand (mV)", "Least spare, simulated (mV)"],
-                  [[a[0], size_text(a[1]), f"{a[2] * 1e3:.1f}",
-                    "not simulated" if a[3] is None else f"{a[3] * 1e3:.1f}"]
-                   for a in f["attempts"]])
-    out += ["A negative spare is a gap. A pair that fails by hand is not simulated.", "",
-            "Figures at the 15 corner points", "-------------------------------", "",
-            "I_BIAS and the LSB are from the hand model of the reference (I R = n v_th ln K, less "
-            "the body rise of M2's source). V_M(0), the medium steps and the spare come from the "
-            "simulation of the drawn sections carrying that I_BIAS. Steps are listed for every "
-            "coarse level whose top medium level stays at or below 1.4 V. The spare is the least "
-            "amount by which a window passes the next floor beyond the margin, and the switch "
-            "sum is (N_F - 2) R_on of the fine switch in LSBs.", "",
+            f"N_F and the coarse diode are chosen together. The window of each coarse level "
+            f"(fine and medium at full scale) must reach the next level's floor by a margin: "
+            f"{OVERLAP_LSBS} LSBs, plus the fall of the mismatch samples' mean I_BIAS below "
+            f"nominal times the fine range, plus {OVERLAP_SIGMAS} sigma of the fine range (I_BIAS "
+            f"and the string's own mismatch), the coarse V_T and M_CS's V_T. This must hold at the 15 corner points, "
+            f"each with the resistor at its nominal, low and high corner (45 cases). The hand "
+            f"model of Section III, body effect and the closed fine switches included, carries "
+            f"the I_BIAS of the reference as drawn at each case, and an LSB that scales with the "
+            f"drop across its resistor there; the first pair that tiles all "
+            f"45 cases by hand is then simulated as the block camref itself and kept only if "
+            f"the block tiles them too. Pairs tried at N_F = {sizes.bits}, with the least spare "
+            f"and its case:", ""]
+    out += table(["Coarse diode", "Hand (mV)", "Hand case", "Block (mV)", "Block case"],
+                 [[size_text(a["coarse"]), f"{a['hand'][0] * 1e3:.1f}", case_text(a["hand"][1]),
+                   "not simulated" if a["block"] is None else f"{a['block'][0] * 1e3:.1f}",
+                   "-" if a["block"] is None else case_text(a["block"][1])]
+                  for a in f["attempts"] if a["bits"] == sizes.bits])
+    for bits in sorted({a["bits"] for a in f["attempts"] if a["bits"] < sizes.bits}):
+        tried = [a for a in f["attempts"] if a["bits"] == bits]
+        if tried[0]["coarse"] is None:
+            out.append(f"N_F = {bits}: {tried[0]['note']}.")
+            continue
+        best = max(tried, key=lambda a: a["hand"][0])
+        out.append(f"N_F = {bits}: all {len(tried)} coarse diodes fall short by hand, the widest "
+                   f"({size_text(best['coarse'])}) by {-best['hand'][0] * 1e3:.1f} mV at "
+                   f"{case_text(best['hand'][1])}.")
+    out.append("")
+    gap, gap_case = f["short_gap"]
+    out += ["A negative spare is a gap. A pair that fails by hand is not simulated. The coarse "
+            "diode's width is raised before N_F, because the fine-short fault relies on N_F "
+            "being the smallest width that tiles (design review S3): with the fine MSB clear, "
+            f"the block leaves a gap of {gap * 1e3:.1f} mV at {case_text(gap_case)}, and the "
+            f"sizing refuses sizes whose widest such gap is not over {SHORT_GAP * 1e3:g} mV.", "",
+            "Overlap: the hand model against the block", "-----------------------------------------",
+            "",
+            "I_BIAS by hand is I R = n v_th ln K, less the body rise of M2's source, with the "
+            "strips' tc1 and tc2. The reference as drawn gives less at the slow-nfet points, and "
+            "a lower I_BIAS shrinks the fine range (255 LSBs of I_BIAS R_LSB) more than it lowers "
+            "the next floor. The sizing therefore carries the simulated I_BIAS of each case. "
+            "The spread of I_BIAS was also larger than the hand sum of the fitted mismatch "
+            f"coefficients: {MISMATCH_SAMPLES} copies of the drawn reference (tt_mm at 27 C, seed "
+            f"{MISMATCH_SEED}, tc put back) give a sigma over mean of "
+            f"{f['sigma_simulated'] * 100:.2f} % against {f['sigma_bias'] * 100:.2f} % by hand, "
+            f"and a mean {f['mean_shift'] * 100:.2f} % below the nominal "
+            f"{f['current'][('tt', 27)] * 1e9:.2f} nA. The margin takes the larger sigma "
+            f"({f['sigma_margin'] * 100:.2f} %) and the fall of the mean. "
+            "The other parts of the block that the old window check left out (the closed fine "
+            "switches at the floor, the off transmission gates of the coarse stack) are now in "
+            "it, since the check simulates the block itself.", ""]
+    out += table(["Corner", "T (C)", "Hand (nA)", "Nominal R (nA)", "Low R (nA)",
+                  "High R (nA)"],
+                 [[c, t, f"{f['hand_current'][(c, t)] * 1e9:.2f}",
+                   *[f"{f['reference'][(c, t, r)] * 1e9:.2f}" for r in ngspice.RESISTORS]]
+                  for c, t in POINTS])
+    out += ["Figures at the 15 corner points", "-------------------------------", "",
+            "I_BIAS is the simulated output A of the reference at the nominal resistor and the "
+            "LSB is I_BIAS times the tempered strip. V_M(0), the medium steps and the block's "
+            "spare come from the block camref as drawn. Steps are listed for every coarse level "
+            "whose top medium level stays at or below 1.4 V. The spare is the least, over the "
+            "three resistor corners, of the amount by which a window passes the next floor "
+            "beyond the margin, and the switch sum is (N_F - 2) R_on of the fine switch in LSBs.",
+            "",
             "ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so "
-            "the sizing puts tc1 and tc2 of the strip's body and heads back by hand. They move "
-            "I_BIAS over temperature but not the LSB, which is I_BIAS times the same strip.", ""]
+            "every simulation here puts tc1 and tc2 of the strip's body back, and the hand "
+            "figures carry them for the body and heads. They move I_BIAS over temperature but "
+            "not the LSB, which is I_BIAS times the same strip.", ""]
     rows = []
     for point in POINTS:
-        levels, _ = f["simulated"][point]
+        levels = f["simulated_levels"][point]
         sim = simulated_steps(levels)
         rows.append([point[0], point[1], f"{f['current'][point] * 1e9:.2f}",
                      f"{f['lsb'][point] * 1e3:.2f}", f"{levels[0][0]:.4f}",
                      f"{min(min(v) for v in sim.values()) * 1e3:.2f}",
                      f"{max(max(v) for v in sim.values()) * 1e3:.2f}",
-                     f"{f['margins'][point] * 1e3:.1f}", f"{f['spare'][point] * 1e3:.1f}",
-                     f"{f['simulated_spare'][point] * 1e3:.1f}",
+                     f"{f['margins'][point] * 1e3:.1f}",
+                     f"{least_at(f['spare'], point) * 1e3:.1f}",
+                     f"{least_at(f['block_spare'], point) * 1e3:.1f}",
                      f"{f['switch_sums'][point]:.3f}"])
     out += table(["Corner", "T (C)", "I_BIAS (nA)", "LSB (mV)", "V_M(0) (V)", "Least step (mV)",
                    "Largest step (mV)", "Margin (mV)", "Spare, hand (mV)",
-                   "Spare, simulated (mV)", "Switch sum (LSB)"], rows)
+                   "Spare, block (mV)", "Switch sum (LSB)"], rows)
     out += [f"The switch sum is taken with the switch's source at {f['switch_source']:.2f} V, "
             "above the highest LSB times the string's upper half, with the gate at 1.8 V.", "",
             "Weak-inversion fit", "------------------", "",
@@ -847,7 +1068,8 @@ def document(sizes):
             f"from the core pair of {CORE.area:g} um2 and {K * CORE.area:g} um2, "
             f"{f['sigma_mirror'] * 100:.2f} % from each mirror of {sizes.mirror.area:g} um2, and the "
             f"resistor's share), against the 2 % that the mirror is sized for. This is a hand sum of the fitted "
-            f"coefficients, not a mismatch simulation of the reference."]
+            f"coefficients; the mismatch run of the drawn reference gives "
+            f"{f['sigma_simulated'] * 100:.2f} % (Overlap: the hand model against the block)."]
     return "\n".join(out) + "\n"
 
 
@@ -873,4 +1095,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run from the package module, so that the blocks share this module's Group
+    from camref.sizing import main as package_main
+    sys.exit(package_main())

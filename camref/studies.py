@@ -11,6 +11,7 @@ search for the targets next to each coarse level's floor on mismatch samples.
 import argparse
 import itertools
 import json
+import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,11 +26,16 @@ ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "calibration.rst"
 COMMAND = "python -m camref.studies --out build/studies --write"
 CROSS_CHECK_POINTS = (("tt", 27), ("ss", -20))
-BOUNDARY_POINTS = (("tt", 27), ("fs", -20))     # fs -20 C has the least spare by sizing
+# (corner, temperature, resistor corner): fs -20 C has the least spare by sizing, ff 85 C the
+# most current; the strips' tc is put back in every case
+BOUNDARY_CASES = (("tt", 27, "nominal"), ("fs", -20, "nominal"), ("fs", -20, "low"),
+                  ("fs", -20, "high"), ("ff", 85, "low"), ("ff", 85, "high"))
 BOUNDARY_SEEDS = tuple(range(1, 17))
 BOUNDARY_REACH = 0.02   # V either side of a coarse floor
 LIMIT = 3e-3            # V, the coverage row
 AGREEMENT = 1e-6        # V, search against sweep
+AIM = 1e-4              # V, the search's aimed distance from the sweep
+AIM_READS = 25          # codes a target, the search's aimed cost
 MARGIN_LSBS = 2         # a window is searched when the target lies this close to it
 
 
@@ -79,10 +85,10 @@ def cross_check(corner, temperature, folder, kit="sky130A"):
                generator.diodes, generator.medium_bits, temperature=temperature) as bench:
         memo = Memo(bench)
         for target in TARGETS:
-            code, reading, error, _ = search(memo, target, generator.bits, generator.diodes,
-                                             generator.medium_bits)
+            code, reading, error, read = search(memo, target, generator.bits,
+                                                generator.diodes, generator.medium_bits)
             best = sweep(memo, target, generator.bits, generator.diodes, generator.medium_bits)
-            rows.append({"target": target, "search": code, "search_error": error,
+            rows.append({"target": target, "search": code, "search_error": error, "reads": read,
                          "sweep": best, "sweep_error": memo(best).vref - target})
         count = len(memo.known)
     return {"corner": corner, "temperature": temperature, "rows": rows, "simulations": count}
@@ -104,24 +110,48 @@ def three_bit(corner, temperature, folder, kit="sky130A"):
             "reached": sum(error <= LIMIT for error in errors)}
 
 
-def boundary(corner, temperature, seed, folder, kit="sky130A"):
-    """One mismatch sample: the search for every target within reach of a coarse floor."""
+def overlaps(measure, bits, diodes=3, levels=5):
+    """Top of each coarse level (medium and fine at full scale) less the next level's floor,
+    for every level whose next floor lies at or below the highest target: {level: V}."""
+    full = 2 ** bits - 1
+    result = {}
+    for level in range(diodes):
+        floor = measure(Code(level + 1, 0, 0)).vref
+        if floor > TARGETS[-1]:
+            break
+        result[level] = measure(Code(level, levels, full)).vref - floor
+    return result
+
+
+def least_overlap(sample):
+    """(overlap, level) of the narrowest crossing of one sample; the lower level on a tie."""
+    if not sample["overlaps"]:
+        raise SearchError(f"sample {sample['seed']} has no coarse crossing below the top target")
+    level = min(sample["overlaps"], key=lambda key: (sample["overlaps"][key], key))
+    return sample["overlaps"][level], level
+
+
+def boundary(corner, temperature, resistor, seed, folder, kit="sky130A"):
+    """One mismatch sample: the overlap at each coarse crossing, and the search for every
+    target within reach of a coarse floor."""
     block = Block.from_sizes(kit=kit)
     generator = block.generator
-    with Bench(ngspice.header(corner, temperature, kit, mismatch=True, seed=seed),
-               block.netlist(), Path(folder) / f"boundary_{corner}_{temperature}_{seed}",
+    header = ngspice.header(corner, temperature, kit, mismatch=True, seed=seed, resistor=resistor)
+    with Bench(header, block.netlist(),
+               Path(folder) / f"boundary_{corner}_{temperature}_{resistor}_{seed}",
                generator.bits, generator.diodes, generator.medium_bits,
                temperature=temperature) as bench:
         memo = Memo(bench)
         floors = [memo(Code(level, 0, 0)).vref for level in range(1, generator.diodes + 1)]
+        crossing = overlaps(memo, generator.bits, generator.diodes, generator.medium_bits)
         targets = [t for t in TARGETS if any(abs(t - floor) <= BOUNDARY_REACH for floor in floors)]
         errors = {}
         for target in targets:
             _, _, error, _ = search(memo, target, generator.bits, generator.diodes,
                                     generator.medium_bits)
             errors[target] = error
-    return {"corner": corner, "temperature": temperature, "seed": seed, "floors": floors,
-            "errors": errors}
+    return {"corner": corner, "temperature": temperature, "resistor": resistor, "seed": seed,
+            "floors": floors, "overlaps": crossing, "errors": errors}
 
 
 def run(folder, kit="sky130A", jobs=8, chosen=("cross", "three", "boundary")):
@@ -131,16 +161,17 @@ def run(folder, kit="sky130A", jobs=8, chosen=("cross", "three", "boundary")):
                   if "cross" in chosen]
         studies = [pool.submit(three_bit, *point, folder, kit) for point in sizing.POINTS
                    if "three" in chosen]
-        samples = [pool.submit(boundary, *point, seed, folder, kit)
-                   for point in BOUNDARY_POINTS for seed in BOUNDARY_SEEDS if "boundary" in chosen]
+        samples = [pool.submit(boundary, *case, seed, folder, kit)
+                   for case in BOUNDARY_CASES for seed in BOUNDARY_SEEDS if "boundary" in chosen]
         return ([future.result() for future in checks], [future.result() for future in studies],
                 [future.result() for future in samples])
 
 
-def disagreements(check):
-    """Targets where the search ends further from the target than the sweep."""
+def disagreements(check, allowance=AGREEMENT):
+    """Targets where the search ends further from the target than the sweep, by more than
+    `allowance`."""
     return [row for row in check["rows"]
-            if abs(row["search_error"]) > abs(row["sweep_error"]) + AGREEMENT]
+            if abs(row["search_error"]) > abs(row["sweep_error"]) + allowance]
 
 
 def boundary_misses(samples):
@@ -156,8 +187,18 @@ def document(checks, studies, samples):
            "the lowest coarse level whose output with the medium and fine sections at full scale "
            "reaches the target, steps the medium bank down until the output with the fine string "
            "at zero falls below it, sets the fine bits by successive approximation, and repeats "
-           "the fine search one medium level lower. camref/search.py plays the loop in one "
-           "ngspice process for each corner point, and signoff runs it as the calibration bench.",
+           "the fine search one medium level lower. When the best code so far has its fine "
+           "string at full scale, or lies more than half an LSB from the target, it runs the "
+           "same medium and fine search once more on the next coarse level, whose floor lies "
+           "below the top of this one. camref/search.py plays the loop in one ngspice process "
+           "for each corner point, and signoff runs it as the calibration bench.",
+           "",
+           "The on-chip loop of the background-calibrated reference paper can follow the same "
+           "rule with the comparator it already has: a fine search whose every decision was "
+           "'below the target' ends at full scale, and a second comparison against the target "
+           "shifted by half an LSB tells whether the nearest code lies further off than that, "
+           "so the loop needs one more state that raises the coarse code and starts the medium "
+           "search again from the top.",
            "",
            f"The figures below come from one run of {run_name} on the block's schematic. This "
            "document is generated, so edit the generator and run it again.", "",
@@ -165,21 +206,26 @@ def document(checks, studies, samples):
            "The sweep tries every coarse and medium level and runs a fine search at each. A level "
            "pair whose fine range lies more than two LSBs from the target is judged by its two "
            "end codes. The search agrees on a target when its error is no larger than the "
-           "sweep's. The search looks at two medium levels of six, while the sweep can combine "
-           "any medium level with the fine string, and 9 mV medium steps are not a whole number "
-           "of 2 mV LSBs, so the sweep often finds a code a fraction of an LSB closer.", ""]
+           "sweep's. The search looks at two medium levels of six on one coarse level (or two), "
+           "while the sweep can combine any medium level with the fine string, and 9 mV medium "
+           "steps are not a whole number of 2 mV LSBs, so the sweep often finds a code a "
+           "fraction of an LSB closer. The aim is a search within 0.1 mV of the sweep on every "
+           "target with at most 25 simulations a target.", ""]
     rows = []
     for check in checks:
         worst_search = max(abs(row["search_error"]) for row in check["rows"])
         worst_sweep = max(abs(row["sweep_error"]) for row in check["rows"])
         excess = max(abs(row["search_error"]) - abs(row["sweep_error"]) for row in check["rows"])
         rows.append([check["corner"], check["temperature"], len(check["rows"]),
-                     len(check["rows"]) - len(disagreements(check)), f"{excess * 1e3:.3f}",
+                     len(check["rows"]) - len(disagreements(check)),
+                     len(check["rows"]) - len(disagreements(check, AIM)), f"{excess * 1e3:.3f}",
                      f"{worst_search * 1e3:.3f}", f"{worst_sweep * 1e3:.3f}",
-                     check["simulations"]])
-    out += table(["Corner", "T (C)", "Targets", "Agreeing", "Largest excess of the search (mV)",
-                  "Largest error, search (mV)", "Largest error, sweep (mV)", "Codes simulated"],
-                 rows)
+                     max(row["reads"] for row in check["rows"]),
+                     sum(row["reads"] > AIM_READS for row in check["rows"])])
+    out += table(["Corner", "T (C)", "Targets", "Agreeing", "Within 0.1 mV",
+                  "Largest excess of the search (mV)", "Largest error, search (mV)",
+                  "Largest error, sweep (mV)", "Most codes a search",
+                  f"Searches over {AIM_READS} codes"], rows)
     worst = max(((check, row) for check in checks for row in disagreements(check)),
                 key=lambda pair: abs(pair[1]["search_error"]) - abs(pair[1]["sweep_error"]),
                 default=None)
@@ -205,23 +251,46 @@ def document(checks, studies, samples):
             "Coverage at the coarse boundaries in mismatch", "---------------------------------"
             "------------", "",
             "The overlap between one coarse level's window and the next level's floor is sized "
-            "for 3 sigma of mismatch. Each sample below is one draw of the kit's mismatch models "
-            f"(section {BOUNDARY_POINTS[0][0]}_mm and so on, seeds {BOUNDARY_SEEDS[0]} to "
-            f"{BOUNDARY_SEEDS[-1]}), and the search runs for every target within "
-            f"{BOUNDARY_REACH * 1e3:g} mV of a coarse floor.", ""]
+            "for 3 sigma of mismatch (Sizing). Each sample below is one draw of the kit's "
+            "mismatch models at the case's corner, with the resistor at the case's corner and the "
+            f"strips' tc put back, seeds {BOUNDARY_SEEDS[0]} to {BOUNDARY_SEEDS[-1]}. The search "
+            f"runs for every target within {BOUNDARY_REACH * 1e3:g} mV of a coarse floor. The "
+            "overlap of a crossing is the top of one coarse level (medium and fine at full "
+            "scale) less the floor of the next; a negative overlap is a gap.", ""]
     rows = []
-    for corner, temperature in BOUNDARY_POINTS:
-        group = [x for x in samples if (x["corner"], x["temperature"]) == (corner, temperature)]
+    for case in BOUNDARY_CASES:
+        group = [x for x in samples
+                 if (x["corner"], x["temperature"], x["resistor"]) == case]
         if not group:
             continue
         errors = [abs(e) for x in group for e in x["errors"].values()]
-        rows.append([corner, temperature, len(group), len(errors),
-                     f"{max(errors) * 1e3:.3f}", len(boundary_misses(group))])
-    out += table(["Corner", "T (C)", "Samples", "Searches", "Largest error (mV)",
-                  "Over 3 mV"], rows)
+        least = [least_overlap(x)[0] for x in group]
+        rows.append([case[0], case[1], case[2], len(group), len(errors),
+                     f"{max(errors) * 1e3:.3f}", len(boundary_misses(group)),
+                     f"{min(least) * 1e3:.1f}", f"{statistics.mean(least) * 1e3:.1f}",
+                     f"{statistics.stdev(least) * 1e3:.1f}" if len(least) > 1 else "-"])
+    out += table(["Corner", "T (C)", "Resistor", "Samples", "Searches", "Largest error (mV)",
+                  "Over 3 mV", "Least overlap (mV)", "Mean (mV)", "sd (mV)"], rows)
     for sample, target, error in boundary_misses(samples):
-        out.append(f"Seed {sample['seed']} at {sample['corner']} {sample['temperature']} C leaves "
-                   f"{target:.2f} V {abs(error) * 1e3:.3f} mV off.")
+        out.append(f"Seed {sample['seed']} at {sample['corner']} {sample['temperature']} C, "
+                   f"{sample['resistor']} resistor, leaves {target:.2f} V "
+                   f"{abs(error) * 1e3:.3f} mV off.")
+    out += ["", "The narrowest crossing of every sample, in mV, with its lower coarse level:", ""]
+    cases = [case for case in BOUNDARY_CASES
+             if any((x["corner"], x["temperature"], x["resistor"]) == case for x in samples)]
+    by_key = {(x["corner"], x["temperature"], x["resistor"], x["seed"]): x for x in samples}
+    rows = []
+    for seed in BOUNDARY_SEEDS:
+        row = [seed]
+        for case in cases:
+            sample = by_key.get((*case, seed))
+            if sample is None:
+                row.append("not run")
+                continue
+            value, level = least_overlap(sample)
+            row.append(f"{value * 1e3:.1f} ({level})")
+        rows.append(row)
+    out += table(["Seed", *[f"{c} {t} C, {r}" for c, t, r in cases]], rows)
     return "\n".join(out) + "\n"
 
 
@@ -237,6 +306,7 @@ def _decode(results):
             row["search"], row["sweep"] = Code(**row["search"]), Code(**row["sweep"])
     for sample in results.get("boundary", []):
         sample["errors"] = {float(target): error for target, error in sample["errors"].items()}
+        sample["overlaps"] = {int(level): value for level, value in sample["overlaps"].items()}
     return results
 
 

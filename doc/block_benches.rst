@@ -19,7 +19,7 @@ The codes come from ``camref/codes.toml``, which ``make codes`` writes from the 
    * - 1.2
      - 1
      - 5
-     - 118
+     - 124
 
 Every figure below comes from one ``signoff run signoff/camref.toml`` on the block's schematic, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
 
@@ -41,94 +41,94 @@ The calibration bench runs the code search for all 71 targets at each corner poi
      - -20
      - 60.0
      - 15.00 to 15.01
-     - 0.893
-     - 7.23 to 8.01
+     - 0.889
+     - 7.24 to 8.00
    * - tt
      - 27
      - 79.4
      - 19.85 to 19.85
-     - 1.323
-     - 8.19 to 9.01
+     - 1.321
+     - 8.21 to 9.01
    * - tt
      - 85
      - 109.4
      - 27.34 to 27.35
-     - 1.524
-     - 9.58 to 10.40
+     - 1.407
+     - 9.61 to 10.40
    * - ss
      - -20
      - 60.0
      - 14.99 to 15.00
-     - 1.196
-     - 7.27 to 7.68
+     - 1.121
+     - 7.27 to 7.67
    * - ss
      - 27
      - 79.4
      - 19.83 to 19.84
-     - 1.402
+     - 1.415
      - 8.39 to 8.84
    * - ss
      - 85
      - 109.3
      - 27.32 to 27.33
-     - 1.496
-     - 9.56 to 10.42
+     - 1.351
+     - 9.58 to 10.42
    * - ff
      - -20
      - 60.1
      - 15.02 to 15.03
-     - 0.945
-     - 7.19 to 8.34
+     - 0.947
+     - 7.20 to 8.34
    * - ff
      - 27
      - 79.5
      - 19.86 to 19.87
-     - 1.022
-     - 8.16 to 9.34
+     - 1.243
+     - 8.18 to 9.34
    * - ff
      - 85
      - 109.5
      - 27.36 to 27.37
-     - 1.632
-     - 9.61 to 10.57
+     - 1.623
+     - 9.63 to 10.57
    * - sf
      - -20
      - 60.0
      - 14.99 to 15.00
-     - 0.928
-     - 7.20 to 8.44
+     - 0.926
+     - 7.20 to 8.43
    * - sf
      - 27
      - 79.4
      - 19.84 to 19.85
-     - 1.148
-     - 8.17 to 9.45
+     - 1.002
+     - 8.19 to 9.45
    * - sf
      - 85
      - 109.5
      - 27.34 to 27.35
-     - 1.495
-     - 9.65 to 10.70
+     - 1.622
+     - 9.67 to 10.70
    * - fs
      - -20
      - 60.1
      - 15.01 to 15.02
-     - 1.164
-     - 7.20 to 7.59
+     - 1.198
+     - 7.20 to 7.58
    * - fs
      - 27
      - 79.5
      - 19.86 to 19.86
-     - 1.226
+     - 1.342
      - 8.31 to 8.86
    * - fs
      - 85
      - 109.4
      - 27.35 to 27.36
-     - 1.320
-     - 9.52 to 10.45
+     - 1.271
+     - 9.54 to 10.45
 
-Over the 15 points the supply current reaches 109.5 nA against 150 nA, I_BIAS stays within 14.99 to 27.37 nA against 10 to 40 nA, the worst target ends 1.63 mV off against 3 mV, and the medium steps lie between 7.19 and 10.70 mV against 6 to 14 mV.
+Over the 15 points the supply current reaches 109.5 nA against 150 nA, I_BIAS stays within 14.99 to 27.37 nA against 10 to 40 nA, the worst target ends 1.62 mV off against 3 mV, and the medium steps lie between 7.20 and 10.70 mV against 6 to 14 mV.
 
 Start-up
 --------
@@ -144,66 +144,66 @@ vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with 
      - Settling at 1.2 V (us)
    * - tt
      - -20
-     - 28.2
-     - 36.1
-   * - tt
-     - 27
-     - 26.9
-     - 33.0
-   * - tt
-     - 85
-     - 22.9
-     - 29.2
-   * - ss
-     - -20
-     - 27.7
+     - 29.6
      - 40.2
+   * - tt
+     - 27
+     - 26.1
+     - 38.1
+   * - tt
+     - 85
+     - 20.5
+     - 29.9
+   * - ss
+     - -20
+     - 30.0
+     - 38.1
    * - ss
      - 27
-     - 27.2
-     - 31.0
+     - 25.7
+     - 33.6
    * - ss
      - 85
-     - 20.7
-     - 26.3
+     - 21.7
+     - 29.7
    * - ff
      - -20
-     - 31.6
-     - 35.6
+     - 29.4
+     - 37.9
    * - ff
      - 27
-     - 26.2
+     - 28.5
+     - 32.8
+   * - ff
+     - 85
+     - 23.6
+     - 29.4
+   * - sf
+     - -20
      - 34.8
-   * - ff
-     - 85
-     - 23.7
-     - 28.6
-   * - sf
-     - -20
-     - 30.2
-     - 39.6
+     - 40.8
    * - sf
      - 27
-     - 29.3
-     - 35.9
+     - 28.7
+     - 34.0
    * - sf
      - 85
-     - 22.1
-     - 27.7
+     - 20.6
+     - 31.3
    * - fs
      - -20
-     - 27.6
-     - 36.9
+     - 29.1
+     - 43.1
    * - fs
      - 27
-     - 27.2
-     - 32.3
+     - 26.6
+     - 38.5
    * - fs
      - 85
-     - 20.7
-     - 30.3
+     - 20.9
+     - 30.8
 
-The slowest start-up settles 40.2 us after the ramp against the 2 ms allowed.
+The slowest start-up settles 43.1 us after the ramp against the 2 ms allowed.
 
 Mismatch
 --------
@@ -221,21 +221,21 @@ The mc bench runs one copy of the block a sample, 40 samples with seeds 1 to 40,
      - Mean difference (standard errors)
      - Ratio of sigma / mean
    * - A (I_BIAS)
-     - 19.71
-     - 1.90
+     - 19.72
+     - 1.91
      - 19.74
      - 1.87
-     - -0.44
+     - -0.28
      - 1.02
    * - B (iout)
-     - 19.70
-     - 1.99
+     - 19.72
+     - 2.10
      - 19.76
      - 1.85
-     - -0.68
-     - 1.08
+     - -0.50
+     - 1.14
 
-The two ways of drawing mismatch agree: the means differ by at most 0.7 standard errors and the ratio of the spreads lies between 1.02 and 1.08, where 40 samples estimate a sigma to about 11%. The block's outputs carry the tc put back at 27 C, which shortens the strips by 0.5% and raises the current by about as much.
+The two ways of drawing mismatch agree: the means differ by at most 0.5 standard errors and the ratio of the spreads lies between 1.02 and 1.14, where 40 samples estimate a sigma to about 11%. The block's outputs carry the tc put back at 27 C, which shortens the strips by 0.5% and raises the current by about as much.
 
 Stretch rows
 ------------
@@ -250,25 +250,25 @@ Line sensitivity is the change of vref from 1.6 to 2.0 V, with the set code bits
      - Noise (uVrms)
      - Drift (ppm/C)
    * - tt
-     - 21.4
-     - 68.6
-     - 810.2
+     - 22.3
+     - 71.0
+     - 807.8
    * - ss
-     - 21.2
-     - 68.8
-     - 782.6
+     - 22.1
+     - 71.2
+     - 780.4
    * - ff
-     - 21.5
-     - 68.3
-     - 839.0
+     - 22.4
+     - 70.7
+     - 836.4
    * - sf
-     - 21.8
-     - 68.5
-     - 859.5
+     - 22.7
+     - 70.9
+     - 856.9
    * - fs
-     - 20.8
-     - 68.6
-     - 765.2
+     - 21.7
+     - 71.0
+     - 763.0
 
 Second simulations
 ------------------

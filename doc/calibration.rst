@@ -1,14 +1,16 @@
 Calibration
 ===========
 
-The calibration loop picks a code for every 10 mV target from 0.5 to 1.2 V. It takes the lowest coarse level whose output with the medium and fine sections at full scale reaches the target, steps the medium bank down until the output with the fine string at zero falls below it, sets the fine bits by successive approximation, and repeats the fine search one medium level lower. camref/search.py plays the loop in one ngspice process for each corner point, and signoff runs it as the calibration bench.
+The calibration loop picks a code for every 10 mV target from 0.5 to 1.2 V. It takes the lowest coarse level whose output with the medium and fine sections at full scale reaches the target, steps the medium bank down until the output with the fine string at zero falls below it, sets the fine bits by successive approximation, and repeats the fine search one medium level lower. When the best code so far has its fine string at full scale, or lies more than half an LSB from the target, it runs the same medium and fine search once more on the next coarse level, whose floor lies below the top of this one. camref/search.py plays the loop in one ngspice process for each corner point, and signoff runs it as the calibration bench.
+
+The on-chip loop of the background-calibrated reference paper can follow the same rule with the comparator it already has: a fine search whose every decision was 'below the target' ends at full scale, and a second comparison against the target shifted by half an LSB tells whether the nearest code lies further off than that, so the loop needs one more state that raises the coarse code and starts the medium search again from the top.
 
 The figures below come from one run of ``python -m camref.studies --out build/studies --write`` (``make studies``) on the block's schematic. This document is generated, so edit the generator and run it again.
 
 Search against an exhaustive sweep
 -----------------------------------
 
-The sweep tries every coarse and medium level and runs a fine search at each. A level pair whose fine range lies more than two LSBs from the target is judged by its two end codes. The search agrees on a target when its error is no larger than the sweep's. The search looks at two medium levels of six, while the sweep can combine any medium level with the fine string, and 9 mV medium steps are not a whole number of 2 mV LSBs, so the sweep often finds a code a fraction of an LSB closer.
+The sweep tries every coarse and medium level and runs a fine search at each. A level pair whose fine range lies more than two LSBs from the target is judged by its two end codes. The search agrees on a target when its error is no larger than the sweep's. The search looks at two medium levels of six on one coarse level (or two), while the sweep can combine any medium level with the fine string, and 9 mV medium steps are not a whole number of 2 mV LSBs, so the sweep often finds a code a fraction of an LSB closer. The aim is a search within 0.1 mV of the sweep on every target with at most 25 simulations a target.
 
 .. list-table::
    :header-rows: 1
@@ -17,28 +19,34 @@ The sweep tries every coarse and medium level and runs a fine search at each. A 
      - T (C)
      - Targets
      - Agreeing
+     - Within 0.1 mV
      - Largest excess of the search (mV)
      - Largest error, search (mV)
      - Largest error, sweep (mV)
-     - Codes simulated
+     - Most codes a search
+     - Searches over 25 codes
    * - tt
      - 27
      - 71
-     - 22
-     - 1.079
-     - 1.221
-     - 0.607
-     - 1597
+     - 19
+     - 36
+     - 1.090
+     - 1.321
+     - 0.678
+     - 19
+     - 0
    * - ss
      - -20
      - 71
-     - 24
-     - 0.966
-     - 1.184
-     - 0.527
-     - 1396
+     - 23
+     - 37
+     - 1.035
+     - 1.121
+     - 0.512
+     - 19
+     - 0
 
-The largest excess is at tt 27 C for 1.02 V, where the search ends 1.108 mV off (coarse 0 medium 5 fine 254) and the sweep 0.029 mV (coarse 1 medium 4 fine 60). Every target ends within the 3 mV of the coverage row either way, but by the measure above the search does not agree with the sweep on every target.
+The largest excess is at tt 27 C for 1.04 V, where the search ends 1.321 mV off (coarse 1 medium 5 fine 69) and the sweep 0.231 mV (coarse 1 medium 0 fine 84). Every target ends within the 3 mV of the coverage row either way, but by the measure above the search does not agree with the sweep on every target.
 
 The 3-bit configuration
 -----------------------
@@ -55,90 +63,268 @@ With a 3-bit fine string (the paper's width) and every other size unchanged, eve
    * - tt
      - -20
      - 6 of 71
-     - 229.0
+     - 243.7
    * - tt
      - 27
      - 7 of 71
-     - 233.8
+     - 226.2
    * - tt
-     - 85
-     - 17 of 71
-     - 185.0
-   * - ss
-     - -20
-     - 6 of 71
-     - 241.3
-   * - ss
-     - 27
-     - 7 of 71
-     - 244.9
-   * - ss
-     - 85
-     - 11 of 71
-     - 197.7
-   * - ff
-     - -20
-     - 6 of 71
-     - 257.4
-   * - ff
-     - 27
-     - 7 of 71
-     - 222.8
-   * - ff
      - 85
      - 18 of 71
-     - 172.3
+     - 178.7
+   * - ss
+     - -20
+     - 6 of 71
+     - 228.3
+   * - ss
+     - 27
+     - 7 of 71
+     - 237.4
+   * - ss
+     - 85
+     - 14 of 71
+     - 190.8
+   * - ff
+     - -20
+     - 6 of 71
+     - 250.5
+   * - ff
+     - 27
+     - 7 of 71
+     - 215.1
+   * - ff
+     - 85
+     - 17 of 71
+     - 166.7
    * - sf
      - -20
      - 6 of 71
-     - 255.1
+     - 242.4
    * - sf
      - 27
-     - 7 of 71
-     - 215.7
-   * - sf
-     - 85
-     - 16 of 71
-     - 163.2
-   * - fs
-     - -20
-     - 6 of 71
-     - 249.2
-   * - fs
-     - 27
-     - 7 of 71
-     - 256.0
-   * - fs
-     - 85
      - 8 of 71
-     - 209.6
+     - 203.5
+   * - sf
+     - 85
+     - 17 of 71
+     - 157.2
+   * - fs
+     - -20
+     - 6 of 71
+     - 236.2
+   * - fs
+     - 27
+     - 7 of 71
+     - 243.6
+   * - fs
+     - 85
+     - 9 of 71
+     - 197.0
 
 The 3-bit configuration reaches at most 18 and at least 6 of the 71 targets (ff -20 C), so the block keeps the wider string.
 
 Coverage at the coarse boundaries in mismatch
 ---------------------------------------------
 
-The overlap between one coarse level's window and the next level's floor is sized for 3 sigma of mismatch. Each sample below is one draw of the kit's mismatch models (section tt_mm and so on, seeds 1 to 16), and the search runs for every target within 20 mV of a coarse floor.
+The overlap between one coarse level's window and the next level's floor is sized for 3 sigma of mismatch (Sizing). Each sample below is one draw of the kit's mismatch models at the case's corner, with the resistor at the case's corner and the strips' tc put back, seeds 1 to 16. The search runs for every target within 20 mV of a coarse floor. The overlap of a crossing is the top of one coarse level (medium and fine at full scale) less the floor of the next; a negative overlap is a gap.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - T (C)
+     - Resistor
      - Samples
      - Searches
      - Largest error (mV)
      - Over 3 mV
+     - Least overlap (mV)
+     - Mean (mV)
+     - sd (mV)
    * - tt
      - 27
+     - nominal
      - 16
      - 64
-     - 1.115
+     - 0.974
      - 0
+     - 213.5
+     - 228.7
+     - 9.4
    * - fs
      - -20
+     - nominal
      - 16
      - 64
-     - 1.005
+     - 0.959
      - 0
+     - 15.4
+     - 30.5
+     - 9.1
+   * - fs
+     - -20
+     - low
+     - 16
+     - 64
+     - 0.912
+     - 0
+     - 12.1
+     - 27.3
+     - 9.1
+   * - fs
+     - -20
+     - high
+     - 16
+     - 64
+     - 0.979
+     - 0
+     - 18.3
+     - 33.4
+     - 9.0
+   * - ff
+     - 85
+     - low
+     - 16
+     - 128
+     - 1.413
+     - 0
+     - 430.7
+     - 446.2
+     - 10.0
+   * - ff
+     - 85
+     - high
+     - 16
+     - 128
+     - 1.229
+     - 0
+     - 440.6
+     - 456.2
+     - 10.1
+
+
+The narrowest crossing of every sample, in mV, with its lower coarse level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - tt 27 C, nominal
+     - fs -20 C, nominal
+     - fs -20 C, low
+     - fs -20 C, high
+     - ff 85 C, low
+     - ff 85 C, high
+   * - 1
+     - 213.5 (0)
+     - 15.4 (0)
+     - 12.1 (0)
+     - 18.3 (0)
+     - 430.7 (0)
+     - 440.6 (0)
+   * - 2
+     - 231.7 (0)
+     - 33.3 (0)
+     - 30.2 (0)
+     - 36.2 (0)
+     - 449.7 (0)
+     - 459.8 (0)
+   * - 3
+     - 221.0 (0)
+     - 22.7 (0)
+     - 19.4 (0)
+     - 25.6 (0)
+     - 438.6 (0)
+     - 448.5 (0)
+   * - 4
+     - 240.5 (0)
+     - 42.5 (0)
+     - 39.4 (0)
+     - 45.4 (0)
+     - 458.2 (0)
+     - 468.3 (0)
+   * - 5
+     - 232.0 (0)
+     - 33.9 (0)
+     - 30.7 (0)
+     - 36.8 (0)
+     - 449.6 (0)
+     - 459.5 (0)
+   * - 6
+     - 244.7 (0)
+     - 45.5 (0)
+     - 42.4 (0)
+     - 48.2 (0)
+     - 464.5 (0)
+     - 474.6 (0)
+   * - 7
+     - 244.3 (0)
+     - 45.8 (0)
+     - 42.7 (0)
+     - 48.6 (0)
+     - 462.8 (0)
+     - 472.8 (0)
+   * - 8
+     - 225.8 (0)
+     - 28.5 (0)
+     - 25.2 (0)
+     - 31.4 (0)
+     - 442.1 (0)
+     - 452.0 (0)
+   * - 9
+     - 231.0 (0)
+     - 32.6 (0)
+     - 29.4 (0)
+     - 35.4 (0)
+     - 449.0 (0)
+     - 459.0 (0)
+   * - 10
+     - 222.8 (0)
+     - 24.7 (0)
+     - 21.5 (0)
+     - 27.6 (0)
+     - 440.1 (0)
+     - 450.1 (0)
+   * - 11
+     - 226.7 (0)
+     - 28.3 (0)
+     - 25.0 (0)
+     - 31.1 (0)
+     - 444.7 (0)
+     - 454.7 (0)
+   * - 12
+     - 216.2 (0)
+     - 19.1 (0)
+     - 15.7 (0)
+     - 22.0 (0)
+     - 432.0 (0)
+     - 441.9 (0)
+   * - 13
+     - 226.8 (0)
+     - 28.2 (0)
+     - 25.0 (0)
+     - 31.1 (0)
+     - 445.0 (0)
+     - 455.0 (0)
+   * - 14
+     - 231.5 (0)
+     - 33.0 (0)
+     - 29.7 (0)
+     - 35.9 (0)
+     - 449.3 (0)
+     - 459.2 (0)
+   * - 15
+     - 232.6 (0)
+     - 35.1 (0)
+     - 31.8 (0)
+     - 38.0 (0)
+     - 448.9 (0)
+     - 458.7 (0)
+   * - 16
+     - 217.4 (0)
+     - 19.8 (0)
+     - 16.5 (0)
+     - 22.7 (0)
+     - 434.3 (0)
+     - 444.3 (0)
 

@@ -10,7 +10,8 @@ found while the architecture was being drawn up, before the review itself. The f
 below come from the design review of the camref plan.
 
 A second review later read the architecture and the specification only and simulated nothing. Its
-case 1 is the last row. The project now has the unit transistor and guard ring generators, the
+case 1 follows R17. S2 to S4 come from the round on the plan for the block's layout, the search row
+from the project's own study and the last row from a layout-mutation draw. The project now has the unit transistor and guard ring generators, the
 weak-inversion fit, the sizing code, the current reference, the generator and the block's
 schematic with the code search, all with their pytest tests, and ``signoff run
 signoff/camref.toml``, whose drc, lvs and pex items pass for the primitive cells and whose
@@ -39,8 +40,9 @@ yet in an issue.
      - The fine LSB stays at 2 mV and the string grows to N_F bits (nine expected). N_F and the
        coarse diode size are chosen together by the sizing code. The 3-bit configuration is kept
        as a schematic study and is not signed off.
-     - * ``make sizing`` chooses N_F = 8 with a 4 x 4 / 1 coarse diode and simulates the windows
-         of the drawn sections at the 15 points (Sizing, Chosen sizes). The pytest test
+     - * ``make sizing`` chooses N_F = 8 with a 6 x 4 / 1 coarse diode and simulates the block
+         itself at the 15 points, each with the resistor at its nominal, low and high corner
+         (Sizing, Chosen sizes). The pytest test
          ``test_sizing_run_reproduces_the_committed_files`` runs it again.
        * ``make studies``: the 3-bit configuration, searched exhaustively at the 15 corner
          points, reaches 6 to 18 of the 71 targets (Calibration, The 3-bit configuration).
@@ -67,7 +69,7 @@ yet in an issue.
      - The medium bank is placed above the coarse stack with its drains at vref. The hand model
        carries the (n - 1) * V_S body term of the coarse diodes.
      - * ``signoff run signoff/camref.toml`` (calibration bench on the schematic) measures every step at vref with the fine string at zero for each coarse code
-         within headroom: 7.19 to 10.70 mV over the 15 corner points.
+         within headroom: 7.20 to 10.70 mV over the 15 corner points.
        * Planned, not yet in an issue: the hand recomputation in ``camref.hand``.
    * - R3
      - The paper's search picks the coarse level with the fine string at mid-scale. At tt 27 C and
@@ -79,8 +81,8 @@ yet in an issue.
        exhaustive coarse and medium sweep, with a fine search at each point, cross-checks the
        search at tt 27 C and ss -20 C.
      - * ``make studies``: against an exhaustive sweep at tt 27 C and ss -20 C the search ends
-         within 1.22 mV of every target, but up to 1.08 mV further off than the sweep, which
-         agrees on 22 and 24 of the 71 targets (Calibration). This stays listed as
+         within 1.32 mV of every target, but up to 1.09 mV further off than the sweep, which
+         agrees on 19 and 23 of the 71 targets (Calibration). This stays listed as
          ``tests:search_against_sweep``.
        * pytest ``test_coarse_step_larger_than_half_the_fine_range`` on a synthetic generator.
    * - R4
@@ -175,7 +177,7 @@ yet in an issue.
      - * ``make sizing`` measures R_on of the nfet switches at all 15 points with the source at
          the string's upper half (Sizing, Figures at the 15 corner points).
        * The generator has the fine string at the bottom, and ``signoff run signoff/camref.toml`` (calibration bench on the schematic) meets the coverage row at
-         every corner point, ss -20 C included (1.63 mV at most, at ff 85 C).
+         every corner point, ss -20 C included (1.62 mV at most, at ff 85 C).
    * - R12
      - A plain W/L = 7.5/8 output A has about 0.6 GOhm of output resistance. At ss -20 C, I_BIAS
        falls 8% from the bottom to the top of the fine range and the fine full scale drops from
@@ -194,8 +196,10 @@ yet in an issue.
      - * ``make sizing`` fits A_VT from a 40-pair tt_mm run and picks 4 x 3.75 / 8 mirror devices
          (120 um2), with sigma over mean of I_BIAS at 1.60% by hand sum (Sizing, Mismatch).
        * ``make characterise``: 120 um2 mirror devices and a 40-sample tt_mm run give sigma over
-         mean of 1.87% (output A) and 1.85% (output B) (Current reference, Mismatch). The block's
-         mc bench is planned, not yet in an issue.
+         mean of 1.87% (output A) and 1.85% (output B) (Current reference, Mismatch).
+       * ``make sizing``: 100 copies of the drawn reference give 1.89% for output A (Sizing).
+       * ``signoff run signoff/camref.toml`` (mc bench on the block's schematic, 40 samples):
+         1.91% (I_BIAS) and 2.10% (iout) (Block benches).
    * - R14
      - Each ngspice process spends 4 to 5 s loading the kit and an operating point takes 17 to
        40 ms. The search then costs 6 to 14 CPU minutes over the 15 corner points and the whole
@@ -218,7 +222,7 @@ yet in an issue.
          ``test_model_error_fails`` runs the kit's model abort at ss.
        * The reference repeats every matched device as its own instance, and its 40-sample run
          draws each copy's own sample (Current reference, Mismatch). The mismatch rows are
-         planned with the block's mc bench.
+         judged by the block's mc bench, one sample a run.
    * - R16
      - The medium step was sized with n = 1.35, but n of nfet_01v8 fits 1.46 to 1.91 depending on
        size. A stand-in bank sized for 10 mV gave 8.0 to 14.2 mV over the 15 points, over 14 mV at
@@ -227,9 +231,9 @@ yet in an issue.
      - Omega is taken from the fit, the nominal step is 9 mV at 27 C, and the bank stays in weak
        inversion at every level.
      - * ``make sizing`` fits n_n (1.449 for 4 / 1 and 1.568 for 4 / 8 at tt 27 C) and gives
-         simulated steps of 7.19 to 10.71 mV at every coarse level within headroom, with V_M(0)
+         simulated steps of 7.20 to 10.70 mV at every coarse level within headroom, with V_M(0)
          at most 0.435 V (Sizing, Figures at the 15 corner points).
-       * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): 7.19 to 10.70 mV.
+       * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): 7.20 to 10.70 mV.
    * - R17
      - With iout left open the supply row misses one I_REF (about 20 nA), and iout itself moves
        from 20.3 to 19.1 nA between 0 and 1.2 V. The mismatch bench had no defined code.
@@ -255,11 +259,13 @@ yet in an issue.
      - The overlap between coarse windows is sized for two LSBs plus 3 sigma of the fine range
        (I_BIAS and string mismatch), the coarse diode's V_T and M_CS's V_T at every corner point,
        and the code search is run on mismatch samples for the targets near each coarse floor.
-     - * ``make sizing`` applies the margin (25.5 to 34.5 mV) and leaves 7.1 mV of simulated
-         spare at fs -20 C (Sizing, Figures at the 15 corner points).
-       * ``make studies``: 16 mismatch samples each at tt 27 C and fs -20 C, 128 searches near
-         the coarse floors, end at most 1.12 mV off (Calibration, Coverage at the coarse
-         boundaries in mismatch).
+     - * ``make sizing`` applies the margin (29.2 to 40.8 mV, with the simulated spread of
+         I_BIAS since S4) and leaves 3.6 mV of spare on the block at fs -20 C with the low
+         resistor (Sizing, Figures at the 15 corner points).
+       * ``make studies``: 16 mismatch samples in each of six cases (tt 27 C, fs -20 C with the resistor
+         nominal, low and high, ff 85 C low and high), 512 searches near the coarse floors, end
+         at most 1.41 mV off, and the narrowest overlap is 12.1 mV (fs -20 C, low resistor) (Calibration, Coverage at the coarse boundaries in
+         mismatch).
    * - Second review, S2
      - A fault planted in a netlist template stops failing its row once the block is laid out,
        because the extracted netlist comes from the layout. A template patch that opens the
@@ -274,6 +280,45 @@ yet in an issue.
        where its name used to end in a hash of its sizes.
      - * ``signoff run signoff/camref.toml``: startup_open and medium_linear are caught on the
          block's schematic. Their check on the extracted block comes with the block's layout.
+   * - Second review, S3
+     - If the overlap fix moves N_F from 8 to 9, shorting the MSB leaves an 8-bit string that
+       covers every target, so spec:coverage passes under the fine-short fault.
+     - serious
+     - The missing overlap is taken from the coarse diode, and N_F stays the smallest width that
+       tiles. The sizing refuses sizes whose string without its MSB leaves no gap over 6 mV at
+       any corner point and resistor corner.
+     - * ``make sizing`` keeps N_F = 8 and widens the coarse diode from 4 x 4 / 1 to 6 x 4 / 1.
+         With the fine MSB clear the block leaves a gap of 231.9 mV at fs -20 C (Sizing,
+         Chosen sizes). pytest ``test_short_gap_just_either_side_of_its_limit``.
+       * The fine_short_coverage fault itself is not planted yet (signoff/pending).
+   * - Second review, S4
+     - At fs -20 C the block's schematic gave 18.7 mV between the top of coarse level 0 and the
+       floor of level 1 (17.7 mV at the low resistor corner with tc), where the sizing claimed
+       32.6 mV, and one of 12 mismatch samples at the low resistor corner showed a 2.75 mV gap.
+     - serious
+     - Two causes were found. The hand model's I_BIAS is 2.3% above the drawn reference's at the
+       -20 C points (15.37 against 15.02 nA at fs), which takes some 11 mV off the fine range,
+       and the hand sum of the mismatch coefficients gives 1.60% for the spread of I_BIAS where
+       the drawn reference gives 1.89%. The sizing now carries the simulated I_BIAS and LSB of
+       each of 45 cases (15 points, three resistor corners), the larger spread and the fall of
+       the mismatch mean, and it judges the windows on the block itself. The coarse diode went
+       from 16 to 24 um: 20 um left -1.6 mV on the block (Sizing, Chosen sizes).
+     - * ``make sizing`` (Sizing, Overlap: the hand model against the block). pytest
+         ``test_hand_and_block_windows_agree`` and ``test_reference_spread_against_the_hand_sum``.
+       * ``make studies``: the boundary study at fs -20 C with the resistor nominal, low and
+         high and at ff 85 C low and high, with the overlap of every sample (Calibration).
+   * - Search against the best code
+     - At tt 27 C the search ended up to 1.08 mV further off than an exhaustive sweep (1.02 V:
+       coarse 0 medium 5 fine 254 against coarse 1 medium 4 fine 60, 0.029 mV), because a target
+       near the top of a coarse window was never tried on the next level.
+     - minor
+     - When the best code so far has its fine string at full scale or lies over half an LSB
+       from the target, the search runs once more on the next coarse level (Calibration).
+     - * ``make studies``: the search ends within 0.1 mV of the sweep on 36 of 71 targets at
+         tt 27 C and 37 of 71 at ss -20 C, at most 1.09 mV further off, with at most 19 codes a
+         target (Calibration). The miss stays listed as tests:search_against_sweep.
+       * pytest ``tests/test_search.py``: window tops just above and below a target, and a carry
+         gap that leaves both medium levels over half an LSB off.
    * - Mutation draw, gate length
      - A random layout-mutation draw of the primitives (12 mutations) left two survivors. One gate
        finger of mirror_pfet_w3p75_l8_abba and one of pair_nfet_w4_l8_bbb_bab_bbb, each drawn

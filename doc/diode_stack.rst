@@ -63,13 +63,13 @@ The sizes are read from ``camref/sizes.toml`` when the package is imported.
    * - Cell
      - Contents
      - Use
-   * - ``diode_series_3_w4_l1_f4``
-     - three diodes of 4 x 4 / 1 ([coarse])
+   * - ``diode_series_3_w4_l1_f6``
+     - three diodes of 6 x 4 / 1 ([coarse])
      - the coarse stack
    * - ``diode_parallel_5_medium``
      - M_CS of 2 x 3.75 / 1 and P1 to P5 of [medium]
      - the medium bank
-   * - ``diode_series_1_w4_l1_f4``
+   * - ``diode_series_1_w4_l1_f6``
      - one coarse diode with its gate
      - one coarse element on its own
 
@@ -79,7 +79,7 @@ two diodes in the way, and it is the cell that the Magic pin test extracts becau
 few seconds.
 
 A stack whose diodes are all alike and whose gates have the default size is named after its diode
-(``diode_series_3_w4_l1_f4``). The medium bank is named for its role (``diode_parallel_5_medium``),
+(``diode_series_3_w4_l1_f6``). The medium bank is named for its role (``diode_parallel_5_medium``),
 so a resizing in ``camref/sizes.toml`` keeps the name that ``signoff/camref.toml`` lists. This
 matters for the medium_linear fault, which patches the sizes and must build the same cell. Any
 other stack is named by its arrangement, its count of switched diodes and six hex digits of a

@@ -33,7 +33,7 @@ Sizes are W / L in um for one finger; a finger count means repeated instances.
      - 0.42 / 0.15
      - one a segment
    * - Coarse diode
-     - 4 x 4 / 1
+     - 6 x 4 / 1
      - 3 in series
    * - M_CS
      - 2 x 3.75 / 1
@@ -56,120 +56,171 @@ Sizes are W / L in um for one finger; a finger count means repeated instances.
 
 Omega comes from equation (11) for a 9 mV step with the fitted slope of a 4 / 1 diode at tt and 27 C. The widths of P1 to P5 then follow from equations (9) and (10), scaled once more by their simulated current at a common V_GS, because narrow devices carry less current per square than the fit of a wide one predicts. M_CS is the narrowest that keeps V_M(0) at or below 0.49 V at every point with 5 mV to spare.
 
-N_F and the coarse diode are chosen together. At every corner point the window of each coarse level (fine and medium at full scale) must reach the next level's floor by 2 LSBs plus 3 sigma of the fine range, the coarse and M_CS V_T and the string's own mismatch, body effect included. The first pair that tiles every point by hand is simulated as drawn and kept only if it tiles there too. Pairs tried:
+N_F and the coarse diode are chosen together. The window of each coarse level (fine and medium at full scale) must reach the next level's floor by a margin: 2 LSBs, plus the fall of the mismatch samples' mean I_BIAS below nominal times the fine range, plus 3 sigma of the fine range (I_BIAS and the string's own mismatch), the coarse V_T and M_CS's V_T. This must hold at the 15 corner points, each with the resistor at its nominal, low and high corner (45 cases). The hand model of Section III, body effect and the closed fine switches included, carries the I_BIAS of the reference as drawn at each case, and an LSB that scales with the drop across its resistor there; the first pair that tiles all 45 cases by hand is then simulated as the block camref itself and kept only if the block tiles them too. Pairs tried at N_F = 8, with the least spare and its case:
 
 .. list-table::
    :header-rows: 1
 
-   * - N_F
-     - Coarse diode
-     - Least spare, hand (mV)
-     - Least spare, simulated (mV)
-   * - 3
-     - 2 / 1
-     - -585.2
+   * - Coarse diode
+     - Hand (mV)
+     - Hand case
+     - Block (mV)
+     - Block case
+   * - 2 / 1
+     - -93.1
+     - fs -20 C, low resistor
      - not simulated
-   * - 3
-     - 4 / 1
-     - -553.4
+     - -
+   * - 4 / 1
+     - -62.5
+     - fs -20 C, low resistor
      - not simulated
-   * - 3
-     - 2 x 4 / 1
-     - -525.5
+     - -
+   * - 2 x 4 / 1
+     - -35.5
+     - fs -20 C, low resistor
      - not simulated
-   * - 3
-     - 4 x 4 / 1
-     - -498.0
+     - -
+   * - 3 x 4 / 1
+     - -19.8
+     - fs -20 C, low resistor
      - not simulated
-   * - 4
-     - 2 / 1
-     - -568.2
+     - -
+   * - 4 x 4 / 1
+     - -8.6
+     - fs -20 C, low resistor
      - not simulated
-   * - 4
-     - 4 / 1
-     - -536.4
+     - -
+   * - 5 x 4 / 1
+     - -0.0
+     - fs -20 C, low resistor
      - not simulated
-   * - 4
-     - 2 x 4 / 1
-     - -508.5
-     - not simulated
-   * - 4
-     - 4 x 4 / 1
-     - -481.1
-     - not simulated
-   * - 5
-     - 2 / 1
-     - -534.3
-     - not simulated
-   * - 5
-     - 4 / 1
-     - -502.5
-     - not simulated
-   * - 5
-     - 2 x 4 / 1
-     - -474.7
-     - not simulated
-   * - 5
-     - 4 x 4 / 1
-     - -447.4
-     - not simulated
-   * - 6
-     - 2 / 1
-     - -467.0
-     - not simulated
-   * - 6
-     - 4 / 1
-     - -435.4
-     - not simulated
-   * - 6
-     - 2 x 4 / 1
-     - -407.8
-     - not simulated
-   * - 6
-     - 4 x 4 / 1
-     - -380.6
-     - not simulated
-   * - 7
-     - 2 / 1
-     - -333.7
-     - not simulated
-   * - 7
-     - 4 / 1
-     - -302.6
-     - not simulated
-   * - 7
-     - 2 x 4 / 1
-     - -275.3
-     - not simulated
-   * - 7
-     - 4 x 4 / 1
-     - -248.3
-     - not simulated
-   * - 8
-     - 2 / 1
-     - -74.2
-     - not simulated
-   * - 8
-     - 4 / 1
-     - -43.6
-     - not simulated
-   * - 8
-     - 2 x 4 / 1
-     - -16.5
-     - not simulated
-   * - 8
-     - 4 x 4 / 1
-     - 10.3
-     - 7.1
+     - -
+   * - 6 x 4 / 1
+     - 7.0
+     - fs -20 C, low resistor
+     - 3.6
+     - fs -20 C, low resistor
 
-A negative spare is a gap. A pair that fails by hand is not simulated.
+N_F = 3: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 477.2 mV at fs -20 C, low resistor.
+N_F = 4: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 460.6 mV at fs -20 C, low resistor.
+N_F = 5: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 427.8 mV at fs -20 C, low resistor.
+N_F = 6: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 362.9 mV at fs -20 C, low resistor.
+N_F = 7: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 234.0 mV at fs -20 C, low resistor.
+
+A negative spare is a gap. A pair that fails by hand is not simulated. The coarse diode's width is raised before N_F, because the fine-short fault relies on N_F being the smallest width that tiles (design review S3): with the fine MSB clear, the block leaves a gap of 231.9 mV at fs -20 C, low resistor, and the sizing refuses sizes whose widest such gap is not over 6 mV.
+
+Overlap: the hand model against the block
+-----------------------------------------
+
+I_BIAS by hand is I R = n v_th ln K, less the body rise of M2's source, with the strips' tc1 and tc2. The reference as drawn gives less at the slow-nfet points, and a lower I_BIAS shrinks the fine range (255 LSBs of I_BIAS R_LSB) more than it lowers the next floor. The sizing therefore carries the simulated I_BIAS of each case. The spread of I_BIAS was also larger than the hand sum of the fitted mismatch coefficients: 100 copies of the drawn reference (tt_mm at 27 C, seed 5, tc put back) give a sigma over mean of 1.89 % against 1.60 % by hand, and a mean 0.17 % below the nominal 19.85 nA. The margin takes the larger sigma (1.89 %) and the fall of the mean. The other parts of the block that the old window check left out (the closed fine switches at the floor, the off transmission gates of the coarse stack) are now in it, since the check simulates the block itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T (C)
+     - Hand (nA)
+     - Nominal R (nA)
+     - Low R (nA)
+     - High R (nA)
+   * - tt
+     - -20
+     - 15.37
+     - 15.01
+     - 17.87
+     - 12.91
+   * - tt
+     - 27
+     - 20.00
+     - 19.85
+     - 23.47
+     - 17.20
+   * - tt
+     - 85
+     - 27.18
+     - 27.35
+     - 31.98
+     - 23.95
+   * - ss
+     - -20
+     - 15.38
+     - 14.99
+     - 17.86
+     - 12.89
+   * - ss
+     - 27
+     - 20.01
+     - 19.84
+     - 23.45
+     - 17.18
+   * - ss
+     - 85
+     - 27.20
+     - 27.33
+     - 31.95
+     - 23.93
+   * - ff
+     - -20
+     - 15.35
+     - 15.02
+     - 17.89
+     - 12.92
+   * - ff
+     - 27
+     - 19.99
+     - 19.87
+     - 23.49
+     - 17.21
+   * - ff
+     - 85
+     - 27.17
+     - 27.37
+     - 32.00
+     - 23.96
+   * - sf
+     - -20
+     - 15.36
+     - 15.00
+     - 17.86
+     - 12.90
+   * - sf
+     - 27
+     - 20.00
+     - 19.84
+     - 23.46
+     - 17.19
+   * - sf
+     - 85
+     - 27.18
+     - 27.34
+     - 31.97
+     - 23.94
+   * - fs
+     - -20
+     - 15.37
+     - 15.02
+     - 17.88
+     - 12.91
+   * - fs
+     - 27
+     - 20.00
+     - 19.86
+     - 23.48
+     - 17.20
+   * - fs
+     - 85
+     - 27.18
+     - 27.36
+     - 31.99
+     - 23.95
 
 Figures at the 15 corner points
 -------------------------------
 
-I_BIAS and the LSB are from the hand model of the reference (I R = n v_th ln K, less the body rise of M2's source). V_M(0), the medium steps and the spare come from the simulation of the drawn sections carrying that I_BIAS. Steps are listed for every coarse level whose top medium level stays at or below 1.4 V. The spare is the least amount by which a window passes the next floor beyond the margin, and the switch sum is (N_F - 2) R_on of the fine switch in LSBs.
+I_BIAS is the simulated output A of the reference at the nominal resistor and the LSB is I_BIAS times the tempered strip. V_M(0), the medium steps and the block's spare come from the block camref as drawn. Steps are listed for every coarse level whose top medium level stays at or below 1.4 V. The spare is the least, over the three resistor corners, of the amount by which a window passes the next floor beyond the margin, and the switch sum is (N_F - 2) R_on of the fine switch in LSBs.
 
-ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so the sizing puts tc1 and tc2 of the strip's body and heads back by hand. They move I_BIAS over temperature but not the LSB, which is I_BIAS times the same strip.
+ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so every simulation here puts tc1 and tc2 of the strip's body back, and the hand figures carry them for the body and heads. They move I_BIAS over temperature but not the LSB, which is I_BIAS times the same strip.
 
 .. list-table::
    :header-rows: 1
@@ -183,172 +234,172 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so t
      - Largest step (mV)
      - Margin (mV)
      - Spare, hand (mV)
-     - Spare, simulated (mV)
+     - Spare, block (mV)
      - Switch sum (LSB)
    * - tt
      - -20
-     - 15.37
-     - 1.74
-     - 0.4051
+     - 15.01
+     - 1.70
+     - 0.4047
      - 7.24
-     - 8.01
-     - 25.5
-     - 45.9
-     - 42.8
+     - 8.00
+     - 29.2
+     - 42.5
+     - 39.2
      - 0.149
    * - tt
      - 27
-     - 20.00
-     - 2.02
-     - 0.3525
-     - 8.19
-     - 9.02
-     - 29.4
-     - 170.6
-     - 170.6
+     - 19.85
+     - 2.01
+     - 0.3528
+     - 8.21
+     - 9.01
+     - 34.3
+     - 165.7
+     - 165.7
      - 0.189
    * - tt
      - 85
-     - 27.18
-     - 2.38
-     - 0.2910
-     - 9.58
+     - 27.35
+     - 2.39
+     - 0.2920
+     - 9.61
      - 10.40
-     - 34.5
-     - 165.5
-     - 165.5
+     - 40.8
+     - 159.2
+     - 159.2
      - 0.248
    * - ss
      - -20
-     - 15.38
-     - 1.74
-     - 0.4225
+     - 14.99
+     - 1.70
+     - 0.4221
      - 7.27
-     - 7.69
-     - 25.5
-     - 25.7
-     - 22.5
+     - 7.67
+     - 29.2
+     - 21.4
+     - 18.0
      - 0.194
    * - ss
      - 27
-     - 20.01
-     - 2.02
-     - 0.3700
+     - 19.84
+     - 2.01
+     - 0.3703
      - 8.39
      - 8.84
-     - 29.5
-     - 170.5
-     - 170.5
+     - 34.3
+     - 165.7
+     - 165.7
      - 0.249
    * - ss
      - 85
-     - 27.20
-     - 2.38
-     - 0.3084
-     - 9.56
-     - 10.43
-     - 34.5
-     - 165.5
-     - 165.5
+     - 27.33
+     - 2.39
+     - 0.3096
+     - 9.58
+     - 10.42
+     - 40.8
+     - 159.2
+     - 159.2
      - 0.329
    * - ff
      - -20
-     - 15.35
-     - 1.74
-     - 0.3876
-     - 7.19
-     - 8.35
-     - 25.5
-     - 66.1
-     - 63.1
+     - 15.02
+     - 1.70
+     - 0.3872
+     - 7.20
+     - 8.34
+     - 29.3
+     - 63.5
+     - 60.4
      - 0.122
    * - ff
      - 27
-     - 19.99
-     - 2.02
-     - 0.3351
-     - 8.16
+     - 19.87
+     - 2.01
+     - 0.3353
+     - 8.18
      - 9.34
-     - 29.4
-     - 170.6
-     - 170.6
+     - 34.4
+     - 165.6
+     - 165.6
      - 0.153
    * - ff
      - 85
-     - 27.17
-     - 2.38
-     - 0.2737
-     - 9.61
-     - 10.58
-     - 34.5
-     - 165.5
-     - 165.5
+     - 27.37
+     - 2.40
+     - 0.2745
+     - 9.63
+     - 10.57
+     - 40.8
+     - 159.2
+     - 159.2
      - 0.199
    * - sf
      - -20
-     - 15.36
-     - 1.74
-     - 0.3749
+     - 15.00
+     - 1.70
+     - 0.3744
      - 7.20
-     - 8.45
-     - 25.5
-     - 81.4
-     - 78.6
+     - 8.43
+     - 29.2
+     - 77.8
+     - 74.9
      - 0.126
    * - sf
      - 27
-     - 20.00
-     - 2.02
-     - 0.3224
-     - 8.17
+     - 19.84
+     - 2.01
+     - 0.3225
+     - 8.19
      - 9.45
-     - 29.4
-     - 170.6
-     - 170.6
+     - 34.3
+     - 165.7
+     - 165.7
      - 0.160
    * - sf
      - 85
-     - 27.18
-     - 2.38
-     - 0.2609
-     - 9.65
-     - 10.71
-     - 34.5
-     - 165.5
-     - 165.5
+     - 27.34
+     - 2.39
+     - 0.2617
+     - 9.67
+     - 10.70
+     - 40.8
+     - 159.2
+     - 159.2
      - 0.210
    * - fs
      - -20
-     - 15.37
-     - 1.74
-     - 0.4353
-     - 7.21
-     - 7.60
-     - 25.5
-     - 10.3
-     - 7.1
+     - 15.02
+     - 1.70
+     - 0.4349
+     - 7.20
+     - 7.58
+     - 29.2
+     - 7.0
+     - 3.6
      - 0.185
    * - fs
      - 27
-     - 20.00
-     - 2.02
-     - 0.3828
+     - 19.86
+     - 2.01
+     - 0.3831
      - 8.31
      - 8.86
-     - 29.4
-     - 158.1
-     - 155.3
+     - 34.3
+     - 162.4
+     - 159.6
      - 0.233
    * - fs
      - 85
-     - 27.18
-     - 2.38
-     - 0.3212
-     - 9.52
+     - 27.36
+     - 2.40
+     - 0.3224
+     - 9.54
      - 10.45
-     - 34.5
-     - 165.5
-     - 165.5
+     - 40.8
+     - 159.2
+     - 159.2
      - 0.303
 
 The switch sum is taken with the switch's source at 0.35 V, above the highest LSB times the string's upper half, with the gate at 1.8 V.
@@ -618,4 +669,4 @@ Pairs of like devices in the kit's tt_mm section at 27 C, 40 pairs with seed 11.
      - 3.63 % of R
      - -
 
-sigma over mean of I_BIAS comes to 1.60 % (0.87 % from the core pair of 32 um2 and 256 um2, 1.15 % from each mirror of 120 um2, and the resistor's share), against the 2 % that the mirror is sized for. This is a hand sum of the fitted coefficients, not a mismatch simulation of the reference.
+sigma over mean of I_BIAS comes to 1.60 % (0.87 % from the core pair of 32 um2 and 256 um2, 1.15 % from each mirror of 120 um2, and the resistor's share), against the 2 % that the mirror is sized for. This is a hand sum of the fitted coefficients; the mismatch run of the drawn reference gives 1.89 % (Overlap: the hand model against the block).

@@ -112,13 +112,13 @@ def test_refuses_unknown_kit():
 
 # names
 def test_names_follow_the_sizes():
-    assert DiodeStack("series", [COARSE] * 3).name == "diode_series_3_w4_l1_f4"
+    assert DiodeStack("series", [COARSE] * 3).name == "diode_series_3_w4_l1_f6"
     medium = DiodeStack("parallel", PARALLEL, CS)
     swapped = DiodeStack("parallel", [PARALLEL[1], PARALLEL[0], *PARALLEL[2:]], CS)
     wider = DiodeStack("parallel", PARALLEL, Size(CS.width + 0.005, CS.length, CS.fingers))
     assert len({medium.name, swapped.name, wider.name}) == 3
     longer = DiodeStack("series", [COARSE] * 3, switch=TransmissionGate(p_length=1))
-    assert longer.name != "diode_series_3_w4_l1_f4"
+    assert longer.name != "diode_series_3_w4_l1_f6"
 
 
 def test_a_label_keeps_the_name_through_a_resizing():
@@ -200,7 +200,8 @@ def test_instances_refuse_garbled_netlists():
         instances(text.replace("XD1f1 top top", "XD1f1 top bottom"), stack.name)
     with pytest.raises(ValueError, match="no devices"):
         instances(f".subckt {stack.name} top\n.ends\n", stack.name)
-    assert [device.transistor.fingers for device in instances(text, stack.name)] == [4, 1, 1]
+    assert [device.transistor.fingers for device in instances(text, stack.name)] == [
+        COARSE.fingers, 1, 1]
 
 
 # layout

@@ -75,6 +75,51 @@ def test_unequal_errors_in_either_order(below, above):
     assert (error > 0) == (above < below)
 
 
+def test_window_top_just_above_the_target_tries_the_next_coarse_level():
+    # coarse 0 tops out 0.3 mV over the target at full scale; coarse 1's grid hits it exactly
+    model = Model(coarse_step=0.4497)
+    top = model(Code(0, 5, 255)).vref
+    target = top - 0.3e-3
+    code, _, error, _ = search.search(model, target, 8)
+    assert code.coarse == 1
+    assert abs(error) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_window_top_just_below_the_target_starts_on_the_next_coarse_level():
+    # coarse 1 is searched, and coarse 0's top, read on the way, stays the nearest code
+    model = Model(coarse_step=0.4497)
+    target = model(Code(0, 5, 255)).vref + 0.3e-3
+    code, _, error, _ = search.search(model, target, 8)
+    assert code == Code(0, 5, 255)
+    assert abs(error) == pytest.approx(best_by_sweep(model, target), abs=1e-12)
+
+
+def test_error_over_half_an_lsb_tries_the_next_coarse_level():
+    # a 3 mV carry gap at fine code 230, and medium steps of one LSB, so that both medium
+    # levels of coarse 0 land in the gap 1.5 mV from the target; coarse 1 has a code 0.2 mV off
+    model = Model(coarse_step=0.4497, medium_step=2e-3, gaps={230: 3e-3})
+    target = model(Code(0, 5, 229)).vref + 1.5e-3
+    code, _, error, _ = search.search(model, target, 8)
+    assert code.coarse == 1
+    assert abs(error) == pytest.approx(best_by_sweep(model, target), abs=1e-12)
+    assert abs(error) < 0.5e-3
+
+
+def test_a_good_first_window_is_not_left():
+    # a target mid-window, with an exact code on coarse 0: coarse 1 is never read
+    model = Model(coarse_step=0.4497)
+    read = []
+
+    def measure(code):
+        read.append(code)
+        return model(code)
+
+    target = model(Code(0, 3, 100)).vref
+    code, _, error, _ = search.search(measure, target, 8)
+    assert error == pytest.approx(0.0, abs=1e-12)
+    assert all(code.coarse == 0 for code in read)
+
+
 def test_ties_go_to_the_lower_code():
     # binary fractions, so that both neighbours lie exactly half an LSB away
     lsb = 2 ** -9
@@ -204,6 +249,51 @@ def test_disagreement_only_where_the_search_is_worse():
     assert [row["target"] for row in found] == [0.5]
 
 
+def test_disagreement_allowance_just_inside_and_just_past():
+    from camref import studies
+
+    rows = [{"target": 0.5, "search_error": 0.5999e-3, "sweep_error": 0.5e-3},
+            {"target": 0.6, "search_error": -0.6001e-3, "sweep_error": 0.5e-3}]
+    for order in (rows, rows[::-1]):
+        found = studies.disagreements({"rows": order}, 1e-4)
+        assert [row["target"] for row in found] == [0.6]
+
+
+def test_overlaps_by_hand_on_the_model():
+    from camref import studies
+
+    # each window spans 5 medium steps of 10 mV and 255 LSBs of 2 mV: 560 mV; coarse steps
+    # of 0.45 V leave 110 mV at each crossing; floor 2 lies at 1.25 V, above the top target
+    found = studies.overlaps(Model(), 8)
+    assert sorted(found) == [0]
+    assert found[0] == pytest.approx(0.11)
+    found = studies.overlaps(Model(floor=0.3), 8)
+    assert sorted(found) == [0, 1]
+
+
+def test_overlaps_give_a_gap_as_negative():
+    from camref import studies
+
+    found = studies.overlaps(Model(coarse_step=0.6), 8)
+    assert found[0] == pytest.approx(-0.04)
+
+
+@pytest.mark.parametrize("overlaps, least", [({0: 0.012, 1: 0.011}, (0.011, 1)),
+                                             ({0: 0.011, 1: 0.012}, (0.011, 0)),
+                                             ({0: 0.011, 1: 0.011}, (0.011, 0))])
+def test_least_overlap_in_either_order(overlaps, least):
+    from camref import studies
+
+    assert studies.least_overlap({"seed": 1, "overlaps": overlaps}) == least
+
+
+def test_a_sample_without_crossings_fails():
+    from camref import studies
+
+    with pytest.raises(search.SearchError):
+        studies.least_overlap({"seed": 1, "overlaps": {}})
+
+
 def test_boundary_misses_past_the_limit_only():
     from camref import studies
 
@@ -225,10 +315,11 @@ def test_study_results_survive_their_file(tmp_path):
                           "rows": [{"target": 0.5, "search": Code(0, 4, 45), "search_error": 1e-4,
                                     "sweep": Code(0, 4, 45), "sweep_error": 1e-4}]}],
                "boundary": [{"seed": 1, "corner": "tt", "temperature": 27, "floors": [0.8],
-                             "errors": {0.8: 1e-3}}]}
+                             "errors": {0.8: 1e-3}, "overlaps": {0: 0.02, 1: 0.03}}]}
     text = json.dumps(results, default=studies._encode)
     again = studies._decode(json.loads(text))
     assert again["cross"][0]["rows"][0]["search"] == Code(0, 4, 45)
     assert again["boundary"][0]["errors"] == {0.8: 1e-3}
+    assert again["boundary"][0]["overlaps"] == {0: 0.02, 1: 0.03}
     with pytest.raises(TypeError):
         json.dumps({"x": object()}, default=studies._encode)

@@ -80,6 +80,51 @@ def test_overlap_shortfall_takes_the_worst_window_in_either_order():
     assert sizing.overlap_shortfall(second, 0) == pytest.approx(0.005)
 
 
+def window_readings(floors, tops, short_tops, bits=3):
+    """Block readings of one case from the floor, top and MSB-clear top of each level."""
+    from camref.search import Code
+
+    readings = {}
+    for r, (floor, top, short) in enumerate(zip(floors, tops, short_tops)):
+        readings[Code(r, 0, 0)] = floor
+        readings[Code(r, sizing.MEDIUM_BITS, 2 ** bits - 1)] = top
+        readings[Code(r, sizing.MEDIUM_BITS, 2 ** (bits - 1) - 1)] = short
+    return readings
+
+
+def test_block_windows_cap_the_top_at_headroom():
+    readings = window_readings([0.4, 0.8, 1.2, 1.6], [0.85, 1.25, 1.45, 1.9], [0.6, 1.0, 1.3, 1.7])
+    assert sizing.block_window_list(readings, 3) == [(0.4, 0.85), (0.8, 1.25), (1.2, 1.4),
+                                                     (1.6, 1.4)]
+    assert sizing.block_window_list(readings, 3, short=True)[0] == (0.4, 0.6)
+
+
+@pytest.mark.parametrize("gap", [6.01e-3, 5.99e-3])
+def test_short_gap_just_either_side_of_its_limit(gap):
+    # level 0 without its MSB tops out `gap` under level 1's floor, at one case only
+    wide = window_readings([0.4, 0.8, 1.21, 1.6], [0.85, 1.25, 1.45, 1.9],
+                           [0.8 - gap, 1.2, 1.3, 1.7])
+    narrow = window_readings([0.4, 0.8, 1.21, 1.6], [0.85, 1.25, 1.45, 1.9],
+                             [0.799, 1.2, 1.3, 1.7])
+    for cases in ({("fs", -20, "low"): wide, ("tt", 27, "nominal"): narrow},
+                  {("tt", 27, "nominal"): narrow, ("fs", -20, "low"): wide}):
+        found, case = sizing.short_gap(cases, 3)
+        assert found == pytest.approx(gap)
+        assert case == ("fs", -20, "low")
+        if gap > sizing.SHORT_GAP:
+            assert sizing.check_short_gap(cases, 3)[0] == pytest.approx(gap)
+        else:
+            with pytest.raises(sizing.SizingError, match="5.99 mV|6.0 mV"):
+                sizing.check_short_gap(cases, 3)
+
+
+def test_block_readings_missing_a_code_fail():
+    readings = window_readings([0.4, 0.8, 1.21, 1.6], [0.85, 1.25, 1.45, 1.9], [0.6, 1.0, 1.3, 1.7])
+    del readings[next(iter(readings))]
+    with pytest.raises(KeyError):
+        sizing.block_window_list(readings, 3)
+
+
 def test_step_just_past_each_limit_is_refused():
     sizing.check_steps({("tt", 27): [0.006, 0.014]})
     with pytest.raises(sizing.SizingError, match="14.01 mV"):
@@ -172,13 +217,50 @@ def test_sizing_run_reproduces_the_committed_files(sized):
     assert sizing.document(sized) == sizing.DOCUMENT.read_text()
 
 
-def test_hand_and_simulated_windows_agree(sized):
+def test_hand_and_block_windows_agree(sized):
     figures = sized.figures
     hand = figures["hand_steps"][("tt", 27)]
     simulated = figures["simulated_steps"][("tt", 27, 0)]
     assert simulated == pytest.approx(hand, rel=0.05)
+    assert len(figures["block_spare"]) == 45
+    for case, spare in figures["block_spare"].items():
+        assert spare == pytest.approx(figures["spare"][case], abs=5e-3)
+
+
+def test_reference_spread_against_the_hand_sum(sized):
+    # the drawn reference's 40 copies against the hand sum of the fitted coefficients: within
+    # a quarter, and the margin carrying the larger of the two
+    figures = sized.figures
+    assert figures["sigma_simulated"] == pytest.approx(figures["sigma_bias"], rel=0.25)
+    assert figures["sigma_margin"] == max(figures["sigma_simulated"], figures["sigma_bias"])
+    assert 0.0 <= figures["mean_shift"] < 0.02
+
+
+@pytest.mark.parametrize("values, message", [({"ia": [2e-8] * 3}, "3 of 100"),
+                                             ({}, "0 of 100"),
+                                             ({"ia": [2e-8] * 99 + [1e-12]}, "zero state")])
+def test_reference_mismatch_run_that_prints_too_little_fails(tmp_path, monkeypatch, values,
+                                                             message):
+    monkeypatch.setattr(sizing.ngspice, "run", lambda *arguments, **keywords: values)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.reference_mismatch(34, 13.81, sizing.Group(3.75, 8.0, 4, "pfet"), tmp_path)
+
+
+@pytest.mark.parametrize("values, message", [({"ia": [2e-8]}, "no output current or drop"),
+                                             ({"ia": [1e-12], "drop": [0.07]}, "zero state")])
+def test_reference_run_that_prints_too_little_fails(tmp_path, monkeypatch, values, message):
+    monkeypatch.setattr(sizing.ngspice, "run", lambda *arguments, **keywords: values)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.reference_currents(34, 13.81, sizing.Group(3.75, 8.0, 4, "pfet"), tmp_path, jobs=1)
+
+
+def test_reference_current_against_the_hand_model(sized):
+    # the drawn reference within 5 % of I R = n v_th ln K less the body rise, and the low
+    # resistor corner giving more current than the high one at every point
+    figures = sized.figures
     for point in sizing.POINTS:
-        assert figures["simulated_spare"][point] == pytest.approx(figures["spare"][point], abs=5e-3)
+        assert figures["current"][point] == pytest.approx(figures["hand_current"][point], rel=0.05)
+        assert figures["reference"][(*point, "low")] > figures["reference"][(*point, "high")]
 
 
 def test_strip_resistance_against_the_kit_model_by_hand(sized):

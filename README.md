@@ -66,11 +66,14 @@ schematic only so far.
 | medium[4:0] | thermometer code, a set bit disconnects a parallel medium diode |
 | fine[N_F-1:0] | binary code, a set bit inserts its resistor |
 
-Sizes come from `make sizing` (the document Sizing), which writes `camref/sizes.toml`. The reference is
+Sizes come from `make sizing` (the document Sizing), which writes `camref/sizes.toml`. It keeps a
+fine width and coarse diode only when the block itself, simulated at the 15 corner points with the
+resistor at its nominal, low and high corner, tiles its coarse windows with the mismatch margin. The reference is
 characterised by `make characterise` (the document Current reference), and the code search that plays
 the calibration loop (`camref/search.py`) is the calibration bench of `signoff/camref.toml`.
 `make studies` cross-checks the search against an exhaustive sweep, simulates the 3-bit
-configuration and runs the search near the coarse floors on mismatch samples (the document
+configuration, and runs the search near the coarse floors on mismatch samples, with the resistor
+at its corners at fs -20 C and ff 85 C, giving the window overlap of every sample (the document
 Calibration). It exits non-zero while the search ends further off than the sweep on any target.
 Each of these targets writes its document, and a pytest test reruns the sizing and the
 characterisation and compares them with the committed files.
