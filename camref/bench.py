@@ -18,7 +18,8 @@ from .blocks.current_reference import CurrentReference
 from .characterise import BenchError, read_table, settle_time
 from .kit import KitError
 from .resistor_temperature import put_back
-from .search import HOLD, OPTIONS, SUPPLY, SearchError, bits_of, instance, netlist_bits
+from .search import (HOLD, OPTIONS, SUPPLY, SearchError, add_model_arguments, bits_of, instance,
+                     model_header, netlist_bits)
 
 # start-up: 10 us ramp, and a run that ends 2 ms after the limit
 RAMP = 10e-6
@@ -194,27 +195,14 @@ BENCHES = {"startup": startup, "mc": mc, "line": line, "noise": noise, "drift": 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=BENCHES)
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="file with the model section and temperature")
-    parser.add_argument("--corner", help="kit section, when there is no header file")
-    parser.add_argument("--temperature", type=float,
-                        default=float(os.environ.get("SIGNOFF_TEMP", 27)))
+    add_model_arguments(parser, "build/bench")
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 1))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/bench"))
     parser.add_argument("--codes", default=str(picked_codes.PATH))
     arguments = parser.parse_args(argv)
     try:
         netlist, sizes = read_netlist(arguments.netlist)
         codes = picked_codes.load(arguments.codes, *sizes)
-        if arguments.header:
-            if not Path(arguments.header).is_file():
-                raise BenchError(f"no header at {arguments.header!r}")
-            header = f".include {Path(arguments.header).resolve()}"
-        elif arguments.corner:
-            header = ngspice.header(arguments.corner, arguments.temperature, seed=arguments.seed)
-        else:
-            raise BenchError("neither a header file nor a corner was given")
+        header = model_header(arguments, arguments.seed)
         bench = BENCHES[arguments.bench]
         extra = {"seed": arguments.seed} if arguments.bench == "mc" else {}
         # figures reach stdout only once the whole bench has run

@@ -9,7 +9,7 @@ from itertools import takewhile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rules import LAYERS, Unreadable, flat, place, read_top  # noqa: E402
+from rules import LAYERS, Unreadable, flat, place, read_top, report  # noqa: E402
 
 try:
     import klayout.db as db
@@ -212,23 +212,7 @@ def main(argv=None):
         print("fingers: the klayout Python module is missing", file=sys.stderr)
         return 2
 
-    failed = 0
-    for path in args.gds:
-        try:
-            violations, summary = check(path, args.netlists)
-        except Unreadable as error:
-            print(f"fingers: {error}")
-            failed += 1
-            continue
-        for line in violations:
-            print(line)
-        if violations:
-            failed += 1
-        else:
-            print(summary)
-    if failed:
-        print(f"fingers: {failed} of {len(args.gds)} layouts failed")
-    return 1 if failed else 0
+    return report("fingers", args.gds, lambda path: check(path, args.netlists))
 
 
 if __name__ == "__main__":

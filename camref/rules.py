@@ -164,6 +164,27 @@ def check(path):
     return violations, f"{name}: pass, {' and '.join(counts)}"
 
 
+def report(name, paths, check):
+    """Print each layout's violations or summary; 1 when any layout fails or is unreadable."""
+    failed = 0
+    for path in paths:
+        try:
+            violations, summary = check(path)
+        except Unreadable as error:
+            print(f"{name}: {error}")
+            failed += 1
+            continue
+        for line in violations:
+            print(line)
+        if violations:
+            failed += 1
+        else:
+            print(summary)
+    if failed:
+        print(f"{name}: {failed} of {len(paths)} layouts failed")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check that every nfet and pfet lies in a closed "
                                                  "guard ring of its tap type.")
@@ -174,23 +195,7 @@ def main(argv=None):
         print("rules: the klayout Python module is missing", file=sys.stderr)
         return 2
 
-    failed = 0
-    for path in args.gds:
-        try:
-            violations, summary = check(path)
-        except Unreadable as error:
-            print(f"rules: {error}")
-            failed += 1
-            continue
-        for line in violations:
-            print(line)
-        if violations:
-            failed += 1
-        else:
-            print(summary)
-    if failed:
-        print(f"rules: {failed} of {len(args.gds)} layouts failed")
-    return 1 if failed else 0
+    return report("rules", args.gds, check)
 
 
 if __name__ == "__main__":

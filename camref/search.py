@@ -283,15 +283,31 @@ def calibrate(measures, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdou
     return results
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def add_model_arguments(parser, folder):
+    """Netlist, model section, temperature and run folder, from signoff's variables."""
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
                         help="file with the model section and temperature")
     parser.add_argument("--corner", help="kit section, when there is no header file")
     parser.add_argument("--temperature", type=float,
                         default=float(os.environ.get("SIGNOFF_TEMP", 27)))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/search"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", folder))
+
+
+def model_header(arguments, seed=1):
+    """The header file that signoff wrote, or a kit section when there is none."""
+    if arguments.header:
+        if not Path(arguments.header).is_file():
+            raise SearchError(f"no header at {arguments.header!r}")
+        return f".include {Path(arguments.header).resolve()}"
+    if arguments.corner:
+        return ngspice.header(arguments.corner, arguments.temperature, seed=seed)
+    raise SearchError("neither a header file nor a corner was given")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    add_model_arguments(parser, "build/search")
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", SUPPLY)))
     parser.add_argument("--workers", type=int, default=WORKERS,
                         help="ngspice processes, each searching a share of the targets")
@@ -300,14 +316,7 @@ def main(argv=None):
         if not arguments.netlist or not Path(arguments.netlist).is_file():
             raise SearchError(f"no netlist at {arguments.netlist!r}")
         netlist = Path(arguments.netlist).read_text()
-        if arguments.header:
-            if not Path(arguments.header).is_file():
-                raise SearchError(f"no header at {arguments.header!r}")
-            header = f".include {Path(arguments.header).resolve()}"
-        elif arguments.corner:
-            header = ngspice.header(arguments.corner, arguments.temperature)
-        else:
-            raise SearchError("neither a header file nor a corner was given")
+        header = model_header(arguments)
         bits, diodes, levels = netlist_bits(netlist)
         with ExitStack() as stack:
             benches = [stack.enter_context(Bench(header, netlist,

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from camref import cells
-from camref.build import main as build
+
 
 FINGERS = Path(__file__).resolve().parent.parent / "camref" / "fingers.py"
 GRID = 5
@@ -49,11 +49,9 @@ def fails(*paths, netlists, says):
     return output
 
 
-@pytest.fixture(scope="session")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("fingers_build")
-    assert build(["--out", str(out), "--jobs", "2"]) == 0
-    return out
+@pytest.fixture
+def built(built_library):
+    return built_library
 
 
 # editing one gate of a built GDS

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from camref import cells
-from camref.build import main as build, write_layout
+from camref.build import write_layout
 from camref.cells import GuardedTransistor, ResistorArray, UnitTransistor
 
 RULES = Path(__file__).resolve().parent.parent / "camref" / "rules.py"
@@ -55,11 +55,9 @@ def fails(*paths, says):
     return output
 
 
-@pytest.fixture(scope="session")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("rules_build")
-    assert build(["--out", str(out), "--jobs", "2"]) == 0
-    return out / "gds"
+@pytest.fixture
+def built(built_library):
+    return built_library / "gds"
 
 
 # editing a built GDS
