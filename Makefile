@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules signoff test sizing characterise studies codes block-report clean
+.PHONY: all install build rules signoff test sizing characterise studies codes block-report hand clean
 
 all: install build signoff
 
@@ -40,6 +40,10 @@ codes:
 # reads the figures of the last whole `make signoff`
 block-report:
 	$(PYTHON) -m camref.block_report --write
+
+# the hand equations against the calibration bench of the last signoff run
+hand:
+	$(PYTHON) -m camref.hand --report build/signoff/camref --write
 
 test:
 	$(PYTHON) -m pytest -q

@@ -244,13 +244,23 @@ def shares(targets, workers):
     return parts
 
 
+def shared(memos, code):
+    """A code's reading from whichever worker has read it, else from the first."""
+    for memo in memos:
+        if code in memo.known:
+            return memo.known[code]
+    return memos[0](code)
+
+
 def calibrate(measures, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout):
     """Search every target and print the calibration bench's figures.
 
     `measures` is one measure(code) for each worker, or a single one. Each worker takes a
     contiguous share of the targets, and readings are shared between the targets of a share,
     so a code is simulated once there; each target's line gives the codes its search read
-    and how many were new. The medium steps come from the first worker.
+    and how many were new. The medium steps come from the first worker. Each coarse level's
+    window and steps follow, in lines that are not `name = number`, so that signoff does not
+    take them for figures of its own.
     """
     if callable(measures):
         measures = [measures]
@@ -276,9 +286,17 @@ def calibrate(measures, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdou
     for lines, part in done:
         print("\n".join(lines), file=out)
         results += part
-    for coarse, steps in medium_steps(memos[0], diodes, levels).items():
-        for step in steps:
+    steps = medium_steps(memos[0], diodes, levels)
+    for values in steps.values():
+        for step in values:
             print(f"medium_step_mv = {step * 1e3:.4f}", file=out)
+    for coarse in range(diodes + 1):
+        floor = shared(memos, Code(coarse, 0, 0)).vref
+        top = shared(memos, Code(coarse, levels, 2 ** bits - 1)).vref
+        print(f"window coarse {coarse}: floor {floor:.5f} V, top {top:.5f} V", file=out)
+    for coarse, values in steps.items():
+        print(f"steps coarse {coarse}: {' '.join(f'{step * 1e3:.4f}' for step in values)} mV",
+              file=out)
     print(f"simulations in all: {sum(len(memo.known) for memo in memos)}", file=out)
     return results
 

@@ -1,5 +1,7 @@
+import collections
 import io
 import itertools
+import re
 
 import pytest
 
@@ -145,6 +147,38 @@ def test_calibrate_prints_every_figure():
     assert sum(line.startswith("ibias_na = ") for line in lines) == 71
     assert sum(line.startswith("idd_na = ") for line in lines) == 71
     assert sum(line.startswith("medium_step_mv = ") for line in lines) == 15
+    assert [line for line in lines if line.startswith(("window ", "steps "))] == [
+        "window coarse 0: floor 0.35000 V, top 0.91000 V",
+        "window coarse 1: floor 0.80000 V, top 1.36000 V",
+        "window coarse 2: floor 1.25000 V, top 1.81000 V",
+        "window coarse 3: floor 1.70000 V, top 2.26000 V",
+        *[f"steps coarse {coarse}: {' '.join(['10.0000'] * 5)} mV" for coarse in range(3)]]
+
+
+def test_windows_and_steps_are_not_figures_to_signoff():
+    out = io.StringIO()
+    search.calibrate(Model(), 8, out=out)
+    figure = re.compile(r"^\w+ = \S+$")
+    for line in out.getvalue().splitlines():
+        if line.startswith(("window ", "steps ")):
+            assert not figure.match(line)
+            assert " = " not in line
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_windows_read_each_code_once(workers):
+    model = Model()
+    counts = collections.Counter()
+
+    def measure(code):
+        counts[code] += 1
+        return model(code)
+
+    search.calibrate([measure] * workers, 8, out=io.StringIO())
+    # the workers keep their own memos, so a code may be read once by each
+    assert max(counts.values()) <= workers
+    assert counts[Code(3, 5, 255)] == 1
+    assert counts[Code(3, 0, 0)] == 1
 
 
 def test_two_workers_print_what_one_prints():
