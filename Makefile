@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules signoff test sizing characterise studies codes block-report clean
+.PHONY: all install build rules signoff test sizing characterise studies codes crossings block-report clean
 
 all: install build signoff
 
@@ -36,6 +36,10 @@ studies:
 
 codes:
 	$(PYTHON) -m camref.codes --out build/codes --write
+
+# once, outside CI: about 80 ngspice runs, four at a time
+crossings:
+	$(PYTHON) -m camref.crossings --out build/crossings --write
 
 # reads the figures of the last whole `make signoff`
 block-report:

@@ -1,8 +1,8 @@
 * current_reference characterisation at {{ corner }} and {{ temperature }} C
 {{ header }}
 {{ reference }}
-* supply ramps from 0 V in the transient and sits at 1.8 V for every operating point
-VDD vdd 0 dc 1.8 pwl(0 0 {{ ramp }} 1.8)
+* supply ramps from 0 V in the transient and sits at its full value for every operating point
+VDD vdd 0 dc {{ supply }} pwl(0 0 {{ ramp }} {{ supply }})
 VA ibias 0 {{ hold }}
 VB iout 0 {{ hold }}
 Xreference vdd 0 ibias iout current_reference

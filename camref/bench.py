@@ -52,20 +52,25 @@ def read_netlist(path):
         raise BenchError(f"the netlist {path} has no usable camref subcircuit: {error}") from None
 
 
-def deck(header, netlist, code, sizes, supply=SUPPLY, temperature=27, ramp=None, title="block"):
+def deck(header, netlist, code, sizes, supply=SUPPLY, temperature=27, ramp=None, title="block",
+         wave=None, extra=()):
     """The block at one code, strips tempered at `temperature`.
 
     With `ramp`, vdd and every set code bit rise from 0 V together in a transient, and sit at
-    `supply` for an operating point.
+    `supply` for an operating point. `wave` gives them any other course instead, as (time,
+    volts) points, and `extra` lines join the deck ahead of the block.
     """
     bits, diodes, levels = sizes
     pins = bits_of(code, bits, diodes, levels)
     lines = [f"* camref {title} bench", header.rstrip(), OPTIONS,
              put_back(netlist, temperature).rstrip()]
+    if ramp and not wave:
+        wave = ((0, 0), (ramp, supply))
+    course = " ".join(f"{time:g} {volts:g}" for time, volts in wave) if wave else ""
 
     def source(name, node, level):
-        if ramp and level:
-            return f"V{name} {node} 0 dc {supply} pwl(0 0 {ramp:g} {supply})"
+        if course and level:
+            return f"V{name} {node} 0 dc {supply} pwl({course})"
         return f"V{name} {node} 0 {supply if level else 0}"
 
     # the supply is the noise analysis' input source, which needs an ac value
@@ -74,7 +79,7 @@ def deck(header, netlist, code, sizes, supply=SUPPLY, temperature=27, ramp=None,
     for pin, level in pins.items():
         name, bit = pin.rstrip("0123456789"), pin[len(pin.rstrip("0123456789")):]
         lines.append(source(pin, f"{name}[{bit}]", level))
-    lines += [instance(bits, diodes, levels),
+    lines += [*extra, instance(bits, diodes, levels),
               CurrentReference.nodeset("xdut.xreference", temperature), ".end"]
     return "\n".join(lines) + "\n"
 
@@ -113,18 +118,29 @@ def box_coefficient(values):
 
 # benches
 
+def transient(header, netlist, sizes, code, folder, temperature, supply=SUPPLY, wave=None,
+              end=RAMP + RUN):
+    """(on-state vref at `supply`, vref waveform) of a transient from zero to `end`.
+
+    vdd and the set code bits follow `wave`, by default the 10 us ramp.
+    """
+    wave = wave or ((0, 0), (RAMP, supply))
+    text = deck(header, netlist, code, sizes, supply=supply, temperature=temperature, wave=wave,
+                title="startup")
+    with ngspice.Session(text, folder) as session:
+        final = operating_point(session)["vref"]
+        written = Path(folder) / "startup.txt"
+        session.command(f"tran {STEP:g} {end:g} 0 {LARGEST_STEP:g}\n"
+                        f"wrdata {written.name} v(vref)\n")
+    return final, read_table(written)
+
+
 def startup(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
     """settle_ms at each picked code: vdd ramps from zero, the final value is the on state."""
     for target in sorted(codes):
         code = codes[target]
-        text = deck(header, netlist, code, sizes, temperature=temperature, ramp=RAMP, title="startup")
-        run = Path(folder) / f"startup_{target:g}"
-        with ngspice.Session(text, run) as session:
-            final = operating_point(session)["vref"]
-            written = run / "startup.txt"
-            session.command(f"tran {STEP:g} {RAMP + RUN:g} 0 {LARGEST_STEP:g}\n"
-                            f"wrdata {written.name} v(vref)\n")
-        wave = read_table(written)
+        final, wave = transient(header, netlist, sizes, code, Path(folder) / f"startup_{target:g}",
+                                temperature)
         settle, settled = settle_time(wave[:, 0], wave[:, 1], final, BAND, RAMP)
         print(f"target {target:g} V: {code}, final vref {final:.5f} V, "
               + (f"settled {settle * 1e3:.4f} ms after the ramp" if settled

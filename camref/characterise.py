@@ -19,6 +19,7 @@ from . import ngspice, sizing
 from .blocks.current_reference import CurrentReference
 from .kit import KitError, check_kit
 from .report import size_text, table
+from .resistor_temperature import put_back
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -51,11 +52,15 @@ def _environment():
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
-def deck(reference, corner, temperature, kit="sky130A"):
-    return _environment().get_template("current_reference.spice.j2").render(
-        corner=corner, temperature=temperature, header=ngspice.header(corner, temperature, kit),
-        reference=reference.netlist(), ramp=f"{RAMP:g}", hold=HOLD,
+def deck(reference, corner, temperature, kit="sky130A", resistor="nominal", supply=1.8,
+         tempered=False):
+    """The reference bench; `tempered` puts the strips' tc1 and tc2 back at `temperature`."""
+    text = _environment().get_template("current_reference.spice.j2").render(
+        corner=corner, temperature=temperature,
+        header=ngspice.header(corner, temperature, kit, resistor=resistor),
+        reference=reference.netlist(), ramp=f"{RAMP:g}", hold=HOLD, supply=f"{supply:g}",
         nodeset=reference.nodeset("xreference", temperature))
+    return put_back(text, temperature, kit) if tempered else text
 
 
 def mismatch_deck(reference, samples=SAMPLES, seed=SEED, kit="sky130A"):
@@ -146,11 +151,15 @@ OPERATING = {
 }
 
 
-def point_run(reference, corner, temperature, folder, kit="sky130A"):
-    """Operating point, compliance of both outputs and start-up at one corner point."""
+def point_run(reference, corner, temperature, folder, kit="sky130A", **options):
+    """Operating point, compliance of both outputs and start-up at one corner point.
+
+    `options` go to the deck: the resistor corner, the supply and whether the strips are
+    tempered.
+    """
     folder = Path(folder)
     result = {"corner": corner, "temperature": temperature}
-    with ngspice.Session(deck(reference, corner, temperature, kit), folder) as session:
+    with ngspice.Session(deck(reference, corner, temperature, kit, **options), folder) as session:
         values = session.command("op\n" + "".join(ngspice.emit(name, expression)
                                                  for name, expression in OPERATING.items()))
         for name in OPERATING:
