@@ -265,8 +265,8 @@ def run(folder, kit="sky130A", jobs=WORKERS):
     tasks = {}
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, WORKERS))) as pool:
 
-        def submit(name, function, *arguments):
-            tasks[name] = pool.submit(function, *arguments, kit)
+        def submit(name, function, *arguments, **options):
+            tasks[name] = pool.submit(function, *arguments, kit=kit, **options)
 
         # cases
         for case in CASES:
@@ -298,11 +298,11 @@ def run(folder, kit="sky130A", jobs=WORKERS):
                 submit(("ramp", corner, temperature, ramp), startup_run, block, held, corner,
                        temperature, "nominal", SUPPLY,
                        folder / f"ramp_{corner}_{temperature}_{ramp * 1e3:g}ms",
-                       ((0, 0), (ramp, SUPPLY)))
+                       wave=((0, 0), (ramp, SUPPLY)))
             for level in DIP_LEVELS:
                 submit(("dip", corner, temperature, level), startup_run, block, held, corner,
                        temperature, "nominal", SUPPLY,
-                       folder / f"dip_{corner}_{temperature}_{level:g}v", dip_wave(level))
+                       folder / f"dip_{corner}_{temperature}_{level:g}v", wave=dip_wave(level))
 
         results = {}
         for name, future in tasks.items():
