@@ -538,7 +538,8 @@ def document(results, rows, meta):
             f"{EDGE * 1e6:g} us to the level given, stays there {DIP_LENGTH * 1e6:g} us and comes "
             f"back in {EDGE * 1e6:g} us. A case passes when vref stays within 1% of its "
             f"operating-point value no later than {rows['startup'][1]:g} ms after the supply is "
-            "back at 1.8 V. A dip case also needs vref settled before the dip.", ""]
+            "back at 1.8 V, and a settling time of zero means that vref was inside that band "
+            "when the supply got there. A dip case also needs vref settled before the dip.", ""]
     out += table(["Corner", "T (C)", "Case", "Settling after the supply is back (ms)", "Verdict"],
                  [list(row) for row in power_rows(results, rows)])
     return "\n".join(out).rstrip() + "\n"
