@@ -10,14 +10,15 @@ found while the architecture was being drawn up, before the review itself. The f
 below come from the design review of the camref plan.
 
 A second review later read the architecture and the specification only and simulated nothing. Its
-case 1 follows R17. S2 to S4 come from the round on the plan for the block's layout, the search row
+case 1 follows R17. S2 to S6 come from the round on the plan for the block's layout, the search row
 from the project's own study and the last row from a layout-mutation draw. The project now has the unit transistor and guard ring generators, the
 weak-inversion fit, the sizing code, the current reference, the generator and the block's
 schematic with the code search, all with their pytest tests, and ``signoff run
 signoff/camref.toml``, whose drc, lvs and pex items pass for the primitive cells and whose
 calibration, startup, mc, line, noise and drift benches run on the block's schematic. Where the
-last column names ``make sizing``, ``make characterise`` or ``make studies``, the figure is from
-the run recorded in the document Sizing, Current reference or Calibration. Figures from ``signoff
+last column names ``make sizing``, ``make characterise``, ``make studies``, ``make hand`` or ``make
+crossings``, the figure is from the run recorded in the document Sizing, Current reference,
+Calibration, Hand equations against the calibration bench or Crossings. Figures from ``signoff
 run`` are from its run on the commit that brought the block's benches (the document Block
 benches), in which every bench puts the strips' tc1 and tc2 back.
 Every other entry is planned, and it names the issue that will bring it or says that it is not
@@ -70,7 +71,11 @@ yet in an issue.
        carries the (n - 1) * V_S body term of the coarse diodes.
      - * ``signoff run signoff/camref.toml`` (calibration bench on the schematic) measures every step at vref with the fine string at zero for each coarse code
          within headroom: 7.20 to 10.70 mV over the 15 corner points.
-       * Planned, not yet in an issue: the hand recomputation in ``camref.hand``.
+       * ``make hand`` recomputes every medium step at vref on each coarse level within
+         headroom, with the (n - 1) V_S body term of the coarse diodes, and sets it against the
+         calibration bench's. Over the 190 steps at the 15 corner points, simulated over hand runs
+         0.885 to 1.003, and none is more than 30% off (Hand equations against the calibration
+         bench).
    * - R3
      - The paper's search picks the coarse level with the fine string at mid-scale. At tt 27 C and
        a 0.98 V target, coarse 0 reaches only 0.962 V, the search moves to coarse 1 whose floor is
@@ -96,6 +101,9 @@ yet in an issue.
      - * ``make sizing`` sizes the fine switch for the budget at all 15 points; the largest sum
          is 0.329 LSB at ss 85 C (Sizing, Figures at the 15 corner points). The pytest test
          ``test_switch_sum_just_past_half_an_lsb_is_refused`` refuses 0.501 LSB.
+       * ``make hand`` puts the N_F closed fine switches under the stack at fine code 0 (0.21 to
+         0.72 mV by hand). The 55 floors and tops below 1.4 V lie within 0.988 to 1.009 of the
+         calibration bench's (Hand equations against the calibration bench).
        * The search repeats its fine search one medium level lower, and the synthetic carry-gap
          cases of ``tests/test_search.py`` give the best code; ``signoff run signoff/camref.toml`` (calibration bench on the schematic) meets the coverage row.
    * - R5
@@ -166,7 +174,9 @@ yet in an issue.
          with the generator (issue 'The generator, the block schematic and the code search').
        * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): the supply current at every picked code is at most 109.5 nA (ff 85 C, strips' tc put back), with
          logic pfets of L = 0.5 um (pytest ``test_no_multiplier_and_long_logic_pfets``).
-       * Planned, not yet in an issue: the crossing study.
+       * ``make crossings`` (Crossings, Cases): with the strips' tc put back, the supply current at
+         every picked code is at most 127.8 nA (ss 85 C, low resistor) and 126.9 nA (ff and sf
+         85 C, low resistor, 1.6 V) against 150 nA, and I_BIAS lies between 12.89 and 31.96 nA.
    * - R11
      - In the paper's order the fine nodes sit between 1.0 and 1.2 V for targets in that range.
        At ss -20 C a transmission gate of W/L = 1/0.5 shows 307 kOhm at a 1.0 V node and 512 kOhm
@@ -234,6 +244,9 @@ yet in an issue.
          simulated steps of 7.20 to 10.70 mV at every coarse level within headroom, with V_M(0)
          at most 0.435 V (Sizing, Figures at the 15 corner points).
        * ``signoff run signoff/camref.toml`` (calibration bench on the schematic): 7.20 to 10.70 mV.
+       * ``make hand`` sets the hand steps, from each bank device's fitted n_n, against the
+         simulated steps on every coarse level within headroom. Simulated over hand runs 0.885 to
+         1.003, widest at tt 27 C on coarse 2 (8.74 mV against 9.82 mV).
    * - R17
      - With iout left open the supply row misses one I_REF (about 20 nA), and iout itself moves
        from 20.3 to 19.1 nA between 0 and 1.2 V. The mismatch bench had no defined code.
@@ -307,6 +320,30 @@ yet in an issue.
          ``test_hand_and_block_windows_agree`` and ``test_reference_spread_against_the_hand_sum``.
        * ``make studies``: the boundary study at fs -20 C with the resistor nominal, low and
          high and at ff 85 C low and high, with the overlap of every sample (Calibration).
+   * - Second review, S5
+     - At a held code for 1.2 V, vref moves 16 to 26 mV/V with the supply, because I_REF follows
+       vdd by 4 to 6 %/V through M2's drain, and at ff 85 C the 1.2 V target ends 6.3 mV off at
+       1.6 V.
+     - minor
+     - None for now. The binding rows are at 1.8 V and the background calibration recalibrates at
+       the operating supply. An nfet cascode on the core pair is the fix if the line row becomes
+       a limit.
+     - * ``make crossings`` (Crossings, Supply): vref at the 1.2 V code moves 22.3 mV/V from 1.6
+         to 2.0 V at tt 27 C, and the search run at each supply from 1.6 to 2.0 V leaves at most
+         1.40 mV.
+       * The line bench of ``signoff run`` (stretch row): 21.7 to 22.7 mV/V (Block benches).
+   * - Second review, S6
+     - The output resistance of vref is 7.6 MOhm at the 0.5 V code and 21.5 MOhm at the 1.2 V
+       code, so a 100 pA load moves vref by 2.1 mV.
+     - minor
+     - The datasheet states the output resistance and the largest DC load, and the crossing
+       study tables them.
+     - * ``make crossings`` (Crossings, Output resistance of vref): 6.52 to 8.44 MOhm at the
+         0.5 V code and 19.18 to 24.71 MOhm at the 1.2 V code over the 15 corner points, so
+         40.5 pA of DC load moves vref by 1 mV at worst. The tt 27 C figure at the 1.2 V code
+         agrees with an ac analysis within 10% (pytest
+         ``test_output_resistance_against_an_ac_analysis``).
+       * The datasheet view is not built yet (signoff/pending).
    * - Search against the best code
      - At tt 27 C the search ended up to 1.08 mV further off than an exhaustive sweep (1.02 V:
        coarse 0 medium 5 fine 254 against coarse 1 medium 4 fine 60, 0.029 mV), because a target

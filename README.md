@@ -75,7 +75,10 @@ the calibration loop (`camref/search.py`) is the calibration bench of `signoff/c
 configuration, and runs the search near the coarse floors on mismatch samples, with the resistor
 at its corners at fs -20 C and ff 85 C, giving the window overlap of every sample (the document
 Calibration). It exits non-zero while the search ends further off than the sweep on any target.
-Each of these targets writes its document, and a pytest test reruns the sizing and the
+`make hand` compares the hand equations with the calibration bench of the last signoff run and
+writes the document Hand equations against the calibration bench, and CI runs the comparison after
+`signoff run`. `make crossings` runs the crossing study once, outside CI (80 ngspice runs, four at a
+time, about 14 minutes), and writes the document Crossings. Each of these targets writes its document, and a pytest test reruns the sizing and the
 characterisation and compares them with the committed files.
 
 The other benches of `signoff/camref.toml` hold the block at a code (`camref/bench.py`). The
