@@ -45,7 +45,6 @@ WEAK_INVERSION = 2.0        # slopes below V_TN that every bank device must stay
 SHORT_GAP = 6e-3            # V, least gap that N_F - 1 bits must leave at one point (review S3)
 MISMATCH_SAMPLES = 100      # copies of the reference in its mismatch run, tt_mm at 27 C
 MISMATCH_SEED = 5
-HOLD = 0.6                  # V on both reference outputs, as in every bench
 
 # candidate sizes (um)
 WIDEST_FINGER = 4.0
@@ -435,23 +434,17 @@ def reference_currents(strips, strip_length, mirror, folder, kit="sky130A", jobs
     The strips' tc1 and tc2 are put back, which ngspice would drop. Returns two maps
     {(corner, temperature, resistor): A} and {(corner, temperature, resistor): V}.
     """
-    from .resistor_temperature import put_back
+    from .characterise import deck as reference_deck
 
     reference = drawn_reference(strips, strip_length, mirror, kit)
-    text = reference.netlist()
+    commands = (".control\nop\n" + ngspice.emit("ia", "i(VA)")
+                + ngspice.emit("drop", "v(xreference.rs)") + ".endc\n.end\n")
 
     def corner_run(corner, resistor):
         results = {}
         for temperature in ngspice.TEMPERATURES:
-            deck = "\n".join([
-                f"* reference output A at {corner} {temperature} C, resistor {resistor}",
-                ngspice.header(corner, temperature, kit, resistor=resistor).rstrip(),
-                put_back(text, temperature, kit).rstrip(),
-                "VDD vdd 0 1.8", f"VA ibias 0 {HOLD}", f"VB iout 0 {HOLD}",
-                "Xreference vdd 0 ibias iout current_reference",
-                reference.nodeset("xreference", temperature),
-                ".control", "op", ngspice.emit("ia", "i(VA)").rstrip(),
-                ngspice.emit("drop", "v(xreference.rs)").rstrip(), ".endc", ".end"]) + "\n"
+            deck = reference_deck(reference, corner, temperature, kit, resistor=resistor,
+                                  tempered=True).replace(".end\n", commands)
             values = ngspice.run(deck, Path(folder) / f"reference_{corner}_{resistor}_{temperature}")
             if len(values.get("ia", [])) != 1 or len(values.get("drop", [])) != 1:
                 raise SizingError(f"the reference at {corner} {temperature} C, resistor "
