@@ -44,13 +44,62 @@ class Label:
     rect: Rect
 
 
+# orientation: x and y of a child's unit vectors in the parent, and Magic's getcell argument
+ORIENTATIONS = {
+    "N": ((1, 0), (0, 1), ""),
+    "S": ((-1, 0), (0, -1), "180"),
+    "FN": ((-1, 0), (0, 1), "h"),
+    "FS": ((1, 0), (0, -1), "v"),
+}
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A built cell placed in a parent: child point p lands on orientation(p) + (x, y)."""
+
+    cell: "Layout"
+    name: str
+    x: int
+    y: int
+    orientation: str = "N"
+
+    def __post_init__(self):
+        if self.orientation not in ORIENTATIONS:
+            raise ValueError(f"unknown orientation {self.orientation!r} of {self.name} "
+                             f"(one of {', '.join(ORIENTATIONS)})")
+
+    def point(self, x, y):
+        (xx, xy), (yx, yy), _ = ORIENTATIONS[self.orientation]
+        return x * xx + y * yx + self.x, x * xy + y * yy + self.y
+
+    def transform(self, rect):
+        x0, y0 = self.point(rect.x0, rect.y0)
+        x1, y1 = self.point(rect.x1, rect.y1)
+        return Rect(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    @property
+    def bbox(self):
+        return self.transform(self.cell.bbox())
+
+    def on(self, layer):
+        """The child's shapes on `layer`, its own instances' included, in parent coordinates."""
+        return [self.transform(rect) for rect in self.cell.on(layer)]
+
+    def pin(self, port):
+        for label in self.cell.labels:
+            if label.name == port:
+                return Label(label.name, label.layer, self.transform(label.rect))
+        raise KeyError(f"{self.cell.name} has no port {port!r} (instance {self.name})")
+
+
 @dataclass
 class Layout:
-    """Shapes of one cell in paint order, with its port labels in port order."""
+    """Shapes of one cell in paint order, its placed cells, and its port labels in port order."""
 
     name: str
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
@@ -61,11 +110,21 @@ class Layout:
             raise ValueError(f"port {name} labelled twice in {self.name}")
         self.labels.append(Label(name, layer, rect))
 
+    def place(self, cell, name, x, y, orientation="N"):
+        if any(instance.name == name for instance in self.instances):
+            raise ValueError(f"instance {name} placed twice in {self.name}")
+        instance = Instance(cell, name, x, y, orientation)
+        self.instances.append(instance)
+        return instance
+
     def on(self, layer):
-        return [rect for shape_layer, rect in self.shapes if shape_layer == layer]
+        own = [rect for shape_layer, rect in self.shapes if shape_layer == layer]
+        return own + [rect for instance in self.instances for rect in instance.on(layer)]
 
     def bbox(self, layers=None):
         rects = [rect for layer, rect in self.shapes if layers is None or layer in layers]
+        if layers is None:
+            rects += [instance.bbox for instance in self.instances]
         if not rects:
             raise ValueError(f"{self.name} has no shapes")
         box = rects[0]

@@ -101,6 +101,20 @@ class Group:
         return self.fingers * self.width * self.length
 
 
+# sizes that the sizing does not choose (um)
+# cascode of each self-cascoded mirror branch, and the start-up devices
+CASCODE = Group(4.0, 0.5, 4, "pfet")
+CAPACITOR = Group(4.0, 4.0, 1, "nfet")
+KICK = Group(0.42, 1.0, 1, "nfet")
+SENSE = Group(1.0, 8.0, 1, "nfet")
+
+# complement inverters; every logic pfet has L of 0.5 um at least, and the nfet is as long to
+# keep its leakage down at ff and 85 C
+INVERTER_N = Group(0.42, 0.5, 1, "nfet")
+INVERTER_P = Group(0.42, 0.5, 1, "pfet")
+SHORTEST_LOGIC_PFET = 0.5
+
+
 def split(width, length, kind="nfet"):
     """A total width drawn as equal fingers no wider than WIDEST_FINGER."""
     fingers = max(1, math.ceil(width / WIDEST_FINGER - 1e-9))

@@ -5,15 +5,10 @@ from dataclasses import dataclass, field
 from .. import sizing
 from ..kit import KitError, check_kit
 from ..netlist import render, subckt_ports
-from ..sizing import Group
+from ..sizing import CAPACITOR, CASCODE, KICK, SENSE, Group
 
 PORTS = ["vdd", "vss", "ibias", "iout"]
 
-# cascode of each self-cascoded mirror branch, and the start-up devices (um)
-CASCODE = Group(4.0, 0.5, 4, "pfet")
-CAPACITOR = Group(4.0, 4.0, 1, "nfet")
-KICK = Group(0.42, 1.0, 1, "nfet")
-SENSE = Group(1.0, 8.0, 1, "nfet")
 
 # the start-up devices' ports and the reference nets that they join, from which the netlist
 # (and the layout's straps) are written: MS1's drain kicks pg, MS2's gate senses ng

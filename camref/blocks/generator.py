@@ -6,14 +6,9 @@ from .. import cells, sizing
 from ..cells import DiodeStack, ResistorArray, UnitTransistor
 from ..kit import KitError, check_kit
 from ..netlist import render, subckt_ports
-from ..sizing import Group
+from ..sizing import INVERTER_N, INVERTER_P, SHORTEST_LOGIC_PFET, Group
 from .current_reference import CurrentReference
 
-# complement inverters; every logic pfet has L of 0.5 um at least, and the nfet is as long to
-# keep its leakage down at ff and 85 C
-INVERTER_N = Group(0.42, 0.5, 1, "nfet")
-INVERTER_P = Group(0.42, 0.5, 1, "pfet")
-SHORTEST_LOGIC_PFET = 0.5
 
 
 def bus(name, width):
