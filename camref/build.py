@@ -1,4 +1,4 @@
-"""Build the netlists and layouts of the primitive cells into build/."""
+"""Build the netlists and layouts of the primitive cells and the blocks into build/."""
 
 import argparse
 import re
@@ -8,16 +8,25 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells
+from .blocks.current_reference import CurrentReference
 from .blocks.generator import Block
 from .layout.magic import MagicError, run_magic
 from .layout.tcl import cell_tcl, magic_box
 from .netlist import render
 
 
+def blocks():
+    """The laid-out blocks, each after the cells that it places."""
+    return [CurrentReference.from_sizes()]
+
+
 def write_netlist(cell, out):
     path = out / "netlist" / f"{cell.name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(cells.template(cell), **cell.netlist_context()))
+    if hasattr(cell, "netlist"):
+        path.write_text(cell.netlist())
+    else:
+        path.write_text(render(cells.template(cell), **cell.netlist_context()))
     return path
 
 
@@ -31,14 +40,17 @@ def write_block_netlist(out):
 
 def write_layout(cell, out):
     layout = cell.layout()
-    script = cell_tcl(layout)
+    library = (out / "mag").resolve()
+    script = cell_tcl(layout, library if layout.instances else None)
     tcl = out / "tcl" / f"{cell.name}.tcl"
     tcl.parent.mkdir(parents=True, exist_ok=True)
     tcl.write_text(script)
 
-    # a fresh run folder, so that Magic never loads an older copy of the cell
+    # a fresh run folder, and no older copy of the cell on the search path, so that Magic
+    # never loads one
     folder = out / "run" / cell.name
     shutil.rmtree(folder, ignore_errors=True)
+    (library / f"{cell.name}.mag").unlink(missing_ok=True)
     log = run_magic(script, folder)
     drawn = re.search(r"camref-bbox (-?\d+ -?\d+ -?\d+ -?\d+)", log)
     if not drawn or drawn.group(1) != magic_box(layout.bbox()):
@@ -60,13 +72,38 @@ def main(argv=None):
     parser.add_argument("names", nargs="*", help="cells to build (default: every cell)")
     args = parser.parse_args(argv)
 
-    chosen = [cells.by_name(name) for name in args.names] if args.names else cells.CELLS
+    laid_out = blocks()
+    if args.names:
+        by_name = {cell.name: cell for cell in laid_out}
+        chosen = [by_name[name] if name in by_name else cells.by_name(name) for name in args.names]
+    else:
+        chosen = list(cells.CELLS) + laid_out
     for cell in chosen:
         write_netlist(cell, args.out)
     if not args.names:
         write_block_netlist(args.out)
+
+    # primitives side by side, then each block once the cells below it are built
+    primitives = [cell for cell in chosen if cell not in laid_out]
+    failed = 0
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {cell.name: pool.submit(write_layout, cell, args.out) for cell in chosen}
+        futures = {cell.name: pool.submit(write_layout, cell, args.out) for cell in primitives}
+    failed += _report(futures)
+    for cell in (cell for cell in chosen if cell in laid_out):
+        if failed:
+            print(f"{cell.name}: not built, because a cell below it failed", file=sys.stderr)
+            failed += 1
+            continue
+        try:
+            write_layout(cell, args.out)
+        except (MagicError, OSError, ValueError) as error:
+            print(f"{cell.name}: {error}", file=sys.stderr)
+            failed += 1
+    print(f"built {len(chosen) - failed} of {len(chosen)} cells into {args.out}")
+    return 1 if failed else 0
+
+
+def _report(futures):
     failed = 0
     for name, future in futures.items():
         try:
@@ -74,8 +111,7 @@ def main(argv=None):
         except (MagicError, OSError, ValueError) as error:
             print(f"{name}: {error}", file=sys.stderr)
             failed += 1
-    print(f"built {len(chosen) - failed} of {len(chosen)} cells into {args.out}")
-    return 1 if failed else 0
+    return failed
 
 
 if __name__ == "__main__":

@@ -117,6 +117,11 @@ class Layout:
         self.instances.append(instance)
         return instance
 
+    def place_corner(self, cell, name, left, bottom, orientation="N"):
+        """Place `cell` so that its box's lower left corner lands on (left, bottom)."""
+        box = Instance(cell, name, 0, 0, orientation).bbox
+        return self.place(cell, name, left - box.x0, bottom - box.y0, orientation)
+
     def on(self, layer):
         own = [rect for shape_layer, rect in self.shapes if shape_layer == layer]
         return own + [rect for instance in self.instances for rect in instance.on(layer)]

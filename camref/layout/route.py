@@ -1,19 +1,37 @@
 """Straps between the pins of placed cells, on metal2 and metal3."""
 
-from ..geometry import Rect
+import heapq
+from collections import defaultdict
 
-# via stack from a child's metal1 pin up to metal3 (nm); Magic draws each cut inside its contact
+from ..geometry import Instance, Rect
+
+# via stack from a child's pin up to metal3 (nm); Magic draws each cut inside its contact.
+# The metal3 pad of a stack is as large as met3's least area, because a strap may leave it
+# on metal2.
 VIA1 = 260
 VIA2 = 280
-PADS = {"metal1": 320, "metal2": 380, "metal3": 380}
+PADS = {"metal1": 320, "metal2": 380, "metal3": 490}
 
 # kept from any other shape of the child, a little over each layer's spacing rule
 CLEARANCE = {"metal1": 200, "metal2": 200, "metal3": 320}
 CUTS = {"metal1": ("mcon", "via1"), "metal2": ("via1", "via2"), "metal3": ("via2",)}
 STACK = {"metal1": ("metal1", "metal2", "metal3"), "metal2": ("metal2", "metal3"),
          "metal3": ("metal3",)}
-
+CUT_CLEARANCE = 200
 SEARCH_STEP = 20
+
+# strap grid: wires and the via pads between the two layers
+LAYERS = ("metal2", "metal3")
+WIRE = 300
+VIA_PAD = 380
+PITCH = 760
+# a net's runs keep this far from any grid point that another net holds on the same layer,
+# which clears a stack's metal3 pad from a via pad and a wire
+SEPARATION = 750
+VIA_COST = 3000
+SPACING = {"metal1": 140, "metal2": 140, "metal3": 300}
+# metal3 runs across and metal2 up and down, where either has the choice
+WRONG_WAY = 2.0
 
 
 class RouteError(ValueError):
@@ -48,65 +66,88 @@ def connected(rects, seed):
     return found
 
 
-def access_point(layout, port):
+def _pin(cell, port):
+    if isinstance(cell, Instance):
+        return cell.pin(port)
+    for label in cell.labels:
+        if label.name == port:
+            return label
+    raise KeyError(port)
+
+
+def access_point(cell, port, avoid=None):
     """A point on `port` where a via stack up to metal3 lands clear of every other shape.
 
-    The stack's pad on the pin's own layer may reach past the pin's metal, so long as it keeps
-    its clearance from metal that is not joined to the pin. The pads above keep their clearance
-    from every shape of the cell on their layers, whatever its net. The point nearest the
-    label's centre wins. Returns (x, y) in the cell's coordinates.
+    `cell` is a Layout, or an Instance for parent coordinates. The stack's pad on the pin's
+    own layer may reach past the pin's metal, so long as it keeps its clearance from metal
+    that is not joined to the pin. The pads above keep their clearance from every other
+    shape on their layers, and from the rectangles of `avoid` (layer to list). The point
+    nearest the label's centre wins. Returns (x, y) and the pin's layer.
     """
-    labels = [label for label in layout.labels if label.name == port]
-    if not labels:
-        raise RouteError(f"{layout.name} has no port {port!r}")
-    label = labels[0]
+    name = cell.name if isinstance(cell, Instance) else cell.name
+    try:
+        label = _pin(cell, port)
+    except KeyError:
+        raise RouteError(f"{name} has no port {port!r}") from None
     if label.layer not in STACK:
-        raise RouteError(f"{layout.name}: port {port} is on {label.layer}, not metal1 to metal3")
+        raise RouteError(f"{name}: port {port} is on {label.layer}, not metal1 to metal3")
 
     # the pin's metal, followed up through the cuts that stand on it
-    own = {label.layer: connected(layout.on(label.layer), label.rect)}
+    shapes = {layer: cell.on(layer) for layer in ("metal1", "metal2", "metal3", "mcon", "via1", "via2")}
+    own = {label.layer: connected(shapes[label.layer], label.rect)}
     layers = STACK[label.layer]
     for lower, upper, cut in zip(layers, layers[1:], ("via1", "via2")[3 - len(layers):]):
-        cuts = [rect for rect in layout.on(cut) if any(_touches(rect, m) for m in own[lower])]
-        seeds = [rect for rect in layout.on(upper) if any(_overlaps(rect, c) for c in cuts)]
+        cuts = [rect for rect in shapes[cut] if any(_touches(rect, m) for m in own[lower])]
         own[upper] = []
-        for seed in seeds:
+        for seed in (rect for rect in shapes[upper] if any(_overlaps(rect, c) for c in cuts)):
             if seed not in own[upper]:
-                own[upper] += [rect for rect in connected(layout.on(upper), seed)
+                own[upper] += [rect for rect in connected(shapes[upper], seed)
                                if rect not in own[upper]]
     obstacles = {}
     for layer in layers:
-        shapes = [rect for rect in layout.on(layer) if rect not in own[layer]]
+        others = [rect for rect in shapes[layer] if rect not in own[layer]]
         for cut in CUTS[layer]:
             if cut == "mcon" and layer != label.layer:
                 continue
-            shapes += [rect for rect in layout.on(cut)
-                       if not any(_touches(rect, m) for m in own[layer])]
-        obstacles[layer] = shapes
-    pin = own[label.layer]
-
+            others += [rect for rect in shapes[cut] if not any(_touches(rect, m) for m in own[layer])]
+        obstacles[layer] = others + list((avoid or {}).get(layer, []))
     area = label.rect
-    for rect in pin:
+    for rect in (rect for rects in own.values() for rect in rects):
         area = area.union(rect)
     reach = max(PADS.values()) + max(CLEARANCE.values())
-    near = {layer: [rect for rect in shapes if _overlaps(rect, area.grown(reach))]
-            for layer, shapes in obstacles.items()}
+    near = {layer: [rect for rect in others if _overlaps(rect, area.grown(reach))]
+            for layer, others in obstacles.items()}
+    near_cuts = {cut: [rect for rect in shapes[cut] if _overlaps(rect, area.grown(reach))]
+                 for cut in ("via1", "via2")}
 
+    # on the pin's own layer first, then on its metal above, where a cut of the cell is in the way
     center_x, center_y = (int(value) for value in label.rect.center)
-    for rects in ([label.rect], pin):
-        candidates = set()
-        for rect in rects:
-            for x in range(rect.x0 - rect.x0 % SEARCH_STEP, rect.x1 + 1, SEARCH_STEP):
-                for y in range(rect.y0 - rect.y0 % SEARCH_STEP, rect.y1 + 1, SEARCH_STEP):
-                    candidates.add((x, y))
-        for x, y in sorted(candidates, key=lambda point: (abs(point[0] - center_x)
-                                                           + abs(point[1] - center_y), point)):
-            if not any(rect.x0 <= x <= rect.x1 and rect.y0 <= y <= rect.y1 for rect in pin):
-                continue
-            if all(not _overlaps(_square(x, y, PADS[layer]).grown(CLEARANCE[layer]), rect)
-                   for layer, shapes in near.items() for rect in shapes):
-                return x, y
-    raise RouteError(f"{layout.name}: no place on port {port} for a via stack to metal3")
+    for start in layers:
+        pin = own[start]
+        stack = STACK[start]
+        # a stacked cut must not merge with one of the cell's, whatever its net
+        cuts = {"via1": VIA1, "via2": VIA2}
+        cuts = {cut: side for cut, side in cuts.items()
+                if (cut == "via1" and start == "metal1") or (cut == "via2" and start != "metal3")}
+        for rects in (([label.rect] if start == label.layer else []), pin):
+            candidates = set()
+            for rect in rects:
+                for x in range(rect.x0 - rect.x0 % SEARCH_STEP, rect.x1 + 1, SEARCH_STEP):
+                    for y in range(rect.y0 - rect.y0 % SEARCH_STEP, rect.y1 + 1, SEARCH_STEP):
+                        candidates.add((x, y))
+            for x, y in sorted(candidates, key=lambda point: (abs(point[0] - center_x)
+                                                               + abs(point[1] - center_y), point)):
+                if not any(rect.x0 <= x <= rect.x1 and rect.y0 <= y <= rect.y1 for rect in pin):
+                    continue
+                if all(not _overlaps(_square(x, y, PADS[layer]).grown(CLEARANCE[layer]), rect)
+                       for layer in stack for rect in near[layer]) \
+                        and all(_overlaps(_square(x, y, PADS[layer]), rect)
+                                or not _overlaps(_square(x, y, PADS[layer]).grown(CLEARANCE[layer]), rect)
+                                for layer in stack for rect in own[layer]) \
+                        and all(not _overlaps(_square(x, y, side).grown(CUT_CLEARANCE), rect)
+                                for cut, side in cuts.items() for rect in near_cuts[cut]):
+                    return (x, y), start
+    raise RouteError(f"{name}: no place on port {port} for a via stack to metal3")
 
 
 def draw_stack(layout, layer, x, y):
@@ -118,3 +159,239 @@ def draw_stack(layout, layer, x, y):
     if layer in ("metal1", "metal2"):
         layout.paint("via2", _square(x, y, VIA2))
     return _square(x, y, PADS["metal3"])
+
+
+class Router:
+    """Straps the nets of a block on a grid of metal2 and metal3 over and between its cells.
+
+    Each pin gets a via stack up to metal3 at its access point, and that point becomes a grid
+    point of its own. A net may use a grid point only where no other net holds one within
+    SEPARATION on the same layer, and metal2 keeps clear of every metal2 and via of the cells.
+    """
+
+    def __init__(self, layout, margin=3000):
+        self.layout = layout
+        self.margin = margin
+        self.terminals = defaultdict(list)   # net: [(x, y, layer of the pin)]
+        self.reserved = {layer: [] for layer in LAYERS}
+
+    def _avoid(self, net):
+        avoid = {}
+        for other, points in self.terminals.items():
+            if other == net:
+                continue
+            for x, y, layer in points:
+                for pad_layer in STACK[layer]:
+                    avoid.setdefault(pad_layer, []).append(_square(x, y, PADS[pad_layer]))
+        return avoid
+
+    def pin(self, net, instance, port):
+        (x, y), layer = access_point(instance, port, self._avoid(net))
+        self.terminals[net].append((x, y, layer))
+        return x, y
+
+    def terminal(self, net, x, y):
+        """A block port on metal3 at (x, y), to be labelled by the caller."""
+        self.terminals[net].append((x, y, "metal3"))
+        return _square(x, y, PADS["metal3"])
+
+    # grid
+    def _lines(self, box):
+        xs = {x for points in self.terminals.values() for x, _, _ in points}
+        ys = {y for points in self.terminals.values() for _, y, _ in points}
+        grid_x = range(box.x0 - box.x0 % 5, box.x1, PITCH)
+        grid_y = range(box.y0 - box.y0 % 5, box.y1, PITCH)
+        return sorted(set(grid_x) | xs), sorted(set(grid_y) | ys)
+
+    def route(self, order=None):
+        """Strap every net, in `order` first; returns the metal3 pads of each net's terminals."""
+        layout = self.layout
+        box = layout.bbox().grown(self.margin)
+        xs, ys = self._lines(box)
+        column = {x: i for i, x in enumerate(xs)}
+        row = {y: j for j, y in enumerate(ys)}
+
+        # where metal2 may run and where a via may stand, clear of the cells' own shapes
+        blocked = {}
+        cells = {layer: layout.on(layer) for layer in ("metal2", "via1", "via2", "metal3")}
+        for layer, clearance, pad, kinds in (
+                ("metal2", CLEARANCE["metal2"], WIRE, ("metal2", "via1", "via2")),
+                ("via", CLEARANCE["metal2"], VIA_PAD, ("metal2", "via1", "via2")),
+                ("metal3", CLEARANCE["metal3"], WIRE, ("metal3", "via2")),
+                ("via3", CLEARANCE["metal3"], VIA_PAD, ("metal3", "via2"))):
+            shapes = [rect for kind in kinds for rect in cells[kind]]
+            blocked[layer] = self._blocked(shapes, xs, ys, pad, clearance)
+
+        # every net's terminals hold their grid points from the start
+        holders = {layer: defaultdict(list) for layer in LAYERS}
+
+        def hold(layer, x, y, net):
+            holders[layer][(x // SEPARATION, y // SEPARATION)].append((x, y, net))
+
+        for net, points in self.terminals.items():
+            for x, y, _ in points:
+                for layer in LAYERS:
+                    hold(layer, x, y, net)
+
+        nets = list(order or []) + sorted(net for net in self.terminals if net not in (order or []))
+        trees = {}
+        edges = {}
+        for net in nets:
+            points = self.terminals[net]
+            if len(points) < 2:
+                trees[net] = {(column[points[0][0]], row[points[0][1]], 1)}
+                edges[net] = []
+                continue
+            tree = {(column[points[0][0]], row[points[0][1]], 1)}
+            edges[net] = []
+            for x, y, _ in sorted(points[1:], key=lambda p: abs(p[0] - points[0][0]) + abs(p[1] - points[0][1])):
+                target = (column[x], row[y], 1)
+                if target in tree:
+                    continue
+                path = self._search(net, tree, target, xs, ys, blocked, holders)
+                if path is None:
+                    raise RouteError(f"{layout.name}: no strap for net {net} to ({x / 1000:.3f}, "
+                                     f"{y / 1000:.3f}) um")
+                for i, j, level in path[:-1]:
+                    hold(LAYERS[level], xs[i], ys[j], net)
+                edges[net] += list(zip(path, path[1:]))
+                tree.update(path)
+            trees[net] = tree
+
+        # draw: stacks, wires along grid lines, vias where the layer changes
+        pads = {}
+        for net in trees:
+            start = len(layout.shapes)
+            pads[net] = [draw_stack(layout, layer, x, y) for x, y, layer in self.terminals[net]]
+            for (i, j, level), (i1, j1, level1) in edges[net]:
+                x, y, x1, y1 = xs[i], ys[j], xs[i1], ys[j1]
+                if level == level1:
+                    layout.paint(LAYERS[level], Rect(min(x, x1) - WIRE // 2, min(y, y1) - WIRE // 2,
+                                                     max(x, x1) + WIRE // 2, max(y, y1) + WIRE // 2))
+                else:
+                    layout.paint("metal2", _square(x, y, VIA_PAD))
+                    layout.paint("metal3", _square(x, y, VIA_PAD))
+                    layout.paint("via2", _square(x, y, VIA2))
+            self._fill(layout, start)
+
+        # Magic replaces a contact by whatever is painted over it later, so cuts go last
+        layout.shapes[:] = ([shape for shape in layout.shapes if shape[0] not in ("via1", "via2")]
+                            + [shape for shape in layout.shapes if shape[0] in ("via1", "via2")])
+        return pads
+
+    @staticmethod
+    def _fill(layout, start):
+        """Close every gap under the spacing rule between one net's shapes painted from `start`.
+
+        Two pieces of one net that stand closer than the rule allows are a spacing error all
+        the same, so the gap between them is painted over.
+        """
+        for layer in LAYERS + ("metal1",):
+            rects = [rect for kind, rect in layout.shapes[start:] if kind == layer]
+            spacing = SPACING[layer]
+            for index, first in enumerate(rects):
+                for second in rects[index + 1:]:
+                    if _overlaps(first, second) or not _overlaps(first.grown(spacing), second):
+                        continue
+                    x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
+                    y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
+                    if x0 >= x1:
+                        x0, x1 = x1, x0
+                        y0, y1 = min(first.y0, second.y0), max(first.y1, second.y1)
+                    if y0 >= y1:
+                        y0, y1 = y1, y0
+                    if x0 < x1 and y0 < y1:
+                        layout.paint(layer, Rect(x0, y0, x1, y1))
+
+    @staticmethod
+    def _blocked(shapes, xs, ys, pad, clearance):
+        """Grid points (i, j) whose square of side `pad` comes within `clearance` of a shape."""
+        found = set()
+        reach = pad // 2 + clearance
+        for rect in shapes:
+            lo = _first(xs, rect.x0 - reach)
+            for i in range(lo, len(xs)):
+                if xs[i] >= rect.x1 + reach:
+                    break
+                low = _first(ys, rect.y0 - reach)
+                for j in range(low, len(ys)):
+                    if ys[j] >= rect.y1 + reach:
+                        break
+                    found.add((i, j))
+        return found
+
+    def _search(self, net, tree, target, xs, ys, blocked, holders):
+        """Cheapest path from the tree to `target` over grid points that `net` may use."""
+        def clear(level, x0, y0, x1, y1):
+            """No other net holds a point within SEPARATION of the run from (x0, y0) to (x1, y1)."""
+            layer = LAYERS[level]
+            low_x, high_x = sorted((x0, x1))
+            low_y, high_y = sorted((y0, y1))
+            for bx in range(low_x // SEPARATION - 1, high_x // SEPARATION + 2):
+                for by in range(low_y // SEPARATION - 1, high_y // SEPARATION + 2):
+                    for x, y, holder in holders[layer].get((bx, by), ()):
+                        if holder == net:
+                            continue
+                        dx = max(low_x - x, 0, x - high_x)
+                        dy = max(low_y - y, 0, y - high_y)
+                        if dx * dx + dy * dy < SEPARATION ** 2:
+                            return False
+            return True
+
+        goal_x, goal_y = xs[target[0]], ys[target[1]]
+        frontier = []
+        cost = {}
+        came = {}
+        for node in tree:
+            cost[node] = 0
+            heapq.heappush(frontier, (abs(xs[node[0]] - goal_x) + abs(ys[node[1]] - goal_y), 0, node))
+        while frontier:
+            _, spent, node = heapq.heappop(frontier)
+            if node == target:
+                path = [node]
+                while node in came:
+                    node = came[node]
+                    path.append(node)
+                return path
+            if spent > cost.get(node, float("inf")):
+                continue
+            i, j, level = node
+            steps = []
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                ni, nj = i + di, j + dj
+                if 0 <= ni < len(xs) and 0 <= nj < len(ys):
+                    length = abs(xs[ni] - xs[i]) + abs(ys[nj] - ys[j])
+                    across = dj == 0
+                    if across != (level == 1):
+                        length *= WRONG_WAY
+                    steps.append(((ni, nj, level), length))
+            if (i, j) not in blocked["via"] and (i, j) not in blocked["via3"]:
+                steps.append(((i, j, 1 - level), VIA_COST))
+            for following, length in steps:
+                fi, fj, flevel = following
+                if following != target:
+                    if (fi, fj) in blocked[LAYERS[flevel]]:
+                        continue
+                    if not clear(flevel, xs[fi], ys[fj], xs[fi], ys[fj]):
+                        continue
+                if flevel == level and not clear(level, xs[i], ys[j], xs[fi], ys[fj]):
+                    continue
+                total = spent + length
+                if total < cost.get(following, float("inf")):
+                    cost[following] = total
+                    came[following] = node
+                    estimate = abs(xs[following[0]] - goal_x) + abs(ys[following[1]] - goal_y)
+                    heapq.heappush(frontier, (total + estimate, total, following))
+        return None
+
+
+def _first(values, least):
+    """Index of the first of the sorted `values` that is at least `least`."""
+    low, high = 0, len(values)
+    while low < high:
+        middle = (low + high) // 2
+        if values[middle] < least:
+            low = middle + 1
+        else:
+            high = middle
+    return low

@@ -1,0 +1,47 @@
+"""Placed primitives of a block: one list gives both its netlist and its layout."""
+
+from dataclasses import dataclass
+
+from .. import cells
+from ..kit import KitError
+from ..netlist import render
+
+
+@dataclass(frozen=True)
+class Part:
+    """Instance `name` of a catalogue cell, with the block's net on each of the cell's ports."""
+
+    name: str
+    cell: object
+    nets: dict
+
+    def __post_init__(self):
+        missing = [port for port in self.cell.ports if port not in self.nets]
+        extra = [port for port in self.nets if port not in self.cell.ports]
+        if missing or extra:
+            raise KitError(f"part {self.name} ({self.cell.name}): ports "
+                           f"{', '.join(missing) or 'none'} unconnected, "
+                           f"{', '.join(extra) or 'none'} not on the cell")
+
+    @property
+    def line(self):
+        return f"X{self.name} {' '.join(self.nets[port] for port in self.cell.ports)} {self.cell.name}"
+
+
+def subcircuits(parts):
+    """Each placed cell's own subcircuit, once, in the order of first use."""
+    seen = {}
+    for part in parts:
+        if part.cell.name not in seen:
+            seen[part.cell.name] = render(cells.template(part.cell),
+                                          **part.cell.netlist_context()).rstrip()
+    return list(seen.values())
+
+
+def nets_of(parts):
+    """Each block net with the (part, port) pins on it, in the order the parts name them."""
+    found = {}
+    for part in parts:
+        for port in part.cell.ports:
+            found.setdefault(part.nets[port], []).append((part.name, port))
+    return found
