@@ -28,7 +28,9 @@ signoff:
 sizing:
 	$(PYTHON) -m camref.sizing --out build/sizing --write
 
+# the schematic and the netlist extracted from the built layout
 characterise:
+	signoff extract signoff/camref.toml current_reference
 	$(PYTHON) -m camref.characterise --out build/characterise --write
 
 studies:

@@ -25,6 +25,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 DOCUMENT = ROOT / "doc" / "current_reference.rst"
 COMMAND = "python -m camref.characterise --out build/characterise --write"
+EXTRACT = "signoff extract signoff/camref.toml current_reference"
+EXTRACTED = ROOT / "build" / "extracted" / "current_reference.spice"
 
 HOLD = 0.6              # V on both outputs, as in every bench
 RAMP = 10e-6            # s, supply ramp
@@ -52,22 +54,66 @@ def _environment():
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
+def subckt_nets(text, name):
+    """Every net named inside subcircuit `name`, its ports included."""
+    nets = set()
+    inside = False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1] == name
+            if inside:
+                nets.update(word for word in words[2:] if "=" not in word)
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0].lower() in "xmrc":
+            # an instance line: the nets stand between its name and its model or cell
+            body = [word for word in words[1:] if "=" not in word]
+            nets.update(body[:-1] if words[0][0].lower() in "xm" else body[:2])
+    return nets
+
+
+def checked_nodeset(reference, netlist, path, temperature):
+    """The on-state .nodeset, refused where it names a node that the netlist lacks.
+
+    An extracted netlist names its nets after the schematic only where the match found them,
+    and a .nodeset on a missing node is dropped without a word, which leaves the core in its
+    zero state.
+    """
+    nets = subckt_nets(netlist, reference.name)
+    missing = [node for node in reference.nodeset_nodes if node not in nets]
+    if missing:
+        raise BenchError(f"the netlist's {reference.name} has no node {', '.join(missing)} "
+                         f"for the on-state .nodeset")
+    return reference.nodeset(path, temperature)
+
+
 def deck(reference, corner, temperature, kit="sky130A", resistor="nominal", supply=1.8,
-         tempered=False):
-    """The reference bench; `tempered` puts the strips' tc1 and tc2 back at `temperature`."""
+         tempered=False, netlist=None):
+    """The reference bench; `tempered` puts the strips' tc1 and tc2 back at `temperature`.
+
+    `netlist` replaces the schematic, for an extracted one.
+    """
+    netlist = reference.netlist() if netlist is None else netlist
     text = _environment().get_template("current_reference.spice.j2").render(
         corner=corner, temperature=temperature,
         header=ngspice.header(corner, temperature, kit, resistor=resistor),
-        reference=reference.netlist(), ramp=f"{RAMP:g}", hold=HOLD, supply=f"{supply:g}",
-        nodeset=reference.nodeset("xreference", temperature))
+        reference=netlist, ramp=f"{RAMP:g}", hold=HOLD, supply=f"{supply:g}",
+        nodeset=checked_nodeset(reference, netlist, "xreference", temperature))
     return put_back(text, temperature, kit) if tempered else text
 
 
-def mismatch_deck(reference, samples=SAMPLES, seed=SEED, kit="sky130A"):
+def mismatch_deck(reference, samples=SAMPLES, seed=SEED, kit="sky130A", netlist=None):
+    netlist = reference.netlist() if netlist is None else netlist
     return _environment().get_template("current_reference_mismatch.spice.j2").render(
         samples=samples, seed=seed, header=ngspice.header("tt", 27, kit, mismatch=True, seed=seed),
-        reference=reference.netlist(), hold=HOLD,
-        nodesets=[reference.nodeset(f"xreference{sample}", 27) for sample in range(samples)])
+        reference=netlist, hold=HOLD,
+        nodesets=[checked_nodeset(reference, netlist, f"xreference{sample}", 27)
+                  for sample in range(samples)])
 
 
 # measurements
@@ -142,29 +188,48 @@ def sigma_over_mean(samples):
 # runs
 
 OPERATING = {
-    "iref": "@m.xreference.xm1_0.msky130_fd_pr__nfet_01v8[id]",
     "ia": "i(VA)",
     "ib": "i(VB)",
     "idd": "-i(VDD)",
-    "kick": "@m.xreference.xms1_0.msky130_fd_pr__nfet_01v8[id]",
-    "sense": "@m.xreference.xms2_0.msky130_fd_pr__nfet_01v8[id]",
 }
 
+# device currents, which only the schematic names: an extracted netlist renumbers its devices
+PROBES = {
+    "iref": "@m.xreference.xcore.xma0.msky130_fd_pr__nfet_01v8[id]",
+    "kick": "@m.xreference.xstartup.xms1_0.msky130_fd_pr__nfet_01v8[id]",
+    "sense": "@m.xreference.xstartup.xms2_0.msky130_fd_pr__nfet_01v8[id]",
+}
 
-def point_run(reference, corner, temperature, folder, kit="sky130A", **options):
+# an output below this at the operating point means the core sat in its zero state
+ZERO_STATE = 1e-9
+
+
+def point_run(reference, corner, temperature, folder, kit="sky130A", netlist=None, **options):
     """Operating point, compliance of both outputs and start-up at one corner point.
 
     `options` go to the deck: the resistor corner, the supply and whether the strips are
-    tempered.
+    tempered. With an extracted `netlist`, I_REF is the core's half of the supply current
+    left after both outputs, and the start-up current is not read.
     """
     folder = Path(folder)
     result = {"corner": corner, "temperature": temperature}
-    with ngspice.Session(deck(reference, corner, temperature, kit, **options), folder) as session:
+    probes = dict(OPERATING) if netlist is not None else {**OPERATING, **PROBES}
+    with ngspice.Session(deck(reference, corner, temperature, kit, netlist=netlist, **options),
+                         folder) as session:
         values = session.command("op\n" + "".join(ngspice.emit(name, expression)
-                                                 for name, expression in OPERATING.items()))
-        for name in OPERATING:
+                                                 for name, expression in probes.items()))
+        for name in probes:
             result[name] = one_value(values, name)
-        result["startup"] = abs(result["kick"]) + abs(result["sense"])
+        if min(result["ia"], result["ib"]) < ZERO_STATE:
+            raise BenchError(f"{corner} {temperature} C: the reference sits in its zero state "
+                             f"(output A {result['ia'] * 1e9:.3f} nA, output B "
+                             f"{result['ib'] * 1e9:.3f} nA)")
+        result["core"] = (result["idd"] - result["ia"] - result["ib"]) / 2
+        if netlist is None:
+            result["startup"] = abs(result["kick"]) + abs(result["sense"])
+        else:
+            result["iref"] = result["core"]
+            result["startup"] = None
 
         low, high, step = COMPLIANCE
         for output, source in (("a", "va"), ("b", "vb")):
@@ -187,30 +252,36 @@ def point_run(reference, corner, temperature, folder, kit="sky130A", **options):
     return result
 
 
-def mismatch_run(reference, folder, samples=SAMPLES, seed=SEED, kit="sky130A"):
+def mismatch_run(reference, folder, samples=SAMPLES, seed=SEED, kit="sky130A", netlist=None):
     commands = "op\n"
     for sample in range(samples):
         commands += ngspice.emit("ia", f"i(VA{sample})") + ngspice.emit("ib", f"i(VB{sample})")
-    text = mismatch_deck(reference, samples, seed, kit).replace(
+    text = mismatch_deck(reference, samples, seed, kit, netlist).replace(
         ".end\n", ".control\n" + commands + ".endc\n.end\n")
     values = ngspice.run(text, folder, seed=seed)
     for name in ("ia", "ib"):
         if len(values.get(name, [])) != samples:
             raise BenchError(f"mismatch run printed {len(values.get(name, []))} of {samples} "
                              f"values of {name}")
+    stuck = [sample for sample in range(samples)
+             if min(values["ia"][sample], values["ib"][sample]) < ZERO_STATE]
+    if stuck:
+        raise BenchError(f"mismatch samples {', '.join(map(str, stuck))} sit in the zero state")
     return {"samples": samples, "seed": seed, "ia": values["ia"], "ib": values["ib"],
             "sigma_a": sigma_over_mean(values["ia"]), "sigma_b": sigma_over_mean(values["ib"])}
 
 
-def characterise(folder, kit="sky130A", jobs=5, reference=None):
+def characterise(folder, kit="sky130A", jobs=5, reference=None, netlist=None):
+    """Every corner point and the mismatch run, on the schematic or an extracted `netlist`."""
     check_kit(kit)
     folder = Path(folder)
     reference = CurrentReference.from_sizes(kit=kit) if reference is None else reference
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         points = {point: pool.submit(point_run, reference, *point,
-                                     folder / f"{point[0]}_{point[1]}", kit)
+                                     folder / f"{point[0]}_{point[1]}", kit, netlist)
                   for point in POINTS}
-        matched = pool.submit(mismatch_run, reference, folder / "mismatch", kit=kit)
+        matched = pool.submit(mismatch_run, reference, folder / "mismatch", kit=kit,
+                              netlist=netlist)
     return {"points": {f"{c} {t}": future.result() for (c, t), future in points.items()},
             "mismatch": matched.result()}
 
@@ -230,7 +301,7 @@ def strip_line(kit="sky130A", folder="build/characterise/strip"):
     return sizing.strip_line(figures)
 
 
-def document(results, reference, line):
+def document(results, reference, line, extracted):
     points = results["points"]
     matched = results["mismatch"]
     run = f"``{COMMAND}`` (``make characterise``)"
@@ -249,7 +320,8 @@ def document(results, reference, line):
            "conducts. MS2, a copy of M1, then discharges st, so MS1 is off in operation and "
            "the branch draws only leakage. Every start-up device is an nfet.",
            "",
-           f"Every figure below comes from one run of {run}. The benches are "
+           f"Every figure below comes from one run of {run}, on the schematic and on the "
+           f"netlist that ``{EXTRACT}`` extracts from the layout. The benches are "
            "benches/current_reference.spice.j2 (one ngspice process a corner point: operating "
            "point, a dc sweep of each output with the other held at 0.6 V, and the start-up "
            "transient) and benches/current_reference_mismatch.spice.j2. This document is "
@@ -311,17 +383,53 @@ def document(results, reference, line):
         rows.append([temperature, f"{r['iref'] * 1e9:.2f}",
                      f"{with_resistor_temperature(r, reference, line) * 1e9:.2f}"])
     out += table(["T (C)", "Simulated (nA)", "With tc1 and tc2 by hand (nA)"], rows)
+    out += ["After extraction", "----------------", "",
+            "The extracted netlist is flat and renumbers its devices, so I_REF there is half of "
+            "what the supply delivers beyond the two outputs, and the start-up branch's own "
+            "current is not read. On the schematic that figure and M1's drain current differ "
+            f"by at most {max_core_difference(points) * 100:.2f}% at any corner point. The change "
+            "is the extracted I_REF over the schematic's.", ""]
+    rows = []
+    for key, r in extracted["points"].items():
+        settle = max(r["settle_a"], r["settle_b"])
+        settled = r["settled_a"] and r["settled_b"]
+        change = r["iref"] / points[key]["iref"] - 1
+        rows.append([r["corner"], r["temperature"], f"{r['iref'] * 1e9:.2f}",
+                     f"{change * 100:+.2f}", f"{r['ia'] * 1e9:.2f}", f"{r['ib'] * 1e9:.2f}",
+                     f"{r['idd'] * 1e9:.1f}",
+                     f"{max(r['compliance_a'], r['compliance_b']) * 100:.3f}",
+                     f"{settle * 1e6:.1f}" + ("" if settled else " (not settled)")])
+    out += table(["Corner", "T (C)", "I_REF (nA)", "Change (%)", "Output A (nA)",
+                   "Output B (nA)", "Supply (nA)", "Compliance (%)", "Settling (us)"], rows)
+    points_extracted = extracted["points"]
+    low = worst_point(points_extracted, "iref", largest=False)
+    high = worst_point(points_extracted, "iref")
+    slowest = worst_point({key: {"settle": max(r["settle_a"], r["settle_b"])}
+                           for key, r in points_extracted.items()}, "settle")
+    out += [f"After extraction I_REF lies between {points_extracted[low]['iref'] * 1e9:.2f} nA "
+            f"({low} C) and {points_extracted[high]['iref'] * 1e9:.2f} nA ({high} C), and the "
+            f"slowest start-up ({slowest} C) settles "
+            f"{max(points_extracted[slowest]['settle_a'], points_extracted[slowest]['settle_b']) * 1e6:.0f}"
+            " us after the ramp.", ""]
     out += ["Mismatch", "--------", "",
             f"{matched['samples']} copies of the reference in the kit's tt_mm section at 27 C, "
-            f"seed {matched['seed']}, each drawing its own sample.", ""]
-    out += table(["Output", "Mean (nA)", "sigma / mean (%)"],
-                  [["A (ibias)", f"{np.mean(matched['ia']) * 1e9:.2f}",
-                    f"{matched['sigma_a'] * 100:.2f}"],
-                   ["B (iout)", f"{np.mean(matched['ib']) * 1e9:.2f}",
-                    f"{matched['sigma_b'] * 100:.2f}"]])
+            f"seed {matched['seed']}, each drawing its own sample, once for each netlist.", ""]
+    rows = []
+    for netlist, run_results in (("schematic", results), ("extracted", extracted)):
+        sampled = run_results["mismatch"]
+        rows += [[netlist, "A (ibias)", f"{np.mean(sampled['ia']) * 1e9:.2f}",
+                  f"{sampled['sigma_a'] * 100:.2f}"],
+                 [netlist, "B (iout)", f"{np.mean(sampled['ib']) * 1e9:.2f}",
+                  f"{sampled['sigma_b'] * 100:.2f}"]]
+    out += table(["Netlist", "Output", "Mean (nA)", "sigma / mean (%)"], rows)
     out += ["The 3% allowed for either output holds. Forty samples estimate sigma to about "
             "11%, so a figure under 2.7% passes with some margin."]
     return "\n".join(out) + "\n"
+
+
+def max_core_difference(points):
+    """Largest relative gap between M1's drain current and the supply's share of the core."""
+    return max(abs(r["core"] / r["iref"] - 1) for r in points.values())
 
 
 def misses(results):
@@ -330,7 +438,7 @@ def misses(results):
     for key, r in results["points"].items():
         if not CURRENT_LIMITS[0] <= r["iref"] <= CURRENT_LIMITS[1]:
             lines.append(f"{key}: I_REF {r['iref'] * 1e9:.2f} nA outside 10 to 40 nA")
-        if r["startup"] >= STARTUP_LIMIT:
+        if r["startup"] is not None and r["startup"] >= STARTUP_LIMIT:
             lines.append(f"{key}: start-up current {r['startup'] * 1e9:.3f} nA")
         for output in ("a", "b"):
             if not r[f"settled_{output}"] or r[f"settle_{output}"] > SETTLE_LIMIT:
@@ -346,29 +454,41 @@ def main(argv=None):
     parser.add_argument("--out", default="build/characterise")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED,
+                        help=f"the netlist that `{EXTRACT}` writes")
     parser.add_argument("--write", action="store_true", help="write doc/current_reference.rst")
     arguments = parser.parse_args(argv)
     try:
+        if not arguments.extracted.is_file():
+            raise BenchError(f"no extracted netlist at {arguments.extracted}; run {EXTRACT}")
+        netlist = arguments.extracted.read_text()
         reference = CurrentReference.from_sizes(kit=arguments.kit)
         results = characterise(arguments.out, arguments.kit, arguments.jobs, reference)
+        extracted = characterise(Path(arguments.out) / "extracted", arguments.kit, arguments.jobs,
+                                 reference, netlist)
         line = strip_line(arguments.kit, Path(arguments.out) / "strip")
     except (BenchError, KitError, ngspice.NgspiceError, sizing.SizingError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
     Path(arguments.out).mkdir(parents=True, exist_ok=True)
-    (Path(arguments.out) / "results.json").write_text(json.dumps(results, indent=1, default=float))
-    for key, r in results["points"].items():
-        print(f"{key:>7}: I_REF {r['iref'] * 1e9:6.2f} nA, supply {r['idd'] * 1e9:6.1f} nA, "
-              f"start-up {r['startup'] * 1e12:7.3f} pA, settles in "
-              f"{max(r['settle_a'], r['settle_b']) * 1e6:6.1f} us")
-    print(f"mismatch: {results['mismatch']['sigma_a']:.2%} (A), {results['mismatch']['sigma_b']:.2%} (B)")
-    found = misses(results)
+    (Path(arguments.out) / "results.json").write_text(
+        json.dumps({"schematic": results, "extracted": extracted}, indent=1, default=float))
+    found = []
+    for name, run_results in (("schematic", results), ("extracted", extracted)):
+        for key, r in run_results["points"].items():
+            startup = "" if r["startup"] is None else f"start-up {r['startup'] * 1e12:7.3f} pA, "
+            print(f"{name} {key:>7}: I_REF {r['iref'] * 1e9:6.2f} nA, supply "
+                  f"{r['idd'] * 1e9:6.1f} nA, {startup}settles in "
+                  f"{max(r['settle_a'], r['settle_b']) * 1e6:6.1f} us")
+        print(f"{name} mismatch: {run_results['mismatch']['sigma_a']:.2%} (A), "
+              f"{run_results['mismatch']['sigma_b']:.2%} (B)")
+        found += [f"{name}: {item}" for item in misses(run_results)]
     for item in found:
         print(f"miss: {item}")
     if arguments.write:
-        DOCUMENT.write_text(document(results, reference, line))
+        DOCUMENT.write_text(document(results, reference, line, extracted))
         print(f"wrote {DOCUMENT}")
-    return 0
+    return 1 if found else 0
 
 
 if __name__ == "__main__":

@@ -78,6 +78,10 @@ class CurrentReference:
         return cls(reference["ratio"], reference["strips"], reference["strip_length"],
                    reference["core"], reference["mirror"], kit=kit)
 
+    @property
+    def nodeset_nodes(self):
+        return list(ON_STATE) + ["rs"]
+
     @staticmethod
     def nodeset(path, temperature=27):
         """A .nodeset line for the on state of the reference instance at `path`."""
