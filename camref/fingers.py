@@ -51,7 +51,8 @@ def um(size):
 
 
 def fingers(path, cell):
-    """(kind, W, L) in nm of every transistor finger in the subcircuit of the cell."""
+    """(kind, W, L) in nm of every transistor finger in the subcircuit of the cell, with those
+    of the subcircuits that it places from the same file."""
     if not path.is_file():
         raise Unreadable(f"{path}: no such file")
     data = path.read_bytes()
@@ -64,27 +65,43 @@ def fingers(path, cell):
     if "\0" in text:
         raise Unreadable(f"{path}: not a text netlist")
 
-    found = None
-    inside = False
+    # every subcircuit of the file, then the cell's devices with those of the cells it places
+    bodies = {}
+    current = None
     for number, line in statements(text):
         # a = between spaces would otherwise split a parameter into three tokens
         tokens = re.sub(r"\s*=\s*", "=", line).split()
         keyword = tokens[0].lower()
-        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
-            if found is not None:
-                raise Unreadable(f"{path}:{number}: subcircuit {cell} is defined twice")
-            found = []
-            inside = True
+        if keyword == ".subckt" and len(tokens) > 1:
+            if current is not None:
+                raise Unreadable(f"{path}:{number}: .subckt inside subcircuit {current}")
+            current = tokens[1].lower()
+            if current in bodies:
+                raise Unreadable(f"{path}:{number}: subcircuit {tokens[1]} is defined twice")
+            bodies[current] = []
             continue
-        if keyword == ".subckt" and inside:
-            raise Unreadable(f"{path}:{number}: .subckt inside subcircuit {cell}")
         if keyword == ".ends":
-            inside = False
-        if not inside or keyword.startswith("."):
+            current = None
             continue
+        if current is not None and not keyword.startswith("."):
+            bodies[current].append((number, line, tokens))
+    if cell.lower() not in bodies:
+        raise Unreadable(f"{path}: no subcircuit {cell}")
+    if current is not None:
+        raise Unreadable(f"{path}: subcircuit {current} has no .ends")
+    return _expand(path, bodies, cell.lower(), [])
 
+
+def _expand(path, bodies, name, above):
+    if name in above:
+        raise Unreadable(f"{path}: subcircuit {name} places itself")
+    found = []
+    for number, line, tokens in bodies[name]:
         names = list(takewhile(lambda token: "=" not in token, tokens))
         model = names[-1].lower() if len(names) > 1 else ""
+        if model in bodies and tokens[0][0].lower() == "x":
+            found += _expand(path, bodies, model, above + [name])
+            continue
         if model not in MODELS:
             if any(known in line.lower() for known in MODELS):
                 raise Unreadable(f"{path}:{number}: no transistor model after the nodes of '{line}'")
@@ -99,11 +116,6 @@ def fingers(path, cell):
         if width is None or length is None:
             raise Unreadable(f"{path}:{number}: no W and L in whole nm on '{line}'")
         found.append((MODELS[model], width, length))
-
-    if found is None:
-        raise Unreadable(f"{path}: no subcircuit {cell}")
-    if inside:
-        raise Unreadable(f"{path}: subcircuit {cell} has no .ends")
     return found
 
 

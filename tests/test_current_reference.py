@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from camref import characterise, ngspice, sizing
+from camref import cells, characterise, ngspice, sizing
 from camref.blocks.current_reference import CurrentReference
 from camref.kit import KitError
+from camref.netlist import subckt_ports
 from camref.sizing import Group
 from camref.weak_inversion import fit_corner
 
@@ -149,21 +150,75 @@ def test_reference_refuses_bad_sizes():
         CurrentReference(8, 34, 13.81, Group(0.4, 8.0), mirror)
 
 
+def subcircuit_lines(text, name):
+    lines = text.replace("\n+", " ").splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    return lines[start + 1:end]
+
+
 def test_netlist_repeats_instances():
     text = REFERENCE.netlist()
     assert " m=" not in text and "mult=" not in text
-    core = [line for line in text.splitlines() if line.startswith("XM2_")]
-    assert len(core) == REFERENCE.ratio * REFERENCE.core.fingers
+    core = next(part.cell for part in REFERENCE.parts if part.name == "core")
+    units = [line for line in subcircuit_lines(text, core.name) if line.startswith("XMB")]
+    assert len(units) == REFERENCE.ratio * REFERENCE.core.fingers
     pfets = [line for line in text.splitlines() if "pfet_01v8" in line]
-    starts = [line for line in pfets if line.startswith("XMS")]
-    assert not starts
     assert all(float(line.split("l=")[1]) >= 0.5 for line in pfets)
+    startup = next(part.cell for part in REFERENCE.parts if part.name == "startup")
+    assert not [line for line in subcircuit_lines(text, startup.name) if "pfet_01v8" in line]
+
+
+def test_every_instance_is_a_catalogue_cell_in_its_port_order():
+    text = REFERENCE.netlist()
+    catalogue = {cell.name: cell for cell in cells.CELLS}
+    parts = {f"X{part.name}": part for part in REFERENCE.parts}
+    instances = [line.split() for line in subcircuit_lines(text, REFERENCE.name)
+                 if line.startswith("X")]
+    assert {words[0] for words in instances} == set(parts)
+    for words in instances:
+        cell = catalogue[words[-1]]
+        assert subckt_ports(text, cell.name) == cell.ports
+        part = parts[words[0]]
+        assert words[1:-1] == [part.nets[port] for port in cell.ports]
+
+
+def test_startup_connection_comes_from_its_table():
+    startup = next(part for part in REFERENCE.parts if part.name == "startup")
+    assert startup.nets == {"vdd": "vdd", "vss": "vss", "kick": "pg", "sense": "ng"}
+
+
+def test_nodeset_refuses_a_netlist_without_its_nodes():
+    text = REFERENCE.netlist().replace(" ng ", " ng_renamed ")
+    with pytest.raises(characterise.BenchError, match="no node ng"):
+        characterise.checked_nodeset(REFERENCE, text, "xreference", 27)
+    assert "v(xreference.ng)" in characterise.checked_nodeset(REFERENCE, REFERENCE.netlist(),
+                                                              "xreference", 27)
+
+
+ZERO_STATE = {"ng": 0.0, "pg": 1.8, "rs": 0.0, "m3_x": 1.8, "m4_x": 1.8, "ma_x": 1.8, "mb_x": 1.8}
+
+
+def test_zero_state_fails(tmp_path, monkeypatch):
+    # a nodeset at the zero state with the start-up kick taken away: the core stays off
+    reference = CurrentReference.from_sizes()
+    monkeypatch.setattr(CurrentReference, "nodeset", staticmethod(
+        lambda path, temperature=27: ".nodeset " + " ".join(
+            f"v({path}.{node})={value}" for node, value in ZERO_STATE.items())))
+    netlist = reference.netlist().replace("Xstartup vdd vss pg ng", "Xstartup vdd vss kick_open ng")
+    with pytest.raises(characterise.BenchError, match="zero state"):
+        characterise.point_run(reference, "tt", 27, tmp_path, netlist=netlist)
 
 
 # the committed document against a fresh run
 
 def test_characterisation_reproduces_the_committed_document(tmp_path, resistance):
+    # the netlist that `make characterise` extracts from the built layout
+    assert characterise.EXTRACTED.is_file(), f"run {characterise.EXTRACT} first"
+    netlist = characterise.EXTRACTED.read_text()
     results = characterise.characterise(tmp_path, jobs=5)
+    extracted = characterise.characterise(tmp_path / "extracted", jobs=5, netlist=netlist)
     assert not characterise.misses(results)
-    assert characterise.document(results, REFERENCE, resistance[1]) == \
+    assert not characterise.misses(extracted)
+    assert characterise.document(results, REFERENCE, resistance[1], extracted) == \
         characterise.DOCUMENT.read_text()

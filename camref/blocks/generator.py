@@ -3,11 +3,19 @@
 from dataclasses import dataclass
 
 from .. import cells, sizing
-from ..cells import DiodeStack, ResistorArray, UnitTransistor
+from ..cells import DiodeStack, InverterRow, ResistorArray, UnitTransistor
+from ..geometry import Layout
 from ..kit import KitError, check_kit
+from ..layout.route import Router
 from ..netlist import render, subckt_ports
 from ..sizing import INVERTER_N, INVERTER_P, SHORTEST_LOGIC_PFET, Group
 from .current_reference import CurrentReference
+from .parts import Part, nets_of, subcircuits
+
+# floorplan (nm): cells kept this far apart, and the ports on metal3 round them
+GAP = 6000
+PORT_MARGIN = 2500
+PORT_PITCH = 2000
 
 
 
@@ -81,16 +89,74 @@ class Generator:
                 DiodeStack("parallel", list(self.parallel), self.cs, kit=self.kit,
                            label="medium"))
 
+    @property
+    def code_bits(self):
+        """(section, bit) of every code bit, in the inverter row's order."""
+        return ([("coarse", bit) for bit in range(self.diodes)]
+                + [("medium", bit) for bit in range(self.medium_bits)]
+                + [("fine", bit) for bit in range(self.bits)])
+
+    @property
+    def parts(self):
+        """The placed primitives and the generator's net on each of their ports."""
+        fine, coarse, medium = self.sections
+        inverters = InverterRow(len(self.code_bits), self.inverter_n, self.inverter_p, self.kit)
+        inverter_nets = {"vdd": "vdd", "vss": "vss"}
+        for index, (section, bit) in enumerate(self.code_bits):
+            inverter_nets[f"in{index}"] = f"{section}[{bit}]"
+            inverter_nets[f"out{index}"] = f"{section}_b[{bit}]"
+
+        # a clear fine bit's complement closes its bypass switch
+        fine_nets = {"top": "fine_top", "bottom": "gen_vss", "vss": "vss"}
+        fine_nets.update({f"g{bit}": f"fine_b[{bit}]" for bit in range(self.bits)})
+        stacks = []
+        for section, cell, top, bottom, count in (("coarse", coarse, "coarse_top", "fine_top", self.diodes),
+                                                  ("medium", medium, "vref", "coarse_top", self.medium_bits)):
+            nets = {"top": top, "bottom": bottom, "vdd": "vdd", "vss": "vss"}
+            for bit in range(count):
+                nets[f"bit{bit}"] = f"{section}[{bit}]"
+                nets[f"bit{bit}_n"] = f"{section}_b[{bit}]"
+            stacks.append(Part(section, cell, nets))
+        return [Part("fine", fine, fine_nets), *stacks, Part("inverters", inverters, inverter_nets)]
+
     def netlist(self):
-        fine, coarse, medium = (
-            {"name": cell.name, "text": render(cells.template(cell), **cell.netlist_context()).rstrip()}
-            for cell in self.sections)
+        parts = self.parts
         text = render("generator.spice.j2", bits=self.bits, diodes=self.diodes,
-                      medium_bits=self.medium_bits, fine=fine, coarse=coarse, medium=medium,
-                      inverter_n=self.inverter_n, inverter_p=self.inverter_p)
+                      medium_bits=self.medium_bits, subcircuits=subcircuits(parts), parts=parts)
         if subckt_ports(text, "generator") != self.ports:
             raise KitError("generator template ports differ from the generator's own list")
         return text
+
+    def layout(self):
+        layout = Layout("generator")
+        parts = {part.name: part for part in self.parts}
+        drawn = {name: part.cell.layout() for name, part in parts.items()}
+
+        # the fine string at the bottom, the inverters, the coarse stack and the medium bank above
+        placed = {"fine": layout.place_corner(drawn["fine"], "fine", 0, 0)}
+        bottom = placed["fine"].bbox.y1 + GAP
+        left = 0
+        for name in ("inverters", "coarse", "medium"):
+            placed[name] = layout.place_corner(drawn[name], name, left, bottom)
+            left = placed[name].bbox.x1 + GAP
+
+        # straps from every pin, the supplies and outputs on the left, the code on top
+        router = Router(layout)
+        for net, pins in nets_of(parts.values()).items():
+            for name, port in pins:
+                router.pin(net, placed[name], port)
+        box = layout.bbox()
+        pads = {}
+        for index, port in enumerate(["vref", "vdd", "vss", "gen_vss"]):
+            pads[port] = router.terminal(port, box.x0 - PORT_MARGIN, box.y1 - index * 4 * PORT_PITCH)
+        for index, port in enumerate(self.code_ports):
+            pads[port] = router.terminal(port, box.x0 + index * PORT_PITCH, box.y1 + PORT_MARGIN)
+        router.route([f"{section}_b[{bit}]" for section, bit in self.code_bits]
+                     + [f"{section}[{bit}]" for section, bit in self.code_bits]
+                     + ["fine_top", "coarse_top", "vref", "gen_vss"])
+        for port in self.ports:
+            layout.label(port, "metal3", pads[port])
+        return layout
 
 
 @dataclass(frozen=True)

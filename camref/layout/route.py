@@ -25,9 +25,11 @@ LAYERS = ("metal2", "metal3")
 WIRE = 300
 VIA_PAD = 380
 PITCH = 760
-# a net's runs keep this far from any grid point that another net holds on the same layer,
-# which clears a stack's metal3 pad from a via pad and a wire
-SEPARATION = 750
+# a net's runs keep GAP between the edges of squares of REACH round any grid point that
+# another net holds on the same layer: a stack's metal3 pad and a via pad, or less
+REACH = PADS["metal3"] // 2 + VIA_PAD // 2
+GAP = 320
+SEPARATION = REACH + GAP
 VIA_COST = 3000
 SPACING = {"metal1": 140, "metal2": 140, "metal3": 300}
 # metal3 runs across and metal2 up and down, where either has the choice
@@ -332,9 +334,9 @@ class Router:
                     for x, y, holder in holders[layer].get((bx, by), ()):
                         if holder == net:
                             continue
-                        dx = max(low_x - x, 0, x - high_x)
-                        dy = max(low_y - y, 0, y - high_y)
-                        if dx * dx + dy * dy < SEPARATION ** 2:
+                        dx = max(low_x - x, 0, x - high_x) - REACH
+                        dy = max(low_y - y, 0, y - high_y) - REACH
+                        if max(dx, 0) ** 2 + max(dy, 0) ** 2 < GAP ** 2:
                             return False
             return True
 
