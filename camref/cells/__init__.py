@@ -4,6 +4,7 @@ from .. import sizing
 from .centroid_pair import CentroidPair
 from .diode_stack import DiodeStack, TransmissionGate
 from .guard_ring import GuardedTransistor, GuardRing
+from .inverter_row import InverterRow
 from .mirror import Mirror
 from .resistor_array import ResistorArray
 from .transistor import UnitTransistor
@@ -55,8 +56,16 @@ _STACKS = [
     DiodeStack("series", [_SIZES["coarse"]["diode"]]),
 ]
 
+# complements of every code bit, of the 3-bit study configuration's, and one inverter
+_CODE_BITS = _SIZES["coarse"]["diodes"] + len(_SIZES["medium"]["parallel"])
+_INVERTERS = [
+    InverterRow(_CODE_BITS + _SIZES["fine"]["bits"], sizing.INVERTER_N, sizing.INVERTER_P),
+    InverterRow(_CODE_BITS + 3, sizing.INVERTER_N, sizing.INVERTER_P),
+    InverterRow(1, sizing.INVERTER_N, sizing.INVERTER_P),
+]
+
 CELLS = (_TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
-         + _MIRRORS + _PAIRS + _RESISTORS + _STACKS)
+         + _MIRRORS + _PAIRS + _RESISTORS + _STACKS + _INVERTERS)
 
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
@@ -65,6 +74,7 @@ TEMPLATES = {
     CentroidPair: "centroid_pair.spice.j2",
     ResistorArray: "resistor_array.spice.j2",
     DiodeStack: "diode_stack.spice.j2",
+    InverterRow: "inverter_row.spice.j2",
 }
 
 
@@ -79,5 +89,5 @@ def by_name(name):
     raise KeyError(f"no primitive cell named {name!r}")
 
 
-__all__ = ["CELLS", "CentroidPair", "DiodeStack", "GuardRing", "GuardedTransistor", "Mirror",
-           "ResistorArray", "TransmissionGate", "UnitTransistor", "by_name", "template"]
+__all__ = ["CELLS", "CentroidPair", "DiodeStack", "GuardRing", "GuardedTransistor", "InverterRow",
+           "Mirror", "ResistorArray", "TransmissionGate", "UnitTransistor", "by_name", "template"]

@@ -15,6 +15,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | common-centroid pair | `camref/cells/centroid_pair.py` | nfet 4/8 `BBB BAB BBB` (K = 8), pfet 3.75/8 `AB BA`, nfet 1/4 `ABBA BAAB` |
 | binary-weighted res_xhigh_po array with end dummies | `camref/cells/resistor_array.py` | the 8-bit fine string, its 3-bit study configuration and the 34-strip reference resistor (the document Resistor array) |
 | weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (the document Diode stack) |
+| inverter row | `camref/cells/inverter_row.py` | 16 inverters for the generator's code bits, 11 for its 3-bit study configuration, and one, all of nfet and pfet 0.42/0.5 um |
 
 Every transistor cell has its body tap drawn as a closed ring of its tap type round the device,
 and a pfet cell also has a substrate tap row outside its nwell, so that a lone cell is clean in
@@ -47,6 +48,22 @@ pattern whose devices do not share one centroid (for example `AABB`).
 
 The diode stack has the ports `top`, `bottom`, `bit0` to `bitN-1`, their complements `bit0_n` to
 `bitN-1_n`, `vdd` (the N+ ring of its gates' pfets) and `vss` (its P+ ring and the substrate).
+
+The inverter row gives the complement of each code bit. Each inverter is one column, its nfet in a
+row inside a P+ ring and its pfet above it in a row inside an nwell with an N+ ring. Two metal2
+straps cross the rings in every column, one joining the gates and one joining the drains. The P+
+ring sits next to the well and taps the substrate for the pfets as well, so the row has no tap
+strip of its own outside the well. The pfets keep L of at least 0.5 um
+(`camref.sizing.SHORTEST_LOGIC_PFET`) and the cell refuses a shorter one, because a minimum pfet
+leaks several nA at ff and fs and 85 C. In simulation the 16 inverters at 0.42/0.5 um draw at most
+0.15 nA (sf and 85 C, every input low). The ports come in the order of the table.
+
+| port | inverter row of N |
+|---|---|
+| in0 to inN-1 | inputs, each on the two gates of its inverter |
+| out0 to outN-1 | outputs, outK the complement of inK, on the two joined drains |
+| vdd | N+ ring in the nwell, with the pfet sources |
+| vss | P+ ring and the substrate, with the nfet sources |
 
 ## The block
 
