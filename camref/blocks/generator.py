@@ -13,7 +13,7 @@ from .current_reference import CurrentReference
 from .parts import Part, nets_of, subcircuits
 
 # floorplan (nm): cells kept this far apart, and the ports on metal3 round them
-GAP = 6000
+GAP = 10000
 PORT_MARGIN = 2500
 PORT_PITCH = 2000
 
@@ -66,6 +66,10 @@ class Generator:
                    sizes["reference"]["strip_length"], sizes["fine"]["switch"],
                    sizes["coarse"]["diode"], sizes["medium"]["cs"],
                    tuple(sizes["medium"]["parallel"]), sizes["coarse"]["diodes"], kit=kit)
+
+    @property
+    def name(self):
+        return "generator"
 
     @property
     def medium_bits(self):
@@ -128,7 +132,7 @@ class Generator:
         return text
 
     def layout(self):
-        layout = Layout("generator")
+        layout = Layout(self.name)
         parts = {part.name: part for part in self.parts}
         drawn = {name: part.cell.layout() for name, part in parts.items()}
 

@@ -32,6 +32,7 @@ GAP = 320
 SEPARATION = REACH + GAP
 VIA_COST = 3000
 SPACING = {"metal1": 140, "metal2": 140, "metal3": 300}
+ATTEMPTS = 12
 # metal3 runs across and metal2 up and down, where either has the choice
 WRONG_WAY = 2.0
 
@@ -224,41 +225,19 @@ class Router:
             shapes = [rect for kind in kinds for rect in cells[kind]]
             blocked[layer] = self._blocked(shapes, xs, ys, pad, clearance)
 
-        # every net's terminals hold their grid points from the start
-        holders = {layer: defaultdict(list) for layer in LAYERS}
-
-        def hold(layer, x, y, net):
-            holders[layer][(x // SEPARATION, y // SEPARATION)].append((x, y, net))
-
-        for net, points in self.terminals.items():
-            for x, y, _ in points:
-                for layer in LAYERS:
-                    hold(layer, x, y, net)
-
+        # A net that finds no way is moved to the front and every net is strapped again.
         nets = list(order or []) + sorted(net for net in self.terminals if net not in (order or []))
-        trees = {}
-        edges = {}
-        for net in nets:
-            points = self.terminals[net]
-            if len(points) < 2:
-                trees[net] = {(column[points[0][0]], row[points[0][1]], 1)}
-                edges[net] = []
-                continue
-            tree = {(column[points[0][0]], row[points[0][1]], 1)}
-            edges[net] = []
-            for x, y, _ in sorted(points[1:], key=lambda p: abs(p[0] - points[0][0]) + abs(p[1] - points[0][1])):
-                target = (column[x], row[y], 1)
-                if target in tree:
-                    continue
-                path = self._search(net, tree, target, xs, ys, blocked, holders)
-                if path is None:
-                    raise RouteError(f"{layout.name}: no strap for net {net} to ({x / 1000:.3f}, "
-                                     f"{y / 1000:.3f}) um")
-                for i, j, level in path[:-1]:
-                    hold(LAYERS[level], xs[i], ys[j], net)
-                edges[net] += list(zip(path, path[1:]))
-                tree.update(path)
-            trees[net] = tree
+        for _ in range(ATTEMPTS):
+            failed, found = self._attempt(nets, xs, ys, column, row, blocked)
+            if failed is None:
+                break
+            nets.remove(failed[0])
+            nets.insert(0, failed[0])
+        else:
+            net, (x, y) = failed
+            raise RouteError(f"{layout.name}: no strap for net {net} to ({x / 1000:.3f}, "
+                             f"{y / 1000:.3f}) um in {ATTEMPTS} orders of the nets")
+        trees, edges = found
 
         # draw: stacks, wires along grid lines, vias where the layer changes
         pads = {}
@@ -280,6 +259,39 @@ class Router:
         layout.shapes[:] = ([shape for shape in layout.shapes if shape[0] not in ("via1", "via2")]
                             + [shape for shape in layout.shapes if shape[0] in ("via1", "via2")])
         return pads
+
+    def _attempt(self, nets, xs, ys, column, row, blocked):
+        """Strap the nets in this order; the first that fails and where, or the trees and runs."""
+        holders = {layer: defaultdict(list) for layer in LAYERS}
+
+        def hold(layer, x, y, net):
+            holders[layer][(x // SEPARATION, y // SEPARATION)].append((x, y, net))
+
+        # every net's terminals hold their grid points from the start
+        for net, points in self.terminals.items():
+            for x, y, _ in points:
+                for layer in LAYERS:
+                    hold(layer, x, y, net)
+
+        trees = {}
+        edges = {}
+        for net in nets:
+            points = self.terminals[net]
+            tree = {(column[points[0][0]], row[points[0][1]], 1)}
+            edges[net] = []
+            for x, y, _ in sorted(points[1:], key=lambda p: abs(p[0] - points[0][0]) + abs(p[1] - points[0][1])):
+                target = (column[x], row[y], 1)
+                if target in tree:
+                    continue
+                path = self._search(net, tree, target, xs, ys, blocked, holders)
+                if path is None:
+                    return (net, (x, y)), None
+                for i, j, level in path:
+                    hold(LAYERS[level], xs[i], ys[j], net)
+                edges[net] += list(zip(path, path[1:]))
+                tree.update(path)
+            trees[net] = tree
+        return None, (trees, edges)
 
     @staticmethod
     def _fill(layout, start):
