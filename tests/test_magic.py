@@ -22,7 +22,8 @@ ext2spice -o {name}.extracted.spice
 @pytest.mark.parametrize("name", ["unit_pfet_w3p75_l8_f2", "ring_ptap_nfet_w2_l0p15_f4",
                                   "mirror_pfet_w3p75_l8_abcddcba", "pair_pfet_w3p75_l8_ab_ba",
                                   "diode_series_1_w4_l1_f6",
-                                  "res_array_b3_u1_l13p81_nfet_w0p42_l0p15_f1"])
+                                  "res_array_b3_u1_l13p81_nfet_w0p42_l0p15_f1",
+                                  "startup_c4x4f2_k1x1_s1x8"])
 def test_magic_pins_follow_the_subcircuit_line(tmp_path, name):
     cell = cells.by_name(name)
     netlist = write_netlist(cell, tmp_path)

@@ -6,6 +6,7 @@ from .diode_stack import DiodeStack, TransmissionGate
 from .guard_ring import GuardedTransistor, GuardRing
 from .mirror import Mirror
 from .resistor_array import ResistorArray
+from .startup import StartupCell
 from .transistor import UnitTransistor
 
 # per-finger W and L in um: the long diode and mirror sizes, and a minimum-length switch
@@ -55,8 +56,16 @@ _STACKS = [
     DiodeStack("series", [_SIZES["coarse"]["diode"]]),
 ]
 
+# the reference's own start-up branch, a smaller one, and one with twice the capacitor and a
+# wider kick
+_STARTUPS = [
+    StartupCell(sizing.CAPACITOR, sizing.KICK, sizing.SENSE),
+    StartupCell(sizing.Group(2.0, 2.0), sizing.Group(0.42, 0.5), sizing.Group(1.0, 4.0)),
+    StartupCell(sizing.Group(4.0, 4.0, 2), sizing.Group(1.0, 1.0), sizing.Group(1.0, 8.0)),
+]
+
 CELLS = (_TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
-         + _MIRRORS + _PAIRS + _RESISTORS + _STACKS)
+         + _MIRRORS + _PAIRS + _RESISTORS + _STACKS + _STARTUPS)
 
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
@@ -65,6 +74,7 @@ TEMPLATES = {
     CentroidPair: "centroid_pair.spice.j2",
     ResistorArray: "resistor_array.spice.j2",
     DiodeStack: "diode_stack.spice.j2",
+    StartupCell: "startup.spice.j2",
 }
 
 
@@ -80,4 +90,5 @@ def by_name(name):
 
 
 __all__ = ["CELLS", "CentroidPair", "DiodeStack", "GuardRing", "GuardedTransistor", "Mirror",
-           "ResistorArray", "TransmissionGate", "UnitTransistor", "by_name", "template"]
+           "ResistorArray", "StartupCell", "TransmissionGate", "UnitTransistor", "by_name",
+           "template"]

@@ -15,6 +15,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | common-centroid pair | `camref/cells/centroid_pair.py` | nfet 4/8 `BBB BAB BBB` (K = 8), pfet 3.75/8 `AB BA`, nfet 1/4 `ABBA BAAB` |
 | binary-weighted res_xhigh_po array with end dummies | `camref/cells/resistor_array.py` | the 8-bit fine string, its 3-bit study configuration and the 34-strip reference resistor (the document Resistor array) |
 | weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (the document Diode stack) |
+| start-up cell (capacitor, kick and sense nfets) | `camref/cells/startup.py` | the reference's own C 4/4, K 0.42/1, S 1/8 um, a smaller C 2/2, K 0.42/0.5, S 1/4, and C 2 x 4/4, K 1/1, S 1/8 |
 
 Every transistor cell has its body tap drawn as a closed ring of its tap type round the device,
 and a pfet cell also has a substrate tap row outside its nwell, so that a lone cell is clean in
@@ -47,6 +48,22 @@ pattern whose devices do not share one centroid (for example `AABB`).
 
 The diode stack has the ports `top`, `bottom`, `bit0` to `bitN-1`, their complements `bit0_n` to
 `bitN-1_n`, `vdd` (the N+ ring of its gates' pfets) and `vss` (its P+ ring and the substrate).
+
+The start-up cell holds the three nfet_01v8 devices of the reference's start-up branch side by
+side in one P+ ring: the capacitor MSC (drain and source on the internal node st, gate on vdd),
+the kick device MS1 (drain on kick, gate on st) and the sense device MS2 (drain on st, gate on
+sense). At power-up the supply ramp couples st high through MSC, so MS1 pulls the mirror gate
+down until the core conducts, and MS2 then discharges st. The node st is wired on metal1 inside
+the ring and is no port. A test runs every listed size at the five corners and three
+temperatures, and checks that the kick sinks over 1 uA at the end of a 10 us ramp, and under
+2 nA at 2 ms with sense held at the core's on-state gate voltage from 11 us.
+
+| port | start-up cell |
+|---|---|
+| vdd | gate of MSC |
+| vss | P+ ring, the body of all three devices and the sources of MS1 and MS2 |
+| kick | drain of MS1, to the mirror gate pg |
+| sense | gate of MS2, to the core gate ng |
 
 ## The block
 
