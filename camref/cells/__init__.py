@@ -7,6 +7,7 @@ from .guard_ring import GuardedTransistor, GuardRing
 from .inverter_row import InverterRow
 from .mirror import Mirror
 from .resistor_array import ResistorArray
+from .startup import StartupCell
 from .transistor import UnitTransistor
 
 # per-finger W and L in um: the long diode and mirror sizes, and a minimum-length switch
@@ -64,8 +65,16 @@ _INVERTERS = [
     InverterRow(1, sizing.INVERTER_N, sizing.INVERTER_P),
 ]
 
+# the reference's own start-up branch, a smaller one, and one with twice the capacitor and a
+# wider kick
+_STARTUPS = [
+    StartupCell(sizing.CAPACITOR, sizing.KICK, sizing.SENSE),
+    StartupCell(sizing.Group(2.0, 2.0), sizing.Group(0.42, 0.5), sizing.Group(1.0, 4.0)),
+    StartupCell(sizing.Group(4.0, 4.0, 2), sizing.Group(1.0, 1.0), sizing.Group(1.0, 8.0)),
+]
+
 CELLS = (_TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
-         + _MIRRORS + _PAIRS + _RESISTORS + _STACKS + _INVERTERS)
+         + _MIRRORS + _PAIRS + _RESISTORS + _STACKS + _INVERTERS + _STARTUPS)
 
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
@@ -75,6 +84,7 @@ TEMPLATES = {
     ResistorArray: "resistor_array.spice.j2",
     DiodeStack: "diode_stack.spice.j2",
     InverterRow: "inverter_row.spice.j2",
+    StartupCell: "startup.spice.j2",
 }
 
 
@@ -90,4 +100,5 @@ def by_name(name):
 
 
 __all__ = ["CELLS", "CentroidPair", "DiodeStack", "GuardRing", "GuardedTransistor", "InverterRow",
-           "Mirror", "ResistorArray", "TransmissionGate", "UnitTransistor", "by_name", "template"]
+           "Mirror", "ResistorArray", "StartupCell", "TransmissionGate", "UnitTransistor", "by_name",
+           "template"]

@@ -16,6 +16,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | binary-weighted res_xhigh_po array with end dummies | `camref/cells/resistor_array.py` | the 8-bit fine string, its 3-bit study configuration and the 34-strip reference resistor (the document Resistor array) |
 | weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (the document Diode stack) |
 | inverter row | `camref/cells/inverter_row.py` | 16 inverters for the generator's code bits, 11 for its 3-bit study configuration, and one, all of nfet and pfet 0.42/0.5 um |
+| start-up cell (capacitor, kick and sense nfets) | `camref/cells/startup.py` | the reference's own C 4/4, K 0.42/1, S 1/8 um, a smaller C 2/2, K 0.42/0.5, S 1/4, and C 2 x 4/4, K 1/1, S 1/8 |
 
 Every transistor cell has its body tap drawn as a closed ring of its tap type round the device,
 and a pfet cell also has a substrate tap row outside its nwell, so that a lone cell is clean in
@@ -64,6 +65,22 @@ leaks several nA at ff and fs and 85 C. In simulation the 16 inverters at 0.42/0
 | out0 to outN-1 | outputs, outK the complement of inK, on the two joined drains |
 | vdd | N+ ring in the nwell, with the pfet sources |
 | vss | P+ ring and the substrate, with the nfet sources |
+
+The start-up cell holds the three nfet_01v8 devices of the reference's start-up branch side by
+side in one P+ ring: the capacitor MSC (drain and source on the internal node st, gate on vdd),
+the kick device MS1 (drain on kick, gate on st) and the sense device MS2 (drain on st, gate on
+sense). At power-up the supply ramp couples st high through MSC, so MS1 pulls the mirror gate
+down until the core conducts, and MS2 then discharges st. The node st is wired on metal1 inside
+the ring and is no port. A test runs every listed size at the five corners and three
+temperatures, and checks that the kick sinks over 1 uA at the end of a 10 us ramp, and under
+2 nA at 2 ms with sense held at the core's on-state gate voltage from 11 us.
+
+| port | start-up cell |
+|---|---|
+| vdd | gate of MSC |
+| vss | P+ ring, the body of all three devices and the sources of MS1 and MS2 |
+| kick | drain of MS1, to the mirror gate pg |
+| sense | gate of MS2, to the core gate ng |
 
 ## The block
 
