@@ -3,6 +3,7 @@
 from .. import sizing
 from .centroid_pair import CentroidPair
 from .diode_stack import DiodeStack, TransmissionGate
+from .gate_array import GateArray
 from .guard_ring import GuardedTransistor, GuardRing
 from .mirror import Mirror
 from .resistor_array import ResistorArray
@@ -28,6 +29,15 @@ _MIRRORS = [
     Mirror(_MIRROR.kind, _MIRROR.width, _MIRROR.length, "ABBA"),
     Mirror(_MIRROR.kind, _MIRROR.width, _MIRROR.length, "ABCDDCBA"),
     Mirror(_CORE.kind, _CORE.width, _CORE.length, "BABBAB"),
+]
+
+# the top and cascode rows of the reference's self-cascoded mirror, whose four branches have
+# two units of two fingers each, and an nfet row at the diode size
+_ARRAYS = [
+    GateArray(_MIRROR.kind, _MIRROR.width, _MIRROR.length, "ABCDDCBA"),
+    GateArray(sizing.CASCODE.kind, sizing.CASCODE.width, sizing.CASCODE.length, "ABCDDCBA",
+              "separate"),
+    GateArray("nfet", 1, 4, "ABBA"),
 ]
 
 # the core pair at K = 8, a 1:1 pfet pair at the mirror size, and a 2 x 4 nfet pair
@@ -56,12 +66,13 @@ _STACKS = [
 ]
 
 CELLS = (_TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
-         + _MIRRORS + _PAIRS + _RESISTORS + _STACKS)
+         + _MIRRORS + _ARRAYS + _PAIRS + _RESISTORS + _STACKS)
 
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
     GuardedTransistor: "guard_ring.spice.j2",
     Mirror: "mirror.spice.j2",
+    GateArray: "gate_array.spice.j2",
     CentroidPair: "centroid_pair.spice.j2",
     ResistorArray: "resistor_array.spice.j2",
     DiodeStack: "diode_stack.spice.j2",
@@ -79,5 +90,5 @@ def by_name(name):
     raise KeyError(f"no primitive cell named {name!r}")
 
 
-__all__ = ["CELLS", "CentroidPair", "DiodeStack", "GuardRing", "GuardedTransistor", "Mirror",
-           "ResistorArray", "TransmissionGate", "UnitTransistor", "by_name", "template"]
+__all__ = ["CELLS", "CentroidPair", "DiodeStack", "GateArray", "GuardRing", "GuardedTransistor",
+           "Mirror", "ResistorArray", "TransmissionGate", "UnitTransistor", "by_name", "template"]

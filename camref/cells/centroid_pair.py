@@ -6,8 +6,8 @@ from fractions import Fraction
 from ..geometry import Layout, Rect
 from ..kit import KitError, to_nm
 from .finger_row import (BUS_PITCH, DIFF_SPACE, TRUNK_SPACE, VIA_PAD, bus, center, contacts_last,
-                         draw_island, guard, island_width, poly_contact, tap_strip, via, wire)
-from .guard_ring import M1_CUT_SIDE, TAP_CUT_ENCLOSURE
+                         draw_island, guard, island_width, poly_contact, strap_to_ring, tap_strip,
+                         via, wire)
 from .transistor import CUT, POLY_CUT_TO_DIFF, UnitTransistor, _tag
 
 # bus slots of the channel above each row: the row's gates and drains, then the next row's sources
@@ -130,9 +130,7 @@ class CentroidPair:
 
         # body trunk strapped to the ring on metal1
         ring, body, substrate = guard(layout, self.kind, self.kit)
-        ring_metal_x1 = ring.inner.x0 - TAP_CUT_ENCLOSURE + M1_CUT_SIDE
-        trunk = trunks["b"]
-        layout.paint("metal1", Rect(ring_metal_x1 - M1_CUT_SIDE, trunk.y0, trunk.x0 + M1_CUT_SIDE, trunk.y1))
+        strap_to_ring(layout, ring, trunks["b"])
 
         for net in self.ports[:6]:
             layout.label(net, "metal1", trunks[net])

@@ -1,12 +1,14 @@
 """Rows of gate fingers on shared or separate diffusion, and the metal1/metal2 wiring they need."""
 
 from dataclasses import dataclass
+from fractions import Fraction
 
 from ..geometry import Rect
-from .guard_ring import GuardRing
+from ..kit import KitError
+from .guard_ring import TAP_CUT_ENCLOSURE, GuardRing
 from .transistor import (CUT, CUT_TO_GATE, DIFF_CUT_ENCLOSURE, KINDS, LI_CUT_EXTENSION,
-                         M1_CUT_END, M1_CUT_SIDE, POLY_CUT_ENCLOSURE, POLY_ENDCAP, TAP_HEIGHT,
-                         WELL_ENCLOSURE, WELL_TO_SUBSTRATE_TAP, draw_tap_row)
+                         M1_CUT_END, M1_CUT_SIDE, M1_SPACE, PAD, POLY_CUT_ENCLOSURE, POLY_ENDCAP,
+                         TAP_HEIGHT, WELL_ENCLOSURE, WELL_TO_SUBSTRATE_TAP, draw_tap_row)
 
 # sky130 rules with a little margin (nm)
 DIFF_SPACE = 270
@@ -20,6 +22,12 @@ BUS_PITCH = BUS + BUS_SPACE
 TRUNK_SPACE = 300
 
 CONTACTS = ("ndiffc", "pdiffc", "nsc", "psc", "pc", "mcon", "via1")
+
+# a unit row's gate strap, dummy gate contacts and source bus, from its diffusion's edges (nm)
+STRAP_CUT = POLY_ENDCAP + POLY_SPACE + POLY_CUT_ENCLOSURE
+DUMMY_CUT = -(POLY_ENDCAP + POLY_SPACE + POLY_CUT_ENCLOSURE + CUT)
+SOURCE_BUS = (DUMMY_CUT - M1_CUT_END, -(POLY_ENDCAP + M1_SPACE))
+PAD_GAP = 250
 
 
 def gate_pitch(length):
@@ -53,8 +61,7 @@ def draw_island(layout, kind, width, length, gates, x, y):
         x0 = x + DIFF_CUT_ENCLOSURE + column * pitch
         cut = Rect(x0, y + DIFF_CUT_ENCLOSURE, x0 + CUT, y + width - DIFF_CUT_ENCLOSURE)
         layout.paint("li", Rect(cut.x0, cut.y0 - LI_CUT_EXTENSION, cut.x1, cut.y1 + LI_CUT_EXTENSION))
-        layout.paint("metal1", Rect(cut.x0 - M1_CUT_SIDE, cut.y0 - M1_CUT_END,
-                                    cut.x1 + M1_CUT_SIDE, cut.y1 + M1_CUT_END))
+        layout.paint("metal1", column_metal(cut))
         layout.paint(KINDS[kind]["contact"], cut)
         layout.paint("mcon", cut)
         columns.append(cut)
@@ -64,6 +71,11 @@ def draw_island(layout, kind, width, length, gates, x, y):
         x0 = x + DIFF_CUT_ENCLOSURE + CUT + CUT_TO_GATE + finger * pitch
         fingers.append(layout.paint("poly", Rect(x0, y - POLY_ENDCAP, x0 + length, y + width + POLY_ENDCAP)))
     return Island(diff, tuple(columns), tuple(fingers))
+
+
+def column_metal(cut):
+    """The metal1 that draw_island puts over a column's cut."""
+    return Rect(cut.x0 - M1_CUT_SIDE, cut.y0 - M1_CUT_END, cut.x1 + M1_CUT_SIDE, cut.y1 + M1_CUT_END)
 
 
 def poly_contact(layout, gate, center_x, y0):
@@ -118,6 +130,30 @@ def bus(layout, x0, x1, y0):
     return layout.paint("metal2", Rect(x0, y0, x1, y0 + BUS))
 
 
+def buses(layout, columns, first_y, step, tie=None):
+    """A metal2 bus for each letter's columns, the first centred at first_y and the next `step` on.
+
+    `columns` maps each letter to its cuts, and tie = (letter, cut) takes one more cut onto that
+    letter's bus.  Returns the metal1 wire of each letter's first column.
+    """
+    wires = {}
+    for index, letter in enumerate(sorted(columns)):
+        y = first_y + index * step
+        xs = []
+        for column in columns[letter]:
+            wires.setdefault(letter, wire(layout, column, y))
+            x = center(column)[0]
+            via(layout, x, y)
+            xs.append(x)
+        if tie is not None and tie[0] == letter:
+            x = center(tie[1])[0]
+            wire(layout, tie[1], y)
+            via(layout, x, y)
+            xs.append(x)
+        bus(layout, min(xs) - VIA_PAD // 2, max(xs) + VIA_PAD // 2, y - VIA_PAD // 2)
+    return wires
+
+
 def center(rect):
     """Centre of a rectangle, rounded down to the 5 nm grid."""
     x, y = (int(value) for value in rect.center)
@@ -152,3 +188,139 @@ def guard(layout, kind, kit):
         substrate = draw_tap_row(layout, "nfet", well.y0 - WELL_TO_SUBSTRATE_TAP,
                                  x0=well.x0, x1=well.x1)
     return ring, body, substrate
+
+
+def strap_to_ring(layout, ring, metal):
+    """Metal1 from the rectangle `metal` sideways onto the nearer side of the ring's metal1."""
+    if metal.center[0] < ring.inner.center[0]:
+        return layout.paint("metal1", Rect(ring.inner.x0 - TAP_CUT_ENCLOSURE, metal.y0,
+                                           metal.x0 + M1_CUT_SIDE, metal.y1))
+    return layout.paint("metal1", Rect(metal.x1 - M1_CUT_SIDE, metal.y0,
+                                       ring.inner.x1 + TAP_CUT_ENCLOSURE, metal.y1))
+
+
+@dataclass(frozen=True)
+class Row:
+    """The metal of a drawn unit row that its cell labels.
+
+    `source` is the common source bus (None when every device has its own source), and
+    `sources` and `drains` hold the wire of each letter's first source and drain column.
+    """
+
+    pad: Rect
+    source: Rect
+    sources: dict
+    drains: dict
+    body: Rect
+    substrate: Rect
+
+
+def draw_row(layout, kind, kit, width, length, pattern, separate=False, tie=None):
+    """Paint `pattern` as a row of units on one gate, between two end dummies, in its guard ring.
+
+    Each letter is a unit of two fingers of width/length (nm) round its own drain column.  In a
+    common row the units and the dummies share one diffusion and a metal1 source bus, and the
+    dummies are tied to it.  With `separate`, each unit is an island (source, gate, drain, gate,
+    source) whose sources run down to a metal2 bus of their letter, and the dummies are islands
+    tied to the ring.  One poly strap takes the gates to a pad right of the row, each letter's
+    drains go up to a metal2 bus of their own, and the bus of letter `tie` also reaches the pad.
+    """
+    if separate:
+        islands = []
+        x = 0
+        for gates in [1] + [2] * len(pattern) + [1]:
+            islands.append(draw_island(layout, kind, width, length, gates, x, 0))
+            x = islands[-1].diff.x1 + DIFF_SPACE
+        units = islands[1:-1]
+        gates = [gate for unit in units for gate in unit.gates]
+        dummies = [(island.gates[0], island.columns) for island in (islands[0], islands[-1])]
+        drain_columns = [unit.columns[1] for unit in units]
+        source_columns = [(column, letter) for unit, letter in zip(units, pattern)
+                          for column in (unit.columns[0], unit.columns[2])]
+        right = islands[-1].diff.x1
+    else:
+        island = draw_island(layout, kind, width, length, 2 * len(pattern) + 2, 0, 0)
+        columns = island.columns
+        gates = island.gates[1:-1]
+        dummies = [(island.gates[0], columns[:1]), (island.gates[-1], columns[-1:])]
+        drain_columns = [columns[2 + 2 * unit] for unit in range(len(pattern))]
+        right = island.diff.x1
+
+    def by_letter(cuts):
+        grouped = {}
+        for cut, letter in cuts:
+            grouped.setdefault(letter, []).append(cut)
+        return grouped
+
+    # sources down to their buses
+    source = None
+    sources = {}
+    if separate:
+        sources = buses(layout, by_letter(source_columns), SOURCE_BUS[1] - VIA_PAD // 2, -BUS_PITCH)
+    else:
+        source = layout.paint("metal1", Rect(columns[0].x0 - M1_CUT_SIDE, SOURCE_BUS[0],
+                                             columns[-1].x1 + M1_CUT_SIDE, SOURCE_BUS[1]))
+        for column in columns:
+            if column not in drain_columns:
+                wire(layout, column, source.y0)
+
+    # dummy gates to their own columns, on li
+    for gate, tied in dummies:
+        cut = poly_contact(layout, gate, center(gate)[0], DUMMY_CUT)
+        for column in tied:
+            layout.paint("li", Rect(column.x0, cut.y0, column.x1, column.y1))
+            layout.paint("li", Rect(min(column.x0, cut.x0), cut.y0, max(column.x1, cut.x1), cut.y1))
+
+    # common gate strap, out to a pad right of the row
+    strap_y0 = width + STRAP_CUT
+    cuts = [poly_contact(layout, gate, center(gate)[0], strap_y0) for gate in gates]
+    layout.paint("poly", Rect(min(gates[0].x0, cuts[0].x0 - POLY_CUT_ENCLOSURE),
+                              strap_y0 - POLY_CUT_ENCLOSURE,
+                              max(gates[-1].x1, cuts[-1].x1 + POLY_CUT_ENCLOSURE),
+                              strap_y0 + CUT + POLY_CUT_ENCLOSURE))
+    pad_cut = Rect(right + PAD_GAP, strap_y0, right + PAD_GAP + CUT, strap_y0 + CUT)
+    layout.paint("li", Rect(cuts[0].x0 - LI_CUT_EXTENSION, strap_y0,
+                            pad_cut.x1 + LI_CUT_EXTENSION, strap_y0 + CUT))
+    pad = layout.paint("metal1", pad_cut.grown((PAD - CUT) // 2))
+    layout.paint("mcon", pad_cut)
+
+    # drains up to their buses
+    drains = buses(layout, by_letter(zip(drain_columns, pattern)),
+                   pad.y1 + M1_SPACE + VIA_PAD // 2, BUS_PITCH,
+                   None if tie is None else (tie, pad_cut))
+
+    ring, body, substrate = guard(layout, kind, kit)
+    if separate:
+        for island, column in ((islands[0], 0), (islands[-1], -1)):
+            strap_to_ring(layout, ring, column_metal(island.columns[column]))
+    contacts_last(layout)
+    return Row(pad, source, sources, drains, body, substrate)
+
+
+def check_pattern(pattern, cell, first="device A", second="second device"):
+    """Refuse a unit pattern that is empty, skips a letter, holds one device or is off-centre.
+
+    `cell` names the generator in the messages, and `first` and `second` the roles of A and B.
+    """
+    if not isinstance(pattern, str) or not pattern:
+        raise KitError(f"{cell} pattern must be a non-empty string of device letters, not {pattern!r}")
+    stray = sorted(set(letter for letter in pattern if not "A" <= letter <= "Z"))
+    if stray:
+        raise KitError(f"{cell} pattern {pattern!r} holds {''.join(stray)!r}; use capital letters A, B, C, ...")
+    letters = sorted(set(pattern))
+    if letters[0] != "A":
+        raise KitError(f"{cell} pattern {pattern!r} has no {first}")
+    if len(letters) < 2:
+        raise KitError(f"{cell} pattern {pattern!r} has no {second}")
+    expected = [chr(ord("A") + index) for index in range(len(letters))]
+    for letter, wanted in zip(letters, expected):
+        if letter != wanted:
+            raise KitError(f"{cell} pattern {pattern!r} names device {letter} but has no device "
+                           f"{wanted}; devices are lettered A, B, C, ... without a gap")
+    centroids = {letter: Fraction(sum(i for i, x in enumerate(pattern) if x == letter),
+                                  pattern.count(letter)) for letter in letters}
+    for letter in letters[1:]:
+        if centroids[letter] != centroids["A"]:
+            raise KitError(f"{cell} pattern {pattern!r}: device {letter} is centred at unit "
+                           f"{float(centroids[letter]):g}, device A at {float(centroids['A']):g}")
+    return pattern

@@ -12,6 +12,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | unit transistor (nfet_01v8, pfet_01v8) | `camref/cells/transistor.py` | W/L = 1/4 and 4/8 um, 4 fingers of 2/0.15 (nfet), 2 fingers of 3.75/8 (pfet) |
 | P+ and N+ guard ring | `camref/cells/guard_ring.py` | a ring round each of the six unit transistors |
 | interdigitated mirror with end dummies | `camref/cells/mirror.py` | pfet 3.75/8 `ABBA` and `ABCDDCBA`, nfet 4/8 `BABBAB` |
+| common-gate array with separate drains and end dummies | `camref/cells/gate_array.py` | pfet 3.75/8 `ABCDDCBA` and pfet 4/0.5 `ABCDDCBA` with separate sources (the top and cascode rows of the reference's mirror), nfet 1/4 `ABBA` |
 | common-centroid pair | `camref/cells/centroid_pair.py` | nfet 4/8 `BBB BAB BBB` (K = 8), pfet 3.75/8 `AB BA`, nfet 1/4 `ABBA BAAB` |
 | binary-weighted res_xhigh_po array with end dummies | `camref/cells/resistor_array.py` | the 8-bit fine string, its 3-bit study configuration and the 34-strip reference resistor (the document Resistor array) |
 | weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (the document Diode stack) |
@@ -27,14 +28,16 @@ geometry and differ only in name.
 | b | body: the ptap ring of an nfet, or the ntap ring in the nwell of a pfet |
 | vss | pfet cells only: the substrate tap |
 
-The mirror and the pair share the finger drawing and wiring of `camref/cells/finger_row.py`.
+The mirror, the gate array and the pair share the finger drawing and wiring of
+`camref/cells/finger_row.py`.
 In a mirror pattern, A is the diode-connected input and B, C, ... are outputs on the same gate
 and source. Each letter is a unit of two fingers round its own drain, so `ABBA` at 3.75/8 gives
 each device 4 fingers (120 um2), and `BABBAB` is a 1:2 mirror. A dummy finger at each end shares
 the diffusion and is tied to s. The pair is written as rows of A and B, top row first. Every
 finger there has its own diffusion, because A and B have separate sources, and the array gets a
 ring of dummies tied to the body, with a body tap under each row. Both generators refuse a
-pattern whose devices do not share one centroid (for example `AABB`).
+pattern whose devices do not share one centroid (for example `AABB`), and so does the gate
+array below.
 
 | port | mirror | pair |
 |---|---|---|
@@ -43,6 +46,22 @@ pattern whose devices do not share one centroid (for example `AABB`).
 | s | common source, and the dummies | |
 | da, ga, sa, db, gb, sb | | drain, gate and source of A and of B |
 | b | body ring (P+ for nfet, N+ in the nwell for pfet) | body ring, and the dummies |
+| vss | pfet cells only: the substrate tap | pfet cells only: the substrate tap |
+
+The gate array draws a row of the self-cascoded mirror, where no device is diode-connected. Its
+pattern reads as a mirror's, but every letter is an equal device on the common gate with a drain
+of its own. With common sources the row is the mirror's single diffusion and its dummies are tied
+to s. With separate sources every unit is an island (source, gate, drain, gate, source) whose
+sources have a metal2 bus of their letter, and the two dummy islands are tied to the ring. The
+cascode row at 4/0.5 is built that way, named with the suffix `_split`.
+
+| port | gate array, common sources | gate array, separate sources |
+|---|---|---|
+| g | common gate | common gate |
+| s | common source, and the dummies | |
+| s_a, s_b, ... | | sources of A, B, ... |
+| d_a, d_b, ... | drains of A, B, ... | drains of A, B, ... |
+| b | body ring | body ring, and the dummies |
 | vss | pfet cells only: the substrate tap | pfet cells only: the substrate tap |
 
 The diode stack has the ports `top`, `bottom`, `bit0` to `bitN-1`, their complements `bit0_n` to
