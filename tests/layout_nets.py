@@ -124,3 +124,15 @@ def centroids(found, device_of):
         total[1] += area * x
         total[2] += area * y
     return {device: (sx / area, sy / area) for device, (area, sx, sy) in sums.items()}
+
+
+def check_ring(layout, kind):
+    """Devices and metal2 lie inside the ring, and a pfet's ring in its nwell above the substrate tap."""
+    tap, diff = ("psd", "ndiff") if kind == "nfet" else ("nsd", "pdiff")
+    ring = layout.bbox([tap])
+    inside = layout.bbox([diff, "poly", "metal2"])
+    assert ring.x0 < inside.x0 and ring.y0 < inside.y0 and ring.x1 > inside.x1 and ring.y1 > inside.y1
+    if kind == "pfet":
+        well = layout.bbox(["nwell"])
+        assert well.x0 < ring.x0 and well.y0 < ring.y0 and well.x1 > ring.x1 and well.y1 > ring.y1
+        assert layout.bbox(["psd"]).y1 < well.y0

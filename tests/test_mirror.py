@@ -6,7 +6,7 @@ from camref.cells import Mirror
 from camref.kit import KitError
 from camref.netlist import render
 
-from layout_nets import Nets, TraceError, centroids, fingers
+from layout_nets import Nets, TraceError, centroids, check_ring, fingers
 
 MIRRORS = [cell for cell in cells.CELLS if isinstance(cell, Mirror)]
 
@@ -68,15 +68,7 @@ def test_centroid_check_sees_an_unbalanced_row():
 
 @pytest.mark.parametrize("cell", MIRRORS, ids=lambda cell: cell.name)
 def test_row_is_inside_its_ring(cell):
-    layout = cell.layout()
-    tap, diff = ("psd", "ndiff") if cell.kind == "nfet" else ("nsd", "pdiff")
-    ring = layout.bbox([tap])
-    inside = layout.bbox([diff, "poly", "metal2"])
-    assert ring.x0 < inside.x0 and ring.y0 < inside.y0 and ring.x1 > inside.x1 and ring.y1 > inside.y1
-    if cell.kind == "pfet":
-        well = layout.bbox(["nwell"])
-        assert well.x0 < ring.x0 and well.y0 < ring.y0 and well.x1 > ring.x1 and well.y1 > ring.y1
-        assert layout.bbox(["psd"]).y1 < well.y0
+    check_ring(cell.layout(), cell.kind)
 
 
 def test_netlist_has_two_fingers_a_letter_and_two_dummies():
