@@ -136,13 +136,21 @@ class Generator:
         parts = {part.name: part for part in self.parts}
         drawn = {name: part.cell.layout() for name, part in parts.items()}
 
-        # the fine string at the bottom, the inverters, the coarse stack and the medium bank above
+        # the fine string at the bottom, the inverters above its switches, the coarse stack to
+        # their left and the medium bank to their right
         placed = {"fine": layout.place_corner(drawn["fine"], "fine", 0, 0)}
-        bottom = placed["fine"].bbox.y1 + GAP
-        left = 0
-        for name in ("inverters", "coarse", "medium"):
-            placed[name] = layout.place_corner(drawn[name], name, left, bottom)
-            left = placed[name].bbox.x1 + GAP
+        fine = placed["fine"]
+        bottom = fine.bbox.y1 + GAP
+        switches = [fine.pin(f"g{bit}").rect for bit in range(self.bits)]
+        middle = (switches[0].x0 + switches[-1].x1) // 2
+        inverters = drawn["inverters"].bbox()
+        left = middle - inverters.width // 2
+        left -= left % 5
+        placed["inverters"] = layout.place_corner(drawn["inverters"], "inverters", left, bottom)
+        coarse_left = left - GAP - drawn["coarse"].bbox().width
+        placed["coarse"] = layout.place_corner(drawn["coarse"], "coarse", coarse_left, bottom)
+        placed["medium"] = layout.place_corner(drawn["medium"], "medium",
+                                               placed["inverters"].bbox.x1 + GAP, bottom)
 
         # straps from every pin, the supplies and outputs on the left, the code on top
         router = Router(layout)
@@ -153,8 +161,9 @@ class Generator:
         pads = {}
         for index, port in enumerate(["vref", "vdd", "vss", "gen_vss"]):
             pads[port] = router.terminal(port, box.x0 - PORT_MARGIN, box.y1 - index * 4 * PORT_PITCH)
+        code_left = placed["inverters"].bbox.x0
         for index, port in enumerate(self.code_ports):
-            pads[port] = router.terminal(port, box.x0 + index * PORT_PITCH, box.y1 + PORT_MARGIN)
+            pads[port] = router.terminal(port, code_left + index * PORT_PITCH, box.y1 + PORT_MARGIN)
         router.route([f"{section}_b[{bit}]" for section, bit in self.code_bits]
                      + [f"{section}[{bit}]" for section, bit in self.code_bits]
                      + ["fine_top", "coarse_top", "vref", "gen_vss"])
