@@ -32,7 +32,9 @@ GAP = 320
 SEPARATION = REACH + GAP
 VIA_COST = 3000
 SPACING = {"metal1": 140, "metal2": 140, "metal3": 300}
+WIDTH = {"metal1": 140, "metal2": 140, "metal3": 300}
 ATTEMPTS = 12
+FILL_ROUNDS = 6
 # metal3 runs across and metal2 up and down, where either has the choice
 WRONG_WAY = 2.0
 
@@ -200,10 +202,13 @@ class Router:
 
     # grid
     def _lines(self, box):
+        """Grid lines: one through every terminal, and the even pitch where none is near."""
         xs = {x for points in self.terminals.values() for x, _, _ in points}
         ys = {y for points in self.terminals.values() for _, y, _ in points}
-        grid_x = range(box.x0 - box.x0 % 5, box.x1, PITCH)
-        grid_y = range(box.y0 - box.y0 % 5, box.y1, PITCH)
+        grid_x = [x for x in range(box.x0 - box.x0 % 5, box.x1, PITCH)
+                  if all(abs(x - other) >= PITCH for other in xs)]
+        grid_y = [y for y in range(box.y0 - box.y0 % 5, box.y1, PITCH)
+                  if all(abs(y - other) >= PITCH for other in ys)]
         return sorted(set(grid_x) | xs), sorted(set(grid_y) | ys)
 
     def route(self, order=None):
@@ -301,21 +306,25 @@ class Router:
         the same, so the gap between them is painted over.
         """
         for layer in LAYERS + ("metal1",):
-            rects = [rect for kind, rect in layout.shapes[start:] if kind == layer]
             spacing = SPACING[layer]
-            for index, first in enumerate(rects):
-                for second in rects[index + 1:]:
-                    if _overlaps(first, second) or not _overlaps(first.grown(spacing), second):
-                        continue
-                    x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
-                    y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
-                    if x0 >= x1:
-                        x0, x1 = x1, x0
-                        y0, y1 = min(first.y0, second.y0), max(first.y1, second.y1)
-                    if y0 >= y1:
-                        y0, y1 = y1, y0
-                    if x0 < x1 and y0 < y1:
-                        layout.paint(layer, Rect(x0, y0, x1, y1))
+            # a bridge may itself stand too close to another piece, so go on until none does
+            for _ in range(FILL_ROUNDS):
+                rects = [rect for kind, rect in layout.shapes[start:] if kind == layer]
+                bridges = []
+                for index, first in enumerate(rects):
+                    for second in rects[index + 1:]:
+                        if _overlaps(first, second) or not _overlaps(first.grown(spacing), second):
+                            continue
+                        bridge = _bridge(first, second, WIDTH[layer])
+                        if bridge is not None and not _covered(bridge, rects + bridges):
+                            bridges.append(bridge)
+                if not bridges:
+                    break
+                for bridge in bridges:
+                    layout.paint(layer, bridge)
+            else:
+                raise RouteError(f"{layout.name}: gaps on {layer} still open after "
+                                 f"{FILL_ROUNDS} rounds of bridges")
 
     @staticmethod
     def _blocked(shapes, xs, ys, pad, clearance):
@@ -397,6 +406,54 @@ class Router:
                     estimate = abs(xs[following[0]] - goal_x) + abs(ys[following[1]] - goal_y)
                     heapq.heappush(frontier, (total + estimate, total, following))
         return None
+
+
+def _bridge(first, second, width):
+    """The rectangle that closes the gap between two pieces, at least `width` across, or None
+    where they touch."""
+    x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
+    y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
+    if x0 >= x1 and y0 >= y1:
+        # corner to corner: the box between the two corners
+        x0, x1, y0, y1 = x1, x0, y1, y0
+    elif x0 >= x1:
+        x0, x1 = x1, x0
+        if y1 - y0 < width:
+            middle = (y0 + y1) // 2
+            y0, y1 = middle - width // 2, middle - width // 2 + width
+    else:
+        y0, y1 = y1, y0
+        if x1 - x0 < width:
+            middle = (x0 + x1) // 2
+            x0, x1 = middle - width // 2, middle - width // 2 + width
+    if x0 < x1 and y0 < y1:
+        return Rect(x0 - x0 % 5, y0 - y0 % 5, x1 + (-x1) % 5, y1 + (-y1) % 5)
+    return None
+
+
+def _covered(rect, cover):
+    """Whether the rectangles of `cover` leave no part of `rect` bare."""
+    bare = [rect]
+    for piece in cover:
+        left = []
+        for part in bare:
+            if not _overlaps(part, piece):
+                left.append(part)
+                continue
+            # the parts of `part` outside `piece`: below, above, left and right of it
+            if part.y0 < piece.y0:
+                left.append(Rect(part.x0, part.y0, part.x1, piece.y0))
+            if piece.y1 < part.y1:
+                left.append(Rect(part.x0, piece.y1, part.x1, part.y1))
+            y0, y1 = max(part.y0, piece.y0), min(part.y1, piece.y1)
+            if part.x0 < piece.x0:
+                left.append(Rect(part.x0, y0, piece.x0, y1))
+            if piece.x1 < part.x1:
+                left.append(Rect(piece.x1, y0, part.x1, y1))
+        bare = left
+        if not bare:
+            return True
+    return False
 
 
 def _first(values, least):

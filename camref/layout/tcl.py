@@ -62,7 +62,7 @@ def cell_tcl(layout, library=None):
     lines.append("# ports")
     for index, label in enumerate(layout.labels, start=1):
         lines.append(f"box values {magic_box(label.rect)}")
-        lines.append(f"label {label.name} FreeSans 0 0 0 0 center {label.layer}")
+        lines.append(f"label {{{label.name}}} FreeSans 0 0 0 0 center {label.layer}")
         lines.append(f"port make {index}")
         lines.append("port class inout")
         lines.append("port use signal")
