@@ -383,6 +383,16 @@ def document(results, reference, line, extracted):
         rows.append([temperature, f"{r['iref'] * 1e9:.2f}",
                      f"{with_resistor_temperature(r, reference, line) * 1e9:.2f}"])
     out += table(["T (C)", "Simulated (nA)", "With tc1 and tc2 by hand (nA)"], rows)
+    box = reference.layout().bbox()
+    out += ["Layout", "------", "",
+            "The layout places the primitives of the catalogue as cells of their own, each in "
+            "its own guard ring: the core pair in common centroid with a ring of dummies, the "
+            "resistor array with a dummy strip at each end and the start-up cell along the "
+            "bottom, the cascode row above them and the top row of the mirror above that. Both "
+            "rows are ABCDDCBA gate arrays with end dummies. Straps run on metal2 and metal3 "
+            "between the cells, and the ports are labelled on metal3 at the left edge. The "
+            f"cell's box is {box.width / 1000:.1f} um by {box.height / 1000:.1f} um "
+            f"({box.width * box.height / 1e6:.0f} um2).", ""]
     out += ["After extraction", "----------------", "",
             "The extracted netlist is flat and renumbers its devices, so I_REF there is half of "
             "what the supply delivers beyond the two outputs, and the start-up branch's own "

@@ -5,7 +5,7 @@ The reference is a weak-inversion beta multiplier. M1 is a diode-connected nfet_
 
 The core can also sit with no current, which only leakage leaves, and that takes milliseconds. During the supply ramp an nfet used as a capacitor couples node st towards vdd, MS1 pulls the mirror gate down and the core conducts. MS2, a copy of M1, then discharges st, so MS1 is off in operation and the branch draws only leakage. Every start-up device is an nfet.
 
-Every figure below comes from one run of ``python -m camref.characterise --out build/characterise --write`` (``make characterise``). The benches are benches/current_reference.spice.j2 (one ngspice process a corner point: operating point, a dc sweep of each output with the other held at 0.6 V, and the start-up transient) and benches/current_reference_mismatch.spice.j2. This document is generated, so edit the generator and run it again.
+Every figure below comes from one run of ``python -m camref.characterise --out build/characterise --write`` (``make characterise``), on the schematic and on the netlist that ``signoff extract signoff/camref.toml current_reference`` extracts from the layout. The benches are benches/current_reference.spice.j2 (one ngspice process a corner point: operating point, a dc sweep of each output with the other held at 0.6 V, and the start-up transient) and benches/current_reference_mismatch.spice.j2. This document is generated, so edit the generator and run it again.
 
 Ports
 -----
@@ -233,22 +233,193 @@ ngspice drops the temperature coefficients of res_xhigh_po, so the current above
      - 23.47
      - 27.24
 
-Mismatch
---------
+Layout
+------
 
-40 copies of the reference in the kit's tt_mm section at 27 C, seed 5, each drawing its own sample.
+The layout places the primitives of the catalogue as cells of their own, each in its own guard ring: the core pair in common centroid with a ring of dummies, the resistor array with a dummy strip at each end and the start-up cell along the bottom, the cascode row above them and the top row of the mirror above that. Both rows are ABCDDCBA gate arrays with end dummies. Straps run on metal2 and metal3 between the cells, and the ports are labelled on metal3 at the left edge. The cell's box is 154.7 um by 75.7 um (11713 um2).
+
+After extraction
+----------------
+
+The extracted netlist is flat and renumbers its devices, so I_REF there is half of what the supply delivers beyond the two outputs, and the start-up branch's own current is not read. On the schematic that figure and M1's drain current differ by at most 0.01% at any corner point. The change is the extracted I_REF over the schematic's.
 
 .. list-table::
    :header-rows: 1
 
-   * - Output
+   * - Corner
+     - T (C)
+     - I_REF (nA)
+     - Change (%)
+     - Output A (nA)
+     - Output B (nA)
+     - Supply (nA)
+     - Compliance (%)
+     - Settling (us)
+   * - tt
+     - -20
+     - 16.82
+     - -0.01
+     - 16.82
+     - 16.82
+     - 67.3
+     - 0.036
+     - 40.9
+   * - tt
+     - 27
+     - 19.75
+     - -0.01
+     - 19.75
+     - 19.75
+     - 79.0
+     - 0.030
+     - 36.7
+   * - tt
+     - 85
+     - 23.50
+     - +0.13
+     - 23.50
+     - 23.50
+     - 94.0
+     - 0.027
+     - 33.4
+   * - ss
+     - -20
+     - 16.81
+     - -0.01
+     - 16.81
+     - 16.81
+     - 67.2
+     - 0.040
+     - 41.6
+   * - ss
+     - 27
+     - 19.73
+     - -0.01
+     - 19.74
+     - 19.74
+     - 78.9
+     - 0.034
+     - 37.7
+   * - ss
+     - 85
+     - 23.48
+     - +0.13
+     - 23.49
+     - 23.49
+     - 93.9
+     - 0.030
+     - 32.8
+   * - ff
+     - -20
+     - 16.84
+     - -0.01
+     - 16.84
+     - 16.84
+     - 67.4
+     - 0.032
+     - 39.6
+   * - ff
+     - 27
+     - 19.77
+     - -0.01
+     - 19.77
+     - 19.77
+     - 79.1
+     - 0.027
+     - 38.0
+   * - ff
+     - 85
+     - 23.52
+     - +0.13
+     - 23.52
+     - 23.52
+     - 94.1
+     - 0.024
+     - 34.1
+   * - sf
+     - -20
+     - 16.81
+     - -0.01
+     - 16.81
+     - 16.81
+     - 67.3
+     - 0.044
+     - 40.3
+   * - sf
+     - 27
+     - 19.74
+     - -0.01
+     - 19.74
+     - 19.74
+     - 79.0
+     - 0.037
+     - 36.5
+   * - sf
+     - 85
+     - 23.50
+     - +0.13
+     - 23.50
+     - 23.50
+     - 94.0
+     - 0.032
+     - 33.5
+   * - fs
+     - -20
+     - 16.83
+     - -0.01
+     - 16.83
+     - 16.83
+     - 67.3
+     - 0.030
+     - 40.8
+   * - fs
+     - 27
+     - 19.76
+     - -0.01
+     - 19.76
+     - 19.76
+     - 79.0
+     - 0.025
+     - 38.2
+   * - fs
+     - 85
+     - 23.51
+     - +0.13
+     - 23.51
+     - 23.51
+     - 94.0
+     - 0.023
+     - 32.8
+
+After extraction I_REF lies between 16.81 nA (ss -20 C) and 23.52 nA (ff 85 C), and the slowest start-up (ss -20 C) settles 42 us after the ramp.
+
+Mismatch
+--------
+
+40 copies of the reference in the kit's tt_mm section at 27 C, seed 5, each drawing its own sample, once for each netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Output
      - Mean (nA)
      - sigma / mean (%)
-   * - A (ibias)
-     - 19.74
-     - 1.87
-   * - B (iout)
-     - 19.76
-     - 1.85
+   * - schematic
+     - A (ibias)
+     - 19.68
+     - 1.81
+   * - schematic
+     - B (iout)
+     - 19.66
+     - 1.97
+   * - extracted
+     - A (ibias)
+     - 19.79
+     - 1.71
+   * - extracted
+     - B (iout)
+     - 19.82
+     - 1.60
 
 The 3% allowed for either output holds. Forty samples estimate sigma to about 11%, so a figure under 2.7% passes with some margin.

@@ -1,0 +1,130 @@
+import shutil
+
+import pytest
+
+from camref import cells
+from camref.blocks.current_reference import PORTS, CurrentReference
+from camref.blocks.parts import Part
+from camref.build import blocks, write_layout
+from camref.geometry import Instance, Layout, Rect
+from camref.kit import KitError
+from camref.layout.magic import MagicError, run_magic
+from camref.layout.tcl import cell_tcl
+from camref.netlist import subckt_ports
+
+from test_magic import EXTRACT
+
+UNIT = "ring_ptap_nfet_w1_l4_f1"
+REFERENCE = CurrentReference.from_sizes()
+
+
+@pytest.fixture(scope="module")
+def unit():
+    return cells.by_name(UNIT).layout()
+
+
+# placing a cell
+@pytest.mark.parametrize("orientation, corner", [("N", (10, 20)), ("S", (-10, -20)),
+                                                 ("FN", (-10, 20)), ("FS", (10, -20))])
+def test_orientation_moves_a_point(unit, orientation, corner):
+    instance = Instance(unit, "x", 1000, 2000, orientation)
+    assert instance.point(10, 20) == (1000 + corner[0], 2000 + corner[1])
+
+
+def test_turned_box_keeps_its_size(unit):
+    box = unit.bbox()
+    for orientation in ("N", "S", "FN", "FS"):
+        turned = Instance(unit, "x", 0, 0, orientation).bbox
+        assert (turned.width, turned.height) == (box.width, box.height)
+
+
+def test_unknown_orientation_and_second_name_are_refused(unit):
+    with pytest.raises(ValueError, match="orientation"):
+        Instance(unit, "x", 0, 0, "E")
+    block = Layout("block")
+    block.place(unit, "x", 0, 0)
+    with pytest.raises(ValueError, match="placed twice"):
+        block.place(unit, "x", 9000, 0)
+
+
+def test_corner_placement_and_box_take_the_cells_in(unit):
+    block = Layout("block")
+    block.paint("metal3", Rect(0, 0, 500, 500))
+    instance = block.place_corner(unit, "x", 3000, 4000, "S")
+    assert (instance.bbox.x0, instance.bbox.y0) == (3000, 4000)
+    assert block.bbox() == Rect(0, 0, instance.bbox.x1, instance.bbox.y1)
+
+
+def test_pins_and_shapes_follow_the_instance(unit):
+    instance = Instance(unit, "x", 5000, 0, "FN")
+    label = next(label for label in unit.labels if label.name == "g")
+    assert instance.pin("g").rect == instance.transform(label.rect)
+    assert len(instance.on("metal1")) == len(unit.on("metal1"))
+    with pytest.raises(KeyError, match="no port"):
+        instance.pin("nothing")
+
+
+def test_tcl_places_each_cell_by_name(unit):
+    block = Layout("block")
+    block.place(unit, "first", 0, 0)
+    block.place(unit, "second", 10000, 0, "S")
+    script = cell_tcl(block, "/library")
+    assert "addpath /library" in script
+    assert f"getcell {UNIT} child 0 0\nidentify first" in script
+    assert f"getcell {UNIT} 180 child 0 0\nidentify second" in script
+    with pytest.raises(ValueError, match="folder of built cells"):
+        cell_tcl(block)
+
+
+def test_tcl_braces_a_bus_label():
+    cell = Layout("bus")
+    cell.paint("metal3", Rect(0, 0, 500, 500))
+    cell.label("code[2]", "metal3", Rect(0, 0, 500, 500))
+    assert "label {code[2]} FreeSans" in cell_tcl(cell)
+
+
+def test_block_needs_its_cells_built(tmp_path):
+    with pytest.raises(MagicError):
+        write_layout(REFERENCE, tmp_path)
+
+
+# the reference's parts
+def test_part_refuses_a_missing_or_stray_port():
+    cell = cells.by_name(UNIT)
+    with pytest.raises(KitError, match="g unconnected"):
+        Part("x", cell, {"d": "a", "s": "b", "b": "c"})
+    with pytest.raises(KitError, match="gate not on the cell"):
+        Part("x", cell, {"d": "a", "g": "a", "s": "b", "b": "c", "gate": "d"})
+
+
+def test_every_placed_cell_is_in_the_catalogue():
+    names = {cell.name for cell in cells.CELLS}
+    for block in blocks():
+        assert {part.cell.name for part in block.parts} <= names
+
+
+def test_reference_refuses_a_ratio_without_a_core_array():
+    with pytest.raises(KitError, match="K = 8"):
+        CurrentReference(3, REFERENCE.strips, REFERENCE.strip_length, REFERENCE.core,
+                         REFERENCE.mirror)
+
+
+def test_reference_layout_places_its_parts_and_labels_its_ports():
+    layout = REFERENCE.layout()
+    assert [instance.name for instance in layout.instances] == [
+        "core", "resistor", "startup", "cascode", "top"]
+    assert layout.ports == PORTS
+    assert all(label.layer == "metal3" for label in layout.labels)
+    boxes = [instance.bbox for instance in layout.instances]
+    for index, box in enumerate(boxes):
+        for other in boxes[index + 1:]:
+            assert box.x1 <= other.x0 or other.x1 <= box.x0 or box.y1 <= other.y0 \
+                or other.y1 <= box.y0
+
+
+def test_built_reference_extracts_with_its_ports(built_library, tmp_path):
+    folder = tmp_path / "extract"
+    shutil.copytree(built_library / "mag", folder)
+    run_magic(EXTRACT.format(name=REFERENCE.name), folder)
+    extracted = (folder / f"{REFERENCE.name}.extracted.spice").read_text()
+    assert subckt_ports(extracted, REFERENCE.name) == PORTS
