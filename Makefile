@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules signoff test sizing characterise studies codes crossings block-report hand clean
+.PHONY: all install build rules extract signoff test sizing characterise studies codes crossings block-report hand clean
 
 all: install build signoff
 
@@ -28,9 +28,12 @@ signoff:
 sizing:
 	$(PYTHON) -m camref.sizing --out build/sizing --write
 
-# the schematic and the netlist extracted from the built layout
-characterise:
+# the netlists that Magic extracts from the built layouts, as signoff simulates them
+extract:
 	signoff extract signoff/camref.toml current_reference
+
+# the schematic and the netlist extracted from the built layout
+characterise: extract
 	$(PYTHON) -m camref.characterise --out build/characterise --write
 
 studies:

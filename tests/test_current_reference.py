@@ -214,7 +214,7 @@ def test_zero_state_fails(tmp_path, monkeypatch):
 
 def test_characterisation_reproduces_the_committed_document(tmp_path, resistance):
     # the netlist that `make characterise` extracts from the built layout
-    assert characterise.EXTRACTED.is_file(), f"run {characterise.EXTRACT} first"
+    assert characterise.EXTRACTED.is_file(), "run make extract first"
     netlist = characterise.EXTRACTED.read_text()
     results = characterise.characterise(tmp_path, jobs=5)
     extracted = characterise.characterise(tmp_path / "extracted", jobs=5, netlist=netlist)

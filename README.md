@@ -106,8 +106,18 @@ temperatures, and checks that the kick sinks over 1 uA at the end of a 10 us ram
 `camref` is the current reference (`camref/blocks/current_reference.py`) with its output A on the
 generator (`camref/blocks/generator.py`) and its output B on `iout`. The generator is built from
 the primitives' own subcircuits: the fine string on gen_vss, the coarse stack above it and the
-medium bank on top, with an inverter for the complement of every code bit. The block has a
-schematic only so far.
+medium bank on top, with the inverter row for the complement of every code bit.
+
+Blocks are laid out from the catalogue's own cells. A block lists its parts (`camref/blocks/parts.py`),
+each a catalogue cell with the block's net on every port, and both its netlist and its layout are
+written from that list, so LVS compares the block with the signed-off primitives as subcircuits.
+The floorplan code places each cell apart from the others, and `camref/layout/route.py` straps
+the nets on metal2 and metal3: each pin gets a via stack where it has room, and a grid router
+keeps every net clear of the others and of the cells' own metal2. `make build` builds the
+primitives first and then each block with the built cells on Magic's search path. The current
+reference is laid out and signed off as the cell `current_reference` (154.7 um by 75.7 um, the
+document Current reference). The generator and the block's top cell are not laid out yet, so
+`camref` still has a schematic only.
 
 | pin | function |
 |---|---|
@@ -122,7 +132,9 @@ schematic only so far.
 Sizes come from `make sizing` (the document Sizing), which writes `camref/sizes.toml`. It keeps a
 fine width and coarse diode only when the block itself, simulated at the 15 corner points with the
 resistor at its nominal, low and high corner, tiles its coarse windows with the mismatch margin. The reference is
-characterised by `make characterise` (the document Current reference), and the code search that plays
+characterised by `make characterise` on its schematic and on the netlist that
+`signoff extract signoff/camref.toml current_reference` writes from the layout (the document
+Current reference), and the code search that plays
 the calibration loop (`camref/search.py`) is the calibration bench of `signoff/camref.toml`.
 `make studies` cross-checks the search against an exhaustive sweep, simulates the 3-bit
 configuration, and runs the search near the coarse floors on mismatch samples, with the resistor
