@@ -14,12 +14,11 @@ from pathlib import Path
 
 from . import codes as picked_codes
 from . import ngspice
-from .blocks.current_reference import CurrentReference
 from .characterise import BenchError, read_table, settle_time
 from .kit import KitError
 from .resistor_temperature import put_back
 from .search import (HOLD, OPTIONS, SUPPLY, SearchError, add_model_arguments, bits_of, instance,
-                     model_header, netlist_bits)
+                     model_header, netlist_bits, reference_nodeset)
 
 # start-up: 10 us ramp, and a run that ends 2 ms after the limit
 RAMP = 10e-6
@@ -80,8 +79,11 @@ def deck(header, netlist, code, sizes, supply=SUPPLY, temperature=27, ramp=None,
     for pin, level in pins.items():
         name, bit = pin.rstrip("0123456789"), pin[len(pin.rstrip("0123456789")):]
         lines.append(source(pin, f"{name}[{bit}]", level))
-    lines += [*extra, instance(bits, diodes, levels),
-              CurrentReference.nodeset("xdut.xreference", temperature), ".end"]
+    try:
+        nodeset = reference_nodeset(netlist, temperature)
+    except SearchError as error:
+        raise BenchError(str(error)) from None
+    lines += [*extra, instance(bits, diodes, levels), nodeset, ".end"]
     return "\n".join(lines) + "\n"
 
 

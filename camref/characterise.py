@@ -54,42 +54,12 @@ def _environment():
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
-def subckt_nets(text, name):
-    """Every net named inside subcircuit `name`, its ports included."""
-    nets = set()
-    inside = False
-    for line in text.replace("\n+", " ").splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            inside = words[1] == name
-            if inside:
-                nets.update(word for word in words[2:] if "=" not in word)
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and words[0][0].lower() in "xmrc":
-            # an instance line: the nets stand between its name and its model or cell
-            body = [word for word in words[1:] if "=" not in word]
-            nets.update(body[:-1] if words[0][0].lower() in "xm" else body[:2])
-    return nets
-
-
 def checked_nodeset(reference, netlist, path, temperature):
-    """The on-state .nodeset, refused where it names a node that the netlist lacks.
-
-    An extracted netlist names its nets after the schematic only where the match found them,
-    and a .nodeset on a missing node is dropped without a word, which leaves the core in its
-    zero state.
-    """
-    nets = subckt_nets(netlist, reference.name)
-    missing = [node for node in reference.nodeset_nodes if node not in nets]
-    if missing:
-        raise BenchError(f"the netlist's {reference.name} has no node {', '.join(missing)} "
-                         f"for the on-state .nodeset")
-    return reference.nodeset(path, temperature)
+    """The on-state .nodeset, refused where it names a node that the netlist lacks."""
+    try:
+        return reference.checked_nodeset(netlist, path, temperature)
+    except KitError as error:
+        raise BenchError(str(error)) from None
 
 
 def deck(reference, corner, temperature, kit="sky130A", resistor="nominal", supply=1.8,

@@ -25,3 +25,26 @@ def subckt_ports(text, name):
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
             return [word for word in words[2:] if "=" not in word]
     raise ValueError(f"no .subckt {name} in the netlist")
+
+
+def subckt_nets(text, name):
+    """Every net named inside subcircuit `name`, its ports included."""
+    nets = set()
+    inside = False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1] == name
+            if inside:
+                nets.update(word for word in words[2:] if "=" not in word)
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0].lower() in "xmrc":
+            # an instance line: the nets stand between its name and its model or cell
+            body = [word for word in words[1:] if "=" not in word]
+            nets.update(body[:-1] if words[0][0].lower() in "xm" else body[:2])
+    return nets

@@ -186,9 +186,18 @@ def deck(header, netlist, bits, diodes=3, levels=5, supply=SUPPLY, temperature=2
              f"VDD vdd 0 {supply}", "VGEN gen_vss 0 0", f"VOUT iout 0 {HOLD}"]
     for name, count in (("coarse", diodes), ("medium", levels), ("fine", bits)):
         lines += [f"V{name}{bit} {name}[{bit}] 0 0" for bit in range(count)]
-    lines += [instance(bits, diodes, levels),
-              CurrentReference.nodeset("xdut.xreference", temperature), ".end"]
+    lines += [instance(bits, diodes, levels), reference_nodeset(netlist, temperature), ".end"]
     return "\n".join(lines) + "\n"
+
+
+def reference_nodeset(netlist, temperature):
+    """The reference's on-state .nodeset inside the block, for a schematic or a flat extracted
+    netlist alike."""
+    try:
+        return CurrentReference.from_sizes().checked_nodeset(netlist, "xdut.xreference",
+                                                             temperature, within="camref")
+    except KitError as error:
+        raise SearchError(str(error)) from None
 
 
 class Bench:

@@ -16,7 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ngspice, sizing
+from . import extracted_generator, ngspice, sizing
 from .blocks.generator import Block
 from .kit import KitError
 from .report import table
@@ -347,7 +347,13 @@ def main(argv=None):
                 return 1
             results[name] = json.loads(path.read_text())
         results = _decode(results)
-        DOCUMENT.write_text(document(results["cross"], results["three"], results["boundary"]))
+        text = document(results["cross"], results["three"], results["boundary"])
+        # the extracted generator's section comes from its own run, and is kept
+        kept = DOCUMENT.read_text().split(f"\n{extracted_generator.HEADING}\n", 1)
+        if len(kept) == 2:
+            text = extracted_generator.with_section(
+                text, f"{extracted_generator.HEADING}\n{kept[1]}")
+        DOCUMENT.write_text(text)
         print(f"wrote {DOCUMENT}")
     return 1 if any(disagreements(check) for check in checks) or boundary_misses(samples) else 0
 

@@ -207,7 +207,8 @@ yet in an issue.
          (120 um2), with sigma over mean of I_BIAS at 1.60% by hand sum (Sizing, Mismatch).
        * ``make characterise``: 120 um2 mirror devices and a 40-sample tt_mm run give sigma over
          mean of 1.87% (output A) and 1.85% (output B) (Current reference, Mismatch).
-       * ``make sizing``: 100 copies of the drawn reference give 1.89% for output A (Sizing).
+       * ``make sizing``: 100 copies of the drawn reference give 1.93% for output A, with the
+         reference written from its placed cells (Sizing).
        * ``signoff run signoff/camref.toml`` (mc bench on the block's schematic, 40 samples):
          1.91% (I_BIAS) and 2.10% (iout) (Block benches).
    * - R14
@@ -272,8 +273,8 @@ yet in an issue.
      - The overlap between coarse windows is sized for two LSBs plus 3 sigma of the fine range
        (I_BIAS and string mismatch), the coarse diode's V_T and M_CS's V_T at every corner point,
        and the code search is run on mismatch samples for the targets near each coarse floor.
-     - * ``make sizing`` applies the margin (29.2 to 40.8 mV, with the simulated spread of
-         I_BIAS since S4) and leaves 3.6 mV of spare on the block at fs -20 C with the low
+     - * ``make sizing`` applies the margin (29.9 to 41.8 mV, with the simulated spread of
+         I_BIAS since S4) and leaves 2.9 mV of spare on the block at fs -20 C with the low
          resistor (Sizing, Figures at the 15 corner points).
        * ``make studies``: 16 mismatch samples in each of six cases (tt 27 C, fs -20 C with the resistor
          nominal, low and high, ff 85 C low and high), 512 searches near the coarse floors, end

@@ -67,53 +67,53 @@ N_F and the coarse diode are chosen together. The window of each coarse level (f
      - Block (mV)
      - Block case
    * - 2 / 1
-     - -93.1
+     - -93.8
      - fs -20 C, low resistor
      - not simulated
      - -
    * - 4 / 1
-     - -62.5
+     - -63.2
      - fs -20 C, low resistor
      - not simulated
      - -
    * - 2 x 4 / 1
-     - -35.5
+     - -36.2
      - fs -20 C, low resistor
      - not simulated
      - -
    * - 3 x 4 / 1
-     - -19.8
+     - -20.5
      - fs -20 C, low resistor
      - not simulated
      - -
    * - 4 x 4 / 1
-     - -8.6
+     - -9.3
      - fs -20 C, low resistor
      - not simulated
      - -
    * - 5 x 4 / 1
-     - -0.0
+     - -0.7
      - fs -20 C, low resistor
      - not simulated
      - -
    * - 6 x 4 / 1
-     - 7.0
+     - 6.3
      - fs -20 C, low resistor
-     - 3.6
+     - 2.9
      - fs -20 C, low resistor
 
 N_F = 3: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 477.2 mV at fs -20 C, low resistor.
-N_F = 4: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 460.6 mV at fs -20 C, low resistor.
-N_F = 5: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 427.8 mV at fs -20 C, low resistor.
-N_F = 6: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 362.9 mV at fs -20 C, low resistor.
-N_F = 7: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 234.0 mV at fs -20 C, low resistor.
+N_F = 4: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 460.7 mV at fs -20 C, low resistor.
+N_F = 5: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 427.9 mV at fs -20 C, low resistor.
+N_F = 6: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 363.0 mV at fs -20 C, low resistor.
+N_F = 7: all 9 coarse diodes fall short by hand, the widest (8 x 4 / 1) by 234.4 mV at fs -20 C, low resistor.
 
 A negative spare is a gap. A pair that fails by hand is not simulated. The coarse diode's width is raised before N_F, because the fine-short fault relies on N_F being the smallest width that tiles (design review S3): with the fine MSB clear, the block leaves a gap of 231.9 mV at fs -20 C, low resistor, and the sizing refuses sizes whose widest such gap is not over 6 mV.
 
 Overlap: the hand model against the block
 -----------------------------------------
 
-I_BIAS by hand is I R = n v_th ln K, less the body rise of M2's source, with the strips' tc1 and tc2. The reference as drawn gives less at the slow-nfet points, and a lower I_BIAS shrinks the fine range (255 LSBs of I_BIAS R_LSB) more than it lowers the next floor. The sizing therefore carries the simulated I_BIAS of each case. The spread of I_BIAS was also larger than the hand sum of the fitted mismatch coefficients: 100 copies of the drawn reference (tt_mm at 27 C, seed 5, tc put back) give a sigma over mean of 1.89 % against 1.60 % by hand, and a mean 0.17 % below the nominal 19.85 nA. The margin takes the larger sigma (1.89 %) and the fall of the mean. The other parts of the block that the old window check left out (the closed fine switches at the floor, the off transmission gates of the coarse stack) are now in it, since the check simulates the block itself.
+I_BIAS by hand is I R = n v_th ln K, less the body rise of M2's source, with the strips' tc1 and tc2. The reference as drawn gives less at the slow-nfet points, and a lower I_BIAS shrinks the fine range (255 LSBs of I_BIAS R_LSB) more than it lowers the next floor. The sizing therefore carries the simulated I_BIAS of each case. The spread of I_BIAS was also larger than the hand sum of the fitted mismatch coefficients: 100 copies of the drawn reference (tt_mm at 27 C, seed 5, tc put back) give a sigma over mean of 1.93 % against 1.60 % by hand, and a mean 0.19 % below the nominal 19.85 nA. The margin takes the larger sigma (1.93 %) and the fall of the mean. The other parts of the block that the old window check left out (the closed fine switches at the floor, the off transmission gates of the coarse stack) are now in it, since the check simulates the block itself.
 
 .. list-table::
    :header-rows: 1
@@ -243,9 +243,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.4047
      - 7.24
      - 8.00
-     - 29.2
-     - 42.5
-     - 39.2
+     - 29.9
+     - 41.8
+     - 38.5
      - 0.149
    * - tt
      - 27
@@ -254,9 +254,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.3528
      - 8.21
      - 9.01
-     - 34.3
-     - 165.7
-     - 165.7
+     - 35.1
+     - 164.9
+     - 164.9
      - 0.189
    * - tt
      - 85
@@ -265,9 +265,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.2920
      - 9.61
      - 10.40
-     - 40.8
-     - 159.2
-     - 159.2
+     - 41.8
+     - 158.2
+     - 158.2
      - 0.248
    * - ss
      - -20
@@ -276,9 +276,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.4221
      - 7.27
      - 7.67
-     - 29.2
-     - 21.4
-     - 18.0
+     - 29.9
+     - 20.7
+     - 17.3
      - 0.194
    * - ss
      - 27
@@ -287,9 +287,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.3703
      - 8.39
      - 8.84
-     - 34.3
-     - 165.7
-     - 165.7
+     - 35.1
+     - 164.9
+     - 164.9
      - 0.249
    * - ss
      - 85
@@ -298,9 +298,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.3096
      - 9.58
      - 10.42
-     - 40.8
-     - 159.2
-     - 159.2
+     - 41.8
+     - 158.2
+     - 158.2
      - 0.329
    * - ff
      - -20
@@ -309,9 +309,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.3872
      - 7.20
      - 8.34
-     - 29.3
-     - 63.5
-     - 60.4
+     - 29.9
+     - 62.8
+     - 59.7
      - 0.122
    * - ff
      - 27
@@ -320,9 +320,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.3353
      - 8.18
      - 9.34
-     - 34.4
-     - 165.6
-     - 165.6
+     - 35.2
+     - 164.8
+     - 164.8
      - 0.153
    * - ff
      - 85
@@ -331,9 +331,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.2745
      - 9.63
      - 10.57
-     - 40.8
-     - 159.2
-     - 159.2
+     - 41.8
+     - 158.2
+     - 158.2
      - 0.199
    * - sf
      - -20
@@ -342,9 +342,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.3744
      - 7.20
      - 8.43
-     - 29.2
-     - 77.8
-     - 74.9
+     - 29.9
+     - 77.1
+     - 74.2
      - 0.126
    * - sf
      - 27
@@ -353,9 +353,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.3225
      - 8.19
      - 9.45
-     - 34.3
-     - 165.7
-     - 165.7
+     - 35.1
+     - 164.9
+     - 164.9
      - 0.160
    * - sf
      - 85
@@ -364,9 +364,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.2617
      - 9.67
      - 10.70
-     - 40.8
-     - 159.2
-     - 159.2
+     - 41.8
+     - 158.2
+     - 158.2
      - 0.210
    * - fs
      - -20
@@ -375,9 +375,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.4349
      - 7.20
      - 7.58
-     - 29.2
-     - 7.0
-     - 3.6
+     - 29.9
+     - 6.3
+     - 2.9
      - 0.185
    * - fs
      - 27
@@ -386,9 +386,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.3831
      - 8.31
      - 8.86
-     - 34.3
-     - 162.4
-     - 159.6
+     - 35.2
+     - 161.6
+     - 158.8
      - 0.233
    * - fs
      - 85
@@ -397,9 +397,9 @@ ngspice drops the temperature coefficients of the kit's res_xhigh_po model, so e
      - 0.3224
      - 9.54
      - 10.45
-     - 40.8
-     - 159.2
-     - 159.2
+     - 41.8
+     - 158.2
+     - 158.2
      - 0.303
 
 The switch sum is taken with the switch's source at 0.35 V, above the highest LSB times the string's upper half, with the gate at 1.8 V.
@@ -669,4 +669,4 @@ Pairs of like devices in the kit's tt_mm section at 27 C, 40 pairs with seed 11.
      - 3.63 % of R
      - -
 
-sigma over mean of I_BIAS comes to 1.60 % (0.87 % from the core pair of 32 um2 and 256 um2, 1.15 % from each mirror of 120 um2, and the resistor's share), against the 2 % that the mirror is sized for. This is a hand sum of the fitted coefficients; the mismatch run of the drawn reference gives 1.89 % (Overlap: the hand model against the block).
+sigma over mean of I_BIAS comes to 1.60 % (0.87 % from the core pair of 32 um2 and 256 um2, 1.15 % from each mirror of 120 um2, and the resistor's share), against the 2 % that the mirror is sized for. This is a hand sum of the fitted coefficients; the mismatch run of the drawn reference gives 1.93 % (Overlap: the hand model against the block).

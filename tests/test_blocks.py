@@ -128,3 +128,27 @@ def test_built_reference_extracts_with_its_ports(built_library, tmp_path):
     run_magic(EXTRACT.format(name=REFERENCE.name), folder)
     extracted = (folder / f"{REFERENCE.name}.extracted.spice").read_text()
     assert subckt_ports(extracted, REFERENCE.name) == PORTS
+
+
+# the on-state nodeset in a block
+FLAT = ".subckt camref vdd vss\nX1 {nets} foo\n.ends\n"
+
+
+def test_nodeset_follows_a_flat_block():
+    nets = " ".join(f"xreference_{node}" for node in REFERENCE.nodeset_nodes)
+    line = REFERENCE.checked_nodeset(FLAT.format(nets=nets), "xdut.xreference", within="camref")
+    assert "v(xdut.xreference_ng)=" in line and "v(xdut.xreference_rs)=" in line
+    assert line.count("v(") == len(REFERENCE.nodeset_nodes)
+
+
+def test_nodeset_refuses_a_flat_block_without_a_node():
+    nets = " ".join(f"xreference_{node}" for node in REFERENCE.nodeset_nodes if node != "pg")
+    with pytest.raises(KitError, match="no node xreference_pg"):
+        REFERENCE.checked_nodeset(FLAT.format(nets=nets), "xdut.xreference", within="camref")
+
+
+def test_nodeset_keeps_subcircuit_names_in_the_schematic():
+    line = REFERENCE.checked_nodeset(REFERENCE.netlist(), "xdut.xreference", within="camref")
+    assert "v(xdut.xreference.ng)=" in line
+    with pytest.raises(KitError, match="no subcircuit current_reference"):
+        REFERENCE.checked_nodeset(".subckt camref a\n.ends\n", "xdut.xreference")

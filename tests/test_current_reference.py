@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -163,8 +164,8 @@ def test_netlist_repeats_instances():
     core = next(part.cell for part in REFERENCE.parts if part.name == "core")
     units = [line for line in subcircuit_lines(text, core.name) if line.startswith("XMB")]
     assert len(units) == REFERENCE.ratio * REFERENCE.core.fingers
-    pfets = [line for line in text.splitlines() if "pfet_01v8" in line]
-    assert all(float(line.split("l=")[1]) >= 0.5 for line in pfets)
+    pfets = [line for line in text.splitlines() if line.startswith("X") and "pfet_01v8" in line]
+    assert pfets and all(float(line.split("l=")[1]) >= 0.5 for line in pfets)
     startup = next(part.cell for part in REFERENCE.parts if part.name == "startup")
     assert not [line for line in subcircuit_lines(text, startup.name) if "pfet_01v8" in line]
 
@@ -189,25 +190,22 @@ def test_startup_connection_comes_from_its_table():
 
 
 def test_nodeset_refuses_a_netlist_without_its_nodes():
-    text = REFERENCE.netlist().replace(" ng ", " ng_renamed ")
+    text = re.sub(r"\bng\b", "ng_renamed", REFERENCE.netlist())
     with pytest.raises(characterise.BenchError, match="no node ng"):
         characterise.checked_nodeset(REFERENCE, text, "xreference", 27)
     assert "v(xreference.ng)" in characterise.checked_nodeset(REFERENCE, REFERENCE.netlist(),
                                                               "xreference", 27)
 
 
-ZERO_STATE = {"ng": 0.0, "pg": 1.8, "rs": 0.0, "m3_x": 1.8, "m4_x": 1.8, "ma_x": 1.8, "mb_x": 1.8}
-
-
-def test_zero_state_fails(tmp_path, monkeypatch):
-    # a nodeset at the zero state with the start-up kick taken away: the core stays off
-    reference = CurrentReference.from_sizes()
-    monkeypatch.setattr(CurrentReference, "nodeset", staticmethod(
-        lambda path, temperature=27: ".nodeset " + " ".join(
-            f"v({path}.{node})={value}" for node, value in ZERO_STATE.items())))
-    netlist = reference.netlist().replace("Xstartup vdd vss pg ng", "Xstartup vdd vss kick_open ng")
+def test_dead_core_fails(tmp_path):
+    # the top row's sources cut off the supply: no current flows, and the bench must not
+    # print the leakage left as a current
+    text = REFERENCE.netlist()
+    line = next(line for line in text.splitlines() if line.startswith("Xtop "))
+    netlist = text.replace(line, line.replace(" pg vdd ", " pg cut ", 1))
+    assert netlist != text
     with pytest.raises(characterise.BenchError, match="zero state"):
-        characterise.point_run(reference, "tt", 27, tmp_path, netlist=netlist)
+        characterise.point_run(REFERENCE, "tt", 27, tmp_path, netlist=netlist)
 
 
 # the committed document against a fresh run

@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from camref import cells
+from camref.build import blocks
 
 
 FINGERS = Path(__file__).resolve().parent.parent / "camref" / "fingers.py"
@@ -95,11 +96,11 @@ def middle(found):
 
 
 # built primitives
-def test_every_built_primitive_passes(built):
+def test_every_built_cell_passes(built):
     layouts = sorted((built / "gds").glob("*.gds"))
-    assert len(layouts) == len(cells.CELLS)
+    assert len(layouts) == len(cells.CELLS) + len(blocks())
     output = passes(*layouts, netlists=built / "netlist")
-    for cell in cells.CELLS:
+    for cell in [*cells.CELLS, *blocks()]:
         assert f"{cell.name}: pass, " in output
     assert "res_array_b1_u34_l13p81: pass, no nfet or pfet" in output
 
@@ -191,3 +192,20 @@ def test_missing_klayout_module_fails(built):
     code, output = fingers(built / "gds" / "unit_nfet_w1_l4_f1.gds", netlists=built / "netlist",
                            python=[python_exe(), "-S"])
     assert code == 2 and "klayout Python module is missing" in output
+
+
+# a block's netlist places the primitives' subcircuits
+def test_block_counts_the_fingers_of_its_subcircuits(built, tmp_path):
+    reference = next(block for block in blocks() if block.name == "current_reference")
+    text = (built / "netlist" / f"{reference.name}.spice").read_text()
+    passes(built / "gds" / f"{reference.name}.gds", netlists=built / "netlist")
+    # one placed cell left out: its fingers are drawn but no longer in the schematic
+    line = next(line for line in text.splitlines() if line.startswith("Xstartup "))
+    (tmp_path / f"{reference.name}.spice").write_text(text.replace(line + "\n", ""))
+    fails(built / "gds" / f"{reference.name}.gds", netlists=tmp_path, says="drawn nfet gates")
+
+
+def test_subcircuit_that_places_itself_fails(built, tmp_path):
+    text = (built / "netlist" / f"{MIRROR}.spice").read_text()
+    (tmp_path / f"{MIRROR}.spice").write_text(text.replace(".ends", f"Xloop in out_b s b vss {MIRROR}\n.ends"))
+    fails(built / "gds" / f"{MIRROR}.gds", netlists=tmp_path, says="places itself")

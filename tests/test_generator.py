@@ -73,7 +73,7 @@ def test_no_multiplier_and_long_logic_pfets():
     text = BLOCK.netlist()
     assert " m=" not in text and "mult=" not in text
     for line in text.splitlines():
-        if "pfet_01v8" in line:
+        if line.startswith("X") and "pfet_01v8" in line:
             assert float(line.split("l=")[1].split()[0]) >= 0.5
 
 

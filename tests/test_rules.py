@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from camref import cells
-from camref.build import write_layout
+from camref.build import blocks, write_layout
 from camref.cells import GuardedTransistor, ResistorArray, UnitTransistor
 
 RULES = Path(__file__).resolve().parent.parent / "camref" / "rules.py"
@@ -133,9 +133,9 @@ def guarded_pair(path, order):
 
 
 # built primitives
-def test_every_built_primitive_passes(built):
+def test_every_built_cell_passes(built):
     layouts = sorted(built.glob("*.gds"))
-    assert len(layouts) == len(cells.CELLS)
+    assert len(layouts) == len(cells.CELLS) + len(blocks())
     output = passes(*layouts)
     for cell in cells.CELLS:
         line = next(line for line in output.splitlines() if line.startswith(f"{cell.name}: "))
@@ -143,6 +143,8 @@ def test_every_built_primitive_passes(built):
         # only an array of poly resistors may hold no transistor
         assert (" in 1 " in line) != ("no nfet or pfet" in line)
         assert ("no nfet or pfet" in line) == (isinstance(cell, ResistorArray) and cell.switch is None)
+    for block in blocks():
+        assert f"{block.name}: pass, " in output
 
 
 def test_unit_transistor_carries_a_closed_ring():

@@ -123,7 +123,7 @@ def test_every_port_takes_a_via_stack(cell):
     layout = cell.layout()
     for label in layout.labels:
         assert label.layer == "metal1"
-        x, y = access_point(layout, label.name)
+        (x, y), _ = access_point(layout, label.name)
         assert any(rect.x0 <= x <= rect.x1 and rect.y0 <= y <= rect.y1 for rect in layout.on("metal1"))
 
 

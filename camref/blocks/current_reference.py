@@ -7,7 +7,7 @@ from ..cells import CentroidPair, GateArray, ResistorArray, StartupCell
 from ..geometry import Layout
 from ..kit import KitError, check_kit
 from ..layout.route import Router
-from ..netlist import render, subckt_ports
+from ..netlist import render, subckt_nets, subckt_ports
 from ..sizing import CAPACITOR, CASCODE, KICK, SENSE, Group
 from .parts import Part, nets_of, subcircuits
 
@@ -79,15 +79,45 @@ class CurrentReference:
                    reference["core"], reference["mirror"], kit=kit)
 
     @property
+    def ports(self):
+        return list(PORTS)
+
+    @property
     def nodeset_nodes(self):
         return list(ON_STATE) + ["rs"]
 
+    def checked_nodeset(self, netlist, path, temperature=27, within=None):
+        """The on-state .nodeset for the reference at `path` in `netlist`, refused where the
+        netlist lacks one of its nodes.
+
+        Where the netlist holds the reference as a subcircuit the nodes are named inside it.
+        An extracted block (subcircuit `within`) is flat, and there node ng of the instance
+        xreference is the block's net xreference_ng. A .nodeset on a missing node is dropped
+        without a word, which can leave the core in its zero state.
+        """
+        if f".subckt {self.name} " in netlist:
+            nets = subckt_nets(netlist, self.name)
+            names = {node: node for node in self.nodeset_nodes}
+        elif within is not None:
+            path, _, instance = path.rpartition(".")
+            nets = subckt_nets(netlist, within)
+            names = {node: f"{instance}_{node}" for node in self.nodeset_nodes}
+        else:
+            raise KitError(f"the netlist has no subcircuit {self.name}")
+        missing = [name for name in names.values() if name not in nets]
+        if missing:
+            raise KitError(f"the netlist has no node {', '.join(missing)} for the reference's "
+                           f"on-state .nodeset")
+        return self.nodeset(path, temperature, names)
+
     @staticmethod
-    def nodeset(path, temperature=27):
-        """A .nodeset line for the on state of the reference instance at `path`."""
+    def nodeset(path, temperature=27, names=None):
+        """A .nodeset line for the on state of the reference instance at `path`; `names` maps
+        a node to its name in a flat netlist."""
         values = {node: base + slope * (temperature - 27) for node, (base, slope) in ON_STATE.items()}
         values["rs"] = SOURCE_AT_27 * (temperature + 273.15) / 300.15
-        return ".nodeset " + " ".join(f"v({path}.{node})={value:.4f}"
+        names = names or {}
+        return ".nodeset " + " ".join(f"v({path}.{names.get(node, node)})={value:.4f}"
                                       for node, value in values.items())
 
     @property

@@ -189,11 +189,47 @@ class Block:
     def ports(self):
         return ["vdd", "vss", "gen_vss", "vref", "iout"] + self.generator.code_ports
 
+    @property
+    def parts(self):
+        """The reference with output A on vref and B on iout, and the generator."""
+        return [Part("reference", self.reference,
+                     {"vdd": "vdd", "vss": "vss", "ibias": "vref", "iout": "iout"}),
+                Part("generator", self.generator, {port: port for port in self.generator.ports})]
+
+    def layout(self):
+        layout = Layout(self.name)
+        parts = {part.name: part for part in self.parts}
+        drawn = {name: part.cell.layout() for name, part in parts.items()}
+
+        # the reference left of the generator, bottoms aligned
+        placed = {"reference": layout.place_corner(drawn["reference"], "reference", 0, 0)}
+        placed["generator"] = layout.place_corner(drawn["generator"], "generator",
+                                                  placed["reference"].bbox.x1 + GAP, 0)
+
+        # the supplies and outputs on the left, the code on top above the generator's own
+        router = Router(layout)
+        for net, pins in nets_of(parts.values()).items():
+            for name, port in pins:
+                router.pin(net, placed[name], port)
+        box = layout.bbox()
+        pads = {}
+        for index, port in enumerate(["vdd", "vss", "gen_vss", "vref", "iout"]):
+            pads[port] = router.terminal(port, box.x0 - PORT_MARGIN,
+                                         box.y1 - (index + 1) * 4 * PORT_PITCH)
+        for port in self.generator.code_ports:
+            inner = placed["generator"].pin(port).rect
+            x = int(inner.center[0]) - int(inner.center[0]) % 5
+            pads[port] = router.terminal(port, x, box.y1 + PORT_MARGIN)
+        router.route(["vref", "iout", "gen_vss"])
+        for port in self.ports:
+            layout.label(port, "metal3", pads[port])
+        return layout
+
     def netlist(self):
         generator = self.generator
-        text = render("camref.spice.j2", reference=self.reference.netlist().rstrip(),
-                      generator=generator.netlist().rstrip(), bits=generator.bits,
-                      diodes=generator.diodes, medium_bits=generator.medium_bits)
+        parts = self.parts
+        text = render("camref.spice.j2", subcircuits=subcircuits(parts), parts=parts,
+                      bits=generator.bits, diodes=generator.diodes, medium_bits=generator.medium_bits)
         if subckt_ports(text, "camref") != self.ports:
             raise KitError("camref template ports differ from the block's own list")
         return text

@@ -32,7 +32,11 @@ def subcircuits(parts):
     """Each placed cell's own subcircuit, once, in the order of first use."""
     seen = {}
     for part in parts:
-        if part.cell.name not in seen:
+        if part.cell.name in seen:
+            continue
+        if hasattr(part.cell, "netlist"):
+            seen[part.cell.name] = part.cell.netlist().rstrip()
+        else:
             seen[part.cell.name] = render(cells.template(part.cell),
                                           **part.cell.netlist_context()).rstrip()
     return list(seen.values())
