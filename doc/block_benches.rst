@@ -41,19 +41,19 @@ The calibration bench runs the code search for all 71 targets at each corner poi
      - -20
      - 60.0
      - 15.00 to 15.01
-     - 0.889
+     - 0.890
      - 7.24 to 8.00
    * - tt
      - 27
      - 79.4
      - 19.85 to 19.85
-     - 1.321
+     - 1.320
      - 8.21 to 9.01
    * - tt
      - 85
      - 109.4
      - 27.34 to 27.35
-     - 1.407
+     - 1.408
      - 9.61 to 10.40
    * - ss
      - -20
@@ -65,7 +65,7 @@ The calibration bench runs the code search for all 71 targets at each corner poi
      - 27
      - 79.4
      - 19.83 to 19.84
-     - 1.415
+     - 1.416
      - 8.39 to 8.84
    * - ss
      - 85
@@ -95,7 +95,7 @@ The calibration bench runs the code search for all 71 targets at each corner poi
      - -20
      - 60.0
      - 14.99 to 15.00
-     - 0.926
+     - 0.927
      - 7.20 to 8.43
    * - sf
      - 27
@@ -107,7 +107,7 @@ The calibration bench runs the code search for all 71 targets at each corner poi
      - 85
      - 109.5
      - 27.34 to 27.35
-     - 1.622
+     - 1.623
      - 9.67 to 10.70
    * - fs
      - -20
@@ -125,7 +125,7 @@ The calibration bench runs the code search for all 71 targets at each corner poi
      - 85
      - 109.4
      - 27.35 to 27.36
-     - 1.271
+     - 1.270
      - 9.54 to 10.45
 
 Over the 15 points the supply current reaches 109.5 nA against 150 nA, I_BIAS stays within 14.99 to 27.37 nA against 10 to 40 nA, the worst target ends 1.62 mV off against 3 mV, and the medium steps lie between 7.20 and 10.70 mV against 6 to 14 mV.
@@ -145,15 +145,15 @@ vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with 
    * - tt
      - -20
      - 29.6
-     - 40.2
+     - 40.3
    * - tt
      - 27
      - 26.1
      - 38.1
    * - tt
      - 85
-     - 20.5
-     - 29.9
+     - 20.4
+     - 30.2
    * - ss
      - -20
      - 30.0
@@ -165,7 +165,7 @@ vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with 
    * - ss
      - 85
      - 21.7
-     - 29.7
+     - 30.4
    * - ff
      - -20
      - 29.4
@@ -201,7 +201,7 @@ vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with 
    * - fs
      - 85
      - 20.9
-     - 30.8
+     - 30.9
 
 The slowest start-up settles 43.1 us after the ramp against the 2 ms allowed.
 
@@ -221,21 +221,21 @@ The mc bench runs one copy of the block a sample, 40 samples with seeds 1 to 40,
      - Mean difference (standard errors)
      - Ratio of sigma / mean
    * - A (I_BIAS)
-     - 19.72
-     - 1.91
-     - 19.74
-     - 1.87
-     - -0.28
-     - 1.02
-   * - B (iout)
-     - 19.72
-     - 2.10
-     - 19.76
-     - 1.85
-     - -0.50
+     - 19.99
+     - 2.06
+     - 19.68
+     - 1.81
+     - +3.54
      - 1.14
+   * - B (iout)
+     - 19.93
+     - 1.94
+     - 19.66
+     - 1.97
+     - +3.03
+     - 0.98
 
-The two ways of drawing mismatch agree: the means differ by at most 0.5 standard errors and the ratio of the spreads lies between 1.02 and 1.14, where 40 samples estimate a sigma to about 11%. The block's outputs carry the tc put back at 27 C, which shortens the strips by 0.5% and raises the current by about as much.
+The two ways of drawing mismatch do not agree: the means differ by at most 3.5 standard errors and the ratio of the spreads lies between 0.98 and 1.14, where 40 samples estimate a sigma to about 11%. The block's outputs carry the tc put back at 27 C, which shortens the strips by 0.5% and raises the current by about as much.
 
 Stretch rows
 ------------
@@ -252,11 +252,11 @@ Line sensitivity is the change of vref from 1.6 to 2.0 V, with the set code bits
    * - tt
      - 22.3
      - 71.0
-     - 807.8
+     - 807.7
    * - ss
      - 22.1
      - 71.2
-     - 780.4
+     - 780.3
    * - ff
      - 22.4
      - 70.7
