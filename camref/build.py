@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import cells
 from .blocks.current_reference import CurrentReference
-from .blocks.generator import Block
+from .blocks.generator import Block, Generator
 from .layout.magic import MagicError, run_magic
 from .layout.tcl import cell_tcl, magic_box
 from .netlist import render
@@ -17,7 +17,7 @@ from .netlist import render
 
 def blocks():
     """The laid-out blocks, each after the cells that it places."""
-    return [CurrentReference.from_sizes()]
+    return [CurrentReference.from_sizes(), Generator.from_sizes()]
 
 
 def write_netlist(cell, out):

@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from camref import cells
+from camref.build import blocks
 
 
 FINGERS = Path(__file__).resolve().parent.parent / "camref" / "fingers.py"
@@ -97,9 +98,10 @@ def middle(found):
 # built primitives
 def test_every_built_primitive_passes(built):
     layouts = sorted((built / "gds").glob("*.gds"))
-    assert len(layouts) == len(cells.CELLS)
+    laid_out = blocks()
+    assert len(layouts) == len(cells.CELLS) + len(laid_out)
     output = passes(*layouts, netlists=built / "netlist")
-    for cell in cells.CELLS:
+    for cell in list(cells.CELLS) + laid_out:
         assert f"{cell.name}: pass, " in output
     assert "res_array_b1_u34_l13p81: pass, no nfet or pfet" in output
 

@@ -4,6 +4,7 @@ from camref import cells
 from camref.geometry import Layout, Rect
 from camref.layout import route
 from camref.layout.route import RouteError, Router, access_point
+from test_merge import problems
 
 UNIT = "ring_ptap_nfet_w1_l4_f1"
 MIRROR = "mirror_pfet_w3p75_l8_abba"
@@ -177,3 +178,37 @@ def test_walled_in_pin_fails():
     router.terminal("net", -8000, 0)
     with pytest.raises(RouteError, match="no strap for net net"):
         router.route()
+
+
+# one net's metal merged
+
+def test_close_pads_of_one_net_leave_no_notch():
+    block = Layout("block")
+    block.paint("metal1", Rect(-2000, -2000, -1800, -1800))
+    router = Router(block)
+    # two metal3 terminals 600 nm apart: their 490 nm pads stand 110 nm apart over the run
+    router.terminal("net", 0, 0)
+    router.terminal("net", 600, 0)
+    router.route()
+    pads = [route._square(x, y, route.PADS["metal3"]) for x, y in ((0, 0), (600, 0))]
+    run = Rect(-route.WIRE // 2, -route.WIRE // 2, 600 + route.WIRE // 2, route.WIRE // 2)
+    assert problems(pads + [run], route.SPACING["metal3"]) == ["notch"]
+    metal3 = [rect for layer, rect in block.shapes if layer == "metal3"]
+    assert not problems(metal3, route.SPACING["metal3"])
+
+
+@pytest.mark.parametrize("apart, kept", [(route.CUT_SPACING["via2"] - 5, 1),
+                                         (route.CUT_SPACING["via2"], 2), (-100, 1)])
+def test_cuts_of_one_net_keep_their_spacing(apart, kept):
+    side = route.VIA2
+    cuts = [Rect(0, 0, side, side), Rect(side + apart, 0, 2 * side + apart, side)]
+    assert route._spread(cuts, route.CUT_SPACING["via2"]) == cuts[:kept]
+
+
+def test_two_nets_too_close_are_refused():
+    drawn = {"a": {"metal3": [Rect(0, 0, 1000, 300)]},
+             "b": {"metal3": [Rect(0, 595, 1000, 895)]}}
+    with pytest.raises(RouteError, match="nets a and b come within 300 nm"):
+        route._check_apart("block", drawn)
+    drawn["b"]["metal3"] = [Rect(0, 600, 1000, 900)]
+    route._check_apart("block", drawn)

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from camref import cells
-from camref.build import write_layout
+from camref.build import blocks, write_layout
 from camref.cells import GuardedTransistor, ResistorArray, UnitTransistor
 
 RULES = Path(__file__).resolve().parent.parent / "camref" / "rules.py"
@@ -135,8 +135,11 @@ def guarded_pair(path, order):
 # built primitives
 def test_every_built_primitive_passes(built):
     layouts = sorted(built.glob("*.gds"))
-    assert len(layouts) == len(cells.CELLS)
+    laid_out = blocks()
+    assert len(layouts) == len(cells.CELLS) + len(laid_out)
     output = passes(*layouts)
+    for block in laid_out:
+        assert f"{block.name}: pass, " in output
     for cell in cells.CELLS:
         line = next(line for line in output.splitlines() if line.startswith(f"{cell.name}: "))
         assert line.startswith(f"{cell.name}: pass, ")

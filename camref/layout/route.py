@@ -4,6 +4,7 @@ import heapq
 from collections import defaultdict
 
 from ..geometry import Instance, Rect
+from .merge import merged
 
 # via stack from a child's pin up to metal3 (nm); Magic draws each cut inside its contact.
 # The metal3 pad of a stack is as large as met3's least area, because a strap may leave it
@@ -31,10 +32,14 @@ REACH = PADS["metal3"] // 2 + VIA_PAD // 2
 GAP = 320
 SEPARATION = REACH + GAP
 VIA_COST = 3000
+# the rules that a net's merged metal keeps: spacing, least width and least hole area (nm2)
+MERGED = ("metal1", "metal2", "metal3")
 SPACING = {"metal1": 140, "metal2": 140, "metal3": 300}
 WIDTH = {"metal1": 140, "metal2": 140, "metal3": 300}
+HOLE = {"metal1": 140000, "metal2": 140000, "metal3": 200000}
+# least gap between two cuts' areas as Magic draws them (a cut and its enclosure)
+CUT_SPACING = {"via1": 60, "via2": 120}
 ATTEMPTS = 12
-FILL_ROUNDS = 6
 # metal3 runs across and metal2 up and down, where either has the choice
 WRONG_WAY = 2.0
 
@@ -155,17 +160,6 @@ def access_point(cell, port, avoid=None):
     raise RouteError(f"{name}: no place on port {port} for a via stack to metal3")
 
 
-def draw_stack(layout, layer, x, y):
-    """Pads and cuts from `layer` up to metal3 at (x, y); returns the metal3 pad."""
-    for pad_layer in STACK[layer]:
-        layout.paint(pad_layer, _square(x, y, PADS[pad_layer]))
-    if layer == "metal1":
-        layout.paint("via1", _square(x, y, VIA1))
-    if layer in ("metal1", "metal2"):
-        layout.paint("via2", _square(x, y, VIA2))
-    return _square(x, y, PADS["metal3"])
-
-
 class Router:
     """Straps the nets of a block on a grid of metal2 and metal3 over and between its cells.
 
@@ -244,23 +238,45 @@ class Router:
                              f"{y / 1000:.3f}) um in {ATTEMPTS} orders of the nets")
         trees, edges = found
 
-        # draw: stacks, wires along grid lines, vias where the layer changes
+        # Each net's metal is drawn whole on each layer, merged so that no gap or notch under the
+        # spacing rule is left between its pieces, and then the cuts, clear of each other.
         pads = {}
+        cuts = []
+        drawn = {}
         for net in trees:
-            start = len(layout.shapes)
-            pads[net] = [draw_stack(layout, layer, x, y) for x, y, layer in self.terminals[net]]
+            metal = {layer: [] for layer in MERGED}
+            own_cuts = {"via1": [], "via2": []}
+            pads[net] = []
+            for x, y, layer in self.terminals[net]:
+                for pad_layer in STACK[layer]:
+                    metal[pad_layer].append(_square(x, y, PADS[pad_layer]))
+                if layer == "metal1":
+                    own_cuts["via1"].append(_square(x, y, VIA1))
+                if layer in ("metal1", "metal2"):
+                    own_cuts["via2"].append(_square(x, y, VIA2))
+                pads[net].append(_square(x, y, PADS["metal3"]))
             for (i, j, level), (i1, j1, level1) in edges[net]:
                 x, y, x1, y1 = xs[i], ys[j], xs[i1], ys[j1]
                 if level == level1:
-                    layout.paint(LAYERS[level], Rect(min(x, x1) - WIRE // 2, min(y, y1) - WIRE // 2,
+                    metal[LAYERS[level]].append(Rect(min(x, x1) - WIRE // 2, min(y, y1) - WIRE // 2,
                                                      max(x, x1) + WIRE // 2, max(y, y1) + WIRE // 2))
                 else:
-                    layout.paint("metal2", _square(x, y, VIA_PAD))
-                    layout.paint("metal3", _square(x, y, VIA_PAD))
-                    layout.paint("via2", _square(x, y, VIA2))
-            self._fill(layout, start)
+                    metal["metal2"].append(_square(x, y, VIA_PAD))
+                    metal["metal3"].append(_square(x, y, VIA_PAD))
+                    own_cuts["via2"].append(_square(x, y, VIA2))
+            drawn[net] = {}
+            for layer, rects in metal.items():
+                if rects:
+                    drawn[net][layer] = merged(rects, SPACING[layer], WIDTH[layer], HOLE[layer])
+                    for rect in drawn[net][layer]:
+                        layout.paint(layer, rect)
+            for cut, rects in own_cuts.items():
+                cuts += [(cut, rect) for rect in _spread(rects, CUT_SPACING[cut])]
+        _check_apart(layout.name, drawn)
 
         # Magic replaces a contact by whatever is painted over it later, so cuts go last
+        for cut, rect in cuts:
+            layout.paint(cut, rect)
         layout.shapes[:] = ([shape for shape in layout.shapes if shape[0] not in ("via1", "via2")]
                             + [shape for shape in layout.shapes if shape[0] in ("via1", "via2")])
         return pads
@@ -297,34 +313,6 @@ class Router:
                 tree.update(path)
             trees[net] = tree
         return None, (trees, edges)
-
-    @staticmethod
-    def _fill(layout, start):
-        """Close every gap under the spacing rule between one net's shapes painted from `start`.
-
-        Two pieces of one net that stand closer than the rule allows are a spacing error all
-        the same, so the gap between them is painted over.
-        """
-        for layer in LAYERS + ("metal1",):
-            spacing = SPACING[layer]
-            # a bridge may itself stand too close to another piece, so go on until none does
-            for _ in range(FILL_ROUNDS):
-                rects = [rect for kind, rect in layout.shapes[start:] if kind == layer]
-                bridges = []
-                for index, first in enumerate(rects):
-                    for second in rects[index + 1:]:
-                        if _overlaps(first, second) or not _overlaps(first.grown(spacing), second):
-                            continue
-                        bridge = _bridge(first, second, WIDTH[layer])
-                        if bridge is not None and not _covered(bridge, rects + bridges):
-                            bridges.append(bridge)
-                if not bridges:
-                    break
-                for bridge in bridges:
-                    layout.paint(layer, bridge)
-            else:
-                raise RouteError(f"{layout.name}: gaps on {layer} still open after "
-                                 f"{FILL_ROUNDS} rounds of bridges")
 
     @staticmethod
     def _blocked(shapes, xs, ys, pad, clearance):
@@ -408,52 +396,45 @@ class Router:
         return None
 
 
-def _bridge(first, second, width):
-    """The rectangle that closes the gap between two pieces, at least `width` across, or None
-    where they touch."""
-    x0, x1 = max(first.x0, second.x0), min(first.x1, second.x1)
-    y0, y1 = max(first.y0, second.y0), min(first.y1, second.y1)
-    if x0 >= x1 and y0 >= y1:
-        # corner to corner: the box between the two corners
-        x0, x1, y0, y1 = x1, x0, y1, y0
-    elif x0 >= x1:
-        x0, x1 = x1, x0
-        if y1 - y0 < width:
-            middle = (y0 + y1) // 2
-            y0, y1 = middle - width // 2, middle - width // 2 + width
-    else:
-        y0, y1 = y1, y0
-        if x1 - x0 < width:
-            middle = (x0 + x1) // 2
-            x0, x1 = middle - width // 2, middle - width // 2 + width
-    if x0 < x1 and y0 < y1:
-        return Rect(x0 - x0 % 5, y0 - y0 % 5, x1 + (-x1) % 5, y1 + (-y1) % 5)
-    return None
+def _gap(first, second):
+    """The x and y gaps between two rectangles, 0 where they overlap on that axis."""
+    return (max(first.x0 - second.x1, second.x0 - first.x1, 0),
+            max(first.y0 - second.y1, second.y0 - first.y1, 0))
 
 
-def _covered(rect, cover):
-    """Whether the rectangles of `cover` leave no part of `rect` bare."""
-    bare = [rect]
-    for piece in cover:
-        left = []
-        for part in bare:
-            if not _overlaps(part, piece):
-                left.append(part)
-                continue
-            # the parts of `part` outside `piece`: below, above, left and right of it
-            if part.y0 < piece.y0:
-                left.append(Rect(part.x0, part.y0, part.x1, piece.y0))
-            if piece.y1 < part.y1:
-                left.append(Rect(part.x0, piece.y1, part.x1, part.y1))
-            y0, y1 = max(part.y0, piece.y0), min(part.y1, piece.y1)
-            if part.x0 < piece.x0:
-                left.append(Rect(part.x0, y0, piece.x0, y1))
-            if piece.x1 < part.x1:
-                left.append(Rect(piece.x1, y0, part.x1, y1))
-        bare = left
-        if not bare:
-            return True
-    return False
+def _spread(cuts, spacing):
+    """The cuts less any that comes within `spacing` of one kept before it (overlaps included).
+
+    Both stand in one net's merged metal on either side, since the pads round two cuts so close
+    merge, so a cut left out loses no connection.
+    """
+    kept = []
+    for cut in cuts:
+        if all(max(_gap(cut, other)) >= spacing for other in kept):
+            kept.append(cut)
+    return kept
+
+
+def _check_apart(name, drawn, size=2000):
+    """Refuse two nets whose merged metal comes closer than the spacing rule on a layer."""
+    for layer in MERGED:
+        bins = {}
+        for net, layers in drawn.items():
+            for rect in layers.get(layer, ()):
+                grown = rect.grown(SPACING[layer])
+                for bx in range(grown.x0 // size, grown.x1 // size + 1):
+                    for by in range(grown.y0 // size, grown.y1 // size + 1):
+                        bins.setdefault((bx, by), []).append((net, rect))
+        for members in bins.values():
+            for index, (net, rect) in enumerate(members):
+                for other, other_rect in members[index + 1:]:
+                    if other == net:
+                        continue
+                    dx, dy = _gap(rect, other_rect)
+                    if dx * dx + dy * dy < SPACING[layer] ** 2:
+                        raise RouteError(f"{name}: nets {net} and {other} come within "
+                                         f"{SPACING[layer]} nm on {layer} near "
+                                         f"({rect.x0 / 1000:.3f}, {rect.y0 / 1000:.3f}) um")
 
 
 def _first(values, least):

@@ -106,8 +106,15 @@ temperatures, and checks that the kick sinks over 1 uA at the end of a 10 us ram
 `camref` is the current reference (`camref/blocks/current_reference.py`) with its output A on the
 generator (`camref/blocks/generator.py`) and its output B on `iout`. The generator is built from
 the primitives' own subcircuits: the fine string on gen_vss, the coarse stack above it and the
-medium bank on top, with an inverter for the complement of every code bit. The block has a
-schematic only so far.
+medium bank on top, with an inverter for the complement of every code bit. The reference and the
+generator are each laid out from the same list of placed primitives that writes their netlists,
+and signed off as cells of their own (drc, lvs with their port order, and pex); the block itself
+has a schematic only so far. The straps between the placed cells (`camref/layout/route.py`) run on
+a grid of metal2 and metal3 from a via stack on every pin, and each net's metal is drawn merged
+on each layer (`camref/layout/merge.py`): a gap or notch narrower than the layer's spacing between
+pieces of one net is painted over, two corners of the net closer than the spacing get a bridge,
+and holes under the least hole area are filled, so that the straps keep the spacing rules by
+construction.
 
 | pin | function |
 |---|---|
