@@ -112,12 +112,16 @@ Blocks are laid out from the catalogue's own cells. A block lists its parts (`ca
 each a catalogue cell with the block's net on every port, and both its netlist and its layout are
 written from that list, so LVS compares the block with the signed-off primitives as subcircuits.
 The floorplan code places each cell apart from the others, and `camref/layout/route.py` straps
-the nets on metal2 and metal3: each pin gets a via stack where it has room, and a grid router
-keeps every net clear of the others and of the cells' own metal2. `make build` builds the
-primitives first and then each block with the built cells on Magic's search path. The current
-reference is laid out and signed off as the cell `current_reference` (154.7 um by 75.7 um, the
-document Current reference). The generator and the block's top cell are not laid out yet, so
-`camref` still has a schematic only.
+the nets on a grid of metal2 and metal3 from a via stack on every pin, keeping every net clear of
+the others and of the cells' own metal2. Each net's metal is drawn merged on each layer
+(`camref/layout/merge.py`): a gap or notch narrower than the layer's spacing between pieces of one
+net is painted over, two corners of the net closer than the spacing get a bridge, and holes under
+the least hole area are filled, so that the straps keep the spacing rules by construction.
+`make build` builds the primitives first and then each block with the built cells on Magic's
+search path. The current reference (`current_reference`, 154.7 um by 75.7 um, the document Current
+reference) and the generator (`generator`) are laid out and signed off as cells of their own (drc,
+lvs with their port order, and pex). The block's top cell is not laid out yet, so `camref` still
+has a schematic only.
 
 | pin | function |
 |---|---|
