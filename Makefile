@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules extract signoff test sizing characterise studies codes crossings block-report hand clean
+.PHONY: all install build rules extract signoff test sizing characterise studies codes crossings extracted-generator block-report hand clean
 
 all: install build signoff
 
@@ -30,7 +30,7 @@ sizing:
 
 # the netlists that Magic extracts from the built layouts, as signoff simulates them
 extract:
-	signoff extract signoff/camref.toml current_reference
+	signoff extract signoff/camref.toml current_reference generator
 
 # the schematic and the netlist extracted from the built layout
 characterise: extract
@@ -41,6 +41,10 @@ studies:
 
 codes:
 	$(PYTHON) -m camref.codes --out build/codes --write
+
+# once, outside CI: the search on the schematic reference joined to the extracted generator
+extracted-generator: extract
+	$(PYTHON) -m camref.extracted_generator --out build/extracted_generator --write
 
 # once, outside CI: about 80 ngspice runs, four at a time
 crossings:
