@@ -17,7 +17,7 @@ from .netlist import render
 
 def blocks():
     """The laid-out blocks, each after the cells that it places."""
-    return [CurrentReference.from_sizes(), Generator.from_sizes()]
+    return [CurrentReference.from_sizes(), Generator.from_sizes(), Block.from_sizes()]
 
 
 def write_netlist(cell, out):
@@ -27,14 +27,6 @@ def write_netlist(cell, out):
         path.write_text(cell.netlist())
     else:
         path.write_text(render(cells.template(cell), **cell.netlist_context()))
-    return path
-
-
-def write_block_netlist(out):
-    """The block's schematic netlist, every subcircuit included."""
-    path = out / "netlist" / "camref.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(Block.from_sizes().netlist())
     return path
 
 
@@ -80,8 +72,6 @@ def main(argv=None):
         chosen = list(cells.CELLS) + laid_out
     for cell in chosen:
         write_netlist(cell, args.out)
-    if not args.names:
-        write_block_netlist(args.out)
 
     # primitives side by side, then each block once the cells below it are built
     primitives = [cell for cell in chosen if cell not in laid_out]

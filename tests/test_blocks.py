@@ -97,10 +97,11 @@ def test_part_refuses_a_missing_or_stray_port():
         Part("x", cell, {"d": "a", "g": "a", "s": "b", "b": "c", "gate": "d"})
 
 
-def test_every_placed_cell_is_in_the_catalogue():
-    names = {cell.name for cell in cells.CELLS}
+def test_every_placed_cell_is_built_before_its_block():
+    built = {cell.name for cell in cells.CELLS}
     for block in blocks():
-        assert {part.cell.name for part in block.parts} <= names
+        assert {part.cell.name for part in block.parts} <= built
+        built.add(block.name)
 
 
 def test_reference_refuses_a_ratio_without_a_core_array():
