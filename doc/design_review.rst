@@ -292,8 +292,22 @@ yet in an issue.
        ``STARTUP_NETS`` in ``camref/blocks/current_reference.py`` and the medium sizes are
        ``camref/sizes.toml``. The medium bank is named ``diode_parallel_5_medium`` for its role,
        where its name used to end in a hash of its sizes.
-     - * ``signoff run signoff/camref.toml``: startup_open and medium_linear are caught on the
-         block's schematic. Their check on the extracted block comes with the block's layout.
+     - * ``signoff run signoff/camref.toml`` with the block laid out (every spec row now runs on
+         the netlist extracted from camref's layout): startup_open is caught by spec:startup
+         (4 ms at every corner point against 2 ms). The medium_linear fault was not caught in
+         that run, because its build failed: the generator's straps found no way for fine[5]
+         with the unit-size medium device in place (see the closing note of the layout issues).
+   * - Second review, S1
+     - signoff pairs schematic ports with layout labels by name, and judges their order only
+       where the cell's entry has a ``ports`` line. Two ports swapped in camref's subcircuit
+       line would then still match all 21 ports.
+     - serious
+     - Every laid-out block (current_reference, generator, camref) has a ``ports`` line in
+       signoff/camref.toml with the order meant, and the fault swapped_ports swaps vref and iout
+       in camref's subcircuit line and port list.
+     - * ``signoff run signoff/camref.toml``: lvs passes current_reference/port_order,
+         generator/port_order and camref/port_order as the configuration's ports.
+       * The fault swapped_ports is listed in signoff/camref.toml; its first run is CI's.
    * - Second review, S3
      - If the overlap fix moves N_F from 8 to 9, shorting the MSB leaves an 8-bit string that
        covers every target, so spec:coverage passes under the fine-short fault.

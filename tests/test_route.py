@@ -212,3 +212,12 @@ def test_two_nets_too_close_are_refused():
         route._check_apart("block", drawn)
     drawn["b"]["metal3"] = [Rect(0, 600, 1000, 900)]
     route._check_apart("block", drawn)
+
+
+def test_run_over_a_narrow_shape_between_far_lines_is_blocked():
+    # two grid points 2 um apart, clear of a 0.14 um strip that stands between them
+    strip = [Rect(950, -500, 1090, 500)]
+    runs = Router._blocked_runs(strip, [0, 2000], [0, 3000], route.WIRE, route.CLEARANCE["metal2"])
+    assert (0, 0, 1, 0) in runs
+    assert (0, 1, 1, 0) not in runs and (0, 0, 0, 1) not in runs
+    assert not Router._blocked(strip, [0, 2000], [0, 3000], route.WIRE, route.CLEARANCE["metal2"])

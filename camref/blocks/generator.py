@@ -15,7 +15,7 @@ from .parts import Part, nets_of, subcircuits
 # floorplan (nm): cells kept this far apart, and the ports on metal3 round them
 GAP = 10000
 PORT_MARGIN = 2500
-PORT_PITCH = 2000
+PORT_PITCH = 3000
 
 
 

@@ -212,6 +212,7 @@ class Router:
         xs, ys = self._lines(box)
         column = {x: i for i, x in enumerate(xs)}
         row = {y: j for j, y in enumerate(ys)}
+        self._column, self._row = column, row
 
         # where metal2 may run and where a via may stand, clear of the cells' own shapes
         blocked = {}
@@ -223,6 +224,10 @@ class Router:
                 ("via3", CLEARANCE["metal3"], VIA_PAD, ("metal3", "via2"))):
             shapes = [rect for kind in kinds for rect in cells[kind]]
             blocked[layer] = self._blocked(shapes, xs, ys, pad, clearance)
+            if layer in LAYERS:
+                # grid lines can stand over a pitch apart, so a run between two free points
+                # may still pass over a narrow shape of a cell
+                blocked[f"{layer} runs"] = self._blocked_runs(shapes, xs, ys, pad, clearance)
 
         # A net that finds no way is moved to the front and every net is strapped again.
         nets = list(order or []) + sorted(net for net in self.terminals if net not in (order or []))
@@ -331,6 +336,31 @@ class Router:
                     found.add((i, j))
         return found
 
+    @staticmethod
+    def _blocked_runs(shapes, xs, ys, pad, clearance):
+        """Runs between neighbouring grid points, (i, j, 1, 0) across or (i, j, 0, 1) up from
+        (i, j), whose wire of width `pad` comes within `clearance` of a shape."""
+        found = set()
+        reach = pad // 2 + clearance
+        for rect in shapes:
+            for i in range(_first(xs, rect.x0 - reach + 1), len(xs)):
+                if xs[i] >= rect.x1 + reach:
+                    break
+                for j in range(max(_first(ys, rect.y0 - reach + 1) - 1, 0), len(ys) - 1):
+                    if ys[j] >= rect.y1 + reach:
+                        break
+                    if ys[j + 1] > rect.y0 - reach:
+                        found.add((i, j, 0, 1))
+            for j in range(_first(ys, rect.y0 - reach + 1), len(ys)):
+                if ys[j] >= rect.y1 + reach:
+                    break
+                for i in range(max(_first(xs, rect.x0 - reach + 1) - 1, 0), len(xs) - 1):
+                    if xs[i] >= rect.x1 + reach:
+                        break
+                    if xs[i + 1] > rect.x0 - reach:
+                        found.add((i, j, 1, 0))
+        return found
+
     def _search(self, net, tree, target, xs, ys, blocked, holders):
         """Cheapest path from the tree to `target` over grid points that `net` may use."""
         def clear(level, x0, y0, x1, y1):
@@ -349,6 +379,8 @@ class Router:
                             return False
             return True
 
+        # runs out of the net's own terminals may pass the pin metal they stand on
+        ends = {(self._column[x], self._row[y], 1) for x, y, _ in self.terminals[net]}
         goal_x, goal_y = xs[target[0]], ys[target[1]]
         frontier = []
         cost = {}
@@ -386,6 +418,10 @@ class Router:
                     if not clear(flevel, xs[fi], ys[fj], xs[fi], ys[fj]):
                         continue
                 if flevel == level and not clear(level, xs[i], ys[j], xs[fi], ys[fj]):
+                    continue
+                run = (min(i, fi), min(j, fj), abs(fi - i), abs(fj - j))
+                if flevel == level and run in blocked[f"{LAYERS[level]} runs"] \
+                        and following != target and node not in ends:
                     continue
                 total = spent + length
                 if total < cost.get(following, float("inf")):

@@ -120,8 +120,9 @@ the least hole area are filled, so that the straps keep the spacing rules by con
 `make build` builds the primitives first and then each block with the built cells on Magic's
 search path. The current reference (`current_reference`, 154.7 um by 75.7 um, the document Current
 reference) and the generator (`generator`) are laid out and signed off as cells of their own (drc,
-lvs with their port order, and pex). The block's top cell is not laid out yet, so `camref` still
-has a schematic only.
+lvs with their port order, and pex). The block `camref` places the two side by side, with output
+A strapped to vref and every port labelled on metal3, and signoff runs every bench of the block
+on the netlist extracted from that layout.
 
 | pin | function |
 |---|---|
