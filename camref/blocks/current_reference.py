@@ -9,7 +9,7 @@ from ..kit import KitError, check_kit
 from ..layout.route import Router
 from ..netlist import render, subckt_nets, subckt_ports
 from ..sizing import CAPACITOR, CASCODE, KICK, SENSE, Group
-from .parts import Part, nets_of, subcircuits
+from .parts import Part, land_pins, subcircuits
 
 PORTS = ["vdd", "vss", "ibias", "iout"]
 
@@ -176,9 +176,7 @@ class CurrentReference:
 
         # straps from every pin, and the ports on metal3 at the left edge
         router = Router(layout)
-        for net, pins in nets_of(parts.values()).items():
-            for name, port in pins:
-                router.pin(net, placed[name], port)
+        land_pins(router, parts.values(), placed)
         box = layout.bbox()
         heights = {"vdd": placed["top"].bbox.center[1], "ibias": placed["cascode"].bbox.y0,
                    "iout": placed["cascode"].bbox.y0 - GAP // 2, "vss": placed["core"].bbox.y0}

@@ -10,7 +10,7 @@ from ..layout.route import Router
 from ..netlist import render, subckt_ports
 from ..sizing import INVERTER_N, INVERTER_P, SHORTEST_LOGIC_PFET, Group
 from .current_reference import CurrentReference
-from .parts import Part, nets_of, subcircuits
+from .parts import Part, land_pins, subcircuits
 
 # floorplan (nm): cells kept this far apart, and the ports on metal3 round them
 GAP = 10000
@@ -154,9 +154,7 @@ class Generator:
 
         # straps from every pin, the supplies and outputs on the left, the code on top
         router = Router(layout)
-        for net, pins in nets_of(parts.values()).items():
-            for name, port in pins:
-                router.pin(net, placed[name], port)
+        land_pins(router, parts.values(), placed)
         box = layout.bbox()
         pads = {}
         for index, port in enumerate(["vref", "vdd", "vss", "gen_vss"]):
@@ -208,9 +206,7 @@ class Block:
 
         # the supplies and outputs on the left, the code on top above the generator's own
         router = Router(layout)
-        for net, pins in nets_of(parts.values()).items():
-            for name, port in pins:
-                router.pin(net, placed[name], port)
+        land_pins(router, parts.values(), placed)
         box = layout.bbox()
         pads = {}
         for index, port in enumerate(["vdd", "vss", "gen_vss", "vref", "iout"]):

@@ -49,3 +49,10 @@ def nets_of(parts):
         for port in part.cell.ports:
             found.setdefault(part.nets[port], []).append((part.name, port))
     return found
+
+
+def land_pins(router, parts, placed):
+    """A via stack on every pin of the placed parts, each on its block net."""
+    for net, pins in nets_of(parts).items():
+        for name, port in pins:
+            router.pin(net, placed[name], port)
