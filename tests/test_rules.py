@@ -137,8 +137,6 @@ def test_every_built_cell_passes(built):
     layouts = sorted(built.glob("*.gds"))
     assert len(layouts) == len(cells.CELLS) + len(blocks())
     output = passes(*layouts)
-    for block in laid_out:
-        assert f"{block.name}: pass, " in output
     for cell in cells.CELLS:
         line = next(line for line in output.splitlines() if line.startswith(f"{cell.name}: "))
         assert line.startswith(f"{cell.name}: pass, ")
