@@ -343,22 +343,18 @@ class Router:
         found = set()
         reach = pad // 2 + clearance
         for rect in shapes:
-            for i in range(_first(xs, rect.x0 - reach + 1), len(xs)):
-                if xs[i] >= rect.x1 + reach:
-                    break
-                for j in range(max(_first(ys, rect.y0 - reach + 1) - 1, 0), len(ys) - 1):
-                    if ys[j] >= rect.y1 + reach:
+            # lines that pass the shape, and the runs along each that reach it
+            for lines, along, low, high, run_low, run_high, up in (
+                    (xs, ys, rect.x0, rect.x1, rect.y0, rect.y1, True),
+                    (ys, xs, rect.y0, rect.y1, rect.x0, rect.x1, False)):
+                for line in range(_first(lines, low - reach + 1), len(lines)):
+                    if lines[line] >= high + reach:
                         break
-                    if ys[j + 1] > rect.y0 - reach:
-                        found.add((i, j, 0, 1))
-            for j in range(_first(ys, rect.y0 - reach + 1), len(ys)):
-                if ys[j] >= rect.y1 + reach:
-                    break
-                for i in range(max(_first(xs, rect.x0 - reach + 1) - 1, 0), len(xs) - 1):
-                    if xs[i] >= rect.x1 + reach:
-                        break
-                    if xs[i + 1] > rect.x0 - reach:
-                        found.add((i, j, 1, 0))
+                    for step in range(max(_first(along, run_low - reach + 1) - 1, 0), len(along) - 1):
+                        if along[step] >= run_high + reach:
+                            break
+                        if along[step + 1] > run_low - reach:
+                            found.add((line, step, 0, 1) if up else (step, line, 1, 0))
         return found
 
     def _search(self, net, tree, target, xs, ys, blocked, holders):
