@@ -17,8 +17,8 @@ from . import ngspice
 from .characterise import BenchError, read_table, settle_time
 from .kit import KitError
 from .resistor_temperature import put_back
-from .search import (HOLD, OPTIONS, SUPPLY, SearchError, add_model_arguments, bits_of, instance,
-                     model_header, netlist_bits, reference_nodeset)
+from .search import (HOLD, OPTIONS, SUPPLY, ZERO_STATE, SearchError, add_model_arguments, bits_of,
+                     block_nodeset, instance, model_header, netlist_bits, reference_nodeset)
 
 # start-up: 10 us ramp, and a run that ends 2 ms after the limit
 RAMP = 10e-6
@@ -26,9 +26,6 @@ RUN = 4e-3
 STEP = 20e-6
 LARGEST_STEP = 20e-6
 BAND = 0.01
-
-# below this, output A is taken for the zero state of the core (leakage only)
-ZERO_STATE = 1e-9
 
 LINE_SUPPLIES = (1.6, 2.0)
 NOISE_BAND = (0.1, 10.0)
@@ -53,12 +50,13 @@ def read_netlist(path):
 
 
 def deck(header, netlist, code, sizes, supply=SUPPLY, temperature=27, ramp=None, title="block",
-         wave=None, extra=()):
+         wave=None, extra=(), nodeset=None):
     """The block at one code, strips tempered at `temperature`.
 
     With `ramp`, vdd and every set code bit rise from 0 V together in a transient, and sit at
     `supply` for an operating point. `wave` gives them any other course instead, as (time,
-    volts) points, and `extra` lines join the deck ahead of the block.
+    volts) points, and `extra` lines join the deck ahead of the block. `nodeset` is the on
+    state's .nodeset (on_state()); by default the reference's nodes by name.
     """
     bits, diodes, levels = sizes
     pins = bits_of(code, bits, diodes, levels)
@@ -79,12 +77,22 @@ def deck(header, netlist, code, sizes, supply=SUPPLY, temperature=27, ramp=None,
     for pin, level in pins.items():
         name, bit = pin.rstrip("0123456789"), pin[len(pin.rstrip("0123456789")):]
         lines.append(source(pin, f"{name}[{bit}]", level))
-    try:
-        nodeset = reference_nodeset(netlist, temperature)
-    except SearchError as error:
-        raise BenchError(str(error)) from None
+    if nodeset is None:
+        try:
+            nodeset = reference_nodeset(netlist, temperature)
+        except SearchError as error:
+            raise BenchError(str(error)) from None
     lines += [*extra, instance(bits, diodes, levels), nodeset, ".end"]
     return "\n".join(lines) + "\n"
+
+
+def on_state(header, netlist, sizes, folder, supply=SUPPLY, temperature=27):
+    """The on state's .nodeset, with any power-up run in folder/power_up (block_nodeset())."""
+    try:
+        return block_nodeset(header, netlist, Path(folder) / "power_up", *sizes, supply,
+                             temperature)
+    except SearchError as error:
+        raise BenchError(str(error)) from None
 
 
 def operating_point(session):
@@ -129,7 +137,8 @@ def transient(header, netlist, sizes, code, folder, temperature, supply=SUPPLY, 
     """
     wave = wave or ((0, 0), (RAMP, supply))
     text = deck(header, netlist, code, sizes, supply=supply, temperature=temperature, wave=wave,
-                title="startup")
+                title="startup",
+                nodeset=on_state(header, netlist, sizes, folder, supply, temperature))
     with ngspice.Session(text, folder) as session:
         final = operating_point(session)["vref"]
         written = Path(folder) / "startup.txt"
@@ -153,7 +162,8 @@ def startup(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
 
 def mc(header, netlist, sizes, codes, folder, temperature, out=sys.stdout, seed=1):
     """I_BIAS and iout of one mismatch sample at the held code."""
-    text = deck(header, netlist, codes[HELD_TARGET], sizes, temperature=temperature, title="mc")
+    text = deck(header, netlist, codes[HELD_TARGET], sizes, temperature=temperature, title="mc",
+                nodeset=on_state(header, netlist, sizes, folder, temperature=temperature))
     with ngspice.Session(text, Path(folder) / "mc", seed=seed) as session:
         point = operating_point(session)
     print(f"vref = {point['vref']:.6f}", file=out)
@@ -167,7 +177,9 @@ def line(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
     values = []
     for supply in LINE_SUPPLIES:
         text = deck(header, netlist, code, sizes, supply=supply, temperature=temperature,
-                    title="line")
+                    title="line", nodeset=on_state(header, netlist, sizes,
+                                                   Path(folder) / f"line_{supply:g}", supply,
+                                                   temperature))
         with ngspice.Session(text, Path(folder) / f"line_{supply:g}") as session:
             values.append(operating_point(session)["vref"])
         print(f"vref at {supply:g} V: {values[-1]:.6f} V", file=out)
@@ -176,7 +188,8 @@ def line(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
 
 def noise(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
     """Output noise of vref integrated over the band, at the held code."""
-    text = deck(header, netlist, codes[HELD_TARGET], sizes, temperature=temperature, title="noise")
+    text = deck(header, netlist, codes[HELD_TARGET], sizes, temperature=temperature, title="noise",
+                nodeset=on_state(header, netlist, sizes, folder, temperature=temperature))
     low, high = NOISE_BAND
     with ngspice.Session(text, Path(folder) / "noise") as session:
         operating_point(session)
@@ -199,8 +212,10 @@ def drift(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
     code = codes[HELD_TARGET]
     values = {}
     for point in DRIFT_TEMPERATURES:
-        text = deck(f"{header.rstrip()}\n.temp {point}", netlist, code, sizes, temperature=point,
-                    title="drift")
+        point_header = f"{header.rstrip()}\n.temp {point}"
+        text = deck(point_header, netlist, code, sizes, temperature=point, title="drift",
+                    nodeset=on_state(point_header, netlist, sizes,
+                                     Path(folder) / f"drift_{point}", temperature=point))
         with ngspice.Session(text, Path(folder) / f"drift_{point}") as session:
             values[point] = operating_point(session)["vref"]
         print(f"vref at {point} C: {values[point]:.6f} V", file=out)

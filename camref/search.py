@@ -7,7 +7,9 @@ $SIGNOFF_DIR set, or by hand:
 """
 
 import argparse
+import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import ExitStack
@@ -32,6 +34,20 @@ WORKERS = 2
 
 # ngspice's default reltol of 1e-3 would leave vref about 1 mV loose, half an LSB
 OPTIONS = ".option reltol=1e-5 abstol=1e-15 gmin=1e-15"
+
+# below this, an output's current is taken for the zero state of the core (leakage only);
+# the search judges output B, held at 0.6 V, since output A starves where vref leaves it no
+# headroom
+ZERO_STATE = 1e-9
+
+# power-up run, for a netlist that names none of the reference's nodes: vdd rises from zero,
+# the start-up cell kicks the core, and the run ends at the start-up limit of 2 ms
+POWER_UP_RAMP = 10e-6
+POWER_UP_END = 2e-3
+POWER_UP_STEP = 20e-6
+NODES_FILE = "nodes.txt"
+NODE_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
+NODESET_WIDTH = 6           # nodes on one .nodeset line
 
 
 class SearchError(RuntimeError):
@@ -176,17 +192,21 @@ def instance(bits, diodes=3, levels=5):
     return f"Xdut vdd 0 gen_vss vref iout {' '.join(code_ports(bits, diodes, levels))} camref"
 
 
-def deck(header, netlist, bits, diodes=3, levels=5, supply=SUPPLY, temperature=27):
+def deck(header, netlist, bits, diodes=3, levels=5, supply=SUPPLY, temperature=27,
+         nodeset=None):
     """The bench: the block with its code pins on sources, gen_vss and iout on meters.
 
     The strips' tc1 and tc2 are put back at `temperature`, which ngspice would drop.
+    `nodeset` is the on state's .nodeset; by default the reference's nodes by name.
     """
+    if nodeset is None:
+        nodeset = reference_nodeset(netlist, temperature)
     lines = ["* camref calibration bench", header.rstrip(), OPTIONS,
              put_back(netlist, temperature).rstrip(),
              f"VDD vdd 0 {supply}", "VGEN gen_vss 0 0", f"VOUT iout 0 {HOLD}"]
     for name, count in (("coarse", diodes), ("medium", levels), ("fine", bits)):
         lines += [f"V{name}{bit} {name}[{bit}] 0 0" for bit in range(count)]
-    lines += [instance(bits, diodes, levels), reference_nodeset(netlist, temperature), ".end"]
+    lines += [instance(bits, diodes, levels), nodeset, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -200,14 +220,103 @@ def reference_nodeset(netlist, temperature):
         raise SearchError(str(error)) from None
 
 
+def block_nodeset(header, netlist, folder, bits, diodes=3, levels=5, supply=SUPPLY,
+                  temperature=27):
+    """The block's on-state .nodeset: the reference's nodes by name where the netlist keeps
+    them, else every node from a power-up run in `folder`.
+
+    signoff names the nets of an extracted netlist only where its match with the schematic
+    succeeds, so the netlist of a layout that differs from the schematic names none of the
+    reference's nodes. A schematic that holds the reference must name them all.
+    """
+    try:
+        return reference_nodeset(netlist, temperature)
+    except SearchError as error:
+        if f".subckt {CurrentReference.name} " in netlist.lower() or folder is None:
+            raise
+        print(f"{error}; the on state comes from a power-up run in {folder}", file=sys.stderr)
+    return power_up_nodeset(header, netlist, folder, bits, diodes, levels, supply, temperature)
+
+
+def power_up_deck(header, netlist, bits, diodes=3, levels=5, supply=SUPPLY, temperature=27):
+    """vdd ramps from zero with every code bit low, and the node voltages at the end are
+    written to NODES_FILE."""
+    lines = ["* camref power-up run", header.rstrip(), OPTIONS,
+             put_back(netlist, temperature).rstrip(),
+             f"VDD vdd 0 pwl(0 0 {POWER_UP_RAMP:g} {supply:g})", "VGEN gen_vss 0 0",
+             f"VOUT iout 0 {HOLD}"]
+    for name, count in (("coarse", diodes), ("medium", levels), ("fine", bits)):
+        lines += [f"V{name}{bit} {name}[{bit}] 0 0" for bit in range(count)]
+    lines += [instance(bits, diodes, levels), ".control",
+              f"tran {POWER_UP_STEP:g} {POWER_UP_END:g} 0 {POWER_UP_STEP:g}",
+              f"wrnodev {NODES_FILE}", "let last = length(time) - 1",
+              ngspice.emit("iout", "i(VOUT)[last]").rstrip(), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_node_voltages(path):
+    """{node: volts} from ngspice's wrnodev file, whose lines read .ic v(node) = volts."""
+    path = Path(path)
+    if not path.is_file():
+        raise SearchError(f"the power-up run wrote no node voltages at {path}")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = NODE_LINE.match(line.strip())
+        if not match:
+            raise SearchError(f"cannot read node voltage line {line!r} in {path}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SearchError(f"cannot read node voltage line {line!r} in {path}") from None
+        if not math.isfinite(value):
+            raise SearchError(f"node voltage line {line!r} in {path} is not finite")
+        voltages[match.group(1)] = value
+    if not voltages:
+        raise SearchError(f"the power-up run wrote no node voltages at {path}")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    """.nodeset lines, NODESET_WIDTH nodes to a line."""
+    entries = [f"v({node})={value:.6g}" for node, value in voltages.items()]
+    return "\n".join(".nodeset " + " ".join(entries[start:start + NODESET_WIDTH])
+                     for start in range(0, len(entries), NODESET_WIDTH))
+
+
+def power_up_nodeset(header, netlist, folder, bits, diodes=3, levels=5, supply=SUPPLY,
+                     temperature=27):
+    """The on state that the start-up cell reaches from a power-up, as .nodeset lines over
+    every node; fails where the core is still in its zero state at the end."""
+    folder = Path(folder)
+    values = ngspice.run(power_up_deck(header, netlist, bits, diodes, levels, supply,
+                                       temperature), folder)
+    try:
+        iout = values["iout"][0]
+    except (KeyError, IndexError):
+        raise SearchError(f"the power-up run in {folder} printed no iout") from None
+    if iout < ZERO_STATE:
+        raise SearchError(f"the core is still in its zero state {POWER_UP_END * 1e3:g} ms after "
+                          f"power-up (iout {iout * 1e9:.3g} nA)")
+    return nodeset_lines(read_node_voltages(folder / NODES_FILE))
+
+
 class Bench:
-    """One ngspice process in pipe mode for one corner point."""
+    """One ngspice process in pipe mode for one corner point.
+
+    `nodeset` is the on state's .nodeset; by default block_nodeset() finds it, with any
+    power-up run in the folder's power_up.
+    """
 
     def __init__(self, header, netlist, folder, bits, diodes=3, levels=5, supply=SUPPLY,
-                 temperature=27):
+                 temperature=27, nodeset=None):
         self.bits, self.diodes, self.levels = bits, diodes, levels
+        if nodeset is None:
+            nodeset = block_nodeset(header, netlist, Path(folder) / "power_up", bits, diodes,
+                                    levels, supply, temperature)
         self.session = ngspice.Session(deck(header, netlist, bits, diodes, levels, supply,
-                                            temperature), folder)
+                                            temperature, nodeset), folder)
         self.pins = {}
 
     def __enter__(self):
@@ -221,13 +330,18 @@ class Bench:
         commands = "".join(f"alter V{pin} dc = {volts}\n" for pin, volts in pins.items()
                            if self.pins.get(pin) != volts)
         commands += ("op\n" + ngspice.emit("vref", "v(vref)") + ngspice.emit("ibias", "i(VGEN)")
-                     + ngspice.emit("idd", "-i(VDD)"))
+                     + ngspice.emit("idd", "-i(VDD)") + ngspice.emit("iout", "i(VOUT)"))
         values = self.session.command(commands)
         self.pins = pins
         try:
-            return Reading(*(values[name][0] for name in ("vref", "ibias", "idd")))
+            reading = Reading(*(values[name][0] for name in ("vref", "ibias", "idd")))
+            iout = values["iout"][0]
         except (KeyError, IndexError):
-            raise SearchError(f"the bench printed no vref, ibias or idd for {code}") from None
+            raise SearchError(f"the bench printed no vref, ibias, idd or iout for {code}") from None
+        if iout < ZERO_STATE:
+            raise SearchError(f"the core sits in its zero state at {code} "
+                              f"(iout {iout * 1e9:.3g} nA)")
+        return reading
 
 
 def netlist_bits(netlist):
@@ -345,11 +459,14 @@ def main(argv=None):
         netlist = Path(arguments.netlist).read_text()
         header = model_header(arguments)
         bits, diodes, levels = netlist_bits(netlist)
+        # one power-up run at most, shared by the workers
+        nodeset = block_nodeset(header, netlist, Path(arguments.folder) / "power_up", bits,
+                                diodes, levels, arguments.supply, arguments.temperature)
         with ExitStack() as stack:
             benches = [stack.enter_context(Bench(header, netlist,
                                                  Path(arguments.folder) / f"calibration_{worker}",
                                                  bits, diodes, levels, arguments.supply,
-                                                 arguments.temperature))
+                                                 arguments.temperature, nodeset))
                        for worker in range(arguments.workers)]
             calibrate(benches, bits, diodes, levels)
     except (SearchError, KitError, ngspice.NgspiceError, ValueError) as error:

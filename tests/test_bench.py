@@ -4,12 +4,12 @@ import tomllib
 import numpy as np
 import pytest
 
-from camref import bench, codes, ngspice
+from camref import bench, codes, ngspice, search
 from camref.blocks.current_reference import CurrentReference
 from camref.blocks.generator import Block
 from camref.characterise import BenchError, read_table
 from camref.resistor_temperature import put_back
-from camref.search import instance
+from camref.search import Code, instance
 
 BLOCK = Block.from_sizes()
 NETLIST = BLOCK.netlist()
@@ -208,3 +208,28 @@ def test_drift_against_a_temperature_sweep(tmp_path, capsys, netlist_file, monke
     middle = sweep[sweep[:, 0] == 27, 1][0]
     hand = (sweep[:, 1].max() - sweep[:, 1].min()) / (middle * 105) * 1e6
     assert figure == pytest.approx(hand, rel=0.05)
+
+
+# the on state from a power-up run, for a netlist that names none of the reference's nodes,
+# against the one that the names give
+
+def test_power_up_finds_the_on_state_that_the_names_give(tmp_path):
+    header = ngspice.header("tt", 27)
+    sizes = search.netlist_bits(NETLIST)
+    found = search.power_up_nodeset(header, NETLIST, tmp_path / "power_up", *sizes)
+    top = Code(sizes[1], sizes[2], 2 ** sizes[0] - 1)
+    readings = {}
+    for label, nodeset in (("names", None), ("power_up", found)):
+        with search.Bench(header, NETLIST, tmp_path / label, *sizes, nodeset=nodeset) as block:
+            readings[label] = [block(code) for code in (Code(0, 0, 0), top)]
+    for named, powered in zip(readings["names"], readings["power_up"]):
+        assert powered.vref == pytest.approx(named.vref, abs=1e-5)
+        assert powered.ibias == pytest.approx(named.ibias, rel=1e-3)
+
+
+def test_power_up_without_the_start_up_cell_stays_in_the_zero_state(tmp_path):
+    cut = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("Xstartup "))
+    assert cut.count("\n") == NETLIST.count("\n") - 2
+    with pytest.raises(search.SearchError, match="zero state"):
+        search.power_up_nodeset(ngspice.header("tt", 27), cut, tmp_path,
+                                *search.netlist_bits(NETLIST))

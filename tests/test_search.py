@@ -214,7 +214,7 @@ class Silent:
 def test_missing_reading_fails():
     bench = search.Bench.__new__(search.Bench)
     bench.bits, bench.diodes, bench.levels, bench.pins = 8, 3, 5, {}
-    bench.session = Silent({"vref": [1.0], "ibias": [2e-8]})
+    bench.session = Silent({"vref": [1.0], "ibias": [2e-8], "idd": [8e-8]})
     with pytest.raises(search.SearchError, match="printed no"):
         bench(Code(0, 0, 0))
 
@@ -357,3 +357,115 @@ def test_study_results_survive_their_file(tmp_path):
     assert again["boundary"][0]["overlaps"] == {0: 0.02, 1: 0.03}
     with pytest.raises(TypeError):
         json.dumps({"x": object()}, default=studies._encode)
+
+
+# the on state of a netlist that names none of the reference's nodes
+
+NODES = """* Intermediate Transient Solution
+* Circuit: * camref power-up run
+* Recorded at simulation time: 0.002
+.ic v(vdd) = 1.8
+.ic v(xdut.net_12_5_1_455) = 0.4593
+.ic v(xdut.net_80_645_1_655) = 0.9114
+"""
+
+# a flat block whose nets are named by position only
+ANONYMOUS = (".subckt camref vdd vss gen_vss vref iout coarse[0] medium[0] fine[0]\n"
+             "X0 net_1 net_2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8\n"
+             "X1 net_2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=13.81\n.ends camref\n")
+
+
+def test_node_voltages_are_read_in_order(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(NODES)
+    assert search.read_node_voltages(path) == {"vdd": 1.8, "xdut.net_12_5_1_455": 0.4593,
+                                               "xdut.net_80_645_1_655": 0.9114}
+
+
+@pytest.mark.parametrize("text", ["", "* only a title\n", NODES + ".ic v(x) = 0.4q\n",
+                                  NODES + ".ic v(x) 0.4\n", NODES + ".ic v(x) = nan\n"])
+def test_missing_or_garbled_node_voltages_fail(tmp_path, text):
+    path = tmp_path / "nodes.txt"
+    path.write_text(text)
+    with pytest.raises(search.SearchError):
+        search.read_node_voltages(path)
+    with pytest.raises(search.SearchError, match="no node voltages"):
+        search.read_node_voltages(tmp_path / "none.txt")
+
+
+def test_nodeset_lines_hold_every_node():
+    voltages = {f"xdut.net_{index}": index / 10 for index in range(search.NODESET_WIDTH + 1)}
+    lines = search.nodeset_lines(voltages).splitlines()
+    assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
+    assert " ".join(lines).count("v(") == len(voltages)
+    assert "v(xdut.net_6)=0.6" in lines[1]
+
+
+def test_named_nodes_need_no_power_up(monkeypatch):
+    from camref.blocks.generator import Block
+    monkeypatch.setattr(search, "power_up_nodeset", None)
+    line = search.block_nodeset("", Block.from_sizes().netlist(), None, 8)
+    assert "v(xdut.xreference.ng)" in line
+
+
+def test_anonymous_netlist_takes_the_power_up(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(search, "power_up_nodeset",
+                        lambda *arguments: calls.append(arguments) or ".nodeset v(vdd)=1.8")
+    assert search.block_nodeset("", ANONYMOUS, tmp_path, 1, 1, 1) == ".nodeset v(vdd)=1.8"
+    assert len(calls) == 1
+    with pytest.raises(search.SearchError, match="no node xreference_ng"):
+        search.block_nodeset("", ANONYMOUS, None, 1, 1, 1)
+
+
+def test_schematic_reference_without_its_nodes_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(search, "power_up_nodeset", None)
+    text = (".subckt current_reference vdd vss ibias iout\nX0 vdd vss nfet\n.ends\n"
+            ".subckt camref vdd vss gen_vss vref iout coarse[0] medium[0] fine[0]\n"
+            "Xreference vdd vss ibias iout current_reference\n.ends camref\n")
+    with pytest.raises(search.SearchError, match="no node"):
+        search.block_nodeset("", text, tmp_path, 1, 1, 1)
+
+
+@pytest.mark.parametrize("iout, fails", [(0.99e-9, True), (1.01e-9, False)])
+def test_power_up_still_in_the_zero_state_fails(monkeypatch, tmp_path, iout, fails):
+    def run(deck, folder, seed=1, timeout=900):
+        (folder / search.NODES_FILE).write_text(NODES)
+        return {"iout": [iout]}
+
+    folder = tmp_path / "power_up"
+    folder.mkdir()
+    monkeypatch.setattr(ngspice, "run", run)
+    if fails:
+        with pytest.raises(search.SearchError, match="zero state"):
+            search.power_up_nodeset("", ANONYMOUS, folder, 1, 1, 1)
+    else:
+        assert "v(xdut.net_12_5_1_455)=0.4593" in search.power_up_nodeset("", ANONYMOUS, folder,
+                                                                           1, 1, 1)
+
+
+def test_power_up_without_its_current_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", lambda *arguments, **options: {"ibias": [2e-8]})
+    with pytest.raises(search.SearchError, match="printed no iout"):
+        search.power_up_nodeset("", ANONYMOUS, tmp_path, 1, 1, 1)
+
+
+def test_power_up_deck_ramps_the_supply_with_every_bit_low():
+    text = search.power_up_deck("* models", ANONYMOUS, 1, 1, 1)
+    assert f"VDD vdd 0 pwl(0 0 {search.POWER_UP_RAMP:g} 1.8)" in text
+    assert "Vcoarse0 coarse[0] 0 0" in text and "Vfine0 fine[0] 0 0" in text
+    assert f"tran {search.POWER_UP_STEP:g} {search.POWER_UP_END:g}" in text
+    assert f"wrnodev {search.NODES_FILE}" in text
+
+
+@pytest.mark.parametrize("iout, fails", [(0.99e-9, True), (1.01e-9, False)])
+def test_bench_in_the_zero_state_fails(iout, fails):
+    # output A starved at the top code: I_BIAS below the zero-state level alone is no failure
+    bench = search.Bench.__new__(search.Bench)
+    bench.bits, bench.diodes, bench.levels, bench.pins = 8, 3, 5, {}
+    bench.session = Silent({"vref": [1.8], "ibias": [0.5e-9], "idd": [4e-9], "iout": [iout]})
+    if fails:
+        with pytest.raises(search.SearchError, match="zero state"):
+            bench(Code(0, 0, 0))
+    else:
+        assert bench(Code(0, 0, 0)).vref == 1.8
