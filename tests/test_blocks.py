@@ -153,3 +153,69 @@ def test_nodeset_keeps_subcircuit_names_in_the_schematic():
     assert "v(xdut.xreference.ng)=" in line
     with pytest.raises(KitError, match="no subcircuit current_reference"):
         REFERENCE.checked_nodeset(".subckt camref a\n.ends\n", "xdut.xreference")
+
+
+# the block's supply rails, on stand-ins of the reference and the generator
+
+def stand_in(name, pins):
+    cell = Layout(name)
+    cell.paint("metal1", Rect(0, 0, 20000, 80000))
+    for net, (x, y) in pins.items():
+        cell.label(net, "metal3", Rect(x - 245, y - 245, x + 245, y + 245))
+    return cell
+
+
+def rails_on(reference_pins):
+    from camref.blocks.generator import Block
+    layout = Layout("camref")
+    placed = {"reference": layout.place_corner(stand_in("reference", reference_pins),
+                                               "reference", 0, 0),
+              "generator": layout.place_corner(stand_in("generator", GENERATOR_PINS),
+                                               "generator", 30000, 0)}
+    return layout, placed, Block.rails(layout, placed)
+
+
+REFERENCE_PINS = {"vdd": (245, 70475), "vss": (245, 245), "ibias": (245, 47685)}
+GENERATOR_PINS = {"vdd": (245, 50830), "vss": (245, 38830), "gen_vss": (245, 26830)}
+
+
+def test_rails_join_each_supply_alone():
+    from camref.blocks.generator import RAIL, SUPPLIES
+    layout, placed, ports = rails_on(REFERENCE_PINS)
+    metal = layout.on("metal4")
+    parent = list(range(len(metal)))
+
+    def find(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    for index, rect in enumerate(metal):
+        for other in range(index):
+            far = max(rect.x0 - metal[other].x1, metal[other].x0 - rect.x1,
+                      rect.y0 - metal[other].y1, metal[other].y0 - rect.y1)
+            if far <= 0:
+                parent[find(index)] = find(other)
+            else:
+                assert far >= 300, "metal4 of two pieces closer than its spacing"
+    # each via3 stands on a pin and in the metal4 of that pin's net alone
+    nets = {}
+    for cut in layout.on("via3"):
+        owners = {find(index) for index, rect in enumerate(metal)
+                  if rect.x0 <= cut.x0 and cut.x1 <= rect.x1 and rect.y0 <= cut.y0 and cut.y1 <= rect.y1}
+        pins = [(name, label.name) for name, instance in placed.items()
+                for label in [instance.pin(net) for net in SUPPLIES
+                              if any(own.name == net for own in instance.cell.labels)]
+                if label.rect.center == cut.center]
+        assert len(owners) == 1 and len(pins) == 1
+        nets.setdefault(pins[0][1], set()).update(owners)
+    assert sorted(nets) == sorted(SUPPLIES) and all(len(found) == 1 for found in nets.values())
+    assert len({found.pop() for found in nets.values()}) == len(SUPPLIES)
+    assert len(layout.on("via3")) == 5
+    assert all(port.width == port.height == RAIL for port in ports.values())
+
+
+def test_rails_refuse_a_reference_pin_out_of_its_column():
+    moved = dict(REFERENCE_PINS, vss=(1245, 245))
+    with pytest.raises(KitError, match="supply column"):
+        rails_on(moved)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import cells, sizing
 from ..cells import DiodeStack, InverterRow, ResistorArray, UnitTransistor
-from ..geometry import Layout
+from ..geometry import Layout, Rect
 from ..kit import KitError, check_kit
 from ..layout.route import Router
 from ..netlist import render, subckt_ports
@@ -17,6 +17,15 @@ GAP = 10000
 PORT_MARGIN = 2500
 PORT_PITCH = 3000
 
+# the block's supplies on metal4 rails over the reference, each level with the generator's pin,
+# and risers from the reference's pins in the column where they stand; the rails' left ends
+# are the ports. A via3 contact is the cut with metal3's enclosure, and metal4 covers it by
+# RAIL_END, a little over its enclosure, where a rail or riser ends on a pin.
+SUPPLIES = ("vdd", "vss", "gen_vss")
+RAIL = 2000
+RAIL_SPACING = 500
+RAIL_END = 250
+VIA3 = 320
 
 
 def bus(name, width):
@@ -204,22 +213,54 @@ class Block:
         placed["generator"] = layout.place_corner(drawn["generator"], "generator",
                                                   placed["reference"].bbox.x1 + GAP, 0)
 
-        # the supplies and outputs on the left, the code on top above the generator's own
+        # the outputs on the left below the supplies' old places, the code on top above the
+        # generator's own
         router = Router(layout)
-        land_pins(router, parts.values(), placed)
+        land_pins(router, parts.values(), placed, skip=SUPPLIES)
         box = layout.bbox()
-        pads = {}
-        for index, port in enumerate(["vdd", "vss", "gen_vss", "vref", "iout"]):
+        pads = self.rails(layout, placed)
+        for index, port in enumerate(["vref", "iout"], start=len(SUPPLIES)):
             pads[port] = router.terminal(port, box.x0 - PORT_MARGIN,
                                          box.y1 - (index + 1) * 4 * PORT_PITCH)
         for port in self.generator.code_ports:
             inner = placed["generator"].pin(port).rect
             x = int(inner.center[0]) - int(inner.center[0]) % 5
             pads[port] = router.terminal(port, x, box.y1 + PORT_MARGIN)
-        router.route(["vref", "iout", "gen_vss"])
+        router.route(["vref", "iout"])
         for port in self.ports:
-            layout.label(port, "metal3", pads[port])
+            layout.label(port, "metal4" if port in SUPPLIES else "metal3", pads[port])
         return layout
+
+    @staticmethod
+    def rails(layout, placed):
+        """Paint the supply rails and their via3 contacts; returns each rail's port square.
+
+        gen_vss starts right of the vss riser, which it would otherwise cross.
+        """
+        reference, generator = placed["reference"], placed["generator"]
+        column = int(reference.pin("vdd").rect.center[0])
+        left = column - RAIL_END
+        ports = {}
+        for net in SUPPLIES:
+            pin = generator.pin(net).rect
+            right, level = map(int, pin.center)
+            start = left + RAIL + RAIL_SPACING if net == "gen_vss" else left
+            layout.paint("metal4", Rect(start, level - RAIL // 2, right + RAIL_END,
+                                        level + RAIL // 2))
+            contacts = [pin]
+            if any(label.name == net for label in reference.cell.labels):
+                own = reference.pin(net).rect
+                if own.center[0] != column:
+                    raise KitError(f"the reference's {net} pin stands out of its supply column")
+                low, high = sorted((level, int(own.center[1])))
+                layout.paint("metal4", Rect(left, low - RAIL_END, left + RAIL, high + RAIL_END))
+                contacts.append(own)
+            for contact in contacts:
+                x, y = map(int, contact.center)
+                layout.paint("via3", Rect(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2,
+                                          y + VIA3 // 2))
+            ports[net] = Rect(start, level - RAIL // 2, start + RAIL, level + RAIL // 2)
+        return ports
 
     def netlist(self):
         generator = self.generator

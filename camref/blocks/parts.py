@@ -51,8 +51,11 @@ def nets_of(parts):
     return found
 
 
-def land_pins(router, parts, placed):
-    """A via stack on every pin of the placed parts, each on its block net."""
+def land_pins(router, parts, placed, skip=()):
+    """A via stack on every pin of the placed parts, each on its block net, but for the nets in
+    `skip`, which the block joins otherwise."""
     for net, pins in nets_of(parts).items():
+        if net in skip:
+            continue
         for name, port in pins:
             router.pin(net, placed[name], port)
