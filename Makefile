@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules extract signoff test sizing characterise studies codes crossings extracted-generator block-report hand clean
+.PHONY: all install build rules extract signoff test sizing characterise studies codes crossings extracted-generator wire-resistance margins block-report hand clean
 
 all: install build signoff
 
@@ -46,6 +46,10 @@ codes:
 extracted-generator: extract
 	$(PYTHON) -m camref.extracted_generator --out build/extracted_generator --write
 
+# once, outside CI: camref extracted with wire resistance against the netlist signed off
+wire-resistance:
+	$(PYTHON) -m camref.wire_resistance --out build/wire_resistance --write
+
 # once, outside CI: about 80 ngspice runs, four at a time
 crossings:
 	$(PYTHON) -m camref.crossings --out build/crossings --write
@@ -53,6 +57,10 @@ crossings:
 # reads the figures of the last whole `make signoff`
 block-report:
 	$(PYTHON) -m camref.block_report --write
+
+# each binding row's room, from the figures of the last whole `make signoff` on COMMIT
+margins:
+	$(PYTHON) -m camref.margins --commit $(COMMIT) --write
 
 # the hand equations against the calibration bench of the last signoff run
 hand:

@@ -13,7 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ngspice
+from . import ngspice, report
 from .blocks.generator import Block
 from .kit import KitError
 from .netlist import render, subckt_ports
@@ -163,8 +163,7 @@ def section(results):
 
 def with_section(document, text):
     """The document with its generated section replaced by `text`, or appended."""
-    head = document.split(f"\n{HEADING}\n", 1)[0].rstrip("\n")
-    return f"{head}\n\n{text}"
+    return report.with_section(document, HEADING, text)
 
 
 def main(argv=None):

@@ -16,7 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import extracted_generator, ngspice, sizing
+from . import extracted_generator, margins, ngspice, report, sizing
 from .blocks.generator import Block
 from .kit import KitError
 from .report import table
@@ -348,11 +348,13 @@ def main(argv=None):
             results[name] = json.loads(path.read_text())
         results = _decode(results)
         text = document(results["cross"], results["three"], results["boundary"])
-        # the extracted generator's section comes from its own run, and is kept
-        kept = DOCUMENT.read_text().split(f"\n{extracted_generator.HEADING}\n", 1)
-        if len(kept) == 2:
-            text = extracted_generator.with_section(
-                text, f"{extracted_generator.HEADING}\n{kept[1]}")
+        # the sections of the extracted generator and of the margins come from their own runs,
+        # and are kept
+        old = DOCUMENT.read_text()
+        for heading in (extracted_generator.HEADING, margins.HEADING):
+            kept = report.section_of(old, heading)
+            if kept is not None:
+                text = report.with_section(text, heading, kept)
         DOCUMENT.write_text(text)
         print(f"wrote {DOCUMENT}")
     return 1 if any(disagreements(check) for check in checks) or boundary_misses(samples) else 0

@@ -121,8 +121,12 @@ the least hole area are filled, so that the straps keep the spacing rules by con
 search path. The current reference (`current_reference`, 154.7 um by 75.7 um, the document Current
 reference) and the generator (`generator`) are laid out and signed off as cells of their own (drc,
 lvs with their port order, and pex). The block `camref` places the two side by side, with output
-A strapped to vref and every port labelled on metal3, and signoff runs every bench of the block
-on the netlist extracted from that layout.
+A strapped to vref. Its supplies run on 2 um metal4 rails over the reference, each level with the
+generator's pin, with a riser from the reference's pin and a via3 on every pin; the rails' left
+ends are the ports vdd, vss and gen_vss, and the other ports are labelled on metal3. signoff runs
+every bench of the block on the netlist extracted from that layout, with wiring capacitance only;
+`make wire-resistance` extracts it once more with wire resistance and compares the two at three
+corner points (the document Calibration, Wire resistance).
 
 | pin | function |
 |---|---|
@@ -164,8 +168,15 @@ codes come from `camref/codes.toml`, which `make codes` writes from the search f
 
 ngspice leaves out tc1 and tc2 of res_xhigh_po, because the kit writes the strip's body as an
 equation, so every bench lengthens or shortens each strip's body by the model card's factor
-before it simulates (`camref/resistor_temperature.py`). `make block-report` reads the figures of
-the last whole `make signoff` and writes the document Block benches.
+before it simulates (`camref/resistor_temperature.py`). Each bench sets the core's on state as a
+.nodeset on the reference's nodes by name. signoff names the nets of an extracted netlist only
+where its match with the schematic succeeds, so on a layout that differs from its schematic (a
+planted fault) the bench takes the on state from a power-up run instead: vdd ramps from zero,
+the start-up cell kicks the core, and every node's voltage 2 ms later becomes the .nodeset. A
+bench whose core is still in its zero state fails. `make block-report` reads the figures of the
+last whole `make signoff` and writes the document Block benches, and `make margins COMMIT=...`
+writes each binding row's worst figure and its room to the limit (the document Calibration,
+Margins after extraction).
 
 ## Use
 
