@@ -157,8 +157,12 @@ yet in an issue.
        only 0.31% and stays inside the tolerance.
      - minor
      - The fault widens every finger of one device, past 1% of the total width.
-     - * Planned, not yet in an issue: the mirror_width fault. Today lvs runs on the primitive cells
-         only.
+     - * The mirror_width fault (``tests/faults/mirror_width.patch``) grows every finger of
+         device A in each row of separate islands by 1% of its width plus 10 nm, in the layout
+         only. ``signoff run signoff/camref.toml --only lvs`` on a patched copy failed
+         current_reference (Xcascode/XMA0: W = 16 um in the schematic, 16.2 um in the layout),
+         camref and the array cell array_pfet_w4_l0p5_abcddcba_split. The fault is in
+         signoff/camref.toml, so every whole run checks it.
    * - R10
      - At fs 85 C with every fine and coarse bit set, twelve complement inverters with minimum
        pfets leak 5.2 nA each, and a 60-device stand-in of the block drew 155.7 nA against the
@@ -296,7 +300,10 @@ yet in an issue.
          the netlist extracted from camref's layout): startup_open is caught by spec:startup
          (4 ms at every corner point against 2 ms). The medium_linear fault was not caught in
          that run, because its build failed: the generator's straps found no way for fine[5]
-         with the unit-size medium device in place (see the closing note of the layout issues).
+         with the unit-size medium device in place. Code ports on a 3 um pitch mend it.
+       * CI on a clean clone (commit 8fce1f0, the whole ``signoff run`` on the extracted block):
+         startup_open failed spec:startup and medium_linear failed spec:medium_step (steps of
+         4.9 to 30.9 mV against 6 to 14 mV at the 15 corner points).
    * - Second review, S1
      - signoff pairs schematic ports with layout labels by name, and judges their order only
        where the cell's entry has a ``ports`` line. Two ports swapped in camref's subcircuit
