@@ -213,8 +213,8 @@ class Block:
         placed["generator"] = layout.place_corner(drawn["generator"], "generator",
                                                   placed["reference"].bbox.x1 + GAP, 0)
 
-        # the outputs on the left below the supplies' old places, the code on top above the
-        # generator's own
+        # the outputs on the left below the supplies' old places, and the code above the
+        # generator's own pins, inside the box that the taller reference sets
         router = Router(layout)
         land_pins(router, parts.values(), placed, skip=SUPPLIES)
         box = layout.bbox()
@@ -225,7 +225,7 @@ class Block:
         for port in self.generator.code_ports:
             inner = placed["generator"].pin(port).rect
             x = int(inner.center[0]) - int(inner.center[0]) % 5
-            pads[port] = router.terminal(port, x, box.y1 + PORT_MARGIN)
+            pads[port] = router.terminal(port, x, placed["generator"].bbox.y1 + PORT_MARGIN)
         router.route(["vref", "iout"])
         for port in self.ports:
             layout.label(port, "metal4" if port in SUPPLIES else "metal3", pads[port])
