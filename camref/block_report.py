@@ -57,6 +57,24 @@ def read_values(folder):
     return values
 
 
+# signoff's netlist column: what each figure was simulated on
+NETLISTS = {"layout": "the netlist extracted from the block's layout",
+            "schematic": "the block's schematic"}
+
+
+def read_netlist(folder):
+    """What the run simulated, from the netlist column of spec/values.csv; one kind only."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise ReportError(f"no figures at {path}; run `{RUN}` first")
+    with path.open() as stream:
+        kinds = {row.get("netlist") for row in csv.DictReader(stream)}
+    if len(kinds) != 1 or not kinds <= set(NETLISTS):
+        raise ReportError(f"{path} names no single netlist that the run simulated: "
+                          f"{sorted(map(str, kinds))}")
+    return kinds.pop()
+
+
 def at_point(values, row, corner, temperature):
     where = f"{corner} temp={temperature}"
     found = values.get(row, {}).get(where)
@@ -94,7 +112,7 @@ def agreement(block, reference):
     return (np.mean(block) - np.mean(reference)) / error, spread
 
 
-def document(values, samples, reference):
+def document(values, samples, reference, netlist="layout"):
     picked = codes.load()
     out = ["Block benches", "=============", "",
            "The block camref is simulated at a held code by the benches of ``camref/bench.py``, "
@@ -110,7 +128,7 @@ def document(values, samples, reference):
     out += table(["Target (V)", "Coarse", "Medium", "Fine"],
                  [[f"{target:g}", code.coarse, code.medium, code.fine]
                   for target, code in sorted(picked.items())])
-    out += [f"Every figure below comes from one ``{RUN}`` on the block's schematic, read back by "
+    out += [f"Every figure below comes from one ``{RUN}`` on {NETLISTS[netlist]}, read back by "
             f"``{COMMAND}`` (``make block-report``). This document is generated, so edit the "
             "generator and run it again.", "",
             "Calibration", "-----------", "",
@@ -221,7 +239,7 @@ def main(argv=None):
         samples = read_samples(arguments.report)
         reference = mismatch_run(CurrentReference.from_sizes(), Path(arguments.out) / "mismatch",
                                  SAMPLES, SEED)
-        text = document(values, samples, reference)
+        text = document(values, samples, reference, read_netlist(arguments.report))
     except (ReportError, BenchError, codes.CodesError, KitError, ngspice.NgspiceError,
             OSError) as error:
         print(f"block report failed: {error}", file=sys.stderr)

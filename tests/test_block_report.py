@@ -62,3 +62,25 @@ def test_agreement_keeps_the_sign_and_the_ratio_in_either_order():
     assert shift < 0 < back and shift == pytest.approx(-back)
     assert spread * inverse == pytest.approx(1.0)
     assert block_report.agreement(low, low) == (0.0, 1.0)
+
+
+@pytest.mark.parametrize("kinds, found", [(["layout", "layout"], "layout"),
+                                          (["schematic"], "schematic"),
+                                          (["layout", "schematic"], None),
+                                          (["extracted"], None), ([""], None)])
+def test_the_netlist_simulated_is_one_known_kind(tmp_path, kinds, found):
+    write_values(tmp_path, "row,where,value,unit,netlist\n" + "".join(
+        f"startup,tt temp=27,0.03,ms,{kind}\n" for kind in kinds))
+    if found:
+        assert block_report.read_netlist(tmp_path) == found
+    else:
+        with pytest.raises(ReportError, match="no single netlist"):
+            block_report.read_netlist(tmp_path)
+
+
+def test_the_netlist_column_missing_fails(tmp_path):
+    write_values(tmp_path, "row,where,value\nstartup,tt temp=27,0.03\n")
+    with pytest.raises(ReportError, match="no single netlist"):
+        block_report.read_netlist(tmp_path)
+    with pytest.raises(ReportError, match="no figures"):
+        block_report.read_netlist(tmp_path / "none")
