@@ -285,6 +285,12 @@ def nodeset_lines(voltages):
                      for start in range(0, len(entries), NODESET_WIDTH))
 
 
+def check_on(iout, where):
+    """Refuse a current of output B that only leakage leaves: the core's zero state."""
+    if iout < ZERO_STATE:
+        raise SearchError(f"the core sits in its zero state {where} (iout {iout * 1e9:.3g} nA)")
+
+
 def power_up_nodeset(header, netlist, folder, bits, diodes=3, levels=5, supply=SUPPLY,
                      temperature=27):
     """The on state that the start-up cell reaches from a power-up, as .nodeset lines over
@@ -296,9 +302,7 @@ def power_up_nodeset(header, netlist, folder, bits, diodes=3, levels=5, supply=S
         iout = values["iout"][0]
     except (KeyError, IndexError):
         raise SearchError(f"the power-up run in {folder} printed no iout") from None
-    if iout < ZERO_STATE:
-        raise SearchError(f"the core is still in its zero state {POWER_UP_END * 1e3:g} ms after "
-                          f"power-up (iout {iout * 1e9:.3g} nA)")
+    check_on(iout, f"{POWER_UP_END * 1e3:g} ms after power-up")
     return nodeset_lines(read_node_voltages(folder / NODES_FILE))
 
 
@@ -338,9 +342,7 @@ class Bench:
             iout = values["iout"][0]
         except (KeyError, IndexError):
             raise SearchError(f"the bench printed no vref, ibias, idd or iout for {code}") from None
-        if iout < ZERO_STATE:
-            raise SearchError(f"the core sits in its zero state at {code} "
-                              f"(iout {iout * 1e9:.3g} nA)")
+        check_on(iout, f"at {code}")
         return reading
 
 
