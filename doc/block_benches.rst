@@ -21,7 +21,7 @@ The codes come from ``camref/codes.toml``, which ``make codes`` writes from the 
      - 5
      - 124
 
-Every figure below comes from one ``signoff run signoff/camref.toml`` on the block's schematic, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
+Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
 
 Calibration
 -----------
@@ -41,94 +41,94 @@ The calibration bench runs the code search for all 71 targets at each corner poi
      - -20
      - 60.0
      - 15.00 to 15.01
-     - 0.890
+     - 0.900
      - 7.24 to 8.00
    * - tt
      - 27
      - 79.4
      - 19.85 to 19.85
-     - 1.320
+     - 1.316
      - 8.21 to 9.01
    * - tt
      - 85
-     - 109.4
+     - 109.6
      - 27.34 to 27.35
-     - 1.408
+     - 1.391
      - 9.61 to 10.40
    * - ss
      - -20
      - 60.0
      - 14.99 to 15.00
-     - 1.121
+     - 1.120
      - 7.27 to 7.67
    * - ss
      - 27
      - 79.4
      - 19.83 to 19.84
-     - 1.416
+     - 1.422
      - 8.39 to 8.84
    * - ss
      - 85
-     - 109.3
-     - 27.32 to 27.33
-     - 1.351
+     - 109.5
+     - 27.31 to 27.33
+     - 1.354
      - 9.58 to 10.42
    * - ff
      - -20
      - 60.1
      - 15.02 to 15.03
-     - 0.947
+     - 0.942
      - 7.20 to 8.34
    * - ff
      - 27
      - 79.5
-     - 19.86 to 19.87
-     - 1.243
+     - 19.87 to 19.87
+     - 1.248
      - 8.18 to 9.34
    * - ff
      - 85
-     - 109.5
+     - 109.7
      - 27.36 to 27.37
-     - 1.623
+     - 1.607
      - 9.63 to 10.57
    * - sf
      - -20
      - 60.0
      - 14.99 to 15.00
-     - 0.927
+     - 0.933
      - 7.20 to 8.43
    * - sf
      - 27
      - 79.4
      - 19.84 to 19.85
-     - 1.002
+     - 1.012
      - 8.19 to 9.45
    * - sf
      - 85
-     - 109.5
-     - 27.34 to 27.35
-     - 1.623
+     - 109.6
+     - 27.33 to 27.34
+     - 1.615
      - 9.67 to 10.70
    * - fs
      - -20
      - 60.1
      - 15.01 to 15.02
-     - 1.198
+     - 1.197
      - 7.20 to 7.58
    * - fs
      - 27
      - 79.5
      - 19.86 to 19.86
-     - 1.342
+     - 1.347
      - 8.31 to 8.86
    * - fs
      - 85
-     - 109.4
-     - 27.35 to 27.36
-     - 1.270
+     - 109.6
+     - 27.34 to 27.36
+     - 1.281
      - 9.54 to 10.45
 
-Over the 15 points the supply current reaches 109.5 nA against 150 nA, I_BIAS stays within 14.99 to 27.37 nA against 10 to 40 nA, the worst target ends 1.62 mV off against 3 mV, and the medium steps lie between 7.20 and 10.70 mV against 6 to 14 mV.
+Over the 15 points the supply current reaches 109.7 nA against 150 nA, I_BIAS stays within 14.99 to 27.37 nA against 10 to 40 nA, the worst target ends 1.62 mV off against 3 mV, and the medium steps lie between 7.20 and 10.70 mV against 6 to 14 mV.
 
 Start-up
 --------
@@ -144,66 +144,66 @@ vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with 
      - Settling at 1.2 V (us)
    * - tt
      - -20
-     - 29.6
      - 40.3
+     - 63.9
    * - tt
      - 27
-     - 26.1
-     - 38.1
+     - 35.4
+     - 57.1
    * - tt
      - 85
-     - 20.4
-     - 30.2
-   * - ss
-     - -20
-     - 30.0
-     - 38.1
-   * - ss
-     - 27
-     - 25.7
-     - 33.6
-   * - ss
-     - 85
-     - 21.7
-     - 30.4
-   * - ff
-     - -20
-     - 29.4
-     - 37.9
-   * - ff
-     - 27
-     - 28.5
-     - 32.8
-   * - ff
-     - 85
-     - 23.6
-     - 29.4
-   * - sf
-     - -20
-     - 34.8
-     - 40.8
-   * - sf
-     - 27
      - 28.7
-     - 34.0
+     - 51.9
+   * - ss
+     - -20
+     - 40.1
+     - 63.6
+   * - ss
+     - 27
+     - 34.7
+     - 56.5
+   * - ss
+     - 85
+     - 28.4
+     - 48.4
+   * - ff
+     - -20
+     - 35.2
+     - 61.0
+   * - ff
+     - 27
+     - 34.9
+     - 57.3
+   * - ff
+     - 85
+     - 28.6
+     - 48.1
+   * - sf
+     - -20
+     - 36.0
+     - 63.7
+   * - sf
+     - 27
+     - 35.3
+     - 59.2
    * - sf
      - 85
-     - 20.6
-     - 31.3
+     - 27.8
+     - 50.7
    * - fs
      - -20
-     - 29.1
-     - 43.1
+     - 39.1
+     - 64.2
    * - fs
      - 27
-     - 26.6
-     - 38.5
+     - 33.3
+     - 61.7
    * - fs
      - 85
-     - 20.9
-     - 30.9
+     - 27.6
+     - 48.1
 
-The slowest start-up settles 43.1 us after the ramp against the 2 ms allowed.
+The slowest start-up settles 64.2 us after the ramp against the 2 ms allowed.
 
 Mismatch
 --------
@@ -221,21 +221,21 @@ The mc bench runs one copy of the block a sample, 40 samples with seeds 1 to 40,
      - Mean difference (standard errors)
      - Ratio of sigma / mean
    * - A (I_BIAS)
-     - 19.99
-     - 2.06
+     - 19.89
+     - 2.05
      - 19.68
      - 1.81
-     - +3.54
-     - 1.14
+     - +2.41
+     - 1.13
    * - B (iout)
-     - 19.93
-     - 1.94
+     - 19.92
+     - 1.81
      - 19.66
      - 1.97
-     - +3.03
-     - 0.98
+     - +3.02
+     - 0.92
 
-The two ways of drawing mismatch do not agree: the means differ by at most 3.5 standard errors and the ratio of the spreads lies between 0.98 and 1.14, where 40 samples estimate a sigma to about 11%. The block's outputs carry the tc put back at 27 C, which shortens the strips by 0.5% and raises the current by about as much.
+The two ways of drawing mismatch do not agree: the means differ by at most 3.0 standard errors and the ratio of the spreads lies between 0.92 and 1.13, where 40 samples estimate a sigma to about 11%. The block's outputs carry the tc put back at 27 C, which shortens the strips by 0.5% and raises the current by about as much.
 
 Stretch rows
 ------------
@@ -252,23 +252,23 @@ Line sensitivity is the change of vref from 1.6 to 2.0 V, with the set code bits
    * - tt
      - 22.3
      - 71.0
-     - 807.7
+     - 807.9
    * - ss
      - 22.1
      - 71.2
-     - 780.3
+     - 780.5
    * - ff
      - 22.4
      - 70.7
-     - 836.4
+     - 836.6
    * - sf
      - 22.7
      - 70.9
-     - 856.9
+     - 857.1
    * - fs
      - 21.7
      - 71.0
-     - 763.0
+     - 763.2
 
 Second simulations
 ------------------

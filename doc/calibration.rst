@@ -370,3 +370,70 @@ The generator's layout adds wiring capacitance and the leakage of its drawn diff
      - 5.87
 
 Every figure meets its row and every move stays inside its margin.
+
+Margins after extraction
+------------------------
+
+Each binding row's worst figure on the netlist that Magic extracts from camref's layout, at the 15 corner points (the mismatch rows at tt and 27 C), and its room to the nearer limit as a share of the row's window: from min to max, or from zero to a one-sided limit. The worst figure is the one with the least room. The figures come from one ``signoff run signoff/camref.toml`` on commit 481f195, read back by ``python -m camref.margins --write``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - Limit
+     - Worst
+     - Where
+     - Room
+     - Room (% of window)
+   * - supply_current
+     - nA
+     - at most 150
+     - 109.7
+     - ff temp=85
+     - 40.3
+     - 26.9
+   * - bias_current
+     - nA
+     - 10 to 40
+     - 14.99
+     - ss temp=-20
+     - 4.988
+     - 16.6
+   * - coverage
+     - mV
+     - at most 3
+     - 1.615
+     - sf temp=85
+     - 1.385
+     - 46.2
+   * - medium_step
+     - mV
+     - 6 to 14
+     - 7.196
+     - ff temp=-20
+     - 1.196
+     - 15.0
+   * - startup
+     - ms
+     - at most 2
+     - 0.06417
+     - fs temp=-20
+     - 1.936
+     - 96.8
+   * - mismatch_bias
+     - 1
+     - at most 0.03
+     - 0.02047
+     - tt, sigma/mean of 40 samples
+     - 0.009531
+     - 31.8
+   * - mismatch_out
+     - 1
+     - at most 0.03
+     - 0.01805
+     - tt, sigma/mean of 40 samples
+     - 0.01195
+     - 39.8
+
+Every binding row is met. The least room is medium_step's, 15.0% of its window.
