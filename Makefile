@@ -54,9 +54,9 @@ wire-resistance:
 crossings:
 	$(PYTHON) -m camref.crossings --out build/crossings --write
 
-# reads the figures of the last whole `make signoff`
+# reads the figures of the last whole `make signoff` on COMMIT
 block-report:
-	$(PYTHON) -m camref.block_report --write
+	$(PYTHON) -m camref.block_report --commit $(COMMIT) --write
 
 # each binding row's room, from the figures of the last whole `make signoff` on COMMIT
 margins:

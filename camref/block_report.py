@@ -112,7 +112,7 @@ def agreement(block, reference):
     return (np.mean(block) - np.mean(reference)) / error, spread
 
 
-def document(values, samples, reference, netlist="layout"):
+def document(values, samples, reference, netlist="layout", commit="(not named)"):
     picked = codes.load()
     out = ["Block benches", "=============", "",
            "The block camref is simulated at a held code by the benches of ``camref/bench.py``, "
@@ -128,7 +128,8 @@ def document(values, samples, reference, netlist="layout"):
     out += table(["Target (V)", "Coarse", "Medium", "Fine"],
                  [[f"{target:g}", code.coarse, code.medium, code.fine]
                   for target, code in sorted(picked.items())])
-    out += [f"Every figure below comes from one ``{RUN}`` on {NETLISTS[netlist]}, read back by "
+    out += [f"Every figure below comes from one ``{RUN}`` on {NETLISTS[netlist]} at commit "
+            f"{commit}, read back by "
             f"``{COMMAND}`` (``make block-report``). This document is generated, so edit the "
             "generator and run it again.", "",
             "Calibration", "-----------", "",
@@ -232,14 +233,19 @@ def main(argv=None):
     parser.add_argument("--report", default="build/signoff/camref",
                         help="signoff's output folder of a whole run")
     parser.add_argument("--out", default="build/block_report")
+    parser.add_argument("--commit", default=None,
+                        help="the commit that the run judged, named in the document")
     parser.add_argument("--write", action="store_true", help="write doc/block_benches.rst")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.write and not arguments.commit:
+            raise ReportError("--write needs --commit, the commit that the run judged")
         values = read_values(arguments.report)
         samples = read_samples(arguments.report)
         reference = mismatch_run(CurrentReference.from_sizes(), Path(arguments.out) / "mismatch",
                                  SAMPLES, SEED)
-        text = document(values, samples, reference, read_netlist(arguments.report))
+        text = document(values, samples, reference, read_netlist(arguments.report),
+                        arguments.commit or "(not named)")
     except (ReportError, BenchError, codes.CodesError, KitError, ngspice.NgspiceError,
             OSError) as error:
         print(f"block report failed: {error}", file=sys.stderr)

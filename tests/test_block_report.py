@@ -84,3 +84,9 @@ def test_the_netlist_column_missing_fails(tmp_path):
         block_report.read_netlist(tmp_path)
     with pytest.raises(ReportError, match="no figures"):
         block_report.read_netlist(tmp_path / "none")
+
+
+def test_write_needs_the_commit(tmp_path, capsys):
+    write_values(tmp_path, "row,where,value,unit,netlist\nstartup,tt temp=27,0.03,ms,layout\n")
+    assert block_report.main(["--report", str(tmp_path), "--write"]) == 1
+    assert "--commit" in capsys.readouterr().err

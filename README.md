@@ -173,7 +173,7 @@ before it simulates (`camref/resistor_temperature.py`). Each bench sets the core
 where its match with the schematic succeeds, so on a layout that differs from its schematic (a
 planted fault) the bench takes the on state from a power-up run instead: vdd ramps from zero,
 the start-up cell kicks the core, and every node's voltage 2 ms later becomes the .nodeset. A
-bench whose core is still in its zero state fails. `make block-report` reads the figures of the
+bench whose core is still in its zero state fails. `make block-report COMMIT=...` reads the figures of the
 last whole `make signoff` and writes the document Block benches, and `make margins COMMIT=...`
 writes each binding row's worst figure and its room to the limit (the document Calibration,
 Margins after extraction).
