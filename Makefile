@@ -48,7 +48,7 @@ extracted-generator: extract
 
 # once, outside CI: camref extracted with wire resistance against the netlist signed off
 wire-resistance:
-	$(PYTHON) -m camref.wire_resistance --out build/wire_resistance --write
+	$(PYTHON) -m camref.wire_resistance --out build/wire_resistance --commit $(COMMIT) --write
 
 # once, outside CI: about 80 ngspice runs, four at a time
 crossings:

@@ -6,7 +6,8 @@ configuration under build/), and compares vref and I_BIAS of both netlists at th
 and the lowest and highest code, at three corner points.
 
     python -m camref.wire_resistance --out build/wire_resistance            run and print
-    python -m camref.wire_resistance --out build/wire_resistance --write    also write the section
+    python -m camref.wire_resistance --out build/wire_resistance --commit C --write
+                                                                            also write the section
 """
 
 import argparse
@@ -102,7 +103,7 @@ def moves(result):
     return vref, ibias
 
 
-def section(results, sizes):
+def section(results, sizes, commit):
     rows = []
     for result in results:
         vref, ibias = moves(result)
@@ -121,7 +122,8 @@ def section(results, sizes):
            f"{CALIBRATION_CODES * fastest / 60:.0f} minutes at one corner point alone, more than "
            "CI's hour. This study reads both netlists at the lowest code, the codes picked for "
            "0.5 V and 1.2 V and the highest code. The currents are tens of nanoamps, so the "
-           f"wires drop microvolts. The figures come from one run of ``{COMMAND}``.", ""]
+           f"wires drop microvolts. The figures come from one run of ``{COMMAND}`` on commit "
+           f"{commit}.", ""]
     out += report.table(["Point", "Largest vref move (uV)", "Largest I_BIAS move (%)",
                          "Operating point, C only (s)", "Operating point, RC (s)"], rows)
     if worst <= ALLOWED_MOVE:
@@ -137,11 +139,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/wire_resistance")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--commit", default=None,
+                        help="the commit whose layout is extracted, named in the section")
     parser.add_argument("--write", action="store_true",
                         help=f"write the section {HEADING!r} of doc/calibration.rst")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.out).resolve()
     try:
+        if arguments.write and not arguments.commit:
+            raise StudyError("--write needs --commit, the commit whose layout is extracted")
         folder.mkdir(parents=True, exist_ok=True)
         rc = folder / "camref_rc.toml"
         rc.write_text(rc_config(CONFIG.read_text()))
@@ -150,7 +156,7 @@ def main(argv=None):
                  "capacitors": sum(line[:1] in "Cc" for line in netlists["rc"].splitlines())}
         with ThreadPoolExecutor(arguments.jobs) as pool:
             results = list(pool.map(lambda point: point_run(netlists, *point, folder), POINTS))
-        text = section(results, sizes)
+        text = section(results, sizes, arguments.commit or "(not named)")
     except (StudyError, SearchError, KitError, ngspice.NgspiceError,
             picked_codes.CodesError) as error:
         print(f"wire resistance study failed: {error}", file=sys.stderr)

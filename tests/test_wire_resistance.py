@@ -48,8 +48,9 @@ def test_codes_read_differ_fails():
 @pytest.mark.parametrize("move, missed", [(0.291e-3, True), (0.289e-3, False)])
 def test_move_just_past_a_tenth_of_an_lsb_is_a_miss(move, missed):
     text = study.section([result({"a": (0.5, 1e-8)}, {"a": (0.5 + move, 1e-8)})],
-                         {"resistors": 10, "capacitors": 5})
+                         {"resistors": 10, "capacitors": 5}, "abc1234")
     assert text.startswith(study.HEADING) and ("Miss:" in text) == missed
+    assert "on commit abc1234" in text
     assert study.COMMAND in text
     assert f"{study.CALIBRATION_CODES} codes or more" in text and "87 minutes" in text
 
@@ -58,3 +59,8 @@ def test_codes_read_span_the_range():
     read = study.codes_to_read(8, 3, 5)
     assert read["lowest"] == Code(0, 0, 0) and read["highest"] == Code(3, 5, 255)
     assert "0.5 V" in read and "1.2 V" in read
+
+
+def test_write_needs_the_commit(capsys):
+    assert study.main(["--write"]) == 1
+    assert "--commit" in capsys.readouterr().err
