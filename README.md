@@ -125,7 +125,7 @@ A strapped to vref. Its supplies run on 2 um metal4 rails over the reference, ea
 generator's pin, with a riser from the reference's pin and a via3 on every pin; the rails' left
 ends are the ports vdd, vss and gen_vss, and the other ports are labelled on metal3. signoff runs
 every bench of the block on the netlist extracted from that layout, with wiring capacitance only;
-`make wire-resistance` extracts it once more with wire resistance and compares the two at three
+`make wire-resistance COMMIT=...` extracts it once more with wire resistance and compares the two at three
 corner points (the document Calibration, Wire resistance).
 
 | pin | function |
