@@ -35,6 +35,8 @@ POINTS = (("tt", 27), ("ss", -20), ("ff", 85))
 ALLOWED_MOVE = 0.29e-3
 # the fewest codes that the calibration bench read at a corner point in CI on commit 8fce1f0
 CALIBRATION_CODES = 433
+# the corner points at which signoff runs the calibration bench
+CORNER_POINTS = 15
 CELL_LINE = re.compile(r'^name = "camref"$', re.MULTILINE)
 
 
@@ -119,8 +121,9 @@ def section(results, sizes, commit):
            f"operating point took at least {fastest:.1f} s (the mean over the codes read, the "
            "first operating point included), so the calibration bench, which reads "
            f"{CALIBRATION_CODES} codes or more at each corner point, would take at least "
-           f"{CALIBRATION_CODES * fastest / 60:.0f} minutes at one corner point alone, more than "
-           "CI's hour. This study reads both netlists at the lowest code, the codes picked for "
+           f"{CALIBRATION_CODES * fastest / 60:.0f} minutes at each corner point, "
+           f"{CORNER_POINTS * CALIBRATION_CODES * fastest / 3600:.0f} hours for the "
+           f"{CORNER_POINTS}, where CI has an hour in all. This study reads both netlists at the lowest code, the codes picked for "
            "0.5 V and 1.2 V and the highest code. The currents are tens of nanoamps, so the "
            f"wires drop microvolts. The figures come from one run of ``{COMMAND}`` on commit "
            f"{commit}.", ""]
