@@ -37,6 +37,8 @@ ALLOWED_MOVE = 0.29e-3
 CALIBRATION_CODES = 433
 # the corner points at which signoff runs the calibration bench
 CORNER_POINTS = 15
+# the cores of the machine that runs CI
+CORES = 8
 CELL_LINE = re.compile(r'^name = "camref"$', re.MULTILINE)
 
 
@@ -123,7 +125,9 @@ def section(results, sizes, commit):
            f"{CALIBRATION_CODES} codes or more at each corner point, would take at least "
            f"{CALIBRATION_CODES * fastest / 60:.0f} minutes at each corner point, "
            f"{CORNER_POINTS * CALIBRATION_CODES * fastest / 3600:.0f} hours for the "
-           f"{CORNER_POINTS}, where CI has an hour in all. This study reads both netlists at the lowest code, the codes picked for "
+           f"{CORNER_POINTS}, or "
+           f"{CORNER_POINTS * CALIBRATION_CODES * fastest / 3600 / CORES:.1f} hours on {CORES} "
+           "cores, where CI has an hour in all. This study reads both netlists at the lowest code, the codes picked for "
            "0.5 V and 1.2 V and the highest code. The currents are tens of nanoamps, so the "
            f"wires drop microvolts. The figures come from one run of ``{COMMAND}`` on commit "
            f"{commit}.", ""]
