@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules extract signoff test sizing characterise studies codes crossings extracted-generator wire-resistance margins block-report hand clean
+.PHONY: all install build rules extract signoff test sizing characterise studies codes crossings extracted-generator wire-resistance margins block-report hand test-library clean
 
 all: install build signoff
 
@@ -66,8 +66,20 @@ margins:
 hand:
 	$(PYTHON) -m camref.hand --report build/signoff/camref --write
 
+# the three files that share the session's built library run in one pytest, every other file in
+# a pytest of its own, JOBS at a time; -k runs them all and fails if any fails
+LIBRARY_TESTS := tests/test_blocks.py tests/test_fingers.py tests/test_rules.py
+FILE_TESTS := $(filter-out $(LIBRARY_TESTS),$(sort $(wildcard tests/test_*.py)))
+
 test:
-	$(PYTHON) -m pytest -q
+	$(MAKE) -k -j$(JOBS) --output-sync=target --no-print-directory test-library \
+		$(FILE_TESTS:tests/%.py=test-file-%)
+
+test-library:
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(LIBRARY_TESTS)
+
+test-file-%:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/$*.py
 
 clean:
 	rm -rf build

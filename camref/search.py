@@ -28,9 +28,9 @@ HOLD = 0.6              # V on iout, as in every bench
 SUPPLY = 1.8
 LOGIC_HIGH = 1.8
 
-# two ngspice processes a corner point: the strips' equations make an operating point cost
-# about 0.25 s, and signoff runs only four corner points at once while it checks a fault
-WORKERS = 2
+# four ngspice processes a corner point: signoff checks a fault's corner points one at a time,
+# and four workers took 104 s at ss -20 C where two took 152 s, with the same codes
+WORKERS = 4
 
 # ngspice's default reltol of 1e-3 would leave vref about 1 mV loose, half an LSB
 OPTIONS = ".option reltol=1e-5 abstol=1e-15 gmin=1e-15"
@@ -223,7 +223,7 @@ def reference_nodeset(netlist, temperature):
 def block_nodeset(header, netlist, folder, bits, diodes=3, levels=5, supply=SUPPLY,
                   temperature=27):
     """The block's on-state .nodeset: the reference's nodes by name where the netlist keeps
-    them, else every node from a power-up run in `folder`.
+    them, else the core's nets from a power-up run in `folder`.
 
     signoff names the nets of an extracted netlist only where its match with the schematic
     succeeds, so the netlist of a layout that differs from the schematic names none of the
@@ -285,6 +285,32 @@ def nodeset_lines(voltages):
                      for start in range(0, len(entries), NODESET_WIDTH))
 
 
+def core_nets(netlist, reference=None):
+    """The block's nets on the reference's core and mirror devices, found by their kind, width
+    and length in a flat netlist, supplies left out.
+
+    These are the nets of the core's two states; a .nodeset on them alone costs an operating
+    point about a quarter of what one on every node costs.
+    """
+    reference = reference or CurrentReference.from_sizes()
+    sizes = {(group.kind, group.width, group.length) for group in (reference.core, reference.mirror)}
+    nets = set()
+    for line in netlist.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or fields[0][:1] not in "XxMm":
+            continue
+        kind = next((kind for kind in ("nfet", "pfet") if kind in fields[5].lower()), None)
+        options = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        try:
+            size = (kind, float(options["w"]), float(options["l"]))
+        except (KeyError, ValueError):
+            continue
+        if any(size[0] == want[0] and math.isclose(size[1], want[1], rel_tol=1e-6)
+               and math.isclose(size[2], want[2], rel_tol=1e-6) for want in sizes):
+            nets.update(net.lower() for net in fields[1:5])
+    return nets - {"vdd", "vss", "gen_vss", "0"}
+
+
 def check_on(iout, where):
     """Refuse a current of output B that only leakage leaves: the core's zero state."""
     if iout < ZERO_STATE:
@@ -293,8 +319,9 @@ def check_on(iout, where):
 
 def power_up_nodeset(header, netlist, folder, bits, diodes=3, levels=5, supply=SUPPLY,
                      temperature=27):
-    """The on state that the start-up cell reaches from a power-up, as .nodeset lines over
-    every node; fails where the core is still in its zero state at the end."""
+    """The on state that the start-up cell reaches from a power-up, as .nodeset lines over the
+    core's nets (every node where none is found); fails where the core is still in its zero
+    state at the end."""
     folder = Path(folder)
     values = ngspice.run(power_up_deck(header, netlist, bits, diodes, levels, supply,
                                        temperature), folder)
@@ -303,7 +330,12 @@ def power_up_nodeset(header, netlist, folder, bits, diodes=3, levels=5, supply=S
     except (KeyError, IndexError):
         raise SearchError(f"the power-up run in {folder} printed no iout") from None
     check_on(iout, f"{POWER_UP_END * 1e3:g} ms after power-up")
-    return nodeset_lines(read_node_voltages(folder / NODES_FILE))
+    voltages = read_node_voltages(folder / NODES_FILE)
+    # the core's nets where the sizes find them, else every node
+    nets = core_nets(netlist)
+    core = {node: value for node, value in voltages.items()
+            if node.rpartition(".")[2].lower() in nets}
+    return nodeset_lines(core or voltages)
 
 
 class Bench:

@@ -444,6 +444,29 @@ def test_power_up_still_in_the_zero_state_fails(monkeypatch, tmp_path, iout, fai
                                                                            1, 1, 1)
 
 
+def test_core_nets_are_found_by_size():
+    text = ANONYMOUS.replace(".ends camref", "X2 vdd net_3 net_4 vdd sky130_fd_pr__pfet_01v8 w=3.75 l=8\n"
+                             "X3 net_5 net_6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1\n"
+                             "X4 net_7 net_8 vss vss sky130_fd_pr__nfet_01v8 w=4q l=8\n"
+                             "X5 net_9 net_9 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8\n"
+                             "X6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8\n.ends camref")
+    assert search.core_nets(text) == {"net_1", "net_2", "net_3", "net_4"}
+    assert search.core_nets("X0 a b c d sky130_fd_pr__nfet_01v8 w=4\n") == set()
+
+
+@pytest.mark.parametrize("nodes, kept", [
+    (NODES + ".ic v(xdut.net_1) = 0.46\n.ic v(xdut.net_2) = 0.07\n", ["xdut.net_1", "xdut.net_2"]),
+    (NODES, ["vdd", "xdut.net_12_5_1_455", "xdut.net_80_645_1_655"])])
+def test_power_up_sets_the_core_nets_where_found(monkeypatch, tmp_path, nodes, kept):
+    def run(deck, folder, seed=1, timeout=900):
+        (folder / search.NODES_FILE).write_text(nodes)
+        return {"iout": [2e-8]}
+
+    monkeypatch.setattr(ngspice, "run", run)
+    line = search.power_up_nodeset("", ANONYMOUS, tmp_path, 1, 1, 1)
+    assert sorted(entry.split("=")[0][2:-1] for entry in line.split() if entry.startswith("v(")) == kept
+
+
 def test_power_up_without_its_current_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "run", lambda *arguments, **options: {"ibias": [2e-8]})
     with pytest.raises(search.SearchError, match="printed no iout"):

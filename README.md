@@ -172,8 +172,10 @@ before it simulates (`camref/resistor_temperature.py`). Each bench sets the core
 .nodeset on the reference's nodes by name. signoff names the nets of an extracted netlist only
 where its match with the schematic succeeds, so on a layout that differs from its schematic (a
 planted fault) the bench takes the on state from a power-up run instead: vdd ramps from zero,
-the start-up cell kicks the core, and every node's voltage 2 ms later becomes the .nodeset. A
-bench whose core is still in its zero state fails. `make block-report COMMIT=...` reads the figures of the
+the start-up cell kicks the core, and 2 ms later the voltages of the nets on the core's and the
+mirror's devices, which their sizes find, become the .nodeset (every node's where none is found:
+a .nodeset on all 905 nodes made an operating point 3.3 times slower at tt 27 C). A bench whose
+core is still in its zero state fails. `make block-report COMMIT=...` reads the figures of the
 last whole `make signoff` and writes the document Block benches, and `make margins COMMIT=...`
 writes each binding row's worst figure and its room to the limit (the document Calibration,
 Margins after extraction).
