@@ -44,7 +44,7 @@ codes:
 
 # once, outside CI: the search on the schematic reference joined to the extracted generator
 extracted-generator: extract
-	$(PYTHON) -m camref.extracted_generator --out build/extracted_generator --write
+	$(PYTHON) -m camref.extracted_generator --out build/extracted_generator --commit $(COMMIT) --write
 
 # once, outside CI: camref extracted with wire resistance against the netlist signed off
 wire-resistance:

@@ -130,7 +130,7 @@ def misses(results):
     return lines
 
 
-def section(results):
+def section(results, commit="(not named)"):
     """The document section, from its heading on."""
     rows = []
     for schematic, extracted in zip(results["schematic"], results["extracted"]):
@@ -152,7 +152,8 @@ def section(results):
            "extracted run's, and the moves are extracted less schematic, over every medium step "
            "within headroom and every coarse window's floor and top. A window may move by two "
            "LSBs, the fixed part of the window margin in the document Sizing, and a step by "
-           f"its distance to the nearer step limit. They come from one run of ``{COMMAND}``.", ""]
+           f"its distance to the nearer step limit. They come from one run of ``{COMMAND}`` on the "
+           f"layout of commit {commit}.", ""]
     out += table(["Point", "Worst error (mV)", "Medium steps (mV)", "I_BIAS (nA)",
                   "Supply (nA)", "Step move (mV)", "Window move (mV)", "Two LSBs (mV)"], rows)
     found = misses(results)
@@ -173,15 +174,19 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--extracted", type=Path, default=EXTRACTED,
                         help=f"the netlist that `{EXTRACT}` writes")
+    parser.add_argument("--commit", default=None,
+                        help="the commit whose layout is extracted, named in the section")
     parser.add_argument("--write", action="store_true",
                         help=f"write the section {HEADING!r} of doc/calibration.rst")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.write and not arguments.commit:
+            raise StudyError("--write needs --commit, the commit whose layout is extracted")
         if not arguments.extracted.is_file():
             raise StudyError(f"no extracted generator at {arguments.extracted}; run {EXTRACT}")
         results = run(arguments.out, arguments.extracted.read_text(), arguments.kit,
                       arguments.jobs)
-        text = section(results)
+        text = section(results, arguments.commit or "(not named)")
     except (StudyError, SearchError, KitError, ngspice.NgspiceError) as error:
         print(f"extracted generator study failed: {error}", file=sys.stderr)
         return 1

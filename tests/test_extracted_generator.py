@@ -98,4 +98,10 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 def test_section_lists_a_miss():
     missed = copy.deepcopy(results(result(idd=[160e-9])))
-    assert "- tt 27 C: supply 160.0 nA" in study.section(missed)
+    text = study.section(missed, "abc1234")
+    assert "- tt 27 C: supply 160.0 nA" in text and "layout of commit abc1234" in text
+
+
+def test_write_needs_the_commit(tmp_path, capsys):
+    assert study.main(["--out", str(tmp_path), "--write"]) == 1
+    assert "--commit" in capsys.readouterr().err

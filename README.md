@@ -151,7 +151,7 @@ at its corners at fs -20 C and ff 85 C, giving the window overlap of every sampl
 Calibration). It exits non-zero while the search ends further off than the sweep on any target.
 `make hand` compares the hand equations with the calibration bench of the last signoff run and
 writes the document Hand equations against the calibration bench, and CI runs the comparison after
-`signoff run`. `make extracted-generator` runs the search, once and outside CI, on the schematic reference joined to the generator extracted from its layout, at tt 27 C, ss -20 C and ff 85 C, and writes its section of the document Calibration. `make crossings` runs the crossing study once, outside CI (80 ngspice runs, four at a
+`signoff run`. `make extracted-generator COMMIT=...` runs the search, once and outside CI, on the schematic reference joined to the generator extracted from its layout, at tt 27 C, ss -20 C and ff 85 C, and writes its section of the document Calibration. `make crossings` runs the crossing study once, outside CI (80 ngspice runs, four at a
 time, about 14 minutes), and writes the document Crossings. Each of these targets writes its document, and a pytest test reruns the sizing and the
 characterisation and compares them with the committed files.
 
