@@ -21,7 +21,7 @@ The codes come from ``camref/codes.toml``, which ``make codes`` writes from the 
      - 5
      - 124
 
-Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
+Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout at commit 35b8c72, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
 
 Calibration
 -----------
