@@ -139,8 +139,11 @@ yet in an issue.
      - The fault shorts the fine MSB section between its two switch nodes instead. That merges two
        nets, and because N_F is the smallest width that tiles at every corner, the string without
        its MSB leaves a coverage gap.
-     - * Planned, not yet in an issue: the two fine-short faults, one against the coverage row and
-         one against lvs.
+     - * CI on a clean clone (commit 35b8c72, exit 0 in 2165 s), whole ``signoff run``:
+         fine_short_lvs (``tests/faults/fine_short_lvs.patch``, the generator's string) is caught
+         by lvs:camref, whose layout has one res_xhigh_po and one net fewer than its schematic;
+         fine_short_coverage, the same patch judged on the block's extracted netlist, is caught
+         by spec:coverage, 110.8 mV at fs -20 C with 137 of 1063 figures outside.
    * - R8
      - The linear-ratio fault written as W_P1/L_P1 = 1 changes nothing, because the largest
        medium device already has the linear size. Applied to the next device, the step fails only
@@ -163,6 +166,8 @@ yet in an issue.
          current_reference (Xcascode/XMA0: W = 16 um in the schematic, 16.2 um in the layout),
          camref and the array cell array_pfet_w4_l0p5_abcddcba_split. The fault is in
          signoff/camref.toml, so every whole run checks it.
+       * CI on a clean clone (commit 35b8c72): caught by
+         lvs:array_pfet_w4_l0p5_abcddcba_split (XMA0: W = 16 um against 16.2 um).
    * - R10
      - At fs 85 C with every fine and coarse bit set, twelve complement inverters with minimum
        pfets leak 5.2 nA each, and a 60-device stand-in of the block drew 155.7 nA against the
@@ -304,6 +309,8 @@ yet in an issue.
        * CI on a clean clone (commit 8fce1f0, the whole ``signoff run`` on the extracted block):
          startup_open failed spec:startup and medium_linear failed spec:medium_step (steps of
          4.9 to 30.9 mV against 6 to 14 mV at the 15 corner points).
+       * CI on a clean clone (commit 35b8c72): the same two faults caught in the same way, with
+         the same figures (4 ms at every corner point; steps of 4.9 to 30.9 mV).
    * - Second review, S1
      - signoff pairs schematic ports with layout labels by name, and judges their order only
        where the cell's entry has a ``ports`` line. Two ports swapped in camref's subcircuit
@@ -314,7 +321,8 @@ yet in an issue.
        in camref's subcircuit line and port list.
      - * ``signoff run signoff/camref.toml``: lvs passes current_reference/port_order,
          generator/port_order and camref/port_order as the configuration's ports.
-       * The fault swapped_ports is listed in signoff/camref.toml; its first run is CI's.
+       * CI on a clean clone (commit 35b8c72, exit 0 in 2165 s): the fault swapped_ports, with
+         vref and iout swapped, is caught by lvs:camref/port_order.
    * - Second review, S3
      - If the overlap fix moves N_F from 8 to 9, shorting the MSB leaves an 8-bit string that
        covers every target, so spec:coverage passes under the fine-short fault.
@@ -325,7 +333,8 @@ yet in an issue.
      - * ``make sizing`` keeps N_F = 8 and widens the coarse diode from 4 x 4 / 1 to 6 x 4 / 1.
          With the fine MSB clear the block leaves a gap of 231.9 mV at fs -20 C (Sizing,
          Chosen sizes). pytest ``test_short_gap_just_either_side_of_its_limit``.
-       * The fine_short_coverage fault itself is not planted yet (signoff/pending).
+       * CI on a clean clone (commit 35b8c72): the fine_short_coverage fault is caught by
+         spec:coverage (110.8 mV at fs -20 C).
    * - Second review, S4
      - At fs -20 C the block's schematic gave 18.7 mV between the top of coarse level 0 and the
        floor of level 1 (17.7 mV at the low resistor corner with tc), where the sizing claimed
