@@ -361,8 +361,10 @@ def document(results, reference, line, extracted):
             "bottom, the cascode row above them and the top row of the mirror above that. Both "
             "rows are ABCDDCBA gate arrays with end dummies. Straps run on metal2 and metal3 "
             "between the cells, and the ports are labelled on metal3 at the left edge. The "
-            f"cell's box is {box.width / 1000:.1f} um by {box.height / 1000:.1f} um "
-            f"({box.width * box.height / 1e6:.0f} um2).", ""]
+            f"shapes that the layout code draws span {box.width / 1000:.1f} um by "
+            f"{box.height / 1000:.1f} um ({box.width * box.height / 1e6:.0f} um2). Magic adds "
+            "the implants around the taps, so the cell's box in the GDS, which signoff's area "
+            "figure measures, is a little larger.", ""]
     out += ["After extraction", "----------------", "",
             "The extracted netlist is flat and renumbers its devices, so I_REF there is half of "
             "what the supply delivers beyond the two outputs, and the start-up branch's own "

@@ -236,7 +236,7 @@ ngspice drops the temperature coefficients of res_xhigh_po, so the current above
 Layout
 ------
 
-The layout places the primitives of the catalogue as cells of their own, each in its own guard ring: the core pair in common centroid with a ring of dummies, the resistor array with a dummy strip at each end and the start-up cell along the bottom, the cascode row above them and the top row of the mirror above that. Both rows are ABCDDCBA gate arrays with end dummies. Straps run on metal2 and metal3 between the cells, and the ports are labelled on metal3 at the left edge. The cell's box is 154.7 um by 75.7 um (11713 um2).
+The layout places the primitives of the catalogue as cells of their own, each in its own guard ring: the core pair in common centroid with a ring of dummies, the resistor array with a dummy strip at each end and the start-up cell along the bottom, the cascode row above them and the top row of the mirror above that. Both rows are ABCDDCBA gate arrays with end dummies. Straps run on metal2 and metal3 between the cells, and the ports are labelled on metal3 at the left edge. The shapes that the layout code draws span 154.7 um by 75.7 um (11713 um2). Magic adds the implants around the taps, so the cell's box in the GDS, which signoff's area figure measures, is a little larger.
 
 After extraction
 ----------------
