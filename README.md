@@ -185,7 +185,7 @@ Margins after extraction).
 On a fresh machine with the tools below, from the project's root:
 
     make          # installs the package, builds every netlist and layout into build/, runs signoff
-    make test     # runs the tests
+    make test     # runs the tests: a pytest a file, JOBS at a time (about 8 minutes on 8 cores)
 
 `make rules` runs the guard-ring rule and then the finger-size check on every layout in
 `build/gds/`, and fails when either fails on any layout or when there is none. CI runs it right
