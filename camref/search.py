@@ -28,7 +28,7 @@ HOLD = 0.6              # V on iout, as in every bench
 SUPPLY = 1.8
 LOGIC_HIGH = 1.8
 
-# four ngspice processes a corner point: signoff checks a fault's corner points one at a time,
+# four ngspice processes a corner point: signoff checks a fault's corner points two at a time,
 # and four workers took 104 s at ss -20 C where two took 152 s, with the same codes
 WORKERS = 4
 
@@ -192,22 +192,26 @@ def instance(bits, diodes=3, levels=5):
     return f"Xdut vdd 0 gen_vss vref iout {' '.join(code_ports(bits, diodes, levels))} camref"
 
 
-def deck(header, netlist, bits, diodes=3, levels=5, supply=SUPPLY, temperature=27,
-         nodeset=None):
+def block_lines(title, header, netlist, bits, diodes, levels, vdd, temperature):
+    """The deck's head: models, the block's netlist with its strips tempered, vdd's source,
+    gen_vss and iout on meters, and every code bit on a source at 0 V."""
+    lines = [f"* camref {title}", header.rstrip(), OPTIONS,
+             put_back(netlist, temperature).rstrip(),
+             f"VDD vdd 0 {vdd}", "VGEN gen_vss 0 0", f"VOUT iout 0 {HOLD}"]
+    for name, count in (("coarse", diodes), ("medium", levels), ("fine", bits)):
+        lines += [f"V{name}{bit} {name}[{bit}] 0 0" for bit in range(count)]
+    return lines + [instance(bits, diodes, levels)]
+
+
+def deck(header, netlist, bits, diodes, levels, supply, temperature, nodeset):
     """The bench: the block with its code pins on sources, gen_vss and iout on meters.
 
     The strips' tc1 and tc2 are put back at `temperature`, which ngspice would drop.
-    `nodeset` is the on state's .nodeset; by default the reference's nodes by name.
+    `nodeset` is the on state's .nodeset (block_nodeset()).
     """
-    if nodeset is None:
-        nodeset = reference_nodeset(netlist, temperature)
-    lines = ["* camref calibration bench", header.rstrip(), OPTIONS,
-             put_back(netlist, temperature).rstrip(),
-             f"VDD vdd 0 {supply}", "VGEN gen_vss 0 0", f"VOUT iout 0 {HOLD}"]
-    for name, count in (("coarse", diodes), ("medium", levels), ("fine", bits)):
-        lines += [f"V{name}{bit} {name}[{bit}] 0 0" for bit in range(count)]
-    lines += [instance(bits, diodes, levels), nodeset, ".end"]
-    return "\n".join(lines) + "\n"
+    lines = block_lines("calibration bench", header, netlist, bits, diodes, levels, supply,
+                        temperature)
+    return "\n".join(lines + [nodeset, ".end"]) + "\n"
 
 
 def reference_nodeset(netlist, temperature):
@@ -241,14 +245,9 @@ def block_nodeset(header, netlist, folder, bits, diodes=3, levels=5, supply=SUPP
 def power_up_deck(header, netlist, bits, diodes=3, levels=5, supply=SUPPLY, temperature=27):
     """vdd ramps from zero with every code bit low, and the node voltages at the end are
     written to NODES_FILE."""
-    lines = ["* camref power-up run", header.rstrip(), OPTIONS,
-             put_back(netlist, temperature).rstrip(),
-             f"VDD vdd 0 pwl(0 0 {POWER_UP_RAMP:g} {supply:g})", "VGEN gen_vss 0 0",
-             f"VOUT iout 0 {HOLD}"]
-    for name, count in (("coarse", diodes), ("medium", levels), ("fine", bits)):
-        lines += [f"V{name}{bit} {name}[{bit}] 0 0" for bit in range(count)]
-    lines += [instance(bits, diodes, levels), ".control",
-              f"tran {POWER_UP_STEP:g} {POWER_UP_END:g} 0 {POWER_UP_STEP:g}",
+    lines = block_lines("power-up run", header, netlist, bits, diodes, levels,
+                        f"pwl(0 0 {POWER_UP_RAMP:g} {supply:g})", temperature)
+    lines += [".control", f"tran {POWER_UP_STEP:g} {POWER_UP_END:g} 0 {POWER_UP_STEP:g}",
               f"wrnodev {NODES_FILE}", "let last = length(time) - 1",
               ngspice.emit("iout", "i(VOUT)[last]").rstrip(), ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -16,7 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import extracted_generator, margins, ngspice, report, sizing
+from . import extracted_generator, margins, ngspice, report, sizing, wire_resistance
 from .blocks.generator import Block
 from .kit import KitError
 from .report import table
@@ -310,6 +310,19 @@ def _decode(results):
     return results
 
 
+# the sections that come from runs of their own, in the document's order
+KEPT_SECTIONS = (extracted_generator.HEADING, margins.HEADING, wire_resistance.HEADING)
+
+
+def keep_sections(text, old):
+    """The new document `text` with the sections of KEPT_SECTIONS taken over from `old`."""
+    for heading in KEPT_SECTIONS:
+        kept = report.section_of(old, heading)
+        if kept is not None:
+            text = report.with_section(text, heading, kept)
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/studies")
@@ -348,14 +361,7 @@ def main(argv=None):
             results[name] = json.loads(path.read_text())
         results = _decode(results)
         text = document(results["cross"], results["three"], results["boundary"])
-        # the sections of the extracted generator and of the margins come from their own runs,
-        # and are kept
-        old = DOCUMENT.read_text()
-        for heading in (extracted_generator.HEADING, margins.HEADING):
-            kept = report.section_of(old, heading)
-            if kept is not None:
-                text = report.with_section(text, heading, kept)
-        DOCUMENT.write_text(text)
+        DOCUMENT.write_text(keep_sections(text, DOCUMENT.read_text()))
         print(f"wrote {DOCUMENT}")
     return 1 if any(disagreements(check) for check in checks) or boundary_misses(samples) else 0
 

@@ -56,20 +56,20 @@ def rc_config(text):
 
 
 def extract(folder, config):
-    """Extract camref with the configuration `config`; returns the netlist's text."""
-    written = ROOT / "build" / "extracted" / "camref.spice"
-    written.unlink(missing_ok=True)
+    """Extract camref with the configuration `config` into folder/<its stem>; returns the
+    netlist's text."""
     if shutil.which("signoff") is None:
         raise StudyError("signoff is not on PATH")
-    result = subprocess.run(["signoff", "extract", str(config), "camref"], cwd=ROOT,
-                            capture_output=True, text=True)
+    into = folder / config.stem
+    written = into / "camref.spice"
+    written.unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "extract", str(config), "camref", "--to", str(into)],
+                            cwd=ROOT, capture_output=True, text=True)
     log = folder / f"{config.stem}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not written.is_file():
         raise StudyError(f"signoff extract with {config} failed; see {log}")
-    kept = folder / f"{config.stem}.spice"
-    shutil.move(written, kept)
-    return kept.read_text()
+    return written.read_text()
 
 
 def codes_to_read(bits, diodes, levels):
