@@ -12,7 +12,7 @@ from pathlib import Path
 from . import ngspice
 from .blocks.generator import Block
 from .kit import KitError
-from .search import Bench, Code, Memo, SearchError, bits_of, search
+from .search import Bench, Code, SearchError, bits_of, search_all
 
 PATH = Path(__file__).parent / "codes.toml"
 COMMAND = "python -m camref.codes --out build/codes --write"
@@ -33,11 +33,11 @@ def pick(folder, block=None, kit="sky130A"):
     with Bench(ngspice.header(CORNER, TEMPERATURE, kit), block.netlist(), Path(folder),
                generator.bits, generator.diodes, generator.medium_bits,
                temperature=TEMPERATURE) as bench:
-        memo = Memo(bench)
-        for target in TARGETS:
-            code, reading, _, _ = search(memo, target, generator.bits, generator.diodes,
-                                         generator.medium_bits)
-            picked[target] = (code, reading.vref)
+        # every target, as the calibration bench searches them, so that the codes are its own
+        results, _ = search_all(bench, generator.bits, generator.diodes, generator.medium_bits)
+    for target in TARGETS:
+        code, reading, _ = results[target]
+        picked[target] = (code, reading.vref)
     return picked
 
 

@@ -209,7 +209,7 @@ def calibration_run(block, corner, temperature, resistor, supply, folder, kit):
     with Bench(header, block.netlist(), folder, bits, diodes, levels, supply=supply,
                temperature=temperature) as measure:
         memo = Memo(measure)
-        results = calibrate([memo], bits, diodes, levels, out=io.StringIO())
+        results = calibrate(memo, bits, diodes, levels, out=io.StringIO())
         steps = [step for level in medium_steps(memo, diodes, levels).values() for step in level]
     return {"ibias": [reading.ibias for _, _, reading, _ in results],
             "idd": [reading.idd for _, _, reading, _ in results],

@@ -56,11 +56,15 @@ def point_run(netlist, corner, temperature, folder, bits, diodes, levels, kit="s
     with Bench(ngspice.header(corner, temperature, kit), netlist, folder, bits, diodes, levels,
                temperature=temperature) as bench:
         memo = Memo(bench)
-        results = calibrate([memo], bits, diodes, levels, out=io.StringIO())
+        results = calibrate(memo, bits, diodes, levels, out=io.StringIO())
         steps = medium_steps(memo, diodes, levels)
         full = 2 ** bits - 1
+        # a window is read to full scale only where it serves a target: far above the
+        # headroom output A starves and the bench refuses the reading
         windows = [[memo(Code(coarse, 0, 0)).vref, memo(Code(coarse, levels, full)).vref]
-                   for coarse in range(diodes + 1)]
+                   for coarse in range(diodes + 1)
+                   if Code(coarse, levels, 0) in memo.known
+                   and memo(Code(coarse, levels, 0)).vref <= TARGETS[-1]]
         lsb = (memo(Code(0, 0, full)).vref - memo(Code(0, 0, 0)).vref) / full
     if len(results) != len(TARGETS):
         raise StudyError(f"{corner} {temperature} C: {len(results)} of {len(TARGETS)} targets")

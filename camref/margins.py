@@ -5,6 +5,7 @@
 """
 
 import argparse
+import fnmatch
 import sys
 import tomllib
 from pathlib import Path
@@ -15,6 +16,7 @@ from .block_report import ReportError, read_values
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "calibration.rst"
 LIMITS = ROOT / "signoff" / "camref.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
 COMMAND = "python -m camref.margins --write"
 RUN = "signoff run signoff/camref.toml"
 HEADING = "Margins after extraction"
@@ -54,18 +56,44 @@ def worst(row, found):
     return min(pairs, key=lambda pair: room(row, pair[0]))
 
 
-def margins(limits, values):
-    """One line a binding row: name, unit, limits, worst figure, where, room, share of window."""
-    lines = []
+def pending_rows(text, name="camref"):
+    """{key: reason} of the pending list's spec rows, keys as written (with any *)."""
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith(f"{name}:spec:"):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def margins(limits, values, pending=None):
+    """One line a binding row: name, unit, limits, worst figure, where, room, share of window.
+
+    A row that the run gave no figure for is left out when the pending list names it, and
+    returned in the second list with its reason; otherwise it fails.
+    """
+    lines, unmeasured = [], []
     for row in binding_rows(limits):
         if row["name"] not in values:
-            raise ReportError(f"the run gave no figure for row {row['name']}")
+            reason = next((reason for key, reason in (pending or {}).items()
+                           if fnmatch.fnmatchcase(f"camref:spec:{row['name']}", key)), None)
+            if reason is None:
+                raise ReportError(f"the run gave no figure for row {row['name']}")
+            unmeasured.append((row["name"], reason))
+            continue
         value, where = worst(row, values[row["name"]])
         distance = room(row, value)
         lines.append({"name": row["name"], "unit": row.get("unit", ""), "min": row.get("min"),
                       "max": row.get("max"), "value": value, "where": where, "room": distance,
                       "share": distance / window(row)})
-    return lines
+    if not lines:
+        raise ReportError("the run gave no figure for any binding row")
+    return lines, unmeasured
+
+
+def points(values):
+    """Corner points of the run, from every figure's where."""
+    return len({where for found in values.values() for where in found})
 
 
 def limit_text(line):
@@ -74,25 +102,28 @@ def limit_text(line):
     return f"at most {line['max']:g}" if line["max"] is not None else f"at least {line['min']:g}"
 
 
-def section(lines, commit):
+def section(lines, commit, count, unmeasured=()):
     """The document section, from its heading on."""
     rows = [[line["name"], line["unit"], limit_text(line), f"{line['value']:.4g}", line["where"],
              f"{line['room']:.4g}", f"{line['share'] * 100:.1f}"] for line in lines]
     least = min(lines, key=lambda line: line["share"])
     out = [HEADING, "-" * len(HEADING), "",
            "Each binding row's worst figure on the netlist that Magic extracts from camref's "
-           "layout, at the 15 corner points (the mismatch rows at tt and 27 C), and its room to "
-           "the nearer limit as a share of the row's window: from min to max, or from zero to a "
-           "one-sided limit. The worst figure is the one with the least room. The figures come "
-           f"from one ``{RUN}`` on commit {commit}, read back by ``{COMMAND}``.", ""]
+           f"layout, at the {count} corner points (the mismatch rows at tt and 27 C), and its "
+           "room to the nearer limit as a share of the row's window: from min to max, or from "
+           "zero to a one-sided limit. The worst figure is the one with the least room. The "
+           f"figures come from one ``{RUN}`` on commit {commit}, read back by ``{COMMAND}``.", ""]
     out += report.table(["Row", "Unit", "Limit", "Worst", "Where", "Room", "Room (% of window)"],
                         rows)
     if least["share"] < 0:
         out += [f"Row {least['name']} is missed: {least['value']:.4g} {least['unit']} at "
                 f"{least['where']}."]
     else:
-        out += [f"Every binding row is met. The least room is {least['name']}'s, "
+        out += [f"Every binding row with a figure is met. The least room is {least['name']}'s, "
                 f"{least['share'] * 100:.1f}% of its window."]
+    for name, reason in unmeasured:
+        out += ["", f"Row {name} has no figure in this run and stands on the pending list: "
+                f"{reason}."]
     return "\n".join(out).rstrip() + "\n"
 
 
@@ -113,10 +144,12 @@ def main(argv=None):
             limits = tomllib.loads(arguments.limits.read_text())
         except tomllib.TOMLDecodeError as error:
             raise ReportError(f"cannot read {arguments.limits}: {error}") from None
-        lines = margins(limits, read_values(arguments.report))
+        pending = pending_rows(PENDING.read_text()) if PENDING.is_file() else {}
+        values = read_values(arguments.report)
+        lines, unmeasured = margins(limits, values, pending)
         if arguments.write and not arguments.commit:
             raise ReportError("--write needs --commit, the commit that the run judged")
-        text = section(lines, arguments.commit or "(not named)")
+        text = section(lines, arguments.commit or "(not named)", points(values), unmeasured)
     except ReportError as error:
         print(f"margins failed: {error}", file=sys.stderr)
         return 1

@@ -145,6 +145,7 @@ class Session:
         self.folder = folder
         self.timeout = timeout
         self.count = 0
+        self.lines = []
         self._log = open(folder / "ngspice.out", "w")
         self._process = subprocess.Popen(
             ["ngspice", "-p", "deck.sp"], cwd=folder, env=environment, text=True,
@@ -185,6 +186,7 @@ class Session:
             self._process.kill()
             raise NgspiceError(f"ngspice in {self.folder} gave no answer in {self.timeout} s")
         reader.join()
+        self.lines = lines
         values = parse(lines)
         if not found:
             raise NgspiceError(f"ngspice in {self.folder} exited before answering")

@@ -1,36 +1,35 @@
-"""The calibration loop: a code search for every 10 mV target from 0.5 to 1.2 V.
+"""The calibration bench: the code for every 10 mV target from 0.5 to 1.2 V at one corner point.
 
 Run by signoff as the calibration bench's command, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 $SIGNOFF_DIR set, or by hand:
 
     python -m camref.search --corner tt --temperature 27 --netlist build/netlist/camref.spice
+    python -m camref.search steps --corner tt --temperature 27 --netlist ...   the medium steps only
 """
 
 import argparse
+import io
 import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from contextlib import ExitStack
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy
 
 from . import ngspice
 from .blocks.current_reference import CurrentReference
 from .kit import KitError
 from .netlist import subckt_ports
 from .resistor_temperature import put_back
+from .window_model import ModelError, WindowModel
 
 TARGETS = tuple(round(0.5 + 0.01 * index, 2) for index in range(71))
 HEADROOM = 1.4          # V, highest vref at which output A still serves
 HOLD = 0.6              # V on iout, as in every bench
 SUPPLY = 1.8
 LOGIC_HIGH = 1.8
-
-# four ngspice processes a corner point: signoff checks a fault's corner points two at a time,
-# and four workers took 104 s at ss -20 C where two took 152 s, with the same codes
-WORKERS = 4
 
 # ngspice's default reltol of 1e-3 would leave vref about 1 mV loose, half an LSB
 OPTIONS = ".option reltol=1e-5 abstol=1e-15 gmin=1e-15"
@@ -40,6 +39,27 @@ OPTIONS = ".option reltol=1e-5 abstol=1e-15 gmin=1e-15"
 # headroom
 ZERO_STATE = 1e-9
 
+# a reading outside these is a false operating point: code (1, 5, 126) at tt 27 C converges to
+# vref 1.850 V and I_BIAS -0.138 A with no ngspice error
+BIAS_RANGE = (10e-9, 40e-9)
+
+# floors drawn on past the headroom by more than this are not read
+FLOOR_REACH = 0.15     # V
+
+# window fit: readings at these shares of the codes that reach past the targets by REACH
+REACH = 0.02            # V
+SHARES = (0.25, 0.5, 0.75)
+# a window whose floor lies just under the highest target is still fitted over this many codes,
+# so that its shares fall on distinct codes
+LEAST_TOP = 16
+# least error that the fit is assumed to carry before any check has measured it
+PRIOR_ERROR = 0.05e-3   # V
+# a window is checked while its predicted error lies within the fit's error, less this, of the
+# best error read so far; the search then ends within this of the best code of any window
+AIM = 0.1e-3            # V
+# a neighbour is read only where the fit says it lies closer to the target by more than this
+NEIGHBOUR_GAIN = 0.01e-3
+
 # power-up run, for a netlist that names none of the reference's nodes: vdd rises from zero,
 # the start-up cell kicks the core, and the run ends at the start-up limit of 2 ms
 POWER_UP_RAMP = 10e-6
@@ -48,6 +68,7 @@ POWER_UP_STEP = 20e-6
 NODES_FILE = "nodes.txt"
 NODE_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
 NODESET_WIDTH = 6           # nodes on one .nodeset line
+ITERATIONS_LINE = re.compile(r"^Total iterations = (\d+)\s*$")
 
 
 class SearchError(RuntimeError):
@@ -92,75 +113,171 @@ class Memo:
         return self.known[code]
 
 
-def search(measure, target, bits, diodes=3, levels=5):
-    """Best code for one target; returns (code, reading, error, codes read).
+def unphysical(reading, supply=SUPPLY):
+    """Why a reading cannot be a state of the block, or None when it can."""
+    low, high = BIAS_RANGE
+    if not low <= reading.ibias <= high:
+        return f"I_BIAS {reading.ibias * 1e9:.4g} nA lies outside {low * 1e9:g} to {high * 1e9:g} nA"
+    if reading.vref >= supply:
+        return f"vref {reading.vref:.4f} V is not below the supply of {supply:g} V"
+    if reading.idd <= 0:
+        return f"the supply current {reading.idd * 1e9:.4g} nA is not positive"
+    return None
 
-    The coarse level is the lowest whose output with the medium and fine sections at full
-    scale reaches the target. The medium bank then steps down from the top until the output
-    with the fine string at zero falls below the target, a successive approximation sets
-    the fine bits, and the fine search is repeated one medium level lower, so that a carry
-    gap in the string can be stepped round. When the best code so far has its fine string at
-    full scale, or its error exceeds half an LSB of that coarse level,
-    the same medium and fine search runs once more on the next coarse level, whose window
-    overlaps this one's top. The best code seen is kept, the lower code on a tie.
+
+def floors(measure, diodes=3, levels=5):
+    """vref with the fine string at zero, {(coarse, medium): V}, from coarse 0 up to the first
+    coarse level whose lowest medium level lies above the headroom.
+
+    A coarse level whose floor, drawn on from the two below it, lies more than FLOOR_REACH above
+    the headroom is not read: there output A starves and I_BIAS falls out of its range (9.8 nA
+    at coarse 3 at tt 27 C). The coarse steps grow upwards, so the line drawn on falls short.
     """
-    full = 2 ** bits - 1
-    seen = {}
-
-    def read(code):
-        seen[code] = measure(code)
-        return seen[code]
-
-    def best():
-        return min(seen, key=lambda code: (abs(seen[code].vref - target), code))
-
-    def window(coarse):
-        """Medium and fine search on one coarse level; none when every medium level's floor
-        lies above the target."""
-        medium = None
-        for level in range(levels, -1, -1):
-            if read(Code(coarse, level, 0)).vref < target:
-                medium = level
+    found = {}
+    for coarse in range(diodes + 1):
+        if coarse >= 2:
+            ahead = 2 * found[coarse - 1, 0] - found[coarse - 2, 0]
+            if ahead > HEADROOM + FLOOR_REACH:
                 break
-        if medium is None:
-            return
-        for level in (medium, medium - 1):
-            if level < 0:
-                continue
-            fine = 0
-            for bit in range(bits - 1, -1, -1):
-                trial = fine | (1 << bit)
-                if read(Code(coarse, level, trial)).vref <= target:
-                    fine = trial
-            if fine < full:
-                read(Code(coarse, level, fine + 1))
-            read(Code(coarse, level, fine))
-
-    # coarse
-    coarse = diodes
-    for level in range(diodes + 1):
-        if read(Code(level, levels, full)).vref >= target:
-            coarse = level
+        found[coarse, 0] = measure(Code(coarse, 0, 0)).vref
+        if found[coarse, 0] > HEADROOM:
             break
-
-    window(coarse)
-    if coarse < diodes:
-        lsb = (read(Code(coarse, levels, full)).vref - read(Code(coarse, levels, 0)).vref) / full
-        if best().fine == full or abs(seen[best()].vref - target) > lsb / 2:
-            window(coarse + 1)
-
-    code = best()
-    return code, seen[code], seen[code].vref - target, len(seen)
+        for medium in range(1, levels + 1):
+            found[coarse, medium] = measure(Code(coarse, medium, 0)).vref
+    return found
 
 
 def medium_steps(measure, diodes=3, levels=5):
     """Medium steps at vref with the fine string at zero, for every coarse code within headroom."""
+    found = floors(measure, diodes, levels)
     steps = {}
     for coarse in range(diodes + 1):
-        values = [measure(Code(coarse, level, 0)).vref for level in range(levels + 1)]
-        if max(values) <= HEADROOM:
+        values = [found.get((coarse, level)) for level in range(levels + 1)]
+        if None not in values and max(values) <= HEADROOM:
             steps[coarse] = [b - a for a, b in zip(values, values[1:])]
     return steps
+
+
+@dataclass
+class Fit:
+    """The fitted windows of one corner point: {window: highest fine code fitted}, the model,
+    and the largest error of the model that any reading has shown so far."""
+
+    tops: dict
+    model: object
+    error: float
+    predictions: dict
+    readings: int = 0
+
+
+def fit_windows(measure, targets, bits, diodes=3, levels=5):
+    """Read every window that reaches a target, and fit the window model.
+
+    A window is read at its floor, at the code that first passes the highest target by REACH
+    (the whole string where none does) and at SHARES of that code. Codes past it are never read,
+    because far above the headroom output A starves and I_BIAS falls out of its range. The first
+    window of coarse 0 is read at mid-scale first, so that the code past the targets can be found.
+    """
+    full = 2 ** bits - 1
+    low, high = min(targets) - REACH, max(targets) + REACH
+    readings, tops, lsb, carried = {}, {}, {}, set()
+    for (coarse, medium), floor in sorted(floors(measure, diodes, levels).items()):
+        if floor > high:
+            continue
+        slope = lsb.get(coarse, lsb.get(coarse - 1))
+        if slope is None:
+            middle = (full + 1) // 2
+            readings[coarse, medium, middle] = measure(Code(coarse, medium, middle)).vref
+            slope = (readings[coarse, medium, middle] - floor) / middle
+        if slope <= 0:
+            raise SearchError(f"vref does not rise with the fine code at coarse {coarse} "
+                              f"medium {medium}")
+        top = min(full, max(LEAST_TOP, math.ceil((high - floor) / slope)))
+        # a larger LSB on this coarse level lands past the targets; a smaller one is read again
+        for _ in range(3):
+            value = measure(Code(coarse, medium, top)).vref
+            lsb[coarse] = (value - floor) / top
+            if value >= high or top == full or lsb[coarse] <= 0:
+                break
+            top = min(full, max(LEAST_TOP, math.ceil((high - floor) / lsb[coarse])))
+        if value < low:
+            continue
+        tops[coarse, medium] = top
+        readings[coarse, medium, 0] = floor
+        readings[coarse, medium, top] = value
+        for share in SHARES:
+            fine = round(share * top)
+            readings[coarse, medium, fine] = measure(Code(coarse, medium, fine)).vref
+        # the carries of the lowest window of each coarse level set the bits' own offsets
+        if coarse not in carried:
+            carried.add(coarse)
+            for bit in range(1, bits):
+                for fine in (2 ** bit - 1, 2 ** bit):
+                    if fine <= top:
+                        readings[coarse, medium, fine] = measure(Code(coarse, medium, fine)).vref
+    if not tops:
+        raise SearchError("no window of the generator reaches the targets")
+    try:
+        model = WindowModel(readings, bits)
+    except ModelError as error:
+        raise SearchError(f"the window fit failed: {error}") from None
+    predictions = {window: model(*window, numpy.arange(top + 1)) for window, top in tops.items()}
+    return Fit(tops, model, max(model.residual, PRIOR_ERROR), predictions)
+
+
+def search(measure, fit, target):
+    """Best code for one target from the fitted windows; returns (code, reading, new readings).
+
+    Each window predicts its code nearest the target. The windows are checked in the order of
+    their predicted error, each with one reading, and a neighbour is read only where the check
+    shows that it lies closer. Checking stops at the first window whose predicted error is worse
+    than the best error read so far by more than the fit's error less AIM; every reading widens
+    the fit's error where it lands further from its prediction. The best code read in any
+    fitted window is kept, the lower code on a tie.
+    """
+    candidates = []
+    for window, values in fit.predictions.items():
+        fine = int(numpy.argmin(numpy.abs(values - target)))
+        candidates.append((abs(values[fine] - target), Code(*window, fine)))
+    candidates.sort()
+
+    def pool():
+        return [code for code in measure.known if (code.coarse, code.medium) in fit.tops]
+
+    def best_error():
+        return min(abs(measure.known[code].vref - target) for code in pool())
+
+    before = len(measure.known)
+    for predicted, code in candidates:
+        if predicted > best_error() + max(0.0, fit.error - AIM):
+            break
+        window, fine = (code.coarse, code.medium), code.fine
+        values = fit.predictions[window]
+        value = measure(code).vref
+        fit.error = max(fit.error, abs(value - values[fine]))
+        step = 1 if value < target else -1
+        while True:
+            if (value < target) != (step > 0):
+                break
+            after = fine + step
+            if not 0 <= after <= fit.tops[window]:
+                break
+            guess = value + values[after] - values[fine]
+            if abs(guess - target) > abs(value - target) - NEIGHBOUR_GAIN:
+                break
+            fine, value = after, measure(Code(*window, after)).vref
+            fit.error = max(fit.error, abs(value - values[fine]))
+    code = min(pool(), key=lambda code: (abs(measure.known[code].vref - target), code))
+    return code, measure.known[code], len(measure.known) - before
+
+
+def search_all(measure, bits, diodes=3, levels=5, targets=TARGETS):
+    """{target: (code, reading, checks)} for every target, with one fit of the windows."""
+    if not isinstance(measure, Memo):
+        measure = Memo(measure)
+    fit = fit_windows(measure, targets, bits, diodes, levels)
+    fit.readings = len(measure.known)
+    return {target: search(measure, fit, target) for target in targets}, fit
 
 
 # ngspice
@@ -341,18 +458,21 @@ class Bench:
     """One ngspice process in pipe mode for one corner point.
 
     `nodeset` is the on state's .nodeset; by default block_nodeset() finds it, with any
-    power-up run in the folder's power_up.
+    power-up run in the folder's power_up. A reading that is not physical (unphysical()) is
+    solved once more by gmin stepping alone, and fails the bench if it is still not physical.
     """
 
     def __init__(self, header, netlist, folder, bits, diodes=3, levels=5, supply=SUPPLY,
                  temperature=27, nodeset=None):
-        self.bits, self.diodes, self.levels = bits, diodes, levels
+        self.bits, self.diodes, self.levels, self.supply = bits, diodes, levels, supply
         if nodeset is None:
             nodeset = block_nodeset(header, netlist, Path(folder) / "power_up", bits, diodes,
                                     levels, supply, temperature)
         self.session = ngspice.Session(deck(header, netlist, bits, diodes, levels, supply,
                                             temperature, nodeset), folder)
         self.pins = {}
+        self.readings = 0
+        self.retries = []
 
     def __enter__(self):
         return self
@@ -360,14 +480,10 @@ class Bench:
     def __exit__(self, *_):
         self.session.close()
 
-    def __call__(self, code):
-        pins = bits_of(code, self.bits, self.diodes, self.levels)
-        commands = "".join(f"alter V{pin} dc = {volts}\n" for pin, volts in pins.items()
-                           if self.pins.get(pin) != volts)
-        commands += ("op\n" + ngspice.emit("vref", "v(vref)") + ngspice.emit("ibias", "i(VGEN)")
-                     + ngspice.emit("idd", "-i(VDD)") + ngspice.emit("iout", "i(VOUT)"))
-        values = self.session.command(commands)
-        self.pins = pins
+    def operating_point(self, code, commands=""):
+        values = self.session.command(
+            commands + "op\n" + ngspice.emit("vref", "v(vref)") + ngspice.emit("ibias", "i(VGEN)")
+            + ngspice.emit("idd", "-i(VDD)") + ngspice.emit("iout", "i(VOUT)"))
         try:
             reading = Reading(*(values[name][0] for name in ("vref", "ibias", "idd")))
             iout = values["iout"][0]
@@ -375,6 +491,31 @@ class Bench:
             raise SearchError(f"the bench printed no vref, ibias, idd or iout for {code}") from None
         check_on(iout, f"at {code}")
         return reading
+
+    def __call__(self, code):
+        pins = bits_of(code, self.bits, self.diodes, self.levels)
+        commands = "".join(f"alter V{pin} dc = {volts}\n" for pin, volts in pins.items()
+                           if self.pins.get(pin) != volts)
+        reading = self.operating_point(code, commands)
+        self.pins = pins
+        self.readings += 1
+        if why := unphysical(reading, self.supply):
+            # ngspice's first Newton pass from the .nodeset can land on a false solution;
+            # noopiter goes straight to gmin stepping, which costs about three times as much
+            self.retries.append(f"{code}: {why}")
+            reading = self.operating_point(code, "option noopiter\n")
+            self.session.command("option noopiter=0\n")
+            if why := unphysical(reading, self.supply):
+                raise SearchError(f"no physical operating point at {code}: {why}")
+        return reading
+
+    def iterations(self):
+        """Newton iterations of every analysis that this process has run."""
+        self.session.command("rusage totiter\n")
+        for line in self.session.lines:
+            if match := ITERATIONS_LINE.match(line.strip()):
+                return int(match.group(1))
+        raise SearchError("ngspice printed no iteration count")
 
 
 def netlist_bits(netlist):
@@ -387,74 +528,43 @@ def netlist_bits(netlist):
     return count["fine"], count["coarse"], count["medium"]
 
 
-def shares(targets, workers):
-    """The targets in `workers` contiguous runs of nearly equal length."""
-    if workers < 1:
-        raise SearchError(f"the search needs one worker at least, not {workers}")
-    size, extra = divmod(len(targets), workers)
-    parts, start = [], 0
-    for worker in range(workers):
-        end = start + size + (worker < extra)
-        parts.append(tuple(targets[start:end]))
-        start = end
-    return parts
-
-
-def shared(memos, code):
-    """A code's reading from whichever worker has read it, else from the first."""
-    for memo in memos:
-        if code in memo.known:
-            return memo.known[code]
-    return memos[0](code)
-
-
-def calibrate(measures, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout):
-    """Search every target and print the calibration bench's figures.
-
-    `measures` is one measure(code) for each worker, or a single one. Each worker takes a
-    contiguous share of the targets, and readings are shared between the targets of a share,
-    so a code is simulated once there; each target's line gives the codes its search read
-    and how many were new. The medium steps come from the first worker. Each coarse level's
-    window and steps follow, in lines that are not `name = number`, so that signoff does not
-    take them for figures of its own.
-    """
-    if callable(measures):
-        measures = [measures]
-    memos = [Memo(measure) for measure in measures]
-
-    def work(memo, share):
-        lines, results = [], []
-        for target in share:
-            before = len(memo.known)
-            code, reading, error, read = search(memo, target, bits, diodes, levels)
-            results.append((target, code, reading, error))
-            lines += [f"target {target:.2f} V: {code}, vref {reading.vref:.5f} V, {read} "
-                      f"simulations ({len(memo.known) - before} new)",
-                      f"target_error_mv = {abs(error) * 1e3:.4f}",
-                      f"ibias_na = {reading.ibias * 1e9:.4f}",
-                      f"idd_na = {reading.idd * 1e9:.4f}"]
-        return lines, results
-
-    parts = shares(targets, len(memos))
-    with ThreadPoolExecutor(max_workers=len(memos)) as pool:
-        done = list(pool.map(work, memos, parts))
-    results = []
-    for lines, part in done:
-        print("\n".join(lines), file=out)
-        results += part
-    steps = medium_steps(memos[0], diodes, levels)
+def print_steps(steps, out):
     for values in steps.values():
         for step in values:
             print(f"medium_step_mv = {step * 1e3:.4f}", file=out)
-    for coarse in range(diodes + 1):
-        floor = shared(memos, Code(coarse, 0, 0)).vref
-        top = shared(memos, Code(coarse, levels, 2 ** bits - 1)).vref
-        print(f"window coarse {coarse}: floor {floor:.5f} V, top {top:.5f} V", file=out)
     for coarse, values in steps.items():
         print(f"steps coarse {coarse}: {' '.join(f'{step * 1e3:.4f}' for step in values)} mV",
               file=out)
-    print(f"simulations in all: {sum(len(memo.known) for memo in memos)}", file=out)
-    return results
+
+
+def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout):
+    """Search every target and print the calibration bench's figures.
+
+    Returns (target, code, reading, error) for every target. Each target's line gives its code
+    and the readings its checks took. The medium steps come
+    from the windows' floors, which the fit reads anyway. Window and step lines are not
+    `name = number`, so that signoff does not take them for figures of its own.
+    """
+    memo = measure if isinstance(measure, Memo) else Memo(measure)
+    results, fit = search_all(memo, bits, diodes, levels, targets)
+    picked = [(target, code, reading, reading.vref - target)
+              for target, (code, reading, _) in results.items()]
+    for target, (code, reading, checks) in results.items():
+        print(f"target {target:.2f} V: {code}, vref {reading.vref:.5f} V, {checks} checks",
+              file=out)
+        print(f"target_error_mv = {abs(reading.vref - target) * 1e3:.4f}", file=out)
+        print(f"ibias_na = {reading.ibias * 1e9:.4f}", file=out)
+        print(f"idd_na = {reading.idd * 1e9:.4f}", file=out)
+    print_steps(medium_steps(memo, diodes, levels), out)
+    for window, top in sorted(fit.tops.items()):
+        floor, high = memo(Code(*window, 0)).vref, memo(Code(*window, top)).vref
+        print(f"window coarse {window[0]} medium {window[1]}: floor {floor:.5f} V, "
+              f"{high:.5f} V at fine {top}", file=out)
+    print(f"fit error {fit.model.residual * 1e3:.4f} mV on its own readings, "
+          f"{fit.error * 1e3:.4f} mV at the checks", file=out)
+    print(f"readings {len(memo.known)}: {fit.readings} for floors and fit, "
+          f"{len(memo.known) - fit.readings} for checks", file=out)
+    return picked
 
 
 def add_model_arguments(parser, folder):
@@ -463,6 +573,8 @@ def add_model_arguments(parser, folder):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
                         help="file with the model section and temperature")
     parser.add_argument("--corner", help="kit section, when there is no header file")
+    parser.add_argument("--resistor", default="nominal", choices=ngspice.RESISTORS,
+                        help="resistor and capacitor corner, with --corner")
     parser.add_argument("--temperature", type=float,
                         default=float(os.environ.get("SIGNOFF_TEMP", 27)))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", folder))
@@ -475,16 +587,16 @@ def model_header(arguments, seed=1):
             raise SearchError(f"no header at {arguments.header!r}")
         return f".include {Path(arguments.header).resolve()}"
     if arguments.corner:
-        return ngspice.header(arguments.corner, arguments.temperature, seed=seed)
+        return ngspice.header(arguments.corner, arguments.temperature, seed=seed,
+                              resistor=getattr(arguments, "resistor", "nominal"))
     raise SearchError("neither a header file nor a corner was given")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", nargs="?", default="calibration", choices=("calibration", "steps"))
     add_model_arguments(parser, "build/search")
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", SUPPLY)))
-    parser.add_argument("--workers", type=int, default=WORKERS,
-                        help="ngspice processes, each searching a share of the targets")
     arguments = parser.parse_args(argv)
     try:
         if not arguments.netlist or not Path(arguments.netlist).is_file():
@@ -492,19 +604,23 @@ def main(argv=None):
         netlist = Path(arguments.netlist).read_text()
         header = model_header(arguments)
         bits, diodes, levels = netlist_bits(netlist)
-        # one power-up run at most, shared by the workers
-        nodeset = block_nodeset(header, netlist, Path(arguments.folder) / "power_up", bits,
-                                diodes, levels, arguments.supply, arguments.temperature)
-        with ExitStack() as stack:
-            benches = [stack.enter_context(Bench(header, netlist,
-                                                 Path(arguments.folder) / f"calibration_{worker}",
-                                                 bits, diodes, levels, arguments.supply,
-                                                 arguments.temperature, nodeset))
-                       for worker in range(arguments.workers)]
-            calibrate(benches, bits, diodes, levels)
+        out = io.StringIO()
+        with Bench(header, netlist, Path(arguments.folder) / arguments.bench, bits, diodes,
+                   levels, arguments.supply, arguments.temperature) as bench:
+            if arguments.bench == "steps":
+                memo = Memo(bench)
+                print_steps(medium_steps(memo, diodes, levels), out)
+            else:
+                calibrate(bench, bits, diodes, levels, out=out)
+            print(f"operating points {bench.readings}, Newton iterations {bench.iterations()}, "
+                  f"retried {len(bench.retries)}", file=out)
+            for retry in bench.retries:
+                print(f"retried by gmin stepping: {retry}", file=out)
     except (SearchError, KitError, ngspice.NgspiceError, ValueError) as error:
-        print(f"calibration failed: {error}", file=sys.stderr)
+        print(f"{arguments.bench} failed: {error}", file=sys.stderr)
         return 1
+    # figures reach stdout only once the whole bench has run
+    sys.stdout.write(out.getvalue())
     return 0
 
 

@@ -20,12 +20,14 @@ from . import extracted_generator, margins, ngspice, report, sizing, wire_resist
 from .blocks.generator import Block
 from .kit import KitError
 from .report import table
-from .search import TARGETS, Bench, Code, Memo, SearchError, search
+from .search import TARGETS, Bench, Code, Memo, SearchError, floors, search_all
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "calibration.rst"
 COMMAND = "python -m camref.studies --out build/studies --write"
-CROSS_CHECK_POINTS = (("tt", 27), ("ss", -20))
+# (corner, temperature, resistor corner): fs -20 C with the low resistor has the narrowest
+# coarse overlap
+CROSS_CHECK_POINTS = (("tt", 27, "nominal"), ("ss", -20, "nominal"), ("fs", -20, "low"))
 # (corner, temperature, resistor corner): fs -20 C has the least spare by sizing, ff 85 C the
 # most current; the strips' tc is put back in every case
 BOUNDARY_CASES = (("tt", 27, "nominal"), ("fs", -20, "nominal"), ("fs", -20, "low"),
@@ -37,6 +39,7 @@ AGREEMENT = 1e-6        # V, search against sweep
 AIM = 1e-4              # V, the search's aimed distance from the sweep
 AIM_READS = 25          # codes a target, the search's aimed cost
 MARGIN_LSBS = 2         # a window is searched when the target lies this close to it
+FLOOR_MARGIN = 0.01     # V, more than two LSBs at every corner point
 
 
 def fine_search(measure, target, coarse, medium, bits):
@@ -53,21 +56,25 @@ def fine_search(measure, target, coarse, medium, bits):
 
 
 def sweep(measure, target, bits, diodes=3, levels=5):
-    """Best code over every coarse and medium level, with a fine search at each.
+    """Best code over every coarse and medium level within headroom, with a fine search at each.
 
     A level pair whose fine range lies more than two LSBs from the target is judged by its
-    two end codes alone, since a fine search there can only end on one of them.
+    two end codes alone, since a fine search there can only end on one of them. A level pair
+    whose floor lies that far above the target is judged by its floor alone, because its
+    upper codes leave output A no headroom and the bench refuses them as unphysical.
     """
     full = 2 ** bits - 1
     best = None
-    for coarse, medium in itertools.product(range(diodes + 1), range(levels + 1)):
-        low = measure(Code(coarse, medium, 0)).vref
-        high = measure(Code(coarse, medium, full)).vref
-        margin = MARGIN_LSBS * (high - low) / full
-        if low - margin <= target <= high + margin:
-            candidates = [fine_search(measure, target, coarse, medium, bits)]
+    for (coarse, medium), low in floors(measure, diodes, levels).items():
+        if low - FLOOR_MARGIN > target:
+            candidates = [Code(coarse, medium, 0)]
         else:
-            candidates = [Code(coarse, medium, 0), Code(coarse, medium, full)]
+            high = measure(Code(coarse, medium, full)).vref
+            margin = MARGIN_LSBS * (high - low) / full
+            if low - margin <= target <= high + margin:
+                candidates = [fine_search(measure, target, coarse, medium, bits)]
+            else:
+                candidates = [Code(coarse, medium, 0), Code(coarse, medium, full)]
         for code in candidates:
             key = (abs(measure(code).vref - target), code)
             if best is None or key < best[0]:
@@ -75,23 +82,65 @@ def sweep(measure, target, bits, diodes=3, levels=5):
     return best[1]
 
 
-def cross_check(corner, temperature, folder, kit="sky130A"):
+def beaten(measure, target, error, bits, diodes=3, levels=5, allowance=AIM):
+    """The code of a window that lies closer to the target than `error` less `allowance`, or
+    None; each window in reach gets the sweep's fine search.
+
+    The answer is the sweep's: a window whose whole range lies further off cannot hold such a
+    code, and where `error` is within the allowance no code can beat it by more.
+    """
+    reach = abs(error) - allowance
+    if reach <= 0:
+        return None
+    full = 2 ** bits - 1
+    for (coarse, medium), low in floors(measure, diodes, levels).items():
+        if low - reach >= target:
+            continue
+        if measure(Code(coarse, medium, full)).vref + reach <= target:
+            continue
+        code = fine_search(measure, target, coarse, medium, bits)
+        if abs(measure(code).vref - target) < reach:
+            return code
+    return None
+
+
+def search_against_sweep(corner, temperature, resistor, folder, kit="sky130A"):
+    """{target: code that beats the search by more than AIM} at one corner point; empty where
+    the search holds everywhere. Returns (misses, readings)."""
+    block = Block.from_sizes(kit=kit)
+    generator = block.generator
+    sizes = generator.bits, generator.diodes, generator.medium_bits
+    with Bench(ngspice.header(corner, temperature, kit, resistor=resistor), block.netlist(),
+               Path(folder) / f"against_{corner}_{temperature}_{resistor}", *sizes,
+               temperature=temperature) as bench:
+        memo = Memo(bench)
+        results, _ = search_all(memo, *sizes)
+        misses = {}
+        for target, (_, reading, _) in results.items():
+            code = beaten(memo, target, reading.vref - target, *sizes)
+            if code is not None:
+                misses[target] = (reading.vref - target, code, memo(code).vref - target)
+    return misses, len(memo.known)
+
+
+def cross_check(corner, temperature, resistor, folder, kit="sky130A"):
     """Search against sweep for all 71 targets at one corner point."""
     block = Block.from_sizes(kit=kit)
     generator = block.generator
     rows = []
-    with Bench(ngspice.header(corner, temperature, kit), block.netlist(),
-               Path(folder) / f"cross_{corner}_{temperature}", generator.bits,
+    with Bench(ngspice.header(corner, temperature, kit, resistor=resistor), block.netlist(),
+               Path(folder) / f"cross_{corner}_{temperature}_{resistor}", generator.bits,
                generator.diodes, generator.medium_bits, temperature=temperature) as bench:
         memo = Memo(bench)
-        for target in TARGETS:
-            code, reading, error, read = search(memo, target, generator.bits,
-                                                generator.diodes, generator.medium_bits)
-            best = sweep(memo, target, generator.bits, generator.diodes, generator.medium_bits)
-            rows.append({"target": target, "search": code, "search_error": error, "reads": read,
-                         "sweep": best, "sweep_error": memo(best).vref - target})
+        results, _ = search_all(memo, generator.bits, generator.diodes, generator.medium_bits)
         count = len(memo.known)
-    return {"corner": corner, "temperature": temperature, "rows": rows, "simulations": count}
+        for target in TARGETS:
+            code, reading, read = results[target]
+            best = sweep(memo, target, generator.bits, generator.diodes, generator.medium_bits)
+            rows.append({"target": target, "search": code, "search_error": reading.vref - target,
+                         "reads": read, "sweep": best, "sweep_error": memo(best).vref - target})
+    return {"corner": corner, "temperature": temperature, "resistor": resistor, "rows": rows,
+            "simulations": count}
 
 
 def three_bit(corner, temperature, folder, kit="sky130A"):
@@ -145,11 +194,9 @@ def boundary(corner, temperature, resistor, seed, folder, kit="sky130A"):
         floors = [memo(Code(level, 0, 0)).vref for level in range(1, generator.diodes + 1)]
         crossing = overlaps(memo, generator.bits, generator.diodes, generator.medium_bits)
         targets = [t for t in TARGETS if any(abs(t - floor) <= BOUNDARY_REACH for floor in floors)]
-        errors = {}
-        for target in targets:
-            _, _, error, _ = search(memo, target, generator.bits, generator.diodes,
-                                    generator.medium_bits)
-            errors[target] = error
+        results, _ = search_all(memo, generator.bits, generator.diodes, generator.medium_bits,
+                                targets)
+        errors = {target: reading.vref - target for target, (_, reading, _) in results.items()}
     return {"corner": corner, "temperature": temperature, "resistor": resistor, "seed": seed,
             "floors": floors, "overlaps": crossing, "errors": errors}
 

@@ -217,7 +217,8 @@ def test_power_up_finds_the_on_state_that_the_names_give(tmp_path):
     header = ngspice.header("tt", 27)
     sizes = search.netlist_bits(NETLIST)
     found = search.power_up_nodeset(header, NETLIST, tmp_path / "power_up", *sizes)
-    top = Code(sizes[1], sizes[2], 2 ** sizes[0] - 1)
+    # the top of coarse 1: above it output A starves and the bench refuses the reading
+    top = Code(1, sizes[2], 2 ** sizes[0] - 1)
     readings = {}
     for label, nodeset in (("names", None), ("power_up", found)):
         with search.Bench(header, NETLIST, tmp_path / label, *sizes, nodeset=nodeset) as block:

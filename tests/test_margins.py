@@ -16,7 +16,7 @@ def values(supply, bias):
 
 
 def test_room_as_a_share_of_the_window_by_hand():
-    lines = margins.margins(LIMITS, values([100.0, 120.0], [20.0, 12.0]))
+    lines, _ = margins.margins(LIMITS, values([100.0, 120.0], [20.0, 12.0]))
     supply, bias = lines
     # 150 - 120 = 30 nA of a window from 0 to 150 nA; 12 - 10 = 2 nA of a window of 30 nA
     assert (supply["value"], supply["room"], supply["share"]) == (120.0, 30.0, 0.2)
@@ -28,22 +28,22 @@ def test_room_as_a_share_of_the_window_by_hand():
 @pytest.mark.parametrize("figures", [[12.0, 39.0], [39.0, 12.0]])
 def test_worst_is_nearest_either_limit_in_either_order(figures):
     # 39 nA lies 1 nA under the max, 12 nA 2 nA over the min
-    line = margins.margins(LIMITS, values([100.0], figures))[1]
+    line = margins.margins(LIMITS, values([100.0], figures))[0][1]
     assert line["value"] == 39.0 and line["room"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("supply, missed", [(150.1, True), (149.9, False)])
 def test_a_figure_just_past_its_limit_is_a_miss(supply, missed):
-    lines = margins.margins(LIMITS, values([supply], [20.0]))
+    lines, _ = margins.margins(LIMITS, values([supply], [20.0]))
     assert (lines[0]["room"] < 0) == missed
-    text = margins.section(lines, "abc1234")
+    text = margins.section(lines, "abc1234", 24)
     assert ("Row supply_current is missed" in text) == missed
     assert "commit abc1234" in text
 
 
 @pytest.mark.parametrize("bias", [[9.9], [40.1]])
 def test_a_bias_just_outside_either_end_is_a_miss(bias):
-    assert margins.margins(LIMITS, values([100.0], bias))[1]["room"] < 0
+    assert margins.margins(LIMITS, values([100.0], bias))[0][1]["room"] < 0
 
 
 def test_missing_row_or_figure_fails():
@@ -51,6 +51,28 @@ def test_missing_row_or_figure_fails():
         margins.margins(LIMITS, {"supply_current": {"tt temp=27": [1.0]}})
     with pytest.raises(ReportError, match="no figure"):
         margins.margins(LIMITS, values([], [20.0]))
+    with pytest.raises(ReportError, match="any binding row"):
+        margins.margins(LIMITS, {}, {"camref:spec:*": "nothing built yet"})
+
+
+def test_a_pending_row_without_figures_is_named():
+    pending = margins.pending_rows("# list\ncamref:spec:bias*   the bench is not built yet\n"
+                                   "camref:drc   not clean\n")
+    assert pending == {"camref:spec:bias*": "the bench is not built yet"}
+    lines, unmeasured = margins.margins(LIMITS, {"supply_current": {"tt temp=27": [1.0]}},
+                                        pending)
+    assert [line["name"] for line in lines] == ["supply_current"]
+    assert unmeasured == [("bias_current", "the bench is not built yet")]
+    text = margins.section(lines, "abc1234", 24, unmeasured)
+    assert "Row bias_current has no figure" in text and "at the 24 corner points" in text
+    # a pending row of another name covers nothing
+    with pytest.raises(ReportError, match="bias_current"):
+        margins.margins(LIMITS, {"supply_current": {"tt temp=27": [1.0]}},
+                        {"camref:spec:supply*": "other"})
+
+
+def test_corner_points_are_counted_once():
+    assert margins.points(values([1.0], [20.0, 12.0])) == 2
     with pytest.raises(ReportError, match="no binding row"):
         margins.binding_rows({"spec": [LIMITS["spec"][2]]})
     with pytest.raises(ReportError, match="no limit"):

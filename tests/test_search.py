@@ -12,19 +12,21 @@ from camref.search import Code, Reading
 class Model:
     """A generator without ngspice: V = floor + coarse steps + medium levels + fine string.
 
-    The medium step is a whole number of LSBs, so every medium level offers the same grid and
-    a sweep of all codes finds the best that the search can reach.
+    The fine string is bowed (`bow` volts at mid-scale, none at the ends) and each bit's switch
+    adds an offset of its own (`offsets`, volts by bit), as the kit's string does.
     """
 
-    def __init__(self, bits=8, lsb=2e-3, coarse_step=0.45, medium_step=10e-3, floor=0.35,
-                 gaps=None, medium_extra=None):
+    def __init__(self, bits=8, lsb=2e-3, coarse_step=0.45, medium_step=9.3e-3, floor=0.35,
+                 bow=0.0, offsets=None, medium_extra=None):
         self.bits, self.lsb, self.coarse_step = bits, lsb, coarse_step
-        self.medium_step, self.floor = medium_step, floor
-        self.gaps = gaps or {}              # fine code -> extra volts from that code up
+        self.medium_step, self.floor, self.bow = medium_step, floor, bow
+        self.offsets = offsets or {}
         self.medium_extra = medium_extra or {}
 
     def fine(self, code):
-        return code * self.lsb + sum(v for start, v in self.gaps.items() if code >= start)
+        share = code / (2 ** self.bits - 1)
+        return (code * self.lsb + 4 * self.bow * share * (1 - share)
+                + sum(volts for bit, volts in self.offsets.items() if code >> bit & 1))
 
     def __call__(self, code):
         vref = (self.floor + code.coarse * self.coarse_step + code.medium * self.medium_step
@@ -39,161 +41,242 @@ def best_by_sweep(model, target, diodes=3, levels=5):
 
 
 TARGETS = [round(0.5 + 0.01 * i, 2) for i in range(71)]
+BOWED = dict(bow=-4e-3, offsets={0: 0.02e-3, 3: -0.05e-3, 5: 0.1e-3, 7: 0.37e-3})
 
 
 # the search on a synthetic generator
 
-def test_coarse_step_larger_than_half_the_fine_range():
-    # 255 * 2 mV = 510 mV of fine range against 450 mV coarse steps
-    model = Model()
+@pytest.mark.parametrize("options", [{}, BOWED, dict(BOWED, coarse_step=0.55)])
+def test_search_finds_the_best_code_of_every_window(options):
+    model = Model(**options)
+    results, _ = search.search_all(model, 8)
     for target in TARGETS:
-        _, _, error, _ = search.search(model, target, 8)
-        assert abs(error) == pytest.approx(best_by_sweep(model, target), abs=1e-9)
+        _, reading, _ = results[target]
+        assert abs(reading.vref - target) <= best_by_sweep(model, target) + 1e-9
 
 
-def test_carry_gap_at_the_fine_msb():
-    # switch resistance leaves a 10 mV jump between fine codes 127 and 128
-    model = Model(gaps={128: 10e-3})
+def test_search_reads_a_third_of_what_the_loop_read():
+    memo = search.Memo(Model(**BOWED))
+    search.search_all(memo, 8)
+    assert len(memo.known) <= 180
+
+
+def test_fit_error_widens_where_a_check_lands_off():
+    # a 1 mV step at one code that no fitted reading sees
+    model = Model(**BOWED)
+    base = model.fine
+    model.fine = lambda code: base(code) + (1e-3 if code >= 200 else 0.0)
+    results, fit = search.search_all(model, 8)
+    assert fit.error > 0.5e-3
     for target in TARGETS:
-        _, _, error, _ = search.search(model, target, 8)
-        assert abs(error) == pytest.approx(best_by_sweep(model, target), abs=1e-9)
-        assert abs(error) <= 1.01e-3
+        assert abs(results[target][1].vref - target) <= best_by_sweep(model, target) + 1e-4
 
 
-def test_carry_gap_at_255_to_256_in_nine_bits():
-    model = Model(bits=9, lsb=1e-3, gaps={256: 5e-3})
-    for target in TARGETS:
-        _, _, error, _ = search.search(model, target, 9)
-        assert abs(error) <= 0.51e-3
+def test_nothing_far_above_the_headroom_is_read():
+    memo = search.Memo(Model(**BOWED))
+    search.search_all(memo, 8)
+    assert max(reading.vref for reading in memo.known.values()) < 1.6
+    assert Code(3, 0, 0) not in memo.known
 
 
-@pytest.mark.parametrize("below, above", [(0.6e-3, 0.4e-3), (0.4e-3, 0.6e-3)])
+@pytest.mark.parametrize("below, above", [(0.3e-3, 0.4e-3), (0.4e-3, 0.3e-3)])
 def test_unequal_errors_in_either_order(below, above):
-    # the target lies `below` over fine code 55 and `above` under code 56
-    model = Model(lsb=below + above)
-    target = model(Code(0, 5, 55)).vref + below
-    _, reading, error, _ = search.search(model, target, 8)
-    assert abs(error) == pytest.approx(min(below, above), abs=1e-12)
-    assert (error > 0) == (above < below)
-
-
-def test_window_top_just_above_the_target_tries_the_next_coarse_level():
-    # coarse 0 tops out 0.3 mV over the target at full scale; coarse 1's grid hits it exactly
-    model = Model(coarse_step=0.4497)
-    top = model(Code(0, 5, 255)).vref
-    target = top - 0.3e-3
-    code, _, error, _ = search.search(model, target, 8)
-    assert code.coarse == 1
-    assert abs(error) == pytest.approx(0.0, abs=1e-12)
-
-
-def test_window_top_just_below_the_target_starts_on_the_next_coarse_level():
-    # coarse 1 is searched, and coarse 0's top, read on the way, stays the nearest code
-    model = Model(coarse_step=0.4497)
-    target = model(Code(0, 5, 255)).vref + 0.3e-3
-    code, _, error, _ = search.search(model, target, 8)
-    assert code == Code(0, 5, 255)
-    assert abs(error) == pytest.approx(best_by_sweep(model, target), abs=1e-12)
-
-
-def test_error_over_half_an_lsb_tries_the_next_coarse_level():
-    # a 3 mV carry gap at fine code 230, and medium steps of one LSB, so that both medium
-    # levels of coarse 0 land in the gap 1.5 mV from the target; coarse 1 has a code 0.2 mV off
-    model = Model(coarse_step=0.4497, medium_step=2e-3, gaps={230: 3e-3})
-    target = model(Code(0, 5, 229)).vref + 1.5e-3
-    code, _, error, _ = search.search(model, target, 8)
-    assert code.coarse == 1
-    assert abs(error) == pytest.approx(best_by_sweep(model, target), abs=1e-12)
-    assert abs(error) < 0.5e-3
-
-
-def test_a_good_first_window_is_not_left():
-    # a target mid-window, with an exact code on coarse 0: coarse 1 is never read
-    model = Model(coarse_step=0.4497)
-    read = []
-
-    def measure(code):
-        read.append(code)
-        return model(code)
-
-    target = model(Code(0, 3, 100)).vref
-    code, _, error, _ = search.search(measure, target, 8)
-    assert error == pytest.approx(0.0, abs=1e-12)
-    assert all(code.coarse == 0 for code in read)
+    # medium 0 has a code above the target and medium 1 one below it, by unequal distances;
+    # the other levels repeat medium 0's grid
+    model = Model(lsb=2e-3, medium_step=10e-3)
+    target = 0.6 - above
+    model.medium_extra = {1: 2e-3 - above - below}
+    results, _ = search.search_all(model, 8, targets=(target,))
+    _, reading, _ = results[target]
+    assert abs(reading.vref - target) == pytest.approx(min(below, above), abs=1e-9)
 
 
 def test_ties_go_to_the_lower_code():
-    # binary fractions, so that both neighbours lie exactly half an LSB away
-    lsb = 2 ** -9
-    model = Model(lsb=lsb, medium_step=4 * lsb, coarse_step=0.5, floor=0.25)
-    target = model(Code(0, 5, 50)).vref + lsb / 2
-    code, _, error, _ = search.search(model, target, 8)
-    assert error == -lsb / 2
-    assert code == Code(0, 4, 54)
+    model = Model(lsb=2e-3, medium_step=10e-3)
+    target = 0.601
+    results, _ = search.search_all(model, 8, targets=(target,))
+    code, reading, _ = results[target]
+    assert abs(reading.vref - target) == pytest.approx(1e-3)
+    assert model(code).vref < target
+
+
+def test_window_model_fits_a_bowed_string_with_offsets():
+    from camref.window_model import WindowModel
+
+    model = Model(**BOWED)
+    readings = {(c, m, f): model(Code(c, m, f)).vref
+                for c, m in ((0, 0), (0, 3), (1, 2))
+                for f in (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 191, 255)}
+    fit = WindowModel(readings, 8)
+    for window in ((0, 0), (0, 3), (1, 2)):
+        values = [model(Code(*window, f)).vref for f in range(256)]
+        # the bow is a parabola, which the cubic holds exactly
+        assert max(abs(fit(*window, range(256)) - values)) < 1e-9
+
+
+def test_window_model_refuses_too_few_readings():
+    from camref.window_model import ModelError, WindowModel
+
+    with pytest.raises(ModelError, match="a cubic needs"):
+        WindowModel({(0, 0, 0): 0.3, (0, 0, 1): 0.31, (0, 0, 255): 0.8}, 8)
+    with pytest.raises(ModelError, match="unknowns"):
+        WindowModel({(0, 0, f): 0.3 + f * 2e-3 for f in (0, 1, 2, 3)}, 8)
+    with pytest.raises(ModelError, match="no reading"):
+        WindowModel({}, 8)
+    # no reading sets one of the three lowest bits
+    with pytest.raises(ModelError, match="undetermined"):
+        WindowModel({(0, 0, f): 0.3 + f * 2e-3 for f in range(0, 256, 8)}, 8)
+    with pytest.raises(ModelError, match="not finite"):
+        WindowModel({(0, 0, f): 0.3 + f * 2e-3 if f else float("nan") for f in range(0, 256, 3)}, 8)
+    fit = WindowModel({(0, 0, f): 0.3 + f * 2e-3 for f in range(0, 256, 3)}, 8)
+    with pytest.raises(ModelError, match="not fitted"):
+        fit(1, 0, [0])
 
 
 def test_medium_steps_within_headroom_only():
-    model = Model()
+    model = Model(medium_step=10e-3)
     steps = search.medium_steps(model)
     assert sorted(steps) == [0, 1, 2]
     assert all(step == pytest.approx(10e-3) for values in steps.values() for step in values)
 
 
+def test_floors_stop_short_of_a_starved_coarse_level():
+    counts = collections.Counter()
+    model = Model(coarse_step=0.45)
+
+    def measure(code):
+        counts[code] += 1
+        return model(code)
+
+    # coarse 2 lies at 1.25 V and coarse 3, drawn on, at 1.70 V: past 1.4 V by over 0.15 V
+    assert sorted(search.floors(measure)) == [(c, m) for c in range(3) for m in range(6)]
+    assert counts[Code(3, 0, 0)] == 0
+    # at 1.52 V coarse 3 is read, found over the headroom, and its medium levels are not
+    model = Model(coarse_step=0.39)
+    found = search.floors(model)
+    assert (3, 0) in found and (3, 1) not in found
+
+
 def test_calibrate_prints_every_figure():
     out = io.StringIO()
-    search.calibrate(Model(), 8, out=out)
+    search.calibrate(Model(medium_step=10e-3), 8, out=out)
     lines = out.getvalue().splitlines()
     assert sum(line.startswith("target_error_mv = ") for line in lines) == 71
     assert sum(line.startswith("ibias_na = ") for line in lines) == 71
     assert sum(line.startswith("idd_na = ") for line in lines) == 71
     assert sum(line.startswith("medium_step_mv = ") for line in lines) == 15
-    assert [line for line in lines if line.startswith(("window ", "steps "))] == [
-        "window coarse 0: floor 0.35000 V, top 0.91000 V",
-        "window coarse 1: floor 0.80000 V, top 1.36000 V",
-        "window coarse 2: floor 1.25000 V, top 1.81000 V",
-        "window coarse 3: floor 1.70000 V, top 2.26000 V",
-        *[f"steps coarse {coarse}: {' '.join(['10.0000'] * 5)} mV" for coarse in range(3)]]
+    assert [line for line in lines if line.startswith("steps ")] == [
+        f"steps coarse {coarse}: {' '.join(['10.0000'] * 5)} mV" for coarse in range(3)]
+    assert any(re.match(r"readings \d+: \d+ for floors and fit, \d+ for checks$", line)
+               for line in lines)
 
 
 def test_windows_and_steps_are_not_figures_to_signoff():
     out = io.StringIO()
     search.calibrate(Model(), 8, out=out)
     figure = re.compile(r"^\w+ = \S+$")
+    names = {"target_error_mv", "ibias_na", "idd_na", "medium_step_mv"}
     for line in out.getvalue().splitlines():
-        if line.startswith(("window ", "steps ")):
-            assert not figure.match(line)
+        if figure.match(line):
+            assert line.split(" = ")[0] in names
+        else:
             assert " = " not in line
 
 
-@pytest.mark.parametrize("workers", [1, 2])
-def test_windows_read_each_code_once(workers):
-    model = Model()
+def test_each_code_is_read_once():
+    model = Model(**BOWED)
     counts = collections.Counter()
 
     def measure(code):
         counts[code] += 1
         return model(code)
 
-    search.calibrate([measure] * workers, 8, out=io.StringIO())
-    # the workers keep their own memos, so a code may be read once by each
-    assert max(counts.values()) <= workers
-    assert counts[Code(3, 5, 255)] == 1
-    assert counts[Code(3, 0, 0)] == 1
+    search.calibrate(measure, 8, out=io.StringIO())
+    assert max(counts.values()) == 1
 
 
-def test_two_workers_print_what_one_prints():
-    one, two = io.StringIO(), io.StringIO()
-    search.calibrate(Model(), 8, out=one)
-    search.calibrate([Model(), Model()], 8, out=two)
-    figures = [[line for line in out.getvalue().splitlines() if " = " in line] for out in (one, two)]
-    assert figures[0] == figures[1]
+# physical readings
+
+@pytest.mark.parametrize("reading, why", [
+    (Reading(1.0, 10.01e-9, 80e-9), None),
+    (Reading(1.0, 9.99e-9, 80e-9), "I_BIAS"),
+    (Reading(1.0, 39.99e-9, 80e-9), None),
+    (Reading(1.0, 40.01e-9, 80e-9), "I_BIAS"),
+    (Reading(1.0, -0.138, 80e-9), "I_BIAS"),
+    (Reading(1.7999, 20e-9, 80e-9), None),
+    (Reading(1.8001, 20e-9, 80e-9), "vref"),
+    (Reading(1.0, 20e-9, 1e-12), None),
+    (Reading(1.0, 20e-9, -1e-12), "supply current")])
+def test_unphysical_readings_just_past_each_limit(reading, why):
+    found = search.unphysical(reading, 1.8)
+    assert found is None if why is None else why in found
 
 
-def test_shares_are_contiguous_and_whole():
-    assert search.shares(TARGETS, 2) == [tuple(TARGETS[:36]), tuple(TARGETS[36:])]
-    assert search.shares(TARGETS[:3], 3) == [(TARGETS[0],), (TARGETS[1],), (TARGETS[2],)]
-    with pytest.raises(search.SearchError):
-        search.shares(TARGETS, 0)
+class Answers:
+    """A session that gives one answer a command, the last one over and over."""
+
+    def __init__(self, *answers):
+        self.answers = list(answers)
+        self.commands = []
+        self.lines = ["Total iterations = 42"]
+
+    def command(self, text):
+        self.commands.append(text)
+        if "op" not in text.split():
+            return {}
+        return self.answers.pop(0) if len(self.answers) > 1 else self.answers[0]
+
+    def close(self):
+        pass
+
+
+def bench_with(session):
+    bench = search.Bench.__new__(search.Bench)
+    bench.bits, bench.diodes, bench.levels, bench.pins, bench.supply = 8, 3, 5, {}, 1.8
+    bench.readings, bench.retries = 0, []
+    bench.session = session
+    return bench
+
+
+FALSE = {"vref": [1.85], "ibias": [-0.138], "idd": [-4e-6], "iout": [2e-8]}
+TRUE = {"vref": [1.206], "ibias": [19.8e-9], "idd": [79.4e-9], "iout": [2e-8]}
+
+
+def test_false_operating_point_is_solved_again():
+    session = Answers(FALSE, TRUE)
+    bench = bench_with(session)
+    assert bench(Code(1, 5, 126)).vref == 1.206
+    assert len(bench.retries) == 1 and "I_BIAS" in bench.retries[0]
+    assert any("option noopiter\n" in command for command in session.commands)
+    assert session.commands[-1].startswith("option noopiter=0")
+    assert bench.iterations() == 42
+
+
+def test_false_operating_point_twice_fails():
+    bench = bench_with(Answers(FALSE, FALSE))
+    with pytest.raises(search.SearchError, match="no physical operating point"):
+        bench(Code(1, 5, 126))
+
+
+def test_missing_iteration_count_fails():
+    session = Answers(TRUE)
+    session.lines = ["Total iterations = many"]
+    with pytest.raises(search.SearchError, match="iteration"):
+        bench_with(session).iterations()
+
+
+@pytest.mark.slow
+def test_false_operating_point_of_the_schematic_is_refused(tmp_path):
+    from camref.blocks.generator import Block
+
+    block = Block.from_sizes()
+    generator = block.generator
+    with search.Bench(ngspice.header("tt", 27), block.netlist(), tmp_path, generator.bits,
+                      generator.diodes, generator.medium_bits) as bench:
+        reading = bench(Code(1, 5, 126))
+        assert len(bench.retries) == 1 and "I_BIAS -1.376e+08 nA" in bench.retries[0]
+        assert search.unphysical(reading) is None
+        assert reading.vref == pytest.approx(1.2059, abs=1e-3)
 
 
 # failures
@@ -212,9 +295,7 @@ class Silent:
 
 
 def test_missing_reading_fails():
-    bench = search.Bench.__new__(search.Bench)
-    bench.bits, bench.diodes, bench.levels, bench.pins = 8, 3, 5, {}
-    bench.session = Silent({"vref": [1.0], "ibias": [2e-8], "idd": [8e-8]})
+    bench = bench_with(Silent({"vref": [1.0], "ibias": [2e-8], "idd": [8e-8]}))
     with pytest.raises(search.SearchError, match="printed no"):
         bench(Code(0, 0, 0))
 
@@ -265,7 +346,7 @@ def test_pin_levels_follow_the_ports_table():
 def test_sweep_finds_the_best_code():
     from camref import studies
 
-    model = Model(gaps={128: 10e-3})
+    model = Model(offsets={7: 10e-3})
     for target in TARGETS[::5]:
         code = studies.sweep(model, target, 8)
         assert abs(model(code).vref - target) == pytest.approx(best_by_sweep(model, target),
@@ -298,17 +379,17 @@ def test_overlaps_by_hand_on_the_model():
 
     # each window spans 5 medium steps of 10 mV and 255 LSBs of 2 mV: 560 mV; coarse steps
     # of 0.45 V leave 110 mV at each crossing; floor 2 lies at 1.25 V, above the top target
-    found = studies.overlaps(Model(), 8)
+    found = studies.overlaps(Model(medium_step=10e-3), 8)
     assert sorted(found) == [0]
     assert found[0] == pytest.approx(0.11)
-    found = studies.overlaps(Model(floor=0.3), 8)
+    found = studies.overlaps(Model(floor=0.3, medium_step=10e-3), 8)
     assert sorted(found) == [0, 1]
 
 
 def test_overlaps_give_a_gap_as_negative():
     from camref import studies
 
-    found = studies.overlaps(Model(coarse_step=0.6), 8)
+    found = studies.overlaps(Model(coarse_step=0.6, medium_step=10e-3), 8)
     assert found[0] == pytest.approx(-0.04)
 
 
@@ -483,12 +564,71 @@ def test_power_up_deck_ramps_the_supply_with_every_bit_low():
 
 @pytest.mark.parametrize("iout, fails", [(0.99e-9, True), (1.01e-9, False)])
 def test_bench_in_the_zero_state_fails(iout, fails):
-    # output A starved at the top code: I_BIAS below the zero-state level alone is no failure
-    bench = search.Bench.__new__(search.Bench)
-    bench.bits, bench.diodes, bench.levels, bench.pins = 8, 3, 5, {}
-    bench.session = Silent({"vref": [1.8], "ibias": [0.5e-9], "idd": [4e-9], "iout": [iout]})
+    bench = bench_with(Silent({"vref": [1.7], "ibias": [20e-9], "idd": [4e-9], "iout": [iout]}))
     if fails:
         with pytest.raises(search.SearchError, match="zero state"):
             bench(Code(0, 0, 0))
     else:
-        assert bench(Code(0, 0, 0)).vref == 1.8
+        assert bench(Code(0, 0, 0)).vref == 1.7
+
+
+@pytest.mark.slow
+def test_first_medium_step_against_two_operating_points_by_hand(tmp_path, capsys):
+    from camref.blocks.generator import Block
+    from camref.resistor_temperature import put_back
+
+    block = Block.from_sizes()
+    netlist = tmp_path / "camref.spice"
+    netlist.write_text(block.netlist())
+    assert search.main(["steps", "--corner", "tt", "--temperature", "27", "--netlist",
+                        str(netlist), "--folder", str(tmp_path / "bench")]) == 0
+    printed = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
+               if line.startswith("medium_step_mv = ")]
+
+    # coarse 0, fine 0: medium 0 and then medium 1, in a deck of its own
+    deck = "\n".join([
+        "* one medium step by hand", ngspice.header("tt", 27).rstrip(),
+        put_back(block.netlist(), 27).rstrip(),
+        "VDD vdd 0 1.8", "VGEN gen_vss 0 0", "VOUT iout 0 0.6", "VMED med 0 0",
+        "Vzero zero 0 0",
+        "Xdut vdd 0 gen_vss vref iout zero zero zero zero zero zero zero med "
+        + " ".join(["zero"] * 8) + " camref",
+        search.reference_nodeset(block.netlist(), 27),
+        ".control", "op", ngspice.emit("low", "v(vref)").rstrip(), "alter VMED dc = 1.8", "op",
+        ngspice.emit("high", "v(vref)").rstrip(), ".endc", ".end"]) + "\n"
+    values = ngspice.run(deck, tmp_path / "hand")
+    step = (values["high"][0] - values["low"][0]) * 1e3
+    assert 6 < step < 14
+    assert printed[0] == pytest.approx(step, abs=0.1)
+
+
+def test_a_window_whose_floor_lies_just_under_the_top_target_is_fitted():
+    # coarse 2 sits 2 mV under the highest target, where the codes past it are few
+    model = Model(**BOWED, coarse_step=0.424)
+    assert 1.2 - 3e-3 < model(Code(2, 0, 0)).vref < 1.2
+    results, fit = search.search_all(model, 8)
+    assert fit.tops[2, 0] >= search.LEAST_TOP
+    for target in TARGETS:
+        assert abs(results[target][1].vref - target) <= best_by_sweep(model, target) + 1e-9
+
+
+@pytest.mark.parametrize("error, found", [(0.1001e-3, True), (0.0999e-3, False),
+                                          (-0.1001e-3, True), (-0.0999e-3, False)])
+def test_beaten_only_past_the_allowance(error, found):
+    from camref import studies
+
+    # 0.6 V is a code of medium 0 (fine 125), so the sweep's best error is zero
+    model = Model(lsb=2e-3, medium_step=10e-3)
+    code = studies.beaten(search.Memo(model), 0.6, error, 8)
+    assert (code is not None) == found
+    if found:
+        assert model(code).vref == pytest.approx(0.6, abs=1e-12)
+
+
+def test_beaten_reads_no_window_out_of_reach():
+    from camref import studies
+
+    memo = search.Memo(Model(lsb=2e-3, medium_step=10e-3))
+    assert studies.beaten(memo, 0.6, 0.5e-3, 8) is not None
+    # coarse 2 starts at 1.25 V, far above 0.6 V, and only its floors are read
+    assert not any(code.coarse == 2 and code.fine for code in memo.known)
