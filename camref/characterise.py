@@ -267,7 +267,7 @@ def with_resistor_temperature(result, reference, kit_line):
 
 def strip_line(kit="sky130A", folder="build/characterise/strip"):
     """R = a + b L of a 0.35 um strip at tt and 27 C, from the sizing's own measurement."""
-    figures = sizing.measure_kit(folder, [], [0.0], kit, jobs=1)
+    figures = sizing.measure_kit(folder, [], [0.0], kit, jobs=1, corners=("tt",))
     return sizing.strip_line(figures)
 
 

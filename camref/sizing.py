@@ -23,7 +23,7 @@ from scipy.optimize import brentq
 from . import netlist, ngspice
 from .kit import GRID, KitError, check_kit
 from .report import size_text, table
-from .weak_inversion import BODY_SOURCES, Device, fit, mismatch
+from .weak_inversion import BODY_SOURCES, Device, fit, fit_corner, mismatch
 
 # limits and design targets
 LSB = 2e-3                  # V, fine LSB at tt and 27 C
@@ -300,8 +300,8 @@ def _run(function, *args):
         raise SizingError(f"a size could not be simulated at every corner: {error}") from error
 
 
-def measure_kit(folder, switches, bits_sources, kit="sky130A", jobs=5):
-    """Resistor strips at tt and 27 C, and switch on-resistance at every point.
+def measure_kit(folder, switches, bits_sources, kit="sky130A", jobs=5, corners=ngspice.CORNERS):
+    """Resistor strips and switch on-resistance at the three temperatures of each corner.
 
     bits_sources maps each candidate source voltage (V) to test; R_on is measured with
     the gate at 1.8 V, the substrate at 0 V and 20 nA through the switch.
@@ -342,7 +342,7 @@ def measure_kit(folder, switches, bits_sources, kit="sky130A", jobs=5):
         return results
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        parts = list(pool.map(lambda corner: _run(corner_run, corner), ngspice.CORNERS))
+        parts = list(pool.map(lambda corner: _run(corner_run, corner), corners))
     results = {}
     for part in parts:
         results.update(part)
@@ -441,9 +441,15 @@ def reference_mismatch(strips, strip_length, mirror, folder, kit="sky130A",
     return found
 
 
-def reference_currents(strips, strip_length, mirror, folder, kit="sky130A", jobs=5):
+def all_cases():
+    """Every corner point at every resistor corner: (corner, temperature, resistor)."""
+    return [(corner, temperature, resistor) for corner in ngspice.CORNERS
+            for resistor in ngspice.RESISTORS for temperature in ngspice.TEMPERATURES]
+
+
+def reference_currents(strips, strip_length, mirror, folder, kit="sky130A", jobs=5, cases=None):
     """Output A of the reference as drawn, and the drop across its resistor, at every corner
-    point and resistor corner.
+    point and resistor corner, or at `cases` alone.
 
     The strips' tc1 and tc2 are put back, which ngspice would drop. Returns two maps
     {(corner, temperature, resistor): A} and {(corner, temperature, resistor): V}.
@@ -454,26 +460,22 @@ def reference_currents(strips, strip_length, mirror, folder, kit="sky130A", jobs
     commands = (".control\nop\n" + ngspice.emit("ia", "i(VA)")
                 + ngspice.emit("drop", "v(xreference.rs)") + ".endc\n.end\n")
 
-    def corner_run(corner, resistor):
-        results = {}
-        for temperature in ngspice.TEMPERATURES:
-            deck = reference_deck(reference, corner, temperature, kit, resistor=resistor,
-                                  tempered=True).replace(".end\n", commands)
-            values = ngspice.run(deck, Path(folder) / f"reference_{corner}_{resistor}_{temperature}")
-            if len(values.get("ia", [])) != 1 or len(values.get("drop", [])) != 1:
-                raise SizingError(f"the reference at {corner} {temperature} C, resistor "
-                                  f"{resistor}, printed no output current or drop")
-            current = values["ia"][0]
-            if current < 1e-9:
-                raise SizingError(f"the reference at {corner} {temperature} C, resistor "
-                                  f"{resistor}, gives {current:.3e} A: it stays in its zero state")
-            results[(corner, temperature, resistor)] = (current, values["drop"][0])
-        return results
+    def case_run(corner, temperature, resistor):
+        deck = reference_deck(reference, corner, temperature, kit, resistor=resistor,
+                              tempered=True).replace(".end\n", commands)
+        values = ngspice.run(deck, Path(folder) / f"reference_{corner}_{resistor}_{temperature}")
+        if len(values.get("ia", [])) != 1 or len(values.get("drop", [])) != 1:
+            raise SizingError(f"the reference at {corner} {temperature} C, resistor "
+                              f"{resistor}, printed no output current or drop")
+        current = values["ia"][0]
+        if current < 1e-9:
+            raise SizingError(f"the reference at {corner} {temperature} C, resistor "
+                              f"{resistor}, gives {current:.3e} A: it stays in its zero state")
+        return current, values["drop"][0]
 
-    cases = [(corner, resistor) for corner in ngspice.CORNERS for resistor in ngspice.RESISTORS]
+    cases = all_cases() if cases is None else list(cases)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        parts = list(pool.map(lambda case: _run(corner_run, *case), cases))
-    found = {key: value for part in parts for key, value in part.items()}
+        found = dict(zip(cases, pool.map(lambda case: _run(case_run, *case), cases)))
     return ({key: value[0] for key, value in found.items()},
             {key: value[1] for key, value in found.items()})
 
@@ -490,8 +492,9 @@ def window_codes(bits, resistor="nominal"):
     return codes
 
 
-def block_windows(sizes, folder, kit="sky130A", jobs=5):
-    """The block camref as drawn at the window codes, at every corner point and resistor corner.
+def block_windows(sizes, folder, kit="sky130A", jobs=5, cases=None):
+    """The block camref as drawn at the window codes, at every corner point and resistor corner,
+    or at `cases` alone.
 
     The block is built from `sizes` (a Sizes), and the strips' tc1 and tc2 are put back.
     Returns {(corner, temperature, resistor): {Code: vref}}.
@@ -502,21 +505,16 @@ def block_windows(sizes, folder, kit="sky130A", jobs=5):
     table = parse(sizes_toml(sizes))
     text = Block.from_sizes(table, kit=kit).netlist()
 
-    def corner_run(corner, resistor):
-        results = {}
-        for temperature in ngspice.TEMPERATURES:
-            header = ngspice.header(corner, temperature, kit, resistor=resistor)
-            where = Path(folder) / f"block_{corner}_{resistor}_{temperature}"
-            with Bench(header, text, where, sizes.bits, COARSE_DIODES, MEDIUM_BITS,
-                       temperature=temperature) as bench:
-                results[(corner, temperature, resistor)] = {
-                    code: bench(code).vref for code in window_codes(sizes.bits, resistor)}
-        return results
+    def case_run(corner, temperature, resistor):
+        header = ngspice.header(corner, temperature, kit, resistor=resistor)
+        where = Path(folder) / f"block_{corner}_{resistor}_{temperature}"
+        with Bench(header, text, where, sizes.bits, COARSE_DIODES, MEDIUM_BITS,
+                   temperature=temperature) as bench:
+            return {code: bench(code).vref for code in window_codes(sizes.bits, resistor)}
 
-    cases = [(corner, resistor) for corner in ngspice.CORNERS for resistor in ngspice.RESISTORS]
+    cases = all_cases() if cases is None else list(cases)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        parts = list(pool.map(lambda case: _run(corner_run, *case), cases))
-    return {key: value for part in parts for key, value in part.items()}
+        return dict(zip(cases, pool.map(lambda case: _run(case_run, *case), cases)))
 
 
 def block_levels(readings):
@@ -568,7 +566,8 @@ def figure5(folder, step=10e-3, unit=Device(4.0, 4.0), kit="sky130A"):
     """
     check_kit(kit)
     folder = Path(folder)
-    slope = _run(fit, [unit], folder / "fit", kit, 1)[("tt", 27, unit)].slope
+    fits = _run(fit_corner, [unit], "tt", folder / "fit", kit)
+    slope = next(item.slope for item in fits if item.temperature == 27)
     cs = Group(unit.width, unit.length)
     ratio_step = omega(step, slope)
     widths = [r * unit.length for r in exponential_ratios(cs.ratio, ratio_step)]
