@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules extract signoff test sizing characterise studies codes crossings extracted-generator wire-resistance margins block-report hand test-library clean
+.PHONY: all install build rules extract signoff test sizing characterise cases studies codes crossings extracted-generator wire-resistance margins block-report hand test-library clean
 
 all: install build signoff
 
@@ -35,6 +35,10 @@ extract:
 # the schematic and the netlist extracted from the built layout
 characterise: extract
 	$(PYTHON) -m camref.characterise --out build/characterise --write
+
+# the simulation results of the sizing and the characterisation, which their tests run on
+cases: extract
+	$(PYTHON) -m tests.runs --out build/cases sizing characterise
 
 studies:
 	$(PYTHON) -m camref.studies --out build/studies --write

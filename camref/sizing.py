@@ -938,7 +938,8 @@ def document(sizes):
            "",
            f"Every figure in this document was made by one run of {run}, which also writes "
            "camref/sizes.toml. The file is generated, so edit the generator and run it again. "
-           "A pytest test runs the sizing again and compares the result with camref/sizes.toml.",
+           "A pytest test runs the sizing again on the simulation results kept in tests/cases/ "
+           "(``make cases``) and compares the result with camref/sizes.toml.",
            "",
            "Chosen sizes", "------------", "",
            "Sizes are W / L in um for one finger; a finger count means repeated instances.", ""]

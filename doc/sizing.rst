@@ -3,7 +3,7 @@ Sizing
 
 The generator is a stack on gen_vss: the fine string of N_F binary res_xhigh_po segments, three coarse diodes and the medium bank of M_CS with five exponentially scaled parallel diodes. The reference sets I_BIAS and, through the same strip of res_xhigh_po, the fine LSB, so the LSB follows the reference over temperature. Every size below comes from equations (2) to (13) of the background-calibrated reference paper (Section III-A) with the weak-inversion parameters fitted at all 15 corner points, and the chosen sizes are then simulated as drawn at the 15 points.
 
-Every figure in this document was made by one run of ``python -m camref.sizing --out build/sizing --write`` (``make sizing``), which also writes camref/sizes.toml. The file is generated, so edit the generator and run it again. A pytest test runs the sizing again and compares the result with camref/sizes.toml.
+Every figure in this document was made by one run of ``python -m camref.sizing --out build/sizing --write`` (``make sizing``), which also writes camref/sizes.toml. The file is generated, so edit the generator and run it again. A pytest test runs the sizing again on the simulation results kept in tests/cases/ (``make cases``) and compares the result with camref/sizes.toml.
 
 Chosen sizes
 ------------

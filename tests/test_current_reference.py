@@ -4,6 +4,7 @@ import re
 import numpy as np
 import pytest
 
+import runs
 from camref import cells, characterise, ngspice, sizing
 from camref.blocks.current_reference import CurrentReference
 from camref.kit import KitError
@@ -29,6 +30,26 @@ def core_fit(tmp_path_factory):
 def resistance(tmp_path_factory):
     line = characterise.strip_line(folder=tmp_path_factory.mktemp("strip"))
     return REFERENCE.strips * (line[0] + line[1] * REFERENCE.strip_length), line
+
+
+@pytest.fixture(scope="module")
+def extracted_netlist():
+    # the netlist that `make characterise` extracts from the built layout
+    assert characterise.EXTRACTED.is_file(), "run make extract first"
+    return characterise.EXTRACTED.read_text()
+
+
+# the characterisation on the stored runs of tests/cases, each netlist's 15 corner points and
+# its mismatch run
+
+@pytest.fixture(scope="module")
+def stored(tmp_path_factory):
+    return runs.characterised(tmp_path_factory.mktemp("stored"))
+
+
+@pytest.fixture(scope="module")
+def stored_extracted(tmp_path_factory, extracted_netlist):
+    return runs.characterised(tmp_path_factory.mktemp("stored_extracted"), extracted_netlist)
 
 
 # I_REF against the hand equation
@@ -70,7 +91,9 @@ def test_startup_standing_current_below_2_na_at_85_c(tmp_path, corner):
 
 
 def test_settling_against_a_finer_transient(tmp_path, nominal, monkeypatch):
+    # a millisecond is some thirty times the settling time at tt 27 C
     monkeypatch.setattr(characterise, "STEP", 0.5e-6)
+    monkeypatch.setattr(characterise, "RUN", 1e-3)
     finer = characterise.point_run(REFERENCE, "tt", 27, tmp_path)
     assert finer["settle_a"] == pytest.approx(nominal["settle_a"], rel=0.2)
 
@@ -85,9 +108,10 @@ def test_compliance_against_operating_points(tmp_path, nominal):
     assert max(values) == pytest.approx(high, rel=1e-4)
 
 
-def test_mismatch_against_a_second_seed(tmp_path):
-    first = characterise.mismatch_run(REFERENCE, tmp_path / "first", samples=40, seed=5)
-    second = characterise.mismatch_run(REFERENCE, tmp_path / "second", samples=40, seed=29)
+def test_mismatch_against_a_second_seed(tmp_path, stored):
+    first = stored["mismatch"]
+    assert (first["samples"], first["seed"]) == (40, 5)
+    second = characterise.mismatch_run(REFERENCE, tmp_path, samples=40, seed=29)
     assert second["sigma_a"] == pytest.approx(first["sigma_a"], rel=0.35)
     assert first["sigma_a"] < 0.03
 
@@ -208,15 +232,26 @@ def test_dead_core_fails(tmp_path):
         characterise.point_run(REFERENCE, "tt", 27, tmp_path, netlist=netlist)
 
 
-# the committed document against a fresh run
+# the committed document against the stored runs, and those against a fresh run at tt and 27 C
 
-def test_characterisation_reproduces_the_committed_document(tmp_path, resistance):
-    # the netlist that `make characterise` extracts from the built layout
-    assert characterise.EXTRACTED.is_file(), "run make extract first"
-    netlist = characterise.EXTRACTED.read_text()
-    results = characterise.characterise(tmp_path, jobs=5)
-    extracted = characterise.characterise(tmp_path / "extracted", jobs=5, netlist=netlist)
-    assert not characterise.misses(results)
-    assert not characterise.misses(extracted)
-    assert characterise.document(results, REFERENCE, resistance[1], extracted) == \
+def test_characterisation_reproduces_the_committed_document(resistance, stored,
+                                                            stored_extracted):
+    assert not characterise.misses(stored)
+    assert not characterise.misses(stored_extracted)
+    assert characterise.document(stored, REFERENCE, resistance[1], stored_extracted) == \
         characterise.DOCUMENT.read_text()
+
+
+def test_stored_schematic_run_against_a_fresh_one_at_tt_27(stored, nominal):
+    assert runs.close(stored["points"]["tt 27"], nominal)
+
+
+def test_stored_extracted_run_against_a_fresh_one_at_tt_27(tmp_path, extracted_netlist,
+                                                           stored_extracted):
+    fresh = characterise.point_run(REFERENCE, "tt", 27, tmp_path, netlist=extracted_netlist)
+    assert runs.close(stored_extracted["points"]["tt 27"], fresh)
+
+
+def test_stored_runs_are_refused_for_another_netlist(tmp_path, extracted_netlist):
+    with pytest.raises(runs.StaleCases, match="point_run"):
+        runs.characterised(tmp_path, extracted_netlist.replace("l=13.81", "l=13.8", 1))

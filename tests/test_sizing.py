@@ -2,11 +2,13 @@ import math
 
 import pytest
 
+import runs
 from camref import ngspice, sizing
 from camref.kit import KitError
 from camref.weak_inversion import BOLTZMANN_OVER_CHARGE, KELVIN, Device, DiodeFit, fit_corner
 
 UNIT = Device(4.0, 1.0)
+POINT = ("tt", 27, "nominal")
 
 
 @pytest.fixture(scope="module")
@@ -17,7 +19,7 @@ def fitted(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
-    return sizing.size(tmp_path_factory.mktemp("sizing"), jobs=2)
+    return runs.sized(tmp_path_factory.mktemp("sizing"))
 
 
 def synthetic_fit(v_tn=0.45, slope=0.038, rise=(0.0, 0.06, 0.12, 0.18, 0.24)):
@@ -210,11 +212,51 @@ def test_committed_sizes_load():
     assert len(sizes["medium"]["parallel"]) == 5
 
 
-# the committed sizes and document against a fresh run
+# the committed sizes and document against the sizing on the stored runs of tests/cases, which
+# the tests below rerun at tt, all but the reference's 100 mismatch copies
 
-def test_sizing_run_reproduces_the_committed_files(sized):
+def test_sizing_on_the_stored_runs_reproduces_the_committed_files(sized):
     assert sizing.sizes_toml(sized) == sizing.SIZES.read_text()
     assert sizing.document(sized) == sizing.DOCUMENT.read_text()
+
+
+def test_stored_runs_are_refused_for_other_sizes(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "MIRROR", Device(3.75, 6.0, "pfet"))
+    with pytest.raises(runs.StaleCases, match="mismatch"):
+        runs.sized(tmp_path)
+
+
+def test_stored_fits_against_a_fresh_fit_at_tt(tmp_path):
+    stored = runs.stored_runs("sizing", "fit")
+    assert len(stored) == 2
+    for index, (arguments, fits) in enumerate(stored):
+        fresh = fit_corner(arguments["devices"], "tt", tmp_path / str(index), arguments["kit"])
+        assert len(fresh) == 3 * len(arguments["devices"])
+        for item in fresh:
+            assert runs.close(fits[(item.corner, item.temperature, item.device)], item)
+
+
+def test_stored_kit_figures_against_a_fresh_run_at_tt(tmp_path):
+    (arguments, figures), = runs.stored_runs("sizing", "measure_kit")
+    fresh = sizing.measure_kit(folder=tmp_path, **dict(arguments, corners=("tt",)))
+    at_tt = {key: value for key, value in figures.items() if key[1] == "tt"}
+    assert at_tt and runs.close(at_tt, {key: fresh[key] for key in at_tt})
+
+
+@pytest.mark.parametrize("name", ["mismatch", "trim_bank"])
+def test_stored_run_at_tt_27_against_a_fresh_one(tmp_path, name):
+    (arguments, stored), = runs.stored_runs("sizing", name)
+    assert runs.close(stored, getattr(sizing, name)(folder=tmp_path, **arguments))
+
+
+@pytest.mark.parametrize("name", ["reference_currents", "block_windows"])
+def test_stored_corner_points_against_a_fresh_run_at_tt_27(tmp_path, name):
+    (arguments, stored), = runs.stored_runs("sizing", name)
+    fresh = getattr(sizing, name)(folder=tmp_path, **dict(arguments, cases=[POINT]))
+    if name == "reference_currents":
+        assert runs.close([found[POINT] for found in stored], [found[POINT] for found in fresh])
+    else:
+        assert runs.close(stored[POINT], fresh[POINT])
 
 
 def test_hand_and_block_windows_agree(sized):

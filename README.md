@@ -152,8 +152,12 @@ Calibration). It exits non-zero while the search ends further off than the sweep
 `make hand` compares the hand equations with the calibration bench of the last signoff run and
 writes the document Hand equations against the calibration bench, and CI runs the comparison after
 `signoff run`. `make extracted-generator COMMIT=...` runs the search, once and outside CI, on the schematic reference joined to the generator extracted from its layout, at tt 27 C, ss -20 C and ff 85 C, and writes its section of the document Calibration. `make crossings` runs the crossing study once, outside CI (80 ngspice runs, four at a
-time, about 14 minutes), and writes the document Crossings. Each of these targets writes its document, and a pytest test reruns the sizing and the
-characterisation and compares them with the committed files.
+time, about 14 minutes), and writes the document Crossings. Each of these targets writes its document.
+`make cases` runs the sizing and the characterisation once more and keeps the results of their
+simulations in `tests/cases/`, and a pytest test runs each of them again on those results and
+compares the outcome with the committed files. The tests rerun the kept simulations at tt and
+27 C only, all but the sizing's 100 mismatch copies of the reference, so after a change to the
+design `make cases` follows `make sizing` or `make characterise`.
 
 The other benches of `signoff/camref.toml` hold the block at a code (`camref/bench.py`). The
 codes come from `camref/codes.toml`, which `make codes` writes from the search for 0.5 V and
