@@ -1,6 +1,7 @@
 """Build the netlists and layouts of the primitive cells and the blocks into build/."""
 
 import argparse
+import hashlib
 import re
 import shutil
 import sys
@@ -13,6 +14,26 @@ from .blocks.generator import Block, Generator
 from .layout.magic import MagicError, run_magic
 from .layout.tcl import cell_tcl, magic_box
 from .netlist import render
+
+
+STAMP = "source.sha256"
+
+
+def source_digest():
+    """Digest of the package's code, templates and sizes, from which a whole build follows."""
+    package = Path(__file__).resolve().parent
+    digest = hashlib.sha256()
+    for path in sorted(package.rglob("*")):
+        if path.is_file() and path.suffix in (".py", ".j2", ".toml"):
+            digest.update(path.relative_to(package).as_posix().encode() + b"\0")
+            digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def built_from_this_source(out):
+    """Whether `out` holds a whole build made from the package as it is now."""
+    stamp = Path(out) / STAMP
+    return stamp.is_file() and stamp.read_text().strip() == source_digest()
 
 
 def blocks():
@@ -63,6 +84,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("names", nargs="*", help="cells to build (default: every cell)")
     args = parser.parse_args(argv)
+    (args.out / STAMP).unlink(missing_ok=True)
 
     laid_out = blocks()
     if args.names:
@@ -90,7 +112,11 @@ def main(argv=None):
             print(f"{cell.name}: {error}", file=sys.stderr)
             failed += 1
     print(f"built {len(chosen) - failed} of {len(chosen)} cells into {args.out}")
-    return 1 if failed else 0
+    if failed:
+        return 1
+    if not args.names:
+        (args.out / STAMP).write_text(source_digest() + "\n")
+    return 0
 
 
 def _report(futures):

@@ -5,7 +5,7 @@ import pytest
 from camref import cells
 from camref.blocks.current_reference import PORTS, CurrentReference
 from camref.blocks.parts import Part
-from camref.build import blocks, write_layout
+from camref.build import STAMP, blocks, built_from_this_source, source_digest, write_layout
 from camref.geometry import Instance, Layout, Rect
 from camref.kit import KitError
 from camref.layout.magic import MagicError, run_magic
@@ -86,6 +86,14 @@ def test_tcl_braces_a_bus_label():
 def test_block_needs_its_cells_built(tmp_path):
     with pytest.raises(MagicError):
         write_layout(REFERENCE, tmp_path)
+
+
+def test_build_is_taken_only_with_the_stamp_of_this_code(tmp_path):
+    assert not built_from_this_source(tmp_path)
+    (tmp_path / STAMP).write_text("0" * 64 + "\n")
+    assert not built_from_this_source(tmp_path)
+    (tmp_path / STAMP).write_text(source_digest() + "\n")
+    assert built_from_this_source(tmp_path)
 
 
 # the reference's parts

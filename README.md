@@ -189,7 +189,10 @@ Margins after extraction).
 On a fresh machine with the tools below, from the project's root:
 
     make          # installs the package, builds every netlist and layout into build/, runs signoff
-    make test     # runs the tests: a pytest a file, JOBS at a time (about 8 minutes on 8 cores)
+    make test     # runs the tests: a pytest a file, JOBS at a time (about 4 minutes on 4 cores)
+
+The layout tests read the cells in `build/` when `make build` stamped them with the digest of the
+package as it is (`build/source.sha256`), and otherwise build a library of their own first.
 
 `make rules` runs the guard-ring rule and then the finger-size check on every layout in
 `build/gds/`, and fails when either fails on any layout or when there is none. CI runs it right
