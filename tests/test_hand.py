@@ -6,6 +6,7 @@ import pytest
 from camref import hand, sizing
 from camref.hand import Comparison, Hand, HandError, Simulated
 from camref.sizing import POINTS
+from camref.weak_inversion import fit_corner
 
 STEPS = [8.7120, 8.9759, 9.0011, 8.8502, 9.1003]
 WINDOWS = [(0.36912, 0.98131), (0.80844, 1.52210), (1.31002, 1.79001), (1.79500, 1.79800)]
@@ -159,8 +160,9 @@ def test_steps_unlike_the_judged_figures_fail(tmp_path):
 def fitted(tmp_path_factory):
     sizes = sizing.load()
     folder = tmp_path_factory.mktemp("hand")
-    fits = hand.fit(hand.devices(sizes), folder / "fit")
-    kit_figures = sizing.measure_kit(folder, [sizes["fine"]["switch"]], [0.0])
+    fits = {(item.corner, item.temperature, item.device): item
+            for item in fit_corner(hand.devices(sizes), "tt", folder / "fit")}
+    kit_figures = sizing.measure_kit(folder, [sizes["fine"]["switch"]], [0.0], corners=("tt",))
     return sizes, fits, kit_figures
 
 

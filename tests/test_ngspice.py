@@ -14,14 +14,15 @@ def strip_resistance(header, folder):
 def test_resistor_corner_against_the_kit_section(tmp_path):
     # our tt section with the low and high resistor against the kit's ll and hh sections
     library = ngspice.library()
+    ours = {}
     for resistor, kit_section in (("low", "ll"), ("high", "hh")):
-        ours = strip_resistance(ngspice.header("tt", 27, resistor=resistor), tmp_path / resistor)
+        ours[resistor] = strip_resistance(ngspice.header("tt", 27, resistor=resistor),
+                                          tmp_path / resistor)
         kits = strip_resistance(f".lib {library} {kit_section}\n.temp 27\n", tmp_path / kit_section)
-        assert ours == pytest.approx(kits, rel=1e-6)
+        assert ours[resistor] == pytest.approx(kits, rel=1e-6)
     nominal = strip_resistance(ngspice.header("tt", 27), tmp_path / "nominal")
-    low = strip_resistance(ngspice.header("tt", 27, resistor="low"), tmp_path / "low_again")
     high = strip_resistance(ngspice.header("ss", 27, resistor="high"), tmp_path / "high_ss")
-    assert low < 0.95 * nominal < nominal < high / 1.05
+    assert ours["low"] < 0.95 * nominal < nominal < high / 1.05
 
 
 def test_mismatch_switch_follows_the_flag():

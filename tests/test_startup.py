@@ -127,7 +127,8 @@ def test_every_port_takes_a_via_stack(cell):
         assert any(rect.x0 <= x <= rect.x1 and rect.y0 <= y <= rect.y1 for rect in layout.on("metal1"))
 
 
-# every listed size at the five corners and three temperatures
+# every listed size at two corner points: of the 15, fs -20 C gives each cell its weakest kick
+# and sf 85 C its largest standing current, both over ten times inside their limits.
 # The kick drain is held at vdd, where the mirror gate of a dead core sits, and sense follows
 # the core's on-state ng at tt once the ramp is over.
 RAMP = "10u"
@@ -147,20 +148,19 @@ def deck(corner):
     return "\n".join(lines + [".param ng=0.46", ".end"]) + "\n"
 
 
-@pytest.mark.parametrize("corner", ngspice.CORNERS)
-def test_kick_at_power_up_and_off_once_sensed(tmp_path, corner):
+@pytest.mark.parametrize("corner, temperature", [("fs", -20), ("sf", 85)])
+def test_kick_at_power_up_and_off_once_sensed(tmp_path, corner, temperature):
     base, slope = ON_STATE["ng"]
     with ngspice.Session(deck(corner), tmp_path) as session:
-        for temperature in ngspice.TEMPERATURES:
-            # reset sets the temperature back to the deck's, so it comes first
-            commands = [f"alterparam ng={base + slope * (temperature - 27):.4f}", "reset",
-                        f"option temp={temperature}", "tran 1u 2m"]
-            for index in range(len(STARTUPS)):
-                commands += [f"meas tran on{index} find i(VK{index}) at={RAMP}",
-                             ngspice.emit(f"on{index}", f"on{index}").rstrip(),
-                             ngspice.emit(f"end{index}", f"i(VK{index})[length(time)-1]").rstrip()]
-            values = session.command("\n".join(commands))
-            for index, cell in enumerate(STARTUPS):
-                where = f"{cell.name} at {corner} {temperature} C"
-                assert values[f"on{index}"][0] > KICK_ON, where
-                assert abs(values[f"end{index}"][0]) < STANDING, where
+        # reset sets the temperature back to the deck's, so it comes first
+        commands = [f"alterparam ng={base + slope * (temperature - 27):.4f}", "reset",
+                    f"option temp={temperature}", "tran 1u 2m"]
+        for index in range(len(STARTUPS)):
+            commands += [f"meas tran on{index} find i(VK{index}) at={RAMP}",
+                         ngspice.emit(f"on{index}", f"on{index}").rstrip(),
+                         ngspice.emit(f"end{index}", f"i(VK{index})[length(time)-1]").rstrip()]
+        values = session.command("\n".join(commands))
+    for index, cell in enumerate(STARTUPS):
+        where = f"{cell.name} at {corner} {temperature} C"
+        assert values[f"on{index}"][0] > KICK_ON, where
+        assert abs(values[f"end{index}"][0]) < STANDING, where

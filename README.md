@@ -90,9 +90,10 @@ side in one P+ ring: the capacitor MSC (drain and source on the internal node st
 the kick device MS1 (drain on kick, gate on st) and the sense device MS2 (drain on st, gate on
 sense). At power-up the supply ramp couples st high through MSC, so MS1 pulls the mirror gate
 down until the core conducts, and MS2 then discharges st. The node st is wired on metal1 inside
-the ring and is no port. A test runs every listed size at the five corners and three
-temperatures, and checks that the kick sinks over 1 uA at the end of a 10 us ramp, and under
-2 nA at 2 ms with sense held at the core's on-state gate voltage from 11 us.
+the ring and is no port. A test runs every listed size at fs -20 C and sf 85 C, where of the
+15 corner points its kick is weakest and its standing current largest, and checks that the kick
+sinks over 1 uA at the end of a 10 us ramp, and under 2 nA at 2 ms with sense held at the core's
+on-state gate voltage from 11 us.
 
 | port | start-up cell |
 |---|---|
