@@ -90,9 +90,10 @@ side in one P+ ring: the capacitor MSC (drain and source on the internal node st
 the kick device MS1 (drain on kick, gate on st) and the sense device MS2 (drain on st, gate on
 sense). At power-up the supply ramp couples st high through MSC, so MS1 pulls the mirror gate
 down until the core conducts, and MS2 then discharges st. The node st is wired on metal1 inside
-the ring and is no port. A test runs every listed size at the five corners and three
-temperatures, and checks that the kick sinks over 1 uA at the end of a 10 us ramp, and under
-2 nA at 2 ms with sense held at the core's on-state gate voltage from 11 us.
+the ring and is no port. A test runs every listed size at fs -20 C and sf 85 C, where of the
+15 corner points its kick is weakest and its standing current largest, and checks that the kick
+sinks over 1 uA at the end of a 10 us ramp, and under 2 nA at 2 ms with sense held at the core's
+on-state gate voltage from 11 us.
 
 | port | start-up cell |
 |---|---|
@@ -152,8 +153,12 @@ Calibration). It exits non-zero while the search ends further off than the sweep
 `make hand` compares the hand equations with the calibration bench of the last signoff run and
 writes the document Hand equations against the calibration bench, and CI runs the comparison after
 `signoff run`. `make extracted-generator COMMIT=...` runs the search, once and outside CI, on the schematic reference joined to the generator extracted from its layout, at tt 27 C, ss -20 C and ff 85 C, and writes its section of the document Calibration. `make crossings` runs the crossing study once, outside CI (80 ngspice runs, four at a
-time, about 14 minutes), and writes the document Crossings. Each of these targets writes its document, and a pytest test reruns the sizing and the
-characterisation and compares them with the committed files.
+time, about 14 minutes), and writes the document Crossings. Each of these targets writes its document.
+`make cases` runs the sizing and the characterisation once more and keeps the results of their
+simulations in `tests/cases/`, and a pytest test runs each of them again on those results and
+compares the outcome with the committed files. The tests rerun the kept simulations at tt and
+27 C only, all but the sizing's 100 mismatch copies of the reference, so after a change to the
+design `make cases` follows `make sizing` or `make characterise`.
 
 The other benches of `signoff/camref.toml` hold the block at a code (`camref/bench.py`). The
 codes come from `camref/codes.toml`, which `make codes` writes from the search for 0.5 V and
@@ -185,7 +190,10 @@ Margins after extraction).
 On a fresh machine with the tools below, from the project's root:
 
     make          # installs the package, builds every netlist and layout into build/, runs signoff
-    make test     # runs the tests: a pytest a file, JOBS at a time (about 8 minutes on 8 cores)
+    make test     # runs the tests: a pytest a file, JOBS at a time (about 4 minutes on 4 cores)
+
+The layout tests read the cells in `build/` when `make build` stamped them with the digest of the
+package as it is (`build/source.sha256`), and otherwise build a library of their own first.
 
 `make rules` runs the guard-ring rule and then the finger-size check on every layout in
 `build/gds/`, and fails when either fails on any layout or when there is none. CI runs it right
