@@ -27,6 +27,7 @@ RUN = "signoff run signoff/camref.toml"
 BAND = 0.30
 
 WINDOW = re.compile(r"^window coarse (\d+): floor (\S+) V, top (\S+) V$")
+ABOVE = f">{HEADROOM:g}"  # a window end that the bench found, or drew on, above the headroom
 STEPS = re.compile(r"^steps coarse (\d+): (.+) mV$")
 
 
@@ -148,8 +149,9 @@ def read_log(path):
             match = WINDOW.match(line)
             if not match:
                 raise HandError(f"{where} is not a window line")
-            found_windows[int(match.group(1))] = (number(match.group(2), where),
-                                                   number(match.group(3), where))
+            found_windows[int(match.group(1))] = tuple(
+                math.inf if text == ABOVE else number(text, where)
+                for text in match.group(2, 3))
         elif line.startswith("steps "):
             match = STEPS.match(line)
             if not match:

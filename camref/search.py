@@ -44,7 +44,9 @@ ZERO_STATE = 1e-9
 BIAS_RANGE = (10e-9, 40e-9)
 
 # floors drawn on past the headroom by more than this are not read
-FLOOR_REACH = 0.15     # V
+FLOOR_REACH = 0.15      # V
+# a window's top is read just this far past the headroom
+HEADROOM_REACH = 0.01   # V
 
 # window fit: readings at these shares of the codes that reach past the targets by REACH
 REACH = 0.02            # V
@@ -186,9 +188,12 @@ def fit_windows(measure, targets, bits, diodes=3, levels=5):
             continue
         slope = lsb.get(coarse, lsb.get(coarse - 1))
         if slope is None:
-            middle = (full + 1) // 2
-            readings[coarse, medium, middle] = measure(Code(coarse, medium, middle)).vref
-            slope = (readings[coarse, medium, middle] - floor) / middle
+            # the code under mid-scale as well, where the MSB adds nothing (its switch shorted)
+            for fine in ((full + 1) // 2, (full + 1) // 2 - 1):
+                readings[coarse, medium, fine] = measure(Code(coarse, medium, fine)).vref
+                slope = (readings[coarse, medium, fine] - floor) / fine
+                if slope > 0:
+                    break
         if slope <= 0:
             raise SearchError(f"vref does not rise with the fine code at coarse {coarse} "
                               f"medium {medium}")
@@ -232,8 +237,8 @@ def search(measure, fit, target):
     their predicted error, each with one reading, and a neighbour is read only where the check
     shows that it lies closer. Checking stops at the first window whose predicted error is worse
     than the best error read so far by more than the fit's error less AIM; every reading widens
-    the fit's error where it lands further from its prediction. The best code read in any
-    fitted window is kept, the lower code on a tie.
+    the fit's error where it lands further from its prediction. The best code read so far is
+    kept, the lower code on a tie, so a floor outside the fitted windows counts as well.
     """
     candidates = []
     for window, values in fit.predictions.items():
@@ -241,11 +246,8 @@ def search(measure, fit, target):
         candidates.append((abs(values[fine] - target), Code(*window, fine)))
     candidates.sort()
 
-    def pool():
-        return [code for code in measure.known if (code.coarse, code.medium) in fit.tops]
-
     def best_error():
-        return min(abs(measure.known[code].vref - target) for code in pool())
+        return min(abs(reading.vref - target) for reading in measure.known.values())
 
     before = len(measure.known)
     for predicted, code in candidates:
@@ -267,7 +269,7 @@ def search(measure, fit, target):
                 break
             fine, value = after, measure(Code(*window, after)).vref
             fit.error = max(fit.error, abs(value - values[fine]))
-    code = min(pool(), key=lambda code: (abs(measure.known[code].vref - target), code))
+    code = min(measure.known, key=lambda code: (abs(measure.known[code].vref - target), code))
     return code, measure.known[code], len(measure.known) - before
 
 
@@ -537,6 +539,38 @@ def print_steps(steps, out):
               file=out)
 
 
+def window_top(measure, coarse, bits, levels=5):
+    """The reading at the top of a coarse level (medium and fine at full scale), or None where
+    it lies above the headroom.
+
+    Full scale is read only where the codes below show it within HEADROOM_REACH of the
+    headroom, because further up output A starves. Otherwise the code that the readings so far
+    put just past the headroom is read, and None follows once one lies above it.
+    """
+    full = 2 ** bits - 1
+    if Code(coarse, 0, 0) not in measure.known:
+        return None
+    for _ in range(4):
+        known = sorted((code.fine, reading.vref) for code, reading in measure.known.items()
+                       if (code.coarse, code.medium) == (coarse, levels))
+        if known and known[-1][1] > HEADROOM:
+            return None
+        if known and known[-1][0] == full:
+            return measure(Code(coarse, levels, full))
+        if len(known) < 2:
+            measure(Code(coarse, levels, 0))
+            measure(Code(coarse, levels, LEAST_TOP))
+            continue
+        (low, at_low), (high, at_high) = known[0], known[-1]
+        slope = (at_high - at_low) / (high - low)
+        if slope > 0:
+            fine = math.ceil(high + (HEADROOM + HEADROOM_REACH - at_high) / slope)
+        else:
+            fine = high + LEAST_TOP
+        measure(Code(coarse, levels, min(full, max(high + 1, fine))))
+    raise SearchError(f"the top of coarse {coarse} was not found in four readings")
+
+
 def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout):
     """Search every target and print the calibration bench's figures.
 
@@ -556,9 +590,13 @@ def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout
         print(f"ibias_na = {reading.ibias * 1e9:.4f}", file=out)
         print(f"idd_na = {reading.idd * 1e9:.4f}", file=out)
     print_steps(medium_steps(memo, diodes, levels), out)
+    for coarse in range(diodes + 1):
+        ends = [memo.known.get(Code(coarse, 0, 0)), window_top(memo, coarse, bits, levels)]
+        floor, top = (f"{end.vref:.5f}" if end else f">{HEADROOM:g}" for end in ends)
+        print(f"window coarse {coarse}: floor {floor} V, top {top} V", file=out)
     for window, top in sorted(fit.tops.items()):
         floor, high = memo(Code(*window, 0)).vref, memo(Code(*window, top)).vref
-        print(f"window coarse {window[0]} medium {window[1]}: floor {floor:.5f} V, "
+        print(f"fitted coarse {window[0]} medium {window[1]}: floor {floor:.5f} V, "
               f"{high:.5f} V at fine {top}", file=out)
     print(f"fit error {fit.model.residual * 1e3:.4f} mV on its own readings, "
           f"{fit.error * 1e3:.4f} mV at the checks", file=out)

@@ -43,16 +43,33 @@ FLOOR_MARGIN = 0.01     # V, more than two LSBs at every corner point
 
 
 def fine_search(measure, target, coarse, medium, bits):
-    """Successive approximation of the fine bits at one coarse and medium level."""
-    fine = 0
-    for bit in range(bits - 1, -1, -1):
-        trial = fine | (1 << bit)
-        if measure(Code(coarse, medium, trial)).vref <= target:
-            fine = trial
-    codes = [Code(coarse, medium, fine)]
-    if fine < 2 ** bits - 1:
-        codes.append(Code(coarse, medium, fine + 1))
-    return min(codes, key=lambda code: (abs(measure(code).vref - target), code))
+    """The fine code nearest the target at one coarse and medium level, by interpolation
+    between the closest codes read so far on either side (a monotone string is assumed, as a
+    successive approximation assumes it).
+
+    Readings that the memo already holds for the level narrow the first bracket, so a target
+    next to a searched one costs two or three operating points.
+    """
+    full = 2 ** bits - 1
+    for end in (0, full):
+        measure(Code(coarse, medium, end))
+    known = {code.fine: reading.vref for code, reading in measure.known.items()
+             if (code.coarse, code.medium) == (coarse, medium)}
+    below = [fine for fine, value in known.items() if value <= target]
+    above = [fine for fine, value in known.items() if value >= target]
+    if not below or not above:
+        return Code(coarse, medium, 0 if not below else full)
+    low, high = max(below), min(fine for fine in above if fine >= max(below))
+    while high - low > 1:
+        share = (target - known[low]) / (known[high] - known[low]) if known[high] > known[low] else 0.5
+        fine = min(high - 1, max(low + 1, round(low + share * (high - low))))
+        known[fine] = measure(Code(coarse, medium, fine)).vref
+        if known[fine] <= target:
+            low = fine
+        if known[fine] >= target:
+            high = fine
+    return min((Code(coarse, medium, low), Code(coarse, medium, high)),
+               key=lambda code: (abs(measure(code).vref - target), code))
 
 
 def sweep(measure, target, bits, diodes=3, levels=5):
@@ -63,6 +80,7 @@ def sweep(measure, target, bits, diodes=3, levels=5):
     whose floor lies that far above the target is judged by its floor alone, because its
     upper codes leave output A no headroom and the bench refuses them as unphysical.
     """
+    measure = measure if isinstance(measure, Memo) else Memo(measure)
     full = 2 ** bits - 1
     best = None
     for (coarse, medium), low in floors(measure, diodes, levels).items():
@@ -92,6 +110,7 @@ def beaten(measure, target, error, bits, diodes=3, levels=5, allowance=AIM):
     reach = abs(error) - allowance
     if reach <= 0:
         return None
+    measure = measure if isinstance(measure, Memo) else Memo(measure)
     full = 2 ** bits - 1
     for (coarse, medium), low in floors(measure, diodes, levels).items():
         if low - reach >= target:

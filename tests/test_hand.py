@@ -183,3 +183,18 @@ def test_lsb_and_top_step_at_tt_27_by_hand(fitted):
     v_gs = cs_fit.v_gs(point.current, ratio=cs.ratio)
     alpha = p5_fit.current(v_gs, ratio=p5.ratio) / point.current
     assert point.steps[0][-1] == pytest.approx(cs_fit.slope * math.log(1 + alpha), rel=0.01)
+
+
+def test_window_ends_above_the_headroom_read_as_capped(tmp_path):
+    lines = [f"window coarse {r}: floor {floor:.5f} V, top {top:.5f} V"
+             for r, (floor, top) in enumerate(WINDOWS[:2])]
+    lines += ["window coarse 2: floor 1.31000 V, top >1.4 V",
+              "window coarse 3: floor >1.4 V, top >1.4 V",
+              f"steps coarse 0: {' '.join(f'{step:.4f}' for step in STEPS)} mV"]
+    log = tmp_path / "command.log"
+    log.write_text("\n".join(lines) + "\n")
+    windows, _ = hand.read_log(log)
+    assert windows[2] == (1.31, math.inf) and windows[3] == (math.inf, math.inf)
+    log.write_text("\n".join(lines).replace("top >1.4 V", "top >1.5 V") + "\n")
+    with pytest.raises(HandError):
+        hand.read_log(log)

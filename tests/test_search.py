@@ -632,3 +632,29 @@ def test_beaten_reads_no_window_out_of_reach():
     assert studies.beaten(memo, 0.6, 0.5e-3, 8) is not None
     # coarse 2 starts at 1.25 V, far above 0.6 V, and only its floors are read
     assert not any(code.coarse == 2 and code.fine for code in memo.known)
+
+
+def test_window_ends_above_the_headroom_are_not_read():
+    out = io.StringIO()
+    memo = search.Memo(Model(medium_step=10e-3))
+    search.calibrate(memo, 8, out=out)
+    assert [line for line in out.getvalue().splitlines() if line.startswith("window ")] == [
+        "window coarse 0: floor 0.35000 V, top 0.91000 V",
+        "window coarse 1: floor 0.80000 V, top 1.36000 V",
+        "window coarse 2: floor 1.25000 V, top >1.4 V",
+        "window coarse 3: floor >1.4 V, top >1.4 V"]
+    assert max(reading.vref for reading in memo.known.values()) < 1.4 + 2 * search.HEADROOM_REACH
+
+
+def test_a_shorted_fine_msb_still_gives_every_target_a_code():
+    # the fault fine_short_coverage: codes 128 to 255 repeat codes 0 to 127
+    model = Model(**BOWED)
+    base = model.fine
+    model.fine = lambda code: base(code & 127)
+    memo = search.Memo(model)
+    results = search.calibrate(memo, 8, out=io.StringIO())
+    assert len(results) == len(TARGETS)
+    for target, _, reading, _ in results:
+        assert abs(reading.vref - target) <= best_by_sweep(model, target) + 1e-4
+    # windows of 254 mV leave gaps, which the coverage row must see
+    assert max(abs(error) for *_, error in results) > 3e-3

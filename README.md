@@ -144,8 +144,38 @@ fine width and coarse diode only when the block itself, simulated at the 15 corn
 resistor at its nominal, low and high corner, tiles its coarse windows with the mismatch margin. The reference is
 characterised by `make characterise` on its schematic and on the netlist that
 `signoff extract signoff/camref.toml current_reference` writes from the layout (the document
-Current reference), and the code search that plays
-the calibration loop (`camref/search.py`) is the calibration bench of `signoff/camref.toml`.
+Current reference).
+
+The calibration bench (`camref/search.py`) finds the code for every target at one corner point,
+in one ngspice process with one load of the kit. It reads the floor of every (coarse, medium)
+window within headroom and fits each window that reaches a target (`camref/window_model.py`).
+A window is a cubic in the fine code, because body effect on the diodes above the string bows it
+by a few millivolts, and each fine bit's switch adds an offset of its own that is the same in
+every window. A window is read at its floor, at the code that first passes the highest target
+by 20 mV and at a quarter, half and three quarters of that code, and the carries of the lowest
+window of each coarse level (codes 2^k - 1 and 2^k) set the bits' offsets. The bench then
+predicts each target's code in every window and checks the windows in order of predicted error
+with one operating point each. A neighbour is read only where a check shows that it lies
+closer, and checking stops at the first window that cannot beat the best reading by more than
+the fit's error less 0.1 mV. At tt 27 C on the extracted block that is 167 operating points
+instead of the earlier loop's 488 (the closing figures of the issue that brought the fit).
+
+Every reading must be physical: I_BIAS inside 10 to 40 nA, vref below vdd and the supply current
+positive. Code (1, 5, 126) at tt 27 C on the schematic converges from the .nodeset to vref
+1.850 V and I_BIAS -0.138 A without an ngspice error, so such a reading is solved again with
+`option noopiter` (gmin stepping only, about three times the iterations), and a reading that is
+still unphysical fails the bench. Codes far above the headroom are never read, because output A
+starves there and I_BIAS falls below 10 nA (9.8 nA at coarse 3, fine 0, at tt 27 C). The bench
+prints its operating points, the Newton iterations that ngspice counted and every retried code.
+We kept no warm start: a `dc` step from the last solution took 41 to 47 iterations for two
+points, as many as two fresh `op` runs.
+
+The steps bench (`python -m camref.search steps`) reads only the floors, about 25 operating
+points, and prints the medium steps. The specification reads its row medium_step from the
+calibration bench, which prints the same steps from the same floors, so `signoff/camref.toml`
+adds the row medium_step_floors with the same limits on the steps bench, and the medium_linear
+fault is judged there without a code search at every corner point.
+
 `make studies` cross-checks the search against an exhaustive sweep, simulates the 3-bit
 configuration, and runs the search near the coarse floors on mismatch samples, with the resistor
 at its corners at fs -20 C and ff 85 C, giving the window overlap of every sample (the document
@@ -163,10 +193,15 @@ design `make cases` follows `make sizing` or `make characterise`.
 The other benches of `signoff/camref.toml` hold the block at a code (`camref/bench.py`). The
 codes come from `camref/codes.toml`, which `make codes` writes from the search for 0.5 V and
 1.2 V at tt and 27 C, and which a pytest test compares with a fresh search.
+`tests/test_search_sweep.py` holds the search to the exhaustive sweep of `make studies` on the
+schematic at tt 27 C, ss -20 C and fs -20 C with the low resistor. Where the search ends more
+than 0.1 mV from a target, every window within reach of it gets the sweep's fine search, and no
+window may hold a code closer than the search's by more than 0.1 mV.
 
 | bench | what it prints |
 |---|---|
 | calibration | target_error_mv, ibias_na, idd_na at every picked code, medium_step_mv |
+| steps | medium_step_mv at every coarse code within headroom |
 | startup | settle_ms after a 10 us supply ramp from zero, at both codes |
 | mc | ibias_na and iout_na of one mismatch sample, at the 1.2 V code |
 | line, noise, drift | sensitivity_mv_per_v, vn_uvrms and tc_ppm_per_c at the 1.2 V code |
