@@ -61,6 +61,13 @@ PRIOR_ERROR = 0.05e-3   # V
 AIM = 0.1e-3            # V
 # a neighbour is read only where the fit says it lies closer to the target by more than this
 NEIGHBOUR_GAIN = 0.01e-3
+# a fit that misses its own readings by more than this does not describe the string (0.03 mV
+# is usual), and a window checked on its word would cost hundreds of readings a corner point
+# (a shorted fine MSB misses by 15 mV); then no window is checked, and every target takes the
+# best code read, which can only make its error look larger
+FIT_LIMIT = 1e-3        # V
+# readings for checks at one corner point, all targets together: about one a target is usual
+CHECK_LIMIT = 300
 
 # power-up run, for a netlist that names none of the reference's nodes: vdd rises from zero,
 # the start-up cell kicks the core, and the run ends at the start-up limit of 2 ms
@@ -170,6 +177,10 @@ class Fit:
     error: float
     predictions: dict
     readings: int = 0
+    checks_left: int = CHECK_LIMIT
+
+    def usable(self):
+        return self.model.residual <= FIT_LIMIT
 
 
 def fit_windows(measure, targets, bits, diodes=3, levels=5):
@@ -251,6 +262,8 @@ def search(measure, fit, target):
 
     before = len(measure.known)
     for predicted, code in candidates:
+        if not fit.usable() or fit.checks_left <= 0:
+            break
         if predicted > best_error() + max(0.0, fit.error - AIM):
             break
         window, fine = (code.coarse, code.medium), code.fine
@@ -269,6 +282,7 @@ def search(measure, fit, target):
                 break
             fine, value = after, measure(Code(*window, after)).vref
             fit.error = max(fit.error, abs(value - values[fine]))
+        fit.checks_left = CHECK_LIMIT - (len(measure.known) - fit.readings)
     code = min(measure.known, key=lambda code: (abs(measure.known[code].vref - target), code))
     return code, measure.known[code], len(measure.known) - before
 
@@ -600,6 +614,11 @@ def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout
               f"{high:.5f} V at fine {top}", file=out)
     print(f"fit error {fit.model.residual * 1e3:.4f} mV on its own readings, "
           f"{fit.error * 1e3:.4f} mV at the checks", file=out)
+    if not fit.usable():
+        print(f"the fit misses its own readings by more than {FIT_LIMIT * 1e3:g} mV, so no "
+              "window was checked and each target took the best code read", file=out)
+    if fit.checks_left <= 0:
+        print(f"the checks reached their limit of {CHECK_LIMIT} readings", file=out)
     print(f"readings {len(memo.known)}: {fit.readings} for floors and fit, "
           f"{len(memo.known) - fit.readings} for checks", file=out)
     return picked

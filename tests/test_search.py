@@ -652,9 +652,28 @@ def test_a_shorted_fine_msb_still_gives_every_target_a_code():
     base = model.fine
     model.fine = lambda code: base(code & 127)
     memo = search.Memo(model)
-    results = search.calibrate(memo, 8, out=io.StringIO())
+    out = io.StringIO()
+    results = search.calibrate(memo, 8, out=out)
     assert len(results) == len(TARGETS)
-    for target, _, reading, _ in results:
-        assert abs(reading.vref - target) <= best_by_sweep(model, target) + 1e-4
+    assert "no window was checked" in out.getvalue()
+    assert len(memo.known) < 130
     # windows of 254 mV leave gaps, which the coverage row must see
     assert max(abs(error) for *_, error in results) > 3e-3
+
+
+@pytest.mark.parametrize("residual, usable", [(0.99e-3, True), (1.01e-3, False)])
+def test_fit_limit_just_either_side(residual, usable):
+    class Fitted:
+        pass
+
+    model = Fitted()
+    model.residual = residual
+    assert search.Fit({}, model, 0.0, {}).usable() == usable
+
+
+def test_checks_stop_at_their_limit(monkeypatch):
+    monkeypatch.setattr(search, "CHECK_LIMIT", 10)
+    memo = search.Memo(Model(**BOWED))
+    results, fit = search.search_all(memo, 8)
+    assert len(memo.known) - fit.readings <= 10 + 2
+    assert fit.checks_left <= 0 and len(results) == len(TARGETS)
