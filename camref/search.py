@@ -122,10 +122,16 @@ class Memo:
         return self.known[code]
 
 
-def unphysical(reading, supply=SUPPLY):
-    """Why a reading cannot be a state of the block, or None when it can."""
+def unphysical(reading, supply=SUPPLY, starved=False):
+    """Why a reading cannot be a state of the block, or None when it can.
+
+    With `starved`, I_BIAS under its range is accepted where vref lies above the headroom,
+    since output A starves there (the sizing reads the windows' tops that far up).
+    """
     low, high = BIAS_RANGE
-    if not low <= reading.ibias <= high:
+    if starved and reading.vref > HEADROOM and 0 < reading.ibias < low:
+        pass
+    elif not low <= reading.ibias <= high:
         return f"I_BIAS {reading.ibias * 1e9:.4g} nA lies outside {low * 1e9:g} to {high * 1e9:g} nA"
     if reading.vref >= supply:
         return f"vref {reading.vref:.4f} V is not below the supply of {supply:g} V"
@@ -474,13 +480,15 @@ class Bench:
     """One ngspice process in pipe mode for one corner point.
 
     `nodeset` is the on state's .nodeset; by default block_nodeset() finds it, with any
-    power-up run in the folder's power_up. A reading that is not physical (unphysical()) is
-    solved once more by gmin stepping alone, and fails the bench if it is still not physical.
+    power-up run in the folder's power_up. A reading that is not physical (unphysical(), with
+    `starved` passed on) is solved once more by gmin stepping alone, and fails the bench if it
+    is still not physical.
     """
 
     def __init__(self, header, netlist, folder, bits, diodes=3, levels=5, supply=SUPPLY,
-                 temperature=27, nodeset=None):
+                 temperature=27, nodeset=None, starved=False):
         self.bits, self.diodes, self.levels, self.supply = bits, diodes, levels, supply
+        self.starved = starved
         if nodeset is None:
             nodeset = block_nodeset(header, netlist, Path(folder) / "power_up", bits, diodes,
                                     levels, supply, temperature)
@@ -515,13 +523,13 @@ class Bench:
         reading = self.operating_point(code, commands)
         self.pins = pins
         self.readings += 1
-        if why := unphysical(reading, self.supply):
+        if why := unphysical(reading, self.supply, self.starved):
             # ngspice's first Newton pass from the .nodeset can land on a false solution;
             # noopiter goes straight to gmin stepping, which costs about three times as much
             self.retries.append(f"{code}: {why}")
             reading = self.operating_point(code, "option noopiter\n")
             self.session.command("option noopiter=0\n")
-            if why := unphysical(reading, self.supply):
+            if why := unphysical(reading, self.supply, self.starved):
                 raise SearchError(f"no physical operating point at {code}: {why}")
         return reading
 

@@ -509,7 +509,7 @@ def block_windows(sizes, folder, kit="sky130A", jobs=5, cases=None):
         header = ngspice.header(corner, temperature, kit, resistor=resistor)
         where = Path(folder) / f"block_{corner}_{resistor}_{temperature}"
         with Bench(header, text, where, sizes.bits, COARSE_DIODES, MEDIUM_BITS,
-                   temperature=temperature) as bench:
+                   temperature=temperature, starved=True) as bench:
             return {code: bench(code).vref for code in window_codes(sizes.bits, resistor)}
 
     cases = all_cases() if cases is None else list(cases)

@@ -169,7 +169,7 @@ def three_bit(corner, temperature, folder, kit="sky130A"):
     readings = {}
     with Bench(ngspice.header(corner, temperature, kit), block.netlist(),
                Path(folder) / f"three_{corner}_{temperature}", 3, generator.diodes,
-               generator.medium_bits, temperature=temperature) as bench:
+               generator.medium_bits, temperature=temperature, starved=True) as bench:
         for code in itertools.product(range(generator.diodes + 1),
                                       range(generator.medium_bits + 1), range(8)):
             readings[Code(*code)] = bench(Code(*code)).vref

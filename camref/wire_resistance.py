@@ -86,7 +86,7 @@ def point_run(netlists, corner, temperature, folder):
         bits, diodes, levels = netlist_bits(text)
         with Bench(ngspice.header(corner, temperature), text,
                    Path(folder) / f"{corner}_{temperature}_{label}", bits, diodes, levels,
-                   temperature=temperature) as bench:
+                   temperature=temperature, starved=True) as bench:
             readings = {}
             start = time.monotonic()
             for name, code in codes_to_read(bits, diodes, levels).items():

@@ -212,6 +212,13 @@ def test_unphysical_readings_just_past_each_limit(reading, why):
     assert found is None if why is None else why in found
 
 
+@pytest.mark.parametrize("vref, ibias, why", [(1.401, 9.8e-9, None), (1.399, 9.8e-9, "I_BIAS"),
+                                              (1.7, -1e-12, "I_BIAS"), (1.7, 41e-9, "I_BIAS")])
+def test_a_starved_output_is_accepted_only_above_the_headroom(vref, ibias, why):
+    found = search.unphysical(Reading(vref, ibias, 70e-9), 1.8, starved=True)
+    assert found is None if why is None else why in found
+
+
 class Answers:
     """A session that gives one answer a command, the last one over and over."""
 
@@ -233,7 +240,7 @@ class Answers:
 def bench_with(session):
     bench = search.Bench.__new__(search.Bench)
     bench.bits, bench.diodes, bench.levels, bench.pins, bench.supply = 8, 3, 5, {}, 1.8
-    bench.readings, bench.retries = 0, []
+    bench.readings, bench.retries, bench.starved = 0, [], False
     bench.session = session
     return bench
 
