@@ -20,9 +20,10 @@ from .resistor_temperature import put_back
 from .search import (HOLD, OPTIONS, SUPPLY, ZERO_STATE, SearchError, add_model_arguments, bits_of,
                      block_nodeset, instance, model_header, netlist_bits, reference_nodeset)
 
-# start-up: 10 us ramp, and a run that ends 2 ms after the limit
+# start-up: 10 us ramp, and a run that ends 1 ms after the 2 ms limit; the bench runs at all
+# 24 corner points and again under the startup_open fault, so every millisecond counts twice
 RAMP = 10e-6
-RUN = 4e-3
+RUN = 3e-3
 STEP = 20e-6
 LARGEST_STEP = 20e-6
 BAND = 0.01

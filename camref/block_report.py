@@ -25,7 +25,9 @@ DOCUMENT = ROOT / "doc" / "block_benches.rst"
 COMMAND = "python -m camref.block_report --write"
 RUN = "signoff run signoff/camref.toml"
 
-POINTS = [(corner, temperature) for corner in ("tt", "ss", "ff", "sf", "fs")
+# the five transistor corners, then the three that pair one with a resistor corner
+POINTS = [(corner, temperature)
+          for corner in ("tt", "ss", "ff", "sf", "fs", "ss_res_high", "ff_res_low", "fs_res_low")
           for temperature in (-20, 27, 85)]
 CALIBRATION = ("supply_current", "bias_current", "coverage", "medium_step")
 STRETCH = ("line_sensitivity", "noise", "temperature_coefficient")
@@ -145,7 +147,7 @@ def document(values, samples, reference, netlist="layout", commit="(not named)")
                   "Medium step (mV)"], rows)
     worst = {row: [value for where in values.get(row, {}) for value in values[row][where]]
              for row in CALIBRATION}
-    out += [f"Over the 15 points the supply current reaches {max(worst['supply_current']):.1f} nA "
+    out += [f"Over the {len(POINTS)} points the supply current reaches {max(worst['supply_current']):.1f} nA "
             f"against 150 nA, I_BIAS stays within {min(worst['bias_current']):.2f} to "
             f"{max(worst['bias_current']):.2f} nA against 10 to 40 nA, the worst target ends "
             f"{max(worst['coverage']):.2f} mV off against 3 mV, and the medium steps lie between "

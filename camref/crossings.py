@@ -37,7 +37,7 @@ SUPPLY = 1.8
 HELD_TARGET = bench.HELD_TARGET
 BAND = bench.BAND
 RAMP = bench.RAMP
-AFTER = bench.RUN               # s of transient after the supply is back
+AFTER = 4e-3                    # s of transient after the supply is back, as in the committed study
 
 PROBE = 100e-12                 # A into vref, either sign
 SHIFT = 1e-3                    # V, the move of vref that sets the largest load

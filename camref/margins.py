@@ -91,9 +91,10 @@ def margins(limits, values, pending=None):
     return lines, unmeasured
 
 
-def points(values):
-    """Corner points of the run, from every figure's where."""
-    return len({where for found in values.values() for where in found})
+def points(values, rows):
+    """Corner points of the run (corner and temperature), from the given rows' figures."""
+    return len({where for row in rows for where in values.get(row["name"], {})
+                if " temp=" in where})
 
 
 def limit_text(line):
@@ -149,7 +150,8 @@ def main(argv=None):
         lines, unmeasured = margins(limits, values, pending)
         if arguments.write and not arguments.commit:
             raise ReportError("--write needs --commit, the commit that the run judged")
-        text = section(lines, arguments.commit or "(not named)", points(values), unmeasured)
+        text = section(lines, arguments.commit or "(not named)",
+                       points(values, binding_rows(limits)), unmeasured)
     except ReportError as error:
         print(f"margins failed: {error}", file=sys.stderr)
         return 1

@@ -230,8 +230,8 @@ def fit_windows(measure, targets, bits, diodes=3, levels=5):
         for share in SHARES:
             fine = round(share * top)
             readings[coarse, medium, fine] = measure(Code(coarse, medium, fine)).vref
-        # the carries of the lowest window of each coarse level set the bits' own offsets
-        if coarse not in carried:
+        # the carries of the lowest window set the bits' own offsets, which every window shares
+        if not carried:
             carried.add(coarse)
             for bit in range(1, bits):
                 for fine in (2 ** bit - 1, 2 ** bit):

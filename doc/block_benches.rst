@@ -18,10 +18,10 @@ The codes come from ``camref/codes.toml``, which ``make codes`` writes from the 
      - 45
    * - 1.2
      - 1
-     - 5
-     - 124
+     - 3
+     - 130
 
-Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout at commit 35b8c72, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
+Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout at commit 76b9bc0, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
 
 Calibration
 -----------
@@ -41,99 +41,153 @@ The calibration bench runs the code search for all 71 targets at each corner poi
      - -20
      - 60.0
      - 15.00 to 15.01
-     - 0.900
+     - 0.353
      - 7.24 to 8.00
    * - tt
      - 27
      - 79.4
      - 19.85 to 19.85
-     - 1.316
+     - 0.670
      - 8.21 to 9.01
    * - tt
      - 85
      - 109.6
      - 27.34 to 27.35
-     - 1.391
+     - 0.364
      - 9.61 to 10.40
    * - ss
      - -20
      - 60.0
      - 14.99 to 15.00
-     - 1.120
+     - 0.511
      - 7.27 to 7.67
    * - ss
      - 27
      - 79.4
      - 19.83 to 19.84
-     - 1.422
+     - 0.462
      - 8.39 to 8.84
    * - ss
      - 85
      - 109.5
      - 27.31 to 27.33
-     - 1.354
+     - 0.408
      - 9.58 to 10.42
    * - ff
      - -20
      - 60.1
      - 15.02 to 15.03
-     - 0.942
+     - 0.654
      - 7.20 to 8.34
    * - ff
      - 27
      - 79.5
      - 19.87 to 19.87
-     - 1.248
+     - 0.989
      - 8.18 to 9.34
    * - ff
      - 85
      - 109.7
      - 27.36 to 27.37
-     - 1.607
+     - 0.485
      - 9.63 to 10.57
    * - sf
      - -20
      - 60.0
      - 14.99 to 15.00
-     - 0.933
+     - 0.582
      - 7.20 to 8.43
    * - sf
      - 27
      - 79.4
      - 19.84 to 19.85
-     - 1.012
+     - 0.904
      - 8.19 to 9.45
    * - sf
      - 85
-     - 109.6
-     - 27.33 to 27.34
-     - 1.615
+     - 109.7
+     - 27.33 to 27.35
+     - 0.477
      - 9.67 to 10.70
    * - fs
      - -20
      - 60.1
      - 15.01 to 15.02
-     - 1.197
+     - 0.438
      - 7.20 to 7.58
    * - fs
      - 27
      - 79.5
      - 19.86 to 19.86
-     - 1.347
+     - 0.452
      - 8.31 to 8.86
    * - fs
      - 85
      - 109.6
      - 27.34 to 27.36
-     - 1.281
+     - 0.412
      - 9.54 to 10.45
+   * - ss_res_high
+     - -20
+     - 51.6
+     - 12.89 to 12.90
+     - 0.871
+     - 7.25 to 7.63
+   * - ss_res_high
+     - 27
+     - 68.7
+     - 17.17 to 17.18
+     - 0.497
+     - 8.18 to 8.82
+   * - ss_res_high
+     - 85
+     - 95.9
+     - 23.91 to 23.93
+     - 0.417
+     - 9.56 to 10.39
+   * - ff_res_low
+     - -20
+     - 71.6
+     - 17.89 to 17.89
+     - 0.699
+     - 7.23 to 8.39
+   * - ff_res_low
+     - 27
+     - 94.0
+     - 23.48 to 23.49
+     - 1.025
+     - 8.21 to 9.39
+   * - ff_res_low
+     - 85
+     - 128.2
+     - 31.99 to 32.00
+     - 0.407
+     - 9.65 to 10.65
+   * - fs_res_low
+     - -20
+     - 71.5
+     - 17.88 to 17.89
+     - 0.585
+     - 7.24 to 7.64
+   * - fs_res_low
+     - 27
+     - 93.9
+     - 23.47 to 23.48
+     - 0.553
+     - 8.35 to 8.89
+   * - fs_res_low
+     - 85
+     - 128.1
+     - 31.97 to 31.99
+     - 0.331
+     - 9.57 to 10.48
 
-Over the 15 points the supply current reaches 109.7 nA against 150 nA, I_BIAS stays within 14.99 to 27.37 nA against 10 to 40 nA, the worst target ends 1.62 mV off against 3 mV, and the medium steps lie between 7.20 and 10.70 mV against 6 to 14 mV.
+Over the 24 points the supply current reaches 128.2 nA against 150 nA, I_BIAS stays within 12.89 to 32.00 nA against 10 to 40 nA, the worst target ends 1.02 mV off against 3 mV, and the medium steps lie between 7.20 and 10.70 mV against 6 to 14 mV.
 
 Start-up
 --------
 
-vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with no charge anywhere. The final value is the operating point at the same code with the core on, and settle_ms is the last time after the ramp at which vref lies outside 1% of it. A run that never enters the band reports its length, 4 ms after the ramp.
+vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with no charge anywhere. The final value is the operating point at the same code with the core on, and settle_ms is the last time after the ramp at which vref lies outside 1% of it. A run that never enters the band reports its length, 3 ms after the ramp.
 
 .. list-table::
    :header-rows: 1
@@ -145,65 +199,101 @@ vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with 
    * - tt
      - -20
      - 40.3
-     - 63.9
+     - 65.6
    * - tt
      - 27
      - 35.4
-     - 57.1
+     - 54.8
    * - tt
      - 85
      - 28.7
-     - 51.9
+     - 50.7
    * - ss
      - -20
      - 40.1
-     - 63.6
+     - 63.0
    * - ss
      - 27
      - 34.7
-     - 56.5
+     - 59.4
    * - ss
      - 85
      - 28.4
-     - 48.4
+     - 49.4
    * - ff
      - -20
      - 35.2
-     - 61.0
+     - 60.7
    * - ff
      - 27
      - 34.9
-     - 57.3
+     - 56.8
    * - ff
      - 85
      - 28.6
-     - 48.1
+     - 48.7
    * - sf
      - -20
      - 36.0
-     - 63.7
+     - 61.6
    * - sf
      - 27
      - 35.3
-     - 59.2
+     - 58.6
    * - sf
      - 85
      - 27.8
-     - 50.7
+     - 51.1
    * - fs
      - -20
      - 39.1
-     - 64.2
+     - 63.3
    * - fs
      - 27
      - 33.3
-     - 61.7
+     - 58.5
    * - fs
      - 85
      - 27.6
-     - 48.1
+     - 52.1
+   * - ss_res_high
+     - -20
+     - 46.1
+     - 76.0
+   * - ss_res_high
+     - 27
+     - 40.2
+     - 68.8
+   * - ss_res_high
+     - 85
+     - 32.8
+     - 57.3
+   * - ff_res_low
+     - -20
+     - 30.9
+     - 52.3
+   * - ff_res_low
+     - 27
+     - 29.5
+     - 45.3
+   * - ff_res_low
+     - 85
+     - 23.6
+     - 41.7
+   * - fs_res_low
+     - -20
+     - 30.2
+     - 54.1
+   * - fs_res_low
+     - 27
+     - 30.0
+     - 46.7
+   * - fs_res_low
+     - 85
+     - 23.2
+     - 41.1
 
-The slowest start-up settles 64.2 us after the ramp against the 2 ms allowed.
+The slowest start-up settles 76.0 us after the ramp against the 2 ms allowed.
 
 Mismatch
 --------
@@ -250,25 +340,25 @@ Line sensitivity is the change of vref from 1.6 to 2.0 V, with the set code bits
      - Noise (uVrms)
      - Drift (ppm/C)
    * - tt
-     - 22.3
-     - 71.0
-     - 807.9
+     - 23.0
+     - 73.0
+     - 790.4
    * - ss
-     - 22.1
-     - 71.2
-     - 780.5
-   * - ff
-     - 22.4
-     - 70.7
-     - 836.6
-   * - sf
      - 22.7
-     - 70.9
-     - 857.1
+     - 73.3
+     - 763.8
+   * - ff
+     - 23.2
+     - 72.8
+     - 818.2
+   * - sf
+     - 23.5
+     - 73.0
+     - 839.0
    * - fs
-     - 21.7
-     - 71.0
-     - 763.2
+     - 22.3
+     - 73.1
+     - 746.4
 
 Second simulations
 ------------------

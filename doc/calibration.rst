@@ -374,7 +374,7 @@ Every figure meets its row and every move stays inside its margin.
 Margins after extraction
 ------------------------
 
-Each binding row's worst figure on the netlist that Magic extracts from camref's layout, at the 15 corner points (the mismatch rows at tt and 27 C), and its room to the nearer limit as a share of the row's window: from min to max, or from zero to a one-sided limit. The worst figure is the one with the least room. The figures come from one ``signoff run signoff/camref.toml`` on commit 35b8c72, read back by ``python -m camref.margins --write``.
+Each binding row's worst figure on the netlist that Magic extracts from camref's layout, at the 24 corner points (the mismatch rows at tt and 27 C), and its room to the nearer limit as a share of the row's window: from min to max, or from zero to a one-sided limit. The worst figure is the one with the least room. The figures come from one ``signoff run signoff/camref.toml`` on commit 76b9bc0, read back by ``python -m camref.margins --write``.
 
 .. list-table::
    :header-rows: 1
@@ -389,24 +389,24 @@ Each binding row's worst figure on the netlist that Magic extracts from camref's
    * - supply_current
      - nA
      - at most 150
-     - 109.7
-     - ff temp=85
-     - 40.3
-     - 26.9
+     - 128.2
+     - ff_res_low temp=85
+     - 21.76
+     - 14.5
    * - bias_current
      - nA
      - 10 to 40
-     - 14.99
-     - ss temp=-20
-     - 4.988
-     - 16.6
+     - 12.89
+     - ss_res_high temp=-20
+     - 2.888
+     - 9.6
    * - coverage
      - mV
      - at most 3
-     - 1.615
-     - sf temp=85
-     - 1.385
-     - 46.2
+     - 1.025
+     - ff_res_low temp=27
+     - 1.975
+     - 65.8
    * - medium_step
      - mV
      - 6 to 14
@@ -417,10 +417,10 @@ Each binding row's worst figure on the netlist that Magic extracts from camref's
    * - startup
      - ms
      - at most 2
-     - 0.06417
-     - fs temp=-20
-     - 1.936
-     - 96.8
+     - 0.07597
+     - ss_res_high temp=-20
+     - 1.924
+     - 96.2
    * - mismatch_bias
      - 1
      - at most 0.03
@@ -436,7 +436,11 @@ Each binding row's worst figure on the netlist that Magic extracts from camref's
      - 0.01195
      - 39.8
 
-Every binding row is met. The least room is medium_step's, 15.0% of its window.
+Every binding row with a figure is met. The least room is bias_current's, 9.6% of its window.
+
+Row model_error has no figure in this run and stands on the pending list: the behavioural model and its bench are not built yet.
+
+Row model_error_unfitted has no figure in this run and stands on the pending list: the behavioural model and its bench are not built yet.
 
 Wire resistance
 ---------------

@@ -11,7 +11,8 @@ below come from the design review of the camref plan.
 
 A second review later read the architecture and the specification only and simulated nothing. Its
 case 1 follows R17. S2 to S6 come from the round on the plan for the block's layout, the search row
-from the project's own study and the last row from a layout-mutation draw. The project now has the unit transistor and guard ring generators, the
+from the project's own study, the mutation row from a layout-mutation draw, and T2 and T3 from
+the third round, on the resistor corners, the sign-off budget, the views and the second ring. The project now has the unit transistor and guard ring generators, the
 weak-inversion fit, the sizing code, the current reference, the generator and the block's
 schematic with the code search, all with their pytest tests, and ``signoff run
 signoff/camref.toml``, whose drc, lvs and pex items pass for the primitive cells and whose
@@ -380,13 +381,53 @@ yet in an issue.
        coarse 0 medium 5 fine 254 against coarse 1 medium 4 fine 60, 0.029 mV), because a target
        near the top of a coarse window was never tried on the next level.
      - minor
-     - When the best code so far has its fine string at full scale or lies over half an LSB
-       from the target, the search runs once more on the next coarse level (Calibration).
-     - * ``make studies``: the search ends within 0.1 mV of the sweep on 36 of 71 targets at
-         tt 27 C and 37 of 71 at ss -20 C, at most 1.09 mV further off, with at most 19 codes a
-         target (Calibration). The miss stays listed as tests:search_against_sweep.
-       * pytest ``tests/test_search.py``: window tops just above and below a target, and a carry
-         gap that leaves both medium levels over half an LSB off.
+     - The search now predicts every target's code in every window from a fitted model of the
+       windows and checks the best predicted windows (third round, T3), so no coarse level is
+       left out.
+     - * pytest ``tests/test_search_sweep.py`` in CI on commit 76b9bc0: on the schematic at
+         tt 27 C, ss -20 C and fs -20 C with the low resistor, no target ends more than 0.1 mV
+         further off than the sweep's fine search in any window within reach. The pending row
+         tests:search_against_sweep is gone.
+       * ``make studies`` was not run again with the new search, so the document Calibration
+         still gives the old search's cross-check.
+   * - Third round, T2
+     - Body effect on the diodes above the fine string bows it by up to 4 mV across a window, so
+       a straight line a window leaves -2.8 to +1.5 mV at tt 27 C and -3.9 to +2.0 mV at ff 85 C
+       on the schematic, and a floor and a slope cannot meet model_error.
+     - serious
+     - The behavioural model will hold a floor, slope and curvature for each window and
+       temperature (not built yet). The calibration bench already fits each window as a cubic in
+       the fine code, with one offset for each fine bit's switch shared by every window
+       (``camref/window_model.py``).
+     - * model_error and model_error_unfitted stand on the pending list until the model and its
+         bench are built.
+       * CI on commit 76b9bc0: the calibration bench's fit missed its own readings by at most
+         0.084 mV and its checks by at most 0.091 mV at the 24 corner points on the extracted
+         block. pytest ``test_window_model_fits_a_bowed_string_with_offsets``.
+   * - Third round, T3
+     - A prediction from two readings lands 1 to 3 codes off, ngspice's ``op`` starts from its own
+       guesses whatever ran before, the medium_linear and fine_short_coverage faults repeat the
+       whole search, and code (1, 5, 126) at tt 27 C returns vref 1.850 V and I_BIAS -0.138 A
+       without an ngspice error, which the bench accepted.
+     - serious
+     - The search fits every window from its floor, three shares and the code past the top
+       target, and the carries of the lowest window, checks only the windows that the fit cannot
+       rule out, and runs in one ngspice process a corner point. No warm start is kept: a ``dc``
+       step from the last solution took 41 to 47 iterations for two points, as many as two
+       fresh ``op`` runs. A reading with I_BIAS outside 10 to 40 nA, vref at or above vdd or a
+       supply current that is not positive is solved again by gmin stepping and otherwise fails
+       the bench. The steps bench reads only the floors, and the row medium_step_floors judges
+       the medium_linear fault on it. Where the fit misses its own readings by over 1 mV (a
+       shorted fine MSB misses by 15 mV), no window is checked.
+     - * CI on commit 76b9bc0: 157 to 208 operating points a corner point against the earlier
+         488, 3830 to 8197 Newton iterations, no reading retried, every binding row met at the
+         24 points, and all seven faults caught (medium_linear by medium_step_floors at
+         31.0 mV, fine_short_coverage by coverage at 113.7 mV). CI took 99.2 core-minutes.
+       * pytest ``test_false_operating_point_of_the_schematic_is_refused`` reads (1, 5, 126) at
+         tt 27 C on the schematic, retries it once and gets vref 1.206 V.
+       * pytest ``test_first_medium_step_against_two_operating_points_by_hand``: the steps
+         bench's first step at tt 27 C against two operating points of a deck of its own,
+         within 0.1 mV.
    * - Mutation draw, gate length
      - A random layout-mutation draw of the primitives (12 mutations) left two survivors. One gate
        finger of mirror_pfet_w3p75_l8_abba and one of pair_nfet_w4_l8_bbb_bab_bbb, each drawn

@@ -72,7 +72,10 @@ def test_a_pending_row_without_figures_is_named():
 
 
 def test_corner_points_are_counted_once():
-    assert margins.points(values([1.0], [20.0, 12.0])) == 2
+    found = values([1.0], [20.0, 12.0])
+    found["area"] = {"the bounding box of camref": [1.0]}
+    found["mismatch_bias"] = {"tt, sigma/mean of 40 samples": [0.02]}
+    assert margins.points(found, LIMITS["spec"]) == 2
     with pytest.raises(ReportError, match="no binding row"):
         margins.binding_rows({"spec": [LIMITS["spec"][2]]})
     with pytest.raises(ReportError, match="no limit"):

@@ -153,7 +153,7 @@ A window is a cubic in the fine code, because body effect on the diodes above th
 by a few millivolts, and each fine bit's switch adds an offset of its own that is the same in
 every window. A window is read at its floor, at the code that first passes the highest target
 by 20 mV and at a quarter, half and three quarters of that code, and the carries of the lowest
-window of each coarse level (codes 2^k - 1 and 2^k) set the bits' offsets. The bench then
+window (codes 2^k - 1 and 2^k) set the bits' offsets. The bench then
 predicts each target's code in every window and checks the windows in order of predicted error
 with one operating point each. A neighbour is read only where a check shows that it lies
 closer, and checking stops at the first window that cannot beat the best reading by more than
