@@ -125,7 +125,9 @@ lvs with their port order, and pex). The block `camref` places the two side by s
 A strapped to vref. Its supplies run on 2 um metal4 rails over the reference, each level with the
 generator's pin, with a riser from the reference's pin and a via3 on every pin; the rails' left
 ends are the ports vdd, vss and gen_vss, and the other ports are labelled on metal3. signoff runs
-every bench of the block on the netlist extracted from that layout, with wiring capacitance only;
+every bench of the block on the netlist extracted from that layout, with wiring capacitance only,
+at 24 corner points: the five transistor corners and the three that pair one with a resistor and
+capacitor corner (ss_res_high, ff_res_low, fs_res_low), each at -20, 27 and 85 C.
 `make wire-resistance COMMIT=...` extracts it once more with wire resistance and compares the two at three
 corner points (the document Calibration, Wire resistance).
 
@@ -225,7 +227,12 @@ Margins after extraction).
 On a fresh machine with the tools below, from the project's root:
 
     make          # installs the package, builds every netlist and layout into build/, runs signoff
-    make test     # runs the tests: a pytest a file, JOBS at a time (about 4 minutes on 4 cores)
+    make test     # runs the tests: a pytest a file, JOBS at a time (about 9 minutes on 8 cores)
+
+`.ci/run` does all of this from a clean clone and ends by printing its wall time, its
+core-minutes (user plus system time of everything it ran, signoff's simulations included) and
+`signoff/pending`. The longest test is `tests/test_search_sweep.py`, which simulates the
+schematic for about seven minutes at each of its three corner points.
 
 The layout tests read the cells in `build/` when `make build` stamped them with the digest of the
 package as it is (`build/source.sha256`), and otherwise build a library of their own first.
