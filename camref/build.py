@@ -11,6 +11,7 @@ from pathlib import Path
 from . import cells
 from .blocks.current_reference import CurrentReference
 from .blocks.generator import Block, Generator
+from .blocks.parts import layout_of
 from .layout.magic import MagicError, run_magic
 from .layout.tcl import cell_tcl, magic_box
 from .netlist import render
@@ -52,7 +53,8 @@ def write_netlist(cell, out):
 
 
 def write_layout(cell, out):
-    layout = cell.layout()
+    laid_out = (CurrentReference, Generator, Block)
+    layout = layout_of(cell) if isinstance(cell, laid_out) else cell.layout()
     library = (out / "mag").resolve()
     script = cell_tcl(layout, library if layout.instances else None)
     tcl = out / "tcl" / f"{cell.name}.tcl"

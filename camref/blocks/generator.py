@@ -10,7 +10,7 @@ from ..layout.route import Router
 from ..netlist import render, subckt_ports
 from ..sizing import INVERTER_N, INVERTER_P, SHORTEST_LOGIC_PFET, Group
 from .current_reference import CurrentReference
-from .parts import Part, land_pins, subcircuits
+from .parts import Part, land_pins, layout_of, subcircuits
 
 # floorplan (nm): cells kept this far apart, and the ports on metal3 round them
 GAP = 10000
@@ -206,7 +206,7 @@ class Block:
     def layout(self):
         layout = Layout(self.name)
         parts = {part.name: part for part in self.parts}
-        drawn = {name: part.cell.layout() for name, part in parts.items()}
+        drawn = {name: layout_of(part.cell) for name, part in parts.items()}
 
         # the reference left of the generator, bottoms aligned
         placed = {"reference": layout.place_corner(drawn["reference"], "reference", 0, 0)}

@@ -1,6 +1,7 @@
 """Placed primitives of a block: one list gives both its netlist and its layout."""
 
 from dataclasses import dataclass
+from functools import lru_cache
 
 from .. import cells
 from ..kit import KitError
@@ -26,6 +27,17 @@ class Part:
     @property
     def line(self):
         return f"X{self.name} {' '.join(self.nets[port] for port in self.cell.ports)} {self.cell.name}"
+
+
+@lru_cache(maxsize=8)
+def layout_of(cell):
+    """The layout of a cell, drawn once in a process.
+
+    A block places its parts' layouts and never changes them, and the build draws the blocks
+    bottom up, so the generator's layout (about half of a build's time) serves its own cell
+    and the block that places it.
+    """
+    return cell.layout()
 
 
 def subcircuits(parts):

@@ -149,10 +149,10 @@ def access_point(cell, port, avoid=None):
                                                                + abs(point[1] - center_y), point)):
                 if not any(rect.x0 <= x <= rect.x1 and rect.y0 <= y <= rect.y1 for rect in pin):
                     continue
-                if all(not _overlaps(_square(x, y, PADS[layer]).grown(CLEARANCE[layer]), rect)
-                       for layer in stack for rect in near[layer]) \
-                        and all(_overlaps(_square(x, y, PADS[layer]), rect)
-                                or not _overlaps(_square(x, y, PADS[layer]).grown(CLEARANCE[layer]), rect)
+                pads = {layer: _square(x, y, PADS[layer]) for layer in stack}
+                kept = {layer: pad.grown(CLEARANCE[layer]) for layer, pad in pads.items()}
+                if all(not _overlaps(kept[layer], rect) for layer in stack for rect in near[layer]) \
+                        and all(_overlaps(pads[layer], rect) or not _overlaps(kept[layer], rect)
                                 for layer in stack for rect in own[layer]) \
                         and all(not _overlaps(_square(x, y, side).grown(CUT_CLEARANCE), rect)
                                 for cut, side in cuts.items() for rect in near_cuts[cut]):
@@ -359,11 +359,9 @@ class Router:
 
     def _search(self, net, tree, target, xs, ys, blocked, holders):
         """Cheapest path from the tree to `target` over grid points that `net` may use."""
-        def clear(level, x0, y0, x1, y1):
-            """No other net holds a point within SEPARATION of the run from (x0, y0) to (x1, y1)."""
-            layer = LAYERS[level]
-            low_x, high_x = sorted((x0, x1))
-            low_y, high_y = sorted((y0, y1))
+        def free(layer, low_x, low_y, high_x, high_y):
+            """No other net holds a point within SEPARATION of the run from (low_x, low_y) to
+            (high_x, high_y)."""
             for bx in range(low_x // SEPARATION - 1, high_x // SEPARATION + 2):
                 for by in range(low_y // SEPARATION - 1, high_y // SEPARATION + 2):
                     for x, y, holder in holders[layer].get((bx, by), ()):
@@ -375,9 +373,25 @@ class Router:
                             return False
             return True
 
+        # holders do not change during one search, so each point's and run's answer is kept
+        answers = {}
+
+        def clear(level, i, j, fi, fj):
+            key = (level, i, j, fi, fj) if (i, j) <= (fi, fj) else (level, fi, fj, i, j)
+            answer = answers.get(key)
+            if answer is None:
+                x0, x1 = sorted((xs[i], xs[fi]))
+                y0, y1 = sorted((ys[j], ys[fj]))
+                answer = answers[key] = free(LAYERS[level], x0, y0, x1, y1)
+            return answer
+
         # runs out of the net's own terminals may pass the pin metal they stand on
         ends = {(self._column[x], self._row[y], 1) for x, y, _ in self.terminals[net]}
         goal_x, goal_y = xs[target[0]], ys[target[1]]
+        columns, rows = len(xs), len(ys)
+        points_blocked = [blocked[layer] for layer in LAYERS]
+        runs_blocked = [blocked[f"{layer} runs"] for layer in LAYERS]
+        vias_blocked = (blocked["via"], blocked["via3"])
         frontier = []
         cost = {}
         came = {}
@@ -398,32 +412,31 @@ class Router:
             steps = []
             for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
                 ni, nj = i + di, j + dj
-                if 0 <= ni < len(xs) and 0 <= nj < len(ys):
+                if 0 <= ni < columns and 0 <= nj < rows:
                     length = abs(xs[ni] - xs[i]) + abs(ys[nj] - ys[j])
                     across = dj == 0
                     if across != (level == 1):
                         length *= WRONG_WAY
                     steps.append(((ni, nj, level), length))
-            if (i, j) not in blocked["via"] and (i, j) not in blocked["via3"]:
+            if (i, j) not in vias_blocked[0] and (i, j) not in vias_blocked[1]:
                 steps.append(((i, j, 1 - level), VIA_COST))
             for following, length in steps:
                 fi, fj, flevel = following
                 if following != target:
-                    if (fi, fj) in blocked[LAYERS[flevel]]:
+                    if (fi, fj) in points_blocked[flevel]:
                         continue
-                    if not clear(flevel, xs[fi], ys[fj], xs[fi], ys[fj]):
+                    if not clear(flevel, fi, fj, fi, fj):
                         continue
-                if flevel == level and not clear(level, xs[i], ys[j], xs[fi], ys[fj]):
+                if flevel == level and not clear(level, i, j, fi, fj):
                     continue
-                run = (min(i, fi), min(j, fj), abs(fi - i), abs(fj - j))
-                if flevel == level and run in blocked[f"{LAYERS[level]} runs"] \
-                        and following != target and node not in ends:
+                if flevel == level and following != target and node not in ends \
+                        and (min(i, fi), min(j, fj), abs(fi - i), abs(fj - j)) in runs_blocked[level]:
                     continue
                 total = spent + length
                 if total < cost.get(following, float("inf")):
                     cost[following] = total
                     came[following] = node
-                    estimate = abs(xs[following[0]] - goal_x) + abs(ys[following[1]] - goal_y)
+                    estimate = abs(xs[fi] - goal_x) + abs(ys[fj] - goal_y)
                     heapq.heappush(frontier, (total + estimate, total, following))
         return None
 
