@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rules extract signoff test sizing characterise cases studies codes crossings extracted-generator wire-resistance margins block-report hand test-library clean
+.PHONY: all install build rebuild rules extract signoff test sizing characterise cases studies codes crossings extracted-generator wire-resistance margins block-report hand test-library clean
 
 all: install build signoff
 
@@ -12,6 +12,11 @@ install:
 build:
 	rm -rf build
 	$(PYTHON) -m camref.build --out build --jobs $(JOBS)
+
+# over an earlier build, as the faults do: a primitive whose Magic script is unchanged keeps
+# its views, and every netlist and block is written again
+rebuild:
+	$(PYTHON) -m camref.build --out build --jobs $(JOBS) --keep
 
 # the guard-ring rule and the finger sizes on every built layout; no layout at all is a failure
 rules:

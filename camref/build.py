@@ -52,14 +52,22 @@ def write_netlist(cell, out):
     return path
 
 
-def write_layout(cell, out):
+def write_layout(cell, out, kept=None):
+    """Draw the cell with Magic and return its GDS. Where `kept` is a list, a cell that places
+    no other cell keeps the views that Magic drew from the same script before, and its name
+    joins the list."""
     laid_out = (CurrentReference, Generator, Block)
     layout = layout_of(cell) if isinstance(cell, laid_out) else cell.layout()
     library = (out / "mag").resolve()
     script = cell_tcl(layout, library if layout.instances else None)
     tcl = out / "tcl" / f"{cell.name}.tcl"
+    views = [out / kind / f"{cell.name}.{kind}" for kind in ("mag", "gds")]
+    if kept is not None and not layout.instances and tcl.is_file() and tcl.read_text() == script \
+            and all(view.is_file() for view in views):
+        kept.append(cell.name)
+        return views[1]
     tcl.parent.mkdir(parents=True, exist_ok=True)
-    tcl.write_text(script)
+    tcl.unlink(missing_ok=True)
 
     # a fresh run folder, and no older copy of the cell on the search path, so that Magic
     # never loads one
@@ -77,13 +85,17 @@ def write_layout(cell, out):
             raise MagicError(f"magic wrote no {made}")
         (out / kind).mkdir(parents=True, exist_ok=True)
         made.replace(out / kind / made.name)
-    return out / "gds" / f"{cell.name}.gds"
+    # the script last, so that a build stopped half way never leaves views it did not draw
+    tcl.write_text(script)
+    return views[1]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("build"))
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--keep", action="store_true",
+                        help="keep the views of a primitive whose Magic script has not changed")
     parser.add_argument("names", nargs="*", help="cells to build (default: every cell)")
     args = parser.parse_args(argv)
     (args.out / STAMP).unlink(missing_ok=True)
@@ -100,8 +112,9 @@ def main(argv=None):
     # primitives side by side, then each block once the cells below it are built
     primitives = [cell for cell in chosen if cell not in laid_out]
     failed = 0
+    kept = [] if args.keep else None
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {cell.name: pool.submit(write_layout, cell, args.out) for cell in primitives}
+        futures = {cell.name: pool.submit(write_layout, cell, args.out, kept) for cell in primitives}
     failed += _report(futures)
     for cell in (cell for cell in chosen if cell in laid_out):
         if failed:
@@ -113,7 +126,8 @@ def main(argv=None):
         except (MagicError, OSError, ValueError) as error:
             print(f"{cell.name}: {error}", file=sys.stderr)
             failed += 1
-    print(f"built {len(chosen) - failed} of {len(chosen)} cells into {args.out}")
+    print(f"built {len(chosen) - failed} of {len(chosen)} cells into {args.out}"
+          + (f", {len(kept)} of them kept from an unchanged Magic script" if args.keep else ""))
     if failed:
         return 1
     if not args.names:

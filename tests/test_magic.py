@@ -58,3 +58,38 @@ def test_script_error_leaves_no_layout(tmp_path):
     cell = cells.CELLS[0]
     with pytest.raises(MagicError):
         run_magic("paint nolayer\nsave x\n", tmp_path)
+
+
+# the faults' rebuild over an earlier build
+
+def test_rebuild_keeps_a_primitive_only_while_its_script_is_unchanged(tmp_path):
+    cell = cells.by_name("unit_nfet_w1_l4_f1")
+    gds = write_layout(cell, tmp_path)
+    drawn = gds.read_bytes()
+
+    kept = []
+    assert write_layout(cell, tmp_path, kept) == gds
+    assert kept == [cell.name]
+    assert gds.read_bytes() == drawn
+
+    # a changed script, or a view gone, is drawn again
+    script = tmp_path / "tcl" / f"{cell.name}.tcl"
+    script.write_text(script.read_text() + "\n")
+    kept = []
+    write_layout(cell, tmp_path, kept)
+    assert kept == []
+    gds.unlink()
+    write_layout(cell, tmp_path, kept)
+    assert kept == [] and gds.is_file()
+
+
+def test_rebuild_draws_a_block_again(tmp_path):
+    from camref.build import blocks
+
+    reference = blocks()[0]
+    for part in reference.parts:
+        write_layout(part.cell, tmp_path)
+    write_layout(reference, tmp_path)
+    kept = []
+    write_layout(reference, tmp_path, kept)
+    assert kept == []

@@ -229,9 +229,12 @@ On a fresh machine with the tools below, from the project's root:
     make          # installs the package, builds every netlist and layout into build/, runs signoff
     make test     # runs the tests: a pytest a file, JOBS at a time (about 9 minutes on 8 cores)
 
-`.ci/run` does all of this from a clean clone and ends by printing its wall time, its
-core-minutes (user plus system time of everything it ran, signoff's simulations included) and
-`signoff/pending`. The longest test is `tests/test_search_sweep.py`, which simulates the
+`.ci/run` does all of this from a clean clone and ends by printing the core-minutes (user plus
+system time of everything it ran, signoff's simulations included) of each stage (install and
+build, rules and extract, pytest, `signoff run`, the hand comparison), its wall time and total
+core-minutes, and `signoff/pending`. Each fault of `signoff/camref.toml` is built with `make
+rebuild` over the copied build: a primitive whose Magic script is unchanged keeps its views, and
+every netlist and block is written again. The longest test is `tests/test_search_sweep.py`, which simulates the
 schematic for about seven minutes at each of its three corner points.
 
 The layout tests read the cells in `build/` when `make build` stamped them with the digest of the
