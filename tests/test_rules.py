@@ -181,6 +181,49 @@ def test_ring_with_one_grid_step_gap_fails(built, tmp_path, name, side):
           says=[f"{name}: {kind} at", f"is not inside a closed {ring} ring"])
 
 
+# a gap in each ring of the flattened block, one side at a time
+def test_gap_in_any_ring_of_the_block_fails(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built / "camref.gds"))
+    top = layout.top_cell()
+    top.flatten(True)
+    gates = region(layout, top, POLY) & region(layout, top, DIFF)
+    resistors = region(layout, top, POLY_RESISTOR)
+
+    # A ring round poly resistors alone guards no transistor, so the rule does not judge it.
+    # Any other ring without a gate would be a ring the rule never sees, and fails here.
+    openings = []
+    for ring in region(layout, top, TAP).each():
+        for hole in range(ring.holes()):
+            opening = db.Region(db.Polygon(list(ring.each_point_hole(hole))))
+            if (gates & opening).is_empty():
+                assert not (resistors & opening).is_empty(), f"ring at {ring.bbox()} holds nothing"
+            else:
+                openings.append((ring.bbox(), opening.bbox()))
+    assert openings
+
+    def slots(outer, opening):
+        x, y = opening.center().x, opening.center().y
+        return [db.Box(x, outer.bottom, x + GRID, opening.bottom),
+                db.Box(x, opening.top, x + GRID, outer.top),
+                db.Box(outer.left, y, opening.left, y + GRID),
+                db.Box(opening.right, y, outer.right, y + GRID)]
+
+    taps = region(layout, top, TAP)
+    whole = tmp_path / "whole.gds"
+    layout.write(str(whole))
+    passes(whole)
+
+    gapped = []
+    for number, (outer, opening) in enumerate(openings):
+        for side, slot in enumerate(slots(outer, opening)):
+            put(layout, top, TAP, taps - db.Region(slot))
+            gapped.append(tmp_path / f"ring{number}_side{side}.gds")
+            layout.write(str(gapped[-1]))
+    output = fails(*gapped, says=["is not inside a closed P+ ring", "is not inside a closed N+ ring"])
+    assert f"rules: {len(gapped)} of {len(gapped)} layouts failed" in output
+
+
 # a device just outside its opening
 @pytest.mark.parametrize("name, side", [("ring_ptap_nfet_w1_l4_f1", "left"),
                                         ("ring_ptap_nfet_w2_l0p15_f4", "right"),
