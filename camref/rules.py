@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Guard-ring rule: every nfet in a closed P+ ring, every pfet in a closed N+ ring in its own nwell.
+"""Guard-ring rule: every nfet and poly resistor body in a closed P+ ring, every pfet in a closed N+
+ring in its own nwell.
 
-We read each GDS with KLayout, flatten its one top cell and find the transistors from the layers
-that Magic writes for sky130A. A device is guarded when its diffusion lies in the opening of a tap
-polygon with a hole, so a ring with a gap never counts. The script needs nothing but the klayout
-module and is run by path, so camref need not be installed in that Python.
+We read each GDS with KLayout, flatten its one top cell and find the transistors and resistor bodies
+from the layers that Magic writes for sky130A. A device is guarded when its diffusion (or resistor
+body) lies in the opening of a tap polygon with a hole, so a ring with a gap never counts. The
+script needs nothing but the klayout module and is run by path, so camref need not be installed in
+that Python.
 """
 
 import argparse
@@ -97,9 +99,9 @@ def check(path):
     nwell = shapes["nwell"]
 
     # resistor poly is a poly shape under the resistor marker and wholly inside its implant
-    marker = shapes["poly_resistor"]
-    resistors = shapes["poly"].interacting(marker).inside(shapes["rpm"] + shapes["urpm"])
-    gates = (shapes["poly"] - resistors - marker) & shapes["diff"]
+    bodies = shapes["poly_resistor"]
+    resistors = shapes["poly"].interacting(bodies).inside(shapes["rpm"] + shapes["urpm"])
+    gates = (shapes["poly"] - resistors - bodies) & shapes["diff"]
 
     # device types from implant and well
     nfet_gates = gates.inside(shapes["nsdm"]).outside(nwell)
@@ -121,16 +123,19 @@ def check(path):
         violations.append(f"{name}: gate at {place(gate.bbox(), dbu)} is neither an nfet "
                           f"(n+ outside nwell) nor a pfet (p+ in nwell)")
 
-    p_groups = set()
-    for device in nfets.each():
-        device_region = db.Region(device)
-        holes = [index for index, (_, hole) in enumerate(p_rings)
-                 if not device_region.inside(hole).is_empty()]
-        if holes:
-            p_groups.add(innermost(p_rings, holes))
-        else:
-            violations.append(f"{name}: nfet at {place(device.bbox(), dbu)} is not inside a "
-                              f"closed P+ ring")
+    # nfets and poly resistor bodies in P+ rings
+    p_groups = {}
+    for kind, devices in (("nfet", nfets), ("poly resistor body", bodies)):
+        p_groups[kind] = set()
+        for device in devices.each():
+            device_region = db.Region(device)
+            holes = [index for index, (_, hole) in enumerate(p_rings)
+                     if not device_region.inside(hole).is_empty()]
+            if holes:
+                p_groups[kind].add(innermost(p_rings, holes))
+            else:
+                violations.append(f"{name}: {kind} at {place(device.bbox(), dbu)} is not inside a "
+                                  f"closed P+ ring")
 
     n_groups = set()
     for device in pfets.each():
@@ -149,19 +154,22 @@ def check(path):
             violations.append(f"{name}: pfet at {place(device.bbox(), dbu)} is not inside a "
                               f"closed N+ ring")
 
-    # a cell with nothing to judge passes only as a poly resistor cell
-    if nfets.is_empty() and pfets.is_empty() and strays.is_empty():
-        if marker.is_empty():
-            violations.append(f"{name}: no nfet, pfet or poly resistor found, nothing to check")
-            return violations, ""
-        return violations, f"{name}: pass, no nfet or pfet ({marker.count()} poly resistor bodies)"
+    if nfets.is_empty() and pfets.is_empty() and strays.is_empty() and bodies.is_empty():
+        violations.append(f"{name}: no nfet, pfet or poly resistor found, nothing to check")
+        return violations, ""
 
     counts = []
-    for kind, devices, groups, ring in (("nfet", nfets, p_groups, "P+"), ("pfet", pfets, n_groups, "N+")):
+    for kind, plural, devices, groups, ring in (
+            ("nfet", "nfet", nfets, p_groups["nfet"], "P+"),
+            ("pfet", "pfet", pfets, n_groups, "N+"),
+            ("poly resistor body", "poly resistor bodies", bodies, p_groups["poly resistor body"], "P+")):
         if not devices.is_empty():
-            counts.append(f"{devices.count()} {kind} in {len(groups)} {ring} "
+            count = devices.count()
+            counts.append(f"{count} {kind if count == 1 else plural} in {len(groups)} {ring} "
                           f"{'ring' if len(groups) == 1 else 'rings'}")
-    return violations, f"{name}: pass, {' and '.join(counts)}"
+    if len(counts) > 1:
+        counts[-2:] = [f"{counts[-2]} and {counts[-1]}"]
+    return violations, f"{name}: pass, {', '.join(counts)}"
 
 
 def report(name, paths, check):
@@ -186,8 +194,8 @@ def report(name, paths, check):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check that every nfet and pfet lies in a closed "
-                                                 "guard ring of its tap type.")
+    parser = argparse.ArgumentParser(description="Check that every nfet, pfet and poly resistor body "
+                                                 "lies in a closed guard ring of its tap type.")
     parser.add_argument("gds", nargs="+", type=Path)
     args = parser.parse_args(argv)
 

@@ -109,6 +109,12 @@ class Case:
         self.box(POLY, x + 400, y - 150, x + 600, y + 1150)
         self.paint(NSDM if kind == "nfet" else PSDM, diff.enlarged(125, 125))
 
+    def resistor(self, x, y):
+        """An xhigh_po strip 0.35 um wide, its 1.16 um body under the marker."""
+        self.box(POLY, x, y, x + 350, y + 2000)
+        self.box(POLY_RESISTOR, x, y + 420, x + 350, y + 1580)
+        self.box(URPM, x - 460, y - 200, x + 810, y + 2200)
+
     def ring(self, kind, opening, width=410):
         tap = db.Region(opening.enlarged(width, width)) - db.Region(opening)
         implant = (db.Region(opening.enlarged(width + 125, width + 125))
@@ -140,9 +146,10 @@ def test_every_built_cell_passes(built):
     for cell in cells.CELLS:
         line = next(line for line in output.splitlines() if line.startswith(f"{cell.name}: "))
         assert line.startswith(f"{cell.name}: pass, ")
+        assert " in 1 " in line and " in 2 " not in line
         # only an array of poly resistors may hold no transistor
-        assert (" in 1 " in line) != ("no nfet or pfet" in line)
-        assert ("no nfet or pfet" in line) == (isinstance(cell, ResistorArray) and cell.switch is None)
+        assert ("poly resistor bodies in 1 P+ ring" in line) == isinstance(cell, ResistorArray)
+        assert ("fet in 1 " in line) != (isinstance(cell, ResistorArray) and cell.switch is None)
     for block in blocks():
         assert f"{block.name}: pass, " in output
 
@@ -187,19 +194,15 @@ def test_gap_in_any_ring_of_the_block_fails(built, tmp_path):
     layout.read(str(built / "camref.gds"))
     top = layout.top_cell()
     top.flatten(True)
-    gates = region(layout, top, POLY) & region(layout, top, DIFF)
-    resistors = region(layout, top, POLY_RESISTOR)
+    guarded = (region(layout, top, POLY) & region(layout, top, DIFF)) + region(layout, top, POLY_RESISTOR)
 
-    # A ring round poly resistors alone guards no transistor, so the rule does not judge it.
-    # Any other ring without a gate would be a ring the rule never sees, and fails here.
+    # a ring round neither gate nor resistor body is one the rule never sees
     openings = []
     for ring in region(layout, top, TAP).each():
         for hole in range(ring.holes()):
             opening = db.Region(db.Polygon(list(ring.each_point_hole(hole))))
-            if (gates & opening).is_empty():
-                assert not (resistors & opening).is_empty(), f"ring at {ring.bbox()} holds nothing"
-            else:
-                openings.append((ring.bbox(), opening.bbox()))
+            assert not (guarded & opening).is_empty(), f"ring at {ring.bbox()} holds nothing"
+            openings.append((ring.bbox(), opening.bbox()))
     assert openings
 
     def slots(outer, opening):
@@ -220,8 +223,37 @@ def test_gap_in_any_ring_of_the_block_fails(built, tmp_path):
             put(layout, top, TAP, taps - db.Region(slot))
             gapped.append(tmp_path / f"ring{number}_side{side}.gds")
             layout.write(str(gapped[-1]))
-    output = fails(*gapped, says=["is not inside a closed P+ ring", "is not inside a closed N+ ring"])
+    output = fails(*gapped, says=["camref: nfet at", "camref: pfet at", "camref: poly resistor body at",
+                                  "is not inside a closed P+ ring", "is not inside a closed N+ ring"])
     assert f"rules: {len(gapped)} of {len(gapped)} layouts failed" in output
+
+
+def test_gap_in_the_resistor_ring_of_the_block_fails(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built / "camref.gds"))
+    top = layout.top_cell()
+    top.flatten(True)
+    gates = region(layout, top, POLY) & region(layout, top, DIFF)
+    bodies = region(layout, top, POLY_RESISTOR)
+
+    # the ring round the current reference's resistor, which holds no transistor
+    rings = []
+    for ring in region(layout, top, TAP).each():
+        for hole in range(ring.holes()):
+            opening = db.Region(db.Polygon(list(ring.each_point_hole(hole))))
+            if (gates & opening).is_empty():
+                rings.append((ring.bbox(), opening.bbox(), (bodies & opening).count()))
+    assert len(rings) == 1
+    outer, opening, count = rings[0]
+    assert count > 0
+
+    # a 0.6 um cut across the middle of its bottom side
+    x = opening.center().x
+    cut = db.Box(x - 300, outer.bottom, x + 300, opening.bottom)
+    put(layout, top, TAP, region(layout, top, TAP) - db.Region(cut))
+    layout.write(str(tmp_path / "cut.gds"))
+    output = fails(tmp_path / "cut.gds", says="is not inside a closed P+ ring")
+    assert output.count("camref: poly resistor body at") == output.count("camref: ") == count
 
 
 # a device just outside its opening
@@ -246,6 +278,34 @@ def test_diffusion_one_grid_step_past_the_opening_fails(built, tmp_path, name, s
     ring = "P+" if kind == "nfet" else "N+"
     fails(edit(built / f"{name}.gds", tmp_path / "past.gds", reach(GRID)),
           says=[f"{name}: {kind} at", f"is not inside a closed {ring} ring"])
+
+
+# a resistor body just outside its opening
+@pytest.mark.parametrize("name, side", [("res_array_b1_u34_l13p81", "left"),
+                                        ("res_array_b1_u34_l13p81", "bottom"),
+                                        ("res_array_b3_u1_l13p81_nfet_w0p42_l0p15_f1", "right")])
+def test_resistor_body_one_grid_step_past_the_opening_fails(built, tmp_path, name, side):
+    def reach(past):
+        def change(layout, top):
+            _, opening = ring_of(layout, top)
+            bodies = list(region(layout, top, POLY_RESISTOR).each())
+            body = {
+                "left": min(bodies, key=lambda body: body.bbox().left),
+                "bottom": min(bodies, key=lambda body: body.bbox().bottom),
+                "right": max(bodies, key=lambda body: body.bbox().right),
+            }[side].bbox()
+            grown = {
+                "left": db.Box(opening.left - past, body.bottom, body.right, body.top),
+                "bottom": db.Box(body.left, opening.bottom - past, body.right, body.top),
+                "right": db.Box(body.left, body.bottom, opening.right + past, body.top),
+            }[side]
+            put(layout, top, POLY_RESISTOR, region(layout, top, POLY_RESISTOR) + db.Region(grown))
+        return change
+
+    passes(edit(built / f"{name}.gds", tmp_path / "edge.gds", reach(0)))
+    output = fails(edit(built / f"{name}.gds", tmp_path / "past.gds", reach(GRID)),
+                   says=[f"{name}: poly resistor body at", "is not inside a closed P+ ring"])
+    assert output.count("is not inside") == 1
 
 
 # a pfet whose N+ ring leaves its nwell
@@ -303,6 +363,54 @@ def test_bare_nfet_is_found_in_either_order(tmp_path, order):
     passes(guarded_pair(tmp_path / "both.gds", (True, True)))
 
 
+@pytest.mark.parametrize("order", [(True, False), (False, True)])
+def test_bare_resistor_body_is_found_in_either_order(tmp_path, order):
+    def draw(order):
+        case = Case()
+        for index, guarded in enumerate(order):
+            x = index * 6000
+            case.resistor(x, 0)
+            if guarded:
+                case.ring("ptap", db.Box(x - 1000, -500, x + 1350, 2500))
+        return case.write(tmp_path / "pair.gds")
+
+    output = fails(draw(order), says="is not inside a closed P+ ring")
+    bare = order.index(False)
+    assert output.count("is not inside") == 1
+    assert f"poly resistor body at ({bare * 6 + 0.175:.3f}, 1.000) um" in output
+    assert "2 poly resistor bodies in 2 P+ rings" in passes(draw((True, True)))
+
+
+@pytest.mark.parametrize("fault", ["N+ ring", "ring in an nwell"])
+def test_resistor_body_in_an_n_ring_or_an_nwell_fails(tmp_path, fault):
+    def draw(fault):
+        case = Case()
+        case.resistor(0, 0)
+        opening = db.Box(-1000, -500, 1350, 2500)
+        case.ring("ntap" if fault == "N+ ring" else "ptap", opening)
+        if fault == "ring in an nwell":
+            case.paint(NWELL, db.Region(opening.enlarged(1000, 1000)) - db.Region(opening))
+        return case.write(tmp_path / "ring.gds")
+
+    passes(draw(None))
+    fails(draw(fault), says="poly resistor body at (0.175, 1.000) um is not inside a closed P+ ring")
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_resistor_bodies_group_by_their_innermost_ring(tmp_path, inner_first):
+    def draw(x):
+        case = Case()
+        case.resistor(0, 0)
+        case.resistor(x, 0)
+        rings = [db.Box(-1000, -500, 1350, 2500), db.Box(-2500, -1500, 4350, 3500)]
+        for opening in rings if inner_first else reversed(rings):
+            case.ring("ptap", opening)
+        return case.write(tmp_path / f"nested_{x}.gds")
+
+    assert "2 poly resistor bodies in 2 P+ rings" in passes(draw(3000))
+    assert "2 poly resistor bodies in 1 P+ ring" in passes(draw(-500))
+
+
 @pytest.mark.parametrize("order", ["good first", "bad first"])
 def test_any_failing_layout_fails_the_run(built, tmp_path, order):
     good = built / "unit_nfet_w1_l4_f1.gds"
@@ -331,11 +439,14 @@ def test_nested_rings_pass_in_either_order(tmp_path, inner, outer):
     assert "1 nfet in 1 P+ ring" in passes(case.write(tmp_path / "nested.gds"))
 
 
-def test_xhigh_po_over_diffusion_is_not_a_device(tmp_path):
+@pytest.mark.parametrize("guarded", [True, False])
+def test_xhigh_po_over_diffusion_is_not_a_device(tmp_path, guarded):
     def draw(markers):
         case = Case()
         case.fet("nfet", 0, 0)
         case.ring("ptap", db.Box(-500, -500, 1500, 1500))
+        if guarded:
+            case.ring("ptap", db.Box(4500, -500, 6500, 3500))
 
         # the layers Magic writes for an xhigh_po body with its contact heads
         case.box(DIFF, 5000, 0, 6000, 3000)
@@ -347,16 +458,25 @@ def test_xhigh_po_over_diffusion_is_not_a_device(tmp_path):
             case.box(PSDM, 4890, 390, 5460, 2610)
         return case.write(tmp_path / f"resistor_{markers}.gds")
 
-    passes(draw(markers=True))
-    fails(draw(markers=False), says="nfet at (5.500, 1.500) um is not inside a closed P+ ring")
+    if guarded:
+        output = passes(draw(markers=True))
+        assert "1 nfet in 1 P+ ring and 1 poly resistor body in 1 P+ ring" in output
+        assert "2 nfet in 2 P+ rings" in passes(draw(markers=False))
+    else:
+        output = fails(draw(markers=True),
+                       says="poly resistor body at (5.175, 1.500) um is not inside a closed P+ ring")
+        assert "nfet at" not in output
+        output = fails(draw(markers=False), says="nfet at (5.500, 1.500) um is not inside a closed P+ ring")
+        assert "poly resistor body at" not in output
 
 
 def test_resistor_only_cell_passes_and_empty_cell_fails(tmp_path):
     case = Case()
-    case.box(POLY, 0, 0, 350, 2000)
-    case.box(POLY_RESISTOR, 0, 420, 350, 1580)
-    case.box(URPM, -460, -200, 810, 2200)
-    assert "no nfet or pfet" in passes(case.write(tmp_path / "resistor.gds"))
+    case.resistor(0, 0)
+    fails(case.write(tmp_path / "bare.gds"),
+          says="case: poly resistor body at (0.175, 1.000) um is not inside a closed P+ ring")
+    case.ring("ptap", db.Box(-1000, -500, 1350, 2500))
+    assert "case: pass, 1 poly resistor body in 1 P+ ring" in passes(case.write(tmp_path / "resistor.gds"))
 
     case = Case()
     case.box(METAL1, 0, 0, 1000, 1000)
