@@ -396,19 +396,25 @@ def test_resistor_body_in_an_n_ring_or_an_nwell_fails(tmp_path, fault):
     fails(draw(fault), says="poly resistor body at (0.175, 1.000) um is not inside a closed P+ ring")
 
 
+@pytest.mark.parametrize("kind", ["nfet", "poly resistor body"])
 @pytest.mark.parametrize("inner_first", [True, False])
-def test_resistor_bodies_group_by_their_innermost_ring(tmp_path, inner_first):
-    def draw(x):
+def test_devices_group_by_their_innermost_ring(tmp_path, kind, inner_first):
+    def draw(second):
         case = Case()
-        case.resistor(0, 0)
-        case.resistor(x, 0)
+        for x, y in [(0, 0), second]:
+            if kind == "nfet":
+                case.fet("nfet", x, y)
+            else:
+                case.resistor(x, y)
         rings = [db.Box(-1000, -500, 1350, 2500), db.Box(-2500, -1500, 4350, 3500)]
         for opening in rings if inner_first else reversed(rings):
             case.ring("ptap", opening)
-        return case.write(tmp_path / f"nested_{x}.gds")
+        return case.write(tmp_path / f"nested_{second[0]}.gds")
 
-    assert "2 poly resistor bodies in 2 P+ rings" in passes(draw(3000))
-    assert "2 poly resistor bodies in 1 P+ ring" in passes(draw(-500))
+    # the second device in the outer ring only, then beside the first in the inner one
+    devices = "2 nfet" if kind == "nfet" else "2 poly resistor bodies"
+    assert f"{devices} in 2 P+ rings" in passes(draw((3000, 0)))
+    assert f"{devices} in 1 P+ ring" in passes(draw((0, 1300) if kind == "nfet" else (-500, 0)))
 
 
 @pytest.mark.parametrize("order", ["good first", "bad first"])
