@@ -267,7 +267,7 @@ It flattens the one top cell of each GDS and works on the layers that Magic writ
 | diff | 65/20 | transistor diffusion |
 | tap | 65/44 | ring |
 | poly | 66/20 | gate where it crosses diff |
-| poly resistor | 66/13 | resistor body, never a gate |
+| poly resistor | 66/13 | resistor body, never a gate, in a P+ ring |
 | rpm, urpm | 86/20, 79/20 | poly resistor implants |
 | nsdm, psdm | 93/44, 94/20 | N+ and P+ implants |
 
@@ -276,7 +276,9 @@ over diffusion with P+ implant inside an nwell. A ring is closed when its tap po
 and a device is in the ring when its whole diffusion lies in that hole (touching the inner edge is
 allowed). Every nfet must lie in a closed P+ ring (tap under P+ implant, outside every nwell), and
 every pfet in a closed N+ ring (tap under N+ implant) that lies wholly in the nwell holding the
-pfet's gate. Devices in the same opening make one group. Poly that carries the 66/13 marker and lies
+pfet's gate. Every poly resistor body (each 66/13 shape) must lie in a closed P+ ring as an
+nfet must, because every resistor array is drawn with its strips inside a P+ ring of its own.
+Devices and bodies in the same innermost opening make one group. Poly that carries the 66/13 marker and lies
 wholly in rpm or urpm is a P+ poly resistor and is left out, as is any poly under 66/13. Magic
 writes a res_xhigh_po as poly with 66/13 over its body and with urpm and psdm round it.
 
@@ -284,13 +286,13 @@ The script prints one line per violation, for example
 
     unit_nfet_w1_l4_f1: nfet at (2.290, 0.500) um is not inside a closed P+ ring
 
-and otherwise a pass line such as `unit_nfet_w1_l4_f1: pass, 1 nfet in 1 P+ ring`. It exits 1 on
+and otherwise a pass line such as `unit_nfet_w1_l4_f1: pass, 1 nfet in 1 P+ ring` or
+`res_array_b1_u34_l13p81: pass, 36 poly resistor bodies in 1 P+ ring`. It exits 1 on
 any violation and on a file it cannot read (missing, empty, not GDS, truncated, no top cell or more
 than one top cell), and 2 when klayout cannot be imported. A gate that is neither an nfet nor a pfet
 (a gate across an nwell edge, say) is a violation, because its ring cannot be judged. A layout with
-no transistor fails unless it holds a poly resistor body, because a layout in which nothing at all
-is recognised most likely comes from the wrong layers or the wrong file, while a resistor array
-legitimately has no transistor and needs no ring.
+no transistor and no poly resistor body fails, because a layout in which nothing at all is
+recognised most likely comes from the wrong layers or the wrong file.
 
 ## Finger sizes
 
