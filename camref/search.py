@@ -563,14 +563,15 @@ def print_steps(steps, out):
 
 def window_top(measure, coarse, bits, levels=5):
     """The reading at the top of a coarse level (medium and fine at full scale), or None where
-    it lies above the headroom.
+    it lies above the headroom or the level's floor was not read within it.
 
     Full scale is read only where the codes below show it within HEADROOM_REACH of the
     headroom, because further up output A starves. Otherwise the code that the readings so far
     put just past the headroom is read, and None follows once one lies above it.
     """
     full = 2 ** bits - 1
-    if Code(coarse, 0, 0) not in measure.known:
+    floor = measure.known.get(Code(coarse, 0, 0))
+    if floor is None or floor.vref > HEADROOM:
         return None
     for _ in range(4):
         known = sorted((code.fine, reading.vref) for code, reading in measure.known.items()
@@ -603,10 +604,11 @@ def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout
     """
     memo = measure if isinstance(measure, Memo) else Memo(measure)
     results, fit = search_all(memo, bits, diodes, levels, targets)
+    checks = len(memo.known) - fit.readings
     picked = [(target, code, reading, reading.vref - target)
               for target, (code, reading, _) in results.items()]
-    for target, (code, reading, checks) in results.items():
-        print(f"target {target:.2f} V: {code}, vref {reading.vref:.5f} V, {checks} checks",
+    for target, (code, reading, read) in results.items():
+        print(f"target {target:.2f} V: {code}, vref {reading.vref:.5f} V, {read} checks",
               file=out)
         print(f"target_error_mv = {abs(reading.vref - target) * 1e3:.4f}", file=out)
         print(f"ibias_na = {reading.ibias * 1e9:.4f}", file=out)
@@ -627,8 +629,8 @@ def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout
               "window was checked and each target took the best code read", file=out)
     if fit.checks_left <= 0:
         print(f"the checks reached their limit of {CHECK_LIMIT} readings", file=out)
-    print(f"readings {len(memo.known)}: {fit.readings} for floors and fit, "
-          f"{len(memo.known) - fit.readings} for checks", file=out)
+    print(f"readings {len(memo.known)}: {fit.readings} for floors and fit, {checks} for checks, "
+          f"{len(memo.known) - fit.readings - checks} for window tops", file=out)
     return picked
 
 

@@ -167,8 +167,8 @@ def test_calibrate_prints_every_figure():
     assert sum(line.startswith("medium_step_mv = ") for line in lines) == 15
     assert [line for line in lines if line.startswith("steps ")] == [
         f"steps coarse {coarse}: {' '.join(['10.0000'] * 5)} mV" for coarse in range(3)]
-    assert any(re.match(r"readings \d+: \d+ for floors and fit, \d+ for checks$", line)
-               for line in lines)
+    assert any(re.match(r"readings \d+: \d+ for floors and fit, \d+ for checks, "
+                        r"\d+ for window tops$", line) for line in lines)
 
 
 def test_windows_and_steps_are_not_figures_to_signoff():
@@ -651,6 +651,31 @@ def test_window_ends_above_the_headroom_are_not_read():
         "window coarse 2: floor 1.25000 V, top >1.4 V",
         "window coarse 3: floor >1.4 V, top >1.4 V"]
     assert max(reading.vref for reading in memo.known.values()) < 1.4 + 2 * search.HEADROOM_REACH
+
+
+def test_window_tops_stop_at_a_floor_above_the_headroom():
+    # coarse steps of 0.56 V put floor 2 at 1.47 V, which the floors read and find too high
+    model = Model(**BOWED, coarse_step=0.56)
+    counts = collections.Counter()
+
+    def measure(code):
+        counts[code] += 1
+        return model(code)
+
+    out = io.StringIO()
+    search.calibrate(measure, 8, out=out)
+    assert [code for code in counts if code.coarse >= 2] == [Code(2, 0, 0)]
+    lines = out.getvalue().splitlines()
+    assert "window coarse 2: floor 1.47000 V, top >1.4 V" in lines
+    taken = sum(int(re.search(r", (\d+) checks", line).group(1))
+                for line in lines if line.startswith("target "))
+    counted = next(re.fullmatch(r"readings (\d+): (\d+) for floors and fit, (\d+) for checks, "
+                                r"(\d+) for window tops", line) for line in lines
+                   if line.startswith("readings "))
+    assert int(counted.group(3)) == taken
+    # the top of coarse 1, at 1.47 V, costs readings of its own
+    assert int(counted.group(4)) > 0
+    assert sum(int(counted.group(group)) for group in (2, 3, 4)) == int(counted.group(1))
 
 
 def test_a_shorted_fine_msb_still_gives_every_target_a_code():
