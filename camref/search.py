@@ -9,11 +9,12 @@ $SIGNOFF_DIR set, or by hand:
 
 import argparse
 import io
+import itertools
 import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
@@ -61,6 +62,11 @@ PRIOR_ERROR = 0.05e-3   # V
 AIM = 0.1e-3            # V
 # a neighbour is read only where the fit says it lies closer to the target by more than this
 NEIGHBOUR_GAIN = 0.01e-3
+# The fit's error is only known where a check has landed, and a window between the fit's
+# readings can be off by more (0.3 mV over codes 10 to 50 of one window, in design review U1).
+# So the second pass reads the first window skipped for each target once where it lies within
+# AIM of the best reading, unless a check has read that window within this many fine codes.
+PROBE_SPAN = 8
 # a fit that misses its own readings by more than this does not describe the string (0.03 mV
 # is usual), and a window checked on its word would cost hundreds of readings a corner point
 # (a shorted fine MSB misses by 15 mV); then no window is checked, and every target takes the
@@ -184,6 +190,8 @@ class Fit:
     predictions: dict
     readings: int = 0
     checks_left: int = CHECK_LIMIT
+    # {target: predicted error of the first window not checked, less the best error read}
+    skipped: dict = field(default_factory=dict)
 
     def usable(self):
         return self.model.residual <= FIT_LIMIT
@@ -247,15 +255,20 @@ def fit_windows(measure, targets, bits, diodes=3, levels=5):
     return Fit(tops, model, max(model.residual, PRIOR_ERROR), predictions)
 
 
-def search(measure, fit, target):
-    """Best code for one target from the fitted windows; returns (code, reading, new readings).
+def search(measure, fit, target, probe=False):
+    """Best code for one target from the fitted windows; returns (code, reading, new readings,
+    skipped), where skipped is the predicted error of the first window not checked less the
+    best error read (None where every window was checked).
 
     Each window predicts its code nearest the target. The windows are checked in the order of
     their predicted error, each with one reading, and a neighbour is read only where the check
     shows that it lies closer. Checking stops at the first window whose predicted error is worse
     than the best error read so far by more than the fit's error less AIM; every reading widens
-    the fit's error where it lands further from its prediction. The best code read so far is
-    kept, the lower code on a tie, so a floor outside the fitted windows counts as well.
+    the fit's error where it lands further from its prediction. With `probe`, the first window
+    not read before that this rule skips is checked all the same where it lies within AIM of the
+    best error read and no check has read its window within PROBE_SPAN codes of it, and the rule
+    then goes on. The best code read so far is kept, the lower code on a tie, so a floor outside
+    the fitted windows counts as well.
     """
     candidates = []
     for window, values in fit.predictions.items():
@@ -266,12 +279,25 @@ def search(measure, fit, target):
     def best_error():
         return min(abs(reading.vref - target) for reading in measure.known.values())
 
+    def checked_near(code):
+        # the readings after the fit's own are the checks, in the order they were taken
+        checks = itertools.islice(measure.known, fit.readings, None)
+        return code not in measure.known and any(
+            (other.coarse, other.medium) == (code.coarse, code.medium)
+            and abs(other.fine - code.fine) <= PROBE_SPAN for other in checks)
+
     before = len(measure.known)
+    skipped = None
     for predicted, code in candidates:
         if not fit.usable() or fit.checks_left <= 0:
+            skipped = predicted
             break
         if predicted > best_error() + max(0.0, fit.error - AIM):
-            break
+            if not probe or predicted - best_error() >= AIM or checked_near(code):
+                skipped = predicted
+                break
+            # a code read before costs nothing, and a later pass meets the earlier checks again
+            probe = code in measure.known
         window, fine = (code.coarse, code.medium), code.fine
         values = fit.predictions[window]
         value = measure(code).vref
@@ -290,16 +316,39 @@ def search(measure, fit, target):
             fit.error = max(fit.error, abs(value - values[fine]))
         fit.checks_left = CHECK_LIMIT - (len(measure.known) - fit.readings)
     code = min(measure.known, key=lambda code: (abs(measure.known[code].vref - target), code))
-    return code, measure.known[code], len(measure.known) - before
+    if skipped is not None:
+        skipped -= best_error()
+    return code, measure.known[code], len(measure.known) - before, skipped
 
 
 def search_all(measure, bits, diodes=3, levels=5, targets=TARGETS):
-    """{target: (code, reading, checks)} for every target, with one fit of the windows."""
+    """{target: (code, reading, checks)} for every target, with one fit of the windows.
+
+    A window skipped early, on a smaller error of the fit than a later check shows, would stay
+    skipped, so once every target is checked the targets are run again with probes, and again
+    until the fit's error no longer grows. The readings are memoised, so a later run costs only
+    its probes and the windows that a larger error reopens. The last run's distance to the
+    first skipped window of each target is kept in the fit's `skipped`.
+    """
     if not isinstance(measure, Memo):
         measure = Memo(measure)
     fit = fit_windows(measure, targets, bits, diodes, levels)
     fit.readings = len(measure.known)
-    return {target: search(measure, fit, target) for target in targets}, fit
+    checks = dict.fromkeys(targets, 0)
+    results = {}
+
+    def run(probe):
+        for target in targets:
+            code, reading, read, fit.skipped[target] = search(measure, fit, target, probe)
+            checks[target] += read
+            results[target] = code, reading, checks[target]
+
+    run(probe=False)
+    error = None
+    while error != fit.error:
+        error = fit.error
+        run(probe=True)
+    return results, fit
 
 
 # ngspice
@@ -597,10 +646,11 @@ def window_top(measure, coarse, bits, levels=5):
 def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout):
     """Search every target and print the calibration bench's figures.
 
-    Returns (target, code, reading, error) for every target. Each target's line gives its code
-    and the readings its checks took. The medium steps come
-    from the windows' floors, which the fit reads anyway. Window and step lines are not
-    `name = number`, so that signoff does not take them for figures of its own.
+    Returns (target, code, reading, error) for every target. Each target's line gives its code,
+    the readings its checks took and how much worse than its best reading the first window
+    that it skipped was predicted. The medium steps come from the windows' floors, which the
+    fit reads anyway. Window and step lines are not `name = number`, so that signoff does not
+    take them for figures of its own.
     """
     memo = measure if isinstance(measure, Memo) else Memo(measure)
     results, fit = search_all(memo, bits, diodes, levels, targets)
@@ -608,8 +658,11 @@ def calibrate(measure, bits, diodes=3, levels=5, targets=TARGETS, out=sys.stdout
     picked = [(target, code, reading, reading.vref - target)
               for target, (code, reading, _) in results.items()]
     for target, (code, reading, read) in results.items():
-        print(f"target {target:.2f} V: {code}, vref {reading.vref:.5f} V, {read} checks",
-              file=out)
+        skipped = fit.skipped[target]
+        beside = ("no window skipped" if skipped is None
+                  else f"first window skipped predicted {skipped * 1e3:.4f} mV worse")
+        print(f"target {target:.2f} V: {code}, vref {reading.vref:.5f} V, {read} checks, "
+              f"{beside}", file=out)
         print(f"target_error_mv = {abs(reading.vref - target) * 1e3:.4f}", file=out)
         print(f"ibias_na = {reading.ibias * 1e9:.4f}", file=out)
         print(f"idd_na = {reading.idd * 1e9:.4f}", file=out)

@@ -55,6 +55,85 @@ def test_search_finds_the_best_code_of_every_window(options):
         assert abs(reading.vref - target) <= best_by_sweep(model, target) + 1e-9
 
 
+def bumped(model, window, fines, volts):
+    """The model with `volts` added to the given fine codes of one window only."""
+    def measure(code):
+        reading = model(code)
+        if (code.coarse, code.medium) == window and code.fine in fines:
+            return Reading(reading.vref + volts, reading.ibias, reading.idd)
+        return reading
+
+    return measure
+
+
+def test_a_bump_between_the_fitted_readings_is_found():
+    # the fit reads window (1, 0) at 0, 53, 106, 158 and 211 and predicts (1, 0, 46) 0.316 mV
+    # under 0.89 V; the first pass stops at (1, 3, 32), 0.244 mV over it
+    model = Model(**BOWED)
+    measure = bumped(model, (1, 0), range(10, 51), 0.3e-3)
+    results, fit = search.search_all(measure, 8)
+    code, reading, _ = results[0.89]
+    best = min(abs(measure(Code(c, m, f)).vref - 0.89)
+               for c, m, f in itertools.product(range(4), range(6), range(256)))
+    assert abs(reading.vref - 0.89) <= best + search.AIM
+    assert code == Code(1, 0, 46)
+    assert fit.error == pytest.approx(0.3e-3, abs=1e-9)
+
+
+def test_the_second_pass_stops_at_the_check_limit(monkeypatch):
+    monkeypatch.setattr(search, "CHECK_LIMIT", 75)
+    memo = search.Memo(bumped(Model(**BOWED), (1, 0), range(10, 51), 0.3e-3))
+    results, fit = search.search_all(memo, 8)
+    assert len(memo.known) - fit.readings <= 75 + 2
+    assert fit.checks_left <= 0 and len(results) == len(TARGETS)
+
+
+# medium 1 lies on a grid shifted from medium 0's, and the others further off: at 0.6 V
+# medium 0 has a code exactly, medium 1 one `shift` away, medium 5 0.5 mV and the rest more
+SHIFTED = {2: 0.6e-3, 3: 0.9e-3, 4: 1.2e-3, 5: 1.5e-3}
+
+
+@pytest.mark.parametrize("shift, checks, skipped", [(0.3e-3, 1, 0.3e-3),
+                                                    (0.1001e-3, 1, 0.1001e-3),
+                                                    (0.0999e-3, 2, 0.5e-3),
+                                                    (0.05e-3, 2, 0.5e-3)])
+def test_skip_distance_by_hand(shift, checks, skipped):
+    # a window under AIM from the best reading is probed on the second pass, and the
+    # distance is then the next window's
+    model = Model(lsb=2e-3, medium_step=10e-3, medium_extra={**SHIFTED, 1: shift})
+    out = io.StringIO()
+    search.calibrate(model, 8, targets=(0.6,), out=out)
+    line = next(line for line in out.getvalue().splitlines() if line.startswith("target 0.60 V"))
+    match = re.fullmatch(r"target 0.60 V: coarse 0 medium 0 fine 125, vref 0.60000 V, (\d+) "
+                         r"checks, first window skipped predicted (\S+) mV worse", line)
+    assert match, line
+    assert int(match.group(1)) == checks
+    assert float(match.group(2)) == pytest.approx(skipped * 1e3, abs=1e-4)
+
+
+@pytest.mark.parametrize("away, probed", [(search.PROBE_SPAN, False),
+                                           (search.PROBE_SPAN + 1, True),
+                                           (-search.PROBE_SPAN, False),
+                                           (-search.PROBE_SPAN - 1, True)])
+def test_no_probe_next_to_a_check(away, probed):
+    # medium 1's code for 0.6 V is fine 120, 0.05 mV off
+    memo = search.Memo(Model(lsb=2e-3, medium_step=10e-3, medium_extra={**SHIFTED, 1: 0.05e-3}))
+    fit = search.fit_windows(memo, (0.6,), 8)
+    fit.readings = len(memo.known)
+    memo(Code(0, 1, 120 + away))
+    search.search(memo, fit, 0.6)
+    search.search(memo, fit, 0.6, probe=True)
+    assert (Code(0, 1, 120) in memo.known) == probed
+
+
+def test_no_window_skipped_is_said():
+    # a single window reaches 0.6 V
+    model = Model(lsb=2e-3, medium_step=0.6, coarse_step=1.0)
+    out = io.StringIO()
+    search.calibrate(model, 8, targets=(0.6,), out=out)
+    assert re.search(r"^target 0.60 V: .*, no window skipped$", out.getvalue(), re.MULTILINE)
+
+
 def test_search_reads_a_third_of_what_the_loop_read():
     memo = search.Memo(Model(**BOWED))
     search.search_all(memo, 8)
