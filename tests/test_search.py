@@ -80,6 +80,19 @@ def test_a_bump_between_the_fitted_readings_is_found():
     assert fit.error == pytest.approx(0.3e-3, abs=1e-9)
 
 
+# four of 96 bumps of 0.3 mV over 41 codes (every window, starts 0 to 210 by 30) still leave a
+# target more than AIM off the sweep; this one is listed in signoff/pending
+@pytest.mark.xfail(strict=True, reason="tests:search_unseen_bump")
+def test_a_bump_that_no_check_reads_is_found():
+    model = Model(**BOWED)
+    measure = bumped(model, (1, 2), range(60, 101), 0.3e-3)
+    results, _ = search.search_all(measure, 8, targets=TARGETS)
+    _, reading, _ = results[0.94]
+    best = min(abs(measure(Code(c, m, f)).vref - 0.94)
+               for c, m, f in itertools.product(range(4), range(6), range(256)))
+    assert abs(reading.vref - 0.94) <= best + search.AIM
+
+
 def test_the_second_pass_stops_at_the_check_limit(monkeypatch):
     monkeypatch.setattr(search, "CHECK_LIMIT", 75)
     memo = search.Memo(bumped(Model(**BOWED), (1, 0), range(10, 51), 0.3e-3))
