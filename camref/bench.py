@@ -17,8 +17,9 @@ from . import ngspice
 from .characterise import BenchError, read_table, settle_time
 from .kit import KitError
 from .resistor_temperature import put_back
-from .search import (HOLD, OPTIONS, SUPPLY, ZERO_STATE, SearchError, add_model_arguments, bits_of,
-                     block_nodeset, instance, model_header, netlist_bits, reference_nodeset)
+from .search import (HOLD, OPTIONS, SUPPLY, SearchError, add_model_arguments, bits_of,
+                     block_nodeset, instance, model_header, netlist_bits, physical_point,
+                     reference_nodeset)
 
 # start-up: 10 us ramp, and a run that ends 1 ms after the 2 ms limit; the bench runs at all
 # 24 corner points and again under the startup_open fault, so every millisecond counts twice
@@ -96,18 +97,22 @@ def on_state(header, netlist, sizes, folder, supply=SUPPLY, temperature=27):
         raise BenchError(str(error)) from None
 
 
-def operating_point(session):
-    """vref, I_BIAS and iout at the operating point; fails in the zero state."""
-    values = session.command("op\n" + ngspice.emit("vref", "v(vref)") + ngspice.emit("ibias", "i(VGEN)")
-                             + ngspice.emit("iout", "i(VOUT)") + ngspice.emit("idd", "-i(VDD)"))
+def operating_point(session, code="the held code", supply=SUPPLY, retries=None):
+    """vref, I_BIAS, iout and idd at the operating point, with the search's checks.
+
+    A false point is solved again by gmin stepping in the same session, so an mc bench's retry
+    keeps its mismatch sample; see search.physical_point().
+    """
     try:
-        point = {name: values[name][0] for name in ("vref", "ibias", "iout", "idd")}
-    except (KeyError, IndexError):
-        raise BenchError("the operating point printed no vref, ibias, iout or idd") from None
-    if point["ibias"] < ZERO_STATE or point["iout"] < ZERO_STATE:
-        raise BenchError(f"the core sits in its zero state (I_BIAS {point['ibias'] * 1e9:.3g} nA, "
-                         f"iout {point['iout'] * 1e9:.3g} nA)")
-    return point
+        reading, iout = physical_point(session, code, supply=supply, retries=retries)
+    except SearchError as error:
+        raise BenchError(str(error)) from None
+    return {"vref": reading.vref, "ibias": reading.ibias, "iout": iout, "idd": reading.idd}
+
+
+def print_retries(retries, out):
+    for retry in retries:
+        print(f"retried by gmin stepping: {retry}", file=out)
 
 
 # figures
@@ -131,7 +136,7 @@ def box_coefficient(values):
 # benches
 
 def transient(header, netlist, sizes, code, folder, temperature, supply=SUPPLY, wave=None,
-              end=RAMP + RUN):
+              end=RAMP + RUN, retries=None):
     """(on-state vref at `supply`, vref waveform) of a transient from zero to `end`.
 
     vdd and the set code bits follow `wave`, by default the 10 us ramp.
@@ -141,7 +146,7 @@ def transient(header, netlist, sizes, code, folder, temperature, supply=SUPPLY, 
                 title="startup",
                 nodeset=on_state(header, netlist, sizes, folder, supply, temperature))
     with ngspice.Session(text, folder) as session:
-        final = operating_point(session)["vref"]
+        final = operating_point(session, code, supply, retries)["vref"]
         written = Path(folder) / "startup.txt"
         session.command(f"tran {STEP:g} {end:g} 0 {LARGEST_STEP:g}\n"
                         f"wrdata {written.name} v(vref)\n")
@@ -150,31 +155,35 @@ def transient(header, netlist, sizes, code, folder, temperature, supply=SUPPLY, 
 
 def startup(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
     """settle_ms at each picked code: vdd ramps from zero, the final value is the on state."""
+    retries = []
     for target in sorted(codes):
         code = codes[target]
         final, wave = transient(header, netlist, sizes, code, Path(folder) / f"startup_{target:g}",
-                                temperature)
+                                temperature, retries=retries)
         settle, settled = settle_time(wave[:, 0], wave[:, 1], final, BAND, RAMP)
         print(f"target {target:g} V: {code}, final vref {final:.5f} V, "
               + (f"settled {settle * 1e3:.4f} ms after the ramp" if settled
                  else f"not settled by the end of the run ({settle * 1e3:.4f} ms)"), file=out)
         print(f"settle_ms = {settle * 1e3:.5f}", file=out)
+    print_retries(retries, out)
 
 
 def mc(header, netlist, sizes, codes, folder, temperature, out=sys.stdout, seed=1):
     """I_BIAS and iout of one mismatch sample at the held code."""
-    text = deck(header, netlist, codes[HELD_TARGET], sizes, temperature=temperature, title="mc",
+    code, retries = codes[HELD_TARGET], []
+    text = deck(header, netlist, code, sizes, temperature=temperature, title="mc",
                 nodeset=on_state(header, netlist, sizes, folder, temperature=temperature))
     with ngspice.Session(text, Path(folder) / "mc", seed=seed) as session:
-        point = operating_point(session)
+        point = operating_point(session, code, retries=retries)
     print(f"vref = {point['vref']:.6f}", file=out)
     print(f"ibias_na = {point['ibias'] * 1e9:.5f}", file=out)
     print(f"iout_na = {point['iout'] * 1e9:.5f}", file=out)
+    print_retries(retries, out)
 
 
 def line(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
     """vref at the held code from 1.6 to 2.0 V; set code bits follow the supply."""
-    code = codes[HELD_TARGET]
+    code, retries = codes[HELD_TARGET], []
     values = []
     for supply in LINE_SUPPLIES:
         text = deck(header, netlist, code, sizes, supply=supply, temperature=temperature,
@@ -182,22 +191,27 @@ def line(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
                                                    Path(folder) / f"line_{supply:g}", supply,
                                                    temperature))
         with ngspice.Session(text, Path(folder) / f"line_{supply:g}") as session:
-            values.append(operating_point(session)["vref"])
+            values.append(operating_point(session, f"{code} at {supply:g} V", supply,
+                                          retries)["vref"])
         print(f"vref at {supply:g} V: {values[-1]:.6f} V", file=out)
     print(f"sensitivity_mv_per_v = {slope(LINE_SUPPLIES, values) * 1e3:.4f}", file=out)
+    print_retries(retries, out)
 
 
 def noise(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
     """Output noise of vref integrated over the band, at the held code."""
-    text = deck(header, netlist, codes[HELD_TARGET], sizes, temperature=temperature, title="noise",
+    code, retries = codes[HELD_TARGET], []
+    text = deck(header, netlist, code, sizes, temperature=temperature, title="noise",
                 nodeset=on_state(header, netlist, sizes, folder, temperature=temperature))
     low, high = NOISE_BAND
     with ngspice.Session(text, Path(folder) / "noise") as session:
-        operating_point(session)
+        operating_point(session, code, retries=retries)
         written = Path(folder) / "noise" / "spectrum.txt"
+        # ngspice numbers plots across analyses, so a retried operating point shifts the
+        # noise plots' names; the total's plot is the current one, the spectrum's the one before
         values = session.command(f"noise v(vref) vdd dec {NOISE_POINTS} {low:g} {high:g}\n"
-                                 f"setplot noise1\nwrdata {written.name} onoise_spectrum\n"
-                                 f"setplot noise2\n" + ngspice.emit("total", "onoise_total"))
+                                 + ngspice.emit("total", "onoise_total")
+                                 + f"setplot previous\nwrdata {written.name} onoise_spectrum\n")
     try:
         total = values["total"][0]
     except (KeyError, IndexError):
@@ -206,11 +220,12 @@ def noise(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
     print(f"spectral density at {spectrum[0, 0]:g} Hz: {spectrum[0, 1] * 1e6:.4g} uV/sqrt(Hz)",
           file=out)
     print(f"vn_uvrms = {total * 1e6:.5f}", file=out)
+    print_retries(retries, out)
 
 
 def drift(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
     """vref at the held code from -20 to 85 C, by the box method over three temperatures."""
-    code = codes[HELD_TARGET]
+    code, retries = codes[HELD_TARGET], []
     values = {}
     for point in DRIFT_TEMPERATURES:
         point_header = f"{header.rstrip()}\n.temp {point}"
@@ -218,9 +233,11 @@ def drift(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
                     nodeset=on_state(point_header, netlist, sizes,
                                      Path(folder) / f"drift_{point}", temperature=point))
         with ngspice.Session(text, Path(folder) / f"drift_{point}") as session:
-            values[point] = operating_point(session)["vref"]
+            values[point] = operating_point(session, f"{code} at {point} C",
+                                            retries=retries)["vref"]
         print(f"vref at {point} C: {values[point]:.6f} V", file=out)
     print(f"tc_ppm_per_c = {box_coefficient(values) * 1e6:.3f}", file=out)
+    print_retries(retries, out)
 
 
 BENCHES = {"startup": startup, "mc": mc, "line": line, "noise": noise, "drift": drift}

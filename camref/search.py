@@ -455,6 +455,39 @@ def check_on(iout, where):
         raise SearchError(f"the core sits in its zero state {where} (iout {iout * 1e9:.3g} nA)")
 
 
+def read_point(session, code, commands=""):
+    """(Reading, iout) of one operating point in an ngspice session, after `commands`."""
+    values = session.command(
+        commands + "op\n" + ngspice.emit("vref", "v(vref)") + ngspice.emit("ibias", "i(VGEN)")
+        + ngspice.emit("idd", "-i(VDD)") + ngspice.emit("iout", "i(VOUT)"))
+    try:
+        return Reading(*(values[name][0] for name in ("vref", "ibias", "idd"))), values["iout"][0]
+    except (KeyError, IndexError):
+        raise SearchError(f"the bench printed no vref, ibias, idd or iout at {code}") from None
+
+
+def physical_point(session, code, commands="", supply=SUPPLY, starved=False, retries=None):
+    """(Reading, iout) at `code`, refused unless physical (unphysical()) and on.
+
+    A reading that is not physical is solved once more by gmin stepping alone, in the same
+    session, and fails if it is still not physical. Each retry joins `retries` as "code: why".
+    The zero-state check (check_on()) comes last, because a false point can also leave iout
+    under 1 nA.
+    """
+    reading, iout = read_point(session, code, commands)
+    if why := unphysical(reading, supply, starved):
+        # ngspice's first Newton pass from the .nodeset can land on a false solution;
+        # noopiter goes straight to gmin stepping, which costs about three times as much
+        if retries is not None:
+            retries.append(f"{code}: {why}")
+        reading, iout = read_point(session, code, "option noopiter\n")
+        session.command("option noopiter=0\n")
+        if why := unphysical(reading, supply, starved):
+            raise SearchError(f"no physical operating point at {code}: {why}")
+    check_on(iout, f"at {code}")
+    return reading, iout
+
+
 def power_up_nodeset(header, netlist, folder, bits, diodes=3, levels=5, supply=SUPPLY,
                      temperature=27):
     """The on state that the start-up cell reaches from a power-up, as .nodeset lines over the
@@ -505,15 +538,8 @@ class Bench:
         self.session.close()
 
     def operating_point(self, code, commands=""):
-        values = self.session.command(
-            commands + "op\n" + ngspice.emit("vref", "v(vref)") + ngspice.emit("ibias", "i(VGEN)")
-            + ngspice.emit("idd", "-i(VDD)") + ngspice.emit("iout", "i(VOUT)"))
-        try:
-            reading = Reading(*(values[name][0] for name in ("vref", "ibias", "idd")))
-            iout = values["iout"][0]
-        except (KeyError, IndexError):
-            raise SearchError(f"the bench printed no vref, ibias, idd or iout for {code}") from None
-        check_on(iout, f"at {code}")
+        reading, _ = physical_point(self.session, code, commands, self.supply, self.starved,
+                                    self.retries)
         return reading
 
     def __call__(self, code):
@@ -523,14 +549,6 @@ class Bench:
         reading = self.operating_point(code, commands)
         self.pins = pins
         self.readings += 1
-        if why := unphysical(reading, self.supply, self.starved):
-            # ngspice's first Newton pass from the .nodeset can land on a false solution;
-            # noopiter goes straight to gmin stepping, which costs about three times as much
-            self.retries.append(f"{code}: {why}")
-            reading = self.operating_point(code, "option noopiter\n")
-            self.session.command("option noopiter=0\n")
-            if why := unphysical(reading, self.supply, self.starved):
-                raise SearchError(f"no physical operating point at {code}: {why}")
         return reading
 
     def iterations(self):

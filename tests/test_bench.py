@@ -1,5 +1,6 @@
 import math
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,6 +15,7 @@ from camref.search import Code, instance
 BLOCK = Block.from_sizes()
 NETLIST = BLOCK.netlist()
 CODES = codes.load()
+FALSE_POINT = Path(__file__).parent / "cases" / "false_point_codes.toml"
 
 
 @pytest.fixture(scope="module")
@@ -88,30 +90,165 @@ def test_simulation_that_ngspice_abandons_fails(name, tmp_path, capsys):
     assert err.startswith(f"{name} failed: ")
 
 
-# the zero state
+# physical operating points
+
+FALSE = {"vref": [1.85], "ibias": [-0.138], "idd": [-4e-6], "iout": [2e-8]}
+TRUE = {"vref": [1.206], "ibias": [19.8e-9], "idd": [79.4e-9], "iout": [19.8e-9]}
+
+
+def answer(base, **values):
+    return {**base, **{name: [value] for name, value in values.items()}}
+
 
 class Answers:
-    def __init__(self, **values):
-        self.values = {name: [value] for name, value in values.items()}
+    """A session that gives one answer an operating point, the last one over and over."""
+
+    def __init__(self, *answers, seed=1):
+        self.answers = list(answers)
+        self.commands = []
+        self.seed = seed
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        pass
 
     def command(self, text):
-        return self.values
+        self.commands.append(text)
+        if "op" not in text.split():
+            return {}
+        return self.answers.pop(0) if len(self.answers) > 1 else self.answers[0]
+
+    def retried(self):
+        return any(command.startswith("option noopiter\n") for command in self.commands)
 
 
-@pytest.mark.parametrize("ibias, iout", [(0.9e-9, 20e-9), (20e-9, 0.9e-9), (1e-12, 1e-12)])
-def test_zero_state_fails(ibias, iout):
-    with pytest.raises(BenchError, match="zero state"):
-        bench.operating_point(Answers(vref=0.01, ibias=ibias, iout=iout, idd=1e-9))
+class Sessions(list):
+    """Stands in for ngspice.Session: every session opened answers from `answers`."""
+
+    def __init__(self):
+        super().__init__()
+        self.answers = []
+
+    def __call__(self, deck, folder, seed=1, timeout=900):
+        self.append(Answers(*self.answers, seed=seed))
+        return self[-1]
 
 
-def test_on_state_just_past_the_zero_state_threshold_passes():
-    point = bench.operating_point(Answers(vref=1.2, ibias=1.01e-9, iout=1.01e-9, idd=5e-9))
-    assert point["vref"] == 1.2
+@pytest.fixture
+def sessions(monkeypatch):
+    opened = Sessions()
+    monkeypatch.setattr(bench.ngspice, "Session", opened)
+    return opened
 
 
-def test_operating_point_without_figures_fails():
-    with pytest.raises(BenchError, match="printed no"):
-        bench.operating_point(Answers(vref=1.2, ibias=20e-9))
+@pytest.mark.parametrize("answers, retried, fails", [
+    ((TRUE,), False, None),
+    ((answer(TRUE, iout=1.01e-9),), False, None),
+    ((answer(TRUE, iout=0.99e-9),), False, "zero state"),
+    # a false point under 1 nA is solved again before the zero-state check
+    ((answer(FALSE, iout=0.5e-9), TRUE), True, None),
+    ((answer(FALSE, iout=0.5e-9), answer(TRUE, iout=0.99e-9)), True, "zero state"),
+    ((FALSE, FALSE), True, "no physical operating point at the held code: I_BIAS"),
+    ((answer(TRUE, ibias=1e-12, iout=1e-12),), True, "no physical operating point"),
+    ((answer(TRUE, ibias=9.99e-9),), True, "I_BIAS 9.99 nA"),
+    ((answer(TRUE, vref=1.8),), True, "vref 1.8000 V"),
+    ((answer(TRUE, idd=-1e-12),), True, "supply current")])
+def test_physical_check_then_zero_state(answers, retried, fails):
+    session = Answers(*answers)
+    if fails:
+        with pytest.raises(BenchError, match=fails):
+            bench.operating_point(session)
+    else:
+        assert bench.operating_point(session)["vref"] == 1.206
+    assert session.retried() == retried
+    if retried:
+        assert session.commands[2] == "option noopiter=0\n"
+
+
+def test_retry_is_listed():
+    retries = []
+    bench.operating_point(Answers(FALSE, TRUE), Code(1, 5, 126), retries=retries)
+    assert retries == ["coarse 1 medium 5 fine 126: I_BIAS -1.38e+08 nA lies outside 10 to 40 nA"]
+
+
+@pytest.mark.parametrize("values, says", [({"vref": [1.2], "ibias": [20e-9]}, "printed no"),
+                                          ({"vref": [], "ibias": [20e-9], "idd": [8e-8],
+                                            "iout": [2e-8]}, "printed no")])
+def test_operating_point_without_figures_fails(values, says):
+    with pytest.raises(BenchError, match=says):
+        bench.operating_point(Answers(values))
+
+
+@pytest.mark.parametrize("name", list(bench.BENCHES))
+def test_point_still_false_after_the_retry_fails_the_bench(name, tmp_path, capsys, netlist_file,
+                                                           sessions):
+    sessions.answers.append(FALSE)
+    status, out, err = run([name, "--netlist", str(netlist_file), "--corner", "tt",
+                            "--folder", str(tmp_path)], capsys)
+    assert (status, out, err.count("\n")) == (1, "", 1)
+    assert err.startswith(f"{name} failed: no physical operating point at coarse ")
+    assert "I_BIAS -1.38e+08 nA" in err
+    assert len(sessions) == 1 and sessions[0].retried()
+
+
+def test_mc_retry_keeps_its_mismatch_sample(tmp_path, capsys, netlist_file, sessions):
+    sessions.answers += [FALSE, TRUE]
+    status, out, _ = run(["mc", "--netlist", str(netlist_file), "--corner", "tt", "--seed", "7",
+                          "--folder", str(tmp_path)], capsys)
+    assert status == 0
+    assert [session.seed for session in sessions] == [7]
+    assert sessions[0].retried()
+    assert "vref = 1.206000\n" in out
+    assert f"retried by gmin stepping: {CODES[1.2]}: I_BIAS" in out
+
+
+@pytest.mark.parametrize("name", ["line", "drift"])
+def test_every_point_of_a_bench_gets_the_check(name, tmp_path, capsys, netlist_file, sessions):
+    sessions.answers += [FALSE, TRUE]
+    status, out, _ = run([name, "--netlist", str(netlist_file), "--corner", "tt",
+                          "--folder", str(tmp_path)], capsys)
+    assert status == 0
+    assert len(sessions) == {"line": 2, "drift": 3}[name]
+    assert all(session.retried() for session in sessions)
+    assert out.count("retried by gmin stepping: ") == len(sessions)
+
+
+@pytest.mark.parametrize("vref, fails", [(1.5999, False), (1.6001, True)])
+def test_line_checks_vref_against_its_own_supply(vref, fails, tmp_path, capsys, netlist_file,
+                                                 sessions):
+    sessions.answers.append(answer(TRUE, vref=vref))
+    status, out, err = run(["line", "--netlist", str(netlist_file), "--corner", "tt",
+                            "--folder", str(tmp_path)], capsys)
+    if fails:
+        assert (status, out) == (1, "")
+        assert f"at {CODES[1.2]} at 1.6 V: vref 1.6001 V is not below the supply of 1.6 V" in err
+    else:
+        assert status == 0 and "sensitivity_mv_per_v = 0.0000" in out
+
+
+def test_garbled_reading_fails_the_bench(tmp_path, capsys, netlist_file, monkeypatch):
+    class Garbled(Answers):
+        def command(self, text):
+            return ngspice.parse(["camref_vref = 1.2059x"])
+
+    monkeypatch.setattr(bench.ngspice, "Session", lambda *_, **__: Garbled())
+    status, out, err = run(["mc", "--netlist", str(netlist_file), "--corner", "tt",
+                            "--folder", str(tmp_path)], capsys)
+    assert (status, out, err.count("\n")) == (1, "", 1)
+    assert "cannot parse ngspice line" in err
+
+
+def test_false_point_of_the_schematic_is_solved_again(tmp_path, capsys, netlist_file):
+    status, out, _ = run(["mc", "--netlist", str(netlist_file), "--corner", "tt",
+                          "--codes", str(FALSE_POINT), "--folder", str(tmp_path)], capsys)
+    assert status == 0
+    assert ("retried by gmin stepping: coarse 1 medium 5 fine 126: I_BIAS -1.376e+08 nA"
+            in out)
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(printed["vref"]) == pytest.approx(1.206, abs=1e-3)
+    assert 10 < float(printed["ibias_na"]) < 40
 
 
 # figures
@@ -184,11 +321,14 @@ def test_line_sensitivity_against_a_supply_sweep(tmp_path, capsys, netlist_file)
 
 
 def test_noise_total_against_its_own_spectrum(tmp_path, capsys, netlist_file):
+    # at the false point's code, so that the noise plots follow a retried operating point
     status, out, _ = run(["noise", "--netlist", str(netlist_file), "--corner", "tt",
-                          "--folder", str(tmp_path)], capsys)
+                          "--codes", str(FALSE_POINT), "--folder", str(tmp_path)], capsys)
     assert status == 0
+    assert "retried by gmin stepping: coarse 1 medium 5 fine 126: I_BIAS" in out
     figure = float(out.split("vn_uvrms = ")[1].split()[0])
     spectrum = read_table(tmp_path / "noise" / "spectrum.txt")
+    assert len(spectrum) == 2 * bench.NOISE_POINTS + 1
     power = np.sum(np.diff(spectrum[:, 0]) * (spectrum[1:, 1] ** 2 + spectrum[:-1, 1] ** 2) / 2)
     assert figure == pytest.approx(math.sqrt(power) * 1e6, rel=0.03)
 

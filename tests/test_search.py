@@ -265,6 +265,14 @@ def test_false_operating_point_twice_fails():
         bench(Code(1, 5, 126))
 
 
+def test_false_point_under_one_nanoamp_is_solved_before_the_zero_state_check():
+    session = Answers(dict(FALSE, iout=[0.5e-9]), TRUE)
+    bench = bench_with(session)
+    assert bench(Code(1, 5, 126)).vref == 1.206
+    assert len(bench.retries) == 1 and any("option noopiter\n" in command
+                                           for command in session.commands)
+
+
 def test_missing_iteration_count_fails():
     session = Answers(TRUE)
     session.lines = ["Total iterations = many"]
