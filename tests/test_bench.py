@@ -81,13 +81,16 @@ def test_missing_header_or_corner_fails(tmp_path, capsys, netlist_file):
 
 @pytest.mark.parametrize("name", ["startup", "mc"])
 def test_simulation_that_ngspice_abandons_fails(name, tmp_path, capsys):
+    # a header without the kit fails on the same missing model without loading the kit
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n.temp 27\n")
     path = tmp_path / "camref.spice"
     path.write_text(NETLIST.replace("sky130_fd_pr__nfet_01v8 w=4.0 l=8.0",
                                     "sky130_fd_pr__nfet_nokit w=4.0 l=8.0", 1))
-    status, out, err = run([name, "--netlist", str(path), "--corner", "tt",
+    status, out, err = run([name, "--netlist", str(path), "--header", str(header),
                             "--folder", str(tmp_path / "run")], capsys)
-    assert (status, out) == (1, "")
-    assert err.startswith(f"{name} failed: ")
+    assert (status, out, err.count("\n")) == (1, "", 1)
+    assert err.startswith(f"{name} failed: ngspice failed: ")
 
 
 # physical operating points
@@ -290,7 +293,22 @@ def plain_deck(code, lines):
                       CurrentReference.nodeset("xdut.xreference", 27), *lines, ".end"]) + "\n"
 
 
-def test_settling_against_a_plain_transient(tmp_path, capsys, netlist_file):
+# the plain reference settles in about 35 us, so its run stops well short of the bench's
+PLAIN_END = 0.3e-3
+
+
+@pytest.fixture(scope="module")
+def plain(tmp_path_factory):
+    """Start-up and supply sweep of the plain deck at the code for 1.2 V, in one ngspice run."""
+    folder = tmp_path_factory.mktemp("plain")
+    ngspice.run(plain_deck(CODES[1.2], [
+        "VDD vdd 0 dc 1.8 pwl(0 0 10u 1.8)", ".control",
+        "dc VDD 1.6 2.0 0.4", "wrdata sweep.txt v(vref)",
+        f"tran 0.5u {PLAIN_END:g} 0 0.5u", "wrdata wave.txt v(vref)", ".endc"]), folder)
+    return folder
+
+
+def test_settling_against_a_plain_transient(tmp_path, capsys, netlist_file, plain):
     status, out, _ = run(["startup", "--netlist", str(netlist_file), "--corner", "tt",
                           "--folder", str(tmp_path / "bench")], capsys)
     assert status == 0
@@ -298,25 +316,20 @@ def test_settling_against_a_plain_transient(tmp_path, capsys, netlist_file):
                if line.startswith("settle_ms")]
     final = next(entry["vref"] for entry in tomllib.loads(codes.PATH.read_text())["code"]
                  if entry["target"] == 1.2)
-    deck = plain_deck(CODES[1.2], ["VDD vdd 0 pwl(0 0 10u 1.8)",
-                                   ".control", "tran 0.5u 2m 0 0.5u", "wrdata wave.txt v(vref)",
-                                   ".endc"])
-    ngspice.run(deck, tmp_path / "plain")
-    wave = read_table(tmp_path / "plain" / "wave.txt")
+    wave = read_table(plain / "wave.txt")
     outside = np.nonzero(np.abs(wave[:, 1] - final) > 0.01 * final)[0][-1]
-    plain = (wave[outside + 1, 0] - 10e-6) * 1e3
-    assert settled[1] == pytest.approx(plain, rel=0.2)
+    assert wave[outside + 1, 0] < PLAIN_END / 3
+    plain_settle = (wave[outside + 1, 0] - 10e-6) * 1e3
+    assert settled[1] == pytest.approx(plain_settle, rel=0.2)
 
 
-def test_line_sensitivity_against_a_supply_sweep(tmp_path, capsys, netlist_file):
+def test_line_sensitivity_against_a_supply_sweep(tmp_path, capsys, netlist_file, plain):
     status, out, _ = run(["line", "--netlist", str(netlist_file), "--corner", "tt",
                           "--folder", str(tmp_path / "bench")], capsys)
     assert status == 0
     figure = float(out.split("sensitivity_mv_per_v = ")[1].split()[0])
-    deck = plain_deck(CODES[1.2], ["VDD vdd 0 1.8", ".control", "dc VDD 1.6 2.0 0.4",
-                                   "wrdata sweep.txt v(vref)", ".endc"])
-    ngspice.run(deck, tmp_path / "plain")
-    sweep = read_table(tmp_path / "plain" / "sweep.txt")
+    sweep = read_table(plain / "sweep.txt")
+    assert list(sweep[:, 0]) == pytest.approx([1.6, 2.0])
     assert figure == pytest.approx((sweep[-1, 1] - sweep[0, 1]) / 0.4 * 1e3, rel=0.02)
 
 
@@ -340,13 +353,16 @@ def test_drift_against_a_temperature_sweep(tmp_path, capsys, netlist_file, monke
                           "--folder", str(tmp_path / "bench")], capsys)
     assert status == 0
     figure = float(out.split("tc_ppm_per_c = ")[1].split()[0])
-    deck = plain_deck(CODES[1.2], ["VDD vdd 0 1.8", ".control", "dc temp -20 85 1",
-                                   "wrdata sweep.txt v(vref)", ".endc"]).replace(
+    # 5 C steps and 27 C on its own: a 1 C sweep gives the same extremes and costs four times
+    # as much
+    deck = plain_deck(CODES[1.2], ["VDD vdd 0 1.8", ".control", "dc temp -20 85 5",
+                                   "wrdata sweep.txt v(vref)", "dc temp 27 27 1",
+                                   ngspice.emit("middle", "v(vref)").rstrip(), ".endc"]).replace(
         put_back(NETLIST, 27).rstrip(), NETLIST.rstrip())
-    ngspice.run(deck, tmp_path / "plain")
+    middle = ngspice.run(deck, tmp_path / "plain")["middle"]
     sweep = read_table(tmp_path / "plain" / "sweep.txt")
-    middle = sweep[sweep[:, 0] == 27, 1][0]
-    hand = (sweep[:, 1].max() - sweep[:, 1].min()) / (middle * 105) * 1e6
+    assert (sweep[0, 0], sweep[-1, 0], len(sweep), len(middle)) == (-20, 85, 22, 1)
+    hand = (sweep[:, 1].max() - sweep[:, 1].min()) / (middle[0] * 105) * 1e6
     assert figure == pytest.approx(hand, rel=0.05)
 
 
