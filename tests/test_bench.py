@@ -293,8 +293,10 @@ def plain_deck(code, lines):
                       CurrentReference.nodeset("xdut.xreference", 27), *lines, ".end"]) + "\n"
 
 
-# the plain reference settles in about 35 us, so its run stops well short of the bench's
+# the plain reference settles in about 35 us, so its run stops well short of the bench's, and
+# a 1 us step still resolves that to 3%
 PLAIN_END = 0.3e-3
+PLAIN_STEP = 1e-6
 
 
 @pytest.fixture(scope="module")
@@ -304,7 +306,8 @@ def plain(tmp_path_factory):
     ngspice.run(plain_deck(CODES[1.2], [
         "VDD vdd 0 dc 1.8 pwl(0 0 10u 1.8)", ".control",
         "dc VDD 1.6 2.0 0.4", "wrdata sweep.txt v(vref)",
-        f"tran 0.5u {PLAIN_END:g} 0 0.5u", "wrdata wave.txt v(vref)", ".endc"]), folder)
+        f"tran {PLAIN_STEP:g} {PLAIN_END:g} 0 {PLAIN_STEP:g}", "wrdata wave.txt v(vref)",
+        ".endc"]), folder)
     return folder
 
 
