@@ -243,7 +243,7 @@ def resistance_run(block, code, corner, temperature, folder, kit):
     with ngspice.Session(text, folder) as session:
         for current in (-PROBE, PROBE):
             session.command(f"alter IPROBE dc = {current:g}")
-            points.append((current, bench.operating_point(session)["vref"]))
+            points.append((current, bench.operating_point(session, code)["vref"]))
     resistance = output_resistance(*points)
     return {"resistance": resistance, "load": largest_load(resistance),
             "vref": (points[0][1] + points[1][1]) / 2}
@@ -253,7 +253,7 @@ def line_run(block, code, supply, folder, kit):
     text = bench.deck(ngspice.header("tt", 27, kit), block.netlist(), code, sizes_of(block),
                       supply=supply, temperature=27, title="line")
     with ngspice.Session(text, folder) as session:
-        return {"vref": bench.operating_point(session)["vref"]}
+        return {"vref": bench.operating_point(session, code, supply)["vref"]}
 
 
 def run(folder, kit="sky130A", jobs=WORKERS):
