@@ -52,13 +52,14 @@ def read_netlist(path):
 
 
 def deck(header, netlist, code, sizes, supply=SUPPLY, temperature=27, ramp=None, title="block",
-         wave=None, extra=(), nodeset=None):
+         wave=None, extra=(), nodeset=None, switched=False):
     """The block at one code, strips tempered at `temperature`.
 
     With `ramp`, vdd and every set code bit rise from 0 V together in a transient, and sit at
     `supply` for an operating point. `wave` gives them any other course instead, as (time,
     volts) points, and `extra` lines join the deck ahead of the block. `nodeset` is the on
-    state's .nodeset (on_state()); by default the reference's nodes by name.
+    state's .nodeset (on_state()); by default the reference's nodes by name. With `switched`,
+    a clear code bit gets a course of zeros as well, so that alter_code() can set it.
     """
     bits, diodes, levels = sizes
     pins = bits_of(code, bits, diodes, levels)
@@ -71,6 +72,8 @@ def deck(header, netlist, code, sizes, supply=SUPPLY, temperature=27, ramp=None,
     def source(name, node, level):
         if course and level:
             return f"V{name} {node} 0 dc {supply} pwl({course})"
+        if course and switched:
+            return f"V{name} {node} 0 dc 0 pwl({zeros(wave)})"
         return f"V{name} {node} 0 {supply if level else 0}"
 
     # the supply is the noise analysis' input source, which needs an ac value
@@ -88,6 +91,22 @@ def deck(header, netlist, code, sizes, supply=SUPPLY, temperature=27, ramp=None,
     return "\n".join(lines) + "\n"
 
 
+def zeros(wave):
+    return " ".join(f"{time:g} 0" for time, _ in wave)
+
+
+def alter_code(code, previous, sizes, wave, supply=SUPPLY):
+    """alter lines that take the code sources of a `switched` deck from `previous` to `code`."""
+    course = " ".join(f"{time:g} {volts:g}" for time, volts in wave)
+    lines = []
+    before = bits_of(previous, *sizes)
+    for pin, level in bits_of(code, *sizes).items():
+        if level != before[pin]:
+            lines += [f"alter @V{pin}[pwl] = [ {course if level else zeros(wave)} ]",
+                      f"alter V{pin} dc = {supply if level else 0}"]
+    return "".join(line + "\n" for line in lines)
+
+
 def on_state(header, netlist, sizes, folder, supply=SUPPLY, temperature=27):
     """The on state's .nodeset, with any power-up run in folder/power_up (block_nodeset())."""
     try:
@@ -97,14 +116,15 @@ def on_state(header, netlist, sizes, folder, supply=SUPPLY, temperature=27):
         raise BenchError(str(error)) from None
 
 
-def operating_point(session, code="the held code", supply=SUPPLY, retries=None):
-    """vref, I_BIAS, iout and idd at the operating point, with the search's checks.
+def operating_point(session, code="the held code", supply=SUPPLY, retries=None, commands=""):
+    """vref, I_BIAS, iout and idd at the operating point after `commands`, with the search's
+    checks.
 
     A false point is solved again by gmin stepping in the same session, so an mc bench's retry
     keeps its mismatch sample; see search.physical_point().
     """
     try:
-        reading, iout = physical_point(session, code, supply=supply, retries=retries)
+        reading, iout = physical_point(session, code, commands, supply=supply, retries=retries)
     except SearchError as error:
         raise BenchError(str(error)) from None
     return {"vref": reading.vref, "ibias": reading.ibias, "iout": iout, "idd": reading.idd}
@@ -154,12 +174,33 @@ def transient(header, netlist, sizes, code, folder, temperature, supply=SUPPLY, 
 
 
 def startup(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
-    """settle_ms at each picked code: vdd ramps from zero, the final value is the on state."""
+    """settle_ms at each picked code: vdd ramps from zero, the final value is the on state.
+
+    The codes share one ngspice process, so the kit loads once a corner point: each code's
+    operating point and transient follow alter lines that set the code sources' courses.
+    """
     retries = []
-    for target in sorted(codes):
+    targets = sorted(codes)
+    folder = Path(folder) / "startup"
+    wave = ((0, 0), (RAMP, SUPPLY))
+    previous = codes[targets[0]]
+    text = deck(header, netlist, previous, sizes, temperature=temperature, wave=wave,
+                title="startup", switched=True,
+                nodeset=on_state(header, netlist, sizes, folder, SUPPLY, temperature))
+    with ngspice.Session(text, folder) as session:
+        runs = {}
+        for target in targets:
+            code = codes[target]
+            final = operating_point(session, code, SUPPLY, retries,
+                                    alter_code(code, previous, sizes, wave))["vref"]
+            written = folder / f"startup_{target:g}.txt"
+            session.command(f"tran {STEP:g} {RAMP + RUN:g} 0 {LARGEST_STEP:g}\n"
+                            f"wrdata {written.name} v(vref)\n")
+            runs[target] = final, read_table(written)
+            previous = code
+    for target in targets:
         code = codes[target]
-        final, wave = transient(header, netlist, sizes, code, Path(folder) / f"startup_{target:g}",
-                                temperature, retries=retries)
+        final, wave = runs[target]
         settle, settled = settle_time(wave[:, 0], wave[:, 1], final, BAND, RAMP)
         print(f"target {target:g} V: {code}, final vref {final:.5f} V, "
               + (f"settled {settle * 1e3:.4f} ms after the ramp" if settled

@@ -123,7 +123,10 @@ def document(values, samples, reference, netlist="layout", commit="(not named)")
            "currents, and a set code bit is driven from the supply. The strips of res_xhigh_po "
            "are lengthened or shortened by the tc1 and tc2 of the kit's model card before each "
            "run, because ngspice leaves them out of the strip's equation. Every operating point "
-           "must find the core in its on state, so a run that lands in the zero state fails "
+           "must be physical (I_BIAS inside 10 to 40 nA, vref below vdd and a positive supply "
+           "current). A point that is not is solved once more by gmin stepping in the same "
+           "ngspice process, the retry is printed, and a point still unphysical fails the bench. "
+           "The core must then be in its on state, so a run that lands in the zero state fails "
            "instead of printing a small current.", "",
            "The codes come from ``camref/codes.toml``, which ``make codes`` writes from the "
            "search at tt and 27 C:", ""]
@@ -155,8 +158,9 @@ def document(values, samples, reference, netlist="layout", commit="(not named)")
             "14 mV.", "",
             "Start-up", "--------", "",
             f"vdd and every set code bit ramp from 0 V to 1.8 V in {bench.RAMP * 1e6:g} us, from a "
-            "circuit with no charge anywhere. The final value is the operating point at the same "
-            "code with the core on, and settle_ms is the last time after the ramp at which vref "
+            "circuit with no charge anywhere. Both codes run in one ngspice process, which "
+            "alters the code sources between them. The final value is the operating point at the "
+            "same code with the core on, and settle_ms is the last time after the ramp at which vref "
             "lies outside 1% of it. A run that never enters the band reports its length, "
             f"{bench.RUN * 1e3:g} ms after the ramp.", ""]
     rows = []
