@@ -393,3 +393,30 @@ def test_power_up_without_the_start_up_cell_stays_in_the_zero_state(tmp_path):
     with pytest.raises(search.SearchError, match="zero state"):
         search.power_up_nodeset(ngspice.header("tt", 27), cut, tmp_path,
                                 *search.netlist_bits(NETLIST))
+
+
+# one ngspice process for both start-up codes
+
+def test_alter_code_sets_only_the_bits_that_change():
+    wave = ((0, 0), (bench.RAMP, 1.8))
+    sizes = (8, 3, 5)
+    low, high = Code(0, 4, 45), Code(1, 3, 130)
+    lines = bench.alter_code(high, low, sizes, wave).splitlines()
+    changed = {pin for pin, level in search.bits_of(high, *sizes).items()
+               if level != search.bits_of(low, *sizes)[pin]}
+    assert len(lines) == 2 * len(changed)
+    assert "alter @Vcoarse0[pwl] = [ 0 0 1e-05 1.8 ]" in lines
+    assert "alter Vcoarse0 dc = 1.8" in lines
+    assert "alter @Vmedium3[pwl] = [ 0 0 1e-05 0 ]" in lines
+    assert "alter Vmedium3 dc = 0" in lines
+    # back again, and no change at all
+    assert len(bench.alter_code(low, high, sizes, wave).splitlines()) == 2 * len(changed)
+    assert bench.alter_code(low, low, sizes, wave) == ""
+
+
+def test_switched_deck_gives_every_clear_bit_a_course():
+    strip = "X1 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=13.81"
+    text = bench.deck("* models", f".subckt camref a b vss\n{strip}\n.ends\n", Code(0, 0, 1),
+                      (8, 3, 5), wave=((0, 0), (bench.RAMP, 1.8)), switched=True, nodeset="")
+    assert "Vfine0 fine[0] 0 dc 1.8 pwl(0 0 1e-05 1.8)" in text
+    assert "Vfine1 fine[1] 0 dc 0 pwl(0 0 1e-05 0)" in text
