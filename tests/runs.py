@@ -4,19 +4,26 @@
 """
 
 import argparse
+import contextvars
 import hashlib
 import inspect
 import json
 import math
+import os
+import re
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import astuple, fields, is_dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
-from camref import characterise, sizing
+from camref import characterise, ngspice, sizing
 from camref.blocks.current_reference import CurrentReference
+from camref.kit import KitError, pdk_root
 from camref.search import Code
 from camref.sizing import Group, Sizes
 from camref.weak_inversion import Device, DiodeFit, Mismatch, StripMismatch
@@ -103,6 +110,142 @@ def arguments(function, args, keywords):
     return json.dumps(encode(chosen), sort_keys=True)
 
 
+# model headers
+
+# .include "file", .inc file and .lib file section; a .lib with one word opens a section
+_REFERENCE = re.compile(r'^[ \t]*\.(include|inc|lib)[ \t]+"?([^"\s]+)"?(?:[ \t]+(\S+))?',
+                        re.IGNORECASE | re.MULTILINE)
+
+
+def _section(text, name, where):
+    match = re.search(rf"^[ \t]*\.lib[ \t]+{re.escape(name)}[ \t]*$(.*?)^[ \t]*\.endl\b",
+                      text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise KitError(f"no section {name} in {where}")
+    return match.group(1)
+
+
+def _named(text, folder):
+    """[(file, section or None)] that the lines of `text` name, relative to `folder`."""
+    named = []
+    for keyword, target, section in _REFERENCE.findall(text):
+        if keyword.lower() != "lib":
+            section = ""
+        elif not section:
+            continue
+        named.append((os.path.normpath(Path(folder) / target), section or None))
+    return named
+
+
+@lru_cache(maxsize=None)
+def _kit_file(name, section):
+    """(digest, [(file, section)] that it names) of one kit file, or of one section of it."""
+    path = Path(name)
+    if not path.is_file():
+        raise KitError(f"missing kit file {path}")
+    text = path.read_text(errors="replace")
+    if section is not None:
+        text = _section(text, section, path)
+    return digest(text), _named(text, path.parent)
+
+
+def _portable(text, root):
+    return text.replace(str(root), "$PDK_ROOT")
+
+
+def header_digest(text):
+    """Digest of a model header and of every kit file that it names, directly or through other
+    kit files, with the kit's path written as $PDK_ROOT."""
+    root = pdk_root()
+    parts = [_portable(text, root)]
+    pending = _named(text, Path.cwd())
+    seen = set()
+    while pending:
+        item = pending.pop()
+        if item in seen:
+            continue
+        seen.add(item)
+        content, named = _kit_file(*item)
+        parts.append(f"{_portable(item[0], root)} {item[1]} {content}")
+        pending.extend(named)
+    return digest("\n".join(sorted(parts)))
+
+
+def header_call(function, args, keywords):
+    bound = inspect.signature(function).bind(*args, **keywords)
+    bound.apply_defaults()
+    return json.dumps(dict(bound.arguments), sort_keys=True)
+
+
+# each run's model headers, carried into the worker threads that it starts
+_ACTIVE = contextvars.ContextVar("active runs", default=())
+
+
+@contextmanager
+def noting_headers():
+    """ngspice.header noting each header that it gives, with its digest, in the active runs."""
+    original = ngspice.header
+    submit = ThreadPoolExecutor.submit
+
+    def noted(*args, **keywords):
+        text = original(*args, **keywords)
+        if _ACTIVE.get():
+            call, found = header_call(original, args, keywords), header_digest(text)
+            for headers in _ACTIVE.get():
+                headers[call] = found
+        return text
+
+    # a worker thread starts with an empty context, so each task takes its caller's along
+    def carried(self, function, /, *args, **keywords):
+        return submit(self, contextvars.copy_context().run, function, *args, **keywords)
+
+    ngspice.header = noted
+    ThreadPoolExecutor.submit = carried
+    try:
+        yield
+    finally:
+        ngspice.header = original
+        ThreadPoolExecutor.submit = submit
+
+
+@contextmanager
+def bounded_ngspice(count):
+    """At most `count` ngspice processes at once, whatever the pools around them."""
+    slots = threading.BoundedSemaphore(max(1, count))
+    run, session = ngspice.run, ngspice.Session
+
+    def bounded_run(*args, **keywords):
+        with slots:
+            return run(*args, **keywords)
+
+    class BoundedSession(session):
+        def __init__(self, *args, **keywords):
+            slots.acquire()
+            self.held = True
+            try:
+                super().__init__(*args, **keywords)
+            except BaseException:
+                self.release()
+                raise
+
+        def release(self):
+            if self.held:
+                self.held = False
+                slots.release()
+
+        def close(self):
+            try:
+                super().close()
+            finally:
+                self.release()
+
+    ngspice.run, ngspice.Session = bounded_run, BoundedSession
+    try:
+        yield
+    finally:
+        ngspice.run, ngspice.Session = run, session
+
+
 class Watched(dict):
     """A result dict that notes the keys read from it."""
 
@@ -123,21 +266,29 @@ def recording(module, names):
 
     def recorder(name, function):
         def run(*args, **keywords):
-            result = function(*args, **keywords)
+            headers = {}
+            token = _ACTIVE.set(_ACTIVE.get() + (headers,))
+            try:
+                result = function(*args, **keywords)
+            finally:
+                _ACTIVE.reset(token)
+            if not headers:
+                raise KitError(f"the {name} run took no model header")
             key = arguments(function, args, keywords)
             # only the kit figures are read key by key, so only they are cut to what was read
             if name == "measure_kit":
                 result = Watched(result)
-                runs.append((name, key, result))
+                runs.append((name, key, headers, result))
             else:
-                runs.append((name, key, encode(result)))
+                runs.append((name, key, headers, encode(result)))
             return result
         return run
 
     for name, function in originals.items():
         setattr(module, name, recorder(name, function))
     try:
-        yield runs
+        with noting_headers():
+            yield runs
     finally:
         for name, function in originals.items():
             setattr(module, name, function)
@@ -168,9 +319,24 @@ def replaying(module, study, names):
 
 
 def load(study):
-    """{(run name, arguments): encoded result} of one study's stored cases."""
+    """{(run name, arguments): encoded result} of one study's stored cases. A run whose model
+    headers differ from those that ngspice.header gives now is refused."""
     data = json.loads(path(study).read_text())
-    return {(run["run"], run["arguments"]): run["result"] for run in data["runs"]}
+    current = {}
+    stored = {}
+    for run in data["runs"]:
+        if not run.get("headers"):
+            raise StaleCases(f"{path(study)} holds a {run['run']} run without its model headers; "
+                             f"run `{COMMAND} {study}`")
+        for call, made in run["headers"]:
+            if call not in current:
+                current[call] = header_digest(ngspice.header(**json.loads(call)))
+            if current[call] != made:
+                point = ", ".join(f"{name} {value}" for name, value in json.loads(call).items())
+                raise StaleCases(f"{path(study)} holds a {run['run']} run made with another model "
+                                 f"header at {point}; run `{COMMAND} {study}`")
+        stored[(run["run"], run["arguments"])] = run["result"]
+    return stored
 
 
 def stored_runs(study, name):
@@ -181,10 +347,12 @@ def stored_runs(study, name):
 
 def write(study, runs):
     lines = []
-    for name, key, result in sorted(runs, key=lambda run: run[:2]):
+    for name, key, headers, result in sorted(runs, key=lambda run: run[:2]):
         if isinstance(result, Watched):
             result = encode({item: result[item] for item in sorted(result.read, key=repr)})
-        lines.append(json.dumps({"run": name, "arguments": key, "result": result}))
+        lines.append(json.dumps({"run": name, "arguments": key,
+                                 "headers": sorted([call, made] for call, made in headers.items()),
+                                 "result": result}))
     note = f"Generated by `{COMMAND} {study}` (make cases); do not edit."
     CASES.mkdir(exist_ok=True)
     path(study).write_text(f'{{"generated": {json.dumps(note)},\n"runs": [\n'
@@ -238,12 +406,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("studies", nargs="+", choices=("sizing", "characterise"))
     parser.add_argument("--out", type=Path, default=Path("build/cases"))
-    parser.add_argument("--jobs", type=int, default=5)
+    parser.add_argument("--jobs", type=int, default=5, help="ngspice processes at once")
     options = parser.parse_args(argv)
     rerun = {"sizing": rerun_sizing, "characterise": rerun_characterise}
     status = 0
     for study in options.studies:
-        same = rerun[study](options.out, options.jobs)
+        with bounded_ngspice(options.jobs):
+            same = rerun[study](options.out, options.jobs)
         print(f"wrote {path(study)}")
         # the cases come from the design as it is now; a committed document made earlier
         # fails its test until its own target writes it again
