@@ -1,10 +1,18 @@
+import json
 import math
+import os
+import re
+import shutil
+import threading
+import types
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
 import runs
 from camref import ngspice, sizing
-from camref.kit import KitError
+from camref.kit import KIT, KitError, pdk_root
 from camref.weak_inversion import BOLTZMANN_OVER_CHARGE, KELVIN, Device, DiodeFit, fit_corner
 
 UNIT = Device(4.0, 1.0)
@@ -12,9 +20,31 @@ POINT = ("tt", 27, "nominal")
 
 
 @pytest.fixture(scope="module")
-def fitted(tmp_path_factory):
+def fresh_fits(tmp_path_factory):
+    """[(arguments, stored fits, fresh fits at tt)] of each stored fit run."""
     folder = tmp_path_factory.mktemp("fit")
-    return {f.temperature: f for f in fit_corner([UNIT], "tt", folder)}
+    return [(arguments, fits, fit_corner(arguments["devices"], "tt", folder / str(index),
+                                         arguments["kit"]))
+            for index, (arguments, fits) in enumerate(runs.stored_runs("sizing", "fit"))]
+
+
+@pytest.fixture(scope="module")
+def fitted(fresh_fits):
+    # the unit is one of the sizing's candidates, so its fit comes with theirs
+    found = {item.temperature: item for _, _, fresh in fresh_fits for item in fresh
+             if item.device == UNIT}
+    assert sorted(found) == sorted(ngspice.TEMPERATURES)
+    return found
+
+
+@pytest.fixture(scope="module")
+def unsimulable(tmp_path_factory):
+    """The refusal of a size that the ss models cannot solve."""
+    deck = (ngspice.header("ss", 27) + "I1 0 g 20n\nX1 g g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=20\n"
+            + ".control\nop\n" + ngspice.emit("v", "v(g)") + ".endc\n.end\n")
+    with pytest.raises(sizing.SizingError) as refused:
+        sizing._run(ngspice.run, deck, tmp_path_factory.mktemp("unsimulable"))
+    return refused.value
 
 
 @pytest.fixture(scope="module")
@@ -177,11 +207,9 @@ def test_garbled_line_fails(line):
         ngspice.parse([line])
 
 
-def test_model_error_fails(tmp_path):
-    deck = (ngspice.header("ss", 27) + "I1 0 g 20n\nX1 g g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=20\n"
-            + ".control\nop\n" + ngspice.emit("v", "v(g)") + ".endc\n.end\n")
-    with pytest.raises(ngspice.NgspiceError, match="ngspice failed"):
-        ngspice.run(deck, tmp_path)
+def test_model_error_fails(unsimulable):
+    assert isinstance(unsimulable.__cause__, ngspice.NgspiceError)
+    assert "ngspice failed" in str(unsimulable.__cause__)
 
 
 def test_wrong_kit_fails(tmp_path):
@@ -226,11 +254,165 @@ def test_stored_runs_are_refused_for_other_sizes(tmp_path, monkeypatch):
         runs.sized(tmp_path)
 
 
-def test_stored_fits_against_a_fresh_fit_at_tt(tmp_path):
-    stored = runs.stored_runs("sizing", "fit")
-    assert len(stored) == 2
-    for index, (arguments, fits) in enumerate(stored):
-        fresh = fit_corner(arguments["devices"], "tt", tmp_path / str(index), arguments["kit"])
+def test_stored_runs_are_refused_with_the_resistor_corners_swapped(tmp_path):
+    copy = runs.patched_copy(runs.CASES / "resistor_corners_swapped.patch", tmp_path / "copy")
+    replay = runs.replay_in(copy, "sized", tmp_path / "sizing")
+    assert replay.returncode != 0
+    assert "StaleCases" in replay.stderr
+    assert re.search(r"another model header at .*resistor (low|high)", replay.stderr), \
+        replay.stderr[-2000:]
+
+
+# model headers of the stored runs
+
+LOW = {"corner": "tt", "temperature": 27, "kit": KIT, "mismatch": False, "seed": 1,
+       "resistor": "low"}
+
+
+def kit_copy(real, folder):
+    """A PDK root whose combined model library is a copy of the one in `real`, the rest linked."""
+    real = Path(real) / KIT
+    kit = Path(folder) / KIT
+    (kit / "libs.tech").mkdir(parents=True)
+    for name in os.listdir(real):
+        if name != "libs.tech":
+            (kit / name).symlink_to(real / name)
+    for name in os.listdir(real / "libs.tech"):
+        if name != "combined":
+            (kit / "libs.tech" / name).symlink_to(real / "libs.tech" / name)
+    shutil.copytree(real / "libs.tech" / "combined", kit / "libs.tech" / "combined")
+    return Path(folder)
+
+
+def digests(root, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return [runs.header_digest(ngspice.header(**LOW)),
+            runs.header_digest(ngspice.header("tt", 27))]
+
+
+def test_header_digest_holds_the_kit_path_as_pdk_root(tmp_path, monkeypatch):
+    (tmp_path / KIT).symlink_to(pdk_root() / KIT)
+    here = ngspice.header(**LOW)
+    found = runs.header_digest(here)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    there = ngspice.header(**LOW)
+    assert here != there
+    assert runs.header_digest(there) == found
+
+
+def test_header_digest_follows_the_kit_files_it_names(tmp_path, monkeypatch):
+    real = pdk_root()
+    first = digests(real, monkeypatch)
+    assert first[0] != first[1]
+    assert digests(kit_copy(real, tmp_path / "same"), monkeypatch) == first
+
+    # a file two includes down, at both resistor corners
+    combined = kit_copy(real, tmp_path / "changed") / KIT / "libs.tech" / "combined"
+    with open(combined / "corners" / "tt" / "nonfet.spice", "a") as file:
+        file.write("* changed\n")
+    changed = digests(tmp_path / "changed", monkeypatch)
+    assert changed[0] != first[0] and changed[1] != first[1]
+
+    # a file in another section of the library
+    combined = kit_copy(real, tmp_path / "other") / KIT / "libs.tech" / "combined"
+    with open(combined / "continuous" / "parameters_fet_ss.spice", "a") as file:
+        file.write("* changed\n")
+    assert digests(tmp_path / "other", monkeypatch)[1] == first[1]
+
+
+def test_header_naming_a_missing_or_garbled_kit_file_fails(tmp_path, monkeypatch):
+    combined = kit_copy(pdk_root(), tmp_path) / KIT / "libs.tech" / "combined"
+    (combined / "corners" / "tt" / "nonfet.spice").unlink()
+    with pytest.raises(KitError, match="missing kit file"):
+        digests(tmp_path, monkeypatch)
+    with pytest.raises(KitError, match="no section nosuch"):
+        runs.header_digest(f".lib {ngspice.library()} nosuch\n")
+
+
+def test_stored_run_with_another_or_no_model_header_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "CASES", tmp_path)
+    call = json.dumps(LOW, sort_keys=True)
+    made = runs.header_digest(ngspice.header(**LOW))
+    swapped = runs.header_digest(ngspice.header(**dict(LOW, resistor="high")))
+    for headers, refusal in [({call: made}, None),
+                             ({call: swapped}, "another model header at .*resistor low"),
+                             ({}, "without its model headers")]:
+        runs.write("small", [("fit", "{}", headers, 1.0)])
+        if refusal is None:
+            assert runs.load("small") == {("fit", "{}"): 1.0}
+        else:
+            with pytest.raises(runs.StaleCases, match=refusal):
+                runs.load("small")
+    runs.write("small", [("fit", "{}", {json.dumps(dict(LOW, corner="xx")): made}, 1.0)])
+    with pytest.raises(KitError, match="corner"):
+        runs.load("small")
+
+
+def test_recorded_runs_note_the_headers_of_their_worker_threads():
+    def point(corner, resistor):
+        return ngspice.header(corner, 27, resistor=resistor)
+
+    def corners(names, resistor, folder=None, jobs=2):
+        with ThreadPoolExecutor(jobs) as pool:
+            return list(pool.map(point, names, [resistor] * len(names)))
+
+    study = types.SimpleNamespace(corners=corners, idle=lambda folder=None: 0)
+    with runs.recording(study, ["corners"]) as recorded:
+        with ThreadPoolExecutor(2) as pool:
+            for future in [pool.submit(study.corners, ("tt", "ff"), "low"),
+                           pool.submit(study.corners, ("ss",), "high")]:
+                future.result()
+    noted = {json.dumps(json.loads(key)["items"][0][1]): sorted(
+        (json.loads(call)["corner"], json.loads(call)["resistor"]) for call in headers)
+        for _, key, headers, _ in recorded}
+    assert noted == {'{"tuple": ["tt", "ff"]}': [("ff", "low"), ("tt", "low")],
+                     '{"tuple": ["ss"]}': [("ss", "high")]}
+    with pytest.raises(KitError, match="no model header"):
+        with runs.recording(study, ["idle"]):
+            study.idle()
+
+
+def test_generator_holds_ngspice_to_its_count(monkeypatch):
+    running, most = [0], [0]
+    lock, pair = threading.Lock(), threading.Barrier(2, timeout=60)
+
+    def run(deck, folder):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        pair.wait()
+        with lock:
+            running[0] -= 1
+
+    class Session:
+        def __init__(self, deck, folder):
+            pass
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(ngspice, "Session", Session)
+    with runs.bounded_ngspice(2):
+        with ThreadPoolExecutor(4) as pool:
+            list(pool.map(lambda index: ngspice.run("", index), range(8)))
+        assert most[0] == 2
+
+        # a session holds its place until it is closed
+        sessions = [ngspice.Session("", 0), ngspice.Session("", 1)]
+        opened = threading.Event()
+        third = threading.Thread(target=lambda: (ngspice.Session("", 2), opened.set()))
+        third.start()
+        assert not opened.wait(0.5)
+        sessions[0].close()
+        assert opened.wait(60)
+        third.join()
+    assert ngspice.run is run and ngspice.Session is Session
+
+
+def test_stored_fits_against_a_fresh_fit_at_tt(fresh_fits):
+    assert len(fresh_fits) == 2
+    for arguments, fits, fresh in fresh_fits:
         assert len(fresh) == 3 * len(arguments["devices"])
         for item in fresh:
             assert runs.close(fits[(item.corner, item.temperature, item.device)], item)
@@ -341,8 +523,5 @@ def test_recovered_singular_matrix_is_not_a_failure():
         ngspice.parse(["doAnalyses: iteration limit reached", "run simulation(s) aborted"])
 
 
-def test_a_size_that_cannot_be_simulated_is_refused(tmp_path):
-    deck = (ngspice.header("ss", 27) + "I1 0 g 20n\nX1 g g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=20\n"
-            + ".control\nop\n" + ngspice.emit("v", "v(g)") + ".endc\n.end\n")
-    with pytest.raises(sizing.SizingError, match="could not be simulated"):
-        sizing._run(ngspice.run, deck, tmp_path)
+def test_a_size_that_cannot_be_simulated_is_refused(unsimulable):
+    assert "could not be simulated" in str(unsimulable)
