@@ -10,7 +10,6 @@ from camref.blocks.current_reference import CurrentReference
 from camref.kit import KitError
 from camref.netlist import subckt_ports
 from camref.sizing import Group
-from camref.weak_inversion import fit_corner
 
 REFERENCE = CurrentReference.from_sizes()
 
@@ -20,15 +19,20 @@ def nominal(tmp_path_factory):
     return characterise.point_run(REFERENCE, "tt", 27, tmp_path_factory.mktemp("tt_27"))
 
 
+# The core's fit and the strip's line come from the sizing's stored runs, which
+# the sizing tests hold to a fresh fit and a fresh kit run at tt.
+
 @pytest.fixture(scope="module")
-def core_fit(tmp_path_factory):
-    fits = fit_corner([REFERENCE.core.device], "tt", tmp_path_factory.mktemp("fit"))
-    return {f.temperature: f for f in fits}[27]
+def core_fit():
+    fits = {key: item for _, stored in runs.stored_runs("sizing", "fit")
+            for key, item in stored.items()}
+    return fits[("tt", 27, REFERENCE.core.device)]
 
 
 @pytest.fixture(scope="module")
-def resistance(tmp_path_factory):
-    line = characterise.strip_line(folder=tmp_path_factory.mktemp("strip"))
+def resistance():
+    (_, figures), = runs.stored_runs("sizing", "measure_kit")
+    line = sizing.strip_line(figures)
     return REFERENCE.strips * (line[0] + line[1] * REFERENCE.strip_length), line
 
 
