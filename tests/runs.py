@@ -11,6 +11,8 @@ import json
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -371,6 +373,32 @@ def characterised(folder, netlist=None):
     """The characterisation on the stored runs, of the schematic or of an extracted `netlist`."""
     with replaying(characterise, "characterise", CHARACTERISE_RUNS):
         return characterise.characterise(folder, netlist=netlist)
+
+
+# the replay with a patched copy of the package
+
+PACKAGE = Path(__file__).resolve().parents[1] / "camref"
+
+
+def patched_copy(patch, folder):
+    """A copy of the camref package under `folder` with `patch` applied."""
+    folder = Path(folder)
+    shutil.copytree(PACKAGE, folder / "camref", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["git", "apply", str(patch)], cwd=folder, check=True, capture_output=True)
+    return folder
+
+
+def replay_in(copy, replay, folder, timeout=600):
+    """Run `replay` of this module (sized or characterised) in a Python that imports camref
+    from `copy`; returns the finished process."""
+    script = (f"import sys\n"
+              f"sys.path[:0] = [{str(copy)!r}, {str(Path(__file__).parent)!r}]\n"
+              f"from camref import ngspice\n"
+              f"assert ngspice.__file__.startswith({str(copy)!r}), ngspice.__file__\n"
+              f"import runs\n"
+              f"runs.{replay}(runs.Path({str(folder)!r}))\n")
+    return subprocess.run([sys.executable, "-c", script], cwd=PACKAGE.parent, capture_output=True,
+                          text=True, timeout=timeout)
 
 
 # rerun and store
