@@ -145,9 +145,12 @@ def parallel_v_gs(members, current, source=0.0):
     if current <= 0:
         raise SizingError(f"a diode bank needs a positive current, not {current}")
 
+    # each member's body lift worked out once for the root search, in the same arithmetic
+    terms = [(f.i_ss * ratio, f.v_tn, f.lift(source), f.slope) for f, ratio in members]
+
     def excess(v_gs):
-        return sum(f.i_ss * ratio * math.exp((v_gs - f.v_tn - f.lift(source)) / f.slope)
-                   for f, ratio in members) - current
+        return sum(scale * math.exp((v_gs - v_tn - lift) / slope)
+                   for scale, v_tn, lift, slope in terms) - current
 
     return brentq(excess, -1.0, 2.5, xtol=1e-9)
 

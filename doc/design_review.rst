@@ -440,3 +440,24 @@ yet in an issue.
        rule on every built layout.
      - * pytest ``tests/test_fingers.py`` plants both mutations on copies of the built GDS and
          checks that they fail, as do fingers 5 nm long or short. CI runs ``make rules``.
+   * - Mutation draw, resistor ring
+     - A layout-mutation draw of the block (seed 20261225, 12 mutations) left two survivors, both
+       in the P+ ring of res_array_b1_u34_l13p81 (instance ``resistor`` of current_reference). A
+       0.6 um gap cut across the ring's bottom side at (74.595, 0.45) um passed signoff's drc and
+       lvs and the guard-ring rule, while the same cut in the start-up cell's ring at
+       (106.35, 0.45) um failed the rule. The rule judged only rings round nfet and pfet
+       diffusion, and this ring holds only the 36 xhigh_po strips.
+     - minor (our rating)
+     - The guard-ring rule also requires every poly resistor body (66/13) to lie in a closed P+
+       ring, as an nfet must, because every resistor array is drawn inside a P+ ring of its own.
+     - * pytest ``test_gap_in_any_ring_of_the_block_fails`` cuts each side of all 12 rings of
+         the flattened block and requires the rule to fail all 48 copies, the cut at
+         (74.595, 0.45) um among them. CI runs ``make rules``.
+   * - Mutation draw, ring contact
+     - The second survivor deleted one of the 282 mcons of the same ring at (58.69, 10.46) um.
+       No check sees it: the cuts are not a rule of their own, LVS finds every net and device
+       unchanged, and pex extracts capacitance only.
+     - minor (our rating)
+     - None. 281 cuts stay in parallel between li and metal1 (+0.12 mOhm on 33 mOhm, from the
+       contact resistances of Magic's sky130A extraction), on a tap that carries no DC current.
+     - * Listed in ``signoff/pending`` as review:ring_mcon_deleted.
