@@ -43,7 +43,7 @@ characterise: extract
 
 # the simulation results of the sizing and the characterisation, which their tests run on
 cases: extract
-	$(PYTHON) -m tests.runs --out build/cases sizing characterise
+	$(PYTHON) -m tests.runs --out build/cases --jobs $(JOBS) sizing characterise
 
 studies:
 	$(PYTHON) -m camref.studies --out build/studies --write

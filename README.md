@@ -159,14 +159,22 @@ window (codes 2^k - 1 and 2^k) set the bits' offsets. The bench then
 predicts each target's code in every window and checks the windows in order of predicted error
 with one operating point each. A neighbour is read only where a check shows that it lies
 closer, and checking stops at the first window that cannot beat the best reading by more than
-the fit's error less 0.1 mV. At tt 27 C on the extracted block that is 167 operating points
+the fit's error less 0.1 mV. Once every target is checked, the targets run again with the fit's
+final error, and each reads its first skipped window once where that window's prediction lies
+within 0.1 mV of the best reading and no check has read the window within 8 fine codes; this
+repeats while the fit's error grows. Each target's line gives the predicted distance to the
+first window that it skipped, and the summary counts the readings for floors and fit, for checks
+and for the window tops apart. At tt 27 C on the extracted block that is 167 operating points
 instead of the earlier loop's 488 (the closing figures of the issue that brought the fit).
 
 Every reading must be physical: I_BIAS inside 10 to 40 nA, vref below vdd and the supply current
 positive. Code (1, 5, 126) at tt 27 C on the schematic converges from the .nodeset to vref
 1.850 V and I_BIAS -0.138 A without an ngspice error, so such a reading is solved again with
 `option noopiter` (gmin stepping only, about three times the iterations), and a reading that is
-still unphysical fails the bench. Codes far above the headroom are never read, because output A
+still unphysical fails the bench. The zero-state check (iout under 1 nA) comes after this retry,
+since a false point can leave iout low as well. The startup, mc, line, noise and drift benches
+read every operating point through the same function (`camref.search.physical_point`), and
+print each retried point. Codes far above the headroom are never read, because output A
 starves there and I_BIAS falls below 10 nA (9.8 nA at coarse 3, fine 0, at tt 27 C). The bench
 prints its operating points, the Newton iterations that ngspice counted and every retried code.
 We kept no warm start: a `dc` step from the last solution took 41 to 47 iterations for two
@@ -190,7 +198,12 @@ time, about 14 minutes), and writes the document Crossings. Each of these target
 simulations in `tests/cases/`, and a pytest test runs each of them again on those results and
 compares the outcome with the committed files. The tests rerun the kept simulations at tt and
 27 C only, all but the sizing's 100 mismatch copies of the reference, so after a change to the
-design `make cases` follows `make sizing` or `make characterise`.
+design `make cases` follows `make sizing` or `make characterise`. Each stored run keeps the
+model headers it was made with: their arguments and a digest of the header text, with the kit's
+path written as $PDK_ROOT, and of every kit file that its .lib and .include lines reach. The
+tests refuse the stored runs when `camref.ngspice.header` now gives another header for any of
+them. JOBS sets how many ngspice processes `make cases` runs at once; with two it took about
+13 minutes (21 core-minutes) when the headers were added.
 
 The other benches of `signoff/camref.toml` hold the block at a code (`camref/bench.py`). The
 codes come from `camref/codes.toml`, which `make codes` writes from the search for 0.5 V and
