@@ -331,7 +331,7 @@ The narrowest crossing of every sample, in mV, with its lower coarse level:
 After extraction of the generator
 ---------------------------------
 
-The generator's layout adds wiring capacitance and the leakage of its drawn diffusions to the string. To see what that does to the search, the search ran on a netlist that joins the schematic reference to the generator extracted from its layout (``signoff extract signoff/camref.toml generator``), for all 71 targets at three points, once with the schematic generator and once with the extracted one. The figures below are the extracted run's, and the moves are extracted less schematic, over every medium step within headroom and every coarse window's floor and top. A window may move by two LSBs, the fixed part of the window margin in the document Sizing, and a step by its distance to the nearer step limit. They come from one run of ``python -m camref.extracted_generator --out build/extracted_generator --write`` on the layout of commit c3c3d92.
+The generator's layout adds wiring capacitance and the leakage of its drawn diffusions to the string. To see what that does to the search, the search ran on a netlist that joins the schematic reference to the generator extracted from its layout (``signoff extract signoff/camref.toml generator``), for all 71 targets at three points, once with the schematic generator and once with the extracted one. The figures below are the extracted run's, and the moves are extracted less schematic, over every medium step within headroom and every coarse window's floor and top. A window may move by two LSBs, the fixed part of the window margin in the document Sizing, and a step by its distance to the nearer step limit. They come from one run of ``python -m camref.extracted_generator --out build/extracted_generator --write`` on the layout of commit b865941.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +345,7 @@ The generator's layout adds wiring capacitance and the leakage of its drawn diff
      - Window move (mV)
      - Two LSBs (mV)
    * - tt 27
-     - 1.31
+     - 0.67
      - 8.21 to 9.01
      - 19.85 to 19.85
      - 79.4
@@ -353,7 +353,7 @@ The generator's layout adds wiring capacitance and the leakage of its drawn diff
      - 0.018
      - 4.91
    * - ss -20
-     - 1.12
+     - 0.51
      - 7.27 to 7.67
      - 14.99 to 15.00
      - 60.0
@@ -361,7 +361,7 @@ The generator's layout adds wiring capacitance and the leakage of its drawn diff
      - 0.025
      - 4.16
    * - ff 85
-     - 1.67
+     - 0.33
      - 9.63 to 10.57
      - 27.32 to 27.33
      - 109.6
