@@ -33,10 +33,11 @@ HEADING = "Wire resistance"
 POINTS = (("tt", 27), ("ss", -20), ("ff", 85))
 # vref may move by a tenth of an LSB (about 0.29 mV) before the wires' resistance would count
 ALLOWED_MOVE = 0.29e-3
-# the fewest codes that the calibration bench read at a corner point in CI on commit 8fce1f0
-CALIBRATION_CODES = 433
+# the fewest codes that the calibration bench read at a corner point in CI on commit d75691a,
+# before the second pass, which only adds readings
+CALIBRATION_CODES = 144
 # the corner points at which signoff runs the calibration bench
-CORNER_POINTS = 15
+CORNER_POINTS = 24
 # the cores of the machine that runs CI
 CORES = 8
 CELL_LINE = re.compile(r'^name = "camref"$', re.MULTILINE)

@@ -461,3 +461,61 @@ yet in an issue.
      - None. 281 cuts stay in parallel between li and metal1 (+0.12 mOhm on 33 mOhm, from the
        contact resistances of Magic's sky130A extraction), on a tap that carries no DC current.
      - * Listed in ``signoff/pending`` as review:ring_mcon_deleted.
+   * - Fourth round, U1
+     - On a smooth window model with 0.3 mV added to codes 10 to 50 of window (1, 0) only, the
+       search returned (1, 3, 32) at +0.244 mV for 0.89 V while (1, 0, 46) lies at -0.016 mV,
+       because the fit predicted -0.316 mV there and the stop rule skipped it. No check lands in
+       the bump, so the fit's error never grows, and running the targets again with the final
+       error alone skips the same window.
+     - medium
+     - Once every target is checked, the targets run again. Each reads its first skipped window
+       once where that window's prediction lies within 0.1 mV of the best reading and no check
+       has read the window within 8 fine codes, and the pass repeats while the fit's error grows.
+       Each target's line prints the predicted distance to its first skipped window.
+     - * pytest ``test_a_bump_between_the_fitted_readings_is_found``: (1, 0, 46) is picked and
+         the fit's error ends at 0.3 mV.
+       * Over 96 such bumps (every window, starts 0 to 210 by 30) the targets more than 0.1 mV
+         off the sweep fell from 12 to 4. pytest ``test_a_bump_that_no_check_reads_is_found``
+         holds one of the four, (1, 2) bumped at codes 60 to 100 for 0.94 V, and fails; it is
+         listed as tests:search_unseen_bump.
+       * The calibration bench on the extracted block by hand: tt 27 C 157 to 172 operating
+         points, ss -20 C with the high resistor 144 to 150, ff 85 C with the low resistor 180
+         to 202, and no target worse than before.
+   * - Fourth round, U2
+     - window_top read (c, 5, 0) and (c, 5, 16) of a coarse level whose floor lay above the
+       headroom, and the bench counted those readings as checks (74 and 75 checks printed for
+       71 targets at ss_res_high -20 C and ff_res_low 85 C).
+     - low
+     - window_top stops at a floor above the headroom, and the summary line counts the readings
+       for floors and fit, for checks and for the window tops apart.
+     - * pytest on a model whose coarse step is 0.56 V: only (2, 0, 0) is read above coarse 1,
+         coarse 2 prints ``top >1.4 V``, and the printed checks equal the sum of the targets'
+         checks.
+   * - Fourth round, U3
+     - At code (1, 5, 126) at tt 27 C on the schematic the held-code deck converges to vref
+       1.850 V, I_BIAS -0.138 A and a negative supply current. The startup, mc, line, noise and
+       drift benches checked only the zero state, and the search's bench ran the zero-state check
+       before the physical one, so a false point with iout under 1 nA had no retry.
+     - medium
+     - The search's bench and every held-code bench read an operating point through one function
+       (``camref.search.physical_point``): the physical check, the gmin-stepping retry in the
+       same ngspice process (so an mc sample keeps its mismatch), and then the zero-state check.
+       The noise bench no longer depends on ngspice's plot numbers, which a retry shifted.
+     - * pytest through the held-code benches at (1, 5, 126) at tt 27 C on the schematic: the mc
+         bench prints the retry and reads vref 1.206 V, and the noise bench reads its total after
+         the retry.
+       * pytest with stand-in sessions: the order of the checks, a point still false after the
+         retry, iout under 1 nA on a false point, and a garbled reading.
+   * - Fourth round, U4
+     - The key of a stored simulation result held only its function's arguments, and only tt
+       27 C was rerun fresh, so with the low and high resistor corners swapped in the model
+       header the sizing replay still reproduced the sizes file and the document Sizing.
+     - medium
+     - Each stored run carries a digest of every model header it was made with: the header's
+       text with the kit's path written as $PDK_ROOT, and every kit file that its .lib and
+       .include lines reach. A stored run whose header now differs is refused.
+     - * pytest ``test_stored_runs_are_refused_with_the_resistor_corners_swapped`` applies that
+         swap as a patch to a copy of the package, and the replay is refused at block_windows,
+         ff -20 C with the high resistor.
+       * ``make cases`` wrote the stored runs again with their headers, every result identical
+         to the one stored before.
