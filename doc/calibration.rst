@@ -445,7 +445,7 @@ Row model_error_unfitted has no figure in this run and stands on the pending lis
 Wire resistance
 ---------------
 
-signoff signs camref off on the netlist that Magic extracts with wiring capacitance only. Extracted with wire resistance as well, camref gives 36150 resistors and 5487 capacitors, and an operating point took at least 9.0 s (the mean over the codes read, the first operating point included), so the calibration bench, which reads 433 codes or more at each corner point, would take at least 65 minutes at each corner point, 16 hours for the 15, or 2.0 hours on 8 cores, where CI has an hour in all. This study reads both netlists at the lowest code, the codes picked for 0.5 V and 1.2 V and the highest code. The currents are tens of nanoamps, so the wires drop microvolts. The figures come from one run of ``python -m camref.wire_resistance --out build/wire_resistance --write`` on commit b865941.
+signoff signs camref off on the netlist that Magic extracts with wiring capacitance only. Extracted with wire resistance as well, camref gives 36150 resistors and 5487 capacitors, and an operating point took at least 8.3 s (the mean over the codes read, the first operating point included), so the calibration bench, which reads 144 codes or more at each corner point, would take at least 20 minutes at each corner point, 8 hours for the 24, or 1.0 hours on 8 cores, where CI has an hour in all. This study reads both netlists at the lowest code, the codes picked for 0.5 V and 1.2 V and the highest code. The currents are tens of nanoamps, so the wires drop microvolts. The figures come from one run of ``python -m camref.wire_resistance --out build/wire_resistance --write`` on commit dd70025.
 
 .. list-table::
    :header-rows: 1
@@ -458,17 +458,17 @@ signoff signs camref off on the netlist that Magic extracts with wiring capacita
    * - tt 27
      - 102.5
      - 0.047
-     - 1.50
-     - 9.3
+     - 1.95
+     - 9.1
    * - ss -20
      - 77.0
      - 0.042
-     - 1.44
-     - 9.0
+     - 2.04
+     - 8.3
    * - ff 85
      - 142.8
      - 0.055
-     - 1.65
-     - 10.4
+     - 1.75
+     - 8.6
 
 vref moves at most 142.8 uV, under a tenth of an LSB (0.29 mV).
