@@ -53,7 +53,7 @@ def test_move_just_past_a_tenth_of_an_lsb_is_a_miss(move, missed):
     assert "on commit abc1234" in text
     assert study.COMMAND in text
     assert f"{study.CALIBRATION_CODES} codes or more" in text and "29 minutes at each" in text
-    assert "22 hours for the 15, or 2.7 hours on 8 cores" in text
+    assert "12 hours for the 24, or 1.4 hours on 8 cores" in text
 
 
 def test_codes_read_span_the_range():
