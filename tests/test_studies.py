@@ -19,3 +19,23 @@ def test_sections_of_their_own_runs_are_kept_in_order():
 def test_a_missing_section_is_not_made_up():
     new = "Calibration\n===========\n\nnew body\n"
     assert studies.keep_sections(new, new) == new
+
+
+# the cross-check's fine search on a string that falls at its MSB carry
+
+import pytest
+
+from camref.search import Code, Memo
+from test_search import Model
+
+# bit 7 less 1.8 LSBs: code 128 reads 0.8 LSB below code 127, so codes round the carry overlap
+FALLING = dict(offsets={7: -3.6e-3})
+
+
+@pytest.mark.xfail(strict=True, reason="tests:studies_falling_carry")
+def test_a_better_code_past_a_falling_carry_is_found():
+    model = Model(**FALLING)
+    target = 0.35 + 126.25 * 2e-3
+    best = min(range(256), key=lambda fine: (abs(model(Code(0, 0, fine)).vref - target), fine))
+    assert best == 128
+    assert studies.fine_search(Memo(model), target, 0, 0, 8) == Code(0, 0, best)
