@@ -249,34 +249,32 @@ def boundary_misses(samples):
 def document(checks, studies, samples):
     run_name = f"``{COMMAND}`` (``make studies``)"
     out = ["Calibration", "===========", "",
-           "The calibration loop picks a code for every 10 mV target from 0.5 to 1.2 V. It takes "
-           "the lowest coarse level whose output with the medium and fine sections at full scale "
-           "reaches the target, steps the medium bank down until the output with the fine string "
-           "at zero falls below it, sets the fine bits by successive approximation, and repeats "
-           "the fine search one medium level lower. When the best code so far has its fine "
-           "string at full scale, or lies more than half an LSB from the target, it runs the "
-           "same medium and fine search once more on the next coarse level, whose floor lies "
-           "below the top of this one. camref/search.py plays the loop in one ngspice process "
-           "for each corner point, and signoff runs it as the calibration bench.",
+           "The calibration bench picks a code for every 10 mV target from 0.5 to 1.2 V at one "
+           "corner point, in one ngspice process (camref/search.py). It reads the floor of every "
+           "coarse and medium window within headroom, fits each window that reaches a target as "
+           "a cubic in the fine code with one offset for each fine bit shared by every window, "
+           "predicts each target's code in every window, and checks the windows in the order of "
+           "their predicted error, one operating point each, reading a neighbour only where a "
+           "check shows it closer. Checking stops at the first window that cannot beat the best "
+           "reading by more than the fit's error less 0.1 mV. Once every target is checked, the "
+           "targets run again with the fit's final error, and each reads its first skipped "
+           "window once where its prediction lies within 0.1 mV of the best reading. signoff "
+           "runs the bench at every corner point.",
            "",
-           "The on-chip loop of the background-calibrated reference paper can follow the same "
-           "rule with the comparator it already has: a fine search whose every decision was "
-           "'below the target' ends at full scale, and a second comparison against the target "
-           "shifted by half an LSB tells whether the nearest code lies further off than that, "
-           "so the loop needs one more state that raises the coarse code and starts the medium "
-           "search again from the top.",
+           "The on-chip loop of the background-calibrated reference paper walks coarse, medium "
+           "and fine in turn with its comparator. The bench can read any code, so it fits the "
+           "generator instead, and the sweep below holds it to the best code of every window.",
            "",
            f"The figures below come from one run of {run_name} on the block's schematic. This "
            "document is generated, so edit the generator and run it again.", "",
            "Search against an exhaustive sweep", "-----------------------------------", "",
            "The sweep tries every coarse and medium level and runs a fine search at each. A level "
            "pair whose fine range lies more than two LSBs from the target is judged by its two "
-           "end codes. The search agrees on a target when its error is no larger than the "
-           "sweep's. The search looks at two medium levels of six on one coarse level (or two), "
-           "while the sweep can combine any medium level with the fine string, and 9 mV medium "
-           "steps are not a whole number of 2 mV LSBs, so the sweep often finds a code a "
-           "fraction of an LSB closer. The aim is a search within 0.1 mV of the sweep on every "
-           "target with at most 25 simulations a target.", ""]
+           "end codes. Its fine search interpolates between the closest codes read on either "
+           "side of the target, so it assumes a monotone string. The search agrees on a target "
+           "when its error is no larger than the sweep's. The aim is a search within 0.1 mV of "
+           "the sweep on every target. A target's codes are the readings that its checks took, "
+           "so most targets cost none or one beyond the fit's.", ""]
     rows = []
     for check in checks:
         worst_search = max(abs(row["search_error"]) for row in check["rows"])
