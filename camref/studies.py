@@ -125,7 +125,8 @@ def beaten(measure, target, error, bits, diodes=3, levels=5, allowance=AIM):
 
 def search_against_sweep(corner, temperature, resistor, folder, kit="sky130A"):
     """{target: code that beats the search by more than AIM} at one corner point; empty where
-    the search holds everywhere. Returns (misses, readings)."""
+    the search holds everywhere. Returns (misses, readings, {target: (code, vref)} of the
+    search)."""
     block = Block.from_sizes(kit=kit)
     generator = block.generator
     sizes = generator.bits, generator.diodes, generator.medium_bits
@@ -139,7 +140,8 @@ def search_against_sweep(corner, temperature, resistor, folder, kit="sky130A"):
             code = beaten(memo, target, reading.vref - target, *sizes)
             if code is not None:
                 misses[target] = (reading.vref - target, code, memo(code).vref - target)
-    return misses, len(memo.known)
+    picked = {target: (code, reading.vref) for target, (code, reading, _) in results.items()}
+    return misses, len(memo.known), picked
 
 
 def cross_check(corner, temperature, resistor, folder, kit="sky130A"):

@@ -4,9 +4,7 @@ from camref import codes
 from camref.search import Code
 
 
-def test_committed_codes_match_a_fresh_search(tmp_path):
-    picked = codes.pick(tmp_path)
-    assert codes.text(picked) == codes.PATH.read_text()
+# tests/test_search_sweep.py compares the committed codes with the search at tt 27 C
 
 
 def test_committed_file_loads_within_the_block_range():

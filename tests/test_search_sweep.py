@@ -2,7 +2,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from camref import studies
+from camref import codes, studies
 
 
 @pytest.mark.slow
@@ -11,5 +11,10 @@ def test_search_within_a_tenth_of_a_millivolt_of_the_sweep(tmp_path):
     with ThreadPoolExecutor(max_workers=len(studies.CROSS_CHECK_POINTS)) as pool:
         found = list(pool.map(lambda point: studies.search_against_sweep(*point, tmp_path),
                               studies.CROSS_CHECK_POINTS))
-    misses = {point: misses for point, (misses, _) in zip(studies.CROSS_CHECK_POINTS, found)}
+    misses = {point: misses for point, (misses, _, _) in zip(studies.CROSS_CHECK_POINTS, found)}
     assert misses == {point: {} for point in studies.CROSS_CHECK_POINTS}
+
+    # the committed codes are the search's own at tt 27 C on the schematic, the same deck as
+    # codes.pick(), so they are compared here rather than in a search of their own
+    typical = studies.CROSS_CHECK_POINTS.index((codes.CORNER, codes.TEMPERATURE, "nominal"))
+    assert codes.text(found[typical][2]) == codes.PATH.read_text()

@@ -207,7 +207,7 @@ them. JOBS sets how many ngspice processes `make cases` runs at once; with two i
 
 The other benches of `signoff/camref.toml` hold the block at a code (`camref/bench.py`). The
 codes come from `camref/codes.toml`, which `make codes` writes from the search for 0.5 V and
-1.2 V at tt and 27 C, and which a pytest test compares with a fresh search.
+1.2 V at tt and 27 C, and which the sweep test compares with its own fresh search there.
 `tests/test_search_sweep.py` holds the search to the exhaustive sweep of `make studies` on the
 schematic at tt 27 C, ss -20 C and fs -20 C with the low resistor. Where the search ends more
 than 0.1 mV from a target, every window within reach of it gets the sweep's fine search, and no
