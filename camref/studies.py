@@ -207,10 +207,12 @@ def boundary(corner, temperature, resistor, seed, folder, kit="sky130A"):
     block = Block.from_sizes(kit=kit)
     generator = block.generator
     header = ngspice.header(corner, temperature, kit, mismatch=True, seed=seed, resistor=resistor)
+    # the highest floor can lie above the headroom, where output A starves (I_BIAS 9.83 nA at
+    # coarse 3 with the high resistor at ff 85 C)
     with Bench(header, block.netlist(),
                Path(folder) / f"boundary_{corner}_{temperature}_{resistor}_{seed}",
                generator.bits, generator.diodes, generator.medium_bits,
-               temperature=temperature) as bench:
+               temperature=temperature, starved=True) as bench:
         memo = Memo(bench)
         floors = [memo(Code(level, 0, 0)).vref for level in range(1, generator.diodes + 1)]
         crossing = overlaps(memo, generator.bits, generator.diodes, generator.medium_bits)
