@@ -208,7 +208,7 @@ def boundary(corner, temperature, resistor, seed, folder, kit="sky130A"):
     generator = block.generator
     header = ngspice.header(corner, temperature, kit, mismatch=True, seed=seed, resistor=resistor)
     # the highest floor can lie above the headroom, where output A starves (I_BIAS 9.83 nA at
-    # coarse 3 with the high resistor at ff 85 C)
+    # coarse 3 in a run of make studies on commit 3bc7b30)
     with Bench(header, block.netlist(),
                Path(folder) / f"boundary_{corner}_{temperature}_{resistor}_{seed}",
                generator.bits, generator.diodes, generator.medium_bits,
