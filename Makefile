@@ -46,7 +46,7 @@ cases: extract
 	$(PYTHON) -m tests.runs --out build/cases --jobs $(JOBS) sizing characterise
 
 studies:
-	$(PYTHON) -m camref.studies --out build/studies --write
+	$(PYTHON) -m camref.studies --out build/studies --write --commit $$(git rev-parse --short HEAD)
 
 codes:
 	$(PYTHON) -m camref.codes --out build/codes --write

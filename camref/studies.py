@@ -250,7 +250,7 @@ def boundary_misses(samples):
             for target, error in sorted(sample["errors"].items()) if abs(error) > LIMIT]
 
 
-def document(checks, studies, samples):
+def document(checks, studies, samples, commit="(not named)"):
     run_name = f"``{COMMAND}`` (``make studies``)"
     out = ["Calibration", "===========", "",
            "The calibration bench picks a code for every 10 mV target from 0.5 to 1.2 V at one "
@@ -269,7 +269,8 @@ def document(checks, studies, samples):
            "and fine in turn with its comparator. The bench can read any code, so it fits the "
            "generator instead, and the sweep below holds it to the best code of every window.",
            "",
-           f"The figures below come from one run of {run_name} on the block's schematic. This "
+           f"The figures below come from one run of {run_name} on the block's schematic at "
+           f"commit {commit}. This "
            "document is generated, so edit the generator and run it again.", "",
            "Search against an exhaustive sweep", "-----------------------------------", "",
            "The sweep tries every coarse and medium level and runs a fine search at each. A level "
@@ -400,7 +401,13 @@ def main(argv=None):
                         choices=["cross", "three", "boundary"])
     parser.add_argument("--write", action="store_true",
                         help="write doc/calibration.rst from the results of all three studies")
+    parser.add_argument("--commit", default=None,
+                        help="the commit that the studies ran on, named in the document")
     arguments = parser.parse_args(argv)
+    if arguments.write and not arguments.commit:
+        print("study failed: --write needs --commit, the commit that the studies ran on",
+              file=sys.stderr)
+        return 1
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
@@ -428,7 +435,8 @@ def main(argv=None):
                 return 1
             results[name] = json.loads(path.read_text())
         results = _decode(results)
-        text = document(results["cross"], results["three"], results["boundary"])
+        text = document(results["cross"], results["three"], results["boundary"],
+                        arguments.commit)
         DOCUMENT.write_text(keep_sections(text, DOCUMENT.read_text()))
         print(f"wrote {DOCUMENT}")
     return 1 if any(disagreements(check) for check in checks) or boundary_misses(samples) else 0

@@ -388,8 +388,8 @@ yet in an issue.
          tt 27 C, ss -20 C and fs -20 C with the low resistor, no target ends more than 0.1 mV
          further off than the sweep's fine search in any window within reach. The pending row
          tests:search_against_sweep is gone.
-       * ``make studies`` was not run again with the new search, so the document Calibration
-         still gives the old search's cross-check.
+       * ``make studies`` on commit 3950567 gives the cross-check of the search as built
+         (the document Calibration).
    * - Third round, T2
      - Body effect on the diodes above the fine string bows it by up to 4 mV across a window, so
        a straight line a window leaves -2.8 to +1.5 mV at tt 27 C and -3.9 to +2.0 mV at ff 85 C

@@ -39,3 +39,8 @@ def test_a_better_code_past_a_falling_carry_is_found():
     best = min(range(256), key=lambda fine: (abs(model(Code(0, 0, fine)).vref - target), fine))
     assert best == 128
     assert studies.fine_search(Memo(model), target, 0, 0, 8) == Code(0, 0, best)
+
+
+def test_writing_the_document_needs_the_commit_of_the_run(tmp_path, capsys):
+    assert studies.main(["--out", str(tmp_path), "--only", "--write"]) == 1
+    assert "--write needs --commit" in capsys.readouterr().err
