@@ -17,4 +17,5 @@ def test_search_within_a_tenth_of_a_millivolt_of_the_sweep(tmp_path):
     # the committed codes are the search's own at tt 27 C on the schematic, the same deck as
     # codes.pick(), so they are compared here rather than in a search of their own
     typical = studies.CROSS_CHECK_POINTS.index((codes.CORNER, codes.TEMPERATURE, "nominal"))
-    assert codes.text(found[typical][2]) == codes.PATH.read_text()
+    picked = found[typical][2]
+    assert codes.text({target: picked[target] for target in codes.TARGETS}) == codes.PATH.read_text()
