@@ -1,16 +1,16 @@
 Calibration
 ===========
 
-The calibration loop picks a code for every 10 mV target from 0.5 to 1.2 V. It takes the lowest coarse level whose output with the medium and fine sections at full scale reaches the target, steps the medium bank down until the output with the fine string at zero falls below it, sets the fine bits by successive approximation, and repeats the fine search one medium level lower. When the best code so far has its fine string at full scale, or lies more than half an LSB from the target, it runs the same medium and fine search once more on the next coarse level, whose floor lies below the top of this one. camref/search.py plays the loop in one ngspice process for each corner point, and signoff runs it as the calibration bench.
+The calibration bench picks a code for every 10 mV target from 0.5 to 1.2 V at one corner point, in one ngspice process (camref/search.py). It reads the floor of every coarse and medium window within headroom, fits each window that reaches a target as a cubic in the fine code with one offset for each fine bit shared by every window, predicts each target's code in every window, and checks the windows in the order of their predicted error, one operating point each, reading a neighbour only where a check shows it closer. Checking stops at the first window that cannot beat the best reading by more than the fit's error less 0.1 mV. Once every target is checked, the targets run again with the fit's final error, and each reads its first skipped window once where its prediction lies within 0.1 mV of the best reading. signoff runs the bench at every corner point.
 
-The on-chip loop of the background-calibrated reference paper can follow the same rule with the comparator it already has: a fine search whose every decision was 'below the target' ends at full scale, and a second comparison against the target shifted by half an LSB tells whether the nearest code lies further off than that, so the loop needs one more state that raises the coarse code and starts the medium search again from the top.
+The on-chip loop of the background-calibrated reference paper walks coarse, medium and fine in turn with its comparator. The bench can read any code, so it fits the generator instead, and the sweep below holds it to the best code of every window.
 
-The figures below come from one run of ``python -m camref.studies --out build/studies --write`` (``make studies``) on the block's schematic. This document is generated, so edit the generator and run it again.
+The figures below come from one run of ``python -m camref.studies --out build/studies --write`` (``make studies``) on the block's schematic at commit 3950567. This document is generated, so edit the generator and run it again.
 
 Search against an exhaustive sweep
 -----------------------------------
 
-The sweep tries every coarse and medium level and runs a fine search at each. A level pair whose fine range lies more than two LSBs from the target is judged by its two end codes. The search agrees on a target when its error is no larger than the sweep's. The search looks at two medium levels of six on one coarse level (or two), while the sweep can combine any medium level with the fine string, and 9 mV medium steps are not a whole number of 2 mV LSBs, so the sweep often finds a code a fraction of an LSB closer. The aim is a search within 0.1 mV of the sweep on every target with at most 25 simulations a target.
+The sweep tries every coarse and medium level and runs a fine search at each. A level pair whose fine range lies more than two LSBs from the target is judged by its two end codes. Its fine search interpolates between the closest codes read on either side of the target, so it assumes a monotone string. The search agrees on a target when its error is no larger than the sweep's. The aim is a search within 0.1 mV of the sweep on every target. A target's codes are the readings that its checks took, so most targets cost none or one beyond the fit's.
 
 .. list-table::
    :header-rows: 1
@@ -28,25 +28,35 @@ The sweep tries every coarse and medium level and runs a fine search at each. A 
    * - tt
      - 27
      - 71
-     - 19
-     - 36
-     - 1.090
-     - 1.321
-     - 0.678
-     - 19
+     - 69
+     - 71
+     - 0.006
+     - 0.677
+     - 0.677
+     - 3
      - 0
    * - ss
      - -20
      - 71
-     - 23
-     - 37
-     - 1.035
-     - 1.121
+     - 70
+     - 71
+     - 0.011
      - 0.512
-     - 19
+     - 0.512
+     - 2
+     - 0
+   * - fs
+     - -20
+     - 71
+     - 70
+     - 71
+     - 0.003
+     - 0.581
+     - 0.581
+     - 2
      - 0
 
-The largest excess is at tt 27 C for 1.04 V, where the search ends 1.321 mV off (coarse 1 medium 5 fine 69) and the sweep 0.231 mV (coarse 1 medium 0 fine 84). Every target ends within the 3 mV of the coverage row either way, but by the measure above the search does not agree with the sweep on every target.
+The largest excess is at ss -20 C for 1.12 V, where the search ends 0.107 mV off (coarse 1 medium 4 fine 60) and the sweep 0.096 mV (coarse 1 medium 5 fine 57). Every target ends within the 3 mV of the coverage row either way, but by the measure above the search does not agree with the sweep on every target.
 
 The 3-bit configuration
 -----------------------
@@ -146,61 +156,61 @@ The overlap between one coarse level's window and the next level's floor is size
      - nominal
      - 16
      - 64
-     - 0.974
+     - 0.825
      - 0
-     - 213.5
-     - 228.7
-     - 9.4
+     - 215.9
+     - 236.5
+     - 12.4
    * - fs
      - -20
      - nominal
      - 16
      - 64
-     - 0.959
+     - 0.589
+     - 0
+     - 18.7
+     - 38.2
+     - 12.1
+   * - fs
+     - -20
+     - low
+     - 16
+     - 64
+     - 0.511
      - 0
      - 15.4
-     - 30.5
-     - 9.1
-   * - fs
-     - -20
-     - low
-     - 16
-     - 64
-     - 0.912
-     - 0
-     - 12.1
-     - 27.3
-     - 9.1
+     - 35.1
+     - 12.2
    * - fs
      - -20
      - high
      - 16
      - 64
-     - 0.979
+     - 0.479
      - 0
-     - 18.3
-     - 33.4
-     - 9.0
+     - 21.7
+     - 41.0
+     - 12.0
    * - ff
      - 85
      - low
      - 16
      - 128
-     - 1.413
+     - 0.721
      - 0
-     - 430.7
-     - 446.2
-     - 10.0
+     - 431.9
+     - 454.7
+     - 13.1
    * - ff
      - 85
      - high
      - 16
      - 128
-     - 1.229
+     - 0.525
      - 0
-     - 440.6
-     - 456.2
-     - 10.1
+     - 441.8
+     - 464.7
+     - 13.2
 
 
 The narrowest crossing of every sample, in mV, with its lower coarse level:
@@ -216,117 +226,117 @@ The narrowest crossing of every sample, in mV, with its lower coarse level:
      - ff 85 C, low
      - ff 85 C, high
    * - 1
-     - 213.5 (0)
-     - 15.4 (0)
-     - 12.1 (0)
-     - 18.3 (0)
-     - 430.7 (0)
-     - 440.6 (0)
+     - 229.5 (0)
+     - 31.3 (0)
+     - 28.1 (0)
+     - 34.1 (0)
+     - 447.6 (0)
+     - 457.7 (0)
    * - 2
-     - 231.7 (0)
-     - 33.3 (0)
-     - 30.2 (0)
-     - 36.2 (0)
-     - 449.7 (0)
-     - 459.8 (0)
-   * - 3
-     - 221.0 (0)
-     - 22.7 (0)
-     - 19.4 (0)
-     - 25.6 (0)
-     - 438.6 (0)
-     - 448.5 (0)
-   * - 4
-     - 240.5 (0)
-     - 42.5 (0)
-     - 39.4 (0)
-     - 45.4 (0)
+     - 230.3 (0)
+     - 32.0 (0)
+     - 28.8 (0)
+     - 34.9 (0)
+     - 448.2 (0)
      - 458.2 (0)
-     - 468.3 (0)
+   * - 3
+     - 235.6 (0)
+     - 37.8 (0)
+     - 34.7 (0)
+     - 40.6 (0)
+     - 453.3 (0)
+     - 463.5 (0)
+   * - 4
+     - 257.3 (0)
+     - 58.4 (0)
+     - 55.4 (0)
+     - 61.1 (0)
+     - 476.7 (0)
+     - 487.0 (0)
    * - 5
-     - 232.0 (0)
-     - 33.9 (0)
-     - 30.7 (0)
-     - 36.8 (0)
-     - 449.6 (0)
-     - 459.5 (0)
-   * - 6
-     - 244.7 (0)
-     - 45.5 (0)
-     - 42.4 (0)
-     - 48.2 (0)
-     - 464.5 (0)
-     - 474.6 (0)
-   * - 7
-     - 244.3 (0)
-     - 45.8 (0)
-     - 42.7 (0)
-     - 48.6 (0)
-     - 462.8 (0)
-     - 472.8 (0)
-   * - 8
-     - 225.8 (0)
-     - 28.5 (0)
-     - 25.2 (0)
-     - 31.4 (0)
-     - 442.1 (0)
-     - 452.0 (0)
-   * - 9
-     - 231.0 (0)
-     - 32.6 (0)
-     - 29.4 (0)
-     - 35.4 (0)
-     - 449.0 (0)
-     - 459.0 (0)
-   * - 10
-     - 222.8 (0)
-     - 24.7 (0)
-     - 21.5 (0)
-     - 27.6 (0)
-     - 440.1 (0)
-     - 450.1 (0)
-   * - 11
-     - 226.7 (0)
-     - 28.3 (0)
-     - 25.0 (0)
-     - 31.1 (0)
-     - 444.7 (0)
-     - 454.7 (0)
-   * - 12
-     - 216.2 (0)
-     - 19.1 (0)
-     - 15.7 (0)
-     - 22.0 (0)
-     - 432.0 (0)
-     - 441.9 (0)
-   * - 13
-     - 226.8 (0)
-     - 28.2 (0)
-     - 25.0 (0)
-     - 31.1 (0)
-     - 445.0 (0)
-     - 455.0 (0)
-   * - 14
-     - 231.5 (0)
+     - 227.9 (0)
+     - 30.1 (0)
+     - 26.8 (0)
      - 33.0 (0)
-     - 29.7 (0)
-     - 35.9 (0)
-     - 449.3 (0)
-     - 459.2 (0)
-   * - 15
-     - 232.6 (0)
+     - 445.0 (0)
+     - 454.9 (0)
+   * - 6
+     - 223.5 (0)
+     - 25.3 (0)
+     - 22.0 (0)
+     - 28.1 (0)
+     - 441.1 (0)
+     - 451.0 (0)
+   * - 7
+     - 242.8 (0)
+     - 44.4 (0)
+     - 41.3 (0)
+     - 47.2 (0)
+     - 461.2 (0)
+     - 471.3 (0)
+   * - 8
+     - 240.8 (0)
+     - 42.6 (0)
+     - 39.5 (0)
+     - 45.4 (0)
+     - 459.0 (0)
+     - 469.1 (0)
+   * - 9
+     - 226.4 (0)
+     - 28.5 (0)
+     - 25.3 (0)
+     - 31.4 (0)
+     - 443.5 (0)
+     - 453.5 (0)
+   * - 10
+     - 245.5 (0)
+     - 46.7 (0)
+     - 43.6 (0)
+     - 49.4 (0)
+     - 464.5 (0)
+     - 474.7 (0)
+   * - 11
+     - 235.8 (0)
+     - 37.3 (0)
+     - 34.2 (0)
+     - 40.1 (0)
+     - 454.3 (0)
+     - 464.4 (0)
+   * - 12
+     - 215.9 (0)
+     - 18.7 (0)
+     - 15.4 (0)
+     - 21.7 (0)
+     - 431.9 (0)
+     - 441.8 (0)
+   * - 13
+     - 234.2 (0)
      - 35.1 (0)
-     - 31.8 (0)
-     - 38.0 (0)
-     - 448.9 (0)
-     - 458.7 (0)
+     - 32.0 (0)
+     - 37.9 (0)
+     - 453.2 (0)
+     - 463.3 (0)
+   * - 14
+     - 255.7 (0)
+     - 57.2 (0)
+     - 54.2 (0)
+     - 59.9 (0)
+     - 474.7 (0)
+     - 484.9 (0)
+   * - 15
+     - 256.6 (0)
+     - 58.0 (0)
+     - 55.0 (0)
+     - 60.8 (0)
+     - 475.4 (0)
+     - 485.5 (0)
    * - 16
-     - 217.4 (0)
-     - 19.8 (0)
-     - 16.5 (0)
-     - 22.7 (0)
-     - 434.3 (0)
-     - 444.3 (0)
+     - 226.8 (0)
+     - 28.1 (0)
+     - 24.9 (0)
+     - 30.9 (0)
+     - 445.2 (0)
+     - 455.3 (0)
 
 After extraction of the generator
 ---------------------------------
