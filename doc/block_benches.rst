@@ -1,7 +1,7 @@
 Block benches
 =============
 
-The block camref is simulated at a held code by the benches of ``camref/bench.py``, which signoff runs as commands on the block's netlist. Each bench holds gen_vss at 0 V and iout at 0.6 V through sources, so I_BIAS and iout are read as source currents, and a set code bit is driven from the supply. The strips of res_xhigh_po are lengthened or shortened by the tc1 and tc2 of the kit's model card before each run, because ngspice leaves them out of the strip's equation. Every operating point must find the core in its on state, so a run that lands in the zero state fails instead of printing a small current.
+The block camref is simulated at a held code by the benches of ``camref/bench.py``, which signoff runs as commands on the block's netlist. Each bench holds gen_vss at 0 V and iout at 0.6 V through sources, so I_BIAS and iout are read as source currents, and a set code bit is driven from the supply. The strips of res_xhigh_po are lengthened or shortened by the tc1 and tc2 of the kit's model card before each run, because ngspice leaves them out of the strip's equation. Every operating point must be physical (I_BIAS inside 10 to 40 nA, vref below vdd and a positive supply current). A point that is not is solved once more by gmin stepping in the same ngspice process, the retry is printed, and a point still unphysical fails the bench. The core must then be in its on state, so a run that lands in the zero state fails instead of printing a small current.
 
 The codes come from ``camref/codes.toml``, which ``make codes`` writes from the search at tt and 27 C:
 
@@ -21,7 +21,7 @@ The codes come from ``camref/codes.toml``, which ``make codes`` writes from the 
      - 3
      - 130
 
-Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout at commit 76b9bc0, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
+Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout at commit 4f52936, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
 
 Calibration
 -----------
@@ -187,7 +187,7 @@ Over the 24 points the supply current reaches 128.2 nA against 150 nA, I_BIAS st
 Start-up
 --------
 
-vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with no charge anywhere. The final value is the operating point at the same code with the core on, and settle_ms is the last time after the ramp at which vref lies outside 1% of it. A run that never enters the band reports its length, 3 ms after the ramp.
+vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with no charge anywhere. Both codes run in one ngspice process, which alters the code sources between them. The final value is the operating point at the same code with the core on, and settle_ms is the last time after the ramp at which vref lies outside 1% of it. A run that never enters the band reports its length, 3 ms after the ramp.
 
 .. list-table::
    :header-rows: 1

@@ -11,8 +11,9 @@ below come from the design review of the camref plan.
 
 A second review later read the architecture and the specification only and simulated nothing. Its
 case 1 follows R17. S2 to S6 come from the round on the plan for the block's layout, the search row
-from the project's own study, the mutation row from a layout-mutation draw, and T2 and T3 from
-the third round, on the resistor corners, the sign-off budget, the views and the second ring. The project now has the unit transistor and guard ring generators, the
+from the project's own study, the mutation rows from layout-mutation draws, T2 and T3 from
+the third round, on the resistor corners, the sign-off budget, the views and the second ring, and
+U1 to U5 from the fourth round, on the search from fitted windows and the held-code benches. The project now has the unit transistor and guard ring generators, the
 weak-inversion fit, the sizing code, the current reference, the generator and the block's
 schematic with the code search, all with their pytest tests, and ``signoff run
 signoff/camref.toml``, whose drc, lvs and pex items pass for the primitive cells and whose
@@ -404,6 +405,8 @@ yet in an issue.
        * CI on commit 76b9bc0: the calibration bench's fit missed its own readings by at most
          0.084 mV and its checks by at most 0.091 mV at the 24 corner points on the extracted
          block. pytest ``test_window_model_fits_a_bowed_string_with_offsets``.
+       * CI on commit 4f52936, with the second pass of U1: at most 0.054 mV on its own readings
+         and 0.139 mV at the checks.
    * - Third round, T3
      - A prediction from two readings lands 1 to 3 codes off, ngspice's ``op`` starts from its own
        guesses whatever ran before, the medium_linear and fine_short_coverage faults repeat the
@@ -423,6 +426,8 @@ yet in an issue.
          488, 3830 to 8197 Newton iterations, no reading retried, every binding row met at the
          24 points, and all seven faults caught (medium_linear by medium_step_floors at
          31.0 mV, fine_short_coverage by coverage at 113.7 mV). CI took 99.2 core-minutes.
+       * CI on commit 4f52936: 150 to 217 operating points a corner point with the second pass
+         of U1, 3897 to 8556 Newton iterations, no reading retried, and all seven faults caught.
        * pytest ``test_false_operating_point_of_the_schematic_is_refused`` reads (1, 5, 126) at
          tt 27 C on the schematic, retries it once and gets vref 1.206 V.
        * pytest ``test_first_medium_step_against_two_operating_points_by_hand``: the steps
@@ -519,3 +524,27 @@ yet in an issue.
          ff -20 C with the high resistor.
        * ``make cases`` wrote the stored runs again with their headers, every result identical
          to the one stored before.
+   * - Fourth round, U5
+     - The margins, the block benches, the hand comparison and rows T2 and T3 quoted the CI run on
+       76b9bc0, and the search and the startup run changed after it. The studies, crossings,
+       extracted-generator and wire-resistance sections had not been run again.
+     - low
+     - Every generated section was run again on the current code and names its run.
+     - * The margins, the document Block benches and the hand comparison (245 figures, 0 misses)
+         read back the whole ``signoff run`` of the CI on commit 4f52936, and rows T2 and T3 give
+         its figures.
+       * ``make studies`` on 3950567: the search within 0.1 mV of the sweep on 71 of 71 targets
+         at tt 27 C, ss -20 C and fs -20 C with the low resistor.
+       * ``make crossings`` on 4c1f658 (80 runs, none failing), ``make extracted-generator`` on
+         the layout of b865941 and ``make wire-resistance`` on dd70025.
+   * - Fourth round, studies' fine search
+     - The cross-check's fine search interpolates between the closest codes read on either side
+       of the target, so a carry whose step falls can hide a better code past its bracket.
+     - low
+     - A walk out from the bracket across carries was built and caught falls under one LSB, but
+       it took the sweep test from about 15 to 28 core-minutes (2450 readings at its three points
+       against 1779), past the CI budget, so it was not taken. The block's string is monotone
+       by design (the body effect of the coarse diodes raises every step), and the search's own
+       window fit carries an offset for every fine bit.
+     - * pytest ``test_a_better_code_past_a_falling_carry_is_found`` fails on a string whose MSB
+         carry falls 0.8 LSB, and is listed as tests:studies_falling_carry.

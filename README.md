@@ -164,8 +164,8 @@ final error, and each reads its first skipped window once where that window's pr
 within 0.1 mV of the best reading and no check has read the window within 8 fine codes; this
 repeats while the fit's error grows. Each target's line gives the predicted distance to the
 first window that it skipped, and the summary counts the readings for floors and fit, for checks
-and for the window tops apart. At tt 27 C on the extracted block that is 167 operating points
-instead of the earlier loop's 488 (the closing figures of the issue that brought the fit).
+and for the window tops apart. In the CI on commit 4f52936 that was 156 operating points at tt 27 C
+and 150 to 217 over the 24 corner points, against the earlier loop's 488.
 
 Every reading must be physical: I_BIAS inside 10 to 40 nA, vref below vdd and the supply current
 positive. Code (1, 5, 126) at tt 27 C on the schematic converges from the .nodeset to vref
