@@ -17,7 +17,7 @@ from . import ngspice
 from .characterise import BenchError, read_table, settle_time
 from .kit import KitError
 from .resistor_temperature import put_back
-from .search import (HOLD, OPTIONS, SUPPLY, SearchError, add_model_arguments, bits_of,
+from .search import (HOLD, OPTIONS, RELTOL, SUPPLY, SearchError, add_model_arguments, bits_of,
                      block_nodeset, instance, model_header, netlist_bits, physical_point,
                      reference_nodeset)
 
@@ -28,6 +28,10 @@ RUN = 3e-3
 STEP = 20e-6
 LARGEST_STEP = 20e-6
 BAND = 0.01
+# the transients run at reltol 1e-4 and their operating points at the bench's 1e-5: at tt 27 C
+# the code for 0.5 V settled in 30.7 us against 35.4 us at 1e-5 (the 1% band is crossed
+# between time points) and the transient took 43% less time
+TRANSIENT_RELTOL = "1e-4"
 
 LINE_SUPPLIES = (1.6, 2.0)
 NOISE_BAND = (0.1, 10.0)
@@ -155,6 +159,15 @@ def box_coefficient(values):
 
 # benches
 
+def transient_commands(end, written):
+    """A transient to `end` at TRANSIENT_RELTOL, vref written to `written`, and the bench's
+    reltol back for the operating points that follow."""
+    return (f"option reltol={TRANSIENT_RELTOL}\n"
+            f"tran {STEP:g} {end:g} 0 {LARGEST_STEP:g}\n"
+            f"wrdata {written} v(vref)\n"
+            f"option reltol={RELTOL}\n")
+
+
 def transient(header, netlist, sizes, code, folder, temperature, supply=SUPPLY, wave=None,
               end=RAMP + RUN, retries=None):
     """(on-state vref at `supply`, vref waveform) of a transient from zero to `end`.
@@ -168,8 +181,7 @@ def transient(header, netlist, sizes, code, folder, temperature, supply=SUPPLY, 
     with ngspice.Session(text, folder) as session:
         final = operating_point(session, code, supply, retries)["vref"]
         written = Path(folder) / "startup.txt"
-        session.command(f"tran {STEP:g} {end:g} 0 {LARGEST_STEP:g}\n"
-                        f"wrdata {written.name} v(vref)\n")
+        session.command(transient_commands(end, written.name))
     return final, read_table(written)
 
 
@@ -194,8 +206,7 @@ def startup(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
             final = operating_point(session, code, SUPPLY, retries,
                                     alter_code(code, previous, sizes, wave))["vref"]
             written = folder / f"startup_{target:g}.txt"
-            session.command(f"tran {STEP:g} {RAMP + RUN:g} 0 {LARGEST_STEP:g}\n"
-                            f"wrdata {written.name} v(vref)\n")
+            session.command(transient_commands(RAMP + RUN, written.name))
             runs[target] = final, read_table(written)
             previous = code
     for target in targets:

@@ -33,7 +33,8 @@ SUPPLY = 1.8
 LOGIC_HIGH = 1.8
 
 # ngspice's default reltol of 1e-3 would leave vref about 1 mV loose, half an LSB
-OPTIONS = ".option reltol=1e-5 abstol=1e-15 gmin=1e-15"
+RELTOL = "1e-5"
+OPTIONS = f".option reltol={RELTOL} abstol=1e-15 gmin=1e-15"
 
 # below this, an output's current is taken for the zero state of the core (leakage only);
 # the search judges output B, held at 0.6 V, since output A starves where vref leaves it no
@@ -380,6 +381,11 @@ def instance(bits, diodes=3, levels=5):
     return f"Xdut vdd 0 gen_vss vref iout {' '.join(code_ports(bits, diodes, levels))} camref"
 
 
+# the vectors that read_point() prints; ngspice keeps no others, which spares it a vector for
+# each of the extracted block's nodes at every operating point
+SAVE = ".save v(vref) i(VGEN) i(VDD) i(VOUT)"
+
+
 def block_lines(title, header, netlist, bits, diodes, levels, vdd, temperature):
     """The deck's head: models, the block's netlist with its strips tempered, vdd's source,
     gen_vss and iout on meters, and every code bit on a source at 0 V."""
@@ -399,7 +405,7 @@ def deck(header, netlist, bits, diodes, levels, supply, temperature, nodeset):
     """
     lines = block_lines("calibration bench", header, netlist, bits, diodes, levels, supply,
                         temperature)
-    return "\n".join(lines + [nodeset, ".end"]) + "\n"
+    return "\n".join(lines + [nodeset, SAVE, ".end"]) + "\n"
 
 
 def reference_nodeset(netlist, temperature):

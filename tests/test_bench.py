@@ -420,3 +420,12 @@ def test_switched_deck_gives_every_clear_bit_a_course():
                       (8, 3, 5), wave=((0, 0), (bench.RAMP, 1.8)), switched=True, nodeset="")
     assert "Vfine0 fine[0] 0 dc 1.8 pwl(0 0 1e-05 1.8)" in text
     assert "Vfine1 fine[1] 0 dc 0 pwl(0 0 1e-05 0)" in text
+
+
+def test_transient_runs_at_its_own_reltol_and_puts_the_bench_s_back():
+    lines = bench.transient_commands(bench.RAMP + bench.RUN, "startup.txt").splitlines()
+    assert lines == [f"option reltol={bench.TRANSIENT_RELTOL}",
+                     f"tran {bench.STEP:g} {bench.RAMP + bench.RUN:g} 0 {bench.LARGEST_STEP:g}",
+                     "wrdata startup.txt v(vref)", f"option reltol={search.RELTOL}"]
+    assert f"reltol={search.RELTOL} " in search.OPTIONS
+    assert float(bench.TRANSIENT_RELTOL) > float(search.RELTOL)

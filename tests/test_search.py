@@ -386,6 +386,30 @@ def test_false_operating_point_of_the_schematic_is_refused(tmp_path):
         assert reading.vref == pytest.approx(1.2059, abs=1e-3)
 
 
+
+@pytest.mark.slow
+def test_saved_vectors_leave_the_reading_unchanged(tmp_path):
+    # the bench's deck keeps only the vectors that read_point() prints; the same deck with every
+    # vector kept must give the same reading to the last digit
+    from camref.blocks.generator import Block
+
+    block = Block.from_sizes()
+    generator = block.generator
+    netlist = block.netlist()
+    text = search.deck(ngspice.header("tt", 27), netlist, generator.bits, generator.diodes,
+                       generator.medium_bits, search.SUPPLY, 27,
+                       search.reference_nodeset(netlist, 27))
+    assert text.count(search.SAVE) == 1
+    code = Code(1, 3, 130)
+    pins = search.bits_of(code, generator.bits, generator.diodes, generator.medium_bits)
+    commands = "".join(f"alter V{pin} dc = {volts}\n" for pin, volts in pins.items())
+    readings = []
+    for name, deck in (("saved", text), ("every", text.replace(search.SAVE + "\n", ""))):
+        with ngspice.Session(deck, tmp_path / name) as session:
+            readings.append(search.read_point(session, code, commands))
+    assert readings[0] == readings[1]
+
+
 # failures
 
 class Silent:
