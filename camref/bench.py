@@ -17,9 +17,9 @@ from . import ngspice
 from .characterise import BenchError, read_table, settle_time
 from .kit import KitError
 from .resistor_temperature import put_back
-from .search import (HOLD, OPTIONS, RELTOL, SUPPLY, SearchError, add_model_arguments, bits_of,
-                     block_nodeset, instance, model_header, netlist_bits, physical_point,
-                     reference_nodeset)
+from .search import (HOLD, OPTIONS, RELTOL, SUPPLY, TRANSIENT_RELTOL, SearchError,
+                     add_model_arguments, bits_of, block_nodeset, instance, model_header,
+                     netlist_bits, physical_point, reference_nodeset)
 
 # start-up: 10 us ramp, and a run that ends 1 ms after the 2 ms limit; the bench runs at all
 # 24 corner points and again under the startup_open fault, so every millisecond counts twice
@@ -28,10 +28,6 @@ RUN = 3e-3
 STEP = 20e-6
 LARGEST_STEP = 20e-6
 BAND = 0.01
-# the transients run at reltol 1e-4 and their operating points at the bench's 1e-5: at tt 27 C
-# the code for 0.5 V settled in 30.7 us against 35.4 us at 1e-5 (the 1% band is crossed
-# between time points) and the transient took 43% less time
-TRANSIENT_RELTOL = "1e-4"
 
 LINE_SUPPLIES = (1.6, 2.0)
 NOISE_BAND = (0.1, 10.0)

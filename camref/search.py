@@ -35,6 +35,11 @@ LOGIC_HIGH = 1.8
 # ngspice's default reltol of 1e-3 would leave vref about 1 mV loose, half an LSB
 RELTOL = "1e-5"
 OPTIONS = f".option reltol={RELTOL} abstol=1e-15 gmin=1e-15"
+# the transients (the power-up run here, the start-up bench's) run at reltol 1e-4, and the
+# operating points after them at 1e-5 again: at tt 27 C the start-up bench's code for 0.5 V
+# settled in 30.7 us against 35.4 us at 1e-5 (the 1% band is crossed between time points),
+# and its transient took 43% less time
+TRANSIENT_RELTOL = "1e-4"
 
 # below this, an output's current is taken for the zero state of the core (leakage only);
 # the search judges output B, held at 0.6 V, since output A starves where vref leaves it no
@@ -441,7 +446,8 @@ def power_up_deck(header, netlist, bits, diodes=3, levels=5, supply=SUPPLY, temp
     written to NODES_FILE."""
     lines = block_lines("power-up run", header, netlist, bits, diodes, levels,
                         f"pwl(0 0 {POWER_UP_RAMP:g} {supply:g})", temperature)
-    lines += [".control", f"tran {POWER_UP_STEP:g} {POWER_UP_END:g} 0 {POWER_UP_STEP:g}",
+    lines += [".control", f"option reltol={TRANSIENT_RELTOL}",
+              f"tran {POWER_UP_STEP:g} {POWER_UP_END:g} 0 {POWER_UP_STEP:g}",
               f"wrnodev {NODES_FILE}", "let last = length(time) - 1",
               ngspice.emit("iout", "i(VOUT)[last]").rstrip(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
