@@ -21,7 +21,7 @@ The codes come from ``camref/codes.toml``, which ``make codes`` writes from the 
      - 3
      - 130
 
-Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout at commit 4f52936, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
+Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout at commit 1f29e04, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
 
 Calibration
 -----------
@@ -198,102 +198,102 @@ vdd and every set code bit ramp from 0 V to 1.8 V in 10 us, from a circuit with 
      - Settling at 1.2 V (us)
    * - tt
      - -20
-     - 40.3
-     - 65.6
+     - 41.9
+     - 62.4
    * - tt
      - 27
-     - 35.4
-     - 54.8
+     - 30.7
+     - 59.7
    * - tt
      - 85
-     - 28.7
-     - 50.7
+     - 31.4
+     - 56.4
    * - ss
-     - -20
-     - 40.1
-     - 63.0
-   * - ss
-     - 27
-     - 34.7
-     - 59.4
-   * - ss
-     - 85
-     - 28.4
-     - 49.4
-   * - ff
-     - -20
-     - 35.2
-     - 60.7
-   * - ff
-     - 27
-     - 34.9
-     - 56.8
-   * - ff
-     - 85
-     - 28.6
-     - 48.7
-   * - sf
      - -20
      - 36.0
-     - 61.6
+     - 63.5
+   * - ss
+     - 27
+     - 31.7
+     - 63.8
+   * - ss
+     - 85
+     - 31.4
+     - 54.2
+   * - ff
+     - -20
+     - 39.2
+     - 64.7
+   * - ff
+     - 27
+     - 32.4
+     - 52.5
+   * - ff
+     - 85
+     - 28.7
+     - 55.1
+   * - sf
+     - -20
+     - 41.2
+     - 61.4
    * - sf
      - 27
-     - 35.3
-     - 58.6
+     - 33.2
+     - 54.7
    * - sf
      - 85
-     - 27.8
-     - 51.1
+     - 27.9
+     - 51.7
    * - fs
      - -20
-     - 39.1
-     - 63.3
+     - 36.1
+     - 67.5
    * - fs
      - 27
-     - 33.3
-     - 58.5
+     - 34.5
+     - 54.3
    * - fs
      - 85
-     - 27.6
-     - 52.1
+     - 26.7
+     - 54.8
    * - ss_res_high
      - -20
-     - 46.1
-     - 76.0
+     - 46.8
+     - 73.2
    * - ss_res_high
      - 27
-     - 40.2
-     - 68.8
+     - 42.3
+     - 73.5
    * - ss_res_high
      - 85
-     - 32.8
-     - 57.3
+     - 37.0
+     - 64.5
    * - ff_res_low
      - -20
-     - 30.9
-     - 52.3
+     - 33.4
+     - 51.3
    * - ff_res_low
      - 27
-     - 29.5
-     - 45.3
+     - 29.1
+     - 48.2
    * - ff_res_low
      - 85
-     - 23.6
-     - 41.7
+     - 26.0
+     - 38.7
    * - fs_res_low
      - -20
-     - 30.2
-     - 54.1
+     - 36.2
+     - 51.5
    * - fs_res_low
      - 27
-     - 30.0
-     - 46.7
+     - 28.8
+     - 48.3
    * - fs_res_low
      - 85
-     - 23.2
-     - 41.1
+     - 24.8
+     - 46.3
 
-The slowest start-up settles 76.0 us after the ramp against the 2 ms allowed.
+The slowest start-up settles 73.5 us after the ramp against the 2 ms allowed.
 
 Mismatch
 --------

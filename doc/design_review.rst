@@ -531,12 +531,15 @@ yet in an issue.
      - low
      - Every generated section was run again on the current code and names its run.
      - * The margins, the document Block benches and the hand comparison (245 figures, 0 misses)
-         read back the whole ``signoff run`` of the CI on commit 4f52936, and rows T2 and T3 give
-         its figures.
+         read back the whole ``signoff run`` of the CI on commit 1f29e04, after the start-up
+         transients moved to reltol 1e-4 (sign-off budget, below); rows T2 and T3 give the
+         figures of the CI on 4f52936, whose calibration readings 1f29e04 leaves unchanged.
        * ``make studies`` on 3950567: the search within 0.1 mV of the sweep on 71 of 71 targets
          at tt 27 C, ss -20 C and fs -20 C with the low resistor.
-       * ``make crossings`` on 4c1f658 (80 runs, none failing), ``make extracted-generator`` on
-         the layout of b865941 and ``make wire-resistance`` on dd70025.
+       * ``make crossings`` on 0a9e779 (80 runs, none failing), again after the start-up
+         transients moved to reltol 1e-4; ``make extracted-generator`` on the layout of b865941
+         and ``make wire-resistance`` on dd70025, whose readings the saved-vector deck leaves
+         unchanged.
    * - Fourth round, studies' fine search
      - The cross-check's fine search interpolates between the closest codes read on either side
        of the target, so a carry whose step falls can hide a better code past its bracket.
@@ -548,3 +551,22 @@ yet in an issue.
        window fit carries an offset for every fine bit.
      - * pytest ``test_a_better_code_past_a_falling_carry_is_found`` fails on a string whose MSB
          carry falls 0.8 LSB, and is listed as tests:studies_falling_carry.
+   * - Fourth round, sign-off budget
+     - camref's CI took 87.6 to 94.4 core-minutes, more than the 75 that leave room for the
+       behavioural model's bench and the second ring under the plan's 115. Every fault rebuilt
+       the whole library, the calibration bench spent a fifth of its time keeping a vector for
+       each of the extracted block's nodes at every operating point, the start-up transients
+       ran at the operating points' reltol of 1e-5, and numpy's thread pool spun in every
+       Python process beside the benches.
+     - minor (our rating)
+     - Each fault runs ``make rebuild``, which keeps a primitive whose Magic script is unchanged.
+       The search's deck keeps only vref and the three supply currents, which gives the same
+       readings to the last digit. The transients (start-up bench, power-up run) run at reltol
+       1e-4 and the operating points stay at 1e-5. ``.ci/run`` sets one BLAS thread a process.
+       No gate changed: the sweep test keeps its three points and every fault its row.
+     - * CI on commit 1f29e04: 72.6 core-minutes (install and build 0.8, rules and extract 0.1,
+         pytest 18.0, ``signoff run`` 52.8, hand comparison 1.0) in 1785 s, against 94.4 on
+         35d4f9b. The calibration bench alone at tt 27 C took 46.3 core-seconds against 57.3.
+       * pytest ``test_saved_vectors_leave_the_reading_unchanged`` reads one code with and
+         without the save line; ``test_settling_against_a_plain_transient`` holds the start-up
+         bench within 20% of a transient of its own at reltol 1e-5 and a 1 us step.

@@ -193,7 +193,7 @@ Calibration). It exits non-zero while the search ends further off than the sweep
 `make hand` compares the hand equations with the calibration bench of the last signoff run and
 writes the document Hand equations against the calibration bench, and CI runs the comparison after
 `signoff run`. `make extracted-generator COMMIT=...` runs the search, once and outside CI, on the schematic reference joined to the generator extracted from its layout, at tt 27 C, ss -20 C and ff 85 C, and writes its section of the document Calibration. `make crossings` runs the crossing study once, outside CI (80 ngspice runs, four at a
-time, about 14 minutes), and writes the document Crossings. Each of these targets writes its document.
+time, 7 minutes on 0a9e779), and writes the document Crossings. Each of these targets writes its document.
 `make cases` runs the sizing and the characterisation once more and keeps the results of their
 simulations in `tests/cases/`, and a pytest test runs each of them again on those results and
 compares the outcome with the committed files. The tests rerun the kept simulations at tt and
@@ -235,20 +235,28 @@ last whole `make signoff` and writes the document Block benches, and `make margi
 writes each binding row's worst figure and its room to the limit (the document Calibration,
 Margins after extraction).
 
+The benches' operating points run at reltol 1e-5, and their transients (the start-up bench, the
+power-up run) at 1e-4: at tt 27 C the start-up bench took 19.4 core-seconds instead of 30.0, and
+the code for 1.2 V settled in 59.7 us against 54.8 us at 1e-5. The calibration bench's deck keeps
+only vref and the three supply currents, which gives the same readings to the last digit in 46.3
+core-seconds instead of 57.3 at tt 27 C on the extracted block.
+
 ## Use
 
 On a fresh machine with the tools below, from the project's root:
 
     make          # installs the package, builds every netlist and layout into build/, runs signoff
-    make test     # runs the tests: a pytest a file, JOBS at a time (about 9 minutes on 8 cores)
+    make test     # runs the tests: a pytest a file, JOBS at a time (18.0 core-minutes in the CI on 1f29e04)
 
 `.ci/run` does all of this from a clean clone and ends by printing the core-minutes (user plus
 system time of everything it ran, signoff's simulations included) of each stage (install and
 build, rules and extract, pytest, `signoff run`, the hand comparison), its wall time and total
 core-minutes, and `signoff/pending`. Each fault of `signoff/camref.toml` is built with `make
 rebuild` over the copied build: a primitive whose Magic script is unchanged keeps its views, and
-every netlist and block is written again. The longest test is `tests/test_search_sweep.py`, which simulates the
-schematic for about seven minutes at each of its three corner points.
+every netlist and block is written again. `.ci/run` sets one BLAS thread a process, since the
+benches and the test files already run a process a core. The longest test is
+`tests/test_search_sweep.py`, which simulates the schematic at its three corner points at once,
+for 209 s in the CI on 1f29e04.
 
 The layout tests read the cells in `build/` when `make build` stamped them with the digest of the
 package as it is (`build/source.sha256`), and otherwise build a library of their own first.
