@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ..geometry import Layout, Rect
 from ..kit import KitError, check_kit, to_nm
-from .transistor import CUT, WELL_ENCLOSURE, WELL_TO_SUBSTRATE_TAP, UnitTransistor, draw_device, draw_tap_row
+from .drawing import CUT, WELL_ENCLOSURE, WELL_TO_SUBSTRATE_TAP, draw_device, draw_tap_row
 
 TAPS = {
     "ptap": {"tap": "psd", "contact": "psc", "well": None, "device": "nfet"},
@@ -92,7 +92,7 @@ def _strips(outer, inner):
 class GuardedTransistor:
     """A unit transistor inside the ring of its body's tap type."""
 
-    transistor: UnitTransistor
+    transistor: "UnitTransistor"
 
     @property
     def tap(self):
