@@ -12,78 +12,30 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from . import ngspice, sizing
 from .blocks.current_reference import CurrentReference
 from .kit import KitError, check_kit
+from .reference_bench import (RAMP, SAMPLES, SEED, BenchError, checked_nodeset, deck,
+                              mismatch_deck)
 from .report import size_text, table
-from .resistor_temperature import put_back
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
 DOCUMENT = ROOT / "doc" / "current_reference.rst"
 COMMAND = "python -m camref.characterise --out build/characterise --write"
 EXTRACT = "signoff extract signoff/camref.toml current_reference"
 EXTRACTED = ROOT / "build" / "extracted" / "current_reference.spice"
 
-HOLD = 0.6              # V on both outputs, as in every bench
-RAMP = 10e-6            # s, supply ramp
 RUN = 10e-3             # s, start-up run
 STEP = 2e-6             # s, largest transient step
 BAND = 0.01             # settling band
 COMPLIANCE = (0.0, 1.2, 0.05)
-SAMPLES = 40
-SEED = 5
 STARTUP_LIMIT = 2e-9    # A, standing current of the start-up branch
 SETTLE_LIMIT = 2e-3     # s
 CURRENT_LIMITS = (10e-9, 40e-9)
 
 POINTS = sizing.POINTS
-
-
-class BenchError(RuntimeError):
-    """A bench that printed too little, or something that cannot be read."""
-
-
-def _environment():
-    if not BENCHES.is_dir():
-        raise BenchError(f"no bench folder at {BENCHES}")
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES),
-                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-
-
-def checked_nodeset(reference, netlist, path, temperature):
-    """The on-state .nodeset, refused where it names a node that the netlist lacks."""
-    try:
-        return reference.checked_nodeset(netlist, path, temperature)
-    except KitError as error:
-        raise BenchError(str(error)) from None
-
-
-def deck(reference, corner, temperature, kit="sky130A", resistor="nominal", supply=1.8,
-         tempered=False, netlist=None):
-    """The reference bench; `tempered` puts the strips' tc1 and tc2 back at `temperature`.
-
-    `netlist` replaces the schematic, for an extracted one.
-    """
-    netlist = reference.netlist() if netlist is None else netlist
-    text = _environment().get_template("current_reference.spice.j2").render(
-        corner=corner, temperature=temperature,
-        header=ngspice.header(corner, temperature, kit, resistor=resistor),
-        reference=netlist, ramp=f"{RAMP:g}", hold=HOLD, supply=f"{supply:g}",
-        nodeset=checked_nodeset(reference, netlist, "xreference", temperature))
-    return put_back(text, temperature, kit) if tempered else text
-
-
-def mismatch_deck(reference, samples=SAMPLES, seed=SEED, kit="sky130A", netlist=None):
-    netlist = reference.netlist() if netlist is None else netlist
-    return _environment().get_template("current_reference_mismatch.spice.j2").render(
-        samples=samples, seed=seed, header=ngspice.header("tt", 27, kit, mismatch=True, seed=seed),
-        reference=netlist, hold=HOLD,
-        nodesets=[checked_nodeset(reference, netlist, f"xreference{sample}", 27)
-                  for sample in range(samples)])
 
 
 # measurements

@@ -27,7 +27,7 @@ from camref import characterise, ngspice, sizing
 from camref.blocks.current_reference import CurrentReference
 from camref.kit import KitError, pdk_root
 from camref.search import Code
-from camref.sizing import Group, Sizes
+from camref.sizing import Group, Sizes, choose
 from camref.weak_inversion import Device, DiodeFit, Mismatch, StripMismatch
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -35,7 +35,7 @@ COMMAND = "python -m tests.runs"
 CLASSES = {kind.__name__: kind for kind in (Code, Device, DiodeFit, Group, Mismatch, Sizes,
                                             StripMismatch)}
 
-# the functions that run ngspice
+# the functions that run ngspice, swapped where size() calls them
 SIZING_RUNS = ("fit", "mismatch", "measure_kit", "trim_bank", "reference_currents",
                "reference_mismatch", "block_windows")
 CHARACTERISE_RUNS = ("point_run", "mismatch_run")
@@ -365,7 +365,7 @@ def write(study, runs):
 
 def sized(folder):
     """The sizing on the stored runs: Sizes with its figures."""
-    with replaying(sizing, "sizing", SIZING_RUNS):
+    with replaying(choose, "sizing", SIZING_RUNS):
         return sizing.size(folder)
 
 
@@ -404,7 +404,7 @@ def replay_in(copy, replay, folder, timeout=600):
 # rerun and store
 
 def rerun_sizing(folder, jobs):
-    with recording(sizing, SIZING_RUNS) as runs:
+    with recording(choose, SIZING_RUNS) as runs:
         sizes = sizing.size(folder / "sizing", jobs=jobs)
         # the document and the sizes file read the kit figures too
         sizing.document(sizes)

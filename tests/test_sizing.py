@@ -12,6 +12,7 @@ import pytest
 
 import runs
 from camref import ngspice, sizing
+from camref.sizing import choose
 from camref.kit import KIT, KitError, pdk_root
 from camref.weak_inversion import BOLTZMANN_OVER_CHARGE, KELVIN, Device, DiodeFit, fit_corner
 
@@ -249,7 +250,7 @@ def test_sizing_on_the_stored_runs_reproduces_the_committed_files(sized):
 
 
 def test_stored_runs_are_refused_for_other_sizes(tmp_path, monkeypatch):
-    monkeypatch.setattr(sizing, "MIRROR", Device(3.75, 6.0, "pfet"))
+    monkeypatch.setattr(choose, "MIRROR", Device(3.75, 6.0, "pfet"))
     with pytest.raises(runs.StaleCases, match="mismatch"):
         runs.sized(tmp_path)
 
@@ -465,7 +466,7 @@ def test_reference_spread_against_the_hand_sum(sized):
                                              ({"ia": [2e-8] * 99 + [1e-12]}, "zero state")])
 def test_reference_mismatch_run_that_prints_too_little_fails(tmp_path, monkeypatch, values,
                                                              message):
-    monkeypatch.setattr(sizing.ngspice, "run", lambda *arguments, **keywords: values)
+    monkeypatch.setattr(ngspice, "run", lambda *arguments, **keywords: values)
     with pytest.raises(sizing.SizingError, match=message):
         sizing.reference_mismatch(34, 13.81, sizing.Group(3.75, 8.0, 4, "pfet"), tmp_path)
 
@@ -473,7 +474,7 @@ def test_reference_mismatch_run_that_prints_too_little_fails(tmp_path, monkeypat
 @pytest.mark.parametrize("values, message", [({"ia": [2e-8]}, "no output current or drop"),
                                              ({"ia": [1e-12], "drop": [0.07]}, "zero state")])
 def test_reference_run_that_prints_too_little_fails(tmp_path, monkeypatch, values, message):
-    monkeypatch.setattr(sizing.ngspice, "run", lambda *arguments, **keywords: values)
+    monkeypatch.setattr(ngspice, "run", lambda *arguments, **keywords: values)
     with pytest.raises(sizing.SizingError, match=message):
         sizing.reference_currents(34, 13.81, sizing.Group(3.75, 8.0, 4, "pfet"), tmp_path, jobs=1)
 

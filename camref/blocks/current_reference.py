@@ -2,13 +2,13 @@
 
 from dataclasses import dataclass, field
 
-from .. import sizing
+from .. import records
 from ..cells import CentroidPair, GateArray, ResistorArray, StartupCell
 from ..geometry import Layout
 from ..kit import KitError, check_kit
 from ..layout.route import Router
 from ..netlist import render, subckt_nets, subckt_ports
-from ..sizing import CAPACITOR, CASCODE, KICK, SENSE, Group
+from ..records import CAPACITOR, CASCODE, KICK, SENSE, Group
 from .parts import Part, land_pins, subcircuits
 
 PORTS = ["vdd", "vss", "ibias", "iout"]
@@ -73,7 +73,7 @@ class CurrentReference:
 
     @classmethod
     def from_sizes(cls, sizes=None, kit="sky130A"):
-        sizes = sizing.load() if sizes is None else sizes
+        sizes = records.load() if sizes is None else sizes
         reference = sizes["reference"]
         return cls(reference["ratio"], reference["strips"], reference["strip_length"],
                    reference["core"], reference["mirror"], kit=kit)

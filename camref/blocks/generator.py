@@ -2,13 +2,13 @@
 
 from dataclasses import dataclass
 
-from .. import cells, sizing
+from .. import records
 from ..cells import DiodeStack, InverterRow, ResistorArray, UnitTransistor
 from ..geometry import Layout, Rect
 from ..kit import KitError, check_kit
 from ..layout.route import Router
 from ..netlist import render, subckt_ports
-from ..sizing import INVERTER_N, INVERTER_P, SHORTEST_LOGIC_PFET, Group
+from ..records import INVERTER_N, INVERTER_P, SHORTEST_LOGIC_PFET, Group
 from .current_reference import CurrentReference
 from .parts import Part, land_pins, layout_of, subcircuits
 
@@ -70,7 +70,7 @@ class Generator:
 
     @classmethod
     def from_sizes(cls, sizes=None, bits=None, kit="sky130A"):
-        sizes = sizing.load() if sizes is None else sizes
+        sizes = records.load() if sizes is None else sizes
         return cls(sizes["fine"]["bits"] if bits is None else bits,
                    sizes["reference"]["strip_length"], sizes["fine"]["switch"],
                    sizes["coarse"]["diode"], sizes["medium"]["cs"],
@@ -189,7 +189,7 @@ class Block:
 
     @classmethod
     def from_sizes(cls, sizes=None, bits=None, kit="sky130A"):
-        sizes = sizing.load() if sizes is None else sizes
+        sizes = records.load() if sizes is None else sizes
         return cls(CurrentReference.from_sizes(sizes, kit), Generator.from_sizes(sizes, bits, kit))
 
     @property

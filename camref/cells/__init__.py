@@ -1,6 +1,6 @@
 """The primitive cells that camref builds and signs off, in build order."""
 
-from .. import sizing
+from .. import records
 from .centroid_pair import CentroidPair
 from .diode_stack import DiodeStack, TransmissionGate
 from .gate_array import GateArray
@@ -21,7 +21,7 @@ _TRANSISTORS = [
     UnitTransistor("pfet", 3.75, 8, 2),
 ]
 
-_SIZES = sizing.load()
+_SIZES = records.load()
 _CORE = _SIZES["reference"]["core"]
 _MIRROR = _SIZES["reference"]["mirror"]
 
@@ -37,7 +37,7 @@ _MIRRORS = [
 # two units of two fingers each, and an nfet row at the diode size
 _ARRAYS = [
     GateArray(_MIRROR.kind, _MIRROR.width, _MIRROR.length, "ABCDDCBA"),
-    GateArray(sizing.CASCODE.kind, sizing.CASCODE.width, sizing.CASCODE.length, "ABCDDCBA",
+    GateArray(records.CASCODE.kind, records.CASCODE.width, records.CASCODE.length, "ABCDDCBA",
               "separate"),
     GateArray("nfet", 1, 4, "ABBA"),
 ]
@@ -70,17 +70,17 @@ _STACKS = [
 # complements of every code bit, of the 3-bit study configuration's, and one inverter
 _CODE_BITS = _SIZES["coarse"]["diodes"] + len(_SIZES["medium"]["parallel"])
 _INVERTERS = [
-    InverterRow(_CODE_BITS + _SIZES["fine"]["bits"], sizing.INVERTER_N, sizing.INVERTER_P),
-    InverterRow(_CODE_BITS + 3, sizing.INVERTER_N, sizing.INVERTER_P),
-    InverterRow(1, sizing.INVERTER_N, sizing.INVERTER_P),
+    InverterRow(_CODE_BITS + _SIZES["fine"]["bits"], records.INVERTER_N, records.INVERTER_P),
+    InverterRow(_CODE_BITS + 3, records.INVERTER_N, records.INVERTER_P),
+    InverterRow(1, records.INVERTER_N, records.INVERTER_P),
 ]
 
 # the reference's own start-up branch, a smaller one, and one with twice the capacitor and a
 # wider kick
 _STARTUPS = [
-    StartupCell(sizing.CAPACITOR, sizing.KICK, sizing.SENSE),
-    StartupCell(sizing.Group(2.0, 2.0), sizing.Group(0.42, 0.5), sizing.Group(1.0, 4.0)),
-    StartupCell(sizing.Group(4.0, 4.0, 2), sizing.Group(1.0, 1.0), sizing.Group(1.0, 8.0)),
+    StartupCell(records.CAPACITOR, records.KICK, records.SENSE),
+    StartupCell(records.Group(2.0, 2.0), records.Group(0.42, 0.5), records.Group(1.0, 4.0)),
+    StartupCell(records.Group(4.0, 4.0, 2), records.Group(1.0, 1.0), records.Group(1.0, 8.0)),
 ]
 
 CELLS = (_TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ..geometry import Layout, Rect
 from ..kit import GRID, KitError, check_kit
 from ..layout.route import CLEARANCE as ACCESS_CLEARANCE, PADS as ACCESS_PADS
-from ..sizing import INVERTER_N, INVERTER_P, SHORTEST_LOGIC_PFET
+from ..records import INVERTER_N, INVERTER_P, SHORTEST_LOGIC_PFET
 from .guard_ring import CLEARANCE, RING_WIDTH, GuardRing
 from .transistor import WELL_ENCLOSURE, WELL_TO_SUBSTRATE_TAP, UnitTransistor, draw_device
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ..geometry import Layout, Rect
 from ..kit import KitError, check_kit
-from ..sizing import Group
+from ..records import Group
 from .finger_row import contacts_last, guard
 from .transistor import BUS, CUT, M1_CUT_SIDE, UnitTransistor, _tag, draw_device
 
