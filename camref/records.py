@@ -33,7 +33,7 @@ class Group:
 
     def __post_init__(self):
         if self.kind not in KINDS:
-            raise KitError(f"unknown device kind {self.kind!r} (nfet or pfet)")
+            raise KitError(f"unknown transistor kind {self.kind!r} (nfet or pfet)")
         if not isinstance(self.fingers, int) or self.fingers < 1:
             raise KitError(f"a device needs one finger at least, not {self.fingers!r}")
         Device(self.width, self.length, self.kind)

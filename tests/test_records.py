@@ -8,7 +8,7 @@ from camref.kit import KitError
 def test_group_of_unknown_kind_fails_at_once(kind):
     with pytest.raises(KitError) as refused:
         records.Group(1.0, 1.0, 1, kind)
-    assert str(refused.value) == f"unknown device kind {kind!r} (nfet or pfet)"
+    assert str(refused.value) == f"unknown transistor kind {kind!r} (nfet or pfet)"
 
 
 @pytest.mark.parametrize("kind", records.KINDS)
@@ -22,7 +22,7 @@ def test_sizes_with_a_device_of_unknown_kind_fail():
     with pytest.raises(records.SizingError) as refused:
         records.parse(text.replace('kind = "pfet"', 'kind = "nokit"', 1))
     assert str(refused.value) == ("reference.mirror in the sizes file is not a device group: "
-                                  "unknown device kind 'nokit' (nfet or pfet)")
+                                  "unknown transistor kind 'nokit' (nfet or pfet)")
 
 
 def test_sizing_reads_the_same_records():
