@@ -429,13 +429,13 @@ def test_stored_kit_figures_against_a_fresh_run_at_tt(tmp_path):
 @pytest.mark.parametrize("name", ["mismatch", "trim_bank"])
 def test_stored_run_at_tt_27_against_a_fresh_one(tmp_path, name):
     (arguments, stored), = runs.stored_runs("sizing", name)
-    assert runs.close(stored, getattr(sizing, name)(folder=tmp_path, **arguments))
+    assert runs.close(stored, getattr(choose, name)(folder=tmp_path, **arguments))
 
 
 @pytest.mark.parametrize("name", ["reference_currents", "block_windows"])
 def test_stored_corner_points_against_a_fresh_run_at_tt_27(tmp_path, name):
     (arguments, stored), = runs.stored_runs("sizing", name)
-    fresh = getattr(sizing, name)(folder=tmp_path, **dict(arguments, cases=[POINT]))
+    fresh = getattr(choose, name)(folder=tmp_path, **dict(arguments, cases=[POINT]))
     if name == "reference_currents":
         assert runs.close([found[POINT] for found in stored], [found[POINT] for found in fresh])
     else:
