@@ -1,0 +1,151 @@
+import os
+import re
+
+import pytest
+
+from camref import cells, model_bins, ngspice
+from camref.kit import KitError
+from camref.netlist import render
+
+T5 = (0.42, 20)
+
+
+def _kit(tmp_path, changes):
+    """A copy of the kit's combined library, by links, with some files rewritten or removed.
+
+    `changes` maps a path under combined/ to a function of the file's text, or to None for a
+    missing file.
+    """
+    source = model_bins.library().parent
+    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    for name in ["sky130.lib.spice"] + [f"continuous/{path.name}"
+                                        for path in (source / "continuous").iterdir()]:
+        if name in changes:
+            if changes[name] is not None:
+                (combined / name).write_text(changes[name]((source / name).read_text()))
+        else:
+            os.symlink(source / name, combined / name)
+    return tmp_path
+
+
+# sizes
+@pytest.mark.parametrize("device", model_bins.DEVICES)
+def test_t5_size_is_refused_at_ss(device):
+    with pytest.raises(KitError, match=r"W 0.42 um, L 20 um is outside the kit's model bins at ss: Pclm"):
+        model_bins.check_size(device, *T5)
+
+
+def test_length_just_inside_and_just_outside_the_last_bin():
+    model_bins.check_size("nfet_01v8", 1, 20.195)
+    for length in (20.2, 20.205):
+        with pytest.raises(KitError, match=r"at tt; they span L 0.15 to under 20.2 um"):
+            model_bins.check_size("nfet_01v8", 1, length)
+
+
+def test_width_just_inside_and_just_outside_the_pclm_edge_at_ss():
+    model_bins.check_size("nfet_01v8", 0.43, 20)
+    with pytest.raises(KitError, match="at ss: Pclm = -0.00169"):
+        model_bins.check_size("nfet_01v8", 0.425, 20)
+
+
+def test_first_failing_corner_is_named():
+    # this size fails at tt already, the T5 size only at ss
+    with pytest.raises(KitError, match="at tt: Pclm"):
+        model_bins.check_size("pfet_01v8", 0.42, 20.195)
+
+
+def test_unknown_device_is_refused():
+    with pytest.raises(KitError, match="nokit_nfet"):
+        model_bins.check_size("nokit_nfet", 1, 1)
+
+
+@pytest.mark.parametrize("cell", cells.CELLS, ids=lambda cell: cell.name)
+def test_every_catalogue_cell_is_inside_the_bins(cell):
+    sizes = model_bins.check_netlist(render(cells.template(cell), **cell.netlist_context()))
+    assert sizes or cell.name == "res_array_b1_u34_l13p81"
+
+
+def test_netlist_line_without_a_length_fails():
+    with pytest.raises(KitError, match="cannot read the size"):
+        model_bins.check_netlist("XM0 d g s b sky130_fd_pr__nfet_01v8 w=1\n")
+
+
+def test_netlist_checks_every_size():
+    text = ("XM0 d g s b sky130_fd_pr__nfet_01v8 w=4 l=8\n"
+            "XM1 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=20\n")
+    with pytest.raises(KitError, match="pfet_01v8 W 0.42 um, L 20 um .* at ss"):
+        model_bins.check_netlist(text)
+
+
+# model files
+def test_missing_model_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(_kit(tmp_path, {"continuous/models_fet.spice": None})))
+    with pytest.raises(KitError, match="cannot read the model file .*models_fet.spice"):
+        model_bins.check_size("nfet_01v8", 1, 1)
+
+
+def test_missing_corner_section_fails(tmp_path, monkeypatch):
+    def drop_ss(text):
+        return re.sub(r"^\.lib ss$.*?^\.endl ss$", "", text, flags=re.M | re.S)
+
+    monkeypatch.setenv("PDK_ROOT", str(_kit(tmp_path, {"sky130.lib.spice": drop_ss})))
+    with pytest.raises(KitError, match="no section ss"):
+        model_bins.check_size("nfet_01v8", 1, 1)
+
+
+def test_garbled_binned_parameter_fails(tmp_path, monkeypatch):
+    def garble(text):
+        start = text.index(".model nshort_model.41 ")
+        return text[:start] + text[start:].replace("pclm = 0.300893230860127", "pclm = 0.3oops", 1)
+
+    monkeypatch.setenv("PDK_ROOT", str(_kit(tmp_path, {"continuous/models_fet.spice": garble})))
+    with pytest.raises(KitError, match="nshort_model.41 .* gives pclm as '0.3oops'"):
+        model_bins.check_size("nfet_01v8", *T5)
+
+
+def test_garbled_corner_parameter_fails(tmp_path, monkeypatch):
+    def garble(text):
+        return text.replace("{0.0+corner_factor*2.25e-08}", "{0.0+corner_factor*}", 1)
+
+    monkeypatch.setenv("PDK_ROOT", str(_kit(tmp_path, {"continuous/parameters_fet_ss.spice": garble})))
+    with pytest.raises(KitError, match="gives wint as"):
+        model_bins.check_size("nfet_01v8", 1, 1)
+
+
+def test_truncated_model_file_fails(tmp_path, monkeypatch):
+    def truncate(text):
+        return text[:text.index(".model nshort_model.20 ")]
+
+    monkeypatch.setenv("PDK_ROOT", str(_kit(tmp_path, {"continuous/models_fet.spice": truncate})))
+    with pytest.raises(KitError, match="sky130_fd_pr__nfet_01v8 .* has no .ends"):
+        model_bins.check_size("nfet_01v8", 1, 1)
+
+
+def test_card_without_its_range_fails(tmp_path, monkeypatch):
+    def drop_range(text):
+        start = text.index(".subckt  sky130_fd_pr__nfet_01v8 ")
+        return text[:start] + text[start:].replace("lmin = 8E-6 lmax = 2.02E-5 wmin = 7E-6",
+                                                   "wmin = 7E-6", 1)
+
+    monkeypatch.setenv("PDK_ROOT", str(_kit(tmp_path, {"continuous/models_fet.spice": drop_range})))
+    with pytest.raises(KitError, match="nshort_model.1 .* no readable lmin"):
+        model_bins.check_size("nfet_01v8", 1, 1)
+
+
+# ngspice
+def test_ngspice_aborts_at_ss_on_the_t5_size(tmp_path):
+    deck = "\n".join([
+        "* T5 size at ss",
+        ngspice.header("ss", 27).rstrip(),
+        "VD d 0 0.9",
+        "VG g 0 0.9",
+        "XM1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=20",
+        ".control",
+        "op",
+        ngspice.emit("id", "-i(VD)").rstrip(),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    with pytest.raises(ngspice.NgspiceError, match="Pclm"):
+        ngspice.run(deck, tmp_path)
