@@ -28,6 +28,8 @@ class Device:
     kind: str = "nfet"
 
     def __post_init__(self):
+        if self.kind not in ("nfet", "pfet"):
+            raise KitError(f"unknown transistor kind {self.kind!r} (nfet or pfet)")
         minimum = DEVICE_MINIMUM[f"{self.kind}_01v8"]
         for name in ("width", "length"):
             to_nm(getattr(self, name), name)
