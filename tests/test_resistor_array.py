@@ -113,7 +113,27 @@ def test_refuses_negative_or_missing(arguments):
 
 def test_refuses_missing_argument():
     with pytest.raises(TypeError):
-        ResistorArray(13.81, 3)
+        ResistorArray(13.81)
+
+
+def test_switch_defaults_to_the_fine_switch():
+    fine = SIZES["fine"]["switch"]
+    assert ResistorArray(13.81, 3).switch == UnitTransistor(fine.kind, fine.width, fine.length,
+                                                             fine.fingers)
+
+
+def test_takes_a_switch_given_as_a_group():
+    array = ResistorArray(13.81, 3, sizing.Group(0.84, 0.15, 2))
+    assert array.switch == UnitTransistor("nfet", 0.84, 0.15, 2)
+    assert array.name == ResistorArray(13.81, 3, array.switch).name
+    with pytest.raises(KitError, match="nfet"):
+        ResistorArray(13.81, 3, sizing.Group(0.84, 0.15, 1, "pfet"))
+
+
+def test_refuses_no_switch_on_more_than_one_bit():
+    with pytest.raises(KitError, match="3 bits needs its bypass switch"):
+        ResistorArray(13.81, 3, None)
+    assert ResistorArray(13.81, 1, None).gates == []
 
 
 def test_refuses_unknown_kit_and_wrong_switch():

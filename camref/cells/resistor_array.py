@@ -1,7 +1,8 @@
 """Binary-weighted res_xhigh_po_0p35 string with end dummies and a bypass nfet per segment."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
+from .. import sizing
 from ..geometry import Layout, Rect
 from ..kit import DEVICE_MINIMUM, KitError, check_kit, to_nm
 from .guard_ring import GuardRing
@@ -41,17 +42,25 @@ RING_MARGIN = 700
 RING_OVERLAP = 200
 
 
+def fine_switch():
+    """The fine string's own bypass nfet, from camref/sizes.toml."""
+    switch = sizing.load()["fine"]["switch"]
+    return UnitTransistor(switch.kind, switch.width, switch.length, switch.fingers)
+
+
 @dataclass(frozen=True)
 class ResistorArray:
-    """`bits` segments of `strips * 2**i` strips each, bypassed by `switch` (None for none).
+    """`bits` segments of `strips * 2**i` strips each, bypassed by `switch`.
 
     Lengths are in um. The string runs from pin bottom through segment 0 up to pin top, and a
-    high gate g<i> shorts segment i.
+    high gate g<i> shorts segment i. The switch is a UnitTransistor or any nfet size with
+    width, length and fingers (a sizing.Group), the fine string's own when left out, and None
+    only for a plain resistor of one bit.
     """
 
     strip_length: float
     bits: int
-    switch: UnitTransistor | None
+    switch: object = field(default_factory=fine_switch)
     strips: int = 1
     strip_width: float = 0.35
     kit: str = "sky130A"
@@ -71,12 +80,17 @@ class ResistorArray:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 raise KitError(f"{name} must be a whole number of at least 1, not {value!r}")
-        if self.switch is not None:
-            if not isinstance(self.switch, UnitTransistor) or self.switch.kind != "nfet":
-                raise KitError(f"the bypass switch must be an nfet UnitTransistor, "
-                               f"not {self.switch!r}")
-            if self.switch.kit != self.kit:
-                raise KitError(f"switch drawn for {self.switch.kit}, array for {self.kit}")
+        if self.switch is None:
+            if self.bits > 1:
+                raise KitError(f"a resistor array of {self.bits} bits needs its bypass switch; "
+                               f"only a one-bit array can go without")
+            return
+        if not isinstance(self.switch, UnitTransistor):
+            object.__setattr__(self, "switch", _switch(self.switch, self.kit))
+        if self.switch.kind != "nfet":
+            raise KitError(f"the bypass switch must be an nfet, not {self.switch!r}")
+        if self.switch.kit != self.kit:
+            raise KitError(f"switch drawn for {self.switch.kit}, array for {self.kit}")
 
     @property
     def name(self):
@@ -127,6 +141,17 @@ class ResistorArray:
             layout.label(name, "metal1", pad)
         layout.label("vss", "metal1", body)
         return layout
+
+
+def _switch(size, kit):
+    try:
+        kind, width, length, fingers = size.kind, size.width, size.length, size.fingers
+    except AttributeError:
+        raise KitError(f"the bypass switch must give kind, width, length and fingers, such as "
+                       f"a sizing.Group, not {size!r}") from None
+    if kind != "nfet":
+        raise KitError(f"the bypass switch must be an nfet, not a {kind}")
+    return UnitTransistor(kind, width, length, fingers, kit)
 
 
 def _draw_strip(layout, column, body):
