@@ -10,6 +10,8 @@ from .mirror import Mirror
 from .resistor_array import ResistorArray
 from .startup import StartupCell
 from .transistor import UnitTransistor
+from .ring import RingCell
+from .library import FAMILIES, make, primitive, write
 
 # per-finger W and L in um: the long diode and mirror sizes, and a minimum-length switch
 _TRANSISTORS = [
@@ -96,6 +98,7 @@ TEMPLATES = {
     DiodeStack: "diode_stack.spice.j2",
     InverterRow: "inverter_row.spice.j2",
     StartupCell: "startup.spice.j2",
+    RingCell: "ring.spice.j2",
 }
 
 
@@ -113,3 +116,4 @@ def by_name(name):
 __all__ = ["CELLS", "CentroidPair", "DiodeStack", "GateArray", "GuardRing", "GuardedTransistor",
            "InverterRow", "Mirror", "ResistorArray", "StartupCell", "TransmissionGate",
            "UnitTransistor", "by_name", "template"]
+__all__ += ["FAMILIES", "RingCell", "make", "primitive", "write"]

@@ -10,6 +10,9 @@ from .finger_row import (BUS_PITCH, DIFF_SPACE, TRUNK_SPACE, VIA_PAD, bus, cente
                          via, wire)
 from .transistor import CUT, POLY_CUT_TO_DIFF, UnitTransistor, _tag
 
+# fingers a letter of the pattern
+UNIT_FINGERS = 1
+
 # bus slots of the channel above each row: the row's gates and drains, then the next row's sources
 UP = ("ga", "da", "gb", "db")
 DOWN = ("b", "sa", "sb")
@@ -45,6 +48,11 @@ class CentroidPair:
     @property
     def device(self):
         return UnitTransistor(self.kind, self.width, self.length, 1, self.kit).device
+
+    @property
+    def fingers(self):
+        """Fingers of device A, one a letter, as a size's fingers count them."""
+        return UNIT_FINGERS * "".join(self.rows).count("A")
 
     @property
     def name(self):
@@ -164,7 +172,8 @@ def check_rows(rows):
                  for letter, cells in places.items()}
     if centroids["A"] != centroids["B"]:
         raise KitError(f"pair rows {list(rows)}: A is centred at {_point(centroids['A'])} and B at "
-                       f"{_point(centroids['B'])} (column, row)")
+                       f"{_point(centroids['B'])} (column, row); they need one centre, "
+                       f"as in the rows AB and BA")
     return rows
 
 

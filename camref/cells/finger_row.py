@@ -322,5 +322,6 @@ def check_pattern(pattern, cell, first="device A", second="second device"):
     for letter in letters[1:]:
         if centroids[letter] != centroids["A"]:
             raise KitError(f"{cell} pattern {pattern!r}: device {letter} is centred at unit "
-                           f"{float(centroids[letter]):g}, device A at {float(centroids['A']):g}")
+                           f"{float(centroids[letter]):g}, device A at {float(centroids['A']):g}; "
+                           f"every device needs the centre of A, as in ABBA")
     return pattern

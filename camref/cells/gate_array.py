@@ -7,6 +7,9 @@ from ..kit import KitError, to_nm
 from .finger_row import check_pattern, draw_row
 from .transistor import UnitTransistor, _tag
 
+# fingers a letter of the pattern
+UNIT_FINGERS = 2
+
 SOURCES = ("common", "separate")
 
 
@@ -44,6 +47,11 @@ class GateArray:
     @property
     def letters(self):
         return sorted(set(self.pattern))
+
+    @property
+    def fingers(self):
+        """Fingers of device A, two a letter, as a size's fingers count them."""
+        return UNIT_FINGERS * self.pattern.count("A")
 
     @property
     def name(self):

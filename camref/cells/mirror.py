@@ -7,6 +7,9 @@ from ..kit import to_nm
 from .finger_row import check_pattern, draw_row
 from .transistor import UnitTransistor, _tag
 
+# fingers a letter of the pattern
+UNIT_FINGERS = 2
+
 
 @dataclass(frozen=True)
 class Mirror:
@@ -39,6 +42,11 @@ class Mirror:
     @property
     def outputs(self):
         return self.letters[1:]
+
+    @property
+    def fingers(self):
+        """Fingers of device A, two a letter, as a size's fingers count them."""
+        return UNIT_FINGERS * self.pattern.count("A")
 
     @property
     def name(self):

@@ -1,0 +1,82 @@
+"""A guard ring on its own, round an empty box, as a cell of its own."""
+
+from dataclasses import dataclass
+
+from ..geometry import Layout, Rect
+from ..kit import KitError, check_kit, to_nm
+from .guard_ring import MINIMUM_OPENING, GuardRing
+from .transistor import (CUT, LI_CUT_EXTENSION, M1_CUT_END, M1_CUT_SIDE, TAP_HEIGHT,
+                         WELL_ENCLOSURE, WELL_TO_SUBSTRATE_TAP, _tag)
+
+TAPS = {"nfet": "ptap", "pfet": "ntap"}
+
+
+@dataclass(frozen=True)
+class RingCell:
+    """The ring that a unit transistor of `kind` gets, round a box of width by length um.
+
+    The box is what the ring clears, as for GuardRing: the tap's inner edge lies 0.3 um
+    outside it. The N+ ring of a pfet sits in its nwell with a substrate tap row below.
+    """
+
+    kind: str
+    width: float
+    length: float
+    kit: str = "sky130A"
+
+    def __post_init__(self):
+        check_kit(self.kit)
+        if self.kind not in TAPS:
+            raise KitError(f"unknown transistor kind {self.kind!r} (nfet for a P+ ring, "
+                           f"pfet for an N+ ring)")
+        for name in ("width", "length"):
+            if to_nm(getattr(self, name), name) < MINIMUM_OPENING:
+                raise KitError(f"ring {name} {getattr(self, name)} um is below the "
+                               f"{MINIMUM_OPENING / 1000:g} um that a ring's box needs")
+
+    @property
+    def tap(self):
+        return TAPS[self.kind]
+
+    @property
+    def ring(self):
+        return GuardRing(self.tap, (0, 0, self.width, self.length), self.kit)
+
+    @property
+    def name(self):
+        return f"ring_{self.tap}_w{_tag(self.width)}_l{_tag(self.length)}"
+
+    @property
+    def ports(self):
+        return ["b", "vss"] if self.kind == "pfet" else ["b"]
+
+    def netlist_context(self):
+        return {"name": self.name, "ports": self.ports, "tap": self.tap,
+                "width": self.width, "length": self.length}
+
+    def layout(self):
+        layout = Layout(self.name)
+        ring = self.ring
+        layout.label("b", "metal1", ring.draw(layout))
+        if self.kind == "pfet":
+            well = ring.outer.grown(WELL_ENCLOSURE)
+            layout.shapes.insert(0, ("nwell", well))
+            layout.label("vss", "metal1", _substrate_tap(layout, well))
+        return layout
+
+
+def _substrate_tap(layout, well):
+    """The substrate tap row under the well, drawn as draw_tap_row draws it under a pfet.
+
+    draw_tap_row measures the diffusion drawn so far, and a lone ring has none.
+    """
+    top = well.y0 - WELL_TO_SUBSTRATE_TAP
+    tap = Rect(well.x0, top - TAP_HEIGHT, well.x1, top)
+    cut = Rect(tap.x0 + 100, tap.y0 + 120, tap.x1 - 100, tap.y0 + 120 + CUT)
+    layout.paint("psd", tap)
+    layout.paint("li", Rect(cut.x0 - LI_CUT_EXTENSION, cut.y0, cut.x1 + LI_CUT_EXTENSION, cut.y1))
+    metal = layout.paint("metal1", Rect(cut.x0 - M1_CUT_END, cut.y0 - M1_CUT_SIDE,
+                                        cut.x1 + M1_CUT_END, cut.y1 + M1_CUT_SIDE))
+    layout.paint("psc", cut)
+    layout.paint("mcon", cut)
+    return metal

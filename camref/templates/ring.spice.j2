@@ -1,0 +1,3 @@
+* {{ name }}: a {{ tap }} ring alone, round a box of {{ width }} by {{ length }} um
+.subckt {{ name }} {{ ports | join(" ") }}
+.ends
