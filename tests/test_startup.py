@@ -5,7 +5,7 @@ import pytest
 
 from camref import cells, ngspice, sizing
 from camref.blocks.current_reference import ON_STATE
-from camref.cells import StartupCell
+from camref.cells import StartupCell, UnitTransistor
 from camref.kit import KitError
 from camref.layout.route import access_point
 from camref.netlist import render, subckt_ports
@@ -164,3 +164,9 @@ def test_kick_at_power_up_and_off_once_sensed(tmp_path, corner, temperature):
         where = f"{cell.name} at {corner} {temperature} C"
         assert values[f"on{index}"][0] > KICK_ON, where
         assert abs(values[f"end{index}"][0]) < STANDING, where
+
+
+def test_takes_any_size_with_the_fields_of_a_group():
+    cell = StartupCell(UnitTransistor("nfet", 4.0, 4.0), KICK, SENSE)
+    assert cell.capacitor == CAPACITOR
+    assert cell.name == StartupCell(CAPACITOR, KICK, SENSE).name

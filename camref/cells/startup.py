@@ -17,7 +17,11 @@ DEVICE_GAP = 800
 
 @dataclass(frozen=True)
 class StartupCell:
-    """The capacitor MSC, kick MS1 and sense MS2, each a sizing.Group of nfet fingers (um)."""
+    """The capacitor MSC, kick MS1 and sense MS2, each nfet fingers of width and length (um).
+
+    Each is a sizing.Group, or any size with kind, width, length and fingers, which is kept
+    as a Group.
+    """
 
     capacitor: Group
     kick: Group
@@ -28,7 +32,10 @@ class StartupCell:
         check_kit(self.kit)
         for role in ROLES:
             group = getattr(self, role)
-            if not isinstance(group, Group) or group.kind != "nfet":
+            if not isinstance(group, Group):
+                group = _group(role, group)
+                object.__setattr__(self, role, group)
+            if group.kind != "nfet":
                 raise KitError(f"{role} must be an nfet group, not {group!r}")
             self.transistor(role)
 
@@ -86,3 +93,11 @@ class StartupCell:
         layout.label("sense", "metal1", sense["g"])
         contacts_last(layout)
         return layout
+
+
+def _group(role, size):
+    try:
+        return Group(size.width, size.length, size.fingers, size.kind)
+    except AttributeError:
+        raise KitError(f"{role} must be an nfet group, or a size with kind, width, length "
+                       f"and fingers, not {size!r}") from None
