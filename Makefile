@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rebuild rules extract signoff test sizing characterise cases studies codes crossings extracted-generator wire-resistance margins block-report hand test-library clean
+.PHONY: all install build rebuild rules extract signoff test sizing characterise cases studies codes crossings extracted-generator wire-resistance margins block-report hand library-sizes test-library clean
 
 all: install build signoff
 
@@ -70,6 +70,10 @@ block-report:
 # each binding row's room, from the figures of the last whole `make signoff` on COMMIT
 margins:
 	$(PYTHON) -m camref.margins --commit $(COMMIT) --write
+
+# once, outside CI: every primitive family at three sizes outside the catalogue, through drc and lvs
+library-sizes:
+	$(PYTHON) -m camref.library_sizes --out build/library_sizes --jobs $(JOBS) --write
 
 # the hand equations against the calibration bench of the last signoff run
 hand:

@@ -296,13 +296,19 @@ def parser():
     return top
 
 
-def main(argv=None):
+def parse(argv):
+    """The family, the output folder and the sizes of a command line."""
     arguments = vars(parser().parse_args(argv))
     family = arguments.pop("family")
     out = arguments.pop("out")
     for flag in ("ring", "no_switch"):
         if arguments.get(flag) is False:
             arguments.pop(flag)
+    return family, out, arguments
+
+
+def main(argv=None):
+    family, out, arguments = parse(argv)
     prog = f"python -m camref.cells {family}"
     try:
         name = make(family, out, **arguments)

@@ -9,8 +9,8 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 
 | primitive | module | cells signed off |
 |---|---|---|
-| unit transistor (nfet_01v8, pfet_01v8) | `camref/cells/transistor.py` | W/L = 1/4 and 4/8 um, 4 fingers of 2/0.15 (nfet), 2 fingers of 3.75/8 (pfet) |
-| P+ and N+ guard ring | `camref/cells/guard_ring.py` | a ring round each of the six unit transistors |
+| unit transistor (kind nfet or pfet, the kit's nfet_01v8 and pfet_01v8) | `camref/cells/transistor.py` | W/L = 1/4 and 4/8 um, 4 fingers of 2/0.15 (nfet), 2 fingers of 3.75/8 (pfet) |
+| P+ and N+ guard ring | `camref/cells/guard_ring.py`, alone `camref/cells/ring.py` | a ring round each of the six unit transistors |
 | interdigitated mirror with end dummies | `camref/cells/mirror.py` | pfet 3.75/8 `ABBA` and `ABCDDCBA`, nfet 4/8 `BABBAB` |
 | common-gate array with separate drains and end dummies | `camref/cells/gate_array.py` | pfet 3.75/8 `ABCDDCBA` and pfet 4/0.5 `ABCDDCBA` with separate sources (the top and cascode rows of the reference's mirror), nfet 1/4 `ABBA` |
 | common-centroid pair | `camref/cells/centroid_pair.py` | nfet 4/8 `BBB BAB BBB` (K = 8), pfet 3.75/8 `AB BA`, nfet 1/4 `ABBA BAAB` |
@@ -101,6 +101,89 @@ on-state gate voltage from 11 us.
 | vss | P+ ring, the body of all three devices and the sources of MS1 and MS2 |
 | kick | drain of MS1, to the mirror gate pg |
 | sense | gate of MS2, to the core gate ng |
+
+## Primitives at any size
+
+Every primitive can be drawn at any size that the kit allows, not only at the sizes of the
+catalogue above. One command writes the cell's netlist, Magic script and GDS into a folder as
+CELL.spice, CELL.tcl and CELL.gds, and prints the cell's name as its last line:
+
+    python -m camref.cells mirror --kind nfet --width 2 --length 2 --pattern ABBA --out cells
+
+The first word is the family, which is also the prefix of the cell's name, and a flag means the
+same in every family that takes it. `python -m camref.cells KIND --help` lists the flags of a
+family.
+
+| flag | meaning |
+|---|---|
+| --kind | nfet or pfet, for the kit's nfet_01v8 and pfet_01v8 |
+| --width, --length | W and L of one finger in um, on the 5 nm grid |
+| --fingers | fingers of the device, or of device A in a mirror, gate array or pair |
+| --pattern | device letters, with / between the rows of a pair, top row first |
+| --count | inverters of a row, diodes of a stack, or strips in the lowest segment of a resistor array |
+| --bits | segments of a resistor array |
+| --ring | the unit transistor inside its guard ring |
+| --sources | common or separate sources of a gate array |
+| --ROLE-width, --ROLE-length, --ROLE-fingers | a device of its own: switch in a resistor array, nfet and pfet in an inverter row, capacitor, kick and sense in a start-up cell |
+| --no-switch | a resistor array of one bit without its bypass switch |
+
+A size that is left out takes the project's own value: for a resistor array the fine string's
+switch (nfet 0.42/0.15 um) and 8 bits of 13.81 um strips, for a diode stack three of the coarse
+diode (4/1 um, 6 fingers), for an inverter row 16 inverters of 0.42/0.5 um, and for a start-up
+cell the reference's own devices. In a mirror or gate array each letter is a unit of two
+fingers, and in a pair a unit of one, so --fingers is the count that the pattern gives device A
+(4 for ABBA, 2 for AB/BA). This is how `camref/sizes.toml` counts the fingers of the reference's
+mirror and core pair. The flag can be left out, and a count that disagrees with the pattern is
+refused.
+
+One example of each family:
+
+    python -m camref.cells unit --kind pfet --width 2 --length 1 --fingers 2 --out cells
+    python -m camref.cells ring --kind nfet --width 4 --length 3 --out cells
+    python -m camref.cells mirror --kind nfet --width 2 --length 2 --pattern ABBA --out cells
+    python -m camref.cells array --kind pfet --width 2 --length 1 --pattern ABBA --sources separate --out cells
+    python -m camref.cells pair --kind nfet --width 2 --length 2 --pattern AB/BA --out cells
+    python -m camref.cells res_array --length 5 --bits 2 --count 2 --out cells
+    python -m camref.cells diode_series --width 2 --length 1 --fingers 2 --count 2 --out cells
+    python -m camref.cells inverter_row --count 2 --nfet-width 1 --out cells
+    python -m camref.cells startup --capacitor-width 2 --capacitor-length 2 --kick-length 0.5 --out cells
+
+`ring` draws a guard ring alone round an empty box of --width by --length um, whose inner edge
+clears the box by 0.3 um: a P+ ring with the port b for nfet, and for pfet an N+ ring in an
+nwell with the ports b and vss (a substrate tap under the well). It is named after the box
+(ring_ptap_w4_l3). `unit --ring` gives the transistor inside its ring instead, named as the
+catalogue's ring_ptap_nfet_w1_l4_f1.
+
+From Python the same call is `camref.cells.make`, whose keywords are the flags with - written
+as _. `camref.cells.primitive` returns the cell without drawing it, and `camref.cells.write`
+draws any cell object, such as one made from the classes directly. Both `make` and `write`
+write the same three files as the command line and return the cell's name:
+
+    from camref.cells import Mirror, make, write
+
+    make("mirror", "cells", kind="nfet", width=2, length=2, pattern="ABBA")
+    write(Mirror("nfet", 2, 2, "ABBA"), "cells")
+
+Where a cell holds a device of its own (the resistor array's switch, the inverters, the
+start-up devices, the diodes), the classes take any size object with kind, width, length and
+fingers, such as a `camref.sizing.Group` or a `UnitTransistor`.
+
+An argument that cannot be drawn or simulated is refused with one line that names it and what
+is allowed, and nothing is written. This covers an unknown kind, a size off the grid or below
+the kit's minimum, a pattern whose devices do not share one centroid, a resistor array of more
+than one bit without a switch, and a transistor size that the kit's models cannot simulate at
+one of the five corners. For the last, `camref/model_bins.py` reads the nfet_01v8 and pfet_01v8
+models of each corner section of the kit's combined library. ngspice picks a model bin by the
+drawn W and L, scales the bin's parameters with the effective size at that corner, and aborts
+when one that BSIM4 treats as fatal leaves its range. The check repeats this arithmetic before
+anything is drawn, so a size that only ss rejects is refused with ss named:
+
+    python -m camref.cells unit: nfet_01v8 W 0.42 um, L 20 um is outside the kit's model bins at ss: Pclm = -0.004323 in nshort_model.41, where it must be positive, so ngspice aborts there
+
+`tests/test_readme_cells.py` runs every example of this section and passes the cells through
+`signoff run --only drc,lvs` with a configuration of its own. `make library-sizes` draws every
+family at three sizes that the catalogue does not use and signs them off the same way, outside
+CI (the document Primitives at other sizes).
 
 ## The block
 
