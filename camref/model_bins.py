@@ -1,11 +1,4 @@
-"""Sizes of nfet_01v8 and pfet_01v8 that the kit's BSIM4 bins can simulate at every corner.
-
-ngspice picks one bin of the kit's model card by the drawn W and L, then scales every binned
-parameter with the effective size of that corner and refuses to run when one of them leaves
-its legal range. At ss, W 0.42 um and L 20 um run into "Fatal: Pclm = -0.0043" while tt runs,
-so we read the model files of all five corners and repeat the same arithmetic before a size is
-drawn.
-"""
+"""Sizes of nfet_01v8 and pfet_01v8 that the kit's BSIM4 bins can simulate at every corner."""
 
 import ast
 import math
@@ -48,7 +41,13 @@ class ModelFileError(KitError):
 
 
 def check_size(device, width, length, kit=KIT):
-    """Refuse a device size that no bin holds, or whose bin fails a fatal check, at any corner."""
+    """Refuse a device size that no bin holds, or whose bin fails a fatal check, at any corner.
+
+    ngspice picks a bin by the drawn W and L, scales the bin's parameters with the effective
+    size at the corner, and aborts when one of them leaves its range. The corners shift the
+    effective size, so W 0.42 um and L 20 um run at tt and abort at ss ("Fatal: Pclm =
+    -0.0043"). We repeat that arithmetic from the model files of all five corners.
+    """
     if device not in DEVICES:
         raise KitError(f"unknown device {device!r}; the model check knows {', '.join(DEVICES)}")
     width_nm = to_nm(width, "width")
@@ -59,10 +58,12 @@ def check_size(device, width, length, kit=KIT):
         if not chosen:
             raise KitError(f"{device} W {width:g} um, L {length:g} um is outside the kit's model "
                            f"bins at {corner}; they span {_span(bins)}")
-        failure = chosen[-1].failure(width_nm, length_nm)
-        if failure:
-            raise KitError(f"{device} W {width:g} um, L {length:g} um is outside the kit's model "
-                           f"bins at {corner}: {failure}, so ngspice aborts there")
+        # bins that overlap are all judged, whichever one ngspice would take
+        for card in chosen:
+            failure = card.failure(width_nm, length_nm)
+            if failure:
+                raise KitError(f"{device} W {width:g} um, L {length:g} um is outside the kit's "
+                               f"model bins at {corner}: {failure}, so ngspice aborts there")
 
 
 def check_netlist(text, kit=KIT):

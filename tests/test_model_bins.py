@@ -133,6 +133,80 @@ def test_card_without_its_range_fails(tmp_path, monkeypatch):
         model_bins.check_size("nfet_01v8", 1, 1)
 
 
+SOUND = {"lmin": "1E-6", "lmax": "2E-5", "wmin": "4.2E-7", "wmax": "1E-5", "binunit": "2",
+         "lint": "{1E-8-sw_polycd}", "wint": "2E-8", "xj": "1.5E-7", "ndep": "1.7E17", "u0": "0.03",
+         "dvt1": "0.53", "dvt1w": "1E6", "dsub": "0.5", "delta": "0.01", "pclm": "0.1", "drout": "0.5",
+         "vsat": "8E4", "at": "3E4", "tnom": "30"}
+
+
+def _synthetic_kit(tmp_path, cards):
+    """A kit whose nfet_01v8 has one model card for each dict of changes to SOUND."""
+    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    sections = [f".lib {corner}\n.param corner_factor=1\n"
+                f".include continuous/parameters_fet_{corner}.spice\n"
+                f".include continuous/models_fet.spice\n.endl {corner}\n" for corner in ngspice.CORNERS]
+    (combined / "sky130.lib.spice").write_text("\n".join(sections))
+    for corner in ngspice.CORNERS:
+        (combined / "continuous" / f"parameters_fet_{corner}.spice").write_text(
+            ".param sw_polycd = {0.0+corner_factor*1e-09}\n")
+    models = [".subckt sky130_fd_pr__nfet_01v8 d g s b mult=1"]
+    for index, changes in enumerate(cards):
+        values = {**SOUND, **changes}
+        models += [f".model nshort_model.{index} nmos", "+ level = 54"]
+        models += [f"+ {name} = {value}" for name, value in values.items()]
+    (combined / "continuous" / "models_fet.spice").write_text("\n".join(models + [".ends", ""]))
+    return tmp_path
+
+
+@pytest.mark.parametrize("cards", [({}, {"pclm": "-0.1"}), ({"pclm": "-0.1"}, {})],
+                         ids=["bad_last", "bad_first"])
+def test_overlapping_bins_are_refused_when_either_fails(cards, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(_synthetic_kit(tmp_path, cards)))
+    bad = next(index for index, card in enumerate(cards) if card)
+    with pytest.raises(KitError, match=f"at tt: Pclm = -0.1 in nshort_model.{bad},"):
+        model_bins.check_size("nfet_01v8", 1, 2)
+
+
+def test_synthetic_kit_passes_with_sound_bins(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(_synthetic_kit(tmp_path, [{}])))
+    model_bins.check_size("nfet_01v8", 1, 2)
+    model_bins.check_size("nfet_01v8", 9.995, 19.995)
+    with pytest.raises(KitError, match="W 10 um, L 2 um is outside the kit's model bins at tt; "
+                                       "they span L 1 to under 20 um and W 0.42 to under 10 um"):
+        model_bins.check_size("nfet_01v8", 10, 2)
+
+
+@pytest.mark.parametrize("name, value, refused", [
+    ("pclm", "0", True), ("pclm", "1E-9", False),
+    ("dsub", "0", False), ("dsub", "-1E-9", True),
+    ("drout", "-1E-9", True), ("delta", "-1E-9", True), ("dvt1", "-1E-9", True),
+    ("dvt1w", "-1E-9", True), ("xj", "0", True), ("ndep", "0", True), ("u0", "0", True),
+])
+def test_each_fatal_rule_just_past_and_just_inside_its_limit(name, value, refused, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(_synthetic_kit(tmp_path, [{name: value}])))
+    if refused:
+        with pytest.raises(KitError, match=f"at tt: {name.capitalize()} = "):
+            model_bins.check_size("nfet_01v8", 1, 2)
+    else:
+        model_bins.check_size("nfet_01v8", 1, 2)
+
+
+def test_binned_terms_use_the_effective_size_of_the_corner(tmp_path, monkeypatch):
+    # pclm + lpclm / Leff crosses zero between L 2.005 and 2.01 um (Leff = L - 2 * 9 nm)
+    monkeypatch.setenv("PDK_ROOT", str(_synthetic_kit(tmp_path, [{"pclm": "1", "lpclm": "-1.9902E-6"}])))
+    with pytest.raises(KitError, match="L 2.005 um .* at tt: Pclm = "):
+        model_bins.check_size("nfet_01v8", 1, 2.005)
+    model_bins.check_size("nfet_01v8", 1, 2.01)
+
+
+def test_saturation_velocity_is_judged_at_the_hot_end(tmp_path, monkeypatch):
+    # vsat - at (T / Tnom - 1) at 85 C with Tnom 30 C: 8E4 - 4.5E5 * 0.1814 < 0
+    monkeypatch.setenv("PDK_ROOT", str(_synthetic_kit(tmp_path, [{"at": "4.5E5"}])))
+    with pytest.raises(KitError, match="Vsat = .* at 85 C"):
+        model_bins.check_size("nfet_01v8", 1, 2)
+
+
 # ngspice
 def test_ngspice_aborts_at_ss_on_the_t5_size(tmp_path):
     deck = "\n".join([

@@ -1,9 +1,4 @@
-"""Any primitive at any legal size, from Python or the command line.
-
-    python -m camref.cells mirror --kind nfet --width 2 --length 2 --pattern ABBA --out DIR
-
-writes DIR/CELL.spice, DIR/CELL.tcl and DIR/CELL.gds and prints the cell's name last.
-"""
+"""Any primitive at any legal size, from Python or the command line (python -m camref.cells)."""
 
 import argparse
 import shutil
