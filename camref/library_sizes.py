@@ -84,23 +84,25 @@ def draw(out, jobs):
 
 
 def sign_off(out, names):
-    """{cell: (drc, lvs)} from one signoff run, each the item's status and text."""
+    """{cell: [(status, text) of drc, of lvs]} from one signoff run, and its last line."""
     (out / f"{NAME}.toml").write_text(configuration(names.values()))
     result = subprocess.run(["signoff", "run", f"{NAME}.toml", "--only", "drc,lvs"], cwd=out,
                             capture_output=True, text=True, timeout=3600)
     (out / "signoff.log").write_text(result.stdout + result.stderr)
-    report = out / "build" / "signoff" / NAME / "report.json"
-    if not report.is_file():
-        raise SizesError(f"signoff wrote no {report}; see {out / 'signoff.log'}")
-    checks = json.loads(report.read_text())["checks"]
-    verdicts = {}
-    for name in names.values():
-        verdicts[name] = []
-        for check in ("drc", "lvs"):
-            items = {item["name"]: item for item in checks.get(check, {}).get("items", [])}
-            item = items.get(name, {"status": "missing", "text": "no item in the report"})
-            verdicts[name].append((item["status"], item["text"]))
-    return verdicts, result.stdout.strip().splitlines()[-1:]
+    last = result.stdout.strip().splitlines()[-1:]
+    return verdicts(out / "build" / "signoff" / NAME / "report.json", names.values()), last
+
+
+def verdicts(report, names):
+    """Each cell's drc and lvs item of a signoff report; an item that is not there is missing."""
+    try:
+        checks = json.loads(Path(report).read_text())["checks"]
+        found = {check: {item["name"]: (item["status"], item["text"])
+                         for item in checks[check]["items"]} for check in ("drc", "lvs")}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SizesError(f"cannot read the signoff report {report}: {error!r}") from None
+    return {name: [found[check].get(name, ("missing", "no item in the report"))
+                   for check in ("drc", "lvs")] for name in names}
 
 
 def commit():
