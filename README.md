@@ -117,7 +117,7 @@ family.
 | flag | meaning |
 |---|---|
 | --kind | nfet or pfet, for the kit's nfet_01v8 and pfet_01v8 |
-| --width, --length | W and L of one finger in um, on the 5 nm grid |
+| --width, --length | W and L of one finger in um, on the 5 nm grid (for a ring alone the box inside it, for a resistor array one strip) |
 | --fingers | fingers of the device, or of device A in a mirror, gate array or pair |
 | --pattern | device letters, with / between the rows of a pair, top row first |
 | --count | inverters of a row, diodes of a stack, or strips in the lowest segment of a resistor array |
