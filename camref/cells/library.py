@@ -206,6 +206,14 @@ def _argument_error(error):
 
 # command line
 
+def number(text):
+    """A size as typed: 2 stays a whole number, as it would from Python, and 2.5 a float."""
+    try:
+        return int(text)
+    except ValueError:
+        return float(text)
+
+
 class _Parser(argparse.ArgumentParser):
     """Reports a bad flag in one line, without the usage text."""
 
@@ -214,9 +222,9 @@ class _Parser(argparse.ArgumentParser):
 
 
 def _device_flags(parser, role, default):
-    parser.add_argument(f"--{role}-width", type=float, metavar="UM",
+    parser.add_argument(f"--{role}-width", type=number, metavar="UM",
                         help=f"{role} width a finger (default {default.width:g})")
-    parser.add_argument(f"--{role}-length", type=float, metavar="UM",
+    parser.add_argument(f"--{role}-length", type=number, metavar="UM",
                         help=f"{role} length (default {default.length:g})")
     parser.add_argument(f"--{role}-fingers", type=int, metavar="N",
                         help=f"{role} fingers (default {default.fingers})")
@@ -235,8 +243,8 @@ def parser():
 
     def transistor(sub, fingers_help):
         sub.add_argument("--kind", required=True, choices=KINDS)
-        sub.add_argument("--width", type=float, required=True, metavar="UM", help="width a finger")
-        sub.add_argument("--length", type=float, required=True, metavar="UM")
+        sub.add_argument("--width", type=number, required=True, metavar="UM", help="width a finger")
+        sub.add_argument("--length", type=number, required=True, metavar="UM")
         sub.add_argument("--fingers", type=int, metavar="N", help=fingers_help)
 
     sub = family("unit", "unit transistor, or with --ring inside its guard ring")
@@ -245,8 +253,8 @@ def parser():
 
     sub = family("ring", "a guard ring alone: P+ for nfet, N+ in an nwell for pfet")
     sub.add_argument("--kind", required=True, choices=KINDS)
-    sub.add_argument("--width", type=float, required=True, metavar="UM", help="box that the ring clears")
-    sub.add_argument("--length", type=float, required=True, metavar="UM")
+    sub.add_argument("--width", type=number, required=True, metavar="UM", help="box that the ring clears")
+    sub.add_argument("--length", type=number, required=True, metavar="UM")
 
     pattern_fingers = "fingers of device A, which the pattern sets (checked when given)"
     sub = family("mirror", "interdigitated mirror, A the diode-connected input")
@@ -264,9 +272,9 @@ def parser():
 
     project = sizing.load()
     sub = family("res_array", "binary-weighted res_xhigh_po_0p35 string with a bypass nfet a bit")
-    sub.add_argument("--length", type=float, metavar="UM",
+    sub.add_argument("--length", type=number, metavar="UM",
                      help=f"strip length (default {project['reference']['strip_length']:g})")
-    sub.add_argument("--width", type=float, metavar="UM", help="strip width (0.35 only)")
+    sub.add_argument("--width", type=number, metavar="UM", help="strip width (0.35 only)")
     sub.add_argument("--bits", type=int, metavar="N", help=f"segments (default {project['fine']['bits']})")
     sub.add_argument("--count", type=int, metavar="N", help="strips in the lowest segment (default 1)")
     _device_flags(sub, "switch", project["fine"]["switch"])
@@ -274,8 +282,8 @@ def parser():
 
     diode = project["coarse"]["diode"]
     sub = family("diode_series", "nfet diodes in series, each shorted by its transmission gate")
-    sub.add_argument("--width", type=float, metavar="UM", help=f"width a finger (default {diode.width:g})")
-    sub.add_argument("--length", type=float, metavar="UM", help=f"(default {diode.length:g})")
+    sub.add_argument("--width", type=number, metavar="UM", help=f"width a finger (default {diode.width:g})")
+    sub.add_argument("--length", type=number, metavar="UM", help=f"(default {diode.length:g})")
     sub.add_argument("--fingers", type=int, metavar="N", help=f"fingers a diode (default {diode.fingers})")
     sub.add_argument("--count", type=int, metavar="N", help=f"diodes (default {project['coarse']['diodes']})")
 
