@@ -15,6 +15,7 @@ from pathlib import Path
 
 from . import cells
 from .cells import library
+from .cells.ring import RingCell, check_gds
 from .kit import KitError
 from .layout.magic import MagicError
 
@@ -22,6 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "library_sizes.rst"
 COMMAND = "python -m camref.library_sizes --out build/library_sizes --write"
 NAME = "library_sizes"
+NO_DEVICE = ("fail", "the schematic holds no device")
 
 SIZES = [
     "unit --kind nfet --width 0.42 --length 0.15",
@@ -66,7 +68,7 @@ def configuration(names):
 
 
 def draw(out, jobs):
-    """{command: cell name} for every size, drawn into out/cells."""
+    """{command: cell} for every size, drawn into out/cells."""
     catalogue = {cell.name for cell in cells.CELLS}
 
     def one(command):
@@ -74,13 +76,28 @@ def draw(out, jobs):
         cell = library.primitive(family, **sizes)
         if cell.name in catalogue:
             raise SizesError(f"{command} gives the catalogue's own {cell.name}")
-        return library.write(cell, out / "cells")
+        library.write(cell, out / "cells")
+        return cell
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        names = dict(zip(SIZES, pool.map(one, SIZES)))
-    if len(set(names.values())) != len(names):
+        drawn = dict(zip(SIZES, pool.map(one, SIZES)))
+    if len({cell.name for cell in drawn.values()}) != len(drawn):
         raise SizesError("two sizes give one cell name")
-    return names
+    return drawn
+
+
+def lone_rings(out, drawn, verdicts):
+    """A lone ring's lvs verdict from its own check, where signoff refuses a cell without devices.
+
+    Any other lvs verdict of a ring is kept, so that a change in signoff shows.
+    """
+    for cell in drawn.values():
+        if isinstance(cell, RingCell) and verdicts[cell.name][1] == NO_DEVICE:
+            failure = check_gds(cell, out / "cells" / f"{cell.name}.gds")
+            verdicts[cell.name][1] = (("fail", f"own check: {failure}") if failure else
+                                      ("pass", "own check (signoff: the schematic holds no device): "
+                                               "one closed ring round the drawn opening, ports labelled"))
+    return verdicts
 
 
 def sign_off(out, names):
@@ -133,7 +150,9 @@ def document(names, verdicts, last_line, run):
         "does not use, through the command line, and all of the cells go through one "
         "``signoff run --only drc,lvs``. The sizes reach the kit's minimum W and L, both kinds, "
         "several fingers, separate sources, a pair of three rows and a resistor array without "
-        "its switch.",
+        "its switch. signoff's lvs refuses a schematic without a device, so a guard ring alone "
+        "gets a check of its own on its GDS instead: exactly one closed tap ring, whose opening "
+        "is the one drawn, and the ring's ports as its only labels.",
         "",
         f"The run on commit {run} passed drc and lvs for {passed} of {len(names)} cells, and "
         f"signoff ended with ``{' '.join(last_line)}``. It runs once, outside CI.",
@@ -160,8 +179,10 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     try:
         run = commit()
-        names = draw(out, arguments.jobs)
+        drawn = draw(out, arguments.jobs)
+        names = {command: cell.name for command, cell in drawn.items()}
         verdicts, last_line = sign_off(out, names)
+        lone_rings(out, drawn, verdicts)
     except (KitError, MagicError, SizesError, OSError, subprocess.TimeoutExpired) as error:
         print(f"library sizes: {error}", file=sys.stderr)
         return 1

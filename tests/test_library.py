@@ -2,10 +2,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from camref import cells, sizing
 from camref.cells import FAMILIES, Mirror, RingCell, library, primitive
+from camref.cells.ring import check_gds
 from camref.kit import KitError
 from camref.netlist import render, subckt_ports
 
@@ -69,6 +71,38 @@ def test_ring_alone_is_closed_round_an_empty_box(kind, tap, ports):
     if kind == "pfet":
         well = layout.bbox(["nwell"])
         assert well.x0 < ring.ring.outer.x0 and layout.bbox(["psd"]).y1 < well.y0
+
+
+def _ring_gds(path, ring, gap=False, labels=None, tap=(65, 44)):
+    """A GDS of the ring's tap as one polygon with its hole, labelled on metal1 (68/5)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(ring.name)
+    outer, inner = ring.ring.outer, ring.ring.inner
+    region = db.Region(db.Box(outer.x0, outer.y0, outer.x1, outer.y1)) - db.Region(
+        db.Box(inner.x0, inner.y0, inner.x1, inner.y1))
+    if gap:
+        region -= db.Region(db.Box(inner.x0 + 100, outer.y0, inner.x0 + 700, inner.y0))
+    top.shapes(layout.layer(*tap)).insert(region)
+    for text in ring.ports if labels is None else labels:
+        top.shapes(layout.layer(68, 5)).insert(db.Text(text, outer.x0 + 100, outer.y0 + 100))
+    layout.write(str(path))
+    return path
+
+
+def test_lone_ring_check_passes_a_sound_ring_and_fails_each_fault(tmp_path):
+    ring = RingCell("nfet", 3, 2)
+    assert check_gds(ring, _ring_gds(tmp_path / "sound.gds", ring)) is None
+    assert "openings [] nm" in check_gds(ring, _ring_gds(tmp_path / "gap.gds", ring, gap=True))
+    assert "openings [] nm" in check_gds(ring, _ring_gds(tmp_path / "layer.gds", ring, tap=(65, 20)))
+    assert "openings [(-300, -300, 3300, 2300)] nm, where one of (-300, -300, 3300, 2600)" in check_gds(
+        RingCell("nfet", 3, 2.3), tmp_path / "sound.gds")
+    assert "labels [], where the ports are ['b']" in check_gds(
+        ring, _ring_gds(tmp_path / "bare.gds", ring, labels=[]))
+    assert "labels ['b', 'vss']" in check_gds(ring, _ring_gds(tmp_path / "extra.gds", ring, labels=["b", "vss"]))
+    assert "cannot read" in check_gds(ring, tmp_path / "missing.gds")
+    (tmp_path / "text.gds").write_text("not a layout")
+    assert "cannot read" in check_gds(ring, tmp_path / "text.gds")
 
 
 # refusals, one line each and no traceback

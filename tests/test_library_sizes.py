@@ -47,3 +47,14 @@ def test_document_counts_only_cells_that_pass_both():
                                           "b": [("pass", "no violation"), ("fail", "1 device")]},
                                   ["SIGNOFF PARTIAL"], "abc1234")
     assert "passed drc and lvs for 1 of 2 cells" in text and "fail: 1 device" in text
+
+
+def test_lone_ring_keeps_any_other_lvs_verdict_and_takes_its_own_check(tmp_path):
+    ring = cells.RingCell("nfet", 3, 2)
+    drawn = {"ring --kind nfet --width 3 --length 2": ring}
+    (tmp_path / "cells").mkdir()
+    verdicts = {ring.name: [("pass", "t"), ("fail", "1 device")]}
+    assert library_sizes.lone_rings(tmp_path, drawn, verdicts)[ring.name][1] == ("fail", "1 device")
+    verdicts = {ring.name: [("pass", "t"), library_sizes.NO_DEVICE]}
+    status, text = library_sizes.lone_rings(tmp_path, drawn, verdicts)[ring.name][1]
+    assert status == "fail" and "cannot read" in text

@@ -2,9 +2,8 @@ import json
 import subprocess
 from pathlib import Path
 
-import klayout.db as db
-
 from camref.cells import FAMILIES, library
+from camref.cells.ring import check_gds
 
 README = Path(__file__).resolve().parents[1] / "README.md"
 SECTION = "## Primitives at any size"
@@ -36,30 +35,6 @@ def python_example():
             break
         block.append(line[4:])
     return "\n".join(block).strip() + "\n"
-
-
-def ring_openings(path):
-    """Openings of the closed tap rings of a GDS (nm), and the label texts."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top, = layout.top_cells()
-    tap = db.Region(top.begin_shapes_rec(layout.layer(65, 44))).merged()
-    openings = []
-    for polygon in tap.each():
-        assert polygon.holes() <= 1
-        if polygon.holes():
-            points = [(point.x, point.y) for point in polygon.each_point_hole(0)]
-            openings.append(tuple(round(value * layout.dbu * 1000) for value in
-                                  (min(x for x, _ in points), min(y for _, y in points),
-                                   max(x for x, _ in points), max(y for _, y in points))))
-    texts = set()
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        while not shapes.at_end():
-            if shapes.shape().is_text():
-                texts.add(shapes.shape().text.string)
-            shapes.next()
-    return openings, texts
 
 
 def signoff_configuration(names):
@@ -100,17 +75,12 @@ def test_readme_examples_pass_drc_and_lvs(tmp_path, monkeypatch, capsys):
              for check in ("drc", "lvs")}
     assert {name: items["drc"].get(name, ("missing",))[0] for name in names} == dict.fromkeys(names, "pass")
 
-    # signoff's lvs refuses a schematic without a device, so a lone ring gets its own check:
-    # one closed ring whose opening is the one drawn, and its ports labelled
+    # signoff's lvs refuses a schematic without a device, so a lone ring gets its own check
     rings = {name: command for name, command in zip(names, commands()) if command.split()[3] == "ring"}
     assert rings
     for name, command in rings.items():
         assert items["lvs"].get(name) == ("fail", "the schematic holds no device")
         family, _, sizes = library.parse(command.removeprefix(COMMAND).split())
-        ring = library.primitive(family, **sizes)
-        inner = ring.ring.inner
-        openings, texts = ring_openings(tmp_path / "cells" / f"{name}.gds")
-        assert openings == [(inner.x0, inner.y0, inner.x1, inner.y1)]
-        assert texts == set(ring.ports)
+        assert check_gds(library.primitive(family, **sizes), tmp_path / "cells" / f"{name}.gds") is None
     others = [name for name in names if name not in rings]
     assert {name: items["lvs"].get(name, ("missing",))[0] for name in others} == dict.fromkeys(others, "pass")

@@ -10,6 +10,9 @@ from .transistor import (CUT, LI_CUT_EXTENSION, M1_CUT_END, M1_CUT_SIDE, TAP_HEI
 
 TAPS = {"nfet": "ptap", "pfet": "ntap"}
 
+# tap as Magic writes it to GDS for sky130A
+TAP_GDS = (65, 44)
+
 
 @dataclass(frozen=True)
 class RingCell:
@@ -63,6 +66,50 @@ class RingCell:
             layout.shapes.insert(0, ("nwell", well))
             layout.label("vss", "metal1", _substrate_tap(layout, well))
         return layout
+
+
+def check_gds(ring, path):
+    """Stand-in for LVS on a lone ring, which has no device to match; returns a failure or None.
+
+    The GDS must hold exactly one closed tap ring, whose opening is the one drawn, and the
+    ring's ports as its only labels.
+    """
+    try:
+        import klayout.db as db
+    except ImportError:
+        return "the klayout module cannot be imported"
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        return f"cannot read {path}: {str(error).splitlines()[0]}"
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        return f"{path} has {len(tops)} top cells"
+    top = tops[0]
+
+    openings = []
+    for polygon in db.Region(top.begin_shapes_rec(layout.layer(*TAP_GDS))).merged().each():
+        for hole in range(polygon.holes()):
+            points = [(point.x, point.y) for point in polygon.each_point_hole(hole)]
+            openings.append(tuple(round(value * layout.dbu * 1000) for value in
+                                  (min(x for x, _ in points), min(y for _, y in points),
+                                   max(x for x, _ in points), max(y for _, y in points))))
+    inner = ring.ring.inner
+    drawn = (inner.x0, inner.y0, inner.x1, inner.y1)
+    if openings != [drawn]:
+        return f"closed tap rings with openings {openings} nm, where one of {drawn} nm is drawn"
+
+    texts = []
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                texts.append(shapes.shape().text.string)
+            shapes.next()
+    if sorted(texts) != sorted(ring.ports):
+        return f"labels {sorted(texts)}, where the ports are {ring.ports}"
+    return None
 
 
 def _substrate_tap(layout, well):
