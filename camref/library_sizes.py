@@ -154,8 +154,9 @@ def document(names, verdicts, last_line, run):
         "gets a check of its own on its GDS instead: exactly one closed tap ring, whose opening "
         "is the one drawn, and the ring's ports as its only labels.",
         "",
-        f"The run on commit {run} passed drc and lvs for {passed} of {len(names)} cells, and "
-        f"signoff ended with ``{' '.join(last_line)}``. It runs once, outside CI.",
+        f"The run on commit {run} passed drc and lvs for {passed} of {len(names)} cells. "
+        f"signoff's own verdict, which counts the lone rings' lvs as failed, was "
+        f"``{' '.join(last_line)}``. The run is made once, outside CI.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
