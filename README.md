@@ -181,7 +181,10 @@ anything is drawn, so a size that only ss rejects is refused with ss named:
     python -m camref.cells unit: nfet_01v8 W 0.42 um, L 20 um is outside the kit's model bins at ss: Pclm = -0.004323 in nshort_model.41, where it must be positive, so ngspice aborts there
 
 `tests/test_readme_cells.py` runs every example of this section and passes the cells through
-`signoff run --only drc,lvs` with a configuration of its own. `make library-sizes` draws every
+`signoff run --only drc,lvs` with a configuration of its own. signoff's lvs refuses a cell
+without a device, so a ring alone is checked on its GDS instead
+(`camref.cells.ring.check_gds`): exactly one closed tap ring whose opening is the one drawn,
+and its ports as the only labels. `make library-sizes` draws every
 family at three sizes that the catalogue does not use and signs them off the same way, outside
 CI (the document Primitives at other sizes).
 
