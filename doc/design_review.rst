@@ -570,3 +570,35 @@ yet in an issue.
        * pytest ``test_saved_vectors_leave_the_reading_unchanged`` reads one code with and
          without the save line; ``test_settling_against_a_plain_transient`` holds the start-up
          bench within 20% of a transient of its own at reltol 1e-5 and a 1 us step.
+   * - Third round, T5
+     - nfet_01v8 and pfet_01v8 at W 0.42 um and L 20 um run at tt and abort ngspice at ss
+       ("Fatal: Pclm = -0.0043"), so a cell of that size passes DRC and LVS and then voids every
+       ss bench.
+     - medium
+     - Before ``python -m camref.cells`` or ``camref.cells.write`` draws a primitive, every
+       transistor size of its netlist is checked against the kit's model bins in the five corner
+       sections of the combined library (``camref/model_bins.py``). The check takes the bin that
+       holds W and L, scales its parameters with the effective size at each corner as BSIM4
+       does, and refuses the size in one line that names the corner when a parameter that BSIM4
+       treats as fatal leaves its range. The 33 cells of the library pass it. The build's own
+       cells are not checked when they are constructed (closing note of issue 20).
+     - * pytest ``test_t5_size_is_refused_at_ss`` refuses both kinds at ss (nfet Pclm -0.004323),
+         and ``test_ngspice_aborts_at_ss_on_the_t5_size`` runs ngspice at ss on that nfet, which
+         stops with "Fatal: Pclm = -0.00432268 is not positive".
+       * pytest ``test_width_just_inside_and_just_outside_the_pclm_edge_at_ss`` (L 20 um: W 0.43
+         runs, W 0.425 is refused) and ``test_length_just_inside_and_just_outside_the_last_bin``
+         (L 20.195 runs, L 20.2 is refused), with each fatal rule at its limit on a synthetic kit
+         and a missing, cut short or garbled model file failing.
+   * - Library use, imports
+     - The package's imports ran in two circles, one through nine modules round the sizing and
+       one between the guard ring and the unit transistor, and sizing.py held 1110 lines.
+     - minor (our rating)
+     - The size records are in ``camref/records.py`` below the cells. The sizing is the package
+       ``camref/sizing`` above the blocks and the search, split into equations, kit runs,
+       reference runs, window runs, the choice of sizes and its output, and the characterisation
+       sits above it. The drawing steps that the transistor and the guard ring share are in
+       ``camref/cells/drawing.py``.
+     - * pytest ``tests/test_imports.py`` walks every module, imports inside functions included,
+         and fails on any circle; planted two- and three-module circles fail, and a file that
+         does not parse fails.
+       * ``make build`` on the split package wrote the same netlists and Magic scripts as main's.

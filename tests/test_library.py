@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from camref import cells, sizing
+from camref import cells, records
 from camref.cells import FAMILIES, Mirror, RingCell, library, primitive
 from camref.cells.ring import check_gds
 from camref.kit import KitError
@@ -41,11 +41,11 @@ def test_every_family_has_a_builder_and_a_catalogue_prefix():
 
 
 def test_mirror_and_pair_count_the_fingers_of_device_a_alike():
-    mirror = sizing.load()["reference"]["mirror"]
+    mirror = records.load()["reference"]["mirror"]
     assert primitive("mirror", kind="pfet", width=3.75, length=8, pattern="ABBA",
                      fingers=mirror.fingers).fingers == mirror.fingers == 4
     assert Mirror("nfet", 4, 8, "BABBAB").fingers == 4
-    core = sizing.load()["reference"]["core"]
+    core = records.load()["reference"]["core"]
     assert primitive("pair", kind="nfet", width=4, length=8, pattern="BBB/BAB/BBB",
                      fingers=core.fingers).fingers == core.fingers == 1
     assert primitive("pair", kind="nfet", width=1, length=4, pattern="ABBA/BAAB").fingers == 4
@@ -164,4 +164,4 @@ def test_python_call_refuses_as_the_command_line(family, sizes, message):
 
 def test_unknown_kind_of_a_size_record_is_refused():
     with pytest.raises(KitError, match="unknown transistor kind 'nokit_nfet'"):
-        sizing.Group(1, 1, 1, "nokit_nfet")
+        records.Group(1, 1, 1, "nokit_nfet")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from camref import cells, sizing
+from camref import cells, records
 from camref.cells import ResistorArray, UnitTransistor
 from camref.cells.resistor_array import PITCH, STRIP_WIDTH
 from camref.kit import KitError
@@ -12,7 +12,7 @@ from camref.netlist import render
 
 SWITCH = UnitTransistor("nfet", 0.42, 0.15)
 ARRAYS = [cell for cell in cells.CELLS if isinstance(cell, ResistorArray)]
-SIZES = sizing.load()
+SIZES = records.load()
 
 
 def _netlist(array):
@@ -123,11 +123,11 @@ def test_switch_defaults_to_the_fine_switch():
 
 
 def test_takes_a_switch_given_as_a_group():
-    array = ResistorArray(13.81, 3, sizing.Group(0.84, 0.15, 2))
+    array = ResistorArray(13.81, 3, records.Group(0.84, 0.15, 2))
     assert array.switch == UnitTransistor("nfet", 0.84, 0.15, 2)
     assert array.name == ResistorArray(13.81, 3, array.switch).name
     with pytest.raises(KitError, match="nfet"):
-        ResistorArray(13.81, 3, sizing.Group(0.84, 0.15, 1, "pfet"))
+        ResistorArray(13.81, 3, records.Group(0.84, 0.15, 1, "pfet"))
 
 
 def test_refuses_no_switch_on_more_than_one_bit():

@@ -9,7 +9,7 @@ from camref.cells import StartupCell, UnitTransistor
 from camref.kit import KitError
 from camref.layout.route import access_point
 from camref.netlist import render, subckt_ports
-from camref.sizing import CAPACITOR, KICK, SENSE, Group
+from camref.records import CAPACITOR, KICK, SENSE, Group
 
 from layout_nets import _overlap, fingers
 

@@ -65,7 +65,7 @@ class TransmissionGate:
 class DiodeStack:
     """Switched diodes, bottom (series) or P1 (parallel) first; widths and lengths in um.
 
-    Each diode is anything with width, length and fingers, such as a sizing.Group. A label
+    Each diode is anything with width, length and fingers, such as a records.Group. A label
     names the cell for its role (the medium bank), so that a resizing keeps its name.
     """
 

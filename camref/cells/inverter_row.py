@@ -21,7 +21,7 @@ COLUMN_SPACE = 200
 
 @dataclass(frozen=True)
 class InverterRow:
-    """`count` inverters; nfet and pfet give width, length and fingers in um, such as a sizing.Group."""
+    """`count` inverters; nfet and pfet give width, length and fingers in um, such as a records.Group."""
 
     count: int
     nfet: object = INVERTER_N

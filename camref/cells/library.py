@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .. import sizing
+from .. import records
 from ..kit import KIT, KitError
 from ..layout.magic import MagicError, run_magic
 from ..layout.tcl import cell_tcl
@@ -118,7 +118,7 @@ def _check_fingers(cell, fingers, source):
 
 def _res_array(length=None, bits=None, count=1, width=0.35, switch_width=None,
                switch_length=None, switch_fingers=None, no_switch=False):
-    project = sizing.load()
+    project = records.load()
     length = project["reference"]["strip_length"] if length is None else length
     bits = project["fine"]["bits"] if bits is None else bits
     if no_switch:
@@ -134,7 +134,7 @@ def _res_array(length=None, bits=None, count=1, width=0.35, switch_width=None,
 
 
 def _diode_series(width=None, length=None, fingers=None, count=None):
-    project = sizing.load()["coarse"]
+    project = records.load()["coarse"]
     diode = project["diode"]
     size = _group("diode", diode.width if width is None else width,
                   diode.length if length is None else length,
@@ -147,13 +147,13 @@ def _diode_series(width=None, length=None, fingers=None, count=None):
 
 def _group(role, width, length, fingers, kind="nfet"):
     try:
-        return sizing.Group(width, length, fingers, kind)
+        return records.Group(width, length, fingers, kind)
     except KitError as error:
         raise KitError(f"{role}: {error}") from None
 
 
 def _devices(defaults, **sizes):
-    """One sizing.Group a role, from role_width, role_length and role_fingers."""
+    """One records.Group a role, from role_width, role_length and role_fingers."""
     groups = {}
     for role, default in defaults.items():
         groups[role] = _group(role, sizes.pop(f"{role}_width", default.width),
@@ -166,16 +166,16 @@ def _devices(defaults, **sizes):
 
 def _inverter_row(count=None, **sizes):
     if count is None:
-        project = sizing.load()
+        project = records.load()
         count = (project["coarse"]["diodes"] + len(project["medium"]["parallel"])
                  + project["fine"]["bits"])
-    devices = _devices({"nfet": sizing.INVERTER_N, "pfet": sizing.INVERTER_P}, **sizes)
+    devices = _devices({"nfet": records.INVERTER_N, "pfet": records.INVERTER_P}, **sizes)
     return InverterRow(count, devices["nfet"], devices["pfet"])
 
 
 def _startup(**sizes):
-    devices = _devices({"capacitor": sizing.CAPACITOR, "kick": sizing.KICK,
-                        "sense": sizing.SENSE}, **sizes)
+    devices = _devices({"capacitor": records.CAPACITOR, "kick": records.KICK,
+                        "sense": records.SENSE}, **sizes)
     return StartupCell(devices["capacitor"], devices["kick"], devices["sense"])
 
 
@@ -270,7 +270,7 @@ def parser():
     transistor(sub, pattern_fingers)
     sub.add_argument("--pattern", required=True, help="rows of one-finger units, top first, such as AB/BA")
 
-    project = sizing.load()
+    project = records.load()
     sub = family("res_array", "binary-weighted res_xhigh_po_0p35 string with a bypass nfet a bit")
     sub.add_argument("--length", type=number, metavar="UM",
                      help=f"strip length (default {project['reference']['strip_length']:g})")
@@ -289,12 +289,12 @@ def parser():
 
     sub = family("inverter_row", "a row of inverters, nfets in a P+ ring, pfets in an N+ ring")
     sub.add_argument("--count", type=int, metavar="N", help="inverters (default 16)")
-    _device_flags(sub, "nfet", sizing.INVERTER_N)
-    _device_flags(sub, "pfet", sizing.INVERTER_P)
+    _device_flags(sub, "nfet", records.INVERTER_N)
+    _device_flags(sub, "pfet", records.INVERTER_P)
 
     sub = family("startup", "the start-up branch: capacitor, kick and sense nfets in one P+ ring")
-    for role, default in (("capacitor", sizing.CAPACITOR), ("kick", sizing.KICK),
-                          ("sense", sizing.SENSE)):
+    for role, default in (("capacitor", records.CAPACITOR), ("kick", records.KICK),
+                          ("sense", records.SENSE)):
         _device_flags(sub, role, default)
     return top
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from .. import sizing
+from .. import records
 from ..geometry import Layout, Rect
 from ..kit import DEVICE_MINIMUM, KitError, check_kit, to_nm
 from .guard_ring import GuardRing
@@ -44,7 +44,7 @@ RING_OVERLAP = 200
 
 def fine_switch():
     """The fine string's own bypass nfet, from camref/sizes.toml."""
-    switch = sizing.load()["fine"]["switch"]
+    switch = records.load()["fine"]["switch"]
     return UnitTransistor(switch.kind, switch.width, switch.length, switch.fingers)
 
 
@@ -54,7 +54,7 @@ class ResistorArray:
 
     Lengths are in um. The string runs from pin bottom through segment 0 up to pin top, and a
     high gate g<i> shorts segment i. The switch is a UnitTransistor or any nfet size with
-    width, length and fingers (a sizing.Group), the fine string's own when left out, and None
+    width, length and fingers (a records.Group), the fine string's own when left out, and None
     only for a plain resistor of one bit.
     """
 
@@ -148,7 +148,7 @@ def _switch(size, kit):
         kind, width, length, fingers = size.kind, size.width, size.length, size.fingers
     except AttributeError:
         raise KitError(f"the bypass switch must give kind, width, length and fingers, such as "
-                       f"a sizing.Group, not {size!r}") from None
+                       f"a records.Group, not {size!r}") from None
     if kind != "nfet":
         raise KitError(f"the bypass switch must be an nfet, not a {kind}")
     return UnitTransistor(kind, width, length, fingers, kit)

@@ -19,7 +19,7 @@ DEVICE_GAP = 800
 class StartupCell:
     """The capacitor MSC, kick MS1 and sense MS2, each nfet fingers of width and length (um).
 
-    Each is a sizing.Group, or any size with kind, width, length and fingers, which is kept
+    Each is a records.Group, or any size with kind, width, length and fingers, which is kept
     as a Group.
     """
 

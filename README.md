@@ -74,7 +74,7 @@ row inside a P+ ring and its pfet above it in a row inside an nwell with an N+ r
 straps cross the rings in every column, one joining the gates and one joining the drains. The P+
 ring sits next to the well and taps the substrate for the pfets as well, so the row has no tap
 strip of its own outside the well. The pfets keep L of at least 0.5 um
-(`camref.sizing.SHORTEST_LOGIC_PFET`) and the cell refuses a shorter one, because a minimum pfet
+(`camref.records.SHORTEST_LOGIC_PFET`) and the cell refuses a shorter one, because a minimum pfet
 leaks several nA at ff and fs and 85 C. In simulation the 16 inverters at 0.42/0.5 um draw at most
 0.15 nA (sf and 85 C, every input low). The ports come in the order of the table.
 
@@ -166,7 +166,7 @@ write the same three files as the command line and return the cell's name:
 
 Where a cell holds a device of its own (the resistor array's switch, the inverters, the
 start-up devices, the diodes), the classes take any size object with kind, width, length and
-fingers, such as a `camref.sizing.Group` or a `UnitTransistor`.
+fingers, such as a `camref.records.Group` or a `UnitTransistor`.
 
 An argument that cannot be drawn or simulated is refused with one line that names it and what
 is allowed, and nothing is written. This covers an unknown kind, a size off the grid or below
