@@ -2,8 +2,6 @@
 
 import argparse
 import hashlib
-import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,8 +10,8 @@ from . import cells
 from .blocks.current_reference import CurrentReference
 from .blocks.generator import Block, Generator
 from .blocks.parts import layout_of
-from .layout.magic import MagicError, run_magic
-from .layout.tcl import cell_tcl, magic_box
+from .layout.magic import MagicError, draw_cell
+from .layout.tcl import cell_tcl
 from .netlist import render
 
 
@@ -71,18 +69,9 @@ def write_layout(cell, out, kept=None):
 
     # a fresh run folder, and no older copy of the cell on the search path, so that Magic
     # never loads one
-    folder = out / "run" / cell.name
-    shutil.rmtree(folder, ignore_errors=True)
     (library / f"{cell.name}.mag").unlink(missing_ok=True)
-    log = run_magic(script, folder)
-    drawn = re.search(r"camref-bbox (-?\d+ -?\d+ -?\d+ -?\d+)", log)
-    if not drawn or drawn.group(1) != magic_box(layout.bbox()):
-        raise MagicError(f"{cell.name}: Magic's cell box {drawn and drawn.group(1)} is not the "
-                         f"drawn {magic_box(layout.bbox())}")
-    for kind in ("mag", "gds"):
-        made = folder / f"{cell.name}.{kind}"
-        if not made.is_file():
-            raise MagicError(f"magic wrote no {made}")
+    for made in draw_cell(cell.name, script, layout, out / "run" / cell.name):
+        kind = made.suffix[1:]
         (out / kind).mkdir(parents=True, exist_ok=True)
         made.replace(out / kind / made.name)
     # the script last, so that a build stopped half way never leaves views it did not draw

@@ -7,8 +7,6 @@ from pathlib import Path
 from .kit import GRID, KitError
 from .weak_inversion import Device
 
-KINDS = ("nfet", "pfet")
-
 COMMAND = "python -m camref.sizing --out build/sizing --write"
 SIZES = Path(__file__).parent / "sizes.toml"
 
@@ -32,8 +30,6 @@ class Group:
     kind: str = "nfet"
 
     def __post_init__(self):
-        if self.kind not in KINDS:
-            raise KitError(f"unknown transistor kind {self.kind!r} (nfet or pfet)")
         if not isinstance(self.fingers, int) or self.fingers < 1:
             raise KitError(f"a device needs one finger at least, not {self.fingers!r}")
         Device(self.width, self.length, self.kind)

@@ -223,3 +223,12 @@ def test_ngspice_aborts_at_ss_on_the_t5_size(tmp_path):
     ]) + "\n"
     with pytest.raises(ngspice.NgspiceError, match="Pclm"):
         ngspice.run(deck, tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_unit_transistor_of_the_t5_size_is_refused_when_made(kind):
+    from camref.cells import UnitTransistor
+
+    with pytest.raises(KitError, match=r"W 0.42 um, L 20 um is outside the kit's model bins at ss"):
+        UnitTransistor(kind, *T5)
+    UnitTransistor(kind, 0.42, 4)

@@ -11,7 +11,7 @@ def test_group_of_unknown_kind_fails_at_once(kind):
     assert str(refused.value) == f"unknown transistor kind {kind!r} (nfet or pfet)"
 
 
-@pytest.mark.parametrize("kind", records.KINDS)
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
 def test_group_of_either_kind_passes(kind):
     assert records.Group(0.42, 0.15, 1, kind).device.model == f"sky130_fd_pr__{kind}_01v8"
 

@@ -106,9 +106,10 @@ def _bus_over(layout, bus, column_x0s):
 def draw_tap_row(layout, kind, top, x0=None, x1=None):
     """A tap strip for the body of `kind` whose top edge is at `top`; returns its metal1."""
     spec = KINDS[kind]
-    box = layout.bbox(["ndiff", "pdiff"])
-    x0 = box.x0 if x0 is None else x0
-    x1 = max(box.x1, x0 + 1000) if x1 is None else x1
+    if x0 is None or x1 is None:
+        box = layout.bbox(["ndiff", "pdiff"])
+        x0 = box.x0 if x0 is None else x0
+        x1 = max(box.x1, x0 + 1000) if x1 is None else x1
     tap = Rect(x0, top - TAP_HEIGHT, x1, top)
     cut = Rect(tap.x0 + 100, tap.y0 + 120, tap.x1 - 100, tap.y0 + 120 + CUT)
     layout.paint(spec["tap"], tap)

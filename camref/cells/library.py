@@ -8,11 +8,12 @@ from pathlib import Path
 
 from .. import records
 from ..kit import KIT, KitError
-from ..layout.magic import MagicError, run_magic
+from ..layout.magic import MagicError, draw_cell
 from ..layout.tcl import cell_tcl
 from ..model_bins import check_netlist
 from ..netlist import render
 from .centroid_pair import CentroidPair
+from .drawing import KINDS
 from .diode_stack import DiodeStack
 from .gate_array import SOURCES, GateArray
 from .guard_ring import GuardedTransistor
@@ -23,7 +24,6 @@ from .ring import RingCell
 from .startup import StartupCell
 from .transistor import UnitTransistor
 
-KINDS = ("nfet", "pfet")
 FAMILIES = ("unit", "ring", "mirror", "array", "pair", "res_array", "diode_series",
             "inverter_row", "startup")
 
@@ -55,14 +55,12 @@ def write(cell, out):
     out = Path(out)
     netlist = render(template(cell), **cell.netlist_context())
     check_netlist(netlist, getattr(cell, "kit", KIT))
-    script = cell_tcl(cell.layout())
+    layout = cell.layout()
+    script = cell_tcl(layout)
 
     out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f"{cell.name}_", dir=out) as folder:
-        run_magic(script, Path(folder))
-        made = Path(folder) / f"{cell.name}.gds"
-        if not made.is_file():
-            raise MagicError(f"magic wrote no {made.name} for {cell.name}")
+        _, made = draw_cell(cell.name, script, layout, Path(folder) / "run")
         shutil.move(made, out / made.name)
     (out / f"{cell.name}.spice").write_text(netlist)
     (out / f"{cell.name}.tcl").write_text(script)

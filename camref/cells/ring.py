@@ -2,11 +2,11 @@
 
 from dataclasses import dataclass
 
-from ..geometry import Layout, Rect
+from ..geometry import Layout
 from ..kit import KitError, check_kit, to_nm
 from .guard_ring import MINIMUM_OPENING, GuardRing
-from .transistor import (CUT, LI_CUT_EXTENSION, M1_CUT_END, M1_CUT_SIDE, TAP_HEIGHT,
-                         WELL_ENCLOSURE, WELL_TO_SUBSTRATE_TAP, _tag)
+from .drawing import WELL_ENCLOSURE, WELL_TO_SUBSTRATE_TAP, draw_tap_row
+from .transistor import _tag
 
 TAPS = {"nfet": "ptap", "pfet": "ntap"}
 
@@ -64,7 +64,8 @@ class RingCell:
         if self.kind == "pfet":
             well = ring.outer.grown(WELL_ENCLOSURE)
             layout.shapes.insert(0, ("nwell", well))
-            layout.label("vss", "metal1", _substrate_tap(layout, well))
+            tap = draw_tap_row(layout, "nfet", well.y0 - WELL_TO_SUBSTRATE_TAP, well.x0, well.x1)
+            layout.label("vss", "metal1", tap)
         return layout
 
 
@@ -110,20 +111,3 @@ def check_gds(ring, path):
     if sorted(texts) != sorted(ring.ports):
         return f"labels {sorted(texts)}, where the ports are {ring.ports}"
     return None
-
-
-def _substrate_tap(layout, well):
-    """The substrate tap row under the well, drawn as draw_tap_row draws it under a pfet.
-
-    draw_tap_row measures the diffusion drawn so far, and a lone ring has none.
-    """
-    top = well.y0 - WELL_TO_SUBSTRATE_TAP
-    tap = Rect(well.x0, top - TAP_HEIGHT, well.x1, top)
-    cut = Rect(tap.x0 + 100, tap.y0 + 120, tap.x1 - 100, tap.y0 + 120 + CUT)
-    layout.paint("psd", tap)
-    layout.paint("li", Rect(cut.x0 - LI_CUT_EXTENSION, cut.y0, cut.x1 + LI_CUT_EXTENSION, cut.y1))
-    metal = layout.paint("metal1", Rect(cut.x0 - M1_CUT_END, cut.y0 - M1_CUT_SIDE,
-                                        cut.x1 + M1_CUT_END, cut.y1 + M1_CUT_SIDE))
-    layout.paint("psc", cut)
-    layout.paint("mcon", cut)
-    return metal

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from ..geometry import Layout
 from ..kit import DEVICE_MINIMUM, KitError, check_kit, to_nm
+from ..model_bins import check_size
 # the rules and drawing steps, which the other cells still import from here
 from .drawing import (BUS, CUT, CUT_TO_GATE, DIFF_CUT_ENCLOSURE, KINDS, LI_CUT_EXTENSION,
                       M1_CUT_END, M1_CUT_SIDE, M1_SPACE, PAD, POLY_CUT_ENCLOSURE,
@@ -35,6 +36,7 @@ class UnitTransistor:
                                f"of {minimum[name]} um")
         if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
             raise KitError(f"fingers must be a whole number of at least 1, not {self.fingers!r}")
+        check_size(self.device, self.width, self.length, self.kit)
 
     @property
     def device(self):

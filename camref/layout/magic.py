@@ -5,6 +5,7 @@ import shutil
 import subprocess
 
 from ..kit import magicrc
+from .tcl import magic_box
 
 DONE = "camref: script done"
 
@@ -46,3 +47,19 @@ def run_magic(script, folder, timeout=600):
     if DONE not in script_log:
         raise MagicError(f"magic stopped before the end of {path}; see {folder / 'magic.log'}")
     return script_log
+
+
+def draw_cell(name, script, layout, folder):
+    """Run a cell's script in a fresh `folder` and return the .mag and .gds that Magic wrote,
+    refused where Magic's cell box is not the drawn layout's."""
+    shutil.rmtree(folder, ignore_errors=True)
+    log = run_magic(script, folder)
+    drawn = re.search(r"camref-bbox (-?\d+ -?\d+ -?\d+ -?\d+)", log)
+    if not drawn or drawn.group(1) != magic_box(layout.bbox()):
+        raise MagicError(f"{name}: Magic's cell box {drawn and drawn.group(1)} is not the "
+                         f"drawn {magic_box(layout.bbox())}")
+    views = [folder / f"{name}.{kind}" for kind in ("mag", "gds")]
+    for view in views:
+        if not view.is_file():
+            raise MagicError(f"magic wrote no {view}")
+    return views
