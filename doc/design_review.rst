@@ -580,8 +580,8 @@ yet in an issue.
        sections of the combined library (``camref/model_bins.py``). The check takes the bin that
        holds W and L, scales its parameters with the effective size at each corner as BSIM4
        does, and refuses the size in one line that names the corner when a parameter that BSIM4
-       treats as fatal leaves its range. The 33 cells of the library pass it. The build's own
-       cells are not checked when they are constructed (closing note of issue 20).
+       treats as fatal leaves its range. ``UnitTransistor`` runs the same check when it is made,
+       so the build's own cells are checked too, and the 33 cells of the library pass it.
      - * pytest ``test_t5_size_is_refused_at_ss`` refuses both kinds at ss (nfet Pclm -0.004323),
          and ``test_ngspice_aborts_at_ss_on_the_t5_size`` runs ngspice at ss on that nfet, which
          stops with "Fatal: Pclm = -0.00432268 is not positive".
@@ -589,6 +589,7 @@ yet in an issue.
          runs, W 0.425 is refused) and ``test_length_just_inside_and_just_outside_the_last_bin``
          (L 20.195 runs, L 20.2 is refused), with each fatal rule at its limit on a synthetic kit
          and a missing, cut short or garbled model file failing.
+       * pytest ``test_unit_transistor_of_the_t5_size_is_refused_when_made``.
    * - Library use, imports
      - The package's imports ran in two circles, one through nine modules round the sizing and
        one between the guard ring and the unit transistor, and sizing.py held 1110 lines.

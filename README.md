@@ -175,8 +175,9 @@ than one bit without a switch, and a transistor size that the kit's models canno
 one of the five corners. For the last, `camref/model_bins.py` reads the nfet_01v8 and pfet_01v8
 models of each corner section of the kit's combined library. ngspice picks a model bin by the
 drawn W and L, scales the bin's parameters with the effective size at that corner, and aborts
-when one that BSIM4 treats as fatal leaves its range. The check repeats this arithmetic before
-anything is drawn, so a size that only ss rejects is refused with ss named:
+when one that BSIM4 treats as fatal leaves its range. The check repeats this arithmetic when a
+`UnitTransistor` is made and before a netlist is drawn, so a size that only ss rejects is refused
+with ss named:
 
     python -m camref.cells unit: nfet_01v8 W 0.42 um, L 20 um is outside the kit's model bins at ss: Pclm = -0.004323 in nshort_model.41, where it must be positive, so ngspice aborts there
 
