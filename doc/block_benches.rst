@@ -21,7 +21,7 @@ The codes come from ``camref/codes.toml``, which ``make codes`` writes from the 
      - 3
      - 130
 
-Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout at commit 1f29e04, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
+Every figure below comes from one ``signoff run signoff/camref.toml`` on the netlist extracted from the block's layout at commit 8bd410a, read back by ``python -m camref.block_report --write`` (``make block-report``). This document is generated, so edit the generator and run it again.
 
 Calibration
 -----------

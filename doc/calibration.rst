@@ -384,7 +384,7 @@ Every figure meets its row and every move stays inside its margin.
 Margins after extraction
 ------------------------
 
-Each binding row's worst figure on the netlist that Magic extracts from camref's layout, at the 24 corner points (the mismatch rows at tt and 27 C), and its room to the nearer limit as a share of the row's window: from min to max, or from zero to a one-sided limit. The worst figure is the one with the least room. The figures come from one ``signoff run signoff/camref.toml`` on commit 1f29e04, read back by ``python -m camref.margins --write``.
+Each binding row's worst figure on the netlist that Magic extracts from camref's layout, at the 24 corner points (the mismatch rows at tt and 27 C), and its room to the nearer limit as a share of the row's window: from min to max, or from zero to a one-sided limit. The worst figure is the one with the least room. The figures come from one ``signoff run signoff/camref.toml`` on commit 8bd410a, read back by ``python -m camref.margins --write``.
 
 .. list-table::
    :header-rows: 1

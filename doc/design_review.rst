@@ -531,9 +531,10 @@ yet in an issue.
      - low
      - Every generated section was run again on the current code and names its run.
      - * The margins, the document Block benches and the hand comparison (245 figures, 0 misses)
-         read back the whole ``signoff run`` of the CI on commit 1f29e04, after the start-up
-         transients moved to reltol 1e-4 (sign-off budget, below); rows T2 and T3 give the
-         figures of the CI on 4f52936, whose calibration readings 1f29e04 leaves unchanged.
+         read back the whole ``signoff run`` of the closing CI of this round, on commit 8bd410a,
+         after the start-up transients moved to reltol 1e-4 (sign-off budget, below); every
+         figure equals that of the CI on 1f29e04. Rows T2 and T3 give the figures of the CI on
+         4f52936, whose calibration readings 1f29e04 and 8bd410a leave unchanged.
        * ``make studies`` on 3950567: the search within 0.1 mV of the sweep on 71 of 71 targets
          at tt 27 C, ss -20 C and fs -20 C with the low resistor.
        * ``make crossings`` on 0a9e779 (80 runs, none failing), again after the start-up
@@ -567,6 +568,14 @@ yet in an issue.
      - * CI on commit 1f29e04: 72.6 core-minutes (install and build 0.8, rules and extract 0.1,
          pytest 18.0, ``signoff run`` 52.8, hand comparison 1.0) in 1785 s, against 94.4 on
          35d4f9b. The calibration bench alone at tt 27 C took 46.3 core-seconds against 57.3.
+       * CI on commit 8bd410a, the closing run of this round, from a clean clone with an empty
+         HOME on a quiet 8-core host: 57.0 core-minutes (install and build 0.7, rules and extract
+         0.1, pytest 13.0, ``signoff run`` 42.7, hand comparison 0.6) in 1263 s, SIGNOFF OPEN on
+         the two model rows alone. The calibration bench alone at tt 27 C (signoff's header and
+         extracted netlist) took 38.8 core-seconds. The same commit took 77.6 and 78.4
+         core-minutes on the host of the day before, whose calibration bench took 40.8
+         core-seconds, 5% more than here against 36% more for the whole CI: the bench alone does
+         not tell a host's speed under eightfold load, and the budget was not met there.
        * pytest ``test_saved_vectors_leave_the_reading_unchanged`` reads one code with and
          without the save line; ``test_settling_against_a_plain_transient`` holds the start-up
          bench within 20% of a transient of its own at reltol 1e-5 and a 1 us step.

@@ -333,7 +333,7 @@ core-seconds instead of 57.3 at tt 27 C on the extracted block.
 On a fresh machine with the tools below, from the project's root:
 
     make          # installs the package, builds every netlist and layout into build/, runs signoff
-    make test     # runs the tests: a pytest a file, JOBS at a time (18.0 core-minutes in the CI on 1f29e04)
+    make test     # runs the tests: a pytest a file, JOBS at a time (13.0 core-minutes in the CI on 8bd410a)
 
 `.ci/run` does all of this from a clean clone and ends by printing the core-minutes (user plus
 system time of everything it ran, signoff's simulations included) of each stage (install and
@@ -343,7 +343,7 @@ rebuild` over the copied build: a primitive whose Magic script is unchanged keep
 every netlist and block is written again. `.ci/run` sets one BLAS thread a process, since the
 benches and the test files already run a process a core. The longest test is
 `tests/test_search_sweep.py`, which simulates the schematic at its three corner points at once,
-for 209 s in the CI on 1f29e04.
+for 152 s in the CI on 8bd410a.
 
 The layout tests read the cells in `build/` when `make build` stamped them with the digest of the
 package as it is (`build/source.sha256`), and otherwise build a library of their own first.
