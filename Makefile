@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rebuild rules extract signoff test sizing characterise cases studies codes crossings extracted-generator wire-resistance margins block-report hand library-sizes test-library clean
+.PHONY: all install build rebuild rules extract views signoff test sizing characterise cases studies codes crossings extracted-generator wire-resistance margins block-report hand library-sizes test-library clean
 
 all: install build signoff
 
@@ -35,7 +35,13 @@ sizing:
 
 # the netlists that Magic extracts from the built layouts, as signoff simulates them
 extract:
-	signoff extract signoff/camref.toml current_reference generator
+	signoff extract signoff/camref.toml current_reference generator camref
+
+# the hand-over views, each compared with its committed copy by signoff's rebuilt check
+views:
+	$(PYTHON) -m camref.lef --gds build/gds/camref.gds --out build/lef
+	$(PYTHON) -m camref.symbol --out build/xschem
+	$(PYTHON) -m camref.datasheet --run tests/cases/datasheet --out build/views
 
 # the schematic and the netlist extracted from the built layout
 characterise: extract
