@@ -39,7 +39,7 @@ extract:
 
 # the hand-over views, each compared with its committed copy by signoff's rebuilt check
 views:
-	$(PYTHON) -m camref.lef --gds build/gds/camref.gds --out build/lef
+	$(PYTHON) -m camref.lef --library build/mag --out build/lef
 	$(PYTHON) -m camref.symbol --out build/xschem
 	$(PYTHON) -m camref.datasheet --run tests/cases/datasheet --out build/views
 

@@ -328,6 +328,21 @@ the code for 1.2 V settled in 59.7 us against 54.8 us at 1e-5. The calibration b
 only vref and the three supply currents, which gives the same readings to the last digit in 46.3
 core-seconds instead of 57.3 at tt 27 C on the extracted block.
 
+## Views
+
+The block is handed over with its GDS and these views. `make views` writes each of them into
+`build/` from the built layout and the sources, and signoff's rebuilt check holds every committed
+copy equal to the one just built.
+
+| view | committed | written by |
+|---|---|---|
+| LEF abstract | `lef/camref.lef` | `python -m camref.lef`, Magic's `lef write -hide` on `build/mag/camref.mag` |
+
+The LEF gives each port a pin on the metal of its label, and every other shape of the block as
+obstruction. vdd is USE POWER, vss and gen_vss are USE GROUND, vref and iout are outputs and the
+16 code bits are inputs. The abstract is 385.825 by 75.725 um, and its origin (2.745, 0.005) um
+moves the layout's lower-left corner to zero. signoff's lef check judges it against the GDS.
+
 ## Use
 
 On a fresh machine with the tools below, from the project's root:
@@ -336,8 +351,8 @@ On a fresh machine with the tools below, from the project's root:
     make test     # runs the tests: a pytest a file, JOBS at a time (13.0 core-minutes in the CI on 8bd410a)
 
 `.ci/run` does all of this from a clean clone and ends by printing the core-minutes (user plus
-system time of everything it ran, signoff's simulations included) of each stage (install and
-build, rules and extract, pytest, `signoff run`, the hand comparison), its wall time and total
+system time of everything it ran, signoff's simulations included) of each stage (install, build
+and views, rules and extract, pytest, `signoff run`, the hand comparison), its wall time and total
 core-minutes, and `signoff/pending`. Each fault of `signoff/camref.toml` is built with `make
 rebuild` over the copied build: a primitive whose Magic script is unchanged keeps its views, and
 every netlist and block is written again. `.ci/run` sets one BLAS thread a process, since the
@@ -352,7 +367,7 @@ package as it is (`build/source.sha256`), and otherwise build a library of their
 `build/gds/`, and fails when either fails on any layout or when there is none. CI runs it right
 after `make build`.
 
-The project needs Magic, Netgen, ngspice and KLayout on PATH, the SKY130 PDK in `$PDK_ROOT`, and
+The project needs Magic, Netgen, ngspice, KLayout and xschem on PATH, the SKY130 PDK in `$PDK_ROOT`, and
 the sign-off command `signoff`. `make` ends with `signoff run signoff/camref.toml`. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`, which holds what is not built or not met yet.
