@@ -328,6 +328,63 @@ the code for 1.2 V settled in 59.7 us against 54.8 us at 1e-5. The calibration b
 only vref and the three supply currents, which gives the same readings to the last digit in 46.3
 core-seconds instead of 57.3 at tt 27 C on the extracted block.
 
+## Symbol and testbench
+
+The block's xschem symbol is `xschem/camref.sym`. `python -m camref.symbol --out build/xschem`
+(part of `make views`) writes it from the `ports` line of the camref cell in
+`signoff/camref.toml`, and a test holds the committed copy to that output byte for byte. The
+supplies, vref and iout are placed on the right, vdd at the top and vss at the bottom, and the
+three code buses on the left. The symbol's format line lists the ports in the subcircuit's order,
+each bus MSB first, so the instance line matches `.subckt camref` whatever the pins' positions.
+xschem never descends into the symbol (it is marked `spice_primitive`), so the schematic that
+places it must include a netlist that defines camref, such as the extracted block.
+
+`xschem/camref_tb.sch` holds the block at the code for 1.2 V at tt and 27 C from
+`camref/codes.toml` (coarse 1, medium 3, fine 130). vdd is at 1.8 V, every code bit has a source
+of its own, gen_vss returns to ground through the 0 V source VGEN, which reads I_BIAS, and iout is
+held at 0.6 V by VOUT as in the benches. vref is loaded by 10 pF and by ILOAD, a current source
+at zero that can be set to see what a DC load does. The code blocks hold what is meant to be
+edited:
+
+| block | contents |
+|---|---|
+| MODELS | the kit's .lib at tt, .temp 27 and the benches' reltol, abstol and gmin |
+| BLOCK | the include of build/extracted/camref.spice and the core's on-state .nodeset |
+| CODE | the supply and the code, coarse and medium as thermometer levels and fine as a number |
+| CONTROL | an operating point that prints vref and the currents of VGEN, VOUT and VDD |
+
+The core starts from the same .nodeset on the reference's nodes as the benches, not from a
+power-up transient. It names the nodes of the extracted block (xdut.xreference_ng and so on), so
+with the schematic netlist `build/netlist/camref.spice` it must name xdut.xreference.ng instead,
+because ngspice drops a .nodeset on a missing node without a word and may then find the zero
+state.
+
+xschem must be started in `xschem/`, where it finds camref.sym, and uses its own device library
+in place. With PDK_ROOT set and after `make extract`, the testbench is opened with
+`xschem camref_tb.sch` in that folder, and netlisted and simulated in batch with the benches'
+.spiceinit (ngbehavior=hsa for the kit):
+
+    cd xschem
+    xschem -n -s -q -x -o ../build/testbench camref_tb.sch
+    cd ../build/testbench
+    python3 -c 'from camref import ngspice; print(ngspice.spiceinit(), end="")' > .spiceinit
+    ngspice -b camref_tb.spice
+
+`tests/test_symbol.py` netlists the testbench in the same way and checks the instance line, the
+code and the .nodeset against the port list, `camref/codes.toml` and the benches. It then puts the
+project's model header (`camref.ngspice.header`) in place of the .lib and .temp lines and the
+extracted block with its strips put back at 27 C in place of the include, as every bench does,
+and compares vref with the calibration bench's own reading of the same code
+(`camref.search.Bench`). On commit 4b6fa5e the two agree to all ten printed digits, and the test
+took 7.8 s (7.8 core-seconds). As drawn, the testbench leaves out the strips' tc1 and tc2, which
+ngspice drops (see The block), and reads vref 0.45 mV lower at 27 C.
+
+| deck, at coarse 1, medium 3, fine 130, tt 27 C, on 4b6fa5e | vref |
+|---|---|
+| testbench, strips put back at 27 C | 1.200168271 V |
+| calibration bench | 1.200168271 V |
+| testbench as drawn | 1.199717004 V |
+
 ## Use
 
 On a fresh machine with the tools below, from the project's root:
