@@ -29,7 +29,12 @@ STEP = 20e-6
 LARGEST_STEP = 20e-6
 BAND = 0.01
 
-LINE_SUPPLIES = (1.6, 2.0)
+LINE_SUPPLIES = (1.6, 1.7, 1.8, 1.9, 2.0)
+# at 8 to 22 MOhm, 20 pA moves vref by 0.16 to 0.44 mV, far inside its linear range
+LOAD_STEP = 20e-12
+LOAD_SHIFT = 1e-3
+# the load for 1 mV must move vref by LOAD_SHIFT within this share at its own operating point
+LOAD_CHECK = 0.1
 NOISE_BAND = (0.1, 10.0)
 NOISE_POINTS = 20                   # a decade
 DRIFT_TEMPERATURES = (-20, 27, 85)
@@ -229,20 +234,59 @@ def mc(header, netlist, sizes, codes, folder, temperature, out=sys.stdout, seed=
     print_retries(retries, out)
 
 
+def alter_supply(code, sizes, supply):
+    """alter lines that put vdd and every set code bit of a plain deck at `supply`."""
+    pins = [pin for pin, level in bits_of(code, *sizes).items() if level]
+    return "".join(f"alter V{name} dc = {supply:g}\n" for name in ["DD", *pins])
+
+
 def line(header, netlist, sizes, codes, folder, temperature, out=sys.stdout):
-    """vref at the held code from 1.6 to 2.0 V; set code bits follow the supply."""
+    """vref at the held code from 1.6 to 2.0 V, and its output resistance at 1.8 V.
+
+    Every point runs in one ngspice process: vdd and the set code bits are altered together
+    between operating points. At 1.8 V a bench current source draws LOAD_STEP from vref, and
+    output_resistance_mohm is the fall of vref over that current. load_for_1mv_pa extends that
+    resistance linearly to a fall of 1 mV, and an operating point at that load then measures
+    the fall it really gives, which must lie within LOAD_CHECK of 1 mV.
+    """
     code, retries = codes[HELD_TARGET], []
-    values = []
-    for supply in LINE_SUPPLIES:
-        text = deck(header, netlist, code, sizes, supply=supply, temperature=temperature,
-                    title="line", nodeset=on_state(header, netlist, sizes,
-                                                   Path(folder) / f"line_{supply:g}", supply,
-                                                   temperature))
-        with ngspice.Session(text, Path(folder) / f"line_{supply:g}") as session:
-            values.append(operating_point(session, f"{code} at {supply:g} V", supply,
-                                          retries)["vref"])
-        print(f"vref at {supply:g} V: {values[-1]:.6f} V", file=out)
-    print(f"sensitivity_mv_per_v = {slope(LINE_SUPPLIES, values) * 1e3:.4f}", file=out)
+    folder = Path(folder) / "line"
+    text = deck(header, netlist, code, sizes, supply=LINE_SUPPLIES[0], temperature=temperature,
+                title="line", extra=["ILOAD vref 0 dc 0"],
+                nodeset=on_state(header, netlist, sizes, folder, SUPPLY, temperature))
+    values = {}
+    with ngspice.Session(text, folder) as session:
+        def vref(supply, commands, drawn=""):
+            return operating_point(session, f"{code} at {supply:g} V{drawn}", supply, retries,
+                                   commands)["vref"]
+
+        for supply in LINE_SUPPLIES:
+            values[supply] = vref(supply, alter_supply(code, sizes, supply))
+        unloaded = values[SUPPLY]
+        loaded = vref(SUPPLY, alter_supply(code, sizes, SUPPLY)
+                      + f"alter ILOAD dc = {LOAD_STEP:g}\n", f" with {LOAD_STEP * 1e12:g} pA drawn")
+        resistance = (unloaded - loaded) / LOAD_STEP
+        if resistance <= 0:
+            raise BenchError(f"vref does not fall when {LOAD_STEP * 1e12:g} pA is drawn at "
+                             f"{SUPPLY:g} V ({unloaded:.6f} V, then {loaded:.6f} V)")
+        load = LOAD_SHIFT / resistance
+        checked = vref(SUPPLY, f"alter ILOAD dc = {load:.6g}\n",
+                       f" with {load * 1e12:.4g} pA drawn")
+    for supply, value in values.items():
+        print(f"vref at {supply:g} V: {value:.6f} V", file=out)
+    low, high = LINE_SUPPLIES[0], LINE_SUPPLIES[-1]
+    sensitivity = slope((low, high), (values[low], values[high]))
+    print(f"sensitivity_mv_per_v = {sensitivity * 1e3:.4f}", file=out)
+    print(f"vref at {SUPPLY:g} V with {LOAD_STEP * 1e12:g} pA drawn: {loaded:.6f} V", file=out)
+    print(f"output_resistance_mohm = {resistance * 1e-6:.4f}", file=out)
+    print(f"load_for_1mv_pa = {load * 1e12:.3f}", file=out)
+    fall = unloaded - checked
+    print(f"vref at {SUPPLY:g} V with {load * 1e12:.3f} pA drawn: {checked:.6f} V, "
+          f"{fall * 1e3:.4f} mV below no load", file=out)
+    if abs(fall - LOAD_SHIFT) > LOAD_CHECK * LOAD_SHIFT:
+        raise BenchError(f"{load * 1e12:.4g} pA drawn moves vref by {fall * 1e3:.4f} mV, more "
+                         f"than {LOAD_CHECK:.0%} away from the {LOAD_SHIFT * 1e3:g} mV that the "
+                         "output resistance predicts")
     print_retries(retries, out)
 
 

@@ -103,6 +103,10 @@ def answer(base, **values):
     return {**base, **{name: [value] for name, value in values.items()}}
 
 
+# output resistance of the fake sessions, which lower vref by the load that the line bench draws
+RESISTANCE = 15e6
+
+
 class Answers:
     """A session that gives one answer an operating point, the last one over and over."""
 
@@ -110,6 +114,7 @@ class Answers:
         self.answers = list(answers)
         self.commands = []
         self.seed = seed
+        self.load = 0.0
 
     def __enter__(self):
         return self
@@ -119,9 +124,15 @@ class Answers:
 
     def command(self, text):
         self.commands.append(text)
+        for line in text.splitlines():
+            if line.startswith("alter ILOAD dc = "):
+                self.load = float(line.split("=")[1])
         if "op" not in text.split():
             return {}
-        return self.answers.pop(0) if len(self.answers) > 1 else self.answers[0]
+        answer = self.answers.pop(0) if len(self.answers) > 1 else self.answers[0]
+        if self.load and answer.get("vref"):
+            answer = {**answer, "vref": [answer["vref"][0] - self.load * RESISTANCE]}
+        return answer
 
     def retried(self):
         return any(command.startswith("option noopiter\n") for command in self.commands)
@@ -213,7 +224,7 @@ def test_every_point_of_a_bench_gets_the_check(name, tmp_path, capsys, netlist_f
     status, out, _ = run([name, "--netlist", str(netlist_file), "--corner", "tt",
                           "--folder", str(tmp_path)], capsys)
     assert status == 0
-    assert len(sessions) == {"line": 2, "drift": 3}[name]
+    assert len(sessions) == {"line": 1, "drift": 3}[name]
     assert all(session.retried() for session in sessions)
     assert out.count("retried by gmin stepping: ") == len(sessions)
 
@@ -229,6 +240,94 @@ def test_line_checks_vref_against_its_own_supply(vref, fails, tmp_path, capsys, 
         assert f"at {CODES[1.2]} at 1.6 V: vref 1.6001 V is not below the supply of 1.6 V" in err
     else:
         assert status == 0 and "sensitivity_mv_per_v = 0.0000" in out
+
+
+# the line bench's one session
+
+class Supplied(Answers):
+    """A session whose vref follows vdd, the set code bits and the load as the line bench alters
+    them, with a fall of `fall` volts wherever the load exceeds LOAD_STEP."""
+
+    def __init__(self, vref, fall=None, resistance=RESISTANCE):
+        super().__init__(TRUE)
+        self.vref, self.fall, self.resistance = vref, fall, resistance
+        self.levels = {}
+
+    def command(self, text):
+        answer = super().command(text)
+        for line in text.splitlines():
+            if line.startswith("alter V"):
+                name, value = line[len("alter "):].split(" dc = ")
+                self.levels[name] = float(value)
+        if not answer:
+            return answer
+        supply = self.levels.get("VDD", bench.LINE_SUPPLIES[0])
+        # a set code bit left behind the supply would show here
+        assert all(self.levels.get(f"V{pin}", supply) == supply
+                   for pin, level in search.bits_of(CODES[1.2], 8).items() if level)
+        value = self.vref(supply)
+        if self.load > bench.LOAD_STEP and self.fall is not None:
+            value -= self.fall
+        else:
+            value -= self.load * self.resistance
+        return {**answer, "vref": [value]}
+
+
+def line_figures(out):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in out.splitlines() if " = " in line)}
+
+
+def test_line_reads_every_supply_in_one_session(tmp_path, capsys, netlist_file, sessions,
+                                                monkeypatch):
+    session = Supplied(lambda supply: 1.2 + 0.02 * (supply - 1.8) + 0.01 * (supply - 1.8) ** 2)
+    monkeypatch.setattr(bench.ngspice, "Session", lambda *_, **__: session)
+    status, out, _ = run(["line", "--netlist", str(netlist_file), "--corner", "tt",
+                          "--folder", str(tmp_path)], capsys)
+    assert status == 0
+    for supply in bench.LINE_SUPPLIES:
+        value = 1.2 + 0.02 * (supply - 1.8) + 0.01 * (supply - 1.8) ** 2
+        assert f"vref at {supply:g} V: {value:.6f} V" in out
+    # the slope from 1.6 to 2.0 V, which the curvature leaves alone
+    figures = line_figures(out)
+    assert figures["sensitivity_mv_per_v"] == pytest.approx(20.0)
+    assert figures["output_resistance_mohm"] == pytest.approx(RESISTANCE * 1e-6, rel=1e-3)
+    assert figures["load_for_1mv_pa"] == pytest.approx(1e-3 / RESISTANCE * 1e12, rel=1e-3)
+    assert "pA drawn: 1.199000 V, 1.0000 mV below no load" in out
+    assert sum("op" in command.split() for command in session.commands) == 7
+
+
+@pytest.mark.parametrize("fall, fails", [(1.099e-3, False), (1.101e-3, True),
+                                         (0.901e-3, False), (0.899e-3, True)])
+def test_load_for_1mv_is_checked_at_its_own_load(fall, fails, tmp_path, capsys, netlist_file,
+                                                 monkeypatch):
+    session = Supplied(lambda supply: 1.2, fall)
+    monkeypatch.setattr(bench.ngspice, "Session", lambda *_, **__: session)
+    status, out, err = run(["line", "--netlist", str(netlist_file), "--corner", "tt",
+                            "--folder", str(tmp_path)], capsys)
+    if fails:
+        assert (status, out, err.count("\n")) == (1, "", 1)
+        assert f"moves vref by {fall * 1e3:.4f} mV, more than 10% away from the 1 mV" in err
+    else:
+        assert status == 0
+        assert f"{fall * 1e3:.4f} mV below no load" in out
+
+
+@pytest.mark.parametrize("resistance", [0.0, -RESISTANCE])
+def test_vref_that_does_not_fall_under_load_fails(resistance, tmp_path, capsys, netlist_file,
+                                                  monkeypatch):
+    session = Supplied(lambda supply: 1.2, resistance=resistance)
+    monkeypatch.setattr(bench.ngspice, "Session", lambda *_, **__: session)
+    status, out, err = run(["line", "--netlist", str(netlist_file), "--corner", "tt",
+                            "--folder", str(tmp_path)], capsys)
+    assert (status, out, err.count("\n")) == (1, "", 1)
+    assert "vref does not fall when 20 pA is drawn at 1.8 V" in err
+
+
+def test_alter_supply_moves_vdd_and_the_set_bits_only():
+    lines = bench.alter_supply(Code(1, 3, 130), (8, 3, 5), 1.7).splitlines()
+    set_pins = ["coarse0", "medium0", "medium1", "medium2", "fine1", "fine7"]
+    assert lines == [f"alter V{name} dc = 1.7" for name in ["DD", *set_pins]]
 
 
 def test_garbled_reading_fails_the_bench(tmp_path, capsys, netlist_file, monkeypatch):
@@ -334,6 +433,29 @@ def test_line_sensitivity_against_a_supply_sweep(tmp_path, capsys, netlist_file,
     sweep = read_table(plain / "sweep.txt")
     assert list(sweep[:, 0]) == pytest.approx([1.6, 2.0])
     assert figure == pytest.approx((sweep[-1, 1] - sweep[0, 1]) / 0.4 * 1e3, rel=0.02)
+
+
+@pytest.mark.slow
+def test_output_resistance_against_ngspice_tf(tmp_path, capsys, netlist_file):
+    status, out, _ = run(["line", "--netlist", str(netlist_file), "--corner", "tt",
+                          "--folder", str(tmp_path / "bench")], capsys)
+    assert status == 0
+    figures = line_figures(out)
+    unloaded = float(out.split("vref at 1.8 V: ")[1].split()[0])
+    # ngspice 45 crashes with a segmentation fault in tf when the deck holds a .nodeset, so
+    # this deck has none, and its operating point is checked to be the bench's on state
+    lines = [".control", "op", ngspice.emit("vref", "v(vref)"), ngspice.emit("ibias", "i(VGEN)"),
+             "tf v(vref) ILOAD", ngspice.emit("gain", "transfer_function"),
+             ngspice.emit("resistance", "output_impedance_at_v(vref)"), ".endc", ".end"]
+    text = bench.deck(ngspice.header("tt", 27), NETLIST, CODES[1.2], search.netlist_bits(NETLIST),
+                      extra=["ILOAD vref 0 dc 0"], nodeset="")
+    values = ngspice.run(text.replace(".end\n", "\n".join(lines) + "\n"), tmp_path / "tf")
+    assert values["vref"][0] == pytest.approx(unloaded, abs=10e-6)
+    assert 10e-9 < values["ibias"][0] < 40e-9
+    # the load is drawn out of vref, so vref falls as it grows
+    assert values["gain"][0] == pytest.approx(-values["resistance"][0])
+    assert figures["output_resistance_mohm"] == pytest.approx(values["resistance"][0] * 1e-6,
+                                                              rel=0.1)
 
 
 def test_noise_total_against_its_own_spectrum(tmp_path, capsys, netlist_file):
