@@ -2,12 +2,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rebuild rules extract views signoff test sizing characterise cases studies codes crossings extracted-generator wire-resistance margins block-report hand library-sizes test-library clean
+.PHONY: all install build rebuild rules extract views datasheet-inputs signoff test sizing characterise cases studies codes crossings extracted-generator wire-resistance margins block-report hand library-sizes test-library clean
 
 all: install build signoff
 
 install:
-	$(PYTHON) -m pip install --quiet '.[test]'
+	$(PYTHON) -m pip install --quiet '.[test,datasheet]'
 
 build:
 	rm -rf build
@@ -42,6 +42,10 @@ views:
 	$(PYTHON) -m camref.lef --gds build/gds/camref.gds --out build/lef
 	$(PYTHON) -m camref.symbol --out build/xschem
 	$(PYTHON) -m camref.datasheet --run tests/cases/datasheet --out build/views
+
+# the datasheet's input, copied from the last whole `make signoff` on COMMIT
+datasheet-inputs:
+	$(PYTHON) -m camref.datasheet copy --from build/signoff/camref --commit $(COMMIT) --to tests/cases/datasheet
 
 # the schematic and the netlist extracted from the built layout
 characterise: extract

@@ -306,7 +306,8 @@ window may hold a code closer than the search's by more than 0.1 mV.
 | steps | medium_step_mv at every coarse code within headroom |
 | startup | settle_ms after a 10 us supply ramp from zero, at both codes |
 | mc | ibias_na and iout_na of one mismatch sample, at the 1.2 V code |
-| line, noise, drift | sensitivity_mv_per_v, vn_uvrms and tc_ppm_per_c at the 1.2 V code |
+| line | vref at 1.6, 1.7, 1.8, 1.9 and 2.0 V, sensitivity_mv_per_v from 1.6 to 2.0 V, and at 1.8 V output_resistance_mohm and load_for_1mv_pa, at the 1.2 V code in one ngspice process |
+| noise, drift | vn_uvrms and tc_ppm_per_c at the 1.2 V code |
 
 ngspice leaves out tc1 and tc2 of res_xhigh_po, because the kit writes the strip's body as an
 equation, so every bench lengthens or shortens each strip's body by the model card's factor
@@ -327,6 +328,28 @@ power-up run) at 1e-4: at tt 27 C the start-up bench took 19.4 core-seconds inst
 the code for 1.2 V settled in 59.7 us against 54.8 us at 1e-5. The calibration bench's deck keeps
 only vref and the three supply currents, which gives the same readings to the last digit in 46.3
 core-seconds instead of 57.3 at tt 27 C on the extracted block.
+
+## Datasheet
+
+`doc/datasheet.rst` and its figures in `doc/datasheet/` are written from a whole `signoff run` by
+
+    python -m camref.datasheet --run tests/cases/datasheet --out doc
+
+The folder given as --run is laid out as `build/signoff/camref` and holds what the datasheet reads:
+spec/table.md and spec/values.csv, the calibration bench's printouts at tt and -20, 27 and 85 C,
+and the drift and line benches' printouts at each corner. The committed copy in
+`tests/cases/datasheet` is replaced after a whole `make signoff` by
+`make datasheet-inputs COMMIT=SHA`, which also writes run.toml beside it. That file names the
+commit, signoff's version and verdict, and keeps the corners, ports and rows of the configuration
+at that commit (taken with git), so the datasheet needs nothing outside the folder. `make views`
+writes the same datasheet into `build/views`, where it is compared with the committed one, and
+`tests/test_datasheet.py` rebuilds it from the copy byte for byte. The line bench read only 1.6
+and 2.0 V before it measured the output resistance, and the datasheet reads both printouts.
+
+matplotlib draws the datasheet's three figures. None of the other dependencies draws, so it is an
+extra of the package (`datasheet`, which `make install` installs) and is pinned to one version,
+because a new version writes different SVG bytes. The figures are written with fixed ids, without
+a date and with their text kept as text, so two runs give the same files.
 
 ## Use
 
