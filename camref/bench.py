@@ -30,7 +30,8 @@ LARGEST_STEP = 20e-6
 BAND = 0.01
 
 LINE_SUPPLIES = (1.6, 1.7, 1.8, 1.9, 2.0)
-# at 8 to 22 MOhm, 20 pA moves vref by 0.16 to 0.44 mV, far inside its linear range
+# at the 19 to 26 MOhm of the 1.2 V code, 20 pA moves vref by 0.4 to 0.5 mV, far inside its
+# linear range
 LOAD_STEP = 20e-12
 LOAD_SHIFT = 1e-3
 # the load for 1 mV must move vref by LOAD_SHIFT within this share at its own operating point
