@@ -1,3 +1,4 @@
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -7,8 +8,10 @@ from camref import codes, studies
 
 @pytest.mark.slow
 def test_search_within_a_tenth_of_a_millivolt_of_the_sweep(tmp_path):
-    # the schematic at the cross-check's three points, one ngspice process each
-    with ThreadPoolExecutor(max_workers=len(studies.CROSS_CHECK_POINTS)) as pool:
+    # the schematic at the cross-check's three points, one ngspice process each and never
+    # more processes than cores
+    workers = min(len(studies.CROSS_CHECK_POINTS), len(os.sched_getaffinity(0)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         found = list(pool.map(lambda point: studies.search_against_sweep(*point, tmp_path),
                               studies.CROSS_CHECK_POINTS))
     misses = {point: misses for point, (misses, _, _) in zip(studies.CROSS_CHECK_POINTS, found)}

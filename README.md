@@ -438,7 +438,10 @@ and views, rules and extract, pytest, `signoff run`, the hand comparison), its w
 core-minutes, and `signoff/pending`. Each fault of `signoff/camref.toml` is built with `make
 rebuild` over the copied build: a primitive whose Magic script is unchanged keeps its views, and
 every netlist and block is written again. `.ci/run` sets one BLAS thread a process, since the
-benches and the test files already run a process a core. The longest test is
+benches and the test files already run a process a core, builds with a job a core, and runs the
+test files one at a time, since the sweep test runs up to three ngspice processes of its own (as
+many as there are cores, at most). GNU nproc counts OMP_NUM_THREADS, so `.ci/run` counts the cores
+before it sets that variable; before this was noticed, every CI run built with one job too. The longest test is
 `tests/test_search_sweep.py`, which simulates the schematic at its three corner points at once,
 for 152 s in the CI on 8bd410a.
 
