@@ -15,3 +15,5 @@
 | output drift from -20 to 85 C with the code held, printed only | no limit | 790.42 | ppm/C | tt | 715.74 | 839.02 | measured (stretch) |
 | operating points a second of the model over those of the extracted block | no limit |  | 1 |  |  |  | not measured (stretch) |
 | every step of the medium bank at vref, fine string at zero, at every coarse code whose output stays at or below 1.4 V, from the steps bench | at least 6, at most 14 | 7.1964 | mV | ff temp=-20 | 7.1964 | 10.7 | met |
+| fall of vref over a 20 pA DC load drawn from it at VDD 1.8 V, printed only | no limit | 22.903 | MOhm | tt | 19.427 | 26.359 | measured (stretch) |
+| DC load drawn from vref that moves it by 1 mV at VDD 1.8 V, from the output resistance, printed only | no limit | 43.663 | pA | tt | 37.938 | 51.475 | measured (stretch) |
