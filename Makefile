@@ -37,11 +37,13 @@ sizing:
 extract:
 	signoff extract signoff/camref.toml current_reference generator camref
 
-# the hand-over views, each compared with its committed copy by signoff's rebuilt check
+# the hand-over views, each compared with its committed copy by signoff's rebuilt check; the
+# model is fitted to the extracted block, so `make extract` must have run
 views:
 	$(PYTHON) -m camref.lef --library build/mag --out build/lef
 	$(PYTHON) -m camref.symbol --out build/xschem
 	$(PYTHON) -m camref.datasheet --run tests/cases/datasheet --out build/views
+	$(PYTHON) -m camref.model_fit --netlist build/extracted/camref.spice --out build/veriloga
 
 # the datasheet's input, copied from the last whole `make signoff` on COMMIT
 datasheet-inputs:
