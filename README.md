@@ -340,6 +340,7 @@ copy equal to the one just built.
 | LEF abstract | `lef/camref.lef` | `python -m camref.lef`, Magic's `lef write -hide` on `build/mag/camref.mag` |
 | xschem symbol | `xschem/camref.sym` | `python -m camref.symbol`, from the camref cell's `ports` line |
 | datasheet | `doc/datasheet.rst`, `doc/datasheet/*.svg` | `python -m camref.datasheet`, from the committed copy of a whole `signoff run` |
+| behavioural model | `veriloga/camref.va` | `python -m camref.model_fit`, fitted to `build/extracted/camref.spice`, so after `make extract` |
 
 The LEF gives each port a pin on the metal of its label, and every other shape of the block as
 obstruction. vdd is USE POWER, vss and gen_vss are USE GROUND, vref and iout are outputs and the
@@ -424,6 +425,95 @@ matplotlib draws the datasheet's three figures. None of the other dependencies d
 extra of the package (`datasheet`, which `make install` installs) and is pinned to one version,
 because a new version writes different SVG bytes. The figures are written with fixed ids, without
 a date and with their text kept as text, so two runs give the same files.
+
+### Behavioural model
+
+`veriloga/camref.va` is a Verilog-A model of the block that a system designer can simulate in
+place of the extracted netlist. Its ports are the block's in the subcircuit's order, with each
+bus bit as a scalar port named without brackets (`coarse_2` to `fine_0`), and it takes no
+instance parameters. The file is generated, so it is changed only by running the fitter and
+copying its output:
+
+    python -m camref.model_fit --netlist build/extracted/camref.spice --out build/veriloga
+
+`make views` runs this after `make extract`. It writes `camref.va`, compiles it with OpenVAF into
+`camref.osdi`, and keeps the fitted numbers and every reading in `model.json` beside them. The
+fitter fails with one line when the netlist is missing or holds no camref, and when openvaf is
+missing or refuses the file.
+
+The fitter reads the extracted block at tt at -20, 27 and 85 C, in one ngspice session a
+temperature through the calibration bench's `Bench`, so every reading gets the same physical check
+and gmin retry. At 27 C it takes every window whose floor lies within the 1.4 V headroom (coarse
+0 to 2 with all six medium levels) and finds the fine code at which vref first passes the
+headroom. Each window is then read at its floor, its middle code and that top code at all three
+temperatures. A quadratic in the fine code passes through the three readings, and each of its
+coefficients is a quadratic in temperature through the three temperatures, so the model gives
+back every reading that it was fitted to.
+
+| part of the model | how it is fitted |
+|---|---|
+| floor, fine LSB and curvature of each window | vref = floor + lsb * f + curvature * f^2 through the floor, middle and top codes, each coefficient quadratic in T |
+| window top | highest fine code read; above it vref goes on along the window's tangent |
+| coarse 3 | not read (its floors lie above the headroom); each window is coarse 2's raised by the step from coarse 1 to 2 |
+| output resistance | linear in f for each coarse level, from 50 pA drawn from vref at the two ends of its medium 0 window at 27 C |
+| I_BIAS, I_REF and the rest of the supply current | at the 1.2 V code of `camref/codes.toml`, quadratic in T |
+| iout's knee | the headroom below vdd at which iout has fallen by 1%, from a sweep of iout at 27 C |
+| ceiling | vref is held softly under vdd less the margin that the block leaves at its highest code |
+
+Each code pin is high above vdd / 2. The set coarse and medium bits are counted, and fine is
+binary with `fine_7` as its MSB. Inside, vref is a voltage on gen_vss behind the output
+resistance. I_BIAS flows from vdd into gen_vss, I_REF from vdd out of iout and the rest of the
+supply current from vdd to vss, so VGEN, VOUT and VDD of a bench read the block's currents at the
+held code. Both outputs fold back as 1 - exp(-x / s), where x is the headroom below vdd and s is
+the knee divided by ln 100. The fit checks the linear output resistance against the block's at
+the 1.2 V code and at the top of each coarse level's last window, and fails if any is more than
+10% away.
+
+In ngspice 45 the compiled model is loaded before the circuit is parsed, and an instance lists
+the block's nets as the subcircuit does:
+
+    .model camref_model camref
+    Ndut vdd vss gen_vss vref iout coarse[2] coarse[1] coarse[0] medium[4] medium[3] medium[2]
+    + medium[1] medium[0] fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] camref_model
+    .control
+    pre_osdi build/veriloga/camref.osdi
+    .endc
+
+The model is fitted at tt only and does not follow the process corners, and it follows
+temperature only through the quadratics. Its vref and currents are those at a 1.8 V supply,
+whereas the block's vref moves by 16 to 26 mV/V at the 1.2 V code. The output resistance is the
+one at 27 C. Between the headroom and the ceiling the block's output A starves, which the model
+leaves out. It has no capacitance and no start-up, so it is always in the on state, and a medium
+code that is not a thermometer code reads as the level with the same number of set bits.
+
+On commit 79e9923 the fitter took 186 operating points (76 at 27 C, 55 at each other
+temperature), 37 s and about 50 core-seconds. `python -m camref.model_fit check` ran the compiled
+model beside the extracted block in ngspice:
+
+| comparison | worst model - block |
+|---|---|
+| window (0, 0), every code, 27 C | +0.355 mV at fine 191 |
+| window (1, 3), fine 0 to its top of 200, 27 C | +0.409 mV at fine 159 |
+| window (1, 3), fine 201 to 255 (above the top), 27 C | +0.507 mV at fine 255 |
+| window (1, 2), every code, 85 C | -0.573 mV at fine 64 |
+| window (1, 2), every code, 60 C (not fitted) | -0.538 mV at fine 64 |
+| output resistance at the 1.2 V code, 27 C | 22.45 MOhm against the block's 22.91 MOhm |
+| iout's knee, 27 C | 1% fall at 0.121 V below vdd |
+
+| temperature | model at the 1.2 V code (1, 3, 130) | block | difference |
+|---|---|---|---|
+| -20 C | 1.248895 V | 1.248840 V | +0.055 mV |
+| 0 C (not fitted) | 1.227389 V | 1.227224 V | +0.165 mV |
+| 27 C | 1.200261 V | 1.200168 V | +0.093 mV |
+| 60 C (not fitted) | 1.170077 V | 1.170058 V | +0.019 mV |
+| 85 C | 1.149387 V | 1.149234 V | +0.153 mV |
+
+The worst errors sit at the fine carries (64 and 128), where each fine switch adds a step of its
+own that a quadratic cannot follow. `tests/test_model_fit.py` checks the fit's algebra on made-up
+readings, that the compiled model gives its own Python evaluation in ngspice, and the one-line
+failures. Its slow test compiles the committed model and compares it with the extracted block at
+a code that the fitter read (within 0.1 mV at 85 C), at the 1.2 V code at 27 C (within 1 mV), in
+output resistance (within 10%) and in supply current (within 0.1%).
 
 ## Use
 
