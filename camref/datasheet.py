@@ -272,6 +272,10 @@ def row_figures(table_rows, values, run, folder):
         typical_where = next((where for where in found
                               if point_of(where, run) == TYPICAL), None)
         least, typical, greatest = spread(found, typical_where)
+        if typical is None and all((point_of(where, run) or ("",))[0] == TYPICAL[0]
+                                   for where in found):
+            # a row held at tt away from 27 C (model_error_unfitted) takes the median of all
+            typical = statistics.median(value for values in found.values() for value in values)
         if typical is None:
             raise DatasheetError(f"{path}: row {row['name']} has no value at "
                                  f"{TYPICAL[0]} and {TYPICAL[1]} C")
@@ -317,7 +321,7 @@ def run_name(run):
     return f"the signoff run on commit {run['commit']}"
 
 
-def document(run, rows, calibration, line, netlist):
+def document(run, rows, calibration, line, netlist, values):
     commit = run["commit"]
     corners = run["corner"]
     temperatures = run["temperatures"]
@@ -377,7 +381,7 @@ def document(run, rows, calibration, line, netlist):
     out += output_resistance(run, line)
     out += code_table(run, picked, windows, bias)
     out += figure_text(run, line)
-    out += model_text(rows)
+    out += model_text(run, rows, values)
     return "\n".join(out).rstrip("\n") + "\n"
 
 
@@ -454,16 +458,55 @@ def figure_text(run, line):
             + (f", whose line bench read {low:g} and {high:g} V only." if two else "."), ""]
 
 
-def model_text(rows):
-    names = {row["name"]: figures for row, _, figures in rows}
-    model = [name for name in ("model_error", "model_error_unfitted") if name in names]
+MODEL_ROWS = (("model_error", "yes"), ("model_error_unfitted", "no"))
+
+
+def model_text(run, rows, values):
+    measured = {row["name"]: (entry, figures) for row, entry, figures in rows}
+    model = [name for name, _ in MODEL_ROWS if name in measured]
     out = ["Behavioural model", "-----------------", ""]
-    if model and all(names[name] is None for name in model):
+    if model and all(measured[name][1] is None for name in model):
         return out + ["The Verilog-A model of the block is not in this run, so its rows stand "
                       "as not measured above. This section is kept for it and gets no figure "
                       "until the model's bench has run.", ""]
-    return out + ["The rows model_error and model_error_unfitted above compare the Verilog-A "
-                  "model with the extracted block.", ""]
+    out += ["The Verilog-A model (veriloga/camref.va, compiled by OpenVAF) stands in for the "
+            "block in a system simulation. It has the block's ports, reads each code pin as a "
+            "logic level at vdd / 2, and gives vref from a quadratic in the fine code for each "
+            "coarse and medium window, behind the block's output resistance. It is fitted to the "
+            "extracted block at tt only, at -20, 27 and 85 C, and does not follow the process "
+            "or resistor corners: at any other corner it still gives the tt values.", "",
+            "The model bench runs the model and the extracted block side by side at every code "
+            f"of the code table, and the distance between their vrefs at each temperature is "
+            f"given below, from {run_name(run)}. Typical is the median over the codes.", ""]
+    table_rows, missing = [], []
+    for name, fitted in MODEL_ROWS:
+        entry, figures = measured.get(name, (None, None))
+        if figures is None:
+            missing.append(name)
+            continue
+        by_temperature = {}
+        for where, found in values[name].items():
+            point = point_of(where, run)
+            if point is None or point[0] != TYPICAL[0]:
+                raise DatasheetError(f"row {name} has a value at {where!r}, not at "
+                                     f"{TYPICAL[0]}")
+            by_temperature.setdefault(point[1], []).extend(found)
+        for temperature, found in by_temperature.items():
+            table_rows.append((temperature, [f"{temperature:g}", fitted, shown(min(found)),
+                                             shown(statistics.median(found)), shown(max(found)),
+                                             entry["Limit"]]))
+    out += table(["Temperature (C)", "Fitted", "Min (mV)", "Typ (mV)", "Max (mV)", "Limit (mV)"],
+                 [cells for _, cells in sorted(table_rows)])
+    if missing:
+        out += [f"The row {' and '.join(missing)} is not measured in this run.", ""]
+    speed = values.get("model_speed", {})
+    at_typical = [value for where, found in speed.items() if point_of(where, run) == TYPICAL
+                  for value in found]
+    if at_typical:
+        out += [f"At tt and 27 C the model solves an operating point "
+                f"{statistics.median(at_typical):.3g} times as fast as the extracted block "
+                "(row model_speed), both timed over the operating points alone.", ""]
+    return out
 
 
 # drawing
@@ -544,7 +587,7 @@ def build(run_folder, out):
     corner_names = [corner["name"] for corner in run["corner"]]
     drift = {corner: read_drift(run_folder, corner) for corner in corner_names}
     line = {corner: read_line(run_folder, corner) for corner in corner_names}
-    text = document(run, rows, calibration, line, netlist)
+    text = document(run, rows, calibration, line, netlist, values)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     draw(run, calibration, drift, line, out / FIGURES)

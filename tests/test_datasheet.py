@@ -282,3 +282,108 @@ def test_copy_leaves_a_folder_that_is_no_copy_alone(whole_run, tmp_path, capsys)
     assert status == 1
     assert "holds no earlier copy" in capsys.readouterr().err
     assert (other / "notes.txt").read_text() == "kept\n"
+
+
+# the behavioural model's rows
+
+MODEL_TITLES = {
+    "model_error": "distance between the Verilog-A model's vref and the extracted block's, at the "
+                   "temperatures where the model was fitted",
+    "model_error_unfitted": "the same distance at temperatures where the model was not fitted",
+    "model_speed": "operating points a second of the model over those of the extracted block",
+}
+
+
+MODEL_LIMITS = {"model_error": "at most 1", "model_error_unfitted": "at most 2",
+                "model_speed": "no limit"}
+
+
+def add_model_rows(run, found):
+    """Put the model bench's values `found` ({row: {where: [values]}}) into a run's copy, with
+    table.md's least and greatest and run.toml's point counts to match."""
+    lines = []
+    for row, points in found.items():
+        unit = "1" if row == "model_speed" else "mV"
+        lines += [f"{row},{where},{value},{unit},layout"
+                  for where, values in points.items() for value in values]
+        every = [value for values in points.values() for value in values]
+        status = "measured (stretch)" if row == "model_speed" else "met"
+        table_path = run / SPEC / "table.md"
+        table_lines = table_path.read_text().splitlines(keepends=True)
+        index = next(index for index, line in enumerate(table_lines)
+                     if line.startswith(f"| {MODEL_TITLES[row]} |"))
+        table_lines[index] = (f"| {MODEL_TITLES[row]} | {MODEL_LIMITS[row]} | {max(every):g} | "
+                              f"{unit} | tt | {min(every):g} | {max(every):g} | {status} |\n")
+        table_path.write_text("".join(table_lines))
+        entry = f'name = "{row}"\ntitle = {json.dumps(MODEL_TITLES[row])}\nunit = "{unit}"\n'
+        edit(run / "run.toml", entry + "points = 1", entry + f"points = {len(points)}")
+    with open(run / SPEC / "values.csv", "a") as values:
+        values.write("".join(line + "\n" for line in lines))
+
+
+FITTED = {"tt temp=-20": [0.31, 0.12, 0.52], "tt temp=27": [0.05, 0.2, 0.1],
+          "tt temp=85": [0.4, 0.9, 0.6]}
+UNFITTED = {"tt temp=0": [0.25, 1.1, 0.7], "tt temp=60": [1.9, 0.3, 0.8]}
+SPEED = {corner: [50.0 if corner == "tt" else 40.0] for corner in CORNERS}
+
+
+def model_section(text):
+    return text.split("\nBehavioural model\n-----------------\n", 1)[1]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_model_rows_give_each_temperature_its_spread(reverse, run, tmp_path, capsys):
+    def ordered(points):
+        return {where: values[::-1] if reverse else values for where, values in
+                (reversed(points.items()) if reverse else points.items())}
+
+    add_model_rows(run, {"model_error": ordered(FITTED), "model_error_unfitted": ordered(UNFITTED),
+                         "model_speed": SPEED})
+    status, _, err = build(run, tmp_path / "out", capsys)
+    assert (status, err) == (0, "")
+    text = (tmp_path / "out" / "datasheet.rst").read_text()
+    section = model_section(text)
+    rows = table_after(text, "Behavioural model\n-----------------")
+    assert rows.pop("Temperature (C)") == ["Fitted", "Min (mV)", "Typ (mV)", "Max (mV)",
+                                           "Limit (mV)"]
+    assert list(rows) == ["-20", "0", "27", "60", "85"]
+    assert rows == {"-20": ["yes", "0.12", "0.31", "0.52", "at most 1"],
+                    "0": ["no", "0.25", "0.7", "1.1", "at most 2"],
+                    "27": ["yes", "0.05", "0.1", "0.2", "at most 1"],
+                    "60": ["no", "0.3", "0.8", "1.9", "at most 2"],
+                    "85": ["yes", "0.4", "0.6", "0.9", "at most 1"]}
+    assert "does not follow the process or resistor corners" in section
+    assert "not measured" not in section
+    assert "50 times as fast as the extracted block" in section
+    spec = table_after(text, "Specification\n-------------")
+    error = next(value for key, value in spec.items() if key.startswith("model_error:"))
+    unfitted = next(value for key, value in spec.items()
+                    if key.startswith("model_error_unfitted:"))
+    assert error[:3] == ["0.05", "0.1", "0.9"]
+    # no point at 27 C, so typical is the median over both temperatures
+    assert unfitted[:3] == ["0.25", "0.75", "1.9"]
+
+
+def test_model_rows_without_the_unfitted_one_say_so(run, tmp_path, capsys):
+    add_model_rows(run, {"model_error": FITTED})
+    status, _, err = build(run, tmp_path / "out", capsys)
+    assert (status, err) == (0, "")
+    section = model_section((tmp_path / "out" / "datasheet.rst").read_text())
+    assert "The row model_error_unfitted is not measured in this run." in section
+    assert "does not follow the process or resistor corners" in section
+    assert "times as fast" not in section
+
+
+def test_a_run_without_the_model_says_not_measured(run, tmp_path, capsys):
+    status, _, _ = build(run, tmp_path / "out", capsys)
+    assert status == 0
+    section = model_section((tmp_path / "out" / "datasheet.rst").read_text())
+    assert section.strip().startswith("The Verilog-A model of the block is not in this run, so "
+                                      "its rows stand as not measured above.")
+
+
+def test_a_model_value_away_from_tt_fails_with_one_line(run, tmp_path, capsys):
+    add_model_rows(run, {"model_error": {**FITTED, "ss temp=27": [0.3]}})
+    status, out, err = build(run, tmp_path / "out", capsys)
+    assert (status, out, err.count("\n")) == (1, "", 1)
+    assert "row model_error has a value at 'ss temp=27', not at tt" in err
