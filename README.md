@@ -293,8 +293,9 @@ them. JOBS sets how many ngspice processes `make cases` runs at once; with two i
 13 minutes (21 core-minutes) when the headers were added.
 
 The other benches of `signoff/camref.toml` hold the block at a code (`camref/bench.py`). The
-codes come from `camref/codes.toml`, which `make codes` writes from the search for 0.5 V and
-1.2 V at tt and 27 C, and which the sweep test compares with its own fresh search there.
+codes come from `camref/codes.toml`, which `make codes` writes from the search for every target
+at tt and 27 C on the schematic, and which the sweep test compares with its own fresh search
+there. These benches read the codes for 0.5 and 1.2 V from it, and the model bench reads all 71.
 `tests/test_search_sweep.py` holds the search to the exhaustive sweep of `make studies` on the
 schematic at tt 27 C, ss -20 C and fs -20 C with the low resistor. Where the search ends more
 than 0.1 mV from a target, every window within reach of it gets the sweep's fine search, and no
@@ -308,6 +309,7 @@ window may hold a code closer than the search's by more than 0.1 mV.
 | mc | ibias_na and iout_na of one mismatch sample, at the 1.2 V code |
 | line | vref at 1.6, 1.7, 1.8, 1.9 and 2.0 V, sensitivity_mv_per_v from 1.6 to 2.0 V, and at 1.8 V output_resistance_mohm and load_for_1mv_pa, at the 1.2 V code in one ngspice process |
 | noise, drift | vn_uvrms and tc_ppm_per_c at the 1.2 V code |
+| model | vref of the block and of the Verilog-A model and error_mv at every code of `camref/codes.toml`, then speedup |
 
 ngspice leaves out tc1 and tc2 of res_xhigh_po, because the kit writes the strip's body as an
 equation, so every bench lengthens or shortens each strip's body by the model card's factor
@@ -328,6 +330,39 @@ power-up run) at 1e-4: at tt 27 C the start-up bench took 19.4 core-seconds inst
 the code for 1.2 V settled in 59.7 us against 54.8 us at 1e-5. The calibration bench's deck keeps
 only vref and the three supply currents, which gives the same readings to the last digit in 46.3
 core-seconds instead of 57.3 at tt 27 C on the extracted block.
+
+The model bench (`camref/model_bench.py`) holds the Verilog-A model to the extracted block. At
+one corner point it reads the block at each of the 71 codes of `camref/codes.toml` through the
+calibration bench's own reading (the physical check, the retry by gmin stepping and the on
+state), and then reads the compiled model at the same codes in a second ngspice process. The
+model's deck has the same sources, meters and saved vectors, with `Ndut ... camref_model` in
+place of the block's instance, and the model must pass the same checks. Each code prints both
+vrefs, and error_mv is the distance between them. speedup is the model's operating points a
+second over the block's. Each side is timed over its operating points alone (the alter lines, op
+and the printed vectors, through ngspice's pipe), after the kit and the netlist have loaded, so
+for the model the pipe's round trip is most of what is timed. A point that fails on either side
+fails the bench.
+
+signoff gives `[spice] osdi` to ngspice only as `osdi` lines in the .spiceinit of
+$SPICE_USERINIT_DIR, not in $SIGNOFF_HEADER, and ngspice reads that file only where the run
+folder has no .spiceinit of its own. Our sessions write one (seed and numdgt), so the bench reads
+the paths from signoff's file and loads them with `pre_osdi` in its deck. By hand, `--osdi` names
+the model, and `build/veriloga/camref.osdi` is the default:
+
+    python -m camref.model_bench --corner tt --temperature 27 --netlist build/extracted/camref.spice
+
+signoff refuses every bench while a file named in `[spice] osdi` is missing, so `make views` must
+build the model before `make signoff`. In a whole run the bench runs 13 times, at tt at -20, 0, 27,
+60 and 85 C for the two error rows, and at each of the eight corners at 27 C for the stretch row
+model_speed, whose row names no corner. On commit 0926feb, with `veriloga/camref.va` as commit
+79e9923 generated it from the same extracted netlist, `signoff sim` of the bench alone took 173
+core-seconds for the 13 points. The largest error was 0.4947 mV (at 85 C) where the model was
+fitted and 0.4674 mV (at 60 C) where it was not. One point at tt 27 C by hand took 15.1
+core-seconds, of which the block's 71 operating points took 13.2 s and the model's 0.13 s, and
+speedup lay between 49 and 109 over the 13 points, because other jobs shared the machine. The
+block's vref at the code for 1.2 V (1.200168 V at tt 27 C) is the calibration bench's own reading
+in the table of Symbol and testbench below, and the model's (1.200261 V) is what its expressions
+for window (1, 3) give by hand at fine code 130.
 
 ## Views
 
