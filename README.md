@@ -558,8 +558,8 @@ On a fresh machine with the tools below, from the project's root:
     make test     # runs the tests: a pytest a file, JOBS at a time (13.0 core-minutes in the CI on 8bd410a)
 
 `.ci/run` does all of this from a clean clone and ends by printing the core-minutes (user plus
-system time of everything it ran, signoff's simulations included) of each stage (install, build
-and views, rules and extract, pytest, `signoff run`, the hand comparison), its wall time and total
+system time of everything it ran, signoff's simulations included) of each stage (install and
+build, rules, extract and views, pytest, `signoff run`, the hand comparison), its wall time and total
 core-minutes, and `signoff/pending`. Each fault of `signoff/camref.toml` is built with `make
 rebuild` over the copied build: a primitive whose Magic script is unchanged keeps its views, and
 every netlist and block is written again. `.ci/run` sets one BLAS thread a process, since the
@@ -577,7 +577,7 @@ package as it is (`build/source.sha256`), and otherwise build a library of their
 `build/gds/`, and fails when either fails on any layout or when there is none. CI runs it right
 after `make build`.
 
-The project needs Magic, Netgen, ngspice, KLayout and xschem on PATH, the SKY130 PDK in `$PDK_ROOT`, and
+The project needs Magic, Netgen, ngspice, KLayout, xschem and OpenVAF on PATH, the SKY130 PDK in `$PDK_ROOT`, and
 the sign-off command `signoff`. `make` ends with `signoff run signoff/camref.toml`. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
 `signoff/pending`, which holds what is not built or not met yet.
