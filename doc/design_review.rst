@@ -396,12 +396,14 @@ yet in an issue.
        a straight line a window leaves -2.8 to +1.5 mV at tt 27 C and -3.9 to +2.0 mV at ff 85 C
        on the schematic, and a floor and a slope cannot meet model_error.
      - serious
-     - The behavioural model will hold a floor, slope and curvature for each window and
-       temperature (not built yet). The calibration bench already fits each window as a cubic in
-       the fine code, with one offset for each fine bit's switch shared by every window
-       (``camref/window_model.py``).
-     - * model_error and model_error_unfitted stand on the pending list until the model and its
-         bench are built.
+     - The behavioural model holds a floor, fine LSB and curvature for each window, each a
+       quadratic in temperature through the fitter's readings at -20, 27 and 85 C
+       (``camref/model_fit.py``, ``veriloga/camref.va``). The calibration bench fits each window
+       as a cubic in the fine code, with one offset for each fine bit's switch shared by every
+       window (``camref/window_model.py``).
+     - * CI on commit 1c5f55b: model_error at most 0.4947 mV (tt 85 C) and model_error_unfitted
+         at most 0.4674 mV (tt 60 C) at the 71 codes of the code table, against the extracted
+         block; SIGNOFF PASS.
        * CI on commit 76b9bc0: the calibration bench's fit missed its own readings by at most
          0.084 mV and its checks by at most 0.091 mV at the 24 corner points on the extracted
          block. pytest ``test_window_model_fits_a_bowed_string_with_offsets``.
