@@ -36,6 +36,7 @@ sizing:
 # the netlists that Magic extracts from the built layouts, as signoff simulates them
 extract:
 	signoff extract signoff/camref.toml current_reference generator camref
+	signoff extract signoff/bias_tree.toml bias_tree
 
 # the hand-over views, each compared with its committed copy by signoff's rebuilt check; the
 # model is fitted to the extracted block, so `make extract` must have run

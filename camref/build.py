@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells
+from .blocks.bias_tree import BiasTree
 from .blocks.current_reference import CurrentReference
 from .blocks.generator import Block, Generator
 from .blocks.parts import layout_of
@@ -37,7 +38,8 @@ def built_from_this_source(out):
 
 def blocks():
     """The laid-out blocks, each after the cells that it places."""
-    return [CurrentReference.from_sizes(), Generator.from_sizes(), Block.from_sizes()]
+    return [CurrentReference.from_sizes(), Generator.from_sizes(), Block.from_sizes(),
+            BiasTree.from_sizes()]
 
 
 def write_netlist(cell, out):

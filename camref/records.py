@@ -96,6 +96,10 @@ def parse(text, path="the sizes text"):
             data[section][name] = _parse_group(data[section][name], f"{section}.{name}")
         data["medium"]["parallel"] = [_parse_group(table, f"medium.parallel[{index}]")
                                       for index, table in enumerate(data["medium"]["parallel"])]
+        # the bias tree's own sizing step writes this table, and an older file has none
+        if "bias_tree" in data:
+            for name in ("bottom", "top"):
+                data["bias_tree"][name] = _parse_group(data["bias_tree"][name], f"bias_tree.{name}")
         for section, name in (("reference", "strips"), ("reference", "strip_length"),
                               ("fine", "bits"), ("coarse", "diodes"), ("medium", "bits")):
             if not isinstance(data[section][name], (int, float)) or data[section][name] <= 0:

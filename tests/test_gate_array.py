@@ -1,6 +1,7 @@
 import pytest
 
 from camref import cells, sizing
+from camref.blocks.bias_tree import BiasTree
 from camref.cells import GateArray
 from camref.kit import KitError
 from camref.layout.route import access_point
@@ -41,15 +42,16 @@ def device_of(finger):
     return drains[0] if drains else "dummy"
 
 
-# the three sizes
-def test_catalogue_holds_three_arrays():
-    assert [cell.name for cell in ARRAYS] == [
+# the three sizes, and the bias tree's two rows
+def test_catalogue_holds_five_arrays():
+    assert [cell.name for cell in ARRAYS[:3]] == [
         "array_pfet_w3p75_l8_abcddcba", "array_pfet_w4_l0p5_abcddcba_split", "array_nfet_w1_l4_abba"]
+    assert [cell.name for cell in ARRAYS[3:]] == [part.cell.name for part in BiasTree.from_sizes().parts]
 
 
 def test_catalogue_rows_are_the_reference_mirror_branches():
     sizes = sizing.load()["reference"]["mirror"]
-    top, cascode, _ = ARRAYS
+    top, cascode, _ = ARRAYS[:3]
     for row, group in ((top, sizes), (cascode, sizing.CASCODE)):
         assert (row.kind, row.width, row.length) == (group.kind, group.width, group.length)
         assert len(row.letters) == 4

@@ -138,4 +138,4 @@ def test_tcl_has_no_time_stamp():
 
 def test_catalogue_names_are_unique():
     names = [cell.name for cell in cells.CELLS]
-    assert len(names) == len(set(names)) == 33
+    assert len(names) == len(set(names)) == 35

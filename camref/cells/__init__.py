@@ -3,7 +3,7 @@
 from .. import records
 from .centroid_pair import CentroidPair
 from .diode_stack import DiodeStack, TransmissionGate
-from .gate_array import GateArray
+from .gate_array import GateArray, centred_pattern
 from .guard_ring import GuardedTransistor, GuardRing
 from .inverter_row import InverterRow
 from .mirror import Mirror
@@ -42,6 +42,17 @@ _ARRAYS = [
     GateArray(records.CASCODE.kind, records.CASCODE.width, records.CASCODE.length, "ABCDDCBA",
               "separate"),
     GateArray("nfet", 1, 4, "ABBA"),
+]
+
+# the bias tree's bottom row on vss and its top row, the input A and the eight outputs on one
+# gate, A in the middle of each row
+_TREE = _SIZES["bias_tree"]
+_TREE_DEVICES = 9
+_ARRAYS += [
+    GateArray(_TREE["bottom"].kind, _TREE["bottom"].width, _TREE["bottom"].length,
+              centred_pattern(_TREE_DEVICES, _TREE["bottom"].fingers)),
+    GateArray(_TREE["top"].kind, _TREE["top"].width, _TREE["top"].length,
+              centred_pattern(_TREE_DEVICES, _TREE["top"].fingers), "separate"),
 ]
 
 # the core pair at K = 8, a 1:1 pfet pair at the mirror size, and a 2 x 4 nfet pair

@@ -13,6 +13,22 @@ UNIT_FINGERS = 2
 SOURCES = ("common", "separate")
 
 
+def centred_pattern(devices, fingers):
+    """A row of `devices` equal devices of `fingers` fingers each, mirrored about its middle.
+
+    Device A stands on both sides of the middle and the others follow outwards in order, so
+    every device shares A's centroid. Each side needs a whole unit of every device.
+    """
+    if isinstance(devices, bool) or not isinstance(devices, int) or not 2 <= devices <= 26:
+        raise KitError(f"a centred gate array needs 2 to 26 devices, not {devices!r}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1 \
+            or fingers % (2 * UNIT_FINGERS):
+        raise KitError(f"a centred gate array needs a multiple of {2 * UNIT_FINGERS} fingers a "
+                       f"device, one unit on each side of the middle, not {fingers!r}")
+    half = "".join(chr(ord("A") + index) for index in range(devices)) * (fingers // (2 * UNIT_FINGERS))
+    return half[::-1] + half
+
+
 @dataclass(frozen=True)
 class GateArray:
     """Devices A, B, C, ... share the gate, and each has its own drain.

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from .. import ngspice
-from ..records import COMMAND, CORE, Group
+from ..records import COMMAND, CORE, SIZES, Group
 from ..report import size_text, table
 from .equations import (COARSE_DIODES, K, MEDIUM_BITS, MISMATCH_SAMPLES, MISMATCH_SEED,
                         OVERLAP_LSBS, OVERLAP_SIGMAS, POINTS, SHORT_GAP, STRIP_WIDTH,
@@ -95,7 +95,21 @@ def sizes_toml(sizes):
              "parallel = [",
              *[f"    {_group(group)}," for group in sizes.parallel],
              "]"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + kept_tables()
+
+
+def kept_tables(path=SIZES):
+    """The tables that other sizing steps write into the sizes file, as it holds them now.
+
+    The bias tree is sized on its own, so a run of this sizing keeps its table word for word.
+    """
+    path = Path(path)
+    text = path.read_text() if path.is_file() else ""
+    start = text.find("\n[bias_tree]\n")
+    if start < 0:
+        return ""
+    end = text.find("\n[", start + 1)
+    return text[start:] if end < 0 else text[start:end + 1]
 
 
 def document(sizes):
