@@ -10,7 +10,7 @@ from ..kit import KitError, check_kit
 from ..layout.route import Router
 from ..netlist import render, subckt_ports
 from ..records import Group, SizingError
-from .parts import Part, land_pins, subcircuits
+from .parts import Part, land_pins, nets_of, subcircuits
 
 OUTPUTS = 8
 PORTS = ["vdd", "vss", "iin"] + [f"out[{index}]" for index in range(OUTPUTS - 1, -1, -1)]
@@ -129,8 +129,10 @@ class BiasTree:
             pads[port] = router.terminal(port, x - x % 5, height)
         # The outputs go first, straight up to their ports. Routed after the middles, whose
         # straps cross the top row, they took five orders of the nets and three times as long.
-        router.route([output(index) for index in range(OUTPUTS)] + ["iin"]
-                     + [middle(letter) for letter in [INPUT] + LETTERS] + ["vss"])
+        order = ([output(index) for index in range(OUTPUTS)] + ["iin"]
+                 + [middle(letter) for letter in [INPUT] + LETTERS] + ["vss"])
+        joined = nets_of(parts.values())
+        router.route([net for net in order if net in joined])
         for port in PORTS:
             layout.label(port, "metal3", pads[port])
         return layout
