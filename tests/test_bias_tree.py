@@ -1,4 +1,6 @@
 import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -178,3 +180,34 @@ def test_built_tree_extracts_with_its_ports(built_library, tmp_path):
     assert subckt_ports(extracted, "bias_tree") == PORTS
     assert subckt_ports((built_library / "netlist" / "bias_tree.spice").read_text(),
                         "bias_tree") == PORTS
+
+
+# the faults, each applied to a copy of the package, whose netlist must show it
+FAULT_NETLIST = """
+from camref.blocks.bias_tree import BiasTree
+print(BiasTree.from_sizes().netlist())
+"""
+
+
+@pytest.mark.parametrize("name, fails, shows", [
+    ("cascode_bypassed", "spec:compliance",
+     lambda devices: sum(device[:3] == ("out[3]", "iin", "out[3]") for device in devices) == 4
+     and not any("mid3" in device for device in devices)),
+    ("output_finger", "spec:ratio",
+     lambda devices: sum(device[:4] == ("mid7", "iin", "vss", "vss") for device in devices) == 3
+     and sum(device[:4] == ("mid7", "vss", "vss", "vss") for device in devices) == 1),
+])
+def test_fault_patch_applies_and_shows_in_the_netlist(tmp_path, name, fails, shows):
+    config = tomllib.loads(CONFIG.read_text())
+    (fault,) = [fault for fault in config["fault"] if fault["name"] == name]
+    assert fault == {"name": name, "patch": f"tests/faults/{name}.patch",
+                     "build": "make rebuild", "fails": fails}
+    patch = ROOT / fault["patch"]
+    assert patch.read_text().startswith("Deliberate test bug: ")
+    shutil.copytree(ROOT / "camref", tmp_path / "camref",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
+    netlist = subprocess.run([sys.executable, "-c", FAULT_NETLIST], cwd=tmp_path, check=True,
+                             capture_output=True, text=True).stdout
+    assert shows(flat_devices(netlist))
+    assert subckt_ports(netlist, "bias_tree") == PORTS
