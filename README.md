@@ -12,7 +12,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | unit transistor (kind nfet or pfet, the kit's nfet_01v8 and pfet_01v8) | `camref/cells/transistor.py` | W/L = 1/4 and 4/8 um, 4 fingers of 2/0.15 (nfet), 2 fingers of 3.75/8 (pfet) |
 | P+ and N+ guard ring | `camref/cells/guard_ring.py`, alone `camref/cells/ring.py` | a ring round each of the six unit transistors |
 | interdigitated mirror with end dummies | `camref/cells/mirror.py` | pfet 3.75/8 `ABBA` and `ABCDDCBA`, nfet 4/8 `BABBAB` |
-| common-gate array with separate drains and end dummies | `camref/cells/gate_array.py` | pfet 3.75/8 `ABCDDCBA` and pfet 4/0.5 `ABCDDCBA` with separate sources (the top and cascode rows of the reference's mirror), nfet 1/4 `ABBA` |
+| common-gate array with separate drains and end dummies | `camref/cells/gate_array.py` | pfet 3.75/8 `ABCDDCBA` and pfet 4/0.5 `ABCDDCBA` with separate sources (the top and cascode rows of the reference's mirror), nfet 1/4 `ABBA`, and the bias tree's two nfet rows |
 | common-centroid pair | `camref/cells/centroid_pair.py` | nfet 4/8 `BBB BAB BBB` (K = 8), pfet 3.75/8 `AB BA`, nfet 1/4 `ABBA BAAB` |
 | binary-weighted res_xhigh_po array with end dummies | `camref/cells/resistor_array.py` | the 8-bit fine string, its 3-bit study configuration and the 34-strip reference resistor (the document Resistor array) |
 | weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (the document Diode stack) |
@@ -363,6 +363,52 @@ speedup lay between 49 and 109 over the 13 points, because other jobs shared the
 block's vref at the code for 1.2 V (1.200168 V at tt 27 C) is the calibration bench's own reading
 in the table of Symbol and testbench below, and the model's (1.200261 V) is what its expressions
 for window (1, 3) give by hand at fine code 130.
+
+## Bias tree
+
+`bias_tree` (`camref/blocks/bias_tree.py`) sinks eight 1:1 copies of the current drawn from iin.
+Every branch is a self-cascode: a long bottom nfet on vss, a short top nfet on the bottom
+device's drain, and both gates on iin. In the input branch the top device's drain is iin too, so
+the input is diode-connected through the pair, and each output repeats the pair with its top
+drain on out[k]. The top device holds the bottom device's drain nearly still while an output
+moves, which gives each output a cascode's resistance without a bias branch of its own. The
+sizes are the table `[bias_tree]` of `camref/sizes.toml`, a `bottom` and a `top` group written by
+the tree's own sizing step. `make sizing` keeps that table as it stands.
+
+| pin | function |
+|---|---|
+| vdd | supply pin, joined to no device of the tree |
+| vss | ground, the sources of the bottom row and the body of both rows |
+| iin | input current, sunk into the gate node of both rows |
+| out[7:0] | outputs, each sinking a copy of iin |
+
+The tree is two catalogue cells placed side by side and strapped by the router, as the camref
+blocks are. The nine bottom devices form one gate array with a common source, and the nine top
+devices a gate array with a source for every device. Both rows have the pattern
+`IHGFEDCBAABCDEFGHI`, where A is the input branch and B to I are out[0] to out[7], so the input
+stands in the middle and every device shares its centroid
+(`camref.cells.gate_array.centred_pattern`). Every device needs a unit on each side of the
+middle, so the finger count of a group must be a multiple of 4 and the tree refuses any other.
+Each row has a dummy finger at either end and its own P+ ring. The top row stands left of the
+bottom row, near the drain pin of each branch, which the gate array labels at the letter's first
+unit. The ports are metal3 pads in a line above the top row, each output and iin over its drain
+pin, and vdd is a pad of its own. The two rows are signed off on their own as the library of
+`signoff/bias_tree.toml`, whose names follow the sizes, and a test holds that list to the parts.
+
+With the starting sizes (bottom 4 fingers of 1.6/20 um, top 4 fingers of 4/0.5 um) the bottom
+row is 773 um long, because each of its 38 fingers takes about 20.4 um. On commit 6d1738d,
+`signoff run signoff/bias_tree.toml --only drc,lvs,pex` passed on both rows and the tree (76
+devices and 11 ports matched, 1009 fF of wiring), and the tree's area was 17042 um2 (829 by
+20.5 um). `make extract` writes `build/extracted/bias_tree.spice` beside the camref netlists.
+
+Both faults of `signoff/bias_tree.toml` are planted in the code that writes both views, so lvs
+still passes under them and the fault shows only in the specification. `cascode_bypassed` puts
+the top device of out[3] with its source on out[3], and `output_finger` ties the last finger of
+out[7]'s bottom device to vss like a dummy. We checked both on commit 6d1738d with an ngspice deck
+of our own on the extracted tree at tt 27 C with 20 nA, each output held by a voltage source.
+Under the first, out[3] moved by 9.98% from 0.3 to 1.5 V, against 0.52% for the other outputs
+and 9.87% from the bottom device's gds at 0.9 V on the schematic. Under the second, out[7] over
+iin at 0.6 V was 0.7545, against 1.0006 for the others and 0.7505 for three fingers of four.
 
 ## Views
 
