@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rebuild rules extract views datasheet-inputs signoff test sizing characterise cases studies codes crossings extracted-generator wire-resistance margins block-report hand library-sizes test-library clean
+.PHONY: all install build rebuild rules extract views datasheet-inputs signoff test sizing characterise cases studies codes crossings bias-tree-sizing bias-tree-crossing extracted-generator wire-resistance margins block-report hand library-sizes test-library clean
 
 all: install build signoff
 
@@ -62,6 +62,15 @@ studies:
 
 codes:
 	$(PYTHON) -m camref.codes --out build/codes --write
+
+# the bias tree's self-cascode at the 15 corner points, written to camref/sizes.toml [bias_tree]
+bias-tree-sizing:
+	$(PYTHON) -m camref.sizing.bias_tree --out build/sizing/bias_tree --commit $$(git rev-parse --short HEAD) --write
+
+# once, outside CI: the bias tree's dc bench where the spreads cross, on its extracted netlist
+bias-tree-crossing:
+	signoff extract signoff/bias_tree.toml bias_tree
+	$(PYTHON) -m camref.bias_tree_report crossing --netlist build/extracted/bias_tree.spice --commit $$(git rev-parse --short HEAD) --write
 
 # once, outside CI: the search on the schematic reference joined to the extracted generator
 extracted-generator: extract
