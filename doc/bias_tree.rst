@@ -55,7 +55,7 @@ below 0.1% per millivolt (0.074% at 27 C). Any small difference in V_mid between
 (the top devices' own mismatch, or an output pulled down to 0.3 V) then barely reaches the ratio,
 and the bottom device's own drain resistance, which grows as exp(V_mid / v_th), is high enough for
 the cascode to multiply. The upper bound comes from the compliance floor. At 0.3 V on an output,
-the top device still needs a few v_th across it to stay saturated, and V_mid is 0.11 to 0.15 V of
+the top device still needs a few v_th across it to stay saturated, and V_mid takes 0.09 to 0.15 V of
 the 0.3 V, so a much wider top device would only cost area.
 
 The output resistance is that of a cascode whose gate is held by the input, so the top device's

@@ -37,7 +37,7 @@ MISMATCH_COPIES = 100
 MISMATCH_SEED = 23
 
 # pair coefficient of nfet_01v8 in the kit's tt_mm section, fitted on 4 / 8 pairs for camref
-# (Sizing, Mismatch), for the hand estimate of the ratio's sigma
+# (the Sizing document, section Mismatch), for the hand estimate of the ratio's sigma
 A_VT = 4.08e-3 * 1e-6
 
 
@@ -286,14 +286,15 @@ def section(chosen, attempts, commit):
                      attempt.verdict])
     out += table(["Bottom (um)", "Top (um)", "Least drain (v_th)", "Ratio", "Compliance (%)",
                   "Sigma (%)", "Verdict"], rows)
-    out += [f"The chosen pair writes camref/sizes.toml [bias_tree]: bottom "
+    out += [f"The chosen pair goes into camref/sizes.toml [bias_tree] with bottom "
             f"{size_text(chosen.bottom)} ({chosen.bottom.area:g} um2 a device), top "
             f"{size_text(chosen.top)}. Over the 45 points its ratio runs from {low:.5f} to "
             f"{high:.5f}. Sigma over mean of the eight outputs runs from "
             f"{min(chosen.sigma) * 100:.2f} to {max(chosen.sigma) * 100:.2f} % in the "
             f"{MISMATCH_COPIES} samples. By hand, A_VT sqrt(2 / W L) over the input's own n v_th "
             f"(its gate's rise from 10 to 20 nA at tt 27 C over ln 2), with A_VT = "
-            f"{A_VT * 1e9:.2f} mV um from camref's tt_mm pairs (Sizing, Mismatch), gives "
+            f"{A_VT * 1e9:.2f} mV um from camref's tt_mm pairs (the Sizing document, section "
+            f"Mismatch), gives "
             f"{chosen.hand_sigma * 100:.2f} %.", ""]
     hand = chosen.hand
     out += [f"The compliance is checked by hand at tt, 27 C and 20 nA on out[0], held at 0.9 V. "
