@@ -332,10 +332,10 @@ def fault(netlist, branch, change):
 
 @pytest.mark.slow
 def test_the_cell_faults_fail_their_rows_on_the_stand_in(tmp_path, capsys):
-    # out[3]'s top device shorted drain to source, and one of out[5]'s four bottom fingers
-    # dropped
-    bypassed = fault(NETLIST, "MT3", lambda line: re.sub(r"^(\S+) (\S+) (\S+) (\S+) ",
-                                                         r"\1 \2 \3 \2 ", line))
+    # out[3]'s top device shorted, so that its bottom drain is the output, and one of out[5]'s
+    # four bottom fingers dropped
+    bypassed = fault(fault(NETLIST, "MT3", lambda line: line.replace("mid3", "out[3]")), "MB3",
+                     lambda line: line.replace("mid3", "out[3]"))
     short = fault(NETLIST, "MB5", lambda line: None if line.startswith("XMB5_3 ") else line)
     figures = {}
     for name, text in (("bypassed", bypassed), ("short", short)):
@@ -347,6 +347,7 @@ def test_the_cell_faults_fail_their_rows_on_the_stand_in(tmp_path, capsys):
         figures[name] = printed(out, "ratio"), printed(out, "compliance")
     ratios, compliances = figures["bypassed"]
     assert compliances[3] > 0.01 and max(compliances[:3] + compliances[4:]) < 0.01
+    assert 1.0 < ratios[3] < 1.2
     ratios, compliances = figures["short"]
     assert ratios[5] < 0.97 and min(ratios[:5] + ratios[6:]) > 0.97
 
