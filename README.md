@@ -395,11 +395,13 @@ unit. The ports are metal3 pads in a line above the top row, each output and iin
 pin, and vdd is a pad of its own. The two rows are signed off on their own as the library of
 `signoff/bias_tree.toml`, whose names follow the sizes, and a test holds that list to the parts.
 
-With the starting sizes (bottom 4 fingers of 1.6/20 um, top 4 fingers of 4/0.5 um) the bottom
-row is 773 um long, because each of its 38 fingers takes about 20.4 um. On commit 6d1738d,
-`signoff run signoff/bias_tree.toml --only drc,lvs,pex` passed on both rows and the tree (76
-devices and 11 ports matched, 1009 fF of wiring), and the tree's area was 17042 um2 (829 by
-20.5 um). `make extract` writes `build/extracted/bias_tree.spice` beside the camref netlists.
+The sizing step chose a bottom group of 4 fingers of 1.6/20 um and a top group of 4 fingers of
+8/0.5 um (the document Bias tree, section Sizing). The bottom row is 773 um long, because each of
+its 38 fingers takes about 20.4 um. The whole `signoff run signoff/bias_tree.toml` on commit
+de852c4 ended SIGNOFF PASS: drc, lvs and pex on both rows and the tree, every row after
+extraction at the five corners and three temperatures, both faults caught, and an area of
+19078 um2 (the document Bias tree, section Results). `make extract` writes
+`build/extracted/bias_tree.spice` beside the camref netlists.
 
 Both faults of `signoff/bias_tree.toml` are planted in the code that writes both views, so lvs
 still passes under them and the fault shows only in the specification. `cascode_bypassed` puts
