@@ -614,3 +614,16 @@ yet in an issue.
          and fails on any circle; planted two- and three-module circles fail, and a file that
          does not parse fails.
        * ``make build`` on the split package wrote the same netlists and Magic scripts as main's.
+   * - Third round, bias tree
+     - Checked and found sound in the third round: the self-cascode (bottom 6.4/20, top 16/0.5 to
+       40/0.5 at 20 nA) held the ratio at 0.6 V within 0.1% and the compliance from 0.3 to 1.5 V
+       within 0.46%, and cascode_bypassed moved its output by 9.6 to 13%.
+     - none
+     - The tree was built as reviewed. The sizing step (``make bias-tree-sizing``) keeps the
+       bottom at 4 fingers of 1.6/20 and chose the top at 4 fingers of 8/0.5, the narrowest for
+       which every bottom drain stays at least four v_th above vss at the 15 corner points and
+       three inputs (least 4.18 v_th, ff -20 C, 10 nA).
+     - * ``signoff run signoff/bias_tree.toml`` on de852c4, after extraction: SIGNOFF PASS, ratio
+         1.0006 at worst, compliance 0.46% at worst (ff -20 C), settling 0.163 ms, mismatch at
+         most 1.13% of 2%, both faults caught. The document Bias tree gives the run's table and
+         the crossing case.

@@ -607,7 +607,8 @@ On a fresh machine with the tools below, from the project's root:
 
 `.ci/run` does all of this from a clean clone and ends by printing the core-minutes (user plus
 system time of everything it ran, signoff's simulations included) of each stage (install and
-build, rules, extract and views, pytest, `signoff run`, the hand comparison), its wall time and total
+build, rules, extract and views, pytest, `signoff run`, the hand comparison, and `signoff run`
+of each block of the second ring), its wall time and total
 core-minutes, and `signoff/pending`. Each fault of `signoff/camref.toml` is built with `make
 rebuild` over the copied build: a primitive whose Magic script is unchanged keeps its views, and
 every netlist and block is written again. `.ci/run` sets one BLAS thread a process, since the
