@@ -178,14 +178,17 @@ def check(path, netlists):
         violations.append(f"{name}: {total} drawn gates, but the subcircuit has no nfet or pfet")
         return violations, ""
 
-    # a layout with nothing to measure passes only as a poly resistor cell
+    # a layout with nothing to measure passes only as a poly resistor or MIM capacitor cell
     if not total and not schematic:
         bodies = shapes["poly_resistor"].count()
-        if not bodies:
-            violations.append(f"{name}: no gate or poly resistor found, nothing to check")
+        capacitors = shapes["capm"].count()
+        if not bodies and not capacitors:
+            violations.append(f"{name}: no gate, poly resistor or MIM capacitor found, "
+                              f"nothing to check")
             return violations, ""
+        found = f"{bodies} poly resistor bodies" if bodies else f"{capacitors} MIM capacitor{'s' if capacitors > 1 else ''}"
         return violations, (f"{name}: pass, no nfet or pfet in layout or schematic "
-                            f"({bodies} poly resistor bodies)")
+                            f"({found})")
 
     for kind in KINDS:
         known = ", ".join(f"{um(width)}/{um(length)}" for width, length in sorted(sizes[kind]))

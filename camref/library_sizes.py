@@ -53,6 +53,9 @@ SIZES = [
     "startup --capacitor-width 1 --capacitor-length 1 --kick-length 0.15 --sense-length 2",
     "startup --capacitor-fingers 3 --kick-width 2",
     "startup --capacitor-width 8 --capacitor-length 8 --sense-width 0.5 --sense-length 10",
+    "mim --width 2 --length 5",
+    "mim --width 12.5 --length 3",
+    "mim --width 30 --length 20",
 ]
 
 

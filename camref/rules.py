@@ -29,6 +29,7 @@ LAYERS = {
     "psdm": (94, 20),
     "rpm": (86, 20),
     "urpm": (79, 20),
+    "capm": (89, 44),
 }
 
 # a GDSII stream opens with a 6-byte HEADER record
@@ -154,8 +155,12 @@ def check(path):
             violations.append(f"{name}: pfet at {place(device.bbox(), dbu)} is not inside a "
                               f"closed N+ ring")
 
-    if nfets.is_empty() and pfets.is_empty() and strays.is_empty() and bodies.is_empty():
-        violations.append(f"{name}: no nfet, pfet or poly resistor found, nothing to check")
+    # a MIM capacitor needs no ring, but counts as something found
+    capacitors = shapes["capm"]
+    if nfets.is_empty() and pfets.is_empty() and strays.is_empty() and bodies.is_empty() \
+            and capacitors.is_empty():
+        violations.append(f"{name}: no nfet, pfet, poly resistor or MIM capacitor found, "
+                          f"nothing to check")
         return violations, ""
 
     counts = []
@@ -167,6 +172,9 @@ def check(path):
             count = devices.count()
             counts.append(f"{count} {kind if count == 1 else plural} in {len(groups)} {ring} "
                           f"{'ring' if len(groups) == 1 else 'rings'}")
+    if not capacitors.is_empty():
+        count = capacitors.count()
+        counts.append(f"{count} MIM {'capacitor' if count == 1 else 'capacitors'}")
     if len(counts) > 1:
         counts[-2:] = [f"{counts[-2]} and {counts[-1]}"]
     return violations, f"{name}: pass, {', '.join(counts)}"

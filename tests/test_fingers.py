@@ -16,6 +16,7 @@ GRID = 5
 # sky130A GDS layers, written out here rather than taken from the script under test
 DIFF = (65, 20)
 POLY = (66, 20)
+CAPM = (89, 44)
 
 MIRROR = "mirror_pfet_w3p75_l8_abba"
 PAIR = "pair_nfet_w4_l8_bbb_bab_bbb"
@@ -103,6 +104,16 @@ def test_every_built_cell_passes(built):
     for cell in [*cells.CELLS, *blocks()]:
         assert f"{cell.name}: pass, " in output
     assert "res_array_b1_u34_l13p81: pass, no nfet or pfet" in output
+    assert "mim_w2_l2: pass, no nfet or pfet in layout or schematic (1 MIM capacitor)" in output
+
+
+def test_layout_with_nothing_to_measure_fails(built, tmp_path):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "mim_w2_l2.gds"))
+    layout.top_cell().shapes(layout.layer(*CAPM)).clear()
+    layout.write(str(tmp_path / "bare.gds"))
+    fails(tmp_path / "bare.gds", netlists=built / "netlist",
+          says="mim_w2_l2: no gate, poly resistor or MIM capacitor found, nothing to check")
 
 
 # the two fingers drawn 0.16 um short

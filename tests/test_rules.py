@@ -10,7 +10,7 @@ import pytest
 
 from camref import cells
 from camref.build import blocks, write_layout
-from camref.cells import GuardedTransistor, ResistorArray, UnitTransistor
+from camref.cells import GuardedTransistor, MimCapacitor, ResistorArray, UnitTransistor
 
 RULES = Path(__file__).resolve().parent.parent / "camref" / "rules.py"
 GRID = 5
@@ -25,6 +25,7 @@ URPM = (79, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 METAL1 = (68, 20)
+CAPM = (89, 44)
 
 
 def python_exe():
@@ -146,6 +147,9 @@ def test_every_built_cell_passes(built):
     for cell in cells.CELLS:
         line = next(line for line in output.splitlines() if line.startswith(f"{cell.name}: "))
         assert line.startswith(f"{cell.name}: pass, ")
+        if isinstance(cell, MimCapacitor):
+            assert line == f"{cell.name}: pass, 1 MIM capacitor"
+            continue
         assert " in 1 " in line and " in 2 " not in line
         # only an array of poly resistors may hold no transistor
         assert ("poly resistor bodies in 1 P+ ring" in line) == isinstance(cell, ResistorArray)
@@ -486,9 +490,18 @@ def test_resistor_only_cell_passes_and_empty_cell_fails(tmp_path):
 
     case = Case()
     case.box(METAL1, 0, 0, 1000, 1000)
-    fails(case.write(tmp_path / "metal.gds"), says="no nfet, pfet or poly resistor found")
+    fails(case.write(tmp_path / "metal.gds"), says="no nfet, pfet, poly resistor or MIM capacitor found")
 
-    fails(Case().write(tmp_path / "blank.gds"), says="no nfet, pfet or poly resistor found")
+    fails(Case().write(tmp_path / "blank.gds"), says="no nfet, pfet, poly resistor or MIM capacitor found")
+
+
+def test_mim_capacitor_needs_no_ring_and_joins_the_count(tmp_path):
+    case = Case()
+    case.box(CAPM, 0, 0, 2000, 2000)
+    assert "case: pass, 1 MIM capacitor" in passes(case.write(tmp_path / "mim.gds"))
+    case.fet("nfet", 5000, 0)
+    case.ring("ptap", db.Box(4500, -500, 6500, 1500))
+    assert "case: pass, 1 nfet in 1 P+ ring and 1 MIM capacitor" in passes(case.write(tmp_path / "both.gds"))
 
 
 def test_gate_straddling_an_nwell_edge_fails(tmp_path):

@@ -6,6 +6,7 @@ from .diode_stack import DiodeStack, TransmissionGate
 from .gate_array import GateArray, centred_pattern
 from .guard_ring import GuardedTransistor, GuardRing
 from .inverter_row import InverterRow
+from .mim_capacitor import MimCapacitor
 from .mirror import Mirror
 from .resistor_array import ResistorArray
 from .startup import StartupCell
@@ -96,8 +97,12 @@ _STARTUPS = [
     StartupCell(records.Group(4.0, 4.0, 2), records.Group(1.0, 1.0), records.Group(1.0, 8.0)),
 ]
 
+# the kit's smallest and largest plate
+_CAPACITORS = [MimCapacitor(2, 2), MimCapacitor(30, 30)]
+
 CELLS = (_TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSISTORS]
-         + _MIRRORS + _ARRAYS + _PAIRS + _RESISTORS + _STACKS + _INVERTERS + _STARTUPS)
+         + _MIRRORS + _ARRAYS + _PAIRS + _RESISTORS + _STACKS + _INVERTERS + _STARTUPS
+         + _CAPACITORS)
 
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
@@ -109,6 +114,7 @@ TEMPLATES = {
     DiodeStack: "diode_stack.spice.j2",
     InverterRow: "inverter_row.spice.j2",
     StartupCell: "startup.spice.j2",
+    MimCapacitor: "mim_capacitor.spice.j2",
     RingCell: "ring.spice.j2",
 }
 
@@ -125,6 +131,6 @@ def by_name(name):
 
 
 __all__ = ["CELLS", "CentroidPair", "DiodeStack", "GateArray", "GuardRing", "GuardedTransistor",
-           "InverterRow", "Mirror", "ResistorArray", "StartupCell", "TransmissionGate",
+           "InverterRow", "MimCapacitor", "Mirror", "ResistorArray", "StartupCell", "TransmissionGate",
            "UnitTransistor", "by_name", "template"]
 __all__ += ["FAMILIES", "RingCell", "make", "primitive", "write"]

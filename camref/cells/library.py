@@ -18,6 +18,7 @@ from .diode_stack import DiodeStack
 from .gate_array import SOURCES, GateArray
 from .guard_ring import GuardedTransistor
 from .inverter_row import InverterRow
+from .mim_capacitor import MimCapacitor
 from .mirror import Mirror
 from .resistor_array import ResistorArray
 from .ring import RingCell
@@ -25,7 +26,7 @@ from .startup import StartupCell
 from .transistor import UnitTransistor
 
 FAMILIES = ("unit", "ring", "mirror", "array", "pair", "res_array", "diode_series",
-            "inverter_row", "startup")
+            "inverter_row", "startup", "mim")
 
 
 def primitive(family, **sizes):
@@ -177,6 +178,10 @@ def _startup(**sizes):
     return StartupCell(devices["capacitor"], devices["kick"], devices["sense"])
 
 
+def _mim(width, length):
+    return MimCapacitor(width, length)
+
+
 _BUILDERS = {
     "unit": _unit,
     "ring": _ring,
@@ -187,6 +192,7 @@ _BUILDERS = {
     "diode_series": _diode_series,
     "inverter_row": _inverter_row,
     "startup": _startup,
+    "mim": _mim,
 }
 
 
@@ -294,6 +300,10 @@ def parser():
     for role, default in (("capacitor", records.CAPACITOR), ("kick", records.KICK),
                           ("sense", records.SENSE)):
         _device_flags(sub, role, default)
+
+    sub = family("mim", "MIM capacitor sky130_fd_pr__cap_mim_m3_1, metal3 bottom and metal4 top plate")
+    sub.add_argument("--width", type=number, required=True, metavar="UM", help="capm plate along x")
+    sub.add_argument("--length", type=number, required=True, metavar="UM", help="capm plate along y")
     return top
 
 

@@ -168,9 +168,11 @@ class Router:
     SEPARATION on the same layer, and metal2 keeps clear of every metal2 and via of the cells.
     """
 
-    def __init__(self, layout, margin=3000):
+    def __init__(self, layout, margin=3000, keepout=None):
         self.layout = layout
         self.margin = margin
+        # layer: rectangles that the straps clear as they clear the cells' own shapes
+        self.keepout = keepout or {}
         self.terminals = defaultdict(list)   # net: [(x, y, layer of the pin)]
         self.reserved = {layer: [] for layer in LAYERS}
 
@@ -216,7 +218,8 @@ class Router:
 
         # where metal2 may run and where a via may stand, clear of the cells' own shapes
         blocked = {}
-        cells = {layer: layout.on(layer) for layer in ("metal2", "via1", "via2", "metal3")}
+        cells = {layer: layout.on(layer) + list(self.keepout.get(layer, ()))
+                 for layer in ("metal2", "via1", "via2", "metal3")}
         for layer, clearance, pad, kinds in (
                 ("metal2", CLEARANCE["metal2"], WIRE, ("metal2", "via1", "via2")),
                 ("via", CLEARANCE["metal2"], VIA_PAD, ("metal2", "via1", "via2")),
