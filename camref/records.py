@@ -100,6 +100,11 @@ def parse(text, path="the sizes text"):
         if "bias_tree" in data:
             for name in ("bottom", "top"):
                 data["bias_tree"][name] = _parse_group(data["bias_tree"][name], f"bias_tree.{name}")
+        # so does the oscillator's, whose groups are every entry but its capacitor
+        if "oscillator" in data:
+            for name, table in data["oscillator"].items():
+                if name != "capacitor":
+                    data["oscillator"][name] = _parse_group(table, f"oscillator.{name}")
         for section, name in (("reference", "strips"), ("reference", "strip_length"),
                               ("fine", "bits"), ("coarse", "diodes"), ("medium", "bits")):
             if not isinstance(data[section][name], (int, float)) or data[section][name] <= 0:

@@ -98,18 +98,27 @@ def sizes_toml(sizes):
     return "\n".join(lines) + "\n" + kept_tables()
 
 
+OWN_TABLES = ("bias_tree", "oscillator")
+
+
 def kept_tables(path=SIZES):
     """The tables that other sizing steps write into the sizes file, as it holds them now.
 
-    The bias tree is sized on its own, so a run of this sizing keeps its table word for word.
+    The bias tree and the oscillator are sized on their own, so a run of this sizing keeps
+    their tables word for word.
     """
     path = Path(path)
     text = path.read_text() if path.is_file() else ""
-    start = text.find("\n[bias_tree]\n")
-    if start < 0:
-        return ""
-    end = text.find("\n[", start + 1)
-    return text[start:] if end < 0 else text[start:end + 1]
+    kept, reached = "", 0
+    for start in sorted(text.find(f"\n[{name}]\n") for name in OWN_TABLES):
+        if start < 0:
+            continue
+        end = text.find("\n[", start + 1)
+        stop = len(text) if end < 0 else end + 1
+        # two own tables in a row share the newline between them
+        kept += text[max(start, reached):stop]
+        reached = stop
+    return kept
 
 
 def document(sizes):
