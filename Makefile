@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install build rebuild rules extract views datasheet-inputs signoff test sizing characterise cases studies codes crossings bias-tree-sizing bias-tree-crossing extracted-generator wire-resistance margins block-report hand library-sizes test-library clean
+.PHONY: all install build rebuild rules extract views datasheet-inputs signoff test sizing characterise cases studies codes crossings bias-tree-sizing bias-tree-crossing oscillator-netlist oscillator-sizing extracted-generator wire-resistance margins block-report hand library-sizes test-library clean
 
 all: install build signoff
 
@@ -67,6 +67,15 @@ codes:
 # the bias tree's self-cascode at the 15 corner points, written to camref/sizes.toml [bias_tree]
 bias-tree-sizing:
 	$(PYTHON) -m camref.sizing.bias_tree --out build/sizing/bias_tree --commit $$(git rev-parse --short HEAD) --write
+
+# the oscillator's netlist, which its rows run on until the layout exists
+oscillator-netlist:
+	$(PYTHON) -m camref.blocks.oscillator --out build/netlist
+
+# the oscillator's C_P from the period spread at the 21 corner points, written to
+# camref/sizes.toml [oscillator] and the Sizing section of doc/oscillator.rst
+oscillator-sizing:
+	$(PYTHON) -m camref.sizing.oscillator --out build/sizing/oscillator --commit $$(git rev-parse --short HEAD) --write
 
 # once, outside CI: the bias tree's dc bench where the spreads cross, on its extracted netlist
 bias-tree-crossing:
