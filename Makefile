@@ -37,6 +37,7 @@ sizing:
 extract:
 	signoff extract signoff/camref.toml current_reference generator camref
 	signoff extract signoff/bias_tree.toml bias_tree
+	signoff extract signoff/oscillator.toml oscillator
 
 # the hand-over views, each compared with its committed copy by signoff's rebuilt check; the
 # model is fitted to the extracted block, so `make extract` must have run
@@ -80,6 +81,7 @@ oscillator-sizing:
 # once, outside CI: the bias tree's dc bench where the spreads cross, on its extracted netlist
 bias-tree-crossing:
 	signoff extract signoff/bias_tree.toml bias_tree
+	signoff extract signoff/oscillator.toml oscillator
 	$(PYTHON) -m camref.bias_tree_report crossing --netlist build/extracted/bias_tree.spice --commit $$(git rev-parse --short HEAD) --write
 
 # once, outside CI: the search on the schematic reference joined to the extracted generator

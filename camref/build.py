@@ -10,6 +10,7 @@ from . import cells
 from .blocks.bias_tree import BiasTree
 from .blocks.current_reference import CurrentReference
 from .blocks.generator import Block, Generator
+from .blocks.oscillator import Oscillator
 from .blocks.parts import layout_of
 from .layout.magic import MagicError, draw_cell
 from .layout.tcl import cell_tcl
@@ -39,7 +40,7 @@ def built_from_this_source(out):
 def blocks():
     """The laid-out blocks, each after the cells that it places."""
     return [CurrentReference.from_sizes(), Generator.from_sizes(), Block.from_sizes(),
-            BiasTree.from_sizes()]
+            BiasTree.from_sizes(), Oscillator.from_sizes()]
 
 
 def write_netlist(cell, out):

@@ -100,6 +100,8 @@ class Layout:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    # labelled nets that are not ports, for probes of the extracted netlist
+    probes: list = field(default_factory=list)
 
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
@@ -109,6 +111,11 @@ class Layout:
         if any(label.name == name for label in self.labels):
             raise ValueError(f"port {name} labelled twice in {self.name}")
         self.labels.append(Label(name, layer, rect))
+
+    def probe(self, name, layer, rect):
+        if any(label.name == name for label in self.labels + self.probes):
+            raise ValueError(f"net {name} labelled twice in {self.name}")
+        self.probes.append(Label(name, layer, rect))
 
     def place(self, cell, name, x, y, orientation="N"):
         if any(instance.name == name for instance in self.instances):

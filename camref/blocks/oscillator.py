@@ -155,6 +155,17 @@ class Oscillator:
             raise KitError(f"{self.name} template ports differ from {PORTS}")
         return text
 
+    @property
+    def parts(self):
+        from . import oscillator_layout
+
+        return oscillator_layout.parts(self)
+
+    def layout(self):
+        from . import oscillator_layout
+
+        return oscillator_layout.layout(self)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m camref.blocks.oscillator",

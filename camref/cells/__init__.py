@@ -104,6 +104,20 @@ CELLS = (_TRANSISTORS + [GuardedTransistor(transistor) for transistor in _TRANSI
          + _MIRRORS + _ARRAYS + _PAIRS + _RESISTORS + _STACKS + _INVERTERS + _STARTUPS
          + _CAPACITORS)
 
+# the oscillator's device groups, each in its ring, and its C_P, where the catalogue lacks them
+_OSCILLATOR = []
+for _role, _entry in _SIZES.get("oscillator", {}).items():
+    if _role == "capacitor":
+        _OSCILLATOR.append(MimCapacitor(_entry["width"], _entry["length"]))
+    else:
+        _OSCILLATOR.append(GuardedTransistor(UnitTransistor(_entry.kind, _entry.width,
+                                                            _entry.length, _entry.fingers)))
+_KNOWN = {cell.name for cell in CELLS}
+for _cell in _OSCILLATOR:
+    if _cell.name not in _KNOWN:
+        CELLS.append(_cell)
+        _KNOWN.add(_cell.name)
+
 TEMPLATES = {
     UnitTransistor: "unit_transistor.spice.j2",
     GuardedTransistor: "guard_ring.spice.j2",

@@ -28,7 +28,7 @@ KINDS = {
 }
 
 
-def draw_device(layout, transistor, x, y):
+def draw_device(layout, transistor, x, y, gate_gap=250):
     """Paint the fingers with their source, drain and gate wiring; return the pin rectangles.
 
     The diffusion's lower left corner sits at (x, y).  Sources run down to a bus under the
@@ -57,7 +57,7 @@ def draw_device(layout, transistor, x, y):
     layout.paint("poly", strap)
 
     # gate contacts on li, out to a metal1 pad right of the diffusion
-    pad_cut_x0 = diff.x1 + 250
+    pad_cut_x0 = diff.x1 + gate_gap
     layout.paint("li", Rect(strap_x0, cut_y0, pad_cut_x0 + CUT, cut_y0 + CUT))
     for gate in gates:
         center = int(gate.center[0])

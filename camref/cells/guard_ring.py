@@ -17,6 +17,9 @@ TAP_CUT_ENCLOSURE = 120
 RING_WIDTH = 2 * TAP_CUT_ENCLOSURE + CUT
 M1_CUT_SIDE = 30
 MINIMUM_OPENING = 1000
+# a single finger under this width (um) gets its gate pad this far (nm) from the diffusion
+NARROW = 1
+NARROW_GATE_GAP = 650
 
 
 @dataclass(frozen=True)
@@ -120,7 +123,10 @@ def draw_ringed(layout, transistor):
     the vss port.
     """
     tap = "ptap" if transistor.kind == "nfet" else "ntap"
-    device = draw_device(layout, transistor, 0, 0)
+    # A lone narrow finger has its drain column next to the gate pad, so the pad moves out
+    # far enough for a via stack on each pin to keep metal3's spacing.
+    narrow = transistor.fingers == 1 and transistor.width < NARROW
+    device = draw_device(layout, transistor, 0, 0, NARROW_GATE_GAP if narrow else 250)
     box = device["bbox"]
     ring = GuardRing(tap, tuple(value / 1000 for value in (box.x0, box.y0, box.x1, box.y1)),
                      transistor.kit)

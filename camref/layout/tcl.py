@@ -67,6 +67,13 @@ def cell_tcl(layout, library=None):
         lines.append("port class inout")
         lines.append("port use signal")
 
+    if layout.probes:
+        lines.append("")
+        lines.append("# nets labelled for probes")
+    for label in layout.probes:
+        lines.append(f"box values {magic_box(label.rect)}")
+        lines.append(f"label {{{label.name}}} FreeSans 0 0 0 0 center {label.layer}")
+
     lines.append("")
     lines.append("# write")
     lines.append("select top cell")

@@ -18,6 +18,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (the document Diode stack) |
 | inverter row | `camref/cells/inverter_row.py` | 16 inverters for the generator's code bits, 11 for its 3-bit study configuration, and one, all of nfet and pfet 0.42/0.5 um |
 | start-up cell (capacitor, kick and sense nfets) | `camref/cells/startup.py` | the reference's own C 4/4, K 0.42/1, S 1/8 um, a smaller C 2/2, K 0.42/0.5, S 1/4, and C 2 x 4/4, K 1/1, S 1/8 |
+| MIM capacitor (the kit's cap_mim_m3_1) | `camref/cells/mim_capacitor.py` | 2 by 2 um and 30 by 30 um, the kit's smallest and largest plate, and the oscillator's C_P |
 
 Every transistor cell has its body tap drawn as a closed ring of its tap type round the device,
 and a pfet cell also has a substrate tap row outside its nwell, so that a lone cell is clean in
@@ -29,6 +30,22 @@ geometry and differ only in name.
 | d, g, s | drain, gate and source, on metal1 |
 | b | body: the ptap ring of an nfet, or the ntap ring in the nwell of a pfet |
 | vss | pfet cells only: the substrate tap |
+
+The MIM capacitor is one capm plate of W by L um (W along x) between a metal3 bottom plate and
+a metal4 top plate, joined by via3 over the whole plate. The kit's PCell allows W and L from 2 to
+30 um, and the cell refuses the rest. The bottom plate reaches 1.05 um past capm, so any metal3
+kept 0.4 um from it (met3.3d beside wide metal) also clears capm by the 1.34 um of capm.11, and
+the router keeps its straps that far through the cell's keep-out rectangle. Both ports are on
+metal3, so the router reaches them like any other pin. The top plate comes down through a via3
+to a pad right of the bottom plate, and the bottom plate has a tab to the left. In the netlist
+the top plate comes first, as Magic extracts the device. `MimCapacitor.capacitance` gives the
+kit's figure from its area and perimeter densities at the typical, high or low capacitor corner
+(2.00 fF/um2 and 0.19 fF/um at typical, with each side 0.025 um short of drawn).
+
+| port | MIM capacitor |
+|---|---|
+| top | metal4 top plate, on its metal3 pad |
+| bottom | metal3 bottom plate, on its tab |
 
 The mirror, the gate array and the pair share the finger drawing and wiring of
 `camref/cells/finger_row.py`.
@@ -117,7 +134,7 @@ family.
 | flag | meaning |
 |---|---|
 | --kind | nfet or pfet, for the kit's nfet_01v8 and pfet_01v8 |
-| --width, --length | W and L of one finger in um, on the 5 nm grid (for a ring alone the box inside it, for a resistor array one strip) |
+| --width, --length | W and L of one finger in um, on the 5 nm grid (for a ring alone the box inside it, for a resistor array one strip, for a MIM capacitor the capm plate) |
 | --fingers | fingers of the device, or of device A in a mirror, gate array or pair |
 | --pattern | device letters, with / between the rows of a pair, top row first |
 | --count | inverters of a row, diodes of a stack, or strips in the lowest segment of a resistor array |
@@ -147,6 +164,7 @@ One example of each family:
     python -m camref.cells diode_series --width 2 --length 1 --fingers 2 --count 2 --out cells
     python -m camref.cells inverter_row --count 2 --nfet-width 1 --out cells
     python -m camref.cells startup --capacitor-width 2 --capacitor-length 2 --kick-length 0.5 --out cells
+    python -m camref.cells mim --width 10 --length 8 --out cells
 
 `ring` draws a guard ring alone round an empty box of --width by --length um, whose inner edge
 clears the box by 0.3 um: a P+ ring with the port b for nfet, and for pfet an N+ ring in an
