@@ -58,7 +58,10 @@ def test_plates_keep_the_kit_rules():
     # capm.3 and capm.4 (via3 inside mimcc by 60 nm)
     assert min(capm.x0 - plate.x0, capm.y0 - plate.y0, plate.x1 - capm.x1, plate.y1 - capm.y1) >= 140
     contact = shapes["mimcc"][0]
-    assert contact == capm.grown(-80)
+    assert contact.x0 - capm.x0 == capm.x1 - contact.x1 == 80 and contact.height == 320
+    assert capm.y0 + 80 <= contact.y0 and contact.y1 <= capm.y1 - 80
+    # the top plate is a strip over the contacts, not the whole of capm
+    assert shapes["metal4"][0].height == 490
     # the top plate's metal3 pad clears capm by capm.11 and the wide plate by met3.3d
     top = next(label.rect for label in layout.labels if label.name == "top")
     assert top.x0 - capm.x1 >= 1340 and top.x0 - plate.x1 >= 400
@@ -120,4 +123,5 @@ def test_three_sizes_pass_drc_and_lvs_and_match_the_kit_figure(tmp_path):
     values = ngspice.run(deck, tmp_path / "sim")
     kit = measured.capacitance()
     # the plates' own wiring adds a few femtofarads to the device's figure
-    assert values["capacitance"][0] == pytest.approx(kit, rel=0.02)
+    assert values["capacitance"][0] == pytest.approx(kit, rel=0.02, abs=0)
+    assert values["capacitance"][0] > kit

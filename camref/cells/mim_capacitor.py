@@ -87,17 +87,19 @@ class MimCapacitor:
         bottom = Rect(plate.x0 - TAB, middle - PAD // 2, plate.x0 + PAD, middle + PAD - PAD // 2)
         layout.paint("metal3", bottom)
 
-        # top plate, and its port on a metal3 pad right of the bottom plate through one via3
-        layout.paint("metal4", capm)
+        # The top plate is one metal4 strip across the middle of capm, out to its port's pad
+        # right of the bottom plate. Magic adds metal4-over-metal3 overlap capacitance under
+        # capm as well as the device, so metal4 over the whole plate would read about 5% high.
         pad_x0 = plate.x1 + WIDE_SPACING
         top = Rect(pad_x0, middle - PAD // 2, pad_x0 + PAD, middle + PAD - PAD // 2)
-        layout.paint("metal4", Rect(capm.x1 - PAD, top.y0, top.x1, top.y1))
+        layout.paint("metal4", Rect(capm.x0, top.y0, top.x1, top.y1))
         layout.paint("metal3", top)
         layout.paint("mimcap", capm)
 
         # contacts last, or the metal painted after them would replace them
         inset = (PAD - VIA) // 2
-        layout.paint("mimcc", capm.grown(-CONTACT_INSET))
+        layout.paint("mimcc", Rect(CONTACT_INSET, middle - VIA // 2, capm.x1 - CONTACT_INSET,
+                                   middle + VIA - VIA // 2))
         layout.paint("via3", Rect(top.x0 + inset, top.y0 + inset, top.x1 - inset, top.y1 - inset))
 
         layout.label("top", "metal3", top)

@@ -31,16 +31,18 @@ geometry and differ only in name.
 | b | body: the ptap ring of an nfet, or the ntap ring in the nwell of a pfet |
 | vss | pfet cells only: the substrate tap |
 
-The MIM capacitor is one capm plate of W by L um (W along x) between a metal3 bottom plate and
-a metal4 top plate, joined by via3 over the whole plate. The kit's PCell allows W and L from 2 to
-30 um, and the cell refuses the rest. The bottom plate reaches 1.05 um past capm, so any metal3
-kept 0.4 um from it (met3.3d beside wide metal) also clears capm by the 1.34 um of capm.11, and
-the router keeps its straps that far through the cell's keep-out rectangle. Both ports are on
-metal3, so the router reaches them like any other pin. The top plate comes down through a via3
-to a pad right of the bottom plate, and the bottom plate has a tab to the left. In the netlist
-the top plate comes first, as Magic extracts the device. `MimCapacitor.capacitance` gives the
-kit's figure from its area and perimeter densities at the typical, high or low capacitor corner
-(2.00 fF/um2 and 0.19 fF/um at typical, with each side 0.025 um short of drawn).
+The MIM capacitor is one capm plate of W by L um (W along x) on a metal3 bottom plate. Its top
+plate is a metal4 strip across the middle of capm, joined to it by a row of via3, and runs out to
+a metal3 pad right of the bottom plate. Metal4 over the whole plate would read about 5% high
+after extraction, because Magic adds metal4-over-metal3 overlap capacitance under capm on top of
+the device (19.9 fF against 3.7 fF for the strip at 20 by 10 um). The kit's PCell allows W and L
+from 2 to 30 um, and the cell refuses the rest. The bottom plate reaches 1.05 um past capm and has
+a tab to the left for its port. Any metal3 kept 0.4 um from the plate (met3.3d beside wide metal)
+therefore also clears capm by the 1.34 um of capm.11, and the router keeps its straps that far
+through the cell's keep-out rectangle. In the netlist the top plate comes first, as Magic
+extracts the device. `MimCapacitor.capacitance` gives the kit's figure from its area and
+perimeter densities at the typical, high or low capacitor corner (2.00 fF/um2 and 0.19 fF/um at
+typical, with each side 0.025 um short of drawn).
 
 | port | MIM capacitor |
 |---|---|
