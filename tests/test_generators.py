@@ -5,6 +5,8 @@ import sys
 import pytest
 
 from camref import cells
+from camref.blocks import oscillator_layout
+from camref.blocks.oscillator import Oscillator
 from camref.cells import GuardedTransistor, GuardRing, UnitTransistor
 from camref.kit import KitError
 from camref.layout.tcl import cell_tcl
@@ -138,4 +140,8 @@ def test_tcl_has_no_time_stamp():
 
 def test_catalogue_names_are_unique():
     names = [cell.name for cell in cells.CELLS]
-    assert len(names) == len(set(names)) == 35
+    assert len(names) == len(set(names))
+    # 37 of the catalogue's own, then the oscillator's cells that it lacks
+    placed = {cell.name for cell in oscillator_layout.cells(Oscillator.from_sizes())}
+    assert len(names) == 37 + len(placed - set(names[:37]))
+    assert placed <= set(names)
