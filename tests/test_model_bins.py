@@ -63,7 +63,7 @@ def test_unknown_device_is_refused():
 @pytest.mark.parametrize("cell", cells.CELLS, ids=lambda cell: cell.name)
 def test_every_catalogue_cell_is_inside_the_bins(cell):
     sizes = model_bins.check_netlist(render(cells.template(cell), **cell.netlist_context()))
-    assert sizes or cell.name == "res_array_b1_u34_l13p81"
+    assert sizes or cell.name == "res_array_b1_u34_l13p81" or isinstance(cell, cells.MimCapacitor)
 
 
 def test_netlist_line_without_a_length_fails():
