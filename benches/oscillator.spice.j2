@@ -5,9 +5,6 @@
 VDD vdd 0 dc {{ supply }} pwl(0 0 {{ ramp }} {{ supply }})
 VIB ib ibs 0
 IIB ibs 0 dc {{ ib }} pwl(0 0 {{ ramp }} {{ ib }})
-* clk held high only for the operating point that reads the supply without the charge source
-RFORCE clk force {{ open }}
-VFORCE force 0 dc {{ supply }}
 * the kit's MIM density (F/um2) and width correction (m) at this corner
 VCA ca 0 dc {sw_cap_mim_ca}
 VDW dw 0 dc {sw_cap_mim_dw}

@@ -29,7 +29,6 @@ OPTIONS = ".option reltol=1e-4 abstol=1e-15 gmin=1e-15"
 # point inside the rows shows two whole periods after its first edge.
 RUN = 4.3e-3
 LARGEST_STEP = 2e-6
-OPEN = 1e12
 
 # the middle of each half period, away from the edges, where the ramps and currents are read
 WINDOW = (0.25, 0.75)
@@ -71,7 +70,7 @@ def deck(header, netlist, ib=IB):
     nodes = {"vdd": "vdd", "vss": "0", "ib": "ib", "clk": "clk"}
     return render("oscillator.spice.j2", header=f"{header.rstrip()}\n{OPTIONS}",
                   netlist=netlist.rstrip(), supply=f"{SUPPLY:g}", ib=f"{ib:.6g}",
-                  ramp=f"{RAMP:g}", open=f"{OPEN:g}",
+                  ramp=f"{RAMP:g}",
                   pins=[nodes[port] for port in subckt_ports(netlist, CELL)])
 
 
@@ -181,9 +180,9 @@ class Figures:
         return 2 * self.capacitance * self.difference / self.current
 
 
-def figures(table, quiet_supply, capacitance, run=RUN, ramp=RAMP, supply=SUPPLY):
-    """The bench's figures from the transient's columns (time, then PROBES) and the supply
-    current read with the charge source off (quiet_supply, A, ib included).
+def figures(table, capacitance, run=RUN, ramp=RAMP, supply=SUPPLY):
+    """The bench's figures from the transient's columns (time, then PROBES) and the drawn
+    capacitance at the corner (F).
 
     Where clk has fewer than two rising edges, the run's length stands as the period and the
     start, and there is no formula ratio.
@@ -196,7 +195,7 @@ def figures(table, quiet_supply, capacitance, run=RUN, ramp=RAMP, supply=SUPPLY)
         raise BenchError("the transient's times do not rise")
     # ngspice gives a source's current into its positive node
     drawn = -vdd_current
-    sunk = -ib_current
+    sunk = ib_current
     level = supply / 2
     rises = crossings(times, clk, level, True)
     rises = rises[rises > ramp]
@@ -226,18 +225,20 @@ def figures(table, quiet_supply, capacitance, run=RUN, ramp=RAMP, supply=SUPPLY)
         charging.append(_windows(fall[0], following))
 
     supply_current = _mean(times, drawn - sunk, first, last)
-    charge = np.mean([_mean(times, drawn, *window) for window in charging]) - quiet_supply
+    # The comparator's own supply current changes within each half period, so the supply
+    # cannot separate the charge current; both currents are read from the ramps on C_P.
     up = np.mean([_slope(times, cp, *window) for window in charging])
     down = -np.mean([_slope(times, cp, *window) for window in discharging])
-    if not (charge > 0 and up > 0 and down > 0):
-        raise BenchError(f"the ramps are not a charge and a discharge (charge current "
-                         f"{charge:.4g} A, slopes {up:.4g} and {-down:.4g} V/s)")
+    if not (up > 0 and down > 0):
+        raise BenchError(f"the ramps are not a charge and a discharge (slopes {up:.4g} and "
+                         f"{-down:.4g} V/s)")
     difference = _mean(times, vr1, first, last) - _mean(times, vbn, first, last)
     if not difference > 0:
         raise BenchError(f"V_R1 - V_R2 is {difference:.4g} V, not positive")
     result = Figures(period=period, duty=high_time / (last - first), start=first - ramp,
-                     supply=supply_current, difference=difference, charge=float(charge),
-                     discharge=float(charge * down / up), capacitance=capacitance,
+                     supply=supply_current, difference=difference,
+                     charge=float(capacitance * up), discharge=float(capacitance * down),
+                     capacitance=capacitance,
                      periods=periods)
     result.formula_ratio = period / result.formula
     return result
@@ -270,27 +271,22 @@ def _one(values, name):
 
 
 def simulate(header, netlist, folder, ib=IB, run=RUN, step=LARGEST_STEP):
-    """(transient table, quiet supply current, MIM density, MIM width correction)."""
+    """(transient table, MIM density, MIM width correction)."""
     folder = Path(folder)
     with ngspice.Session(deck(header, netlist, ib), folder) as session:
-        values = session.command("alter rforce = 1\nop\n" + ngspice.emit("quiet", "-i(vdd)")
-                                 + ngspice.emit("density", "v(ca)")
-                                 + ngspice.emit("shrink", "v(dw)")
-                                 + ngspice.emit("clk", "v(clk)"))
-        if abs(_one(values, "clk") - SUPPLY) > 0.05:
-            raise BenchError(f"clk held at {_one(values, 'clk'):.4g} V, not at the supply")
+        values = session.command("op\n" + ngspice.emit("density", "v(ca)")
+                                 + ngspice.emit("shrink", "v(dw)"))
         written = folder / "tran.txt"
-        session.command(f"alter rforce = {OPEN:g}\n"
-                        f"tran {step / 10:g} {run:g} 0 {step:g}\n"
+        session.command(f"tran {step / 10:g} {run:g} 0 {step:g}\n"
                         f"set wr_singlescale\nwrdata {written.name} {' '.join(PROBES)}\n")
         table = read_table(written, columns=len(PROBES) + 1)
-    return table, _one(values, "quiet"), _one(values, "density"), _one(values, "shrink")
+    return table, _one(values, "density"), _one(values, "shrink")
 
 
 def bench(header, netlist, folder, ib=IB, out=sys.stdout, run=RUN, step=LARGEST_STEP):
-    table, quiet, density, shrink = simulate(header, netlist, folder, ib, run, step)
+    table, density, shrink = simulate(header, netlist, folder, ib, run, step)
     capacitance = drawn_capacitance(netlist, density, shrink)
-    result = figures(table, quiet, capacitance, run=run)
+    result = figures(table, capacitance, run=run)
     report(result, out)
     return result
 

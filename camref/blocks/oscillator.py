@@ -137,15 +137,17 @@ class Oscillator:
             Device("MC3", g["load"], "d1", "d1", "vdd", "vdd", "comparator load diode"),
             Device("MC4", g["load"], "out1", "d1", "vdd", "vdd", "comparator load"),
 
-            # two current-starved inverters: out1 to clkb, clkb to clk
+            # Two current-starved inverters: out1 to clkb, clkb to clk. The second one's
+            # pull-down is not starved, because V_BN rises last at power-up and a starved
+            # pull-down let clk glitch high at the end of the ramp. Its pull-up limit alone
+            # bounds the current through its slow input edge.
             Device("MS1A", g["starve_p"], "s1p", "ib", "vdd", "vdd", "first stage pull-up limit"),
             Device("MS1P", g["switch_p"], "clkb", "out1", "s1p", "vdd", "first stage"),
             Device("MS1N", g["switch_n"], "clkb", "out1", "s1n", "vss", "first stage"),
             Device("MS1B", g["starve_n"], "s1n", "vbn", "vss", "vss", "first stage pull-down limit"),
             Device("MS2A", g["starve_p"], "s2p", "ib", "vdd", "vdd", "second stage pull-up limit"),
             Device("MS2P", g["switch_p"], "clk", "clkb", "s2p", "vdd", "second stage"),
-            Device("MS2N", g["switch_n"], "clk", "clkb", "s2n", "vss", "second stage"),
-            Device("MS2B", g["starve_n"], "s2n", "vbn", "vss", "vss", "second stage pull-down limit"),
+            Device("MS2N", g["switch_n"], "clk", "clkb", "vss", "vss", "second stage"),
         ]
 
     def netlist(self):

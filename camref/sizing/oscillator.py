@@ -59,8 +59,8 @@ class Point:
 def measure(netlist, corner, resistor, temperature, folder, kit="sky130A"):
     header = ngspice.header(corner, temperature, kit=kit, resistor=resistor)
     name = point_name(corner, resistor, temperature).replace(" ", "_")
-    table, quiet, density, shrink = bench.simulate(header, netlist, Path(folder) / name)
-    figures = bench.figures(table, quiet, bench.drawn_capacitance(netlist, density, shrink))
+    table, density, shrink = bench.simulate(header, netlist, Path(folder) / name)
+    figures = bench.figures(table, bench.drawn_capacitance(netlist, density, shrink))
     if figures.periods == 0:
         raise SizingError(f"the oscillator does not run at {point_name(corner, resistor, temperature)}")
     return Point(corner, resistor, temperature, figures)
