@@ -23,7 +23,9 @@ PORTS = ["vdd", "vss", "ib", "clk"]
 SUPPLY = 1.8
 IB = 20e-9
 RAMP = 10e-6
-OPTIONS = ".option reltol=1e-4 abstol=1e-15 gmin=1e-15"
+# Gear integration: with the trapezoidal rule clk rang past the supply at its fast edges and
+# crossed mid-supply twice at three of the 21 corner points.
+OPTIONS = ".option reltol=1e-4 abstol=1e-15 gmin=1e-15 method=gear"
 
 # The run covers a start at the 2 ms limit and two periods at the 1 ms limit, so that every
 # point inside the rows shows two whole periods after its first edge.

@@ -137,10 +137,12 @@ class Oscillator:
             Device("MC3", g["load"], "d1", "d1", "vdd", "vdd", "comparator load diode"),
             Device("MC4", g["load"], "out1", "d1", "vdd", "vdd", "comparator load"),
 
-            # Two current-starved inverters: out1 to clkb, clkb to clk. The second one's
-            # pull-down is not starved, because V_BN rises last at power-up and a starved
-            # pull-down let clk glitch high at the end of the ramp. Its pull-up limit alone
-            # bounds the current through its slow input edge.
+            # Two current-starved inverters: out1 to clkb, clkb to clk. The first one's pull-up
+            # limit is twice its pull-down limit, which lifts its threshold well above the
+            # comparator's low level. That level is the tail node, about 0.45 V while C_P nears
+            # V_R1, and with the limits the other way round clkb drifted there. The second stage's pull-down is
+            # not limited, because V_BN rises last at power-up and a limited pull-down let clk
+            # glitch high at the end of the ramp.
             Device("MS1A", g["starve_p"], "s1p", "ib", "vdd", "vdd", "first stage pull-up limit"),
             Device("MS1P", g["switch_p"], "clkb", "out1", "s1p", "vdd", "first stage"),
             Device("MS1N", g["switch_n"], "clkb", "out1", "s1n", "vss", "first stage"),
