@@ -184,8 +184,12 @@ def section(first, chosen, points, scale, commit):
            f"{max(differences) / typical.difference:.2f} times its value at tt 27 C, so the "
            "equal diodes were kept. The period runs from "
            f"{min(periods) * 1e3:.3f} to {max(periods) * 1e3:.3f} ms and the formula ratio from "
-           f"{min(ratios):.3f} to {max(ratios):.3f}. The delay a half period is at most "
-           f"{max(delays) * 1e6:.2f} us.", ""]
+           f"{min(ratios):.3f} to {max(ratios):.3f}. The delay a half period is "
+           f"{min(delays) * 1e6:.1f} to {max(delays) * 1e6:.1f} us"
+           + (f", more than the plan's {DELAY * 1e6:g} us, although the formula ratio stays "
+              "inside its row" if max(delays) > DELAY else "") + ".", "",
+           "Delays are (period - formula) / 2, and the formula is 2 C_P (V_R1 - V_R2) / I_B with "
+           "I_B the harmonic mean of the charge and discharge currents read from the ramps.", ""]
     out += table_text(HEADERS, rows(points))
     return "\n".join(out) + "\n"
 
