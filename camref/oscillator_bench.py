@@ -35,6 +35,9 @@ LARGEST_STEP = 2e-6
 # the middle of each half period, away from the edges, where the ramps and currents are read
 WINDOW = (0.25, 0.75)
 
+# the least change of C_P's voltage across a window that counts as a ramp (V)
+LEAST_RAMP = 0.01
+
 PROBES = ["v(clk)", "v(xdut.cp)", "v(xdut.vr1)", "v(xdut.vbn)", "i(vdd)", "i(vib)"]
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -171,6 +174,7 @@ class Figures:
     discharge: float = None   # A
     capacitance: float = None  # F
     periods: int = 0
+    note: str = ""
 
     @property
     def current(self):
@@ -229,19 +233,29 @@ def figures(table, capacitance, run=RUN, ramp=RAMP, supply=SUPPLY):
     supply_current = _mean(times, drawn - sunk, first, last)
     # The comparator's own supply current changes within each half period, so the supply
     # cannot separate the charge current; both currents are read from the ramps on C_P.
-    up = np.mean([_slope(times, cp, *window) for window in charging])
-    down = -np.mean([_slope(times, cp, *window) for window in discharging])
-    if not (up > 0 and down > 0):
-        raise BenchError(f"the ramps are not a charge and a discharge (slopes {up:.4g} and "
-                         f"{-down:.4g} V/s)")
+    # Where C_P does not ramp up and down, the period and the rest still stand and the
+    # formula ratio is left out, which fails its row.
+    result = Figures(period=period, duty=high_time / (last - first), start=first - ramp,
+                     supply=supply_current, capacitance=capacitance, periods=periods)
+    try:
+        rising = [_slope(times, cp, *window) for window in charging]
+        falling = [-_slope(times, cp, *window) for window in discharging]
+    except BenchError as error:
+        result.note = f"no formula ratio: {error}"
+        return result
+    up, down = float(np.mean(rising)), float(np.mean(falling))
+    moves = [slope * (end - start) for slope, (start, end)
+             in zip(rising + falling, charging + discharging)]
+    if min(moves) < LEAST_RAMP:
+        result.note = (f"no formula ratio: C_P does not ramp up and down (slopes {up:.4g} and "
+                       f"{-down:.4g} V/s)")
+        return result
     difference = _mean(times, vr1, first, last) - _mean(times, vbn, first, last)
     if not difference > 0:
         raise BenchError(f"V_R1 - V_R2 is {difference:.4g} V, not positive")
-    result = Figures(period=period, duty=high_time / (last - first), start=first - ramp,
-                     supply=supply_current, difference=difference,
-                     charge=float(capacitance * up), discharge=float(capacitance * down),
-                     capacitance=capacitance,
-                     periods=periods)
+    result.difference = difference
+    result.charge = float(capacitance * up)
+    result.discharge = float(capacitance * down)
     result.formula_ratio = period / result.formula
     return result
 
@@ -250,6 +264,8 @@ def report(result, out):
     if result.periods == 0:
         print("clk has fewer than two rising edges; the run's length stands as the period",
               file=out)
+    elif result.note:
+        print(result.note, file=out)
     else:
         print(f"over {result.periods} periods: V_R1 - V_R2 = {result.difference:.5f} V, "
               f"charge {result.charge * 1e9:.4f} nA, discharge {result.discharge * 1e9:.4f} nA, "

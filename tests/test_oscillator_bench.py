@@ -85,6 +85,21 @@ def test_a_stopped_oscillator_gives_the_run_length():
     assert f"period_ms = {bench.RUN * 1e3:.6f}" in text and "formula_ratio" not in text
 
 
+def test_a_clock_without_ramps_keeps_its_period_and_drops_the_ratio():
+    table = waveforms(delay=0)
+    table[:, 2] = 0.5
+    result = bench.figures(table, CAPACITANCE)
+    assert result.periods == 2 and result.formula_ratio is None
+    assert result.note.startswith("no formula ratio: C_P does not ramp")
+    lines = []
+
+    class Out:
+        def write(self, text):
+            lines.append(text)
+    bench.report(result, Out())
+    assert "period_ms = " in "".join(lines) and "formula_ratio" not in "".join(lines)
+
+
 def test_one_period_when_the_run_holds_only_two_rising_edges():
     table = waveforms(delay=0)
     rises = bench.crossings(table[:, 0], table[:, 1], 0.9, True)

@@ -61,8 +61,9 @@ def measure(netlist, corner, resistor, temperature, folder, kit="sky130A"):
     name = point_name(corner, resistor, temperature).replace(" ", "_")
     table, density, shrink = bench.simulate(header, netlist, Path(folder) / name)
     figures = bench.figures(table, bench.drawn_capacitance(netlist, density, shrink))
-    if figures.periods == 0:
-        raise SizingError(f"the oscillator does not run at {point_name(corner, resistor, temperature)}")
+    if figures.formula_ratio is None:
+        raise SizingError(f"the oscillator does not swing between its references at "
+                          f"{point_name(corner, resistor, temperature)}")
     return Point(corner, resistor, temperature, figures)
 
 
