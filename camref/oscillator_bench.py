@@ -175,6 +175,8 @@ class Figures:
     capacitance: float = None  # F
     periods: int = 0
     note: str = ""
+    high: float = None        # V_R1
+    low: float = None         # V_R2
 
     @property
     def current(self):
@@ -250,7 +252,9 @@ def figures(table, capacitance, run=RUN, ramp=RAMP, supply=SUPPLY):
         result.note = (f"no formula ratio: C_P does not ramp up and down (slopes {up:.4g} and "
                        f"{-down:.4g} V/s)")
         return result
-    difference = _mean(times, vr1, first, last) - _mean(times, vbn, first, last)
+    result.high = _mean(times, vr1, first, last)
+    result.low = _mean(times, vbn, first, last)
+    difference = result.high - result.low
     if not difference > 0:
         raise BenchError(f"V_R1 - V_R2 is {difference:.4g} V, not positive")
     result.difference = difference
@@ -267,7 +271,8 @@ def report(result, out):
     elif result.note:
         print(result.note, file=out)
     else:
-        print(f"over {result.periods} periods: V_R1 - V_R2 = {result.difference:.5f} V, "
+        print(f"over {result.periods} periods: V_R1 = {result.high:.5f} V, V_R2 = "
+              f"{result.low:.5f} V, V_R1 - V_R2 = {result.difference:.5f} V, "
               f"charge {result.charge * 1e9:.4f} nA, discharge {result.discharge * 1e9:.4f} nA, "
               f"I_B {result.current * 1e9:.4f} nA, C_P {result.capacitance * 1e12:.5f} pF, "
               f"formula {result.formula * 1e3:.5f} ms", file=out)
