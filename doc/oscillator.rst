@@ -1,6 +1,183 @@
 Oscillator
 ==========
 
+The oscillator is the low-frequency clock that sets camref's recalibration period, after Section
+IV-B of the ultra-low-power programmable voltage reference paper. A MIM capacitor C_P is charged
+by a pfet current I_B until its voltage reaches V_R1, then discharged by an nfet current I_B until
+it falls to V_R2, so the period is t = 2 C_P (V_R1 - V_R2) / I_B. The whole cell runs from one bias
+input, ib, which a sink of the bias tree pulls at 20 nA, and it draws about 9 nA from vdd on top
+of that.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.8 V
+   * - vss
+     - supply
+     - ground, the substrate and C_P's bottom plate
+   * - ib
+     - input
+     - bias, a pfet diode to vdd whose current is sunk from the pin (20 nA)
+   * - clk
+     - output
+     - square wave at vdd levels, low while C_P charges and high while it discharges
+
+The subcircuit's ports are in the order ``vdd vss ib clk``.
+
+How it works
+------------
+
+The ib diode (MBP, eight unit pfets of 1/4 um) sets V_BP. Every other pfet on V_BP is one or more
+of the same unit, so each carries a multiple of ib / 8 = 2.5 nA. One unit (MPR) feeds a stack of
+two equal nfet diodes (MR1 over MBN, 1/4 um each). The bottom diode's gate is V_BN, which biases
+every nfet current source, and its drain is also V_R2. The top of the stack is V_R1, one diode
+drop plus body effect higher, about 0.95 V against 0.42 V at tt 27 C. The stack is therefore the
+reference and the input of the discharge mirror at once.
+
+C_P (XCP, top plate on cp) is charged by MPC, one pfet unit, through the switch MSC while clk is
+low, and discharged by MND, one nfet unit on V_BN, through MSD while clk is high. Both currents
+are ib / 8 to the mirrors' accuracy, so the duty cycle sits near one half. Two transmission gates
+(MT1N with MT1P, MT2N with MT2P) pass V_R1 to the comparator's reference input while clk is low
+and V_R2 while it is high. The change of reference at every edge is itself the hysteresis that
+keeps the loop from chattering.
+
+The comparator is a five-transistor amplifier: an nfet pair (MC1 on cp, MC2 on ref) with a
+pfet mirror load and a tail (MCT) of ib / 4 on V_BN. Its output out1 rises once cp passes ref.
+We made the input pair wide (2 x 2/1 um) so that its gate-source voltage at 2.5 nA is well below
+V_BN. The tail then keeps enough drain voltage when the reference is V_R2, which is the lowest
+input the pair ever sees.
+
+Two current-starved inverters turn out1 into clkb and clk. Their pull-ups are limited by pfets on
+V_BP, so an inverter can draw at most that current even while its input crosses mid-supply
+slowly, and nothing in the cell draws a static current beyond the stack, the comparator and the
+charge source. Note that the first stage's pull-up limit (four units, 10 nA) is twice its
+pull-down limit (two nfet units on V_BN). The comparator's low level is its tail node, which
+follows the reference and is about 0.45 V while C_P nears V_R1, so a stage whose threshold sat
+near an nfet threshold drifted there. The second stage has no pull-down limit. V_BN comes up last
+at power-up, and with a limited pull-down clk glitched high just after the supply ramp.
+
+The comparator and the two stages delay every turn of the ramp. C_P overshoots V_R1 and V_R2 by
+that delay times the ramp's slope, so the period comes out 3 to 8% longer than the formula. The
+plan allowed 6 us a half period and the measured delays are 9.5 to 14.1 us (see Sizing). The
+period_formula row still holds at every corner point, with the largest ratio 1.076 at ff_res_low
+and 85 C against the 1.1 limit.
+
+Supply budget
+-------------
+
+The plan's branch budget is below, with the figures measured on the schematic. The comparator
+draws its full tail only while cp is above the reference and much less while cp is below it, so
+the branches do not add up exactly, but the total lands close to the plan's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Plan (nA)
+     - Measured
+   * - reference stack and discharge mirror input, ib / 8
+     - 2.5
+     - not separable from the supply; the discharge current that it mirrors is 2.56 to 2.57 nA
+   * - comparator tail, ib / 4
+     - 5
+     - not separable from the supply
+   * - charge source, on half the time
+     - 1.25
+     - 2.47 to 2.52 nA while on, with clk low 0.507 to 0.512 of the time
+   * - starved stages and logic
+     - below 0.5
+     - not separable from the supply
+   * - total from vdd, ib excluded
+     - about 9.3
+     - 8.83 to 9.82 nA at the 21 points, 9.22 nA at tt 27 C
+
+The bench
+---------
+
+The ``osc`` bench (``python3 -m camref.oscillator_bench osc``) sinks 20 nA from ib and ramps the
+supply and the sink together from 0 to their final values in 10 us. It then runs a 4.3 ms
+transient, which covers a start at the 2 ms limit followed by two periods at the 1 ms limit. The
+bench finds the rising and falling edges of clk at half the supply and prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - period_ms
+     - the time from the first to the third rising edge, halved
+   * - formula_ratio
+     - period_ms over 2 C_P (V_R1 - V_R2) / I_B, all from the same run
+   * - duty
+     - the time clk is high over the same two periods
+   * - supply_na
+     - the mean vdd current over the same two periods, less the mean current sunk from ib
+   * - start_ms
+     - the time from the end of the ramp to the first rising edge
+
+V_R1 and V_R2 are the means of vr1 and vbn over the two periods. C_P is the drawn rectangle read
+from the netlist, with the kit's area density and width correction at the run's corner (2.0, 2.23
+and 1.78 fF/um2 at the nominal, high and low capacitor corners). The charge and discharge currents
+are C_P times the slopes of cp in the middle half of each ramp, and I_B is their harmonic mean,
+which gives the formula's period from both halves even when the two currents differ. Note that
+C_P cancels in the ratio this way, so period_formula checks the delays and the swing against
+V_R1 - V_R2, while the period row checks C_P. We first read the charge current from the supply,
+but the comparator's own current changes within each half period and hid it.
+
+Where clk has fewer than two rising edges, the bench prints the run's length (4.3 ms) as the period
+and the start, so a stopped oscillator fails those rows. Where C_P does not ramp up and down
+between the edges, it prints the other figures and leaves out formula_ratio, which then fails.
+The deck integrates with Gear's method. With the default trapezoidal rule, clk rang past the
+supply at its fast edges and crossed mid-supply twice at three of the 21 points.
+
+A run costs about 3.6 core-seconds on this host (21 points in 75 core-seconds, 3 at a time), so
+the 21 points of the specification take under 2 core-minutes on the schematic.
+
+Faults
+------
+
+Both faults are planted in the cell's device list, from which the netlist and the layout are
+drawn, so lvs still passes and only simulation can catch them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What it does
+     - Result at tt 27 C on the schematic
+   * - discharge_open
+     - the discharge switch's source on a net of its own
+     - clk rises once and stays high, period_ms 4.3 (the run's length)
+   * - references_swapped
+     - V_R1 and V_R2 exchanged at the selecting gates
+     - the loop chatters near V_R2, period_ms 0.0042
+
+Both must fail spec:period. They were run with the bench on the patched schematic on 4dc123e's
+code, not yet through signoff's fault check.
+
+Results
+-------
+
+The Sizing section below is the schematic result at every corner point. Every row holds at all
+21 points: the period is 0.375 to 0.667 ms, the formula ratio 1.033 to 1.076, the duty 0.488 to
+0.493, the supply 8.83 to 9.82 nA and the start 0.327 to 0.604 ms. ``signoff sim
+signoff/oscillator.toml osc --schematic`` on a9bfd89 gave the same figures to the printed digits
+at tt, ss_res_high and ff_res_low, each at -20, 27 and 85 C. Nothing has been simulated after
+extraction yet, since the layout is not drawn.
+
+The hand check at tt 27 C, which the tests repeat from the bench's case file, takes C_P = 2 fF/um2 x (24.245 +
+0.15 um)^2 = 1.190 pF, V_R1 - V_R2 = 0.5215 V from the bench and I_B = ib / 8 = 2.5 nA, which
+gives 2 x 1.190 pF x 0.5215 V / 2.5 nA = 0.4966 ms against 0.5154 ms simulated. The difference is
+the turn delays above and the 1.2% by which the measured I_B exceeds ib / 8.
+
 Sizing
 ------
 
