@@ -133,3 +133,13 @@ def test_fault_patch_applies_and_shows_in_the_netlist(tmp_path, name, shows):
                             cwd=tmp_path, capture_output=True, text=True, check=True)
     assert shows in result.stdout
     assert shows not in Oscillator.from_sizes().netlist()
+
+
+def test_the_sizing_section_replaces_only_itself():
+    body = "Sizing\n------\n\nnew text\n"
+    text = "Oscillator\n==========\n\nIntro.\n\nSizing\n------\n\nold text\n\nLater\n-----\n\nkept\n"
+    updated = sizing.with_section(text, "Sizing", body)
+    assert updated == "Oscillator\n==========\n\nIntro.\n\n" + body + "\nLater\n-----\n\nkept\n"
+    last = "Oscillator\n==========\n\nSizing\n------\n\nold\n"
+    assert sizing.with_section(last, "Sizing", body) == "Oscillator\n==========\n\n" + body
+    assert sizing.with_section("Oscillator\n==========\n", "Sizing", body).endswith("\n\n" + body)

@@ -204,7 +204,7 @@ def with_section(text, heading, body):
     if end < 0:
         return text[:start + 1] + body
     # back up to the heading line above the next underline
-    end = text.rfind("\n", 0, text.rfind("\n", 0, end))
+    end = text.rfind("\n", 0, end)
     return text[:start + 1] + body + text[end:]
 
 
