@@ -75,7 +75,7 @@ class Figures:
 
 
 def point(formula, delay, name="tt"):
-    return sizing.Point(name, "nominal", 27, Figures(formula, formula + 2 * delay))
+    return sizing.Point(name, "nominal", 27, Figures(formula, formula + 4 * delay))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -93,11 +93,11 @@ def test_a_spread_wider_than_the_row_leaves_no_margin():
 
 
 def test_check_names_each_miss_just_past_its_limit():
-    inside = sizing.Point("tt", "nominal", 27, Figures(0.5e-3, 0.5e-3 + 2 * 5.9e-6, 1.0))
+    inside = sizing.Point("tt", "nominal", 27, Figures(0.5e-3, 0.5e-3 + 4 * 5.9e-6, 1.0))
     assert sizing.check([inside]) == []
     long = sizing.Point("ss", "high", -20, Figures(1.0e-3, 1.001e-3, 1.0))
     wide = sizing.Point("ff", "low", 85, Figures(0.3e-3, 0.3e-3, 1.101))
-    slow = sizing.Point("sf", "nominal", 85, Figures(0.5e-3, 0.5e-3 + 2 * 6.1e-6, 1.0))
+    slow = sizing.Point("sf", "nominal", 85, Figures(0.5e-3, 0.5e-3 + 4 * 6.1e-6, 1.0))
     misses = sizing.check([long, wide, slow])
     assert misses[0].startswith("ss_res_high -20 C: period")
     assert misses[1].startswith("ff_res_low 85 C: formula ratio")

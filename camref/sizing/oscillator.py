@@ -48,12 +48,16 @@ class Point:
 
     @property
     def delay(self):
-        """The time a half period adds to the formula's half period."""
-        return (self.figures.period - self.figures.formula) / 2
+        """The comparator's delay at one turn of the ramp, as the period shows it.
+
+        C_P overshoots the reference for the delay and then takes as long again to ramp
+        back, so each of the two turns adds twice its delay to the period.
+        """
+        return (self.figures.period - self.figures.formula) / 4
 
     def period_at(self, scale):
         """The period with C_P scaled by `scale`, the delays unchanged."""
-        return scale * self.figures.formula + 2 * self.delay
+        return scale * self.figures.formula + 4 * self.delay
 
 
 def measure(netlist, corner, resistor, temperature, folder, kit="sky130A"):
@@ -185,12 +189,14 @@ def section(first, chosen, points, scale, commit):
            f"{max(differences) / typical.difference:.2f} times its value at tt 27 C, so the "
            "equal diodes were kept. The period runs from "
            f"{min(periods) * 1e3:.3f} to {max(periods) * 1e3:.3f} ms and the formula ratio from "
-           f"{min(ratios):.3f} to {max(ratios):.3f}. The delay a half period is "
+           f"{min(ratios):.3f} to {max(ratios):.3f}. The comparator's delay at a turn is "
            f"{min(delays) * 1e6:.1f} to {max(delays) * 1e6:.1f} us"
            + (f", more than the plan's {DELAY * 1e6:g} us, although the formula ratio stays "
               "inside its row" if max(delays) > DELAY else "") + ".", "",
-           "Delays are (period - formula) / 2, and the formula is 2 C_P (V_R1 - V_R2) / I_B with "
-           "I_B the harmonic mean of the charge and discharge currents read from the ramps.", ""]
+           "The delay is the comparator's at one turn of the ramp, (period - formula) / 4, "
+           "because C_P overshoots the reference for that time and takes as long again to come "
+           "back. The formula is 2 C_P (V_R1 - V_R2) / I_B with I_B the harmonic mean of the "
+           "charge and discharge currents read from the ramps.", ""]
     out += table_text(HEADERS, rows(points))
     return "\n".join(out) + "\n"
 
@@ -218,7 +224,7 @@ def check(points):
         if not RATIO[0] <= f.formula_ratio <= RATIO[1]:
             misses.append(f"{point.name}: formula ratio {f.formula_ratio:.4f}")
         if point.delay > DELAY:
-            misses.append(f"{point.name}: delay {point.delay * 1e6:.2f} us a half period")
+            misses.append(f"{point.name}: delay {point.delay * 1e6:.2f} us at a turn")
     return misses
 
 
