@@ -48,21 +48,26 @@ class Point:
 
     @property
     def delay(self):
-        """The time a half period adds to the formula's half period."""
-        return (self.figures.period - self.figures.formula) / 2
+        """The comparator's delay at one turn of the ramp, as the period shows it.
+
+        C_P overshoots the reference for the delay and then takes as long again to ramp
+        back, so each of the two turns adds twice its delay to the period.
+        """
+        return (self.figures.period - self.figures.formula) / 4
 
     def period_at(self, scale):
         """The period with C_P scaled by `scale`, the delays unchanged."""
-        return scale * self.figures.formula + 2 * self.delay
+        return scale * self.figures.formula + 4 * self.delay
 
 
 def measure(netlist, corner, resistor, temperature, folder, kit="sky130A"):
     header = ngspice.header(corner, temperature, kit=kit, resistor=resistor)
     name = point_name(corner, resistor, temperature).replace(" ", "_")
-    table, quiet, density, shrink = bench.simulate(header, netlist, Path(folder) / name)
-    figures = bench.figures(table, quiet, bench.drawn_capacitance(netlist, density, shrink))
-    if figures.periods == 0:
-        raise SizingError(f"the oscillator does not run at {point_name(corner, resistor, temperature)}")
+    table, density, shrink = bench.simulate(header, netlist, Path(folder) / name)
+    figures = bench.figures(table, bench.drawn_capacitance(netlist, density, shrink))
+    if figures.formula_ratio is None:
+        raise SizingError(f"the oscillator does not swing between its references at "
+                          f"{point_name(corner, resistor, temperature)}")
     return Point(corner, resistor, temperature, figures)
 
 
@@ -184,8 +189,14 @@ def section(first, chosen, points, scale, commit):
            f"{max(differences) / typical.difference:.2f} times its value at tt 27 C, so the "
            "equal diodes were kept. The period runs from "
            f"{min(periods) * 1e3:.3f} to {max(periods) * 1e3:.3f} ms and the formula ratio from "
-           f"{min(ratios):.3f} to {max(ratios):.3f}. The delay a half period is at most "
-           f"{max(delays) * 1e6:.2f} us.", ""]
+           f"{min(ratios):.3f} to {max(ratios):.3f}. The comparator's delay at a turn is "
+           f"{min(delays) * 1e6:.1f} to {max(delays) * 1e6:.1f} us"
+           + (f", more than the plan's {DELAY * 1e6:g} us, although the formula ratio stays "
+              "inside its row" if max(delays) > DELAY else "") + ".", "",
+           "The delay is the comparator's at one turn of the ramp, (period - formula) / 4, "
+           "because C_P overshoots the reference for that time and takes as long again to come "
+           "back. The formula is 2 C_P (V_R1 - V_R2) / I_B with I_B the harmonic mean of the "
+           "charge and discharge currents read from the ramps.", ""]
     out += table_text(HEADERS, rows(points))
     return "\n".join(out) + "\n"
 
@@ -199,7 +210,7 @@ def with_section(text, heading, body):
     if end < 0:
         return text[:start + 1] + body
     # back up to the heading line above the next underline
-    end = text.rfind("\n", 0, text.rfind("\n", 0, end))
+    end = text.rfind("\n", 0, end)
     return text[:start + 1] + body + text[end:]
 
 
@@ -213,7 +224,7 @@ def check(points):
         if not RATIO[0] <= f.formula_ratio <= RATIO[1]:
             misses.append(f"{point.name}: formula ratio {f.formula_ratio:.4f}")
         if point.delay > DELAY:
-            misses.append(f"{point.name}: delay {point.delay * 1e6:.2f} us a half period")
+            misses.append(f"{point.name}: delay {point.delay * 1e6:.2f} us at a turn")
     return misses
 
 
