@@ -31,8 +31,15 @@ def layout():
 
 def test_every_device_and_the_capacitor_are_placed_once(layout):
     names = [instance.name for instance in layout.instances]
-    assert names == [device.name.lower() for device in CELL.devices if device.group.kind == "nfet"] \
-        + [device.name.lower() for device in CELL.devices if device.group.kind == "pfet"] + ["cp"]
+    rows = []
+    for kind in ("nfet", "pfet"):
+        row = [device for device in CELL.devices if device.group.kind == kind]
+        # the devices on cp at the end of each row, next to C_P
+        rows += [device.name.lower() for device in row if "cp" not in
+                 (device.drain, device.gate, device.source)]
+        rows += [device.name.lower() for device in row if "cp" in
+                 (device.drain, device.gate, device.source)]
+    assert names == rows + ["cp"]
     boxes = [instance.bbox for instance in layout.instances]
     for index, box in enumerate(boxes):
         for other in boxes[index + 1:]:

@@ -57,9 +57,10 @@ def layout(oscillator):
             drawn[part.cell.name] = part.cell.layout()
     result = Layout(oscillator.name)
 
-    # pfets in a row above the nfets, in the netlist's order, and C_P to the right
+    # pfets in a row above the nfets, in the netlist's order but for the devices on cp, which
+    # stand at the right end next to C_P to keep that node's wiring short
     rows = {"pfet": [], "nfet": []}
-    for part in drawn_parts[:-1]:
+    for part in sorted(drawn_parts[:-1], key=lambda part: "cp" in part.nets.values()):
         rows[part.cell.transistor.kind].append(part)
     heights = {kind: max(drawn[part.cell.name].bbox().height for part in row)
                for kind, row in rows.items()}
