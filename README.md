@@ -18,7 +18,7 @@ writes Magic Tcl, which Magic runs in batch with the PDK's magicrc.
 | weak-inversion diode stack | `camref/cells/diode_stack.py` | the coarse stack, the medium bank and one coarse diode with its gate (the document Diode stack) |
 | inverter row | `camref/cells/inverter_row.py` | 16 inverters for the generator's code bits, 11 for its 3-bit study configuration, and one, all of nfet and pfet 0.42/0.5 um |
 | start-up cell (capacitor, kick and sense nfets) | `camref/cells/startup.py` | the reference's own C 4/4, K 0.42/1, S 1/8 um, a smaller C 2/2, K 0.42/0.5, S 1/4, and C 2 x 4/4, K 1/1, S 1/8 |
-| MIM capacitor (the kit's cap_mim_m3_1) | `camref/cells/mim_capacitor.py` | 2 by 2 um and 30 by 30 um, the kit's smallest and largest plate, and the oscillator's C_P (26 by 26 um) |
+| MIM capacitor (the kit's cap_mim_m3_1) | `camref/cells/mim_capacitor.py` | 2 by 2 um and 30 by 30 um, the kit's smallest and largest plate, and the oscillator's C_P (24.245 by 24.245 um) |
 
 Every transistor cell has its body tap drawn as a closed ring of its tap type round the device,
 and a pfet cell also has a substrate tap row outside its nwell, so that a lone cell is clean in
@@ -437,24 +437,30 @@ iin at 0.6 V was 0.7545, against 1.0006 for the others and 0.7505 for three fing
 The oscillator (`camref/blocks/oscillator_layout.py`) places one unit transistor in its guard ring
 for every device of its netlist, with the device's fingers on one diffusion, so its parts are
 catalogue cells of the sizes in `camref/sizes.toml` [oscillator]. The nfets stand in one row and
-the pfets in a row above them, both in the order of the netlist, with C_P to their right. The
-router straps every net on metal2 and metal3 as in the other blocks, and keeps its metal3 out of
-C_P's keep-out rectangle. The ports vdd, vss, ib and clk are metal3 pads in a line above the
-pfet row. The nets vr1, vbn and cp are labelled in the top cell without being ports, so that a
-bench can probe them on the extracted netlist. A lone finger narrower than 1 um gets its gate pad
-0.65 um from its diffusion instead of 0.25 um. Otherwise the via stacks on its gate and drain
-come closer than metal3's spacing, and the switches at 0.42/0.5 um could not be reached.
+the pfets in a row above them, with C_P to their right. Each row keeps the netlist's order, except
+that the devices on cp stand at its right end, next to C_P, which keeps the wiring on that node
+short. The router straps every net on metal2 and metal3 as in the other blocks, and keeps its
+metal3 out of C_P's keep-out rectangle. The ports vdd, vss, ib and clk are metal3 pads in a line
+above the pfet row. The nets vr1, vbn and cp are labelled in the top cell without being ports, so
+that a bench can probe them on the extracted netlist. A lone finger narrower than 1 um gets its
+gate pad 0.65 um from its diffusion instead of 0.25 um. Otherwise the via stacks on its gate and
+drain come closer than metal3's spacing, and the switches at 0.42/0.5 um could not be reached.
 
 The cells that the oscillator places are the library of `signoff/oscillator.toml`, and a test
 holds that list to the parts. A fault there rebuilds the oscillator alone over the copied build
 (`python3 -m camref.build --out build --keep oscillator`), because a fault changes only the
 nets of its devices. `make extract` writes `build/extracted/oscillator.spice`.
 
-`signoff run signoff/oscillator.toml --only drc,lvs,pex` passed on commit 63fd65e with
-the provisional sizes (C_P 26 by 26 um): drc on Magic's full rules and the kit's KLayout deck,
-lvs with 44 devices (43 fingers and C_P) and the ports in their order, and 277.1 fF of wiring.
-The cell is 5829 um2 (186.0 by 31.3 um). Of the wiring, 29.5 fF sits on cp, 2.2% of the kit's
-1.369 pF for C_P at typical, and clk couples to cp through 1.9 fF.
+`signoff run signoff/oscillator.toml --only drc,lvs,pex` passed on commit 92b8e60 with C_P of
+24.245 by 24.245 um: drc on Magic's full rules and the kit's KLayout deck, lvs with 42 devices
+(41 fingers and C_P) and the ports in their order, and 298.0 fF of wiring. The cell is
+5958.5 um2 (201.4 by 29.6 um).
+
+| node on 92b8e60 | extracted wiring |
+|---|---|
+| cp, in all | 21.9 fF, 1.8% of the kit's 1.192 pF for C_P at typical |
+| cp to vss | 16.7 fF |
+| cp to clk | 2.9 fF |
 
 ## Views
 
