@@ -44,6 +44,11 @@ extracts the device. `MimCapacitor.capacitance` gives the kit's figure from its 
 perimeter densities at the typical, high or low capacitor corner (2.00 fF/um2 and 0.19 fF/um at
 typical, with each side 0.025 um short of drawn).
 
+`tests/test_mim.py` passes plates of 2 by 2, 12.5 by 4, 30 by 30 and 20 by 10 um through
+signoff's drc and lvs, and charges the extracted 20 by 10 um cell at 1 V/us in ngspice at tt
+27 C. On commit 63fd65e that read 413.7 fF against the kit's 409.9 fF. Magic's wiring adds 3.7 fF
+between the plates and 0.9 fF from the top plate to the substrate, 414.6 fF with the device.
+
 | port | MIM capacitor |
 |---|---|
 | top | metal4 top plate, on its metal3 pad |
