@@ -1,3 +1,4 @@
+import re
 import shutil
 import tomllib
 from dataclasses import replace
@@ -117,3 +118,7 @@ def test_built_oscillator_extracts_with_its_ports(built_library, tmp_path):
     assert subckt_ports(extracted, "oscillator") == PORTS
     assert extracted.count("sky130_fd_pr__cap_mim_m3_1") == 1
     assert MimCapacitor(CELL.capacitor.width, CELL.capacitor.length).name in extracted
+    # the probes name their nets in Magic's own extraction, without becoming ports
+    body = extracted.split(".subckt oscillator", 1)[1]
+    for net in oscillator_layout.PROBES:
+        assert re.search(rf"\s{net}\s", body), net
