@@ -32,20 +32,31 @@ def layout():
 
 def test_every_device_and_the_capacitor_are_placed_once(layout):
     names = [instance.name for instance in layout.instances]
-    rows = []
-    for kind in ("nfet", "pfet"):
-        row = [device for device in CELL.devices if device.group.kind == kind]
-        # the devices on cp at the end of each row, next to C_P
-        rows += [device.name.lower() for device in row if "cp" not in
-                 (device.drain, device.gate, device.source)]
-        rows += [device.name.lower() for device in row if "cp" in
-                 (device.drain, device.gate, device.source)]
-    assert names == rows + ["cp"]
+    assert sorted(names) == sorted([device.name.lower() for device in CELL.devices] + ["cp"])
     boxes = [instance.bbox for instance in layout.instances]
     for index, box in enumerate(boxes):
         for other in boxes[index + 1:]:
             assert box.x1 <= other.x0 or other.x1 <= box.x0 or box.y1 <= other.y0 \
                 or other.y1 <= box.y0
+
+
+def test_devices_on_cp_end_their_rows_next_to_the_capacitor(layout):
+    placed = {instance.name: instance.bbox for instance in layout.instances}
+    capacitor = placed.pop("cp")
+    assert all(box.x1 < capacitor.x0 for box in placed.values())
+    on_cp = {device.name.lower() for device in CELL.devices
+             if "cp" in (device.drain, device.gate, device.source)}
+    rows = {}
+    for name, box in placed.items():
+        rows.setdefault(box.y0, []).append((box.x0, name))
+    for row in rows.values():
+        order = [name for _, name in sorted(row)]
+        assert order == [name for name in order if name not in on_cp] + \
+            [name for name in order if name in on_cp]
+    # the nfet rows lie below the pfet rows
+    kinds = {device.name.lower(): device.group.kind for device in CELL.devices}
+    assert max(box.y1 for name, box in placed.items() if kinds[name] == "nfet") < \
+        min(box.y0 for name, box in placed.items() if kinds[name] == "pfet")
 
 
 def test_each_device_cell_has_the_size_of_its_group():

@@ -11,6 +11,7 @@ PROBES = ("vr1", "vbn", "cp")
 
 # floorplan (nm)
 CELL_GAP = 4000
+ROW_LENGTH = 50000
 ROW_GAP = 8000
 CAPACITOR_GAP = 8000
 PORT_MARGIN = 3000
@@ -57,25 +58,36 @@ def layout(oscillator):
             drawn[part.cell.name] = part.cell.layout()
     result = Layout(oscillator.name)
 
-    # pfets in a row above the nfets, in the netlist's order but for the devices on cp, which
-    # stand at the right end next to C_P to keep that node's wiring short
-    rows = {"pfet": [], "nfet": []}
-    for part in sorted(drawn_parts[:-1], key=lambda part: "cp" in part.nets.values()):
-        rows[part.cell.transistor.kind].append(part)
-    heights = {kind: max(drawn[part.cell.name].bbox().height for part in row)
-               for kind, row in rows.items()}
+    # Each kind is folded into rows of at most ROW_LENGTH, nfets below and pfets above, in the
+    # netlist's order but for the devices on cp, which come last. The rows that hold the end of
+    # each list meet in the middle, so the devices on cp stand at their right ends, next to C_P.
+    ordered = sorted(drawn_parts[:-1], key=lambda part: "cp" in part.nets.values())
+    rows = {}
+    for kind in ("nfet", "pfet"):
+        rows[kind] = [[]]
+        length = 0
+        for part in (part for part in ordered if part.cell.transistor.kind == kind):
+            width = drawn[part.cell.name].bbox().width
+            if rows[kind][-1] and length + width > ROW_LENGTH:
+                rows[kind].append([])
+                length = 0
+            rows[kind][-1].append(part)
+            length += width + CELL_GAP
+    stacked = rows["nfet"] + rows["pfet"][::-1]
     placed = {}
     right = 0
-    for kind, bottom in (("nfet", 0), ("pfet", heights["nfet"] + ROW_GAP)):
+    bottom = 0
+    for row in stacked:
         x = 0
-        for part in rows[kind]:
+        for part in row:
             placed[part.name] = result.place_corner(drawn[part.cell.name], part.name, x, bottom)
             x = placed[part.name].bbox.x1 + CELL_GAP
         right = max(right, x)
+        bottom = max(placed[part.name].bbox.y1 for part in row) + ROW_GAP
     capacitor = by_name["cp"]
     capacitor_box = drawn[capacitor.cell.name].bbox()
-    middle = (heights["nfet"] + ROW_GAP + heights["pfet"] - capacitor_box.height) // 2
-    middle -= middle % 5
+    middle = placed[rows["nfet"][-1][-1].name].bbox.y1 + ROW_GAP // 2 - capacitor_box.height // 2
+    middle = max(middle - middle % 5, 0)
     placed["cp"] = result.place_corner(drawn[capacitor.cell.name], "cp",
                                        right - CELL_GAP + CAPACITOR_GAP, middle)
 

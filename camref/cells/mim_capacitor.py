@@ -19,6 +19,9 @@ LARGEST = 30.0
 PLATE_MARGIN = 1050
 CONTACT_INSET = 80
 WIDE_SPACING = 400
+# The router lands its own pad on the port up to a search step off centre, so the port's pad
+# keeps more than met3.3d from the plate.
+PAD_GAP = WIDE_SPACING + 100
 PAD = 490
 VIA = 320
 TAB = 1500
@@ -90,7 +93,7 @@ class MimCapacitor:
         # The top plate is one metal4 strip across the middle of capm, out to its port's pad
         # right of the bottom plate. Magic adds metal4-over-metal3 overlap capacitance under
         # capm as well as the device, so metal4 over the whole plate would read about 5% high.
-        pad_x0 = plate.x1 + WIDE_SPACING
+        pad_x0 = plate.x1 + PAD_GAP
         top = Rect(pad_x0, middle - PAD // 2, pad_x0 + PAD, middle + PAD - PAD // 2)
         layout.paint("metal4", Rect(capm.x0, top.y0, top.x1, top.y1))
         layout.paint("metal3", top)
