@@ -441,12 +441,15 @@ iin at 0.6 V was 0.7545, against 1.0006 for the others and 0.7505 for three fing
 
 The oscillator (`camref/blocks/oscillator_layout.py`) places one unit transistor in its guard ring
 for every device of its netlist, with the device's fingers on one diffusion, so its parts are
-catalogue cells of the sizes in `camref/sizes.toml` [oscillator]. The nfets stand in one row and
-the pfets in a row above them, with C_P to their right. Each row keeps the netlist's order, except
-that the devices on cp stand at its right end, next to C_P, which keeps the wiring on that node
-short. The router straps every net on metal2 and metal3 as in the other blocks, and keeps its
+catalogue cells of the sizes in `camref/sizes.toml` [oscillator]. The nfets are folded into rows
+of at most 50 um below the pfets' rows, in the netlist's order, except that the devices on cp come
+last. The rows holding the ends of both lists meet in the middle, beside C_P, so the devices on cp
+stand next to it. We folded the rows because the comparator and its starved inverters are slowed
+by every femtofarad on their nodes. With one 201 um row per kind (commit 92b8e60), the period at
+tt 27 C read 0.568 ms after extraction against 0.515 ms on the schematic, and most of that came from the wiring on out1,
+clk and clkb. The router straps every net on metal2 and metal3 as in the other blocks, and keeps its
 metal3 out of C_P's keep-out rectangle. The ports vdd, vss, ib and clk are metal3 pads in a line
-above the pfet row. The nets vr1, vbn and cp are labelled in the top cell without being ports, so
+above the top pfet row. The nets vr1, vbn and cp are labelled in the top cell without being ports, so
 that a bench can probe them on the extracted netlist. A lone finger narrower than 1 um gets its
 gate pad 0.65 um from its diffusion instead of 0.25 um. Otherwise the via stacks on its gate and
 drain come closer than metal3's spacing, and the switches at 0.42/0.5 um could not be reached.
@@ -456,16 +459,25 @@ holds that list to the parts. A fault there rebuilds the oscillator alone over t
 (`python3 -m camref.build --out build --keep oscillator`), because a fault changes only the
 nets of its devices. `make extract` writes `build/extracted/oscillator.spice`.
 
-`signoff run signoff/oscillator.toml --only drc,lvs,pex` passed on commit 92b8e60 with C_P of
+`signoff run signoff/oscillator.toml --only drc,lvs,pex` passed on commit ea86a46 with C_P of
 24.245 by 24.245 um: drc on Magic's full rules and the kit's KLayout deck, lvs with 42 devices
-(41 fingers and C_P) and the ports in their order, and 298.0 fF of wiring. The cell is
-5958.5 um2 (201.4 by 29.6 um).
+(41 fingers and C_P) and the ports in their order, and 281.9 fF of wiring. The cell is
+7604 um2 (86.3 by 88.1 um). `signoff sim signoff/oscillator.toml osc --corner tt` then read the
+rows below, against the schematic on the same commit. After extraction period_formula passes its
+1.1 at -20 C only. The wiring adds 5 to 9% to the ratio, so the comparator's delay needs more
+room than the drawing can give it by itself.
 
-| node on 92b8e60 | extracted wiring |
+| tt, ea86a46 | period, extracted | period, schematic | formula ratio, extracted | formula ratio, schematic |
+|---|---|---|---|---|
+| -20 C | 0.617 ms | 0.572 ms | 1.097 | 1.040 |
+| 27 C | 0.561 ms | 0.515 ms | 1.120 | 1.050 |
+| 85 C | 0.493 ms | 0.446 ms | 1.155 | 1.065 |
+
+| node on ea86a46 | extracted wiring |
 |---|---|
-| cp, in all | 21.9 fF, 1.8% of the kit's 1.192 pF for C_P at typical |
-| cp to vss | 16.7 fF |
-| cp to clk | 2.9 fF |
+| cp, in all | 20.6 fF, 1.7% of the kit's 1.192 pF for C_P at typical |
+| out1 | 11.6 fF |
+| clk, clkb | 20.6 fF, 15.8 fF |
 
 ## Views
 
