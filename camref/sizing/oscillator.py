@@ -179,7 +179,7 @@ def section(first, chosen, points, scale, commit):
            f"The sizing step (``{COMMAND}``, ``make oscillator-sizing``) ran on {commit}. It "
            "simulates the cell's own netlist at the 21 corner points with the bench's transient "
            f"and operating point, first with C_P of {first.width:g} x {first.length:g} um. The "
-           "period is then C_P times the formula's slope plus two delays, and C_P is scaled so "
+           "period is then C_P times the formula's slope plus four turn delays, and C_P is scaled so "
            "that the shortest and the longest period sit equally far inside 0.25 to 1 ms on a "
            f"log scale. That gave a scale of {scale:.3f} and C_P of {chosen.width:g} x "
            f"{chosen.length:g} um, which the step simulated again at every point. The table "
