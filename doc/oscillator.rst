@@ -69,7 +69,7 @@ that delay times the ramp's slope and then needs as long again to ramp back, so 
 twice its delay to the period, which comes out 3 to 8% longer than the formula. At tt 27 C the
 waveforms give 5.4 us from cp crossing V_R1 to clk rising and 6.2 us from cp crossing V_R2 to clk
 falling, most of it the comparator's output slewing towards the first stage's threshold. Read
-from the period, the delay at a turn is 4.8 to 7.0 us and passes the plan's 6 us at 13 of the 21
+from the period, the delay at a turn is 4.8 to 7.0 us and exceeds the plan's 6 us at 13 of the 21
 points (see Sizing). The period_formula row still holds at every point, with the largest ratio
 1.076 at ff_res_low and 85 C against the 1.1 limit. A tail of ib / 2 brought the delay down to
 about 5.3 us at that point but raised the supply to 13.5 to 14.5 nA, too close to its 15 nA row,
