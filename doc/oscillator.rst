@@ -165,8 +165,8 @@ drawn, so lvs still passes and only simulation can catch them.
      - V_R1 and V_R2 exchanged at the selecting gates
      - the loop chatters near V_R2, period_ms 0.0042
 
-Both must fail spec:period. They were run with the bench on the patched schematic on 4dc123e's
-code, not yet through signoff's fault check.
+Both must fail spec:period. The slow tests run each one with the bench on the patched schematic
+at tt 27 C, last on 58caa67; signoff's own fault check has not run them yet.
 
 Results
 -------
