@@ -627,3 +627,20 @@ yet in an issue.
          1.0006 at worst, compliance 0.46% at worst (ff -20 C), settling 0.163 ms, mismatch at
          most 1.13% of 2%, both faults caught. The document Bias tree gives the run's table and
          the crossing case.
+   * - Third round, T1
+     - Two stacked nfet diodes at 2.5 nA spread V_R1 - V_R2 from about 0.55 to 1.4 times its tt
+       27 C value and C_P moves by 12% each way, so a period centred at 0.72 ms passes 1 ms at
+       ss_res_high -20 C, and one centred lower meets comparator delays of 12 to 16% of the
+       period at 85 C and fails period_formula.
+     - serious
+     - The sizing step (``make oscillator-sizing``) measures the spread at the 21 corner points
+       before layout and sizes C_P from it: V_R1 - V_R2 spread only 0.78 to 1.19 times with
+       diodes of 1/4 um, so the equal diodes stayed, and C_P is 24.245 um square (1.19 pF). The
+       comparator drives only a current-starved stage. Its delay is 4.8 to 7.0 us a half period
+       on the schematic, over the plan's 6 us at 13 of 21 points, and neither a tail of ib / 2
+       (supply 13.5 to 14.5 nA) nor doubled stage limits (the -20 C points broke) was kept.
+     - * Sizing run on ae55021 (the document Oscillator, section Sizing): period 0.375 to
+         0.667 ms and period_formula 1.033 to 1.076 on the schematic.
+       * ``signoff run signoff/oscillator.toml`` on c1e6857, after extraction: period 0.420 to
+         0.713 ms (met), period_formula 1.085 to 1.178 (missed at 17 of 21 points, listed as
+         oscillator:spec:period_formula in signoff/pending), both faults caught.

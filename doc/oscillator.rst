@@ -175,8 +175,57 @@ The Sizing section below is the schematic result at every corner point. Every ro
 21 points: the period is 0.375 to 0.667 ms, the formula ratio 1.033 to 1.076, the duty 0.488 to
 0.493, the supply 8.83 to 9.82 nA and the start 0.327 to 0.604 ms. ``signoff sim
 signoff/oscillator.toml osc --schematic`` on a9bfd89 gave the same figures to the printed digits
-at tt, ss_res_high and ff_res_low, each at -20, 27 and 85 C. Nothing has been simulated after
-extraction yet, since the layout is not drawn.
+at tt, ss_res_high and ff_res_low, each at -20, 27 and 85 C.
+
+After extraction, in the whole ``signoff run signoff/oscillator.toml`` on c1e6857, every row but
+one holds at the 21 points and both faults fail spec:period. period_formula does not hold: the
+extracted wiring on the comparator's and the stages' nodes lengthens every turn of the ramp, and
+the ratio rises to 1.085 to 1.178, over 1.1 at 17 of 21 points. It stands in signoff/pending
+with that figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Least
+     - Greatest
+     - Limit
+     - Status
+   * - period_formula
+     - 1.0854
+     - 1.1781 (ff_res_low 85 C)
+     - 0.9 to 1.1
+     - missed
+   * - period (ms)
+     - 0.42043 (ff_res_low 85 C)
+     - 0.71284
+     - 0.25 to 1
+     - met
+   * - duty
+     - 0.48492 (sf -20 C)
+     - 0.4898
+     - 0.45 to 0.55
+     - met
+   * - supply (nA)
+     - 9.0431
+     - 10.165 (sf 85 C)
+     - at most 15
+     - met
+   * - start (ms)
+     - 0.3463
+     - 0.62536 (ss_res_high -20 C)
+     - at most 2
+     - met
+   * - area (um2)
+     - 7604.3
+     - 7604.3
+     - printed
+     - measured
+
+The mend is the plan's own: a comparator delay below 6 us a half period, by hysteresis from clk
+or a faster first stage within the supply budget. A tail of ib / 2 brought the delay to about
+5.3 us on the schematic but the supply to 13.5 to 14.5 nA, and doubling the stages' current
+limits broke the -20 C points, so neither was kept.
 
 The hand check at tt 27 C, which the tests repeat from the bench's case file, takes C_P = 2 fF/um2 x (24.245 +
 0.15 um)^2 = 1.190 pF, V_R1 - V_R2 = 0.5215 V from the bench and I_B = ib / 8 = 2.5 nA, which
