@@ -14,6 +14,7 @@ import numpy as np
 from . import ngspice
 from .characterise import BenchError, read_table, settle_time
 from .kit import KitError
+from .reference_bench import read_block_netlist
 from .netlist import TEMPLATES, subckt_ports
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
@@ -84,17 +85,7 @@ def standin(bottom, top):
 
 def read_netlist(path):
     """The netlist's text, refused without a bias_tree of the contract's ports."""
-    if not path or not Path(path).is_file():
-        raise BenchError(f"no netlist at {path!r}")
-    text = Path(path).read_text()
-    try:
-        ports = subckt_ports(text, CELL)
-    except ValueError:
-        raise BenchError(f"the netlist {path} has no .subckt {CELL}") from None
-    if sorted(ports) != sorted(PORTS):
-        raise BenchError(f"the netlist {path} gives {CELL} the ports {' '.join(ports)}, "
-                         f"not {' '.join(PORTS)}")
-    return text
+    return read_block_netlist(path, CELL, PORTS)
 
 
 def pins(netlist, nodes):

@@ -20,6 +20,23 @@ class BenchError(RuntimeError):
     """A bench that printed too little, or something that cannot be read."""
 
 
+def read_block_netlist(path, cell, ports):
+    """A netlist's text, refused without a subcircuit `cell` whose ports are `ports`."""
+    from .netlist import subckt_ports
+
+    if not path or not Path(path).is_file():
+        raise BenchError(f"no netlist at {path!r}")
+    text = Path(path).read_text()
+    try:
+        found = subckt_ports(text, cell)
+    except ValueError:
+        raise BenchError(f"the netlist {path} has no .subckt {cell}") from None
+    if sorted(found) != sorted(ports):
+        raise BenchError(f"the netlist {path} gives {cell} the ports {' '.join(found)}, "
+                         f"not {' '.join(ports)}")
+    return text
+
+
 def _environment():
     if not BENCHES.is_dir():
         raise BenchError(f"no bench folder at {BENCHES}")
