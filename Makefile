@@ -69,7 +69,7 @@ codes:
 bias-tree-sizing:
 	$(PYTHON) -m camref.sizing.bias_tree --out build/sizing/bias_tree --commit $$(git rev-parse --short HEAD) --write
 
-# the oscillator's netlist, which its rows run on until the layout exists
+# the oscillator's netlist alone, without a whole build
 oscillator-netlist:
 	$(PYTHON) -m camref.blocks.oscillator --out build/netlist
 
@@ -81,7 +81,6 @@ oscillator-sizing:
 # once, outside CI: the bias tree's dc bench where the spreads cross, on its extracted netlist
 bias-tree-crossing:
 	signoff extract signoff/bias_tree.toml bias_tree
-	signoff extract signoff/oscillator.toml oscillator
 	$(PYTHON) -m camref.bias_tree_report crossing --netlist build/extracted/bias_tree.spice --commit $$(git rev-parse --short HEAD) --write
 
 # once, outside CI: the search on the schematic reference joined to the extracted generator
