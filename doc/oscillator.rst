@@ -69,8 +69,8 @@ that delay times the ramp's slope and then needs as long again to ramp back, so 
 twice its delay to the period, which comes out 3 to 8% longer than the formula. At tt 27 C the
 waveforms give 5.4 us from cp crossing V_R1 to clk rising and 6.2 us from cp crossing V_R2 to clk
 falling, most of it the comparator's output slewing towards the first stage's threshold. Read
-from the period, the delay at a turn is 4.8 to 7.0 us and exceeds the plan's 6 us at 13 of the 21
-points (see Sizing). The period_formula row still holds at every point, with the largest ratio
+from the period, the delay at a turn is 4.8 to 7.0 us and exceeds its 6 us budget at 13 of the 21
+points (see Sizing). On the schematic the period_formula row still holds at every point, with the largest ratio
 1.076 at ff_res_low and 85 C against the 1.1 limit. A tail of ib / 2 brought the delay down to
 about 5.3 us at that point but raised the supply to 13.5 to 14.5 nA, too close to its 15 nA row,
 so the tail stays at ib / 4.
@@ -78,9 +78,9 @@ so the tail stays at ib / 4.
 Supply budget
 -------------
 
-The plan's branch budget is below, with the figures measured on the schematic. The bench reads
+The branch budget is below, with the figures measured on the schematic. The bench reads
 only the total from vdd, so the stack, the comparator and the logic are not measured one by one.
-The total lands close to the plan's figure.
+The total lands close to the budget.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ with that figure.
      - printed
      - measured
 
-The mend is the plan's own: a comparator delay below 6 us a half period, by hysteresis from clk
+The mend is a comparator delay below 6 us a half period, by hysteresis from clk
 or a faster first stage within the supply budget. A tail of ib / 2 brought the delay to about
 5.3 us on the schematic but the supply to 13.5 to 14.5 nA, and doubling the stages' current
 limits broke the -20 C points, so neither was kept.
@@ -237,7 +237,7 @@ Sizing
 
 The sizing step (``python -m camref.sizing.oscillator --out build/sizing/oscillator --write``, ``make oscillator-sizing``) ran on ae55021. It simulates the cell's own netlist at the 21 corner points with the bench's transient and operating point, first with C_P of 24.245 x 24.245 um. The period is then C_P times the formula's slope plus four turn delays, and C_P is scaled so that the shortest and the longest period sit equally far inside 0.25 to 1 ms on a log scale. That gave a scale of 1.000 and C_P of 24.245 x 24.245 um, which the step simulated again at every point. The table below is that second pass.
 
-V_R1 - V_R2 runs from 0.405 to 0.622 V, 0.78 to 1.19 times its value at tt 27 C, so the equal diodes were kept. The period runs from 0.375 to 0.667 ms and the formula ratio from 1.033 to 1.076. The comparator's delay at a turn is 4.8 to 7.0 us, more than the plan's 6 us, although the formula ratio stays inside its row.
+V_R1 - V_R2 runs from 0.405 to 0.622 V, 0.78 to 1.19 times its value at tt 27 C, so the equal diodes were kept. The period runs from 0.375 to 0.667 ms and the formula ratio from 1.033 to 1.076. The comparator's delay at a turn is 4.8 to 7.0 us, more than the 6 us budget, although the formula ratio stays inside its row.
 
 The delay is the comparator's at one turn of the ramp, (period - formula) / 4, because C_P overshoots the reference for that time and takes as long again to come back. The formula is 2 C_P (V_R1 - V_R2) / I_B with I_B the harmonic mean of the charge and discharge currents read from the ramps.
 

@@ -191,7 +191,7 @@ def section(first, chosen, points, scale, commit):
            f"{min(periods) * 1e3:.3f} to {max(periods) * 1e3:.3f} ms and the formula ratio from "
            f"{min(ratios):.3f} to {max(ratios):.3f}. The comparator's delay at a turn is "
            f"{min(delays) * 1e6:.1f} to {max(delays) * 1e6:.1f} us"
-           + (f", more than the plan's {DELAY * 1e6:g} us, although the formula ratio stays "
+           + (f", more than the {DELAY * 1e6:g} us budget, although the formula ratio stays "
               "inside its row" if max(delays) > DELAY else "") + ".", "",
            "The delay is the comparator's at one turn of the ramp, (period - formula) / 4, "
            "because C_P overshoots the reference for that time and takes as long again to come "
