@@ -47,8 +47,8 @@ PINS = {
     "vdd": ("supply", "1.8 V supply"),
     "vss": ("supply", "ground and substrate"),
     "gen_vss": ("return", "generator return carrying I_BIAS, tied to vss by the user"),
-    "vref": ("output", "programmable reference, high impedance, for a capacitive or gate load "
-             "only (see Output resistance)"),
+    "vref": ("output", "programmable reference, high impedance, for a gate load or a small "
+             "capacitor only (see startup)"),
     "iout": ("output", "1:1 copy of I_REF, sourced from vdd, held at 0.6 V by the benches; "
                        "its compliance (0 to 1.2 V by design) is not simulated"),
     "coarse": ("input", "coarse thermometer code, a set bit inserts a diode"),
@@ -317,6 +317,15 @@ def pin_rows(ports):
     return table_rows
 
 
+def startup_limit(rows):
+    """The startup row's limit with its unit, as the run's table gives it."""
+    for row, entry, _ in rows:
+        if row["name"] == "startup":
+            return f"{entry['Limit']} {row['unit']}"
+    raise DatasheetError("the run's table has no startup row, whose limit the operating "
+                         "conditions name")
+
+
 def run_name(run):
     return f"the signoff run on commit {run['commit']}"
 
@@ -341,8 +350,8 @@ def document(run, rows, calibration, line, netlist, values):
            f"vref = V_M + V_C + V_F is set by a {code_bits}-bit code.", "",
            "The code is found by a search at each operating point, as the background calibration "
            "of the chip would find it, and the row coverage below gives how close it comes to "
-           f"each 10 mV target from {TARGETS[0]:g} to {TARGETS[-1]:g} V. vref has no buffer, so "
-           "it drives only a capacitive or gate load.", "",
+           f"each 10 mV target from {TARGETS[0]:g} to {TARGETS[-1]:g} V. vref has no buffer.",
+           "",
            f"Every figure here comes from {run_name(run)} (signoff {run['signoff']}, verdict "
            f"{run['verdict']}), simulated on {NETLISTS[netlist]}.", "",
            "Pins", "----", ""]
@@ -359,7 +368,10 @@ def document(run, rows, calibration, line, netlist, values):
             "resistor and capacitor corners are paired with the transistor corner that pushes "
             f"the same rows further. The benches hold gen_vss at 0 V and iout at {HOLD:g} V "
             "through sources, so the supply current includes output B, and vref carries no load "
-            "except where a row says so.", ""]
+            "except where a row says so. The startup row holds with vref unloaded. A capacitor C "
+            "on vref is charged by I_BIAS alone through the output resistance R_out, so it "
+            "lengthens the start-up by about C vref / I_BIAS plus a few R_out C, and the startup "
+            f"row, {startup_limit(rows)}, holds only for a small C.", ""]
     out += table(["Corner", "Transistors", "Resistors and capacitors"],
                  [[corner["name"], corner["process"], corner.get("res", "nominal")]
                   for corner in corners])

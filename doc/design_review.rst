@@ -644,3 +644,8 @@ yet in an issue.
        * ``signoff run signoff/oscillator.toml`` on c1e6857, after extraction: period 0.420 to
          0.713 ms (met), period_formula 1.085 to 1.178 (missed at 17 of 21 points, listed as
          oscillator:spec:period_formula in signoff/pending), both faults caught.
+   * - Datasheet, load on vref
+     - The startup row was met unloaded, but the pin table offered vref for any capacitor.
+     - minor (our rating)
+     - The pin table and Operating conditions bound the capacitor by the startup row.
+     - pytest ``tests/test_datasheet.py``

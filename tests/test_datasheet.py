@@ -120,6 +120,18 @@ def test_output_resistance_takes_least_and_greatest_in_either_order(order, run, 
     assert rows["DC load for a 1 mV fall"] == ["33.333", "66.667", "100", "pA"]
 
 
+# the load on vref
+
+def test_operating_conditions_bound_the_capacitor_by_the_startup_limit(run, tmp_path, capsys):
+    edit(run / SPEC / "table.md", "| at most 2 | 0.07354 |", "| at most 3 | 0.07354 |")
+    status, _, _ = build(run, tmp_path / "out", capsys)
+    assert status == 0
+    text = (tmp_path / "out" / "datasheet.rst").read_text()
+    assert "for a gate load or a small capacitor only (see startup)" in text
+    assert "The startup row holds with vref unloaded." in text
+    assert "and the startup row, at most 3 ms, holds only for a small C." in text
+
+
 # least, typical and greatest of a row
 
 @pytest.mark.parametrize("found", [{"ss temp=27": [0.5, 4.0], "tt temp=27": [1.0, 3.0, 2.0]},
@@ -173,6 +185,9 @@ BROKEN = {
         lambda run: edit(run / SPEC / "table.md", "| output noise integrated",
                          "| output hum integrated"),
         "table.md: row 'output hum integrated from 0.1 to 10 Hz' is not in the configuration"),
+    "table without the startup row": (
+        lambda run: drop_lines(run / SPEC / "table.md", "| time from the end of a 10 us supply"),
+        "the run's table has no startup row, whose limit the operating conditions name"),
     "no values": (lambda run: (run / SPEC / "values.csv").unlink(), "values.csv: no such file"),
     "empty values": (lambda run: (run / SPEC / "values.csv").write_text("\n"),
                      "values.csv: the file is empty"),
